@@ -1,0 +1,199 @@
+import argparse
+import os
+import resource
+import shlex
+import sys
+import time
+from pathlib import Path
+
+ARC_BOUND = (5.0, 2e-12)   # the specification's bound for unseen points: 5% or 2 ps
+
+
+def _cells(path):
+    cells = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        if len(line.split()) != 1:
+            raise SystemExit(f"{path}:{number}: one cell name a line, not {line!r}")
+        cells.append(line)
+    if not cells:
+        raise SystemExit(f"{path}: no cells")
+    return cells
+
+
+# DISCOVER
+
+def discover(args):
+    from . import kit, logic, netlist
+
+    corner = kit.CORNERS[args.corner]
+    subckt = netlist.read_cell(args.netlist, args.cell)
+    derived = logic.analyse(subckt)
+    library = kit.KitLibrary.read(kit.liberty_path(corner))
+    kit_cell = library.cell(args.cell)
+    print(logic.format_discover(derived, kit_cell.whens()))
+    mismatches = logic.diff_against_kit(derived, kit_cell.functions, kit_cell.default_arcs())
+    for line in mismatches:
+        print(f"mismatch: {line}")
+    print(f"{args.cell}: {'MISMATCH' if mismatches else 'matches'} the kit Liberty "
+          f"{kit.liberty_path(corner).name}")
+    return 1 if mismatches else 0
+
+
+# LIBERTY
+
+def liberty(args):
+    from . import kit, logic, netlist
+    from .characterize import Bound, characterize_cell
+    from .liberty.writer import write_library
+    from .spice.cache import Cache
+    from .spice.ngspice import Ngspice
+    from .spice.pool import Pool
+
+    corner = kit.CORNERS[args.corner]
+    cells = _cells(args.cells)
+    library = kit.KitLibrary.read(kit.liberty_path(corner))
+    bound = Bound(*ARC_BOUND)
+    pdk_root = os.environ.get("PDK_ROOT") or str(kit.kit_root().parent)
+    started = time.monotonic()
+
+    with Pool(args.jobs, Path(args.run_dir), None if args.no_cache else _cache(args, pdk_root),
+              pdk_root, kit.KIT, progress="ngspice runs" if sys.stderr.isatty() else None) as pool:
+        models, misses, runs = [], [], 0
+        for cell in cells:
+            subckt = netlist.read_cell(kit.spice_netlist(), cell)
+            derived = logic.analyse(subckt)
+            result = characterize_cell(pool, cell, subckt, derived, library.cell(cell), library.header,
+                                       corner, bound, kit.lef_area(cell))
+            runs += result.runs
+            misses.extend(result.misses)
+            if result.model:
+                models.append(result.model)
+            _print_cell(result)
+
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    command = "utsens " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    write_library(output, output.stem, library.header, models, command)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    summary = [f"written: {output} ({len(models)} of {len(cells)} cells)",
+               f"ngspice runs: {runs}, wall {time.monotonic() - started:.0f} s, CPU {cpu:.0f} s, "
+               f"{args.jobs} workers"]
+    summary += [f"miss: {line}" for line in misses]
+    report = Path(args.report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(summary) + "\n")
+    print("\n".join(summary))
+    return 0
+
+
+def _cache(args, pdk_root):
+    from . import kit
+    from .spice.cache import Cache
+    from .spice.ngspice import library_version
+
+    return Cache(Path(args.cache), kit.spiceinit(), pdk_root, kit.KIT, library_version())
+
+
+def _print_cell(result):
+    for arc_result in result.arcs:
+        arc = arc_result.arc
+        worst = max(abs(e) / max(0.05 * abs(r), 2e-12) for e, r, _, _ in arc_result.probe_error.values())
+        state = "MISS" if arc_result.miss else "kept"
+        print(f"{result.cell} {arc.input}->{arc.output} {arc.sense}: {len(arc.vectors)} vectors, "
+              f"grid {len(arc_result.slews)}x{len(arc_result.loads)} after {arc_result.rounds} rounds, "
+              f"worst probe {worst:.2f} of the bound, {state}")
+    for (pin, edge), value in sorted(result.capacitances.items()):
+        print(f"{result.cell} {pin} {edge}_capacitance {value * 1e15:.4f} fF")
+
+
+# REPLAY AND CHECKS
+
+def replay(args):
+    from . import kit
+    from .spice.cache import replay as run_deck
+
+    deck = Path(args.cache) / f"{args.key}.sp"
+    if not deck.is_file():
+        raise SystemExit(f"no cached deck {deck}")
+    pdk_root = os.environ.get("PDK_ROOT") or str(kit.kit_root().parent)
+    for line in run_deck(deck, Path(args.run_dir) / "replay", pdk_root, kit.KIT):
+        print(line)
+    return 0
+
+
+def check_default(args):
+    from .liberty.check import default_arc_problems
+
+    problems = default_arc_problems(Path(args.library))
+    for problem in problems:
+        print(f"default arc: {problem}")
+    print(f"{args.library}: {len(problems)} default-arc problems")
+    return 1 if problems else 0
+
+
+def pending(args):
+    from .pending import accuracy_rows, read_rows
+
+    rows = read_rows(args.path)
+    found = accuracy_rows(args.path)
+    print(f"{args.path}: {len(rows)} open rows")
+    for number, key, reason in rows:
+        print(f"  {key}  {reason}")
+    for line in found:
+        print(f"error: {line}")
+    return 1 if found else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="utsens")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("discover", help="function, arcs and sensitising vectors of a cell")
+    command.add_argument("cell")
+    command.add_argument("--netlist", required=True)
+    command.add_argument("--corner", default="tt")
+    command.set_defaults(handler=discover)
+
+    command = commands.add_parser("liberty", help="characterise cells and write Liberty")
+    command.add_argument("--cells", required=True)
+    command.add_argument("-o", "--output", required=True)
+    command.add_argument("--corner", default="tt")
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--cache", default="build/cache")
+    command.add_argument("--no-cache", action="store_true")
+    command.add_argument("--run-dir", default="build/run")
+    command.add_argument("--report", default="build/report/liberty.txt")
+    command.set_defaults(handler=liberty)
+
+    command = commands.add_parser("replay", help="rerun a cached deck in batch ngspice")
+    command.add_argument("key")
+    command.add_argument("--cache", default="build/cache")
+    command.add_argument("--run-dir", default="build/run")
+    command.set_defaults(handler=replay)
+
+    command = commands.add_parser("check-default", help="each default table is the slowest of its twins")
+    command.add_argument("library")
+    command.set_defaults(handler=check_default)
+
+    command = commands.add_parser("pending", help="print the pending list; fail on an accuracy row")
+    command.add_argument("path", nargs="?", default="signoff/pending")
+    command.set_defaults(handler=pending)
+
+    args = parser.parse_args(argv)
+    from .measure import RunError
+    try:
+        return args.handler(args)
+    except RunError as error:
+        hash_note = f" (deck {error.deck_hash})" if getattr(error, "deck_hash", None) else ""
+        print(f"utsens: run failed{hash_note}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+import re
+from pathlib import Path
+
+# signoff's accuracy checks for kind models; a missed delay, slew or median never waits here
+ACCURACY_CHECKS = ("arcs", "reference")
+ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
+
+
+class PendingError(ValueError):
+    pass
+
+
+def read_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: no pending list")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = ROW.match(line)
+        if not match:
+            raise PendingError(f"{path}:{number}: a row is a key and its reason, not {line!r}")
+        key = match["key"]
+        if key.count(":") < 1 or any(not part for part in key.split(":")[:2]):
+            raise PendingError(f"{path}:{number}: {key!r} is no NAME:CHECK key")
+        rows.append((number, key, match["reason"]))
+    return rows
+
+
+def accuracy_rows(path):
+    found = []
+    for number, key, reason in read_rows(path):
+        check = key.split(":")[1]
+        if check in ACCURACY_CHECKS:
+            found.append(f"{Path(path)}:{number}: {key} is an accuracy check and may not be pending")
+    return found

@@ -1,0 +1,86 @@
+import math
+
+import pytest
+
+from utsens.characterize import Bound, bilinear, initial_loads, midpoint, probe_points
+
+SLEWS = (1.0, 2.0, 4.0)
+LOADS = (10.0, 20.0, 50.0)
+# every corner differs, and no plane fits, so each term of the formula is needed
+VALUES = [[1.0, 3.0, 4.0],
+          [2.0, 7.0, 11.0],
+          [5.0, 6.0, 13.0]]
+
+
+def by_hand(s0, s1, l0, l1, v00, v01, v10, v11, s, l):
+    u = (s - s0) / (s1 - s0)
+    v = (l - l0) / (l1 - l0)
+    return v00 * (1 - u) * (1 - v) + v10 * u * (1 - v) + v01 * (1 - u) * v + v11 * u * v
+
+
+def test_grid_points_are_returned_exactly():
+    for i, s in enumerate(SLEWS):
+        for j, l in enumerate(LOADS):
+            assert bilinear(SLEWS, LOADS, VALUES, s, l) == pytest.approx(VALUES[i][j])
+
+
+def test_off_grid_in_both_axes_first_interval():
+    # u = 0.25, v = 0.5: 1*.375 + 2*.125 + 3*.375 + 7*.125
+    assert bilinear(SLEWS, LOADS, VALUES, 1.25, 15.0) == pytest.approx(2.625)
+
+
+def test_off_grid_in_both_axes_last_interval():
+    s, l = 3.5, 41.0
+    expected = by_hand(2.0, 4.0, 20.0, 50.0, 7.0, 11.0, 6.0, 13.0, s, l)
+    assert bilinear(SLEWS, LOADS, VALUES, s, l) == pytest.approx(expected)
+    # u = 0.75, v = 0.7
+    assert expected == pytest.approx(7 * .25 * .3 + 6 * .75 * .3 + 11 * .25 * .7 + 13 * .75 * .7)
+
+
+def test_swapped_axes_agree_only_with_the_table_transposed():
+    transposed = [list(row) for row in zip(*VALUES)]
+    assert bilinear(SLEWS, LOADS, transposed, 3.5, 41.0) != pytest.approx(
+        bilinear(SLEWS, LOADS, VALUES, 3.5, 41.0))
+    assert bilinear(SLEWS, LOADS, VALUES, 3.5, 41.0) == pytest.approx(
+        bilinear(LOADS, SLEWS, transposed, 41.0, 3.5))
+
+
+@pytest.mark.parametrize("point", [(0.999, 15.0), (4.001, 15.0), (2.0, 9.99), (2.0, 50.01)])
+def test_outside_the_index_fails(point):
+    with pytest.raises(ValueError):
+        bilinear(SLEWS, LOADS, VALUES, *point)
+
+
+def test_three_log_spaced_loads_in_the_first_interval():
+    loads = initial_loads((1e-15, 23.4e-15, 39e-15))
+    assert len(loads) == 6
+    assert [round(x * 1e15, 1) for x in loads[1:4]] == [2.2, 4.8, 10.6]
+    ratios = [loads[k + 1] / loads[k] for k in range(4)]
+    assert max(ratios) == pytest.approx(min(ratios))
+
+
+def test_load_midpoint_is_logarithmic_and_slew_midpoint_linear():
+    assert midpoint((1.0, 100.0), 0, True) == pytest.approx(10.0)
+    assert midpoint((1.0, 100.0), 0, False) == pytest.approx(50.5)
+
+
+def test_probes_lie_on_one_grid_line_each():
+    probes = probe_points(SLEWS, LOADS)
+    # 3 slew lines x 2 load intervals x 3 + 3 load lines x 2 slew intervals x 3
+    assert len(probes) == 36
+    for axis, interval, s, l in probes:
+        if axis == "load":
+            assert s in SLEWS and LOADS[interval] < l < LOADS[interval + 1]
+        else:
+            assert l in LOADS and SLEWS[interval] < s < SLEWS[interval + 1]
+
+
+def test_bound_is_the_larger_of_percent_and_picoseconds():
+    bound = Bound(5.0, 2e-12)
+    assert bound.allows(4.9e-12, 100e-12)          # 5% of 100 ps is 5 ps
+    assert not bound.allows(5.1e-12, 100e-12)
+    assert bound.allows(-1.99e-12, 10e-12)         # 2 ps where 5% is 0.5 ps
+    assert not bound.allows(-2.01e-12, 10e-12)
+    half = bound.half()
+    assert half.allows(0.99e-12, 10e-12) and not half.allows(1.01e-12, 10e-12)
+    assert not math.isclose(half.percent, bound.percent)

@@ -1,0 +1,40 @@
+import pytest
+
+from utsens.pending import PendingError, accuracy_rows, read_rows
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_project_and_present_rows_pass(tmp_path):
+    path = write(tmp_path, "# comment\nutsens:liberty:sg13g2_buf_8/tt/present  not built\nrelease1:rank  not built\n")
+    assert len(read_rows(path)) == 2
+    assert accuracy_rows(path) == []
+
+
+@pytest.mark.parametrize("key", ["utsens:arcs", "utsens:arcs:sg13g2_inv_1/tt", "utsens:reference", "*:reference:tt"])
+def test_accuracy_rows_are_found(tmp_path, key):
+    path = write(tmp_path, f"{key}  missed by 6%\n")
+    assert len(accuracy_rows(path)) == 1
+
+
+def test_a_row_without_reason_fails(tmp_path):
+    with pytest.raises(PendingError):
+        read_rows(write(tmp_path, "utsens:liberty:sg13g2_inv_1/tt/present\n"))
+
+
+def test_a_key_without_check_fails(tmp_path):
+    with pytest.raises(PendingError):
+        read_rows(write(tmp_path, "justaname  some reason\n"))
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(PendingError):
+        read_rows(tmp_path / "absent")
+
+
+def test_the_committed_list_holds_no_accuracy_row():
+    assert accuracy_rows("signoff/pending") == []

@@ -1,0 +1,37 @@
+# utsens
+
+utsens characterises standard cells of the IHP SG13G2 kit from their transistor netlists. It derives each cell's function, timing arcs and every sensitising side-input vector by switch-level evaluation, simulates every vector in ngspice through libngspice, and writes Liberty with a `when` arc per vector and a default arc that takes the slowest vector at each table point.
+
+## Set-up
+
+Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspice 45 with `libngspice.so`, Python 3.11 and GNU make. The first command creates `.venv` itself.
+
+| command | what it does |
+|---|---|
+| `make lib` | characterises the cells of `cells.txt` at the typical corner and writes `build/lib/utsens_tt.lib` |
+| `make check` | the test command: pytest, `utsens discover` on the nine cells, `make lib`, the default-arc check, `signoff run signoff/utsens.toml`, and the pending list |
+
+`JOBS=N` sets the number of ngspice workers (default: every core). `.ci/run` installs what it uses and runs `make check` with an empty HOME.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| ngspice 45 and `libngspice.so` | every simulation, through ctypes |
+| `signoff` | the project's sign-off of the written Liberty (`signoff run signoff/utsens.toml`) |
+
+`signoff` is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make check` prints at the end. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the check.
+
+## Commands
+
+```
+utsens discover sg13g2_a221oi_1 --netlist $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+utsens liberty --cells cells.txt -o build/lib/utsens_tt.lib
+utsens replay HASH              # a cached deck rerun in batch ngspice
+utsens check-default build/lib/utsens_tt.lib
+utsens pending signoff/pending
+```
+
+`discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error.
+
+The method and the run budget are in `doc/method.md`, and the design review in `doc/design_review.rst`.
