@@ -1,0 +1,91 @@
+from pathlib import Path
+
+from utsens.kit import TABLE_NAMES
+from utsens.liberty import reader
+from utsens.liberty.reader import Group
+
+Grid = tuple[tuple[float, ...], tuple[float, ...]]
+Values = tuple[tuple[float, ...], ...]
+
+
+def _table(timing: Group, kind: str, templates: dict[str, Group]) -> tuple[Grid, Values] | str:
+    tables = timing.children(kind)
+    if len(tables) != 1:
+        return f"has {len(tables)} {kind} tables"
+    slews, loads = reader.table_indices(tables[0], templates)
+    if slews is None or loads is None:
+        return f"{kind} has no index_1 or index_2"
+    values = reader.table_values(tables[0])
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        return f"{kind} values do not fill its {len(slews)}x{len(loads)} indices"
+    return (slews, loads), values
+
+
+def _table_problems(label: str, kind: str, default: Group, twins: list[Group],
+                    templates: dict[str, Group]) -> list[str]:
+    found = _table(default, kind, templates)
+    if isinstance(found, str):
+        return [f"{label}: default arc {found}"]
+    grid, default_values = found
+
+    problems = []
+    twin_values = []
+    for twin in twins:
+        twin_found = _table(twin, kind, templates)
+        name = f"{label} when {twin.attributes['when']}"
+        if isinstance(twin_found, str):
+            problems.append(f"{name}: {twin_found}")
+        elif twin_found[0] != grid:
+            problems.append(f"{name}: {kind} indices differ from those of the default arc")
+        else:
+            twin_values.append(twin_found[1])
+    if problems:
+        return problems
+
+    # Exact comparison, as both sides come from the same written text
+    misses = []
+    for i, row in enumerate(default_values):
+        for j, value in enumerate(row):
+            slowest = max(values[i][j] for values in twin_values)
+            if value != slowest:
+                misses.append((i, j, value, slowest))
+    if not misses:
+        return []
+    i, j, value, slowest = misses[0]
+    return [f"{label}: default {kind} differs from the slowest when arc at {len(misses)} of "
+            f"{len(grid[0]) * len(grid[1])} points, first at index_1 {grid[0][i]:g}, "
+            f"index_2 {grid[1][j]:g} ({value:g} against {slowest:g})"]
+
+
+def default_arc_problems(path: Path) -> list[str]:
+    library = reader.read(Path(path))
+    templates = reader.templates_of(library)
+
+    problems = []
+    for cell in library.children("cell"):
+        for pin in cell.children("pin"):
+            arcs: dict[tuple[str, str], list[Group]] = {}
+            for timing in pin.children("timing"):
+                related = timing.attributes.get("related_pin")
+                if related is None:
+                    problems.append(f"{cell.name} pin {pin.name}: timing group at {timing.where()} "
+                                    f"has no related_pin")
+                    continue
+                kind = timing.attributes.get("timing_type", "combinational")
+                arcs.setdefault((related, kind), []).append(timing)
+
+            for (related, kind), timings in arcs.items():
+                twins = [timing for timing in timings if "when" in timing.attributes]
+                defaults = [timing for timing in timings if "when" not in timing.attributes]
+                if not twins:
+                    continue
+                label = f"{cell.name} {pin.name} from {related}"
+                if kind != "combinational":
+                    label += f" ({kind})"
+                if len(defaults) != 1:
+                    problems.append(f"{label}: {len(defaults)} default arcs beside "
+                                    f"{len(twins)} when arcs, expected one")
+                    continue
+                for table in TABLE_NAMES:
+                    problems += _table_problems(label, table, defaults[0], twins, templates)
+    return problems

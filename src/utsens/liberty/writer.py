@@ -1,0 +1,294 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from utsens.kit import LOAD_VARIABLE, SLEW_VARIABLE, TABLE_NAMES, Header, KitError, unit_value
+
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+
+_COPIED_KEYS = (
+    "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
+    "capacitive_load_unit",
+    "input_threshold_pct_fall", "input_threshold_pct_rise",
+    "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+    "slew_derate_from_library",
+    "nom_process", "nom_temperature", "nom_voltage",
+)
+_OPTIONAL_KEYS = {"current_unit", "leakage_power_unit", "pulling_resistance_unit"}
+
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+_NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+
+
+class LibertyWriteError(ValueError):
+    pass
+
+
+# MODEL
+
+@dataclass
+class Table:
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    values: list[list[float]]  # values[slew][load]
+
+
+@dataclass
+class TimingGroup:
+    related_pin: str
+    sense: str
+    when: str | None
+    sdf_cond: str | None
+    cell_rise: Table
+    rise_transition: Table
+    cell_fall: Table
+    fall_transition: Table
+
+
+@dataclass
+class InputPin:
+    name: str
+    rise_capacitance: float
+    fall_capacitance: float
+
+
+@dataclass
+class OutputPin:
+    name: str
+    function: str
+    max_capacitance: float
+    timings: list[TimingGroup]
+
+
+@dataclass
+class CellModel:
+    name: str
+    area: float
+    inputs: list[InputPin]
+    outputs: list[OutputPin]
+
+
+# FORMATTING
+
+def _figure(value: float, scale: float, what: str) -> str:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyWriteError(f"{what}: {value!r} is not a finite number")
+    scaled = value / scale
+    if not math.isfinite(scaled):
+        raise LibertyWriteError(f"{what}: {value!r} overflows in units of {scale}")
+    text = f"{scaled:.6g}"
+    return "0" if text == "-0" else text
+
+
+def _index(values: tuple[float, ...], scale: float, what: str) -> str:
+    if not values:
+        raise LibertyWriteError(f"{what}: empty index")
+    texts = [_figure(value, scale, what) for value in values]
+
+    # Close points can merge once rounded, and a reader refuses an index that does not rise
+    rounded = [float(text) for text in texts]
+    if any(later <= earlier for earlier, later in zip(rounded, rounded[1:])):
+        raise LibertyWriteError(f"{what}: index {', '.join(texts)} does not rise strictly")
+    return ", ".join(texts)
+
+
+def _quoted(text: str, what: str) -> str:
+    if '"' in text or "\\" in text or "\n" in text:
+        raise LibertyWriteError(f"{what}: {text!r} cannot be written as a Liberty string")
+    return f'"{text}"'
+
+
+def _name(text: str, what: str) -> str:
+    if not _NAME.fullmatch(text):
+        raise LibertyWriteError(f"{what}: {text!r} is not a plain name")
+    return text
+
+
+def _attribute_text(value: str) -> str:
+    if _NUMBER.fullmatch(value) or _NAME.fullmatch(value):
+        return value
+    return _quoted(value, "header attribute")
+
+
+# HEADER
+
+def _header_lines(header: Header) -> list[str]:
+    attributes = header.attributes
+    missing = [key for key in _COPIED_KEYS if key not in attributes and key not in _OPTIONAL_KEYS]
+    if missing:
+        raise LibertyWriteError(f"header of {header.library} lacks {', '.join(missing)}")
+
+    # Figures are scaled by the parsed units, so the copied text must say the same
+    try:
+        stated = (unit_value(attributes["time_unit"], "s"),
+                  unit_value(attributes["capacitive_load_unit"].replace(",", ""), "f"))
+    except KitError as error:
+        raise LibertyWriteError(str(error)) from None
+    if not (math.isclose(stated[0], header.time_unit, rel_tol=1e-9)
+            and math.isclose(stated[1], header.capacitance_unit, rel_tol=1e-9)):
+        raise LibertyWriteError(f"header units {attributes['time_unit']} and "
+                                f"{attributes['capacitive_load_unit']} disagree with "
+                                f"{header.time_unit} s and {header.capacitance_unit} F")
+
+    lines = ["  delay_model : table_lookup;"]
+    for key, value in attributes.items():
+        if key not in _COPIED_KEYS:
+            continue
+        if key == "capacitive_load_unit":
+            lines.append(f"  capacitive_load_unit ({value});")
+        else:
+            lines.append(f"  {key} : {_attribute_text(value)};")
+
+    condition_name, condition_attributes = header.operating_conditions
+    lines.append(f"  operating_conditions ({_name(condition_name, 'operating conditions')}) {{")
+    for key, value in condition_attributes.items():
+        lines.append(f"    {key} : {_attribute_text(value)};")
+    lines.append("  }")
+    lines.append(f"  default_operating_conditions : {condition_name};")
+    return lines
+
+
+# TABLES
+
+def _template_name(table: Table) -> str:
+    return f"delay_template_{len(table.slews)}x{len(table.loads)}"
+
+
+def _all_tables(cells: list[CellModel]) -> list[tuple[str, Table]]:
+    found = []
+    for cell in cells:
+        for pin in cell.outputs:
+            for timing in pin.timings:
+                for kind in TABLE_NAMES:
+                    found.append((f"{cell.name} {pin.name} from {timing.related_pin} {kind}",
+                                  getattr(timing, kind)))
+    return found
+
+
+def _template_lines(cells: list[CellModel], header: Header) -> list[str]:
+    lines = []
+    seen: set[str] = set()
+    for what, table in _all_tables(cells):
+        name = _template_name(table)
+        if name in seen:
+            continue
+        seen.add(name)
+
+        # Every table repeats its own indices, so the template takes those of its first user
+        lines += [
+            f"  lu_table_template ({name}) {{",
+            f"    variable_1 : {SLEW_VARIABLE};",
+            f"    variable_2 : {LOAD_VARIABLE};",
+            f'    index_1 ("{_index(table.slews, header.time_unit, what)}");',
+            f'    index_2 ("{_index(table.loads, header.capacitance_unit, what)}");',
+            "  }",
+        ]
+    return lines
+
+
+def _table_lines(kind: str, table: Table, header: Header, what: str) -> list[str]:
+    if len(table.values) != len(table.slews) or any(len(row) != len(table.loads) for row in table.values):
+        raise LibertyWriteError(f"{what}: values do not fill {len(table.slews)}x{len(table.loads)}")
+    rows = [", ".join(_figure(value, header.time_unit, what) for value in row) for row in table.values]
+    indent = " " * 10
+    lines = [
+        f"        {kind} ({_template_name(table)}) {{",
+        f'          index_1 ("{_index(table.slews, header.time_unit, what)}");',
+        f'          index_2 ("{_index(table.loads, header.capacitance_unit, what)}");',
+        "          values ( \\",
+    ]
+    lines += [f'{indent}  "{row}", \\' for row in rows[:-1]]
+    lines.append(f'{indent}  "{rows[-1]}" \\')
+    lines += [f"{indent});", "        }"]
+    return lines
+
+
+# CELLS
+
+def _timing_lines(timing: TimingGroup, cell: str, pin: str, inputs: set[str], header: Header) -> list[str]:
+    what = f"{cell} {pin} from {timing.related_pin}"
+    if timing.related_pin not in inputs:
+        raise LibertyWriteError(f"{what}: related pin is not an input of the cell")
+    if timing.sense not in SENSES:
+        raise LibertyWriteError(f"{what}: timing sense {timing.sense!r}")
+    if (timing.when is None) != (timing.sdf_cond is None):
+        raise LibertyWriteError(f"{what}: when and sdf_cond must be given together")
+
+    lines = [
+        "      timing () {",
+        f"        related_pin : {_quoted(timing.related_pin, what)};",
+        f"        timing_sense : {timing.sense};",
+        "        timing_type : combinational;",
+    ]
+    if timing.when is not None:
+        lines.append(f"        when : {_quoted(timing.when, what)};")
+        lines.append(f"        sdf_cond : {_quoted(timing.sdf_cond, what)};")
+    for kind in TABLE_NAMES:
+        lines += _table_lines(kind, getattr(timing, kind), header, f"{what} {kind}")
+    lines.append("      }")
+    return lines
+
+
+def _cell_lines(cell: CellModel, header: Header) -> list[str]:
+    name = _name(cell.name, "cell")
+    lines = [f"  cell ({name}) {{", f"    area : {_figure(cell.area, 1.0, f'{name} area')};"]
+
+    pin_names = [pin.name for pin in cell.inputs] + [pin.name for pin in cell.outputs]
+    if len(set(pin_names)) != len(pin_names):
+        raise LibertyWriteError(f"{name}: pin names repeat ({', '.join(pin_names)})")
+
+    for pin in sorted(cell.inputs, key=lambda pin: pin.name):
+        what = f"{name} pin {pin.name}"
+        rise = _figure(pin.rise_capacitance, header.capacitance_unit, what)
+        fall = _figure(pin.fall_capacitance, header.capacitance_unit, what)
+        mean = _figure((pin.rise_capacitance + pin.fall_capacitance) / 2, header.capacitance_unit, what)
+        lines += [
+            f"    pin ({_name(pin.name, what)}) {{",
+            "      direction : input;",
+            f"      capacitance : {mean};",
+            f"      rise_capacitance : {rise};",
+            f"      fall_capacitance : {fall};",
+            "    }",
+        ]
+
+    inputs = {pin.name for pin in cell.inputs}
+    for pin in sorted(cell.outputs, key=lambda pin: pin.name):
+        what = f"{name} pin {pin.name}"
+        lines += [
+            f"    pin ({_name(pin.name, what)}) {{",
+            "      direction : output;",
+            f"      function : {_quoted(pin.function, what)};",
+            f"      max_capacitance : {_figure(pin.max_capacitance, header.capacitance_unit, what)};",
+        ]
+        for timing in pin.timings:
+            lines += _timing_lines(timing, name, pin.name, inputs, header)
+        lines.append("    }")
+
+    lines.append("  }")
+    return lines
+
+
+def write_library(path: Path, name: str, header: Header, cells: list[CellModel], generator: str) -> None:
+    if "*/" in generator or "\n" in generator:
+        raise LibertyWriteError(f"generator {generator!r} cannot stand in a comment")
+    cell_names = [cell.name for cell in cells]
+    if len(set(cell_names)) != len(cell_names):
+        raise LibertyWriteError(f"cell names repeat ({', '.join(cell_names)})")
+
+    # Build the whole text first so that an error leaves no partial file behind
+    lines = [
+        f"/* Do not edit, rerun the command that wrote this file: {generator} */",
+        f"library ({_name(name, 'library')}) {{",
+    ]
+    lines += _header_lines(header)
+    lines += _template_lines(cells, header)
+    for cell in sorted(cells, key=lambda cell: cell.name):
+        lines += _cell_lines(cell, header)
+    lines.append("}")
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n", encoding="utf-8")
