@@ -48,8 +48,6 @@ def liberty(args):
     from . import kit, logic, netlist
     from .characterize import Bound, characterize_cell
     from .liberty.writer import write_library
-    from .spice.cache import Cache
-    from .spice.ngspice import Ngspice
     from .spice.pool import Pool
 
     corner = kit.CORNERS[args.corner]
@@ -94,10 +92,9 @@ def liberty(args):
 
 def _cache(args, pdk_root):
     from . import kit
-    from .spice.cache import Cache
-    from .spice.ngspice import library_version
+    from .spice.cache import Cache, batch_version
 
-    return Cache(Path(args.cache), kit.spiceinit(), pdk_root, kit.KIT, library_version())
+    return Cache(Path(args.cache), kit.spiceinit(), pdk_root, kit.KIT, batch_version())
 
 
 def _print_cell(result):

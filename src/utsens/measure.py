@@ -30,6 +30,15 @@ BENIGN = [re.compile(pattern) for pattern in (
     r"Circuit: .*",
     r"Reset re-loads circuit .*",
     r"Note: Simulation executed from \.control section",
+    # convergence aids of the operating point; a failure of theirs prints an error line instead
+    r"Note: Starting dynamic gmin stepping",
+    r"Note: Starting true gmin stepping",
+    r"Trying gmin = \s*\S+\s*",
+    r"Note: One successful gmin step",
+    r"Note: Dynamic gmin stepping completed",
+    r"Note: Starting source stepping",
+    r"Supplies reduced to\s+\S+%\s*",
+    r"Note: Source stepping completed",
 )]
 TABLE_HEADER = re.compile(r"Node\s+Voltage|-+\s+-+")
 TABLE_ROW = re.compile(r"\S+\s+[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")

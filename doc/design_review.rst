@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - ``first_vector`` fault on ``sg13g2_a221oi_1`` C1 to Y rising. With ``when`` twins present, signoff holds a default arc only between the fastest and slowest state, so a default taken from the first vector passes.
+     - high
+     - Our own check holds each default table to the slowest of its twins at every point. The fault itself and the exhaustive rank check come with ``rank``.
+     - ``utsens check-default`` in ``make check`` and its tests in ``tests/test_liberty.py``; the fault is pending as ``release1:first_vector_fault``
+   * - 2
+     - A failed run (a measure that never crosses, or a worker started with another kit) left its cell out and CI passed.
+     - high
+     - Any failed run stops ``utsens liberty`` with its deck hash. Only a completed measurement that misses its bound leaves an arc or cell out. The worker sets ``PDK=ihp-sg13g2`` itself. ``signoff/pending`` is committed and never written by the build.
+     - ``tests/test_spice.py`` (error line, unknown subcircuit, ``nokit`` worker), ``tests/test_characterize.py`` (retries exhausted, command exit with a missing kit)
+   * - 3
+     - ``discover`` on the kit CDL stopped at its first device, whose line has no ``ad as pd ps``.
+     - medium
+     - The four are optional in the parser. The Elmore engine will refuse a device without them.
+     - ``make discover`` on the CDL for the nine cells; ``tests/test_netlist.py``. The Elmore half comes with ``rank``.
+   * - 4
+     - ``sg13g2_inv_1`` at 1.263 and 2.507 ns slew misses bilinear interpolation by 6 to 14% in the first load interval.
+     - high
+     - Three log-spaced loads are added to the first interval, then probes along the edges and the centre lines split any interval whose probe misses by more than half the bound.
+     - ``tests/test_refinement.py``; signoff's ``arcs`` items between points
+   * - 5
+     - ``OMP_NUM_THREADS=1`` left each ngspice with two threads.
+     - high
+     - Each worker sends ``set num_threads=1`` before loading a circuit.
+     - ``tests/test_spice.py``, one thread a worker
+   * - 6
+     - The CI budget assumed 0.09 s a run.
+     - high
+     - The budget is restated from the measured run counts and CPU time of this flow.
+     - ``doc/method.md``
+   * - 7
+     - A maximum step of a fiftieth of the ramp cost 35 to 40 times more for 0.14 ps.
+     - medium
+     - Maximum step is a thousandth of the stop time with ``reltol=1e-3``.
+     - ``tests/test_characterize.py``, halved step at both extreme grid corners of ``sg13g2_inv_1`` and ``sg13g2_a221oi_1``
+   * - 8
+     - The full kit at three corners is about 20 times the first release, and a worker grew by 0.57 MB a point.
+     - medium
+     - Each worker frees each point's plots. From the next release CI characterises a fixed sample of cells.
+     - ``tests/test_spice.py``, memory over 200 points of one worker
+   * - 9
+     - The cache key missed the nested model files and the ``.osdi`` binaries.
+     - medium
+     - The key holds the digests of every file reached through ``.lib`` and ``.include`` and of every ``.osdi`` file that ``.spiceinit`` loads.
+     - ``tests/test_cache.py``
+   * - 10
+     - ``rank sg13g2_nand4_1 --arc B:Y`` has one vector, so contamination delay equalled delay.
+     - medium
+     - ``rank`` will print the simultaneous transition as the cell's contamination delay.
+     - pending as ``release1:contamination``
+   * - 11
+     - A fixed 74 ps input ramp gave the inverter a parasitic delay near 4.8.
+     - medium
+     - Effort will run in the lecture's test chain.
+     - pending as ``release1:effort``
+   * - 12
+     - tau, g and p were checked only by replaying the same deck.
+     - medium
+     - A ring oscillator of eleven ``sg13g2_inv_1`` will check the fit at one point.
+     - pending as ``release1:effort_ring``
+   * - 13
+     - ``sg13g2_buf_8``'s kit tables run to 2.4 pF, but one 300 fF template was planned.
+     - low
+     - Each cell keeps the indices of its own kit tables.
+     - ``tests/test_kit.py`` (``sg13g2_buf_8`` load index); the cell itself is pending as ``utsens:liberty:sg13g2_buf_8/tt/present``
+   * - 14
+     - ``sg13g2_xnor2_1`` was listed as three stages.
+     - low
+     - Corrected to a NAND feeding one complex stage.
+     - ``make discover`` output for the cell
+   * - S1
+     - Refinement stops once any axis reaches 16 points, and the worst remaining probe miss was only reported, so a table could ship with a known error above 5% or 2 ps where signoff's samples did not fall.
+     - high
+     - The 16-point limit applies to each axis on its own. A final probe outside 5% or 2 ps leaves the arc out of the library, printed with its error.
+     - ``tests/test_refinement.py`` (a step no grid resolves, and one axis full while the other still refines)
+   * - S2
+     - The simultaneous-switching run for contamination delay on ``sg13g2_xnor2_1`` switches both inputs and lands on the same output value, so there is no output edge.
+     - medium
+     - The switching sets will be chosen from the truth table, keeping only those whose final state gives the required output edge. XNOR2 becomes a test case of ``rank``.
+     - pending as ``release1:contamination``

@@ -1,0 +1,92 @@
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from utsens.characterize import MAX_AXIS_POINTS, Bound, characterize_arc
+
+BOUND = Bound(5.0, 2e-12)
+SLEWS = (20e-12, 200e-12, 1e-9, 2.5e-9)
+LOADS = (1e-15, 30e-15, 100e-15, 300e-15)
+
+
+class FakePool:
+    """Answers each stimulus from a formula in place of ngspice."""
+
+    def __init__(self, delay, transition=None):
+        self.delay = delay
+        self.transition = transition or (lambda s, l, edge, side: 2 * delay(s, l, edge, side))
+        self.runs = 0
+
+    def run(self, jobs):
+        self.runs += len(jobs)
+        return [SimpleNamespace(key="fake", error=None,
+                                values={"delay": self.delay(j.slew, j.load, j.output_edge, j.side),
+                                        "transition": self.transition(j.slew, j.load, j.output_edge, j.side)})
+                for j in jobs]
+
+
+def measurer():
+    return SimpleNamespace(cell="fake_cell", memo={}, runs=0, header=SimpleNamespace(slew_derate=1.0),
+                           corner=SimpleNamespace(vdd=1.2), job=lambda stimulus, attempt, charge: stimulus)
+
+
+def arc(*sides):
+    vectors = tuple(SimpleNamespace(side=side, sense="negative_unate", when="") for side in sides)
+    return SimpleNamespace(input="A", output="Y", sense="negative_unate", vectors=vectors)
+
+
+def plane(s, l, edge, side):
+    return 10e-12 + 0.3 * s + 2e3 * l
+
+
+def test_a_plane_needs_no_refinement():
+    result = characterize_arc(FakePool(plane), measurer(), arc(()), SLEWS, LOADS, BOUND, log=lambda _: None)
+    assert result.rounds == 1 and result.miss is None
+    assert (result.slews, result.loads) == (SLEWS, LOADS)
+    assert result.tables[(0, "rise", "delay")][2][3] == pytest.approx(plane(1e-9, 300e-15, "", ()))
+
+
+def test_a_concave_load_axis_gains_points_until_within_half_the_bound():
+    def concave(s, l, edge, side):
+        return 5e-12 + 0.2 * s + 40e-12 * math.sqrt(l / 1e-15)
+
+    result = characterize_arc(FakePool(concave), measurer(), arc(()), SLEWS, LOADS, BOUND, log=lambda _: None)
+    assert result.miss is None
+    assert len(result.loads) > len(LOADS) and result.slews == SLEWS
+    for error, reference, _, _ in result.probe_error.values():
+        assert BOUND.half().allows(error, reference)
+
+
+def test_a_step_that_no_grid_resolves_is_a_miss_with_its_error():
+    def step(s, l, edge, side):
+        return (100e-12 if s < 0.6e-9 else 200e-12) + 1e3 * l
+
+    result = characterize_arc(FakePool(step), measurer(), arc(()), SLEWS, LOADS, BOUND, log=lambda _: None)
+    assert len(result.slews) == MAX_AXIS_POINTS
+    assert result.miss is not None and "ps" in result.miss and "%" in result.miss
+    assert result.tables == {}
+
+
+def test_the_point_limit_holds_for_each_axis_on_its_own():
+    loads = tuple(1e-15 * 1.4 ** k for k in range(MAX_AXIS_POINTS))
+
+    def curved_in_slew(s, l, edge, side):
+        return 5e-12 + 50e-12 * math.sqrt(s / 1e-12) + 1e3 * l
+
+    result = characterize_arc(FakePool(curved_in_slew), measurer(), arc(()), SLEWS, loads, BOUND,
+                              log=lambda _: None)
+    assert len(result.loads) == MAX_AXIS_POINTS
+    assert len(result.slews) > len(SLEWS)
+
+
+def test_refinement_follows_the_slowest_vector_in_either_order():
+    def two_vectors(s, l, edge, side):
+        extra = 30e-12 if side == (("B", 1),) else 0.0
+        return plane(s, l, edge, side) + extra
+
+    for order in [((("B", 0),), (("B", 1),)), ((("B", 1),), (("B", 0),))]:
+        result = characterize_arc(FakePool(two_vectors), measurer(), arc(*order), SLEWS, LOADS, BOUND,
+                                  log=lambda _: None)
+        slow = [k for k, side in enumerate(order) if side == (("B", 1),)][0]
+        assert result.slowest == {"rise": slow, "fall": slow}
