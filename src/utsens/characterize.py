@@ -12,6 +12,7 @@ TABLES = ("delay", "transition")
 MAX_AXIS_POINTS = 16
 RETRIES = 3
 RAMP_START = 10e-12       # the DC state holds until here
+STEPS = 1000              # maximum step is the stop time over this
 WINDOW_RESISTANCE = 10e3  # ohms, a generous output resistance for the first window
 
 
@@ -133,6 +134,7 @@ class Measurer:
         self.outputs = list(subckt.outputs)
         self.memo = {}
         self.runs = 0
+        self.steps = STEPS
 
     def ramp(self, slew):
         h = self.header
@@ -163,7 +165,7 @@ class Measurer:
         vdd = self.corner.vdd
         ramp = self.ramp(stimulus.slew)
         stop = RAMP_START + ramp + self.window(stimulus) * 2 ** attempt
-        step = stop / 1000
+        step = stop / self.steps
         commands = [f"alter c_{output.lower()} = {stimulus.load:.6g}" for output in self.outputs
                     if output == stimulus.output]
         commands += [f"alter c_{output.lower()} = 1e-15" for output in self.outputs
