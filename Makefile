@@ -31,6 +31,7 @@ test: $(UTSENS)
 	$(VENV)/bin/pytest -q
 
 discover: $(UTSENS)
+	mkdir -p build
 	for cell in $(NINE); do $(UTSENS) discover $$cell --netlist $(CDL) > build/discover_$$cell.txt \
 	    || { cat build/discover_$$cell.txt; exit 1; }; tail -n 1 build/discover_$$cell.txt; done
 

@@ -136,3 +136,16 @@ def test_errors_keep_deck_hash_across_processes():
         assert type(error) is kind
         assert error.deck_hash == "f00d"
         assert "f00d" in str(error)
+
+
+# OPERATING POINT AIDS
+def test_completed_gmin_stepping_is_benign():
+    lines = ["Note: Starting dynamic gmin stepping", "Trying gmin =   1.0000E-03 ",
+             "Note: One successful gmin step", "Note: Dynamic gmin stepping completed"]
+    values = parse_measures(lines + output("spice_meas_good.out"), ["tpd", "tf"])
+    assert values == {"tpd": 1.732511e-10, "tf": 1.899258e-10}
+
+
+def test_failed_gmin_stepping_is_run_error():
+    lines = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed"]
+    assert "gmin" in run_error(lines + output("spice_meas_good.out"), ["tpd", "tf"])

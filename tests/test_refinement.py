@@ -27,7 +27,7 @@ class FakePool:
 
 
 def measurer():
-    return SimpleNamespace(cell="fake_cell", memo={}, runs=0, header=SimpleNamespace(slew_derate=1.0),
+    return SimpleNamespace(cell="fake_cell", memo={}, runs=0, phases={}, header=SimpleNamespace(slew_derate=1.0),
                            corner=SimpleNamespace(vdd=1.2), job=lambda stimulus, attempt, charge: stimulus)
 
 

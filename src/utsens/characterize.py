@@ -134,6 +134,7 @@ class Measurer:
         self.outputs = list(subckt.outputs)
         self.memo = {}
         self.runs = 0
+        self.phases = {}
         self.steps = STEPS
 
     def ramp(self, slew):
@@ -193,7 +194,7 @@ class Measurer:
         return Job(self.circuit, tuple(commands), tuple(measures))
 
 
-def run_stimuli(pool, measurer, stimuli, charge=False):
+def run_stimuli(pool, measurer, stimuli, charge=False, phase="other"):
     """Runs every stimulus, retrying a run whose output never crossed with a
     doubled window, at most three times. Anything else that fails stops."""
     results = {s: measurer.memo[(s, charge)] for s in stimuli if (s, charge) in measurer.memo}
@@ -216,6 +217,7 @@ def run_stimuli(pool, measurer, stimuli, charge=False):
             results[stimulus] = values
             measurer.memo[(stimulus, charge)] = values
         measurer.runs += len(pending)
+        measurer.phases[phase] = measurer.phases.get(phase, 0) + len(pending)
         pending = [stimulus for stimulus, _ in failed]
         last_failures = failed
     if pending:
@@ -265,7 +267,7 @@ def characterize_arc(pool, measurer, arc, slews, loads, bound, log=print):
     # slowest vector of each edge at the reference point
     reference = (slews[len(slews) // 2], loads[len(loads) // 2])
     stimuli = [_stimulus(arc, v, edge, *reference) for v in vectors for edge in EDGES]
-    measured = run_stimuli(pool, measurer, stimuli)
+    measured = run_stimuli(pool, measurer, stimuli, phase="reference")
     for edge in EDGES:
         delays = {k: measured[_stimulus(arc, v, edge, *reference)]["delay"] for k, v in enumerate(vectors)}
         result.slowest[edge] = pick.slowest(delays)
@@ -280,7 +282,7 @@ def characterize_arc(pool, measurer, arc, slews, loads, bound, log=print):
                    for edge in EDGES for s, l in grid]
         stimuli += [_stimulus(arc, vectors[result.slowest[edge]], edge, s, l)
                     for edge in EDGES for _, _, s, l in probes]
-        measured = run_stimuli(pool, measurer, stimuli)
+        measured = run_stimuli(pool, measurer, stimuli, phase="refinement")
 
         split_slews, split_loads = set(), set()
         result.probe_error = {}
@@ -326,7 +328,7 @@ def characterize_arc(pool, measurer, arc, slews, loads, bound, log=print):
     # every vector on the final grid
     stimuli = [_stimulus(arc, v, edge, s, l) for v in vectors for edge in EDGES
                for s in slews for l in loads]
-    measured = run_stimuli(pool, measurer, stimuli)
+    measured = run_stimuli(pool, measurer, stimuli, phase="grid")
     for k, vector in enumerate(vectors):
         for edge in EDGES:
             for table in TABLES:
@@ -348,7 +350,7 @@ def pin_capacitances(pool, measurer, arcs_by_pin, slews, loads):
         for edge in EDGES:
             output_edge = edge if vector.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
             stimuli[(pin, edge)] = Stimulus(pin, edge, vector.side, arc.output, output_edge, slew, load)
-    measured = run_stimuli(pool, measurer, list(stimuli.values()), charge=True)
+    measured = run_stimuli(pool, measurer, list(stimuli.values()), charge=True, phase="capacitance")
     return {key: measured[stimulus]["capacitance"] for key, stimulus in stimuli.items()}
 
 
@@ -362,6 +364,7 @@ class CellResult:
     capacitances: dict
     misses: list
     runs: int
+    phases: dict
 
 
 def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound, area, log=print):
@@ -401,7 +404,7 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
         model = CellModel(cell, area, inputs, outputs)
     else:
         misses.append(f"{cell}: left out, every arc misses")
-    return CellResult(cell, model, results, capacitances, misses, measurer.runs)
+    return CellResult(cell, model, results, capacitances, misses, measurer.runs, dict(measurer.phases))
 
 
 def _timing_groups(result, Table, TimingGroup):

@@ -59,13 +59,15 @@ def liberty(args):
 
     with Pool(args.jobs, Path(args.run_dir), None if args.no_cache else _cache(args, pdk_root),
               pdk_root, kit.KIT, progress="ngspice runs" if sys.stderr.isatty() else None) as pool:
-        models, misses, runs = [], [], 0
+        models, misses, runs, phases = [], [], 0, {}
         for cell in cells:
             subckt = netlist.read_cell(kit.spice_netlist(), cell)
             derived = logic.analyse(subckt)
             result = characterize_cell(pool, cell, subckt, derived, library.cell(cell), library.header,
                                        corner, bound, kit.lef_area(cell))
             runs += result.runs
+            for phase, count in result.phases.items():
+                phases[phase] = phases.get(phase, 0) + count
             misses.extend(result.misses)
             if result.model:
                 models.append(result.model)
@@ -81,7 +83,8 @@ def liberty(args):
     cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
     summary = [f"written: {output} ({len(models)} of {len(cells)} cells)",
                f"ngspice runs: {runs}, wall {time.monotonic() - started:.0f} s, CPU {cpu:.0f} s, "
-               f"{args.jobs} workers"]
+               f"{args.jobs} workers",
+               "runs by step: " + ", ".join(f"{phase} {count}" for phase, count in phases.items())]
     summary += [f"miss: {line}" for line in misses]
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,42 @@
+# Characterisation method
+
+utsens characterises a cell from the kit's own SPICE netlist (`sg13g2_stdcell.spice`), the same netlist that signoff simulates, with the device models of `cornerMOSlv.lib`. Every number in the written Liberty comes from a completed ngspice run of ours.
+
+## Logic
+
+The netlist parser reads the CDL and the SPICE netlist. The switch-level evaluator splits the devices into channel-connected components, evaluates each for every input vector, and derives the truth table of each output. From it we write the function as a minimal sum of products and list, for every input and output, each side-input vector that sensitises the arc, with its own sense. `utsens discover` compares the function, the arc set and the senses with the kit Liberty and exits 1 on any difference. The kit's `when` lists are shorter than ours on some arcs (`sg13g2_a221oi_1` C1 has 9 sensitising vectors and the kit lists 5). `discover` prints the vectors the kit lacks as information.
+
+## Runs
+
+Each run simulates one edge of one input, with the side inputs held at one vector and one load on the output, from the DC operating point of the before state. The input is a straight ramp whose full swing is the table slew times the slew derate over the share of the swing between the slew thresholds (`slew / 0.6` for this kit). Delay runs from the input's threshold crossing to the output's last crossing, and slew is the output's last lower-to-upper crossing time divided by the derate. The thresholds, derate and units are read from the kit Liberty's header.
+
+The stop time is the ramp plus a window of `0.5 * ramp + 3 * 10 kOhm * (load + 5 fF) + 50 ps`. A run whose output has not crossed is repeated with the window doubled, at most three times, and then fails the command. The maximum step is a thousandth of the stop time with `reltol=1e-3`. Halving it moves delay and slew by less than 0.2 ps at the two extreme grid corners of `sg13g2_inv_1` and `sg13g2_a221oi_1` (`tests/test_characterize.py`).
+
+Each worker process holds one libngspice with `set num_threads=1`, loads a cell's circuit once, and runs each point by `alter`, `tran` and `meas`, followed by `destroy all`. A run is cached under the SHA-256 of its stand-alone deck, the ngspice version and the digests of `.spiceinit`, every model file reached through `.lib` and `.include`, and every `.osdi` file. `utsens replay HASH` reruns the stand-alone deck in batch ngspice.
+
+## Tables
+
+The table indices start from the cell's own kit indices, with three log-spaced loads added inside the first load interval. The index is then refined on the slowest vector of each output edge, picked at the reference point (the middle entry of each index).
+
+- Probes lie at a quarter, half and three quarters of each interval, along the four table edges and along the middle row and column. Each probe lies on a grid line of one axis.
+- Where bilinear interpolation misses a probe by more than half the specification's bound for unseen points (2.5% or 1 ps), the midpoint of that interval is added (geometric for loads).
+- Refinement stops when every probe is within half the bound, or when no interval that still misses can be split because its axis holds 16 points. The limit applies to each axis on its own.
+- An arc with a final probe outside the full bound (5% or 2 ps) is left out of the library and printed with its error. A cell is left out only when every arc is.
+
+Every sensitising vector then runs on the final grid and gets its own `when` arc with a matching `sdf_cond`. The default arc takes, separately for each of its four tables, the slowest vector at each point. `utsens check-default` holds every default table of the written library to that rule, because signoff only holds a default arc with `when` twins between its fastest and slowest states.
+
+Pin capacitance is the charge drawn from the input's source over its edge, to the end of the run, divided by the supply, at the middle slew and load with the side inputs at the pin's slowest vector. A separate AC deck at the two DC states of the edge, with the output held, gives the input and coupling capacitances. Their sum predicts the charge over swing, because the output swings the other way and its coupling sees twice the supply. On `sg13g2_nand4_1` B the charge gives 3.658 fF and the AC prediction 3.751 fF.
+
+## Run budget
+
+The figures below are from `utsens liberty --cells cells.txt -j 8` on this machine (8 cores, ngspice-45) for the three cells of this release, `sg13g2_inv_1`, `sg13g2_nand4_1` and `sg13g2_a221oi_1`, with an empty cache.
+
+| step | ngspice runs |
+|---|---|
+| reference point, every vector and edge | 52 |
+| index refinement on the slowest vectors (grid and probes) | 5,108 |
+| remaining vectors on the final grid | 2,688 |
+| pin capacitance | 20 |
+| total | 7,868 |
+
+The run took 2,287 s of CPU, about 0.29 s a run including circuit loads, and 327 s of wall time on 8 workers. On two cores that is about 19 minutes. signoff's own run of the three cells took 8 s of wall time. Refinement is the larger share, so the probe count per arc is where the next cells will need savings before the whole first-release library fits in CI.
