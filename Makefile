@@ -5,8 +5,9 @@ JOBS ?= $(shell nproc)
 CORNER := tt
 LIB := build/lib/utsens_$(CORNER).lib
 CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
-NINE := sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand4_1 \
-        sg13g2_o21ai_1 sg13g2_a221oi_1 sg13g2_mux2_1 sg13g2_xnor2_1
+# the cells that signoff judges, from the locked limits
+SIGNOFF_CELLS := $(shell $(PYTHON) -c "import tomllib; \
+    print(*tomllib.load(open('signoff/utsens.limits.toml', 'rb'))['library']['cells'])")
 
 export PDK_ROOT ?= /opt/pdk
 SHELL := /bin/bash
@@ -31,8 +32,9 @@ test: $(UTSENS)
 	$(VENV)/bin/pytest -q
 
 discover: $(UTSENS)
+	test -n "$(SIGNOFF_CELLS)" || { echo "no cells in signoff/utsens.limits.toml" >&2; exit 1; }
 	mkdir -p build
-	for cell in $(NINE); do $(UTSENS) discover $$cell --netlist $(CDL) > build/discover_$$cell.txt \
+	for cell in $(SIGNOFF_CELLS); do $(UTSENS) discover $$cell --netlist $(CDL) > build/discover_$$cell.txt \
 	    || { cat build/discover_$$cell.txt; exit 1; }; tail -n 1 build/discover_$$cell.txt; done
 
 check-default: $(UTSENS)
