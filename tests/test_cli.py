@@ -1,0 +1,34 @@
+import os
+from pathlib import Path
+
+from utsens import cli
+
+CASES = Path(__file__).parent / "cases"
+CDL = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+
+
+def test_discover_matches_the_kit_on_its_own_cdl(capsys):
+    assert cli.main(["discover", "sg13g2_a221oi_1", "--netlist", str(CDL)]) == 0
+    printed = capsys.readouterr().out
+    assert "arc C1 -> Y negative_unate, 9 vectors" in printed
+    assert printed.rstrip().endswith("matches the kit Liberty sg13g2_stdcell_typ_1p20V_25C.lib")
+
+
+def test_discover_exits_one_on_a_function_that_differs(capsys):
+    status = cli.main(["discover", "sg13g2_inv_1", "--netlist", str(CASES / "discover_wrong_inv.sp")])
+    printed = capsys.readouterr().out
+    assert status == 1
+    assert "mismatch:" in printed and "MISMATCH" in printed
+
+
+def test_check_default_fails_on_a_default_from_one_twin(capsys):
+    assert cli.main(["check-default", str(CASES / "liberty_default_first_twin.lib")]) == 1
+    assert cli.main(["check-default", str(CASES / "liberty_default_max.lib")]) == 0
+
+
+def test_pending_fails_on_an_accuracy_row(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("utsens:reference:tt  median 30%\n")
+    assert cli.main(["pending", str(path)]) == 1
+    path.write_text("release1:rank  not built yet\n")
+    assert cli.main(["pending", str(path)]) == 0
