@@ -132,6 +132,28 @@ def test_pin_capacitance_agrees_with_an_ac_measurement(tmp_path, library):
     assert abs(by_charge - by_ac) <= 0.3 * by_ac
 
 
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason="listed miss: the charge over swing of sg13g2_nand4_1 B (3.66 fF) is 40% "
+                   "above the small-signal input capacitance at the edge's two DC states (2.62 fF), which "
+                   "leaves out the charge through the output's coupling")
+def test_pin_capacitance_agrees_with_the_plain_ac_input_capacitance(tmp_path, library):
+    cell = "sg13g2_nand4_1"
+    subckt, derived, measurer = cell_setup(cell, library)
+    arc = next(a for a in derived.arcs if a.input == "B")
+    vector = arc.vectors[0]
+    slews, loads = library.cell(cell).indices("Y")
+    with Pool(2, tmp_path / "run", None, PDK_ROOT) as pool:
+        charge = pin_capacitances(pool, measurer, {"B": (arc, vector)}, slews, loads)
+    by_charge = (charge[("B", "rise")] + charge[("B", "fall")]) / 2
+    inputs = []
+    for value in (0, 1):
+        held = 1.2 * derived.truth["Y"][tuple(value if name == "B" else dict(vector.side)[name]
+                                               for name in derived.inputs)]
+        inputs.append(ac_capacitances(tmp_path, subckt, cell, "B", vector.side, 1.2 * value, held)["input"])
+    by_ac = sum(inputs) / 2
+    assert abs(by_charge - by_ac) <= 0.3 * by_ac
+
+
 # FAILED RUNS
 @pytest.mark.spice
 def test_a_threshold_never_crossed_fails_after_its_retries(tmp_path, library):

@@ -25,7 +25,7 @@ The table indices start from the cell's own kit indices, with three log-spaced l
 
 Every sensitising vector then runs on the final grid and gets its own `when` arc with a matching `sdf_cond`. The default arc takes, separately for each of its four tables, the slowest vector at each point. `utsens check-default` holds every default table of the written library to that rule, because signoff only holds a default arc with `when` twins between its fastest and slowest states.
 
-Pin capacitance is the charge drawn from the input's source over its edge, to the end of the run, divided by the supply, at the middle slew and load with the side inputs at the pin's slowest vector. A separate AC deck at the two DC states of the edge, with the output held, gives the input and coupling capacitances. Their sum predicts the charge over swing, because the output swings the other way and its coupling sees twice the supply. On `sg13g2_nand4_1` B the charge gives 3.658 fF and the AC prediction 3.751 fF.
+Pin capacitance is the charge drawn from the input's source over its edge, to the end of the run, divided by the supply, at the middle slew and load with the side inputs at the pin's slowest vector. A separate AC deck at the two DC states of the edge, with the output held, gives the input and coupling capacitances. Their sum predicts the charge over swing, because the output swings the other way and its coupling sees twice the supply. On `sg13g2_nand4_1` B the charge gives 3.658 fF and the AC prediction 3.751 fF. The plain small-signal input capacitance alone (2.62 fF) is 40% below the charge, so the test that compares those two is kept as a listed miss (`xfail`).
 
 ## Run budget
 
@@ -39,4 +39,15 @@ The figures below are from `utsens liberty --cells cells.txt -j 8` on this machi
 | pin capacitance | 20 |
 | total | 7,868 |
 
-The run took 2,287 s of CPU, about 0.29 s a run including circuit loads, and 327 s of wall time on 8 workers. On two cores that is about 19 minutes. signoff's own run of the three cells took 8 s of wall time. Refinement is the larger share, so the probe count per arc is where the next cells will need savings before the whole first-release library fits in CI.
+The run took 2,287 s of CPU, about 0.29 s a run including circuit loads, and 327 s of wall time on 8 workers. In `.ci/run` on a clean clone with `JOBS=2`, the same characterisation took 1,212 s of wall time and 2,340 s of CPU, and the whole of `.ci/run` took 21.5 minutes. signoff's own run of the three cells took 8 s of wall time. Refinement is the larger share, so the probe count per arc is where the next cells will need savings before the whole first-release library fits in CI.
+
+## Results
+
+The figures are from signoff's report of the `.ci/run` above.
+
+| figure | value |
+|---|---|
+| median error against the kit's tables (`kit_median_error_tt_plain_pct`) | 3.46% |
+| arcs items (delay and slew on and between grid points, pin capacitance) | 290 of 290 pass |
+| worst delay or slew item against ngspice | -2.62% (0.52 of the bound), `sg13g2_a221oi_1` C1 to Y falling, `A1&!A2&B1&!B2`, between points |
+| worst probe miss after refinement, per arc | 0.30 to 0.49 of the bound |
