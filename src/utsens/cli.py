@@ -186,12 +186,25 @@ def main(argv=None):
     command.set_defaults(handler=pending)
 
     args = parser.parse_args(argv)
+    from .characterize import CharacterizationError
+    from .kit import KitError
+    from .liberty.reader import LibertyError
+    from .liberty.writer import LibertyWriteError
+    from .logic import LogicError
     from .measure import RunError
+    from .netlist import NetlistError
+    from .pending import PendingError
+    from .pick import PickError
+    from .switch import SwitchError
     try:
         return args.handler(args)
     except RunError as error:
         hash_note = f" (deck {error.deck_hash})" if getattr(error, "deck_hash", None) else ""
         print(f"utsens: run failed{hash_note}: {error}", file=sys.stderr)
+        return 2
+    except (CharacterizationError, KitError, LibertyError, LibertyWriteError, LogicError, NetlistError,
+            PendingError, PickError, SwitchError) as error:
+        print(f"utsens: {error}", file=sys.stderr)
         return 2
 
 
