@@ -105,8 +105,8 @@ def ac_capacitances(tmp_path, subckt, cell, pin, sides, bias, held):
     return figures
 
 
-@pytest.mark.spice
-def test_pin_capacitance_agrees_with_an_ac_measurement(tmp_path, library):
+def charge_and_ac(tmp_path, library):
+    """Charge over swing of sg13g2_nand4_1 B, and the AC figures at the edge's two DC states."""
     cell = "sg13g2_nand4_1"
     subckt, derived, measurer = cell_setup(cell, library)
     arc = next(a for a in derived.arcs if a.input == "B")
@@ -115,19 +115,25 @@ def test_pin_capacitance_agrees_with_an_ac_measurement(tmp_path, library):
     with Pool(2, tmp_path / "run", None, PDK_ROOT) as pool:
         charge = pin_capacitances(pool, measurer, {"B": (arc, vector)}, slews, loads)
     by_charge = (charge[("B", "rise")] + charge[("B", "fall")]) / 2
-
-    # The output swings the other way over the edge, so its coupling capacitance
-    # sees twice the supply: charge over swing is the input figure plus the coupling.
-    predicted = []
+    states = []
     for value in (0, 1):
         held = 1.2 * derived.truth["Y"][tuple(value if name == "B" else dict(vector.side)[name]
                                                for name in derived.inputs)]
         figures = ac_capacitances(tmp_path, subckt, cell, "B", vector.side, 1.2 * value, held)
         assert figures["input"] > 0 and figures["coupling"] > 0
-        predicted.append(figures["input"] + figures["coupling"])
         print(f"B at {1.2 * value} V: input {figures['input'] * 1e15:.3f} fF, "
               f"coupling {figures['coupling'] * 1e15:.3f} fF")
-    by_ac = sum(predicted) / 2
+        states.append(figures)
+    return by_charge, states
+
+
+@pytest.mark.spice
+def test_pin_capacitance_agrees_with_an_ac_measurement(tmp_path, library):
+    by_charge, states = charge_and_ac(tmp_path, library)
+
+    # The output swings the other way over the edge, so its coupling capacitance
+    # sees twice the supply: charge over swing is the input figure plus the coupling.
+    by_ac = sum(state["input"] + state["coupling"] for state in states) / 2
     print(f"charge over swing {by_charge * 1e15:.3f} fF, from AC {by_ac * 1e15:.3f} fF")
     assert abs(by_charge - by_ac) <= 0.3 * by_ac
 
@@ -137,20 +143,8 @@ def test_pin_capacitance_agrees_with_an_ac_measurement(tmp_path, library):
                    "above the small-signal input capacitance at the edge's two DC states (2.62 fF), which "
                    "leaves out the charge through the output's coupling")
 def test_pin_capacitance_agrees_with_the_plain_ac_input_capacitance(tmp_path, library):
-    cell = "sg13g2_nand4_1"
-    subckt, derived, measurer = cell_setup(cell, library)
-    arc = next(a for a in derived.arcs if a.input == "B")
-    vector = arc.vectors[0]
-    slews, loads = library.cell(cell).indices("Y")
-    with Pool(2, tmp_path / "run", None, PDK_ROOT) as pool:
-        charge = pin_capacitances(pool, measurer, {"B": (arc, vector)}, slews, loads)
-    by_charge = (charge[("B", "rise")] + charge[("B", "fall")]) / 2
-    inputs = []
-    for value in (0, 1):
-        held = 1.2 * derived.truth["Y"][tuple(value if name == "B" else dict(vector.side)[name]
-                                               for name in derived.inputs)]
-        inputs.append(ac_capacitances(tmp_path, subckt, cell, "B", vector.side, 1.2 * value, held)["input"])
-    by_ac = sum(inputs) / 2
+    by_charge, states = charge_and_ac(tmp_path, library)
+    by_ac = sum(state["input"] for state in states) / 2
     assert abs(by_charge - by_ac) <= 0.3 * by_ac
 
 

@@ -4,6 +4,7 @@ from importlib import resources
 from string import Template
 
 from . import pick
+from .liberty.writer import CellModel, InputPin, OutputPin, Table, TimingGroup
 from .measure import RunError
 from .spice.pool import Job
 
@@ -368,8 +369,6 @@ class CellResult:
 
 
 def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound, area, log=print):
-    from .liberty.writer import CellModel, InputPin, OutputPin, Table, TimingGroup
-
     circuit = render_circuit(cell, subckt, corner)
     measurer = Measurer(cell, header, corner, circuit, subckt)
     results = []
@@ -397,7 +396,7 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
             largest = 0.0
             for result in (r for r in kept if r.arc.output == output):
                 largest = max(largest, result.loads[-1])
-                timings.extend(_timing_groups(result, Table, TimingGroup))
+                timings.extend(_timing_groups(result))
             outputs.append(OutputPin(output, logic.functions[output], largest, timings))
         inputs = [InputPin(pin, capacitances[(pin, "rise")], capacitances[(pin, "fall")])
                   for pin in logic.inputs]
@@ -407,7 +406,7 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
     return CellResult(cell, model, results, capacitances, misses, measurer.runs, dict(measurer.phases))
 
 
-def _timing_groups(result, Table, TimingGroup):
+def _timing_groups(result):
     arc = result.arc
 
     def table(values):

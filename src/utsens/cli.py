@@ -72,6 +72,7 @@ def liberty(args):
             if result.model:
                 models.append(result.model)
             _print_cell(result)
+        simulated, cached = pool.simulated, pool.cached
 
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -82,9 +83,9 @@ def liberty(args):
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
     summary = [f"written: {output} ({len(models)} of {len(cells)} cells)",
-               f"ngspice runs: {runs}, wall {time.monotonic() - started:.0f} s, CPU {cpu:.0f} s, "
-               f"{args.jobs} workers",
-               "runs by step: " + ", ".join(f"{phase} {count}" for phase, count in phases.items())]
+               f"points: {runs}, of which {simulated} simulated in ngspice and {cached} taken from the cache",
+               f"wall {time.monotonic() - started:.0f} s, CPU {cpu:.0f} s, {args.jobs} workers",
+               "points by step: " + ", ".join(f"{phase} {count}" for phase, count in phases.items())]
     summary += [f"miss: {line}" for line in misses]
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)

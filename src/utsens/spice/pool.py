@@ -98,6 +98,8 @@ class Pool:
         self.pdk_root = str(pdk_root)
         self.pdk = pdk
         self.progress = progress
+        self.simulated = 0       # points run in ngspice
+        self.cached = 0          # points answered from the cache
         self._executor: ProcessPoolExecutor | None = None
 
     def __enter__(self):
@@ -161,7 +163,9 @@ class Pool:
             if lines is None:
                 pending.append(index)
             else:
+                self.cached += 1
                 outcomes[index] = self._outcome(job, key, lines)
+        self.simulated += len(pending)
 
         # chunks of one circuit each
         groups: dict[str, list[int]] = {}
