@@ -32,3 +32,8 @@ def test_pending_fails_on_an_accuracy_row(tmp_path):
     assert cli.main(["pending", str(path)]) == 1
     path.write_text("release1:rank  not built yet\n")
     assert cli.main(["pending", str(path)]) == 0
+
+
+def test_check_default_fails_on_a_library_without_cells(capsys):
+    assert cli.main(["check-default", str(CASES / "liberty_empty.lib")]) == 1
+    assert "holds no cell" in capsys.readouterr().out

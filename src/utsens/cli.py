@@ -129,12 +129,12 @@ def replay(args):
 
 
 def check_default(args):
-    from .liberty.check import default_arc_problems
+    from .liberty.check import default_arc_report
 
-    problems = default_arc_problems(Path(args.library))
+    checked, problems = default_arc_report(Path(args.library))
     for problem in problems:
         print(f"default arc: {problem}")
-    print(f"{args.library}: {len(problems)} default-arc problems")
+    print(f"{args.library}: {checked} default arcs with when twins checked, {len(problems)} problems")
     return 1 if problems else 0
 
 

@@ -58,11 +58,20 @@ def _table_problems(label: str, kind: str, default: Group, twins: list[Group],
 
 
 def default_arc_problems(path: Path) -> list[str]:
+    return default_arc_report(path)[1]
+
+
+def default_arc_report(path: Path) -> tuple[int, list[str]]:
+    """The number of default arcs with twins that were held to the rule, and the problems."""
     library = reader.read(Path(path))
     templates = reader.templates_of(library)
 
+    checked = 0
     problems = []
-    for cell in library.children("cell"):
+    cells = library.children("cell")
+    if not cells:
+        problems.append(f"{path}: the library holds no cell")
+    for cell in cells:
         for pin in cell.children("pin"):
             arcs: dict[tuple[str, str], list[Group]] = {}
             for timing in pin.children("timing"):
@@ -86,6 +95,7 @@ def default_arc_problems(path: Path) -> list[str]:
                     problems.append(f"{label}: {len(defaults)} default arcs beside "
                                     f"{len(twins)} when arcs, expected one")
                     continue
+                checked += 1
                 for table in TABLE_NAMES:
                     problems += _table_problems(label, table, defaults[0], twins, templates)
-    return problems
+    return checked, problems

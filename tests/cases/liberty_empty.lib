@@ -1,0 +1,3 @@
+library (empty) {
+  delay_model : table_lookup;
+}
