@@ -90,3 +90,25 @@ def test_refinement_follows_the_slowest_vector_in_either_order():
                                   log=lambda _: None)
         slow = [k for k, side in enumerate(order) if side == (("B", 1),)][0]
         assert result.slowest == {"rise": slow, "fall": slow}
+
+
+def test_a_miss_names_the_worst_table_whatever_its_order():
+    def step(s, l, edge, side):
+        height = 300e-12 if edge == "rise" else 100e-12
+        return (100e-12 if s < 0.6e-9 else 100e-12 + height) + 1e3 * l
+
+    result = characterize_arc(FakePool(step, transition=plane), measurer(), arc(()), SLEWS, LOADS, BOUND,
+                              log=lambda _: None)
+    assert result.miss.startswith("A->Y rise delay")
+    assert "worst of 2 tables" in result.miss
+
+
+def test_the_ramp_follows_the_thresholds_of_its_own_edge():
+    from utsens.characterize import Measurer
+
+    header = SimpleNamespace(slew_lower_rise=20.0, slew_upper_rise=80.0, slew_lower_fall=10.0,
+                             slew_upper_fall=90.0, slew_derate=1.0)
+    subckt = SimpleNamespace(inputs=["A"], outputs=["Y"])
+    ramps = Measurer("fake_cell", header, SimpleNamespace(vdd=1.2), "", subckt)
+    assert ramps.ramp(60e-12, "rise") == pytest.approx(100e-12)   # 60 ps over 60% of the swing
+    assert ramps.ramp(60e-12, "fall") == pytest.approx(75e-12)    # 60 ps over 80% of the swing

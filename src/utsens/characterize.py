@@ -138,13 +138,16 @@ class Measurer:
         self.phases = {}
         self.steps = STEPS
 
-    def ramp(self, slew):
+    def ramp(self, slew, edge):
         h = self.header
-        span = (h.slew_upper_rise - h.slew_lower_rise) / 100
+        if edge == "rise":
+            span = (h.slew_upper_rise - h.slew_lower_rise) / 100
+        else:
+            span = (h.slew_upper_fall - h.slew_lower_fall) / 100
         return slew * h.slew_derate / span
 
     def window(self, stimulus):
-        ramp = self.ramp(stimulus.slew)
+        ramp = self.ramp(stimulus.slew, stimulus.input_edge)
         return 0.5 * ramp + 3 * WINDOW_RESISTANCE * (stimulus.load + 5e-15) + 50e-12
 
     def _sources(self, stimulus, ramp):
@@ -165,7 +168,7 @@ class Measurer:
     def job(self, stimulus, attempt=0, charge=False):
         h = self.header
         vdd = self.corner.vdd
-        ramp = self.ramp(stimulus.slew)
+        ramp = self.ramp(stimulus.slew, stimulus.input_edge)
         stop = RAMP_START + ramp + self.window(stimulus) * 2 ** attempt
         step = stop / self.steps
         commands = [f"alter c_{output.lower()} = {stimulus.load:.6g}" for output in self.outputs
@@ -295,7 +298,7 @@ def characterize_arc(pool, measurer, arc, slews, loads, bound, log=print):
                 for axis, interval, s, l in probes:
                     simulated = measured[_stimulus(arc, vector, edge, s, l)][table]
                     error = bilinear(slews, loads, values, s, l) - simulated
-                    if worst is None or _excess(error, simulated, bound) > _excess(*worst[:2], bound):
+                    if worst is None or excess(error, simulated, bound) > excess(*worst[:2], bound):
                         worst = (error, simulated, s, l)
                     if not bound.half().allows(error, simulated):
                         (split_slews if axis == "slew" else split_loads).add(interval)
@@ -316,12 +319,13 @@ def characterize_arc(pool, measurer, arc, slews, loads, bound, log=print):
             break
 
     result.slews, result.loads = tuple(slews), tuple(loads)
-    for (edge, table), (error, simulated, s, l) in result.probe_error.items():
-        if not bound.allows(error, simulated):
-            result.miss = (f"{arc.input}->{arc.output} {edge} {table}: bilinear misses ngspice by "
+    missed = [(key, worst) for key, worst in result.probe_error.items() if not bound.allows(*worst[:2])]
+    if missed:
+        (edge, table), (error, simulated, s, l) = max(missed, key=lambda item: excess(*item[1][:2], bound))
+        result.miss = (f"{arc.input}->{arc.output} {edge} {table}: bilinear misses ngspice by "
                            f"{error * 1e12:+.2f} ps ({100 * error / simulated:+.1f}%) at "
                            f"{s * 1e9:.4g} ns, {l * 1e15:.4g} fF after {result.rounds} rounds "
-                           f"({len(slews)}x{len(loads)})")
+                           f"({len(slews)}x{len(loads)}), worst of {len(missed)} tables out of bound")
     if result.miss:
         log(f"miss: {measurer.cell} {result.miss}")
         return result
@@ -338,7 +342,7 @@ def characterize_arc(pool, measurer, arc, slews, loads, bound, log=print):
     return result
 
 
-def _excess(error, reference, bound):
+def excess(error, reference, bound):
     return abs(error) / max(bound.percent / 100 * abs(reference), bound.seconds)
 
 
@@ -392,15 +396,17 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
     if kept:
         outputs = []
         for output in logic.outputs:
-            timings = []
-            largest = 0.0
-            for result in (r for r in kept if r.arc.output == output):
-                largest = max(largest, result.loads[-1])
-                timings.extend(_timing_groups(result))
+            ours = [r for r in kept if r.arc.output == output]
+            if not ours:
+                misses.append(f"{cell}: left out, every arc to {output} misses")
+                break
+            timings = [group for r in ours for group in _timing_groups(r)]
+            largest = max(r.loads[-1] for r in ours)
             outputs.append(OutputPin(output, logic.functions[output], largest, timings))
-        inputs = [InputPin(pin, capacitances[(pin, "rise")], capacitances[(pin, "fall")])
-                  for pin in logic.inputs]
-        model = CellModel(cell, area, inputs, outputs)
+        else:
+            inputs = [InputPin(pin, capacitances[(pin, "rise")], capacitances[(pin, "fall")])
+                      for pin in logic.inputs]
+            model = CellModel(cell, area, inputs, outputs)
     else:
         misses.append(f"{cell}: left out, every arc misses")
     return CellResult(cell, model, results, capacitances, misses, measurer.runs, dict(measurer.phases))

@@ -71,7 +71,7 @@ def liberty(args):
             misses.extend(result.misses)
             if result.model:
                 models.append(result.model)
-            _print_cell(result)
+            _print_cell(result, bound)
         simulated, cached = pool.simulated, pool.cached
 
     output = Path(args.output)
@@ -101,10 +101,12 @@ def _cache(args, pdk_root):
     return Cache(Path(args.cache), kit.spiceinit(), pdk_root, kit.KIT, batch_version())
 
 
-def _print_cell(result):
+def _print_cell(result, bound):
+    from .characterize import excess
+
     for arc_result in result.arcs:
         arc = arc_result.arc
-        worst = max(abs(e) / max(0.05 * abs(r), 2e-12) for e, r, _, _ in arc_result.probe_error.values())
+        worst = max(excess(error, reference, bound) for error, reference, _, _ in arc_result.probe_error.values())
         state = "MISS" if arc_result.miss else "kept"
         print(f"{result.cell} {arc.input}->{arc.output} {arc.sense}: {len(arc.vectors)} vectors, "
               f"grid {len(arc_result.slews)}x{len(arc_result.loads)} after {arc_result.rounds} rounds, "
