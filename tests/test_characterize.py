@@ -10,11 +10,11 @@ from pathlib import Path
 import pytest
 
 from utsens import cli, kit, logic, netlist
-from utsens.characterize import (EDGES, Measurer, Stimulus, input_edge, pin_capacitances,
-                                 render_circuit, run_stimuli)
+from utsens.capacitance import pin_capacitances
 from utsens.measure import RunError
 from utsens.spice.cache import Cache, batch_version
 from utsens.spice.pool import Pool
+from utsens.timing import EDGES, Measurer, Stimulus, input_edge, render_circuit, run_stimuli
 
 CASES = Path(__file__).parent / "cases"
 CORNER = kit.CORNERS["tt"]
@@ -71,7 +71,7 @@ def test_replay_of_a_nand4_point_agrees_with_the_pool(tmp_path, library, capsys)
     stimulus = Stimulus("A", input_edge(vector, "fall"), vector.side, "Y", "fall", slews[3], loads[3])
     cache = Cache(tmp_path / "cache", kit.spiceinit(), PDK_ROOT, kit.KIT, batch_version())
     with Pool(1, tmp_path / "run", cache, PDK_ROOT) as pool:
-        job = measurer.job(stimulus)
+        job = measurer.job(stimulus, *measurer.spans(stimulus)[0])
         outcome = pool.run([job])[0]
     assert outcome.values is not None
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from utsens.characterize import Bound, bilinear, initial_loads, midpoint, probe_points
+from utsens.refinement import Bound, bilinear, initial_loads, intervals, lines, midpoint, probes_of
 
 SLEWS = (1.0, 2.0, 4.0)
 LOADS = (10.0, 20.0, 50.0)
@@ -59,20 +59,28 @@ def test_three_log_spaced_loads_in_the_first_interval():
     assert max(ratios) == pytest.approx(min(ratios))
 
 
-def test_load_midpoint_is_logarithmic_and_slew_midpoint_linear():
-    assert midpoint((1.0, 100.0), 0, True) == pytest.approx(10.0)
-    assert midpoint((1.0, 100.0), 0, False) == pytest.approx(50.5)
+def test_the_midpoint_is_linear_on_both_axes():
+    # the table is read between points by linear interpolation in either index
+    assert midpoint(1.0, 100.0) == pytest.approx(50.5)
+    assert midpoint(100.0, 1.0) == pytest.approx(50.5)
 
 
-def test_probes_lie_on_one_grid_line_each():
-    probes = probe_points(SLEWS, LOADS)
-    # 3 slew lines x 2 load intervals x 3 + 3 load lines x 2 slew intervals x 3
-    assert len(probes) == 36
-    for axis, interval, s, l in probes:
-        if axis == "load":
-            assert s in SLEWS and LOADS[interval] < l < LOADS[interval + 1]
+def test_probes_lie_in_the_middle_of_an_interval_on_one_grid_line_each():
+    probes = probes_of(lines(SLEWS), lines(LOADS), intervals(SLEWS), intervals(LOADS))
+    # 3 slew lines x 2 load intervals + 3 load lines x 2 slew intervals
+    assert len(probes) == 12
+    for probe in probes:
+        if probe.axis == "load":
+            assert probe.slew in SLEWS and probe.load == (probe.low + probe.high) / 2
+            assert (probe.low, probe.high) in intervals(LOADS)
         else:
-            assert l in LOADS and SLEWS[interval] < s < SLEWS[interval + 1]
+            assert probe.load in LOADS and probe.slew == (probe.low + probe.high) / 2
+            assert (probe.low, probe.high) in intervals(SLEWS)
+
+
+def test_the_probed_lines_are_the_edges_and_the_middle():
+    assert lines((1.0, 2.0, 4.0, 8.0)) == (1.0, 4.0, 8.0)
+    assert lines((1.0, 2.0)) == (1.0, 2.0)
 
 
 def test_bound_is_the_larger_of_percent_and_picoseconds():

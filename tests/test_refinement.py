@@ -3,7 +3,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from utsens.characterize import MAX_AXIS_POINTS, Bound, characterize_arc
+from utsens.characterize import characterize_arc
+from utsens.refinement import MAX_AXIS_POINTS, Bound
 
 BOUND = Bound(5.0, 2e-12)
 SLEWS = (20e-12, 200e-12, 1e-9, 2.5e-9)
@@ -22,13 +23,17 @@ class FakePool:
         self.runs += len(jobs)
         return [SimpleNamespace(key="fake", error=None,
                                 values={"delay": self.delay(j.slew, j.load, j.output_edge, j.side),
-                                        "transition": self.transition(j.slew, j.load, j.output_edge, j.side)})
+                                        "transition": self.transition(j.slew, j.load, j.output_edge, j.side),
+                                        "finish": 1e-9})
                 for j in jobs]
 
 
 def measurer():
-    return SimpleNamespace(cell="fake_cell", memo={}, runs=0, phases={}, header=SimpleNamespace(slew_derate=1.0),
-                           corner=SimpleNamespace(vdd=1.2), job=lambda stimulus, attempt, charge: stimulus)
+    return SimpleNamespace(cell="fake_cell", memo={}, keys={}, runs=0, phases={},
+                           header=SimpleNamespace(slew_derate=1.0), corner=SimpleNamespace(vdd=1.2),
+                           spans=lambda stimulus, charge: [(1e-9, 1e-9)],
+                           job=lambda stimulus, span, step_span, charge: stimulus,
+                           record=lambda stimulus, finish: None)
 
 
 def arc(*sides):
@@ -104,7 +109,7 @@ def test_a_miss_names_the_worst_table_whatever_its_order():
 
 
 def test_the_ramp_follows_the_thresholds_of_its_own_edge():
-    from utsens.characterize import Measurer
+    from utsens.timing import Measurer
 
     header = SimpleNamespace(slew_lower_rise=20.0, slew_upper_rise=80.0, slew_lower_fall=10.0,
                              slew_upper_fall=90.0, slew_derate=1.0)

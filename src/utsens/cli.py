@@ -44,15 +44,56 @@ def discover(args):
 
 # LIBERTY
 
-def liberty(args):
+class PrepareError(RuntimeError):
+    pass
+
+
+def _prepare(cells, corner, output):
+    """Everything that can fail before the first run: each cell is in the kit's
+    netlist, Liberty and LEF, its logic derives, and the library has a plain name."""
     from . import kit, logic, netlist
-    from .characterize import Bound, characterize_cell
+    from .liberty.writer import plain_name
+
+    problems = []
+    if not plain_name(output.stem):
+        problems.append(f"library name {output.stem!r}, taken from {output}, is not a plain name "
+                        f"(a letter or _, then letters, digits and _)")
+    library = kit.KitLibrary.read(kit.liberty_path(corner))
+    subckts = netlist.parse(kit.spice_netlist())
+    prepared = []
+    for cell in cells:
+        absent = [where for where, names in (("the kit SPICE netlist", subckts), ("the kit Liberty",
+                                                                                  library.cell_names))
+                  if cell not in names]
+        if absent:
+            problems.append(f"{cell} is not in {' or '.join(absent)}")
+            continue
+        try:
+            derived = logic.analyse(subckts[cell])
+            kit_cell = library.cell(cell)
+            for output_pin in derived.outputs:
+                kit_cell.indices(output_pin)
+            area = kit.lef_area(cell)
+        except (kit.KitError, logic.LogicError) as error:
+            problems.append(f"{cell}: {error}")
+            continue
+        prepared.append((cell, subckts[cell], derived, kit_cell, area))
+    if problems:
+        raise PrepareError("nothing was simulated, because:\n  " + "\n  ".join(problems))
+    return library, prepared
+
+
+def liberty(args):
+    from . import kit
+    from .characterize import characterize_cell
     from .liberty.writer import write_library
+    from .refinement import Bound
     from .spice.pool import Pool
 
     corner = kit.CORNERS[args.corner]
     cells = _cells(args.cells)
-    library = kit.KitLibrary.read(kit.liberty_path(corner))
+    output = Path(args.output)
+    library, prepared = _prepare(cells, corner, output)
     bound = Bound(*ARC_BOUND)
     pdk_root = os.environ.get("PDK_ROOT") or str(kit.kit_root().parent)
     started = time.monotonic()
@@ -60,11 +101,9 @@ def liberty(args):
     with Pool(args.jobs, Path(args.run_dir), None if args.no_cache else _cache(args, pdk_root),
               pdk_root, kit.KIT, progress="ngspice runs" if sys.stderr.isatty() else None) as pool:
         models, misses, runs, phases = [], [], 0, {}
-        for cell in cells:
-            subckt = netlist.read_cell(kit.spice_netlist(), cell)
-            derived = logic.analyse(subckt)
-            result = characterize_cell(pool, cell, subckt, derived, library.cell(cell), library.header,
-                                       corner, bound, kit.lef_area(cell))
+        for cell, subckt, derived, kit_cell, area in prepared:
+            result = characterize_cell(pool, cell, subckt, derived, kit_cell, library.header,
+                                       corner, bound, area)
             runs += result.runs
             for phase, count in result.phases.items():
                 phases[phase] = phases.get(phase, 0) + count
@@ -74,7 +113,6 @@ def liberty(args):
             _print_cell(result, bound)
         simulated, cached = pool.simulated, pool.cached
 
-    output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     command = "utsens " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     write_library(output, output.stem, library.header, models, command)
@@ -102,14 +140,15 @@ def _cache(args, pdk_root):
 
 
 def _print_cell(result, bound):
-    from .characterize import excess
+    from .refinement import excess
 
     for arc_result in result.arcs:
         arc = arc_result.arc
         worst = max(excess(error, reference, bound) for error, reference, _, _ in arc_result.probe_error.values())
         state = "MISS" if arc_result.miss else "kept"
         print(f"{result.cell} {arc.input}->{arc.output} {arc.sense}: {len(arc.vectors)} vectors, "
-              f"grid {len(arc_result.slews)}x{len(arc_result.loads)} after {arc_result.rounds} rounds, "
+              f"grid {len(arc_result.slews)}x{len(arc_result.loads)} after {arc_result.rounds} rounds "
+              f"and {arc_result.probes} probes, "
               f"worst probe {worst:.2f} of the bound, {state}")
     for (pin, edge), value in sorted(result.capacitances.items()):
         print(f"{result.cell} {pin} {edge}_capacitance {value * 1e15:.4f} fF")
@@ -189,7 +228,7 @@ def main(argv=None):
     command.set_defaults(handler=pending)
 
     args = parser.parse_args(argv)
-    from .characterize import CharacterizationError
+    from .timing import CharacterizationError
     from .kit import KitError
     from .liberty.reader import LibertyError
     from .liberty.writer import LibertyWriteError
@@ -206,7 +245,7 @@ def main(argv=None):
         print(f"utsens: run failed{hash_note}: {error}", file=sys.stderr)
         return 2
     except (CharacterizationError, KitError, LibertyError, LibertyWriteError, LogicError, NetlistError,
-            PendingError, PickError, SwitchError) as error:
+            PendingError, PickError, PrepareError, SwitchError) as error:
         print(f"utsens: {error}", file=sys.stderr)
         return 2
 

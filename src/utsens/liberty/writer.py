@@ -101,8 +101,12 @@ def _quoted(text: str, what: str) -> str:
     return f'"{text}"'
 
 
+def plain_name(text: str) -> bool:
+    return bool(_NAME.fullmatch(text))
+
+
 def _name(text: str, what: str) -> str:
-    if not _NAME.fullmatch(text):
+    if not plain_name(text):
         raise LibertyWriteError(f"{what}: {text!r} is not a plain name")
     return text
 

@@ -1,0 +1,26 @@
+from .measure import RunError
+from .timing import EDGES, Stimulus, run_stimuli
+
+
+def pin_capacitances(pool, measurer, arcs_by_pin, slews, loads):
+    """Charge over swing at the middle slew and load, side inputs at the
+    slowest vector of the pin's arc."""
+    slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
+    stimuli = {}
+    for pin, (arc, vector) in arcs_by_pin.items():
+        for edge in EDGES:
+            output_edge = edge if vector.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+            stimuli[(pin, edge)] = Stimulus(pin, edge, vector.side, arc.output, output_edge, slew, load)
+    measured = run_stimuli(pool, measurer, list(stimuli.values()), charge=True, phase="capacitance")
+    return {key: capacitance(measured[stimulus]["charge"], stimulus, measurer.corner.vdd,
+                             measurer.keys[(stimulus, True)])
+            for key, stimulus in stimuli.items()}
+
+
+def capacitance(charge, stimulus, vdd, key):
+    # The source current is negative while it charges the pin, so a rising edge draws negative charge
+    sign = -1 if stimulus.input_edge == "rise" else 1
+    value = sign * charge / vdd
+    if not value > 0:
+        raise RunError(f"charge {charge:g} C has the wrong sign for a {stimulus.input_edge} edge", key)
+    return value

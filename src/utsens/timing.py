@@ -1,0 +1,228 @@
+import math
+from dataclasses import dataclass, replace
+from importlib import resources
+from string import Template
+
+from .measure import RunError
+from .spice.pool import Job
+
+EDGES = ("rise", "fall")
+TABLES = ("delay", "transition")
+RETRIES = 3
+RAMP_START = 10e-12       # the DC state holds until here
+STEPS = 1000              # maximum step is the fallback stop time over this
+WINDOW_RESISTANCE = 10e3  # ohms, a generous output resistance for the fallback window
+WINDOW_MARGIN = 1.3       # on the finish predicted from a neighbouring point
+
+
+class CharacterizationError(RuntimeError):
+    pass
+
+
+# DECKS
+
+def _template(name):
+    return Template(resources.files("utsens.decks").joinpath(name).read_text())
+
+
+def render_circuit(cell, subckt, corner):
+    inputs = list(subckt.inputs)
+    sources = "\n".join(f"v_{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in inputs)
+    loads = "\n".join(f"c_{pin.lower()} {pin} 0 1f" for pin in subckt.outputs)
+    return _template("arc.sp").substitute(
+        cell=cell, corner=corner.name, section=corner.models_section,
+        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.text.strip(),
+        sources=sources, ports=" ".join(subckt.ports), loads=loads)
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    """One edge of one input with the side inputs held, into one load."""
+    pin: str
+    input_edge: str
+    side: tuple[tuple[str, int], ...]
+    output: str
+    output_edge: str
+    slew: float
+    load: float
+
+    @property
+    def family(self):
+        return replace(self, slew=0.0, load=0.0)
+
+
+def input_edge(vector, output_edge):
+    if vector.sense == "positive_unate":
+        return output_edge
+    return "fall" if output_edge == "rise" else "rise"
+
+
+# WINDOWS
+
+@dataclass(frozen=True)
+class Hint:
+    """What a measured point tells its neighbours: where its output finished,
+    as a share of its own fallback span."""
+    slew: float
+    load: float
+    share: float
+
+
+def nearest_hint(hints, slew, load):
+    # Ties go to the hint recorded first, so the window never depends on hashing
+    best, best_distance = None, math.inf
+    for hint in hints:
+        distance = math.log(hint.slew / slew) ** 2 + math.log(hint.load / load) ** 2
+        if distance < best_distance:
+            best, best_distance = hint, distance
+    return best
+
+
+class Measurer:
+    """Turns stimuli into ngspice jobs with the kit's thresholds."""
+
+    def __init__(self, cell, header, corner, circuit, subckt):
+        self.cell = cell
+        self.header = header
+        self.corner = corner
+        self.circuit = circuit
+        self.inputs = list(subckt.inputs)
+        self.outputs = list(subckt.outputs)
+        self.memo = {}
+        self.hints = {}          # stimulus family -> [Hint]
+        self.keys = {}           # (stimulus, charge) -> deck hash of the run that measured it
+        self.runs = 0
+        self.phases = {}
+        self.steps = STEPS
+
+    def ramp(self, slew, edge):
+        h = self.header
+        if edge == "rise":
+            span = (h.slew_upper_rise - h.slew_lower_rise) / 100
+        else:
+            span = (h.slew_upper_fall - h.slew_lower_fall) / 100
+        return slew * h.slew_derate / span
+
+    def window(self, stimulus):
+        ramp = self.ramp(stimulus.slew, stimulus.input_edge)
+        return 0.5 * ramp + 3 * WINDOW_RESISTANCE * (stimulus.load + 5e-15) + 50e-12
+
+    def fallback_span(self, stimulus):
+        return self.ramp(stimulus.slew, stimulus.input_edge) + self.window(stimulus)
+
+    def predicted_span(self, stimulus):
+        """Run time after the ramp starts, from the nearest measured point of the
+        same family, or None when there is none."""
+        hint = nearest_hint(self.hints.get(stimulus.family, ()), stimulus.slew, stimulus.load)
+        if hint is None:
+            return None
+        ramp = self.ramp(stimulus.slew, stimulus.input_edge)
+        return max(ramp, WINDOW_MARGIN * hint.share * self.fallback_span(stimulus))
+
+    def record(self, stimulus, finish):
+        share = (finish - RAMP_START) / self.fallback_span(stimulus)
+        if not 0 < share < math.inf:
+            raise RunError(f"output finished at {finish:g} s, before the ramp of {stimulus} started")
+        self.hints.setdefault(stimulus.family, []).append(Hint(stimulus.slew, stimulus.load, share))
+
+    def spans(self, stimulus, charge=False):
+        """The tries of one point, each a run time after the ramp starts and the span
+        that sets its maximum step. A point with a measured neighbour first tries the
+        predicted span at the step of the fallback. Then come the fallback window and
+        its doublings. The charge integral runs to the stop time, so it always takes
+        the fallback."""
+        ramp = self.ramp(stimulus.slew, stimulus.input_edge)
+        ladder = [ramp + self.window(stimulus) * 2 ** attempt for attempt in range(RETRIES + 1)]
+        tries = [(span, span) for span in ladder]
+        predicted = None if charge else self.predicted_span(stimulus)
+        if predicted is not None:
+            tries.insert(0, (predicted, ladder[0]))
+        return tries
+
+    def _sources(self, stimulus, ramp):
+        vdd = self.corner.vdd
+        side = dict(stimulus.side)
+        lines = []
+        for pin in self.inputs:
+            if pin == stimulus.pin:
+                start, end = (0.0, vdd) if stimulus.input_edge == "rise" else (vdd, 0.0)
+            elif pin in side:
+                start = end = vdd * side[pin]
+            else:
+                raise CharacterizationError(f"input {pin} has no value in {stimulus}")
+            lines.append(f"alter @v_{pin.lower()}[pwl] = [ 0 {start:g} {RAMP_START:.6g} {start:g} "
+                         f"{RAMP_START + ramp:.6g} {end:g} ]")
+        return lines
+
+    def job(self, stimulus, span, step_span, charge=False):
+        """One run that stops span after the ramp starts. Its maximum step is
+        step_span over the step count, so a shorter span keeps the step."""
+        h = self.header
+        vdd = self.corner.vdd
+        ramp = self.ramp(stimulus.slew, stimulus.input_edge)
+        stop = RAMP_START + span
+        step = (RAMP_START + step_span) / self.steps
+        commands = [f"alter c_{output.lower()} = {stimulus.load:.6g}" for output in self.outputs
+                    if output == stimulus.output]
+        commands += [f"alter c_{output.lower()} = 1e-15" for output in self.outputs
+                     if output != stimulus.output]
+        commands += self._sources(stimulus, ramp)
+        commands.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
+
+        # threshold crossings
+        pin, out = stimulus.pin.lower(), stimulus.output.lower()
+        in_dir = "rise" if stimulus.input_edge == "rise" else "fall"
+        out_dir = "rise" if stimulus.output_edge == "rise" else "fall"
+        in_pct = h.input_threshold_rise if in_dir == "rise" else h.input_threshold_fall
+        out_pct = h.output_threshold_rise if out_dir == "rise" else h.output_threshold_fall
+        if out_dir == "rise":
+            first, second = h.slew_lower_rise, h.slew_upper_rise
+        else:
+            first, second = h.slew_upper_fall, h.slew_lower_fall
+        commands.append(f"meas tran delay trig v({pin}) val={vdd * in_pct / 100:.6g} {in_dir}=1 "
+                        f"targ v({out}) val={vdd * out_pct / 100:.6g} {out_dir}=LAST")
+        commands.append(f"meas tran transition trig v({out}) val={vdd * first / 100:.6g} {out_dir}=LAST "
+                        f"targ v({out}) val={vdd * second / 100:.6g} {out_dir}=LAST")
+        commands.append(f"meas tran finish when v({out})={vdd * second / 100:.6g} {out_dir}=LAST")
+        measures = ["delay", "transition", "finish"]
+        if charge:
+            commands.append(f"meas tran charge integ i(v_{pin}) from={RAMP_START:.6g} to={stop:.6g}")
+            measures.append("charge")
+        return Job(self.circuit, tuple(commands), tuple(measures))
+
+
+def run_stimuli(pool, measurer, stimuli, charge=False, phase="other"):
+    """Runs every stimulus down its tries until its output crosses. A run that
+    fails for any other reason stops the command."""
+    results = {s: measurer.memo[(s, charge)] for s in stimuli if (s, charge) in measurer.memo}
+    pending = [s for s in dict.fromkeys(stimuli) if s not in results]
+    tries = {s: measurer.spans(s, charge) for s in pending}
+    attempt = dict.fromkeys(pending, 0)
+    while pending:
+        jobs = [measurer.job(s, *tries[s][attempt[s]], charge=charge) for s in pending]
+        outcomes = pool.run(jobs)
+        failed = []
+        for stimulus, outcome in zip(pending, outcomes):
+            if outcome.values is None:
+                failed.append((stimulus, outcome))
+                continue
+            values = dict(outcome.values)
+            values["transition"] /= measurer.header.slew_derate
+            if not charge:
+                measurer.record(stimulus, values["finish"])
+            results[stimulus] = values
+            measurer.memo[(stimulus, charge)] = values
+            measurer.keys[(stimulus, charge)] = outcome.key
+        measurer.runs += len(pending)
+        measurer.phases[phase] = measurer.phases.get(phase, 0) + len(pending)
+
+        # retries
+        for stimulus, _ in failed:
+            attempt[stimulus] += 1
+        exhausted = [(s, outcome) for s, outcome in failed if attempt[s] == len(tries[s])]
+        if exhausted:
+            stimulus, outcome = exhausted[0]
+            raise RunError(f"{len(exhausted)} runs never crossed their thresholds after {RETRIES} longer "
+                           f"windows, first {stimulus}: {outcome.error}", outcome.key)
+        pending = [stimulus for stimulus, _ in failed]
+    return results
