@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import os
 import re
@@ -14,7 +15,7 @@ from utsens.capacitance import pin_capacitances
 from utsens.measure import RunError
 from utsens.spice.cache import Cache, batch_version
 from utsens.spice.pool import Pool
-from utsens.timing import EDGES, Measurer, Stimulus, input_edge, render_circuit, run_stimuli
+from utsens.timing import EDGES, RETRIES, Measurer, Stimulus, input_edge, render_circuit, run_stimuli
 
 CASES = Path(__file__).parent / "cases"
 CORNER = kit.CORNERS["tt"]
@@ -58,6 +59,45 @@ def test_halving_the_step_moves_delay_and_slew_under_a_fifth_of_a_picosecond(tmp
             print(f"{cell} {stimulus.output_edge} {stimulus.slew:.4g} s {stimulus.load:.4g} F {name}: "
                   f"{moved * 1e12:.3f} ps")
             assert moved < 0.2e-12
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("cell", ["sg13g2_inv_1", "sg13g2_a221oi_1"])
+def test_a_window_from_a_neighbour_keeps_delay_and_slew_and_its_step_halves_cleanly(tmp_path, library, cell):
+    _, derived, fallback = cell_setup(cell, library)
+    arc = derived.arcs[-1]
+    vector = arc.vectors[0]
+    slews, loads = library.cell(cell).indices(arc.output)
+
+    def stimuli(points):
+        return [Stimulus(arc.input, input_edge(vector, edge), vector.side, arc.output, edge, slew, load)
+                for edge in EDGES for slew, load in points]
+
+    corners = stimuli([(slews[0], loads[0]), (slews[-1], loads[-1])])
+    neighbours = stimuli([(slews[1], loads[1]), (slews[-2], loads[-2])])
+    with Pool(2, tmp_path / "run", None, PDK_ROOT) as pool:
+        plain = run_stimuli(pool, fallback, corners)
+
+        # windows from the neighbouring grid points
+        _, _, windowed = cell_setup(cell, library)
+        run_stimuli(pool, windowed, neighbours)
+        _, _, finer = cell_setup(cell, library)
+        finer.hints = copy.deepcopy(windowed.hints)
+        finer.steps = 2 * windowed.steps
+        for stimulus in corners:
+            tries = windowed.spans(stimulus)
+            assert len(tries) == RETRIES + 2 and tries[0][0] < tries[1][0]
+        windows = run_stimuli(pool, windowed, corners)
+        fine = run_stimuli(pool, finer, corners)
+    assert windowed.runs == len(neighbours) + len(corners)
+
+    for stimulus in corners:
+        for name in ("delay", "transition"):
+            moved = abs(windows[stimulus][name] - plain[stimulus][name])
+            halved = abs(fine[stimulus][name] - windows[stimulus][name])
+            print(f"{cell} {stimulus.output_edge} {stimulus.slew:.4g} s {stimulus.load:.4g} F {name}: "
+                  f"{moved * 1e12:.3f} ps from the fallback, {halved * 1e12:.3f} ps from a halved step")
+            assert moved < 0.2e-12 and halved < 0.2e-12
 
 
 # SECOND SIMULATIONS

@@ -37,3 +37,43 @@ def test_pending_fails_on_an_accuracy_row(tmp_path):
 def test_check_default_fails_on_a_library_without_cells(capsys):
     assert cli.main(["check-default", str(CASES / "liberty_empty.lib")]) == 1
     assert "holds no cell" in capsys.readouterr().out
+
+
+# CHECKS BEFORE THE FIRST RUN
+def liberty_without_runs(monkeypatch, tmp_path, cells, output):
+    import utsens.characterize
+
+    def never(*args, **kwargs):
+        raise AssertionError("a cell was characterised before every cell was checked")
+
+    monkeypatch.setattr(utsens.characterize, "characterize_cell", never)
+    listing = tmp_path / "cells.txt"
+    listing.write_text("\n".join(cells) + "\n")
+    return cli.main(["liberty", "--cells", str(listing), "-o", str(tmp_path / output), "-j", "1",
+                     "--run-dir", str(tmp_path / "run"), "--cache", str(tmp_path / "cache"),
+                     "--report", str(tmp_path / "report.txt")])
+
+
+def test_a_missing_second_cell_stops_the_command_before_any_run(monkeypatch, tmp_path, capsys):
+    status = liberty_without_runs(monkeypatch, tmp_path, ["sg13g2_inv_1", "sg13g2_nokit_1"], "utsens_tt.lib")
+    printed = capsys.readouterr().err
+    assert status == 2
+    assert "sg13g2_nokit_1 is not in the kit SPICE netlist or the kit Liberty" in printed
+    assert not (tmp_path / "run").exists() and not (tmp_path / "utsens_tt.lib").exists()
+
+
+def test_a_hyphen_in_the_library_name_stops_the_command_before_any_run(monkeypatch, tmp_path, capsys):
+    status = liberty_without_runs(monkeypatch, tmp_path, ["sg13g2_inv_1"], "utsens-tt.lib")
+    printed = capsys.readouterr().err
+    assert status == 2
+    assert "library name 'utsens-tt'" in printed and "not a plain name" in printed
+    assert not (tmp_path / "run").exists()
+
+
+def test_every_problem_is_named_at_once(monkeypatch, tmp_path, capsys):
+    status = liberty_without_runs(monkeypatch, tmp_path, ["sg13g2_nokit_1", "sg13g2_inv_1", "sg13g2_nokit_2"],
+                                  "utsens-tt.lib")
+    printed = capsys.readouterr().err
+    assert status == 2
+    assert "not a plain name" in printed
+    assert "sg13g2_nokit_1 is not" in printed and "sg13g2_nokit_2 is not" in printed

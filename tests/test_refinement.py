@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from utsens.characterize import characterize_arc
-from utsens.refinement import MAX_AXIS_POINTS, Bound
+from utsens.refinement import MAX_AXIS_POINTS, Bound, refine
 
 BOUND = Bound(5.0, 2e-12)
 SLEWS = (20e-12, 200e-12, 1e-9, 2.5e-9)
@@ -18,9 +18,11 @@ class FakePool:
         self.delay = delay
         self.transition = transition or (lambda s, l, edge, side: 2 * delay(s, l, edge, side))
         self.runs = 0
+        self.requested = []
 
     def run(self, jobs):
         self.runs += len(jobs)
+        self.requested += jobs
         return [SimpleNamespace(key="fake", error=None,
                                 values={"delay": self.delay(j.slew, j.load, j.output_edge, j.side),
                                         "transition": self.transition(j.slew, j.load, j.output_edge, j.side),
@@ -117,3 +119,99 @@ def test_the_ramp_follows_the_thresholds_of_its_own_edge():
     ramps = Measurer("fake_cell", header, SimpleNamespace(vdd=1.2), "", subckt)
     assert ramps.ramp(60e-12, "rise") == pytest.approx(100e-12)   # 60 ps over 60% of the swing
     assert ramps.ramp(60e-12, "fall") == pytest.approx(75e-12)    # 60 ps over 80% of the swing
+
+
+# PROBE RULE
+class Recorder:
+    """measure() for refine(): a formula per key, with every request recorded by round."""
+
+    def __init__(self, formula):
+        self.formula = formula
+        self.requests = []
+
+    def __call__(self, points, role):
+        self.requests.append((role, list(points)))
+        return {point: {"delay": self.formula(*point)} for point in points}
+
+    def probes(self):
+        return [points for role, points in self.requests if role == "probe"]
+
+
+def test_the_first_round_probes_every_interval_middle_on_the_edges_and_middle_lines():
+    record = Recorder(lambda s, l: plane(s, l, "", ()))
+    result = refine(record, SLEWS, LOADS, ["delay"], BOUND)
+    assert result.rounds == 1
+    # 3 slew lines x 3 load intervals + 3 load lines x 3 slew intervals
+    assert len(record.probes()[0]) == 18
+    assert (SLEWS[0], (LOADS[0] + LOADS[1]) / 2) in record.probes()[0]
+
+
+def bump(height, low=LOADS[1], high=LOADS[2]):
+    """A parabola on one load interval, height at its middle: one split leaves a
+    quarter of it at the middles of the halves."""
+    def value(s, l):
+        inside = low < l < high
+        return 20e-12 + (4 * height * (l - low) * (high - l) / (high - low) ** 2 if inside else 0.0)
+    return value
+
+
+def test_later_rounds_probe_only_the_halves_of_the_intervals_just_split():
+    record = Recorder(bump(3e-12))
+    result = refine(record, SLEWS, LOADS, ["delay"], BOUND)
+    middle = (LOADS[1] + LOADS[2]) / 2
+    assert result.rounds == 2 and result.loads == tuple(sorted(LOADS + (middle,)))
+    second = record.probes()[1]
+    assert sorted(second) == sorted((s, l) for s in (SLEWS[0], SLEWS[2], SLEWS[3])
+                                    for l in ((LOADS[1] + middle) / 2, (middle + LOADS[2]) / 2))
+
+
+def test_a_split_lands_on_its_probe_so_no_point_runs_twice():
+    def concave(s, l, edge, side):
+        return 5e-12 + 0.2 * s + 40e-12 * math.sqrt(l / 1e-15)
+
+    pool = FakePool(concave)
+    result = characterize_arc(pool, measurer(), arc(()), SLEWS, LOADS, BOUND, log=lambda _: None)
+    assert len(result.loads) > len(LOADS)
+    assert len(pool.requested) == len(set(pool.requested))
+
+
+def test_the_half_bound_splits_just_past_it_and_not_just_short_of_it():
+    middle = (LOADS[1] + LOADS[2]) / 2
+
+    def bump(height):
+        # 20 ps at every point but one probe, where 5% is 1 ps and half the bound is 1 ps
+        return lambda s, l: 20e-12 + (height if l == middle else 0.0)
+
+    under = refine(Recorder(bump(0.99e-12)), SLEWS, LOADS, ["delay"], BOUND)
+    over = refine(Recorder(bump(1.01e-12)), SLEWS, LOADS, ["delay"], BOUND)
+    assert under.loads == LOADS and under.rounds == 1
+    assert middle in over.loads and over.rounds == 2
+
+
+def test_the_last_free_point_of_an_axis_goes_to_the_lowest_interval_that_misses():
+    loads = tuple(1e-15 * 1.4 ** k for k in range(MAX_AXIS_POINTS - 1))
+    low, high = (loads[1] + loads[2]) / 2, (loads[9] + loads[10]) / 2
+
+    def two_bumps(s, l):
+        return 20e-12 + (3e-12 if l in (low, high) else 0.0)
+
+    for order in ((low, high), (high, low)):
+        result = refine(Recorder(two_bumps), SLEWS, loads, ["delay"], BOUND)
+        assert len(result.loads) == MAX_AXIS_POINTS
+        assert low in result.loads and high not in result.loads
+        error, reference, _, load = result.probe_error["delay"]
+        assert load == high and not BOUND.allows(error, reference)
+
+
+def test_a_probe_kept_from_the_first_round_still_counts_at_the_end():
+    first_slew_middle = (SLEWS[0] + SLEWS[1]) / 2
+    load_bump = bump(3e-12)
+
+    def shapes(s, l):
+        # a slew bump under half the bound, and a load bump split once in round 1
+        return load_bump(s, l) + (0.9e-12 if s == first_slew_middle else 0.0)
+
+    result = refine(Recorder(shapes), SLEWS, LOADS, ["delay"], BOUND)
+    assert result.rounds == 2
+    error, _, slew, _ = result.probe_error["delay"]
+    assert slew == first_slew_middle and error == pytest.approx(-0.9e-12)

@@ -1,0 +1,154 @@
+import math
+import re
+from types import SimpleNamespace
+
+import pytest
+
+from utsens.measure import RunError
+from utsens.timing import (RAMP_START, RETRIES, WINDOW_MARGIN, Hint, Measurer, Stimulus, nearest_hint,
+                           run_stimuli)
+
+# 20/80 slew thresholds and no derate, so the full ramp is slew / 0.6
+HEADER = SimpleNamespace(slew_lower_rise=20.0, slew_upper_rise=80.0, slew_lower_fall=20.0, slew_upper_fall=80.0,
+                         slew_derate=1.0, input_threshold_rise=50.0, input_threshold_fall=50.0,
+                         output_threshold_rise=50.0, output_threshold_fall=50.0)
+CORNER = SimpleNamespace(vdd=1.2)
+
+
+def measurer():
+    return Measurer("fake_cell", HEADER, CORNER, "* fake\n.end\n", SimpleNamespace(inputs=["A", "B"], outputs=["Y"]))
+
+
+def stimulus(slew, load, side=(("B", 1),)):
+    return Stimulus("A", "rise", side, "Y", "fall", slew, load)
+
+
+# NEAREST HINT
+def test_the_nearest_hint_is_nearest_in_log_slew_and_log_load_in_either_order():
+    near = Hint(120e-12, 10e-15, 0.3)    # twice the slew
+    far = Hint(60e-12, 40e-15, 0.5)      # four times the load
+    assert nearest_hint([near, far], 60e-12, 10e-15) is near
+    assert nearest_hint([far, near], 60e-12, 10e-15) is near
+
+
+def test_a_tie_goes_to_the_hint_recorded_first():
+    above = Hint(120e-12, 10e-15, 0.3)
+    below = Hint(30e-12, 10e-15, 0.5)
+    assert nearest_hint([above, below], 60e-12, 10e-15) is above
+    assert nearest_hint([below, above], 60e-12, 10e-15) is below
+
+
+def test_no_hint_gives_no_prediction():
+    assert nearest_hint([], 60e-12, 10e-15) is None
+
+
+# SPANS
+def test_without_a_neighbour_the_tries_are_the_fallback_and_its_doublings():
+    m = measurer()
+
+    # ramp 100 ps; window 0.5 * 100 ps + 3 * 10 kOhm * 15 fF + 50 ps = 550 ps
+    tries = m.spans(stimulus(60e-12, 10e-15))
+    assert len(tries) == RETRIES + 1
+    for (span, step_span), expected in zip(tries, (650e-12, 1200e-12, 2300e-12, 4500e-12)):
+        assert span == pytest.approx(expected) and step_span == pytest.approx(expected)
+
+
+def test_a_measured_neighbour_predicts_the_first_try_by_hand():
+    m = measurer()
+
+    # neighbour at 20 fF: fallback span 100 + 50 + 3 * 10 kOhm * 25 fF + 50 = 950 ps, finished 380 ps
+    # after the ramp started, so its share is 0.4
+    m.record(stimulus(60e-12, 20e-15), RAMP_START + 380e-12)
+    tries = m.spans(stimulus(60e-12, 10e-15))
+    assert len(tries) == RETRIES + 2
+    span, step_span = tries[0]
+    assert WINDOW_MARGIN == 1.3
+    assert span == pytest.approx(1.3 * 0.4 * 650e-12)
+    assert step_span == pytest.approx(650e-12)
+    assert tries[1] == pytest.approx((650e-12, 650e-12))
+
+
+def test_a_predicted_span_never_ends_inside_the_ramp():
+    m = measurer()
+    m.record(stimulus(60e-12, 20e-15), RAMP_START + 1e-12)
+    span, _ = m.spans(stimulus(60e-12, 10e-15))[0]
+    assert span == pytest.approx(100e-12)
+
+
+def test_a_neighbour_of_another_side_vector_or_edge_is_not_used():
+    m = measurer()
+    m.record(stimulus(60e-12, 20e-15, side=(("B", 0),)), RAMP_START + 380e-12)
+    m.record(Stimulus("A", "fall", (("B", 1),), "Y", "rise", 60e-12, 20e-15), RAMP_START + 380e-12)
+    assert len(m.spans(stimulus(60e-12, 10e-15))) == RETRIES + 1
+
+
+def test_charge_runs_always_take_the_fallback():
+    m = measurer()
+    m.record(stimulus(60e-12, 20e-15), RAMP_START + 380e-12)
+    assert len(m.spans(stimulus(60e-12, 10e-15), charge=True)) == RETRIES + 1
+
+
+@pytest.mark.parametrize("finish", [RAMP_START, RAMP_START - 1e-12, math.nan, math.inf])
+def test_a_finish_that_is_not_after_the_ramp_start_fails(finish):
+    with pytest.raises(RunError):
+        measurer().record(stimulus(60e-12, 20e-15), finish)
+
+
+def test_a_shorter_span_keeps_the_step_of_the_fallback():
+    job = measurer().job(stimulus(60e-12, 10e-15), 338e-12, 650e-12)
+    tran = next(line for line in job.commands if line.startswith("tran"))
+    step, stop, _, maximum = (float(word) for word in tran.split()[1:])
+    assert stop == pytest.approx(RAMP_START + 338e-12)
+    assert step == maximum == pytest.approx((RAMP_START + 650e-12) / 1000)
+    assert "finish" in job.measures
+    assert any(re.fullmatch(r"meas tran finish when v\(y\)=0\.24 fall=LAST", line) for line in job.commands)
+
+
+# TRIES
+class CrossingPool:
+    """Crosses only when the run lasts longer than the output needs."""
+
+    def __init__(self, needed):
+        self.needed = needed
+        self.stops = []
+
+    def run(self, jobs):
+        outcomes = []
+        for job in jobs:
+            tran = next(line for line in job.commands if line.startswith("tran"))
+            stop = float(tran.split()[2])
+            self.stops.append(stop)
+            if stop < self.needed:
+                outcomes.append(SimpleNamespace(key="k" * 64, values=None, error="no crossing for transition"))
+            else:
+                outcomes.append(SimpleNamespace(key="k" * 64, error=None, values={
+                    "delay": 50e-12, "transition": 40e-12, "finish": self.needed}))
+        return outcomes
+
+
+def test_a_predicted_try_that_never_crosses_falls_back_to_the_old_ladder():
+    m = measurer()
+    m.record(stimulus(60e-12, 20e-15), RAMP_START + 380e-12)
+    pool = CrossingPool(needed=RAMP_START + 500e-12)
+    run_stimuli(pool, m, [stimulus(60e-12, 10e-15)])
+    assert pool.stops == pytest.approx([RAMP_START + 1.3 * 0.4 * 650e-12, RAMP_START + 650e-12])
+    assert m.runs == 2
+
+
+def test_a_point_that_never_crosses_fails_after_every_try():
+    m = measurer()
+    m.record(stimulus(60e-12, 20e-15), RAMP_START + 380e-12)
+    pool = CrossingPool(needed=1.0)
+    with pytest.raises(RunError, match="never crossed"):
+        run_stimuli(pool, m, [stimulus(60e-12, 10e-15)])
+    assert m.runs == RETRIES + 2
+
+
+def test_a_measured_point_becomes_a_hint_for_the_next():
+    m = measurer()
+    pool = CrossingPool(needed=RAMP_START + 300e-12)
+    run_stimuli(pool, m, [stimulus(60e-12, 20e-15)])
+    assert m.hints[stimulus(0, 0).family] == [Hint(60e-12, 20e-15, pytest.approx(300e-12 / 950e-12))]
+    nearer = CrossingPool(needed=RAMP_START + 200e-12)
+    run_stimuli(nearer, m, [stimulus(60e-12, 10e-15)])
+    assert nearer.stops == pytest.approx([RAMP_START + 1.3 * (300 / 950) * 650e-12])
