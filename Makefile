@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-.PHONY: install lib test discover check-default signoff pending check clean
+.PHONY: install lib test discover check-default signoff pending check bench clean
 
 install: $(UTSENS)
 
@@ -53,6 +53,10 @@ check: test
 	$(MAKE) check-default
 	$(MAKE) signoff
 	$(MAKE) pending
+
+# BENCH
+bench: $(UTSENS)
+	$(VENV)/bin/python bench/budget.py -j $(JOBS)
 
 clean:
 	rm -rf build

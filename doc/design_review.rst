@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The switching sets will be chosen from the truth table, keeping only those whose final state gives the required output edge. XNOR2 becomes a test case of ``rank``.
      - pending as ``release1:contamination``
+   * - B1
+     - The output's last crossing lay at a median 40% of the stop time (90th percentile 51%) on the first three cells, yet every run took about 1,000 steps, most of them on a settled output.
+     - high
+     - A point takes its window from the nearest measured point of its family, scaled by the two points' fallback spans with a margin of 1.3, and keeps the fallback's maximum step. The fallback window and its doublings follow when the output has not crossed.
+     - ``tests/test_timing.py``; ``tests/test_characterize.py`` (windowed runs against the fallback and with a halved step at the extreme corners); ``bench/budget.py``
+   * - B2
+     - Refinement took 5,108 of 7,868 runs, most of them probes, three an interval on lines that moved as points were added.
+     - high
+     - One probe at the linear middle of each interval on fixed lines, the split made at the probe, and later rounds probing only the halves of split intervals.
+     - ``tests/test_refinement.py``; signoff's ``arcs`` items between points; ``bench/budget.py``
+   * - B3
+     - A missing second cell in ``--cells``, or a hyphen in the library name taken from ``-o``, was reported only after the earlier cells were simulated.
+     - low
+     - Every cell is looked up in the kit's netlist, Liberty and LEF, its logic derived, and the library name checked before the first run. Every problem is printed at once.
+     - ``tests/test_cli.py``

@@ -10,7 +10,11 @@ The netlist parser reads the CDL and the SPICE netlist. The switch-level evaluat
 
 Each run simulates one edge of one input, with the side inputs held at one vector and one load on the output, from the DC operating point of the before state. The input is a straight ramp whose full swing is the table slew times the slew derate over the share of the swing between the slew thresholds (`slew / 0.6` for this kit). Delay runs from the input's threshold crossing to the output's last crossing, and slew is the output's last lower-to-upper crossing time divided by the derate. The thresholds, derate and units are read from the kit Liberty's header.
 
-The stop time is the ramp plus a window of `0.5 * ramp + 3 * 10 kOhm * (load + 5 fF) + 50 ps`. A run whose output has not crossed is repeated with the window doubled, at most three times, and then fails the command. The maximum step is a thousandth of the stop time with `reltol=1e-3`. Halving it moves delay and slew by less than 0.2 ps at the two extreme grid corners of `sg13g2_inv_1` and `sg13g2_a221oi_1` (`tests/test_characterize.py`).
+The first point of each stimulus family (one input, edge, side vector and output edge) runs with the fallback window. Its stop time is the ramp plus `0.5 * ramp + 3 * 10 kOhm * (load + 5 fF) + 50 ps`, and its maximum step is a thousandth of that stop time, with `reltol=1e-3`. Every run also measures `finish`, the output's last crossing of its far slew threshold. On the first three cells it lies at a median 40% of the fallback stop time (90th percentile 51%), so the fallback spends most of its steps on a settled output.
+
+Every later point of the family takes its window from the nearest point of the family already measured, by distance in log slew and log load. That point's finish, as a share of its own fallback span, is applied to this point's fallback span with a margin of 1.3, and the run never stops inside the input ramp. The maximum step stays the fallback's, so the step where the output moves is the same as before and only the settled tail is cut. A run whose output has not crossed then falls back to the fallback window, which is doubled at most three times before the command fails. Pin-capacitance runs integrate the input's charge to the stop time, so they always take the fallback.
+
+The window depends only on points measured earlier in the same arc, in a fixed order, so a rerun renders the same decks and finds them in the cache. Halving the maximum step moves delay and slew by less than 0.2 ps at the two extreme grid corners of `sg13g2_inv_1` and `sg13g2_a221oi_1`, both with the fallback window and with a window from a neighbouring grid point. At those corners the windowed runs give the fallback's delay and slew to within 0.001 ps (`tests/test_characterize.py`).
 
 Each worker process holds one libngspice with `set num_threads=1`, loads a cell's circuit once, and runs each point by `alter`, `tran` and `meas`, followed by `destroy all`. A run is cached under the SHA-256 of its stand-alone deck, the ngspice version and the digests of `.spiceinit`, every model file reached through `.lib` and `.include`, and every `.osdi` file. `utsens replay HASH` reruns the stand-alone deck in batch ngspice.
 
@@ -18,9 +22,11 @@ Each worker process holds one libngspice with `set num_threads=1`, loads a cell'
 
 The table indices start from the cell's own kit indices, with three log-spaced loads added inside the first load interval. The index is then refined on the slowest vector of each output edge, picked at the reference point (the middle entry of each index).
 
-- Probes lie at a quarter, half and three quarters of each interval, along the four table edges and along the middle row and column. Each probe lies on a grid line of one axis.
-- Where bilinear interpolation misses a probe by more than half the specification's bound for unseen points (2.5% or 1 ps), the midpoint of that interval is added (geometric for loads).
-- Refinement stops when every probe is within half the bound, or when no interval that still misses can be split because its axis holds 16 points. The limit applies to each axis on its own.
+- Probes lie on the four table edges and on the middle row and column of the first index. These lines stay grid lines as points are added. The first round places one probe at the linear middle of every interval along them, which is where a table is read between points.
+- The grid of a round runs before its probes, so every probe has measured neighbours to size its window.
+- Where bilinear interpolation misses a probe by more than half the specification's bound for unseen points (2.5% or 1 ps), the interval is split at the probe. The probe's runs are then points of the grid and are not run again.
+- Later rounds probe only the two halves of each interval just split. An interval that was not split keeps its probe, because interpolation along a grid line depends only on the two points that bound it.
+- Refinement stops when every probe is within half the bound, or when no interval that still misses can be split because its axis holds 16 points. The limit applies to each axis on its own, and the lowest intervals are split first.
 - An arc with a final probe outside the full bound (5% or 2 ps) is left out of the library and printed with its error. A cell is left out only when every arc is.
 
 Every sensitising vector then runs on the final grid and gets its own `when` arc with a matching `sdf_cond`. The default arc takes, separately for each of its four tables, the slowest vector at each point. `utsens check-default` holds every default table of the written library to that rule, because signoff only holds a default arc with `when` twins between its fastest and slowest states.
