@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - Every cell is looked up in the kit's netlist, Liberty and LEF, its logic derived, and the library name checked before the first run. Every problem is printed at once.
      - ``tests/test_cli.py``
+   * - B4
+     - A predicted window can be longer than the fallback. On ``sg13g2_dlygate4sd3_1`` A rising at 18.6 ps and 1 fF the predicted 354.6 ps try failed (the output finished 360.6 ps after the ramp started), and the shorter 276.5 ps fallback was then run and failed too. Four of 232 points of that cell lost a run this way.
+     - low
+     - After a predicted try, only fallback windows that stop later are tried.
+     - ``tests/test_timing.py``
+   * - B5
+     - Probes lie on grid lines, but the largest interpolation errors sit at cell centres. On the final table of ``sg13g2_inv_1`` the worst probe is 0.37 of the bound, and a dense set of 8,016 points (every grid line at 0.05 to 0.9 of each interval, and every cell centre) found 0.69 (rise delay at 1885 ps and 17 fF, -13.1 ps or -3.46%). On ``sg13g2_buf_8`` the figures are 0.47 and 0.63. No dense point was outside 5% or 2 ps on ``sg13g2_inv_1``, ``sg13g2_buf_8`` or ``sg13g2_inv_16``. The rule of a502f42 has the same blind spot.
+     - medium
+     - None yet. The dense set was run once during the review and is not part of the repository. signoff's between-point items cover one cell of each table. The probe report of the library issue must say that its figure is taken on grid lines.
+     - signoff's ``arcs`` items between points (worst 0.525 of the bound)

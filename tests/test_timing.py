@@ -135,6 +135,28 @@ def test_a_predicted_try_that_never_crosses_falls_back_to_the_old_ladder():
     assert m.runs == 2
 
 
+def test_a_failed_predicted_try_skips_every_fallback_that_stops_no_later():
+    m = measurer()
+
+    # share 0.8 predicts 1.3 * 0.8 * 650 ps = 676 ps, past the 650 ps fallback
+    m.record(stimulus(60e-12, 20e-15), RAMP_START + 0.8 * 950e-12)
+    tries = m.spans(stimulus(60e-12, 10e-15))
+    assert [span for span, _ in tries] == pytest.approx([676e-12, 1200e-12, 2300e-12, 4500e-12])
+    assert tries[0][1] == pytest.approx(650e-12)
+    pool = CrossingPool(needed=RAMP_START + 700e-12)
+    run_stimuli(pool, m, [stimulus(60e-12, 10e-15)])
+    assert pool.stops == pytest.approx([RAMP_START + 676e-12, RAMP_START + 1200e-12])
+
+
+def test_a_predicted_try_past_the_last_fallback_is_the_only_try():
+    m = measurer()
+
+    # share 6 ns / 950 ps predicts 1.3 * 6.32 * 650 ps = 5.34 ns, past the 4.5 ns rung
+    m.record(stimulus(60e-12, 20e-15), RAMP_START + 6e-9)
+    tries = m.spans(stimulus(60e-12, 10e-15))
+    assert tries == [(pytest.approx(1.3 * 6e-9 / 950e-12 * 650e-12), pytest.approx(650e-12))]
+
+
 def test_a_point_that_never_crosses_fails_after_every_try():
     m = measurer()
     m.record(stimulus(60e-12, 20e-15), RAMP_START + 380e-12)

@@ -129,15 +129,14 @@ class Measurer:
         """The tries of one point, each a run time after the ramp starts and the span
         that sets its maximum step. A point with a measured neighbour first tries the
         predicted span at the step of the fallback. Then come the fallback window and
-        its doublings. The charge integral runs to the stop time, so it always takes
-        the fallback."""
+        its doublings, less any that would stop no later than the predicted try. The
+        charge integral runs to the stop time, so it always takes the fallback."""
         ramp = self.ramp(stimulus.slew, stimulus.input_edge)
         ladder = [ramp + self.window(stimulus) * 2 ** attempt for attempt in range(RETRIES + 1)]
-        tries = [(span, span) for span in ladder]
         predicted = None if charge else self.predicted_span(stimulus)
-        if predicted is not None:
-            tries.insert(0, (predicted, ladder[0]))
-        return tries
+        if predicted is None:
+            return [(span, span) for span in ladder]
+        return [(predicted, ladder[0])] + [(span, span) for span in ladder if span > predicted]
 
     def _sources(self, stimulus, ramp):
         vdd = self.corner.vdd
@@ -222,7 +221,9 @@ def run_stimuli(pool, measurer, stimuli, charge=False, phase="other"):
         exhausted = [(s, outcome) for s, outcome in failed if attempt[s] == len(tries[s])]
         if exhausted:
             stimulus, outcome = exhausted[0]
-            raise RunError(f"{len(exhausted)} runs never crossed their thresholds after {RETRIES} longer "
-                           f"windows, first {stimulus}: {outcome.error}", outcome.key)
+            longest = tries[stimulus][-1][0]
+            raise RunError(f"{len(exhausted)} runs never crossed their thresholds, first {stimulus} after "
+                           f"{len(tries[stimulus])} tries up to {longest * 1e9:.4g} ns: {outcome.error}",
+                           outcome.key)
         pending = [stimulus for stimulus, _ in failed]
     return results
