@@ -13,6 +13,8 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 
 `JOBS=N` sets the number of ngspice workers (default: every core). `.ci/run` installs what it uses and runs `make check` with an empty HOME.
 
+`make bench` runs the flow of commit a502f42 and the current flow side by side on the first three cells, each from an empty cache, and writes `build/bench/budget.md` with the runs, CPU time and ratios per cell, every point whose delay or slew moved by more than 0.2 ps, and the cost of 40 decks in the worker pool against batch ngspice. It took 8 minutes on 8 workers and is not part of CI.
+
 ## Tools the project needs
 
 | tool | used for |
@@ -32,6 +34,6 @@ utsens check-default build/lib/utsens_tt.lib
 utsens pending signoff/pending
 ```
 
-`discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error.
+`discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error.
 
 The method and the run budget are in `doc/method.md`, and the design review in `doc/design_review.rst`.

@@ -35,25 +35,39 @@ Pin capacitance is the charge drawn from the input's source over its edge, to th
 
 ## Run budget
 
-The figures below are from `utsens liberty --cells cells.txt -j 8` on this machine (8 cores, ngspice-45) for the three cells of this release, `sg13g2_inv_1`, `sg13g2_nand4_1` and `sg13g2_a221oi_1`, with an empty cache.
+`make bench` (`bench/budget.py`) runs the flow of a502f42, checked out beside the work tree with `git worktree`, and the current flow on each of the three cells in turn, every run with an empty cache. The figures below are from `make bench JOBS=8` at 756110d on this machine (8 cores, ngspice-45). A run is a point simulated in ngspice, and CPU is the user and system time of the `utsens liberty` command with its workers.
 
-| step | ngspice runs |
+| cell | arc-vector edges | runs a502f42 | runs now | CPU a502f42 (s) | CPU now (s) | CPU per arc-vector edge now (s) | CPU ratio |
+|---|---|---|---|---|---|---|---|
+| `sg13g2_inv_1` | 2 | 542 | 284 | 49.9 | 17.6 | 8.80 | 0.35 |
+| `sg13g2_nand4_1` | 8 | 2,168 | 1,136 | 540.1 | 186.4 | 23.30 | 0.35 |
+| `sg13g2_a221oi_1` | 42 | 5,062 | 4,036 | 1,442.4 | 701.8 | 16.71 | 0.49 |
+| total | 52 | 7,772 | 5,456 | 2,032.4 | 905.8 | 17.42 | 0.45 |
+
+Of the 4,896 points that both flows ran, none moved in delay or slew (the largest move was 0.000 ps), because a windowed run keeps the fallback's step up to its earlier stop. The written library has the same grids as before, and signoff's `arcs` items give the same figures. The bench also ran 40 fixed decks of `sg13g2_a221oi_1` in one pool worker (0.176 s of CPU each) and in batch ngspice with a model load each (0.415 s each), a ratio of 2.36 with equal delays.
+
+The whole library of the three cells (`utsens liberty --cells cells.txt`, empty cache) splits as follows.
+
+| step | runs |
 |---|---|
 | reference point, every vector and edge | 52 |
-| index refinement on the slowest vectors (grid and probes) | 5,108 |
+| refinement grid on the slowest vectors | 1,604 |
+| refinement probes | 1,092 |
 | remaining vectors on the final grid | 2,688 |
 | pin capacitance | 20 |
-| total | 7,868 |
+| total | 5,456 |
 
-The run took 2,287 s of CPU, about 0.29 s a run including circuit loads, and 327 s of wall time on 8 workers. In `.ci/run` on a clean clone with `JOBS=2`, the same characterisation took 1,212 s of wall time and 2,340 s of CPU, and the whole of `.ci/run` took 21.5 minutes. signoff's own run of the three cells took 8 s of wall time. Refinement is the larger share, so the probe count per arc is where the next cells will need savings before the whole first-release library fits in CI.
+With `-j 8` at c9415ca it took 967 s of CPU and 144 s of wall time. In `.ci/run` on a clean clone at 130f71f with `JOBS=2` it took 783 s of CPU and 410 s of wall time, and the whole of `.ci/run` took 473 s. The flow of a502f42, run again on 8 workers for this comparison, took 1,985 s of CPU and 288 s of wall time. Its own record gives 2,287 s of CPU on 8 workers and 1,212 s of wall time on 2.
+
+Projected at about 269 refinement runs an arc, 84 runs a further vector and edge, and 0.18 s of CPU a run, the nine cells of the first release (23 arcs, 46 arc-vectors) come to about 10,200 runs and 1,800 s of CPU, or 15 minutes on two workers. Three corners make about 5,500 s, or 46 minutes on two workers before rank, effort and timed paths. CI will therefore characterise a fixed sample of cells at the fast and slow corners, and the whole library becomes a release job. Multi-stage cells cost more a run than the three measured here, so the projection is an estimate to be measured again with the whole library.
 
 ## Results
 
-The figures are from signoff's report of the `.ci/run` above.
+The figures are from signoff's report of the `.ci/run` above. They equal those of a502f42, because the tables are the same.
 
 | figure | value |
 |---|---|
 | median error against the kit's tables (`kit_median_error_tt_plain_pct`) | 3.46% |
 | arcs items (delay and slew on and between grid points, pin capacitance) | 290 of 290 pass |
 | worst delay or slew item against ngspice | -2.62% (0.52 of the bound), `sg13g2_a221oi_1` C1 to Y falling, `A1&!A2&B1&!B2`, between points |
-| worst probe miss after refinement, per arc | 0.30 to 0.49 of the bound |
+| worst probe miss after refinement, per arc | 0.30 to 0.49 of the bound, on grid lines (design review row B5) |
