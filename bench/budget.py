@@ -168,33 +168,12 @@ def read_deck(path):
 
 
 # CACHED RESULTS
-RESULT = re.compile(r"\s*(delay|transition)\s*=\s*(\S+).*")
-
 
 @dataclass(frozen=True)
 class Measured:
     delay: float
     slew: float
     key: str
-
-
-def parse_output(text, where="output"):
-    found = {}
-    for line in text.splitlines():
-        match = RESULT.fullmatch(line)
-        if not match:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise BenchError(f"{where}: {name} printed twice")
-        try:
-            found[name] = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{where}: garbled number in {line!r}") from None
-    missing = [name for name in ("delay", "transition") if name not in found]
-    if missing:
-        raise BenchError(f"{where}: no {' or '.join(missing)} line")
-    return found["delay"], found["transition"]
 
 
 @dataclass
@@ -219,7 +198,9 @@ def scan_cache(folder, derate):
         output = path.with_suffix(".out")
         if not output.is_file():
             raise BenchError(f"{path}: no ngspice output beside it")
-        delay, transition = parse_output(output.read_text(), str(output))
+        # the same strict parse that the flow applies to a cached run
+        values = parse_measures(output.read_text().split("\n")[:-1], list(deck.measures), path.stem)
+        delay, transition = values["delay"], values["transition"]
         stamp = (path.stat().st_mtime_ns, path.name)
         found.setdefault(deck.point, []).append((stamp, Measured(delay, transition / derate, path.stem)))
 

@@ -110,3 +110,34 @@ def test_ratio_against_nothing_fails():
     some = budget.Run(points=1, simulated=1, cached=0, cpu=1.0, wall=1.0)
     with pytest.raises(budget.BenchError):
         budget.budget_table([("sg13g2_inv_1", 2, empty, some)])
+
+
+# CACHED RESULTS
+GOOD_OUTPUT = ("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+               "delay               =  6.616850e-11 targ=  9.461850e-11 trig=  2.845000e-11\n"
+               "transition          =  7.409195e-11 targ=  1.368888e-10 trig=  6.279681e-11\n"
+               "finish              =  1.368888e-10\n")
+
+
+def cache_of(tmp_path, output):
+    key = "a" * 64
+    (tmp_path / f"{key}.sp").write_text((CASES / "bench_deck.sp").read_text())
+    (tmp_path / f"{key}.out").write_text(output)
+    return tmp_path
+
+
+def test_a_cached_run_is_read_with_the_flow_s_strict_parse(tmp_path):
+    scan = budget.scan_cache(cache_of(tmp_path, GOOD_OUTPUT), 0.5)
+    (measured,) = scan.points.values()
+    assert measured.delay == pytest.approx(66.1685e-12)
+    assert measured.slew == pytest.approx(2 * 74.09195e-12)
+
+
+@pytest.mark.parametrize("output", [
+    GOOD_OUTPUT.replace("finish              =  1.368888e-10\n", ""),
+    GOOD_OUTPUT + "an unexpected line\n",
+    GOOD_OUTPUT.replace("6.616850e-11 targ", "6.6x6850e-11 targ"),
+])
+def test_a_cached_run_missing_a_measure_or_holding_a_stray_line_fails(tmp_path, output):
+    with pytest.raises(budget.RunError):
+        budget.scan_cache(cache_of(tmp_path, output), 0.5)
