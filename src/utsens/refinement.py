@@ -87,6 +87,13 @@ def intervals(axis):
 
 # REFINEMENT
 
+def split(axis, chosen):
+    """The axis with each chosen interval split at its middle, and the halves."""
+    middles = [midpoint(low, high) for low, high in chosen]
+    halves = [half for (low, high), middle in zip(chosen, middles) for half in ((low, middle), (middle, high))]
+    return sorted(axis + middles), halves
+
+
 @dataclass
 class Refinement:
     slews: tuple
@@ -98,10 +105,11 @@ class Refinement:
 
 def refine(measure, slews, loads, keys, bound):
     """Settles the index of one arc. measure(points, role) returns, for each
-    (slew, load), a value for each key; role is "grid" or "probe". The first round probes the middle of every interval along
-    the table edges and middle lines, and later rounds probe only the halves of the
-    intervals just split. A probe further than half the bound from bilinear
-    interpolation splits its interval at the probe, until an axis holds 16 points."""
+    (slew, load), a value for each key, and role is "grid" or "probe". The first
+    round probes the middle of every interval along the table edges and middle
+    lines, and later rounds probe only the halves of the intervals just split. A
+    probe further than half the bound from bilinear interpolation splits its
+    interval at the probe, until an axis holds 16 points."""
     slews, loads = list(slews), list(loads)
     slew_lines, load_lines = lines(slews), lines(loads)
     result = Refinement(tuple(slews), tuple(loads))
@@ -133,16 +141,10 @@ def refine(measure, slews, loads, keys, bound):
         split_load = split_load[:max(0, MAX_AXIS_POINTS - len(loads))]
         if not split_slew and not split_load:
             break
-        for axis, split, index in (("slew", split_slew, slews), ("load", split_load, loads)):
-            for low, high in split:
-                index.append(midpoint(low, high))
-            index.sort()
+        slews, new_slew = split(slews, split_slew)
+        loads, new_load = split(loads, split_load)
         current = {p: errors for p, errors in current.items()
                    if (p.low, p.high) not in (split_slew if p.axis == "slew" else split_load)}
-        new_slew = [half for low, high in split_slew for half in ((low, midpoint(low, high)),
-                                                                  (midpoint(low, high), high))]
-        new_load = [half for low, high in split_load for half in ((low, midpoint(low, high)),
-                                                                  (midpoint(low, high), high))]
 
     result.slews, result.loads = tuple(slews), tuple(loads)
     for probe, errors in current.items():

@@ -122,7 +122,7 @@ class Measurer:
     def record(self, stimulus, finish):
         share = (finish - RAMP_START) / self.fallback_span(stimulus)
         if not 0 < share < math.inf:
-            raise RunError(f"output finished at {finish:g} s, before the ramp of {stimulus} started")
+            raise RunError(f"output finish {finish:g} s is not a time after the ramp of {stimulus} started")
         self.hints.setdefault(stimulus.family, []).append(Hint(stimulus.slew, stimulus.load, share))
 
     def spans(self, stimulus, charge=False):
