@@ -10,7 +10,7 @@ The netlist parser reads the CDL and the SPICE netlist. The switch-level evaluat
 
 Each run simulates one edge of one input, with the side inputs held at one vector and one load on the output, from the DC operating point of the before state. The input is a straight ramp whose full swing is the table slew times the slew derate over the share of the swing between the slew thresholds (`slew / 0.6` for this kit). Delay runs from the input's threshold crossing to the output's last crossing, and slew is the output's last lower-to-upper crossing time divided by the derate. The thresholds, derate and units are read from the kit Liberty's header.
 
-The first point of each stimulus family (one input, edge, side vector and output edge) runs with the fallback window. Its stop time is the ramp plus `0.5 * ramp + 3 * 10 kOhm * (load + 5 fF) + 50 ps`, and its maximum step is a thousandth of that stop time, with `reltol=1e-3`. Every run also measures `finish`, the output's last crossing of its far slew threshold. On the first three cells it lies at a median 40% of the fallback stop time (90th percentile 51%), so the fallback spends most of its steps on a settled output.
+The first point of each stimulus family (one input, edge, side vector and output edge) runs with the fallback window. Its stop time is the ramp plus `0.5 * ramp + 3 * 10 kOhm * (load + 5 fF) + 50 ps`, and its maximum step is a thousandth of that stop time, with `reltol=1e-3`. Every run also measures `finish`, the output's last crossing of its far slew threshold. In the 7,752 timing decks of a run of a502f42 on the first three cells (`-j 8`, empty cache), that crossing, read as the target time of the transition measure, lies at a median 40% of the stop time (90th percentile 51%), so the fallback spends most of its steps on a settled output.
 
 Every later point of the family takes its window from the nearest point of the family already measured, by distance in log slew and log load. That point's finish, as a share of its own fallback span, is applied to this point's fallback span with a margin of 1.3, and the run never stops inside the input ramp. The maximum step stays the fallback's, so the step where the output moves is the same as before and only the settled tail is cut. A run whose output has not crossed then falls back to the fallback window, which is doubled at most three times before the command fails. Pin-capacitance runs integrate the input's charge to the stop time, so they always take the fallback.
 
@@ -59,7 +59,7 @@ The whole library of the three cells (`utsens liberty --cells cells.txt`, empty 
 
 With `-j 8` at c9415ca it took 967 s of CPU and 144 s of wall time. In `.ci/run` on a clean clone at 130f71f with `JOBS=2` it took 783 s of CPU and 410 s of wall time, and the whole of `.ci/run` took 473 s. The flow of a502f42, run again on 8 workers for this comparison, took 1,985 s of CPU and 288 s of wall time. Its own record gives 2,287 s of CPU on 8 workers and 1,212 s of wall time on 2.
 
-Projected at about 269 refinement runs an arc, 84 runs a further vector and edge, and 0.18 s of CPU a run, the nine cells of the first release (23 arcs, 46 arc-vectors) come to about 10,200 runs and 1,800 s of CPU, or 15 minutes on two workers. Three corners make about 5,500 s, or 46 minutes on two workers before rank, effort and timed paths. CI will therefore characterise a fixed sample of cells at the fast and slow corners, and the whole library becomes a release job. Multi-stage cells cost more a run than the three measured here, so the projection is an estimate to be measured again with the whole library.
+Projected from the `-j 8` run at c9415ca (269 refinement runs an arc, 84 runs a further vector and edge, and 967 s of CPU over 5,456 runs, about 0.18 s a run), the nine cells of the first release (23 arcs, 46 arc-vectors) come to about 10,200 runs and 1,800 s of CPU, or 15 minutes on two workers. Three corners make about 5,500 s, or 46 minutes on two workers before rank, effort and timed paths. CI will therefore characterise a fixed sample of cells at the fast and slow corners, and the whole library becomes a release job. Multi-stage cells cost more a run than the three measured here, so the projection is an estimate to be measured again with the whole library.
 
 ## Results
 
