@@ -77,3 +77,14 @@ def test_every_problem_is_named_at_once(monkeypatch, tmp_path, capsys):
     assert status == 2
     assert "not a plain name" in printed
     assert "sg13g2_nokit_1 is not" in printed and "sg13g2_nokit_2 is not" in printed
+
+
+# LIBERTY COMMENT
+
+def test_the_generator_leaves_out_options_that_steer_the_run_only():
+    argv = ["liberty", "--cells", "liberty/sample_cells.txt", "-o", "build/lib/utsens_sample_tt.lib",
+            "--corner", "tt", "-j", "2", "--cache=build/cache", "--run-dir", "build/run", "--no-cache",
+            "--report", "build/report/sample_tt.txt", "--probes", "build/report/p.csv", "-j8"]
+    assert cli.generator(argv) == ("utsens liberty --cells liberty/sample_cells.txt "
+                                   "-o build/lib/utsens_sample_tt.lib --corner tt")
+    assert cli.generator(argv[:7]) == cli.generator(argv)

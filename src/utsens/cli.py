@@ -88,6 +88,7 @@ def liberty(args):
     from .characterize import characterize_cell
     from .liberty.writer import write_library
     from .refinement import Bound
+    from .report import probe_rows, write_probes
     from .spice.pool import Pool
 
     corner = kit.CORNERS[args.corner]
@@ -100,7 +101,7 @@ def liberty(args):
 
     with Pool(args.jobs, Path(args.run_dir), None if args.no_cache else _cache(args, pdk_root),
               pdk_root, kit.KIT, progress="ngspice runs" if sys.stderr.isatty() else None) as pool:
-        models, misses, runs, phases = [], [], 0, {}
+        models, misses, runs, phases, probes = [], [], 0, {}, []
         for cell, subckt, derived, kit_cell, area in prepared:
             result = characterize_cell(pool, cell, subckt, derived, kit_cell, library.header,
                                        corner, bound, area)
@@ -108,14 +109,15 @@ def liberty(args):
             for phase, count in result.phases.items():
                 phases[phase] = phases.get(phase, 0) + count
             misses.extend(result.misses)
+            probes += probe_rows(result, bound)
             if result.model:
                 models.append(result.model)
             _print_cell(result, bound)
         simulated, cached = pool.simulated, pool.cached
 
     output.parent.mkdir(parents=True, exist_ok=True)
-    command = "utsens " + " ".join(shlex.quote(a) for a in sys.argv[1:])
-    write_library(output, output.stem, library.header, models, command)
+    write_library(output, output.stem, library.header, models, generator(args.argv))
+    write_probes(args.probes, probes)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -130,6 +132,125 @@ def liberty(args):
     report.write_text("\n".join(summary) + "\n")
     print("\n".join(summary))
     return 0
+
+
+# REPORT
+
+def _commit():
+    import subprocess
+
+    from .report import ReportError
+
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, timeout=60)
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ReportError(f"git could not name the commit ({error})") from None
+    if head.returncode != 0 or changes.returncode != 0:
+        raise ReportError(f"git could not name the commit ({head.stderr.strip() or changes.stderr.strip()})")
+    state = "with uncommitted changes" if changes.stdout.strip() else "with no uncommitted changes"
+    return f"{head.stdout.strip()} {state}"
+
+
+def report(args):
+    from . import kit, netlist
+    from .refinement import Bound
+    from .report import (QUANTITIES, Classifier, draw, grouped, kit_table, probe_table, read_probes,
+                         read_reference, read_signoff, sim_table)
+    from .spice.cache import batch_version
+
+    corner = kit.CORNERS[args.corner]
+    bound = Bound(*ARC_BOUND)
+    signoff = Path(args.signoff)
+    verdict, figures, version, simulated = read_signoff(signoff / "report.json")
+    kit_points = read_reference(signoff / "models" / f"reference.{args.corner}.csv")
+    probes = read_probes(args.probes)
+    classify = Classifier(netlist.parse(kit.spice_netlist()))
+
+    kit_classes = grouped(kit_points, lambda point: classify(point.cell, point.arc, *QUANTITIES[point.table]))
+    sim_classes = grouped(simulated, lambda point: classify(point.cell, point.arc, point.edge, point.quantity))
+    probe_classes = grouped(probes, lambda point: classify(point.cell, point.arc, point.edge, point.quantity))
+
+    output = Path(args.output)
+    output.mkdir(parents=True, exist_ok=True)
+    kit_picture = output / f"kit_error_{args.corner}.png"
+    sim_picture = output / f"ngspice_error_{args.corner}.png"
+    draw(kit_picture, kit_classes, lambda point: point.error_pct, "error against the kit (%)",
+         f"Our tables against the kit's, {args.corner}")
+    draw(sim_picture, sim_classes, lambda point: point.share(bound), "error against ngspice (share of the bound)",
+         f"Our tables against signoff's ngspice runs, {args.corner}")
+
+    median = figures.get(f"kit_median_error_{args.corner}_plain_pct")
+    kit_library = kit.KitLibrary.read(kit.liberty_path(corner))
+    command = "utsens " + " ".join(shlex.quote(a) for a in args.argv)
+    lines = [
+        f"# Error per arc class, {args.corner} corner",
+        "",
+        "| run | |",
+        "|---|---|",
+        f"| command | `{command}` |",
+        f"| commit | {_commit()} |",
+        f"| kit | {kit.KIT} at {kit.kit_root()}, standard-cell Liberty {kit_library.revision} |",
+        f"| ngspice | {batch_version()} |",
+        f"| signoff | report version {version}, verdict `{verdict}` |",
+        "",
+        "An arc class is the cell's structure (stages, and the deepest stack of a one-stage cell, from the "
+        "transistor netlist), the sense of the arc (its vector's for a `when` arc), the output edge and "
+        "the quantity. The bound against ngspice is 5% or 2 ps, whichever is larger.",
+        "",
+        "## Against the kit's tables",
+        "",
+        f"signoff's median over every entry: {'not in its report' if median is None else f'{median:.2f}%'}. "
+        f"Read from {signoff / 'models' / f'reference.{args.corner}.csv'} ({len(kit_points)} entries); "
+        f"the picture is {kit_picture.name}. The bins count entries by absolute error.",
+        "",
+        *kit_table(kit_classes),
+        "",
+        "## Against ngspice",
+        "",
+        f"The table_ps and ngspice_ps figures of the delay and slew items of signoff's arcs check "
+        f"({len(simulated)} items, on the grid and between points); the picture is {sim_picture.name}. "
+        "Where signoff gives two side states, the error is taken to the nearer end of their range. "
+        "The bins count items by share of the bound.",
+        "",
+        *sim_table(sim_classes, bound),
+        "",
+        "## Refinement probes",
+        "",
+        f"The worst remaining probe of each arc, edge and table, from {args.probes}, on the slowest vector "
+        "of each edge. A probe checks bilinear interpolation of the grid against an ngspice run at the "
+        "middle of an interval.",
+        "",
+        *probe_table(probe_classes),
+        "",
+        "Not in these tables: the capacitance items of the arcs check, and signoff's other checks.",
+    ]
+    markdown = output / f"errors_{args.corner}.md"
+    markdown.write_text("\n".join(lines) + "\n")
+    print(f"written: {markdown}, {kit_picture}, {sim_picture}")
+    return 0
+
+
+RUN_OPTIONS = {"-j": True, "--jobs": True, "--cache": True, "--no-cache": False, "--run-dir": True,
+               "--report": True, "--probes": True}   # option: takes a value
+
+
+def generator(argv):
+    """The command as written into the Liberty, less the options that steer the run and not
+    the figures, so that the same cells give the same file on any machine."""
+    kept = []
+    words = iter(argv)
+    for word in words:
+        name = word.split("=", 1)[0]
+        if name in RUN_OPTIONS:
+            if RUN_OPTIONS[name] and "=" not in word:
+                next(words, None)
+            continue
+        if word.startswith("-j") and word[2:].isdigit():
+            continue
+        kept.append(word)
+    return "utsens " + " ".join(shlex.quote(word) for word in kept)
 
 
 def _cache(args, pdk_root):
@@ -211,7 +332,15 @@ def main(argv=None):
     command.add_argument("--no-cache", action="store_true")
     command.add_argument("--run-dir", default="build/run")
     command.add_argument("--report", default="build/report/liberty.txt")
+    command.add_argument("--probes", default="build/report/probes.csv")
     command.set_defaults(handler=liberty)
+
+    command = commands.add_parser("report", help="error per arc class from signoff's report and the probes")
+    command.add_argument("--signoff", default="build/signoff/utsens")
+    command.add_argument("--probes", default="build/report/probes_tt.csv")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("-o", "--output", default="build/report")
+    command.set_defaults(handler=report)
 
     command = commands.add_parser("replay", help="rerun a cached deck in batch ngspice")
     command.add_argument("key")
@@ -228,6 +357,7 @@ def main(argv=None):
     command.set_defaults(handler=pending)
 
     args = parser.parse_args(argv)
+    args.argv = sys.argv[1:] if argv is None else list(argv)
     from .timing import CharacterizationError
     from .kit import KitError
     from .liberty.reader import LibertyError
@@ -237,6 +367,7 @@ def main(argv=None):
     from .netlist import NetlistError
     from .pending import PendingError
     from .pick import PickError
+    from .report import ReportError
     from .switch import SwitchError
     try:
         return args.handler(args)
@@ -245,7 +376,7 @@ def main(argv=None):
         print(f"utsens: run failed{hash_note}: {error}", file=sys.stderr)
         return 2
     except (CharacterizationError, KitError, LibertyError, LibertyWriteError, LogicError, NetlistError,
-            PendingError, PickError, PrepareError, SwitchError) as error:
+            PendingError, PickError, PrepareError, ReportError, SwitchError) as error:
         print(f"utsens: {error}", file=sys.stderr)
         return 2
 

@@ -371,6 +371,17 @@ class KitLibrary:
         return cls(path, library, header)
 
     @property
+    def revision(self) -> str:
+        # "$Revision: 0.1.4 $" and "$Date: ... $", as the kit's version control wrote them
+        found = []
+        for key in ("revision", "date"):
+            text = self._library.attributes.get(key)
+            if text is None:
+                raise KitError(f"{self.path}: the library has no {key} attribute")
+            found.append(text.strip('"').strip("$").split(":", 1)[-1].strip())
+        return f"revision {found[0]} of {found[1]}"
+
+    @property
     def cell_names(self) -> tuple[str, ...]:
         return tuple(self._cell_groups)
 

@@ -246,3 +246,50 @@ def evaluate(subckt, inputs, history=None):
             if node not in values:
                 values[node] = history.get(node, "Z") if history else "Z"
     return values
+
+
+# STRUCTURE
+
+STAGE_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
+
+
+def deepest_stack(group, node):
+    """The most devices in series from node to either rail, parallel devices counted once."""
+    neighbours = {}
+    for device in group:
+        if device.drain == device.source:
+            continue
+        neighbours.setdefault(device.drain, set()).add(device.source)
+        neighbours.setdefault(device.source, set()).add(device.drain)
+
+    def longest(current, visited):
+        best = None
+        for other in neighbours.get(current, ()):
+            if other in SUPPLIES:
+                best = max(best or 0, 1)
+            elif other not in visited:
+                below = longest(other, visited | {other})
+                if below is not None:
+                    best = max(best or 0, below + 1)
+        return best
+
+    depth = longest(node, {node})
+    if depth is None:
+        raise SwitchError(f"{node} reaches no rail through a channel")
+    return depth
+
+
+def structure(subckt):
+    """The cell's class by stages (channel-connected components) and, for one stage, its deepest stack."""
+    groups = components(subckt)
+    if not groups:
+        raise SwitchError(f"{subckt.path}:{subckt.line}: {subckt.name} has no channel-connected component")
+    if len(groups) > 1:
+        return f"{STAGE_WORDS.get(len(groups), str(len(groups)))} stages"
+    if len(subckt.outputs) != 1:
+        raise SwitchError(f"{subckt.name}: one stage with {len(subckt.outputs)} outputs")
+    try:
+        depth = deepest_stack(groups[0], subckt.outputs[0])
+    except SwitchError as error:
+        raise SwitchError(f"{subckt.path}:{subckt.line}: {subckt.name}: {error}") from None
+    return "one stage" if depth == 1 else f"one stage, {depth}-stack"

@@ -1,0 +1,359 @@
+import csv
+import json
+import math
+import statistics
+from dataclasses import dataclass
+from pathlib import Path
+
+from .refinement import excess
+
+KIT_BINS = (0.0, 1.0, 2.0, 5.0, 10.0, 25.0)     # |own - kit| / kit in %, each bin [low, next)
+SHARE_BINS = (0.0, 0.25, 0.5, 0.75, 1.0)        # |table - ngspice| as a share of the bound
+QUANTITIES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
+              "rise_transition": ("rise", "slew"), "fall_transition": ("fall", "slew")}
+PROBE_FIELDS = ("cell", "arc", "sense", "vector", "edge", "table", "error_ps", "ngspice_ps",
+                "slew_ps", "load_ff", "share", "state")
+REFERENCE_FIELDS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True, order=True)
+class ArcClass:
+    structure: str
+    sense: str
+    edge: str
+    quantity: str   # delay or slew
+
+    def label(self):
+        return f"{self.structure}, {self.sense}, {self.edge} {self.quantity}"
+
+
+@dataclass(frozen=True)
+class KitPoint:
+    cell: str
+    arc: str            # A-Y, or A-Y@when
+    table: str
+    index: str
+    own: float          # ps
+    kit: float          # ps
+
+    @property
+    def error_pct(self):
+        return 100 * (self.own - self.kit) / abs(self.kit)
+
+
+@dataclass(frozen=True)
+class SimPoint:
+    cell: str
+    arc: str
+    edge: str
+    quantity: str
+    between: bool
+    table: float        # ps
+    low: float          # ngspice ps, slowest and fastest side state allowed
+    high: float
+
+    @property
+    def error(self):
+        # zero inside the range of side states, else the distance to its nearer end
+        if self.table > self.high:
+            return self.table - self.high
+        if self.table < self.low:
+            return self.table - self.low
+        return 0.0
+
+    @property
+    def reference(self):
+        return self.high if self.table > self.high else self.low
+
+    def share(self, bound):
+        return excess(self.error * 1e-12, self.reference * 1e-12, bound)
+
+    @property
+    def error_pct(self):
+        return 100 * self.error / abs(self.reference)
+
+
+@dataclass(frozen=True)
+class ProbePoint:
+    cell: str
+    arc: str
+    sense: str
+    vector: str
+    edge: str
+    quantity: str
+    error: float        # ps, bilinear less ngspice
+    ngspice: float
+    slew: float         # ps
+    load: float         # fF
+    share: float
+    state: str
+
+
+# PROBES
+
+def probe_rows(cell_result, bound):
+    """The worst remaining probe of each arc, edge and table, as rows of the probe file."""
+    rows = []
+    for arc_result in cell_result.arcs:
+        arc = arc_result.arc
+        for (edge, table), (error, simulated, slew, load) in sorted(arc_result.probe_error.items()):
+            vector = arc.vectors[arc_result.slowest[edge]]
+            rows.append({
+                "cell": cell_result.cell, "arc": f"{arc.input}-{arc.output}", "sense": arc.sense,
+                "vector": vector.when, "edge": edge, "table": table,
+                "error_ps": f"{error * 1e12:.4f}", "ngspice_ps": f"{simulated * 1e12:.4f}",
+                "slew_ps": f"{slew * 1e12:.4f}", "load_ff": f"{load * 1e15:.4f}",
+                "share": f"{excess(error, simulated, bound):.4f}",
+                "state": "miss" if arc_result.miss else "kept"})
+    return rows
+
+
+def write_probes(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, PROBE_FIELDS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+# READERS
+
+def _rows(path, fields):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or tuple(header) != fields:
+            raise ReportError(f"{path}:1: header {header!r}, expected {','.join(fields)}")
+        rows = []
+        for number, row in enumerate(reader, 2):
+            if len(row) != len(fields):
+                raise ReportError(f"{path}:{number}: {len(row)} fields, expected {len(fields)}")
+            rows.append((number, dict(zip(fields, row))))
+    if not rows:
+        raise ReportError(f"{path}: no rows below the header")
+    return rows
+
+
+def _number(path, number, row, key):
+    try:
+        value = float(row[key])
+    except ValueError:
+        raise ReportError(f"{path}:{number}: {key} {row[key]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ReportError(f"{path}:{number}: {key} is {row[key]!r}")
+    return value
+
+
+def read_reference(path):
+    """signoff's own and kit figures of every table entry (models/reference.CORNER.csv)."""
+    points = []
+    for number, row in _rows(path, REFERENCE_FIELDS):
+        if row["table"] not in QUANTITIES:
+            raise ReportError(f"{path}:{number}: table {row['table']!r} is not a delay or slew table")
+        if row["timing_type"] != "combinational":
+            raise ReportError(f"{path}:{number}: timing type {row['timing_type']!r} is not combinational")
+        kit = _number(path, number, row, "kit_ps")
+        if kit == 0:
+            raise ReportError(f"{path}:{number}: kit figure is 0 ps, so the error has no percentage")
+        points.append(KitPoint(row["cell"], row["arc"], row["table"], row["index"],
+                               _number(path, number, row, "own_ps"), kit))
+    return points
+
+
+def read_signoff(path):
+    """The verdict, figures and delay and slew items of signoff's report.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such file")
+    try:
+        report = json.loads(path.read_text())
+        arcs = report["checks"]["arcs"]["items"]
+        verdict, figures = report["verdict"], report["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{path}: not a signoff report with an arcs check ({error})") from None
+
+    points = []
+    for item in arcs:
+        name = item.get("name", "")
+        parts = name.split("/")
+        if len(parts) >= 3 and parts[2] == "capacitance":
+            continue
+        between = parts[-1] == "between"
+        if between:
+            parts = parts[:-1]
+        if len(parts) != 5 or parts[2] not in ("delay", "slew") or parts[4] not in ("rise", "fall"):
+            raise ReportError(f"{path}: arcs item {name!r} is not CELL/CORNER/delay|slew/ARC/EDGE[/between]")
+        try:
+            table = float(item["table_ps"])
+            simulated = [float(value) for value in item["ngspice_ps"]]
+        except (KeyError, TypeError, ValueError):
+            raise ReportError(f"{path}: arcs item {name!r} has no table_ps and ngspice_ps figures "
+                              f"({item.get('status')}: {item.get('text')})") from None
+        if not simulated or not all(math.isfinite(value) for value in simulated + [table]):
+            raise ReportError(f"{path}: arcs item {name!r} has figures {item['table_ps']!r}, "
+                              f"{item['ngspice_ps']!r}")
+        points.append(SimPoint(parts[0], parts[3], parts[4], parts[2], between, table,
+                               min(simulated), max(simulated)))
+    if not points:
+        raise ReportError(f"{path}: the arcs check holds no delay or slew item")
+    return verdict, figures, report.get("version"), points
+
+
+def read_probes(path):
+    points = []
+    for number, row in _rows(path, PROBE_FIELDS):
+        if row["edge"] not in ("rise", "fall") or row["table"] not in ("delay", "transition"):
+            raise ReportError(f"{path}:{number}: edge {row['edge']!r} and table {row['table']!r}")
+        if row["state"] not in ("kept", "miss"):
+            raise ReportError(f"{path}:{number}: state {row['state']!r} is not kept or miss")
+        figures = [_number(path, number, row, key)
+                   for key in ("error_ps", "ngspice_ps", "slew_ps", "load_ff", "share")]
+        quantity = "delay" if row["table"] == "delay" else "slew"
+        points.append(ProbePoint(row["cell"], row["arc"], row["sense"], row["vector"], row["edge"],
+                                 quantity, *figures, row["state"]))
+    return points
+
+
+# CLASSES
+
+class Classifier:
+    """Arc classes from the transistor netlist: the cell's structure and the sense of the arc
+    (the default arc) or of its vector (a when arc)."""
+
+    def __init__(self, subckts):
+        self.subckts = subckts
+        self.cells = {}
+
+    def _cell(self, cell):
+        if cell not in self.cells:
+            from . import logic, switch
+
+            if cell not in self.subckts:
+                raise ReportError(f"{cell} is not in the kit netlist")
+            subckt = self.subckts[cell]
+            derived = logic.analyse(subckt)
+            senses = {}
+            for arc in derived.arcs:
+                name = f"{arc.input}-{arc.output}"
+                senses[name] = arc.sense
+                for vector in arc.vectors:
+                    if vector.when:
+                        senses[f"{name}@{vector.when}"] = vector.sense
+            self.cells[cell] = (switch.structure(subckt), senses)
+        return self.cells[cell]
+
+    def __call__(self, cell, arc, edge, quantity):
+        structure, senses = self._cell(cell)
+        if arc not in senses:
+            raise ReportError(f"{cell} has no arc or when {arc!r} in its derived logic")
+        return ArcClass(structure, senses[arc], edge, quantity)
+
+
+def bin_counts(values, edges):
+    counts = [0] * len(edges)
+    for value in values:
+        if not value >= edges[0]:
+            raise ReportError(f"{value!r} lies below the first bin")
+        counts[max(k for k, low in enumerate(edges) if value >= low)] += 1
+    return counts
+
+
+def _bin_names(edges, unit):
+    names = [f"{low:g} to {high:g}{unit}" for low, high in zip(edges, edges[1:])]
+    return names + [f"{edges[-1]:g}{unit} and over"]
+
+
+def worst(items, key):
+    """The item of greatest key; the first of equals, so order never decides between unequal ones."""
+    if not items:
+        return None
+    best = items[0]
+    for item in items[1:]:
+        if key(item) > key(best):
+            best = item
+    return best
+
+
+def grouped(points, classify):
+    classes = {}
+    for point in points:
+        classes.setdefault(classify(point), []).append(point)
+    return dict(sorted(classes.items()))
+
+
+# TABLES
+
+def kit_table(classes):
+    lines = ["| arc class | entries | median abs. error | worst error | " +
+             " | ".join(_bin_names(KIT_BINS, "%")) + " |",
+             "|---|---|---|---|" + "---|" * len(KIT_BINS)]
+    for arc_class, points in classes.items():
+        errors = [abs(point.error_pct) for point in points]
+        far = worst(points, lambda point: abs(point.error_pct))
+        counts = bin_counts(errors, KIT_BINS)
+        lines.append(f"| {arc_class.label()} | {len(points)} | {statistics.median(errors):.2f}% | "
+                     f"{far.error_pct:+.2f}% ({far.cell} {far.arc} {far.table} [{far.index}]) | " +
+                     " | ".join(str(count) for count in counts) + " |")
+    return lines
+
+
+def sim_table(classes, bound):
+    lines = ["| arc class | items | worst on the grid | worst between points | " +
+             " | ".join(_bin_names(SHARE_BINS, "")) + " |",
+             "|---|---|---|---|" + "---|" * len(SHARE_BINS)]
+    for arc_class, points in classes.items():
+        cells = []
+        for between in (False, True):
+            ours = [point for point in points if point.between == between]
+            far = worst(ours, lambda point: point.share(bound))
+            cells.append("none" if far is None else
+                         f"{far.share(bound):.2f} of the bound, {far.error:+.2f} ps ({far.error_pct:+.2f}%), "
+                         f"{far.cell} {far.arc}")
+        counts = bin_counts([point.share(bound) for point in points], SHARE_BINS)
+        lines.append(f"| {arc_class.label()} | {len(points)} | {cells[0]} | {cells[1]} | " +
+                     " | ".join(str(count) for count in counts) + " |")
+    return lines
+
+
+def probe_table(classes):
+    lines = ["| arc class | probe tables | worst remaining probe | at slew, load | missed |",
+             "|---|---|---|---|---|"]
+    for arc_class, points in classes.items():
+        far = worst(points, lambda point: point.share)
+        missed = sum(point.state == "miss" for point in points)
+        lines.append(f"| {arc_class.label()} | {len(points)} | {far.share:.2f} of the bound, "
+                     f"{far.error:+.2f} ps ({100 * far.error / abs(far.ngspice):+.2f}%), "
+                     f"{far.cell} {far.arc} | {far.slew:.4g} ps, {far.load:.4g} fF | {missed} |")
+    return lines
+
+
+# PICTURES
+
+def draw(path, classes, value, xlabel, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    count = len(classes)
+    columns = 4
+    rows = (count + columns - 1) // columns
+    figure, axes = plt.subplots(rows, columns, figsize=(4 * columns, 2.6 * rows), squeeze=False)
+    for axis in axes.flat[count:]:
+        axis.set_visible(False)
+    for axis, (arc_class, points) in zip(axes.flat, classes.items()):
+        axis.hist([value(point) for point in points], bins=30, color="tab:blue")
+        axis.set_title(arc_class.label(), fontsize=8)
+        axis.set_xlabel(xlabel, fontsize=8)
+        axis.tick_params(labelsize=7)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90, metadata={"Software": None})
+    plt.close(figure)

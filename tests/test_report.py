@@ -1,0 +1,260 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from utsens import cli, kit, netlist, switch
+from utsens.characterize import ArcResult, CellResult
+from utsens.logic import analyse
+from utsens.refinement import Bound
+from utsens.report import (KIT_BINS, QUANTITIES, SHARE_BINS, ArcClass, Classifier, ReportError, SimPoint,
+                           bin_counts, grouped, probe_rows, read_probes, read_reference, read_signoff,
+                           worst, write_probes)
+
+CASES = Path(__file__).parent / "cases"
+BOUND = Bound(5.0, 2e-12)
+
+
+@pytest.fixture(scope="module")
+def subckts():
+    return netlist.parse(kit.spice_netlist())
+
+
+@pytest.fixture(scope="module")
+def classify(subckts):
+    return Classifier(subckts)
+
+
+# STRUCTURE
+
+def test_structure_counts_stages_and_the_deepest_stack(subckts):
+    expected = {"sg13g2_inv_1": "one stage", "sg13g2_nand2_1": "one stage, 2-stack",
+                "sg13g2_o21ai_1": "one stage, 2-stack", "sg13g2_a221oi_1": "one stage, 3-stack",
+                "sg13g2_nand4_1": "one stage, 4-stack", "sg13g2_buf_8": "two stages",
+                "sg13g2_xnor2_1": "two stages", "sg13g2_mux2_1": "three stages"}
+    assert {cell: switch.structure(subckts[cell]) for cell in expected} == expected
+
+
+def test_structure_of_a_cell_with_a_floating_branch_still_counts_its_stack():
+    subckt = netlist.read_cell(CASES / "float_cell.sp", "float_cell")
+    assert switch.structure(subckt) == "one stage, 2-stack"
+
+
+# KIT ENTRIES
+
+def test_two_entries_fall_in_two_classes_with_hand_figures(classify):
+    points = read_reference(CASES / "reference_two_classes.csv")
+    classes = grouped(points, lambda point: classify(point.cell, point.arc, *QUANTITIES[point.table]))
+    assert list(classes) == [ArcClass("one stage", "negative_unate", "rise", "delay"),
+                             ArcClass("two stages", "positive_unate", "fall", "slew")]
+    first, second = [points[0] for points in classes.values()]
+    assert first.error_pct == pytest.approx(10.0)      # (110 - 100) / 100
+    assert second.error_pct == pytest.approx(-5.0)     # (95 - 100) / 100
+
+
+def test_a_garbled_number_fails_with_its_line():
+    with pytest.raises(ReportError, match=r"reference_garbled.csv:3: own_ps '11O' is not a number"):
+        read_reference(CASES / "reference_garbled.csv")
+
+
+def test_a_short_row_fails():
+    with pytest.raises(ReportError, match=r":2: 6 fields, expected 7"):
+        read_reference(CASES / "reference_short_row.csv")
+
+
+def test_a_missing_csv_fails(tmp_path):
+    with pytest.raises(ReportError, match="no such file"):
+        read_reference(tmp_path / "reference.tt.csv")
+
+
+def test_a_csv_with_only_a_header_fails(tmp_path):
+    path = tmp_path / "reference.tt.csv"
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n")
+    with pytest.raises(ReportError, match="no rows"):
+        read_reference(path)
+
+
+def test_a_csv_with_another_header_fails(tmp_path):
+    path = tmp_path / "reference.tt.csv"
+    path.write_text("cell,arc,table,own_ps,kit_ps\nsg13g2_inv_1,A-Y,cell_rise,1,1\n")
+    with pytest.raises(ReportError, match=":1: header"):
+        read_reference(path)
+
+
+# CLASSES
+
+def test_a_non_unate_default_and_its_when_arcs_take_their_own_senses(classify):
+    assert classify("sg13g2_xnor2_1", "A-Y", "rise", "delay").sense == "non_unate"
+    assert classify("sg13g2_xnor2_1", "A-Y@B", "rise", "delay").sense == "positive_unate"
+    assert classify("sg13g2_xnor2_1", "A-Y@!B", "rise", "delay").sense == "negative_unate"
+    assert classify("sg13g2_mux2_1", "S-X@A0&!A1", "fall", "slew").sense == "negative_unate"
+
+
+def test_an_unknown_arc_or_cell_fails(classify):
+    with pytest.raises(ReportError, match="no arc or when 'A-Y@A'"):
+        classify("sg13g2_xnor2_1", "A-Y@A", "rise", "delay")
+    with pytest.raises(ReportError, match="sg13g2_nokit_1 is not in the kit netlist"):
+        classify("sg13g2_nokit_1", "A-Y", "rise", "delay")
+
+
+def test_edge_and_quantity_come_from_the_table_name():
+    assert QUANTITIES["cell_rise"] == ("rise", "delay")
+    assert QUANTITIES["fall_transition"] == ("fall", "slew")
+
+
+# BINS AND WORST
+
+def test_a_value_on_a_bin_edge_counts_in_the_bin_above():
+    assert bin_counts([4.999, 5.0, 25.0, 0.0], KIT_BINS) == [1, 0, 1, 1, 0, 1]
+    assert bin_counts([0.9999, 1.0], SHARE_BINS) == [0, 0, 0, 1, 1]
+
+
+def test_a_value_below_the_first_bin_fails():
+    with pytest.raises(ReportError, match="below the first bin"):
+        bin_counts([-0.1], KIT_BINS)
+    with pytest.raises(ReportError, match="below the first bin"):
+        bin_counts([float("nan")], KIT_BINS)
+
+
+def test_worst_picks_the_greatest_in_either_order():
+    assert worst([1.0, 3.0], abs) == 3.0
+    assert worst([3.0, 1.0], abs) == 3.0
+    assert worst([-4.0, 3.0], abs) == -4.0
+    assert worst([3.0, -4.0], abs) == -4.0
+    assert worst([], abs) is None
+
+
+# SIGNOFF REPORT
+
+def test_signoff_figures_against_a_hand_calculation():
+    verdict, figures, version, points = read_signoff(CASES / "signoff_report.json")
+    assert figures["kit_median_error_tt_plain_pct"] == 7.5
+    on_grid, between = points
+    assert (on_grid.cell, on_grid.arc, on_grid.edge, on_grid.quantity, on_grid.between) == \
+        ("sg13g2_inv_1", "A-Y", "rise", "delay", False)
+    assert on_grid.error == pytest.approx(2.0)
+    assert on_grid.share(BOUND) == pytest.approx(0.4)        # 2 ps over 5% of 100 ps
+    assert (between.arc, between.edge, between.quantity, between.between) == ("A-Y@!B", "fall", "slew", True)
+    assert between.share(BOUND) == pytest.approx(0.5)        # 1 ps over the 2 ps floor
+
+
+def test_a_table_inside_the_range_of_side_states_has_no_error():
+    inside = SimPoint("c", "A-Y", "rise", "delay", False, 105.0, 100.0, 110.0)
+    above = SimPoint("c", "A-Y", "rise", "delay", False, 121.0, 100.0, 110.0)
+    below = SimPoint("c", "A-Y", "rise", "delay", False, 90.0, 100.0, 110.0)
+    assert inside.error == 0.0
+    assert above.error == pytest.approx(11.0) and above.error_pct == pytest.approx(10.0)
+    assert below.error == pytest.approx(-10.0) and below.error_pct == pytest.approx(-10.0)
+
+
+def test_an_item_without_figures_fails():
+    with pytest.raises(ReportError, match="has no table_ps and ngspice_ps figures"):
+        read_signoff(CASES / "signoff_report_no_figures.json")
+
+
+def test_a_report_without_an_arcs_check_or_unreadable_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"verdict": "x", "figures": {}, "checks": {}}')
+    with pytest.raises(ReportError, match="not a signoff report with an arcs check"):
+        read_signoff(path)
+    path.write_text('{"verdict": "x", "figures": {}, "checks": {"arcs": {"items": [')
+    with pytest.raises(ReportError, match="not a signoff report"):
+        read_signoff(path)
+    with pytest.raises(ReportError, match="no such file"):
+        read_signoff(tmp_path / "absent.json")
+
+
+def test_an_item_of_another_shape_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"verdict": "x", "figures": {}, "checks": {"arcs": {"items": ['
+                    '{"name": "sg13g2_inv_1/tt/delay/A-Y", "table_ps": 1, "ngspice_ps": [1]}]}}}')
+    with pytest.raises(ReportError, match="is not CELL/CORNER"):
+        read_signoff(path)
+
+
+# PROBES
+
+def test_probe_rows_give_the_share_of_the_bound_of_each_worst_probe(subckts):
+    arc = analyse(subckts["sg13g2_xnor2_1"]).arcs[0]
+    result = ArcResult(arc, (1e-11, 1e-9), (1e-15, 1e-13))
+    result.slowest = {"rise": 1, "fall": 0}
+    result.probe_error = {("rise", "delay"): (-3e-12, 100e-12, 5e-10, 1e-14),
+                          ("fall", "transition"): (1e-12, 20e-12, 5e-10, 1e-14)}
+    cell = CellResult("sg13g2_xnor2_1", None, [result], {}, [], 0, {})
+    rows = {(row["edge"], row["table"]): row for row in probe_rows(cell, BOUND)}
+    assert rows[("rise", "delay")]["share"] == "0.6000"          # 3 ps over 5% of 100 ps
+    assert rows[("fall", "transition")]["share"] == "0.5000"     # 1 ps over the 2 ps floor
+    assert rows[("rise", "delay")]["vector"] == arc.vectors[1].when
+    assert rows[("fall", "transition")]["vector"] == arc.vectors[0].when
+    assert rows[("rise", "delay")]["error_ps"] == "-3.0000"
+    assert rows[("rise", "delay")]["load_ff"] == "10.0000"
+
+
+def test_probes_round_trip_and_the_worst_is_picked_in_either_order(tmp_path, classify):
+    points = read_probes(CASES / "probes_two_classes.csv")
+    for ordered in (points, points[::-1]):
+        classes = grouped(ordered, lambda point: classify(point.cell, point.arc, point.edge, point.quantity))
+        inverter = classes[ArcClass("one stage", "negative_unate", "rise", "delay")]
+        assert worst(inverter, lambda point: point.share).error == -3.0
+        assert classes[ArcClass("two stages", "non_unate", "fall", "slew")][0].state == "miss"
+
+    rows = [dict(zip(("cell", "arc", "sense", "vector", "edge", "table", "error_ps", "ngspice_ps",
+                      "slew_ps", "load_ff", "share", "state"), line.split(",")))
+            for line in (CASES / "probes_two_classes.csv").read_text().splitlines()[1:]]
+    write_probes(tmp_path / "probes.csv", rows)
+    assert read_probes(tmp_path / "probes.csv") == points
+
+
+def test_a_probe_of_an_unknown_state_fails(tmp_path):
+    path = tmp_path / "probes.csv"
+    text = (CASES / "probes_two_classes.csv").read_text().replace(",kept\n", ",kep\n", 1)
+    path.write_text(text)
+    with pytest.raises(ReportError, match=":2: state 'kep'"):
+        read_probes(path)
+
+
+# COMMAND
+
+def signoff_folder(tmp_path):
+    folder = tmp_path / "signoff"
+    (folder / "models").mkdir(parents=True)
+    shutil.copy(CASES / "signoff_report.json", folder / "report.json")
+    shutil.copy(CASES / "reference_two_classes.csv", folder / "models" / "reference.tt.csv")
+    return folder
+
+
+def test_the_command_writes_tables_and_pictures(tmp_path, capsys):
+    folder = signoff_folder(tmp_path)
+    output = tmp_path / "report"
+    status = cli.main(["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
+                       "-o", str(output)])
+    assert status == 0, capsys.readouterr().err
+    text = (output / "errors_tt.md").read_text()
+    assert "| one stage, negative_unate, rise delay | 1 | 10.00% | +10.00% (sg13g2_inv_1 A-Y cell_rise" in text
+    assert "| two stages, positive_unate, fall slew | 1 | 5.00% | -5.00%" in text
+    assert "0.40 of the bound, +2.00 ps (+2.00%), sg13g2_inv_1 A-Y" in text
+    assert "| two stages, negative_unate, fall slew | 1 | none | 0.50 of the bound, +1.00 ps (+5.00%)" in text
+    assert "| 0.60 of the bound, -3.00 ps (-3.00%), sg13g2_inv_1 A-Y | 77.1 ps, 10.6 fF | 0 |" in text
+    assert "signoff's median over every entry: 7.50%" in text
+    assert "| ngspice | ngspice-4" in text and "| commit | " in text and "standard-cell Liberty revision" in text
+    for picture in ("kit_error_tt.png", "ngspice_error_tt.png"):
+        assert (output / picture).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_the_command_fails_without_the_signoff_report(tmp_path, capsys):
+    folder = signoff_folder(tmp_path)
+    (folder / "report.json").unlink()
+    status = cli.main(["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
+                       "-o", str(tmp_path / "report")])
+    assert status == 2
+    assert "report.json: no such file" in capsys.readouterr().err
+    assert not (tmp_path / "report" / "errors_tt.md").exists()
+
+
+def test_the_command_fails_on_a_garbled_reference(tmp_path, capsys):
+    folder = signoff_folder(tmp_path)
+    shutil.copy(CASES / "reference_garbled.csv", folder / "models" / "reference.tt.csv")
+    status = cli.main(["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
+                       "-o", str(tmp_path / "report")])
+    assert status == 2
+    assert "is not a number" in capsys.readouterr().err
