@@ -4,6 +4,8 @@ UTSENS := $(VENV)/bin/utsens
 JOBS ?= $(shell nproc)
 CORNER := tt
 LIB := build/lib/utsens_$(CORNER).lib
+SAMPLE := build/lib/utsens_sample_$(CORNER).lib
+PROBES := build/report/probes_$(CORNER).csv
 CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 # the cells that signoff judges, from the locked limits
 SIGNOFF_CELLS := $(shell $(PYTHON) -c "import tomllib; \
@@ -13,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-.PHONY: install lib test discover check-default signoff pending check bench clean
+.PHONY: install lib sample update-sample test discover check-default map signoff report pending check bench clean
 
 install: $(UTSENS)
 
@@ -25,7 +27,16 @@ $(UTSENS): pyproject.toml
 # MAIN JOB
 lib: $(UTSENS)
 	$(UTSENS) liberty --cells cells.txt -o $(LIB) --corner $(CORNER) -j $(JOBS) \
-	    --report build/report/liberty_$(CORNER).txt
+	    --report build/report/liberty_$(CORNER).txt --probes $(PROBES)
+
+# The committed sample liberty/utsens_sample_tt.lib is a copy of this file (make update-sample).
+# After make lib every point comes from the cache.
+sample: $(UTSENS)
+	$(UTSENS) liberty --cells liberty/sample_cells.txt -o $(SAMPLE) --corner $(CORNER) -j $(JOBS) \
+	    --report build/report/sample_$(CORNER).txt --probes build/report/sample_probes_$(CORNER).csv
+
+update-sample: sample
+	cp $(SAMPLE) liberty/
 
 # CHECKS
 test: $(UTSENS)
@@ -40,8 +51,18 @@ discover: $(UTSENS)
 check-default: $(UTSENS)
 	$(UTSENS) check-default $(LIB)
 
+# synth/map.ys reads build/lib/utsens_tt.lib, the typical corner
+map:
+	mkdir -p build/synth
+	rm -f build/synth/adder_mux.v build/synth/stat.txt
+	yosys -q -l build/synth/map.log -s synth/map.ys
+	cat build/synth/stat.txt
+
 signoff:
 	signoff run signoff/utsens.toml
+
+report: $(UTSENS)
+	$(UTSENS) report --signoff build/signoff/utsens --probes $(PROBES) --corner $(CORNER) -o build/report
 
 pending: $(UTSENS)
 	$(UTSENS) pending signoff/pending
@@ -50,8 +71,11 @@ check: test
 	mkdir -p build
 	$(MAKE) discover
 	$(MAKE) lib
+	$(MAKE) sample
 	$(MAKE) check-default
+	$(MAKE) map
 	$(MAKE) signoff
+	$(MAKE) report
 	$(MAKE) pending
 
 # BENCH

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import resource
 import shlex
@@ -178,8 +179,10 @@ def report(args):
     sim_picture = output / f"ngspice_error_{args.corner}.png"
     draw(kit_picture, kit_classes, lambda point: point.error_pct, "error against the kit (%)",
          f"Our tables against the kit's, {args.corner}")
+    widest = max(max(point.share(bound) for point in simulated), 1.0)
     draw(sim_picture, sim_classes, lambda point: point.share(bound), "error against ngspice (share of the bound)",
-         f"Our tables against signoff's ngspice runs, {args.corner}")
+         f"Our tables against signoff's ngspice runs, {args.corner}",
+         bins=[0.05 * step for step in range(math.ceil(widest / 0.05) + 1)])
 
     median = figures.get(f"kit_median_error_{args.corner}_plain_pct")
     kit_library = kit.KitLibrary.read(kit.liberty_path(corner))
@@ -220,7 +223,9 @@ def report(args):
         "",
         f"The worst remaining probe of each arc, edge and table, from {args.probes}, on the slowest vector "
         "of each edge. A probe checks bilinear interpolation of the grid against an ngspice run at the "
-        "middle of an interval.",
+        "middle of an interval. Probes lie on grid lines only (the table edges and the middle lines of the "
+        "first index), and interpolation misses most at cell centres, so these figures can be lower than "
+        "the error between points (design review row B5).",
         "",
         *probe_table(probe_classes),
         "",

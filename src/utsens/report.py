@@ -337,7 +337,7 @@ def probe_table(classes):
 
 # PICTURES
 
-def draw(path, classes, value, xlabel, title):
+def draw(path, classes, value, xlabel, title, bins=30):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -349,11 +349,11 @@ def draw(path, classes, value, xlabel, title):
     for axis in axes.flat[count:]:
         axis.set_visible(False)
     for axis, (arc_class, points) in zip(axes.flat, classes.items()):
-        axis.hist([value(point) for point in points], bins=30, color="tab:blue")
+        axis.hist([value(point) for point in points], bins=bins, color="tab:blue")
         axis.set_title(arc_class.label(), fontsize=8)
         axis.set_xlabel(xlabel, fontsize=8)
         axis.tick_params(labelsize=7)
     figure.suptitle(title, fontsize=10)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0, 1, 1 - 0.4 / (2.6 * rows)))
     figure.savefig(path, dpi=90, metadata={"Software": None})
     plt.close(figure)

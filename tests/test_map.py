@@ -1,0 +1,161 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+SCRIPT = ROOT / "synth" / "map.ys"
+DESIGN = CASES / "adder_mux.v"
+SAMPLE = ROOT / "liberty" / "utsens_sample_tt.lib"
+NETLIST = Path("build/synth/adder_mux.v")
+
+NOR_ASSERTION = "Assertion failed: selection is empty: t:sg13g2_nor2_* t:sg13g2_o21ai_*"
+XNOR_ASSERTION = "Assertion failed: selection is empty: t:sg13g2_xnor2_*"
+FOREIGN_ASSERTION = "Assertion failed: selection is not empty: t:* t:@library %d"
+INSTANCE_ASSERTION = "Assertion failed: selection is not empty: t:@library"
+UNKNOWN_MODULE = "Module `\\sg13g2_nokit_1' referenced in module `\\adder_mux'"
+CELL_START = re.compile(r"\s*cell \((\w+)\) \{")
+
+ADDER_PORTS = "input wire [3:0] a, b, input wire c_in, sel, output wire [4:0] y"
+ADDER_BODY = """
+    wire [4:0] sum = a + b + c_in;
+    wire extra;
+    {instance}
+    assign y = sel ? sum : {{extra, a ~^ b}};
+endmodule
+"""
+
+
+# LIBERTY TEXT
+
+def split_library(text):
+    start = re.search(r"^\s*cell \(", text, re.M).start()
+    groups = {}
+    position = start
+    while (match := CELL_START.match(text, position)):
+        depth = 0
+        for index in range(match.end() - 1, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[index], 0)
+            if depth == 0:
+                break
+        groups[match.group(1)] = text[match.start():index + 1]
+        position = index + 1
+    assert groups, "no cell group in the sample Liberty"
+    return text[:start], groups, text[position:]
+
+
+def renamed(group, name, function, sense=None):
+    group = re.sub(r"cell \(\w+\)", f"cell ({name})", group, count=1)
+    group = re.sub(r'function : "[^"]*"', f'function : "{function}"', group)
+    if sense:
+        group = re.sub(r"timing_sense : \w+", f"timing_sense : {sense}", group)
+    return group
+
+
+def library(with_nor=True, with_xnor=True):
+    assert SAMPLE.is_file(), f"{SAMPLE} is not committed yet"
+    head, groups, tail = split_library(SAMPLE.read_text())
+    assert set(groups) == {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xnor2_1"}, sorted(groups)
+
+    # ABC stops on a library without a buffer, and the sample holds neither a buffer nor a NOR, so both are
+    # made from sample cells of the same shape. Their borrowed tables only steer ABC's choice of cells and
+    # characterise neither cell.
+    cells = [groups["sg13g2_inv_1"], groups["sg13g2_nand2_1"],
+             renamed(groups["sg13g2_inv_1"], "sg13g2_buf_1", "A", "positive_unate")]
+    if with_nor:
+        cells.append(renamed(groups["sg13g2_nand2_1"], "sg13g2_nor2_1", "!(A|B)"))
+    if with_xnor:
+        cells.append(groups["sg13g2_xnor2_1"])
+    return head + "\n".join(cells) + tail
+
+
+# PROJECT FOLDER
+
+def project(folder, liberty=None, design=None):
+    (folder / "synth").mkdir()
+    (folder / "tests" / "cases").mkdir(parents=True)
+    (folder / "build" / "lib").mkdir(parents=True)
+    (folder / "build" / "synth").mkdir()
+    shutil.copy(SCRIPT, folder / "synth" / "map.ys")
+    (folder / "tests" / "cases" / "adder_mux.v").write_text(DESIGN.read_text() if design is None else design)
+    if liberty is not None:
+        (folder / "build" / "lib" / "utsens_tt.lib").write_text(liberty)
+    return folder
+
+
+def run_map(folder):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    done = subprocess.run(["yosys", "-q", "-l", "build/synth/map.log", "-s", "synth/map.ys"], cwd=folder,
+                          capture_output=True, text=True, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def adder_with(instance, prefix=""):
+    return f"{prefix}module adder_mux ({ADDER_PORTS});{ADDER_BODY.format(instance=instance)}"
+
+
+def assert_fails(folder, message):
+    status, printed = run_map(folder)
+    assert status != 0, printed
+    assert message in printed, printed
+    assert not (folder / NETLIST).exists()
+
+
+# LIBRARIES
+
+def test_full_library_maps_to_every_class(tmp_path):
+    folder = project(tmp_path, library())
+    status, printed = run_map(folder)
+    assert status == 0, printed
+
+    netlist = (folder / NETLIST).read_text()
+    used = set(re.findall(r"^\s*(\w+) \S+ \(", netlist, re.M))
+    assert used <= {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xnor2_1"}, used
+    assert {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xnor2_1"} <= used, used
+    assert "Chip area for module '\\adder_mux'" in (folder / "build/synth/stat.txt").read_text()
+
+
+def test_library_without_nor_or_o21ai_fails(tmp_path):
+    assert_fails(project(tmp_path, library(with_nor=False)), NOR_ASSERTION)
+
+
+def test_library_without_xnor_fails(tmp_path):
+    assert_fails(project(tmp_path, library(with_xnor=False)), XNOR_ASSERTION)
+
+
+def test_missing_liberty_fails(tmp_path):
+    assert_fails(project(tmp_path), "File `build/lib/utsens_tt.lib' not found")
+
+
+@pytest.mark.parametrize("keep", [0.5, 0.9, -3])
+def test_truncated_liberty_fails(tmp_path, keep):
+    text = library()
+    end = keep if isinstance(keep, int) else int(len(text) * keep)
+    assert_fails(project(tmp_path, text[:end]), "ERROR:")
+
+
+# DESIGNS
+
+def test_design_with_a_cell_outside_the_library_fails(tmp_path):
+    design = adder_with("sg13g2_nokit_1 u_cell (.A(c_in), .Y(extra));")
+    assert_fails(project(tmp_path, library(), design), UNKNOWN_MODULE)
+
+
+def test_design_with_its_own_blackbox_fails(tmp_path):
+    blackbox = "(* blackbox *)\nmodule sg13g2_nokit_1 (input wire A, output wire Y);\nendmodule\n"
+    design = adder_with("sg13g2_nokit_1 u_cell (.A(c_in), .Y(extra));", blackbox)
+    assert_fails(project(tmp_path, library(), design), FOREIGN_ASSERTION)
+
+
+def test_design_with_its_own_submodule_fails(tmp_path):
+    helper = "module helper (input wire a, output wire y);\n    assign y = ~a;\nendmodule\n"
+    design = adder_with("helper u_helper (.a(c_in), .y(extra));", helper)
+    assert_fails(project(tmp_path, library(), design), FOREIGN_ASSERTION)
+
+
+def test_design_that_instantiates_a_library_cell_fails(tmp_path):
+    design = adder_with("sg13g2_nor2_1 u_cell (.A(c_in), .B(sel), .Y(extra));")
+    assert_fails(project(tmp_path, library(), design), INSTANCE_ASSERTION)

@@ -8,10 +8,12 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 
 | command | what it does |
 |---|---|
-| `make lib` | characterises the cells of `cells.txt` at the typical corner and writes `build/lib/utsens_tt.lib` |
-| `make check` | the test command: pytest, `utsens discover` on the nine cells, `make lib`, the default-arc check, `signoff run signoff/utsens.toml`, and the pending list |
+| `make lib` | characterises the nine cells of `cells.txt` at the typical corner and writes `build/lib/utsens_tt.lib` |
+| `make check` | the test command: pytest, `utsens discover` on the nine cells, `make lib`, the sample library, the default-arc check, the Yosys mapping, `signoff run signoff/utsens.toml`, the error report and the pending list |
 
 `JOBS=N` sets the number of ngspice workers (default: every core). `.ci/run` installs what it uses and runs `make check` with an empty HOME.
+
+`liberty/utsens_sample_tt.lib` is a committed sample of three cells (`sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1`), written by `utsens liberty` as its first line says. `make sample` writes it again into `build/lib/` from the cache of `make lib`, signoff's `rebuilt` item compares the two, and `make update-sample` copies a new one in.
 
 `make bench` runs the flow of commit a502f42 and the current flow side by side on the first three cells, each from an empty cache, and writes `build/bench/budget.md` with the runs, CPU time and ratios per cell, every point whose delay or slew moved by more than 0.2 ps, and the cost of 40 decks in the worker pool against batch ngspice. `make bench JOBS=8` at 756110d took 8 minutes on this 8-core machine. The bench is not part of CI.
 
@@ -21,6 +23,8 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 |---|---|
 | ngspice 45 and `libngspice.so` | every simulation, through ctypes |
 | `signoff` | the project's sign-off of the written Liberty (`signoff run signoff/utsens.toml`) |
+| Yosys | mapping a design onto the written library (`synth/map.ys`) |
+| matplotlib | the histograms of the error report, installed into `.venv` by `make install` |
 
 `signoff` is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make check` prints at the end. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the check.
 
@@ -31,6 +35,7 @@ utsens discover sg13g2_a221oi_1 --netlist $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_s
 utsens liberty --cells cells.txt -o build/lib/utsens_tt.lib
 utsens replay HASH              # a cached deck rerun in batch ngspice
 utsens check-default build/lib/utsens_tt.lib
+utsens report                   # build/report/errors_tt.md and its histograms, after signoff run
 utsens pending signoff/pending
 ```
 

@@ -46,20 +46,34 @@ Pin capacitance is the charge drawn from the input's source over its edge, to th
 
 Of the 4,896 points that both flows ran, none moved in delay or slew (the largest move was 0.000 ps), because a windowed run keeps the fallback's step up to its earlier stop. The written library has the same grids as before, and signoff's `arcs` items give the same figures. The bench also ran 40 fixed decks of `sg13g2_a221oi_1` in one pool worker (0.176 s of CPU each) and in batch ngspice with a model load each (0.415 s each), a ratio of 2.36 with equal delays.
 
-The whole library of the three cells (`utsens liberty --cells cells.txt`, empty cache) splits as follows.
+The whole library of the nine cells (`utsens liberty --cells cells.txt -j 8`, empty cache, the flow of e84e1d8) took 10,042 runs, 1,735 s of CPU and 287 s of wall time. Every arc was kept.
 
-| step | runs |
-|---|---|
-| reference point, every vector and edge | 52 |
-| refinement grid on the slowest vectors | 1,604 |
-| refinement probes | 1,092 |
-| remaining vectors on the final grid | 2,688 |
-| pin capacitance | 20 |
-| total | 5,456 |
+| step | runs, 3 cells | runs, 9 cells |
+|---|---|---|
+| reference point, every vector and edge | 52 | 92 |
+| refinement grid on the slowest vectors | 1,604 | 3,655 |
+| refinement probes | 1,092 | 2,431 |
+| remaining vectors on the final grid | 2,688 | 3,818 |
+| pin capacitance | 20 | 46 |
+| total | 5,456 | 10,042 |
 
-With `-j 8` at c9415ca it took 967 s of CPU and 144 s of wall time. In `.ci/run` on a clean clone at 130f71f with `JOBS=2` it took 783 s of CPU and 410 s of wall time, and the whole of `.ci/run` took 473 s. The flow of a502f42, run again on 8 workers for this comparison, took 1,985 s of CPU and 288 s of wall time. Its own record gives 2,287 s of CPU on 8 workers and 1,212 s of wall time on 2.
+The projection made from the three cells (about 10,200 runs and 1,800 s of CPU) held. The CPU a run stayed at about 0.17 s (1,735 s over 10,042 runs, against 967 s over 5,456 for the three cells), and the grids of `sg13g2_mux2_1` and `sg13g2_buf_8` settled in one round (7 by 10). Three corners would make about 5,200 s of CPU, 43 minutes on two workers before rank, effort and timed paths, so CI will characterise a fixed sample of cells at the fast and slow corners and the whole library becomes a release job.
 
-Projected from the `-j 8` run at c9415ca (269 refinement runs an arc, 84 runs a further vector and edge, and 967 s of CPU over 5,456 runs, about 0.18 s a run), the nine cells of the first release (23 arcs, 46 arc-vectors) come to about 10,200 runs and 1,800 s of CPU, or 15 minutes on two workers. Three corners make about 5,500 s, or 46 minutes on two workers before rank, effort and timed paths. CI will therefore characterise a fixed sample of cells at the fast and slow corners, and the whole library becomes a release job. Multi-stage cells cost more a run than the three measured here, so the projection is an estimate to be measured again with the whole library.
+Earlier figures for the three cells: with `-j 8` at c9415ca they took 967 s of CPU and 144 s of wall time, and in `.ci/run` on a clean clone at 130f71f with `JOBS=2` 783 s of CPU and 410 s of wall time. The flow of a502f42, run again on 8 workers for the bench, took 1,985 s of CPU and 288 s of wall time.
+
+## Error report
+
+`utsens report` reads signoff's report of the written library and writes `build/report/errors_tt.md`, with `kit_error_tt.png` and `ngspice_error_tt.png` beside it. An arc class is the cell's structure, the sense, the output edge and the quantity (delay or slew). The structure comes from the transistor netlist: the number of channel-connected components, and for a one-stage cell the most devices in series from the output to a rail (`one stage, 3-stack` for `sg13g2_a221oi_1`, `three stages` for `sg13g2_mux2_1`). A default arc takes the arc's sense, so the default of a non-unate arc is `non_unate`, and a `when` arc takes its vector's sense.
+
+- Against the kit, every row of signoff's `models/reference.tt.csv` gives `(own - kit) / kit`. The report gives the median absolute error of each class, its worst entry and a count in bins of 1, 2, 5, 10 and 25%.
+- Against ngspice, each delay and slew item of signoff's `arcs` check gives `table_ps` less `ngspice_ps`, as a share of 5% or 2 ps. Where signoff gives the two ends of a range of side states (a default arc with `when` twins), the error is taken to the nearer end, and a table inside the range counts as no error.
+- The refinement probes come from the file that `utsens liberty --probes` writes: the worst remaining probe of each arc, edge and table, on the slowest vector of that edge. They lie on grid lines only (review row B5).
+
+The report names the command, the commit, the kit's Liberty revision, the ngspice version and signoff's version and verdict. A missing or unreadable signoff report, a row that does not parse, or an arc that the derived logic does not hold fails the command.
+
+## Mapping
+
+`synth/map.ys` maps `tests/cases/adder_mux.v`, a 4-bit adder with a multiplexed output, onto the written library with `abc -liberty`. The script fails unless every cell of the mapped netlist is a cell of the written library and the netlist holds at least one inverter, one `nand2`, one `nor2` or `o21ai`, and one `xnor2`. `sg13g2_nand2_1` and `sg13g2_nor2_1` are in the library for this, as ABC cannot map onto the seven cells of the specification alone.
 
 ## Results
 
