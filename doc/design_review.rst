@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ``sg13g2_buf_8``'s kit tables run to 2.4 pF, but one 300 fF template was planned.
      - low
      - Each cell keeps the indices of its own kit tables.
-     - ``tests/test_kit.py`` (``sg13g2_buf_8`` load index); the cell itself is pending as ``utsens:liberty:sg13g2_buf_8/tt/present``
+     - ``tests/test_kit.py`` (``sg13g2_buf_8`` load index); the written cell's load index runs to 2.4 pF and signoff's ``arcs`` items pass on it
    * - 14
      - ``sg13g2_xnor2_1`` was listed as three stages.
      - low
@@ -115,5 +115,25 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - B5
      - Probes lie on grid lines, but the largest interpolation errors sit at cell centres. On the final table of ``sg13g2_inv_1`` the worst probe is 0.37 of the bound, and a dense set of 8,016 points (every grid line at 0.05 to 0.9 of each interval, and every cell centre) found 0.69 (rise delay at 1885 ps and 17 fF, -13.1 ps or -3.46%). On ``sg13g2_buf_8`` the figures are 0.47 and 0.63. No dense point was outside 5% or 2 ps on ``sg13g2_inv_1``, ``sg13g2_buf_8`` or ``sg13g2_inv_16``. The rule of a502f42 has the same blind spot.
      - medium
-     - None yet. The dense set was run once during the review and is not part of the repository. signoff's between-point items cover one cell of each table. The probe report of the library issue must say that its figure is taken on grid lines.
-     - signoff's ``arcs`` items between points (worst 0.525 of the bound)
+     - None yet. The dense set was run once during the review and is not part of the repository. signoff's between-point items cover one cell of each table. The probe section of ``utsens report`` says that its figures are taken on grid lines and can be lower than the error between points.
+     - signoff's ``arcs`` items between points (worst 0.61 of the bound over the nine cells, ``sg13g2_nor2_1`` B to Y rising slew)
+   * - L1
+     - ABC stops inside its own code on a library without a buffer (``ABC failed with status B``), and asserts in ``Nf_ManCutMatch`` on the seven cells of the specification alone, so a short library fails the mapping without a named reason.
+     - low
+     - ``sg13g2_nand2_1`` and ``sg13g2_nor2_1`` are in the library and ``sg13g2_buf_8`` gives ABC its buffer. A library that lacks a class the script asks for fails on a named ``select`` assertion.
+     - ``tests/test_map.py``; ``make map`` on the written library
+   * - L2
+     - The mapping check trusts each cell's ``function``. A well-formed but wrong function maps and passes.
+     - low
+     - None in the mapping. signoff's ``logic`` check simulates each written function, and ``utsens discover`` compares the derived function with the kit's.
+     - signoff's ``logic`` items; ``make discover``
+   * - L3
+     - signoff simulates a default arc with ``when`` twins as a range of side states, so its item gives two ngspice figures. Taken against one end, the report's error would depend on which end signoff lists first.
+     - low
+     - The report takes the error to the nearer end of the range and counts a table inside it as no error. ``utsens check-default`` holds the default to the slowest twin at every point.
+     - ``tests/test_report.py``
+   * - L4
+     - The structure of an arc class is the cell's, so ``sg13g2_mux2_1`` A0 to X, which passes through two stages, is filed under ``three stages`` with S to X.
+     - low
+     - None. The class is the cell's structure, as the report's classes are defined. A class by the stages an arc passes through would need the Elmore engine's stage walk, which comes with ``rank``.
+     - ``tests/test_report.py`` (structure of the nine cells)

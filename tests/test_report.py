@@ -7,9 +7,9 @@ from utsens import cli, kit, netlist, switch
 from utsens.characterize import ArcResult, CellResult
 from utsens.logic import analyse
 from utsens.refinement import Bound
-from utsens.report import (KIT_BINS, QUANTITIES, SHARE_BINS, ArcClass, Classifier, ReportError, SimPoint,
-                           bin_counts, grouped, probe_rows, read_probes, read_reference, read_signoff,
-                           worst, write_probes)
+from utsens.report import (KIT_BINS, QUANTITIES, SHARE_BINS, ArcClass, Classifier, KitPoint, ReportError,
+                           SimPoint, bin_counts, grouped, kit_table, probe_rows, read_probes, read_reference,
+                           read_signoff, worst, write_probes)
 
 CASES = Path(__file__).parent / "cases"
 BOUND = Bound(5.0, 2e-12)
@@ -258,3 +258,14 @@ def test_the_command_fails_on_a_garbled_reference(tmp_path, capsys):
                        "-o", str(tmp_path / "report")])
     assert status == 2
     assert "is not a number" in capsys.readouterr().err
+
+
+def test_kit_table_gives_the_median_and_worst_in_either_order():
+    points = [KitPoint("sg13g2_inv_1", "A-Y", "cell_rise", "0 0", 110.0, 100.0),
+              KitPoint("sg13g2_inv_1", "A-Y", "cell_rise", "0 1", 190.0, 200.0),
+              KitPoint("sg13g2_inv_1", "A-Y", "cell_rise", "0 2", 303.0, 300.0)]
+    arc_class = ArcClass("one stage", "negative_unate", "rise", "delay")
+    for ordered in (points, points[::-1]):
+        row = kit_table({arc_class: ordered})[2]
+        assert row.startswith("| one stage, negative_unate, rise delay | 3 | 5.00% | +10.00% (sg13g2_inv_1 A-Y "
+                              "cell_rise [0 0]) | 0 | 1 | 0 | 1 | 1 | 0 |")

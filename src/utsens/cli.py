@@ -169,9 +169,12 @@ def report(args):
     probes = read_probes(args.probes)
     classify = Classifier(netlist.parse(kit.spice_netlist()))
 
+    def by_edge(point):
+        return classify(point.cell, point.arc, point.edge, point.quantity)
+
     kit_classes = grouped(kit_points, lambda point: classify(point.cell, point.arc, *QUANTITIES[point.table]))
-    sim_classes = grouped(simulated, lambda point: classify(point.cell, point.arc, point.edge, point.quantity))
-    probe_classes = grouped(probes, lambda point: classify(point.cell, point.arc, point.edge, point.quantity))
+    sim_classes = grouped(simulated, by_edge)
+    probe_classes = grouped(probes, by_edge)
 
     output = Path(args.output)
     output.mkdir(parents=True, exist_ok=True)
@@ -180,8 +183,8 @@ def report(args):
     draw(kit_picture, kit_classes, lambda point: point.error_pct, "error against the kit (%)",
          f"Our tables against the kit's, {args.corner}")
     widest = max(max(point.share(bound) for point in simulated), 1.0)
-    draw(sim_picture, sim_classes, lambda point: point.share(bound), "error against ngspice (share of the bound)",
-         f"Our tables against signoff's ngspice runs, {args.corner}",
+    draw(sim_picture, sim_classes, lambda point: point.share(bound),
+         "error against ngspice (share of the bound)", f"Our tables against signoff's ngspice runs, {args.corner}",
          bins=[0.05 * step for step in range(math.ceil(widest / 0.05) + 1)])
 
     median = figures.get(f"kit_median_error_{args.corner}_plain_pct")
