@@ -237,14 +237,18 @@ def test_written_default_passes_and_one_twin_fails(header, tmp_path):
         assert all(problem.startswith("test_xor2 Y from A: default ") for problem in problems)
 
 
-@pytest.mark.parametrize("case", ["liberty_default_max.lib", "liberty_default_max_swapped.lib"])
+@pytest.mark.parametrize("case", ["liberty_default_max.lib", "liberty_default_max_swapped.lib",
+                                  "liberty_default_senses.lib"])
 def test_pointwise_maximum_passes(case):
     assert default_arc_problems(CASES / case) == []
 
 
+# the one_sense cases are the first_twin cases with twins of either sense under a non_unate default
 @pytest.mark.parametrize("case, first", [
     ("liberty_default_first_twin.lib", "index_2 0.1 (0.3 against 0.35)"),
     ("liberty_default_first_twin_swapped.lib", "index_2 0.001 (0.08 against 0.1)"),
+    ("liberty_default_one_sense.lib", "index_2 0.1 (0.3 against 0.35)"),
+    ("liberty_default_one_sense_swapped.lib", "index_2 0.001 (0.08 against 0.1)"),
 ])
 def test_default_from_one_twin_fails(case, first):
     problems = default_arc_problems(CASES / case)
@@ -294,19 +298,3 @@ def test_non_finite_number_in_file_raises(tmp_path):
     path.write_text(text.replace('"0.1, 0.35", \\', '"0.1, nan", \\', 1))
     with pytest.raises(LibertyError, match="not a list of numbers"):
         default_arc_problems(path)
-
-
-# NON-UNATE DEFAULTS
-
-def test_a_non_unate_default_over_twins_of_either_sense_passes():
-    assert default_arc_problems(CASES / "liberty_default_senses.lib") == []
-
-
-@pytest.mark.parametrize("case, first", [
-    ("liberty_default_one_sense.lib", "index_2 0.1 (0.3 against 0.35)"),
-    ("liberty_default_one_sense_swapped.lib", "index_2 0.001 (0.08 against 0.1)"),
-])
-def test_a_non_unate_default_from_the_twin_of_one_sense_fails(case, first):
-    problems = default_arc_problems(CASES / case)
-    assert [problem.split(":")[1].split()[1] for problem in problems] == list(TABLE_NAMES)
-    assert problems[0].endswith(first)
