@@ -77,11 +77,24 @@ The report names the command, the commit, the kit's Liberty revision, the ngspic
 
 ## Results
 
-The figures are from signoff's report of the `.ci/run` above. They equal those of a502f42, because the tables are the same.
+The figures are from `.ci/run` on a clean clone at e3fbf46 with `JOBS=2`. There the library took 10,042 runs, 1,680 s of CPU and 885 s of wall time, and the whole of `.ci/run` took 17 minutes. `build/report/errors_tt.md` of that run holds every class.
 
 | figure | value |
 |---|---|
-| median error against the kit's tables (`kit_median_error_tt_plain_pct`) | 3.46% |
-| arcs items (delay and slew on and between grid points, pin capacitance) | 290 of 290 pass |
-| worst delay or slew item against ngspice | -2.62% (0.52 of the bound), `sg13g2_a221oi_1` C1 to Y falling, `A1&!A2&B1&!B2`, between points |
-| worst probe miss after refinement, per arc | 0.30 to 0.49 of the bound, on grid lines (design review row B5) |
+| median error against the kit's tables (`kit_median_error_tt_plain_pct`) | 3.10% |
+| arcs items (delay and slew on and between grid points, pin capacitance) | 559 of 559 pass |
+| worst delay or slew item on a grid point | +0.83% (0.17 of the bound), `sg13g2_a221oi_1` C1 to Y falling slew, default arc |
+| worst delay or slew item between points | -3.07% (0.61 of the bound), `sg13g2_nor2_1` B to Y rising slew, `!A` |
+| worst remaining probe, per arc, edge and table | 0.07 to 0.49 of the bound, on grid lines (design review row B5) |
+| mapping of `tests/cases/adder_mux.v` | 32 cells: 6 `sg13g2_inv_1`, 9 `sg13g2_nand2_1`, 4 `sg13g2_nor2_1`, 3 `sg13g2_o21ai_1`, 2 `sg13g2_a221oi_1`, 8 `sg13g2_xnor2_1` |
+
+The worst item between points of each structure, over sense, edge and quantity:
+
+| structure | items between points | worst | where |
+|---|---|---|---|
+| one stage | 4 | -0.48% (0.10 of the bound) | `sg13g2_inv_1` A to Y rising slew |
+| one stage, 2-stack | 64 | -3.07% (0.61) | `sg13g2_nor2_1` B to Y rising slew, `!A` |
+| one stage, 3-stack | 104 | -2.62% (0.52) | `sg13g2_a221oi_1` C1 to Y falling delay, `A1&!A2&B1&!B2` |
+| one stage, 4-stack | 32 | -2.44% (0.49) | `sg13g2_nand4_1` B to Y rising delay |
+| two stages | 28 | -2.70% (0.54) | `sg13g2_buf_8` A to X falling delay |
+| three stages | 36 | -2.01% (0.40) | `sg13g2_mux2_1` A0 to X rising delay, `A1&!S` |
