@@ -269,3 +269,14 @@ def test_kit_table_gives_the_median_and_worst_in_either_order():
         row = kit_table({arc_class: ordered})[2]
         assert row.startswith("| one stage, negative_unate, rise delay | 3 | 5.00% | +10.00% (sg13g2_inv_1 A-Y "
                               "cell_rise [0 0]) | 0 | 1 | 0 | 1 | 1 | 0 |")
+
+
+def test_the_command_fails_without_the_median_figure(tmp_path, capsys):
+    folder = signoff_folder(tmp_path)
+    report = folder / "report.json"
+    report.write_text(report.read_text().replace('"kit_median_error_tt_plain_pct": 7.5', '"other": 1'))
+    status = cli.main(["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
+                       "-o", str(tmp_path / "report")])
+    assert status == 2
+    assert "no figure kit_median_error_tt_plain_pct" in capsys.readouterr().err
+    assert not (tmp_path / "report").exists()

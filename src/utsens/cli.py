@@ -157,17 +157,24 @@ def _commit():
 def report(args):
     from . import kit, netlist
     from .refinement import Bound
-    from .report import (QUANTITIES, Classifier, draw, grouped, kit_table, probe_table, read_probes,
-                         read_reference, read_signoff, sim_table)
+    from .report import (QUANTITIES, Classifier, ReportError, draw, grouped, kit_table, probe_table,
+                         read_probes, read_reference, read_signoff, sim_table)
     from .spice.cache import batch_version
 
     corner = kit.CORNERS[args.corner]
     bound = Bound(*ARC_BOUND)
     signoff = Path(args.signoff)
     verdict, figures, version, simulated = read_signoff(signoff / "report.json")
+    median = figures.get(f"kit_median_error_{args.corner}_plain_pct")
+    if not isinstance(median, (int, float)):
+        raise ReportError(f"{signoff / 'report.json'}: no figure kit_median_error_{args.corner}_plain_pct")
     kit_points = read_reference(signoff / "models" / f"reference.{args.corner}.csv")
     probes = read_probes(args.probes)
     classify = Classifier(netlist.parse(kit.spice_netlist()))
+    command = "utsens " + " ".join(shlex.quote(a) for a in args.argv)
+    commit = _commit()
+    kit_library = kit.KitLibrary.read(kit.liberty_path(corner))
+    ngspice = batch_version()
 
     def by_edge(point):
         return classify(point.cell, point.arc, point.edge, point.quantity)
@@ -187,18 +194,15 @@ def report(args):
          "error against ngspice (share of the bound)", f"Our tables against signoff's ngspice runs, {args.corner}",
          bins=[0.05 * step for step in range(math.ceil(widest / 0.05) + 1)])
 
-    median = figures.get(f"kit_median_error_{args.corner}_plain_pct")
-    kit_library = kit.KitLibrary.read(kit.liberty_path(corner))
-    command = "utsens " + " ".join(shlex.quote(a) for a in args.argv)
     lines = [
         f"# Error per arc class, {args.corner} corner",
         "",
         "| run | |",
         "|---|---|",
         f"| command | `{command}` |",
-        f"| commit | {_commit()} |",
+        f"| commit | {commit} |",
         f"| kit | {kit.KIT} at {kit.kit_root()}, standard-cell Liberty {kit_library.revision} |",
-        f"| ngspice | {batch_version()} |",
+        f"| ngspice | {ngspice} |",
         f"| signoff | report version {version}, verdict `{verdict}` |",
         "",
         "An arc class is the cell's structure (stages, and the deepest stack of a one-stage cell, from the "
@@ -207,7 +211,7 @@ def report(args):
         "",
         "## Against the kit's tables",
         "",
-        f"signoff's median over every entry: {'not in its report' if median is None else f'{median:.2f}%'}. "
+        f"signoff's median over every entry: {median:.2f}%. "
         f"Read from {signoff / 'models' / f'reference.{args.corner}.csv'} ({len(kit_points)} entries); "
         f"the picture is {kit_picture.name}. The bins count entries by absolute error.",
         "",
