@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Probes lie on grid lines, but the largest interpolation errors sit at cell centres. On the final table of ``sg13g2_inv_1`` the worst probe is 0.37 of the bound, and a dense set of 8,016 points (every grid line at 0.05 to 0.9 of each interval, and every cell centre) found 0.69 (rise delay at 1885 ps and 17 fF, -13.1 ps or -3.46%). On ``sg13g2_buf_8`` the figures are 0.47 and 0.63. No dense point was outside 5% or 2 ps on ``sg13g2_inv_1``, ``sg13g2_buf_8`` or ``sg13g2_inv_16``. The rule of a502f42 has the same blind spot.
      - medium
      - None yet. The dense set was run once during the review and is not part of the repository. signoff's between-point items cover one cell of each table. The probe section of ``utsens report`` says that its figures are taken on grid lines and can be lower than the error between points.
-     - signoff's ``arcs`` items between points (worst 0.61 of the bound over the nine cells, ``sg13g2_nor2_1`` B to Y rising slew)
+     - signoff's ``arcs`` items between points (worst 0.61 of the bound over the nine cells, ``sg13g2_nor2_1`` B to Y rising slew, in ``.ci/run`` at e3fbf46)
    * - L1
      - ABC stops inside its own code on a library without a buffer (``ABC failed with status B``), and asserts in ``Nf_ManCutMatch`` on the seven cells of the specification alone, so a short library fails the mapping without a named reason.
      - low

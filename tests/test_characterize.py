@@ -34,6 +34,11 @@ def cell_setup(cell, library):
     return subckt, derived, measurer
 
 
+def stimuli_at(arc, vector, points):
+    return [Stimulus(arc.input, input_edge(vector, edge), vector.side, arc.output, edge, slew, load)
+            for edge in EDGES for slew, load in points]
+
+
 def corners_of(cell, library, output):
     slews, loads = library.cell(cell).indices(output)
     return [(slews[0], loads[0]), (slews[-1], loads[-1])]
@@ -46,8 +51,7 @@ def test_halving_the_step_moves_delay_and_slew_under_a_fifth_of_a_picosecond(tmp
     _, derived, measurer = cell_setup(cell, library)
     arc = derived.arcs[-1]
     vector = arc.vectors[0]
-    stimuli = [Stimulus(arc.input, input_edge(vector, edge), vector.side, arc.output, edge, slew, load)
-               for edge in EDGES for slew, load in corners_of(cell, library, arc.output)]
+    stimuli = stimuli_at(arc, vector, corners_of(cell, library, arc.output))
     with Pool(2, tmp_path / "run", None, PDK_ROOT) as pool:
         coarse = run_stimuli(pool, measurer, stimuli)
         _, _, finer = cell_setup(cell, library)
@@ -69,12 +73,8 @@ def test_a_window_from_a_neighbour_keeps_delay_and_slew_and_its_step_halves_clea
     vector = arc.vectors[0]
     slews, loads = library.cell(cell).indices(arc.output)
 
-    def stimuli(points):
-        return [Stimulus(arc.input, input_edge(vector, edge), vector.side, arc.output, edge, slew, load)
-                for edge in EDGES for slew, load in points]
-
-    corners = stimuli([(slews[0], loads[0]), (slews[-1], loads[-1])])
-    neighbours = stimuli([(slews[1], loads[1]), (slews[-2], loads[-2])])
+    corners = stimuli_at(arc, vector, [(slews[0], loads[0]), (slews[-1], loads[-1])])
+    neighbours = stimuli_at(arc, vector, [(slews[1], loads[1]), (slews[-2], loads[-2])])
     with Pool(2, tmp_path / "run", None, PDK_ROOT) as pool:
         plain = run_stimuli(pool, fallback, corners)
 

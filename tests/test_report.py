@@ -280,3 +280,11 @@ def test_the_command_fails_without_the_median_figure(tmp_path, capsys):
     assert status == 2
     assert "no figure kit_median_error_tt_plain_pct" in capsys.readouterr().err
     assert not (tmp_path / "report").exists()
+
+
+def test_a_probe_with_no_ngspice_figure_fails(tmp_path):
+    path = tmp_path / "probes.csv"
+    text = (CASES / "probes_two_classes.csv").read_text()
+    path.write_text(text.replace(",100.0000,77.1000,31.2000", ",0,77.1000,31.2000", 1))
+    with pytest.raises(ReportError, match=":2: ngspice_ps is 0"):
+        read_probes(path)

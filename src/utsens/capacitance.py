@@ -1,5 +1,5 @@
 from .measure import RunError
-from .timing import EDGES, Stimulus, run_stimuli
+from .timing import EDGES, Stimulus, input_edge, run_stimuli
 
 
 def pin_capacitances(pool, measurer, arcs_by_pin, slews, loads):
@@ -9,7 +9,8 @@ def pin_capacitances(pool, measurer, arcs_by_pin, slews, loads):
     stimuli = {}
     for pin, (arc, vector) in arcs_by_pin.items():
         for edge in EDGES:
-            output_edge = edge if vector.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+            # the sense maps an input edge to its output edge as it maps the output edge back
+            output_edge = input_edge(vector, edge)
             stimuli[(pin, edge)] = Stimulus(pin, edge, vector.side, arc.output, output_edge, slew, load)
     measured = run_stimuli(pool, measurer, list(stimuli.values()), charge=True, phase="capacitance")
     return {key: capacitance(measured[stimulus]["charge"], stimulus, measurer.corner.vdd,

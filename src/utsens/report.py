@@ -216,6 +216,8 @@ def read_probes(path):
             raise ReportError(f"{path}:{number}: state {row['state']!r} is not kept or miss")
         figures = [_number(path, number, row, key)
                    for key in ("error_ps", "ngspice_ps", "slew_ps", "load_ff", "share")]
+        if figures[1] == 0:
+            raise ReportError(f"{path}:{number}: ngspice_ps is 0, so the error has no percentage")
         quantity = "delay" if row["table"] == "delay" else "slew"
         points.append(ProbePoint(row["cell"], row["arc"], row["sense"], row["vector"], row["edge"],
                                  quantity, *figures, row["state"]))
