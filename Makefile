@@ -15,7 +15,8 @@ export PDK_ROOT ?= /opt/pdk
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-.PHONY: install lib sample update-sample test discover check-default map signoff report pending check bench clean
+.PHONY: install lib sample update-sample test discover check-default rank map signoff report pending check bench clean \
+    fault-lib fault-default fault-rank
 
 install: $(UTSENS)
 
@@ -51,6 +52,11 @@ discover: $(UTSENS)
 check-default: $(UTSENS)
 	$(UTSENS) check-default $(LIB)
 
+# The sweep's points are the reference points of make lib, so after it they come from the cache.
+rank: $(UTSENS)
+	$(UTSENS) rank --cells cells.txt --exhaustive --corner $(CORNER) -j $(JOBS) \
+	    --report build/report/rank_$(CORNER).md | tee build/report/rank_$(CORNER).txt
+
 # synth/map.ys reads build/lib/utsens_tt.lib, the typical corner
 map:
 	mkdir -p build/synth
@@ -73,10 +79,27 @@ check: test
 	$(MAKE) lib
 	$(MAKE) sample
 	$(MAKE) check-default
+	$(MAKE) rank
 	$(MAKE) map
 	$(MAKE) signoff
 	$(MAKE) report
 	$(MAKE) pending
+
+# FAULTS
+# The [[fault]] entries of signoff/utsens.toml run these in signoff's copy of the project. The copy's
+# own sources go first on the path, because the venv's editable install names the original folder.
+FAULT_UTSENS := PYTHONPATH=src $(VENV)/bin/python -m utsens.cli
+FAULT_LIB := build/fault/utsens_first_vector_$(CORNER).lib
+
+fault-lib:
+	$(FAULT_UTSENS) liberty --cells tests/cases/first_vector_cells.txt -o $(FAULT_LIB) --corner $(CORNER) \
+	    -j $(JOBS) --report build/fault/liberty_$(CORNER).txt --probes build/fault/probes_$(CORNER).csv
+
+fault-default:
+	$(FAULT_UTSENS) check-default $(FAULT_LIB)
+
+fault-rank:
+	$(FAULT_UTSENS) rank sg13g2_a221oi_1 --arc C1:Y --exhaustive --corner $(CORNER) -j $(JOBS)
 
 # BENCH
 bench: $(UTSENS)

@@ -4,7 +4,7 @@ from . import pick
 from .capacitance import pin_capacitances
 from .liberty.writer import CellModel, InputPin, OutputPin, Table, TimingGroup
 from .refinement import excess, initial_loads, out_of_bound, refine
-from .timing import EDGES, TABLES, Measurer, Stimulus, input_edge, render_circuit, run_stimuli
+from .timing import EDGES, TABLES, Measurer, Stimulus, input_edge, reference_point, render_circuit, run_stimuli
 
 
 # ARCS
@@ -31,7 +31,7 @@ def characterize_arc(pool, measurer, arc, slews, loads, bound, log=print):
     vectors = list(arc.vectors)
 
     # slowest vector of each edge at the reference point
-    reference = (slews[len(slews) // 2], loads[len(loads) // 2])
+    reference = reference_point(slews, loads)
     stimuli = [_stimulus(arc, v, edge, *reference) for v in vectors for edge in EDGES]
     measured = run_stimuli(pool, measurer, stimuli, phase="reference")
     for edge in EDGES:

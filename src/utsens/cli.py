@@ -135,6 +135,84 @@ def liberty(args):
     return 0
 
 
+# RANK
+
+def _arc_key(text):
+    pin, colon, output = text.partition(":")
+    if not colon or not pin or not output:
+        raise SystemExit(f"--arc takes IN:OUT, not {text!r}")
+    return pin, output
+
+
+def rank(args):
+    from . import kit, logic, netlist
+    from .calibrate import calibrate
+    from .rank import RankError, rank_arc, reference_of, sweep
+    from .rank_report import arc_lines, calibration_line, sweep_report
+    from .spice.pool import Pool
+    from .timing import Measurer, render_circuit
+
+    if args.cells and args.cell:
+        raise SystemExit("give a cell or --cells, not both")
+    if not args.cells and not args.cell:
+        raise SystemExit("give a cell or --cells")
+    if args.cell and not args.all and not args.arc:
+        raise SystemExit("give --arc IN:OUT or --all")
+    if args.cells and (args.arc or not args.exhaustive):
+        raise SystemExit("--cells ranks every arc of each cell and needs --exhaustive")
+    cells = _cells(args.cells) if args.cells else [args.cell]
+    wanted = _arc_key(args.arc) if args.arc else None
+
+    corner = kit.CORNERS[args.corner]
+    library = kit.KitLibrary.read(kit.liberty_path(corner))
+    subckts = netlist.parse(kit.spice_netlist())
+    pdk_root = os.environ.get("PDK_ROOT") or str(kit.kit_root().parent)
+    rows, problems = [], []
+    with Pool(args.jobs, Path(args.run_dir), None if args.no_cache else _cache(args, pdk_root),
+              pdk_root, kit.KIT) as pool:
+        calibration = calibrate(pool, corner)
+        print(calibration_line(calibration))
+        for cell in cells:
+            if cell not in subckts:
+                raise RankError(f"{cell} is not in the kit SPICE netlist")
+            subckt = subckts[cell]
+            derived = logic.analyse(subckt)
+            arcs = [arc for arc in derived.arcs if wanted is None or (arc.input, arc.output) == wanted]
+            if not arcs:
+                raise RankError(f"{cell} has no arc {args.arc}; its arcs are "
+                                + ", ".join(f"{arc.input}:{arc.output}" for arc in derived.arcs))
+            kit_cell = library.cell(cell)
+            measurer = Measurer(cell, library.header, corner, render_circuit(cell, subckt, corner), subckt)
+            for arc in arcs:
+                slew, load = reference_of(kit_cell, arc.output)
+                ranked = rank_arc(pool, measurer, subckt, derived, calibration, arc, slew, load, args.mode)
+                delays = sweep(pool, measurer, arc, slew, load) if args.exhaustive else None
+                lines, found = arc_lines(ranked, delays)
+                print("\n".join(lines))
+                rows.append((ranked, delays))
+                problems += found
+        runs = f"ngspice points: {pool.simulated} simulated, {pool.cached} from the cache"
+    print(runs)
+
+    if args.exhaustive:
+        if args.report:
+            report = Path(args.report)
+            report.parent.mkdir(parents=True, exist_ok=True)
+            from .spice.cache import batch_version
+
+            run_lines = [("commit", _commit()),
+                         ("kit", f"{kit.KIT} at {kit.kit_root()}, standard-cell Liberty {library.revision}"),
+                         ("ngspice", batch_version()), ("ngspice points", runs)]
+            command = "utsens " + " ".join(shlex.quote(a) for a in args.argv)
+            report.write_text(sweep_report(rows, calibration, command, run_lines, ARC_BOUND))
+            print(f"written: {report}")
+        for problem in problems:
+            print(f"rank: {problem}")
+        print(f"rank: {len(problems)} picks differ from the exhaustive sweep")
+        return 1 if problems else 0
+    return 0
+
+
 # REPORT
 
 def _commit():
@@ -347,6 +425,22 @@ def main(argv=None):
     command.add_argument("--probes", default="build/report/probes.csv")
     command.set_defaults(handler=liberty)
 
+    command = commands.add_parser("rank", help="order an arc's vectors by Elmore and confirm the extremes in ngspice")
+    command.add_argument("cell", nargs="?")
+    command.add_argument("--arc", help="IN:OUT")
+    command.add_argument("--all", action="store_true", help="every arc of the cell")
+    command.add_argument("--cells", help="a cells file; every arc of each cell, with --exhaustive")
+    command.add_argument("--exhaustive", action="store_true",
+                         help="also run every vector and fail when a confirmed pick is not the sweep's")
+    command.add_argument("--mode", choices=("lecture", "switching"), default="switching")
+    command.add_argument("--report", help="Markdown report of the sweep")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--cache", default="build/cache")
+    command.add_argument("--no-cache", action="store_true")
+    command.add_argument("--run-dir", default="build/run")
+    command.set_defaults(handler=rank)
+
     command = commands.add_parser("report", help="error per arc class from signoff's report and the probes")
     command.add_argument("--signoff", default="build/signoff/utsens")
     command.add_argument("--probes", default="build/report/probes_tt.csv")
@@ -381,6 +475,9 @@ def main(argv=None):
     from .pick import PickError
     from .report import ReportError
     from .switch import SwitchError
+    from .calibrate import CalibrationError
+    from .elmore import ElmoreError
+    from .rank import RankError
     try:
         return args.handler(args)
     except RunError as error:
@@ -388,7 +485,8 @@ def main(argv=None):
         print(f"utsens: run failed{hash_note}: {error}", file=sys.stderr)
         return 2
     except (CharacterizationError, KitError, LibertyError, LibertyWriteError, LogicError, NetlistError,
-            PendingError, PickError, PrepareError, ReportError, SwitchError) as error:
+            PendingError, PickError, PrepareError, ReportError, SwitchError, CalibrationError, ElmoreError,
+            RankError) as error:
         print(f"utsens: {error}", file=sys.stderr)
         return 2
 

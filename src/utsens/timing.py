@@ -37,7 +37,8 @@ def render_circuit(cell, subckt, corner):
 
 @dataclass(frozen=True)
 class Stimulus:
-    """One edge of one input with the side inputs held, into one load."""
+    """One edge of one input with the side inputs held, into one load. The side
+    inputs named in together switch at the same time, each away from its side value."""
     pin: str
     input_edge: str
     side: tuple[tuple[str, int], ...]
@@ -45,10 +46,15 @@ class Stimulus:
     output_edge: str
     slew: float
     load: float
+    together: tuple[str, ...] = ()
 
     @property
     def family(self):
         return replace(self, slew=0.0, load=0.0)
+
+
+def reference_point(slews, loads):
+    return slews[len(slews) // 2], loads[len(loads) // 2]
 
 
 def input_edge(vector, output_edge):
@@ -141,16 +147,23 @@ class Measurer:
     def _sources(self, stimulus, ramp):
         vdd = self.corner.vdd
         side = dict(stimulus.side)
+        for pin in stimulus.together:
+            if pin not in side:
+                raise CharacterizationError(f"input {pin} switches together but has no side value in {stimulus}")
         lines = []
         for pin in self.inputs:
+            span = ramp
             if pin == stimulus.pin:
                 start, end = (0.0, vdd) if stimulus.input_edge == "rise" else (vdd, 0.0)
+            elif pin in stimulus.together:
+                start, end = vdd * side[pin], vdd * (1 - side[pin])
+                span = self.ramp(stimulus.slew, "rise" if side[pin] == 0 else "fall")
             elif pin in side:
                 start = end = vdd * side[pin]
             else:
                 raise CharacterizationError(f"input {pin} has no value in {stimulus}")
             lines.append(f"alter @v_{pin.lower()}[pwl] = [ 0 {start:g} {RAMP_START:.6g} {start:g} "
-                         f"{RAMP_START + ramp:.6g} {end:g} ]")
+                         f"{RAMP_START + span:.6g} {end:g} ]")
         return lines
 
     def job(self, stimulus, span, step_span, charge=False):
