@@ -79,6 +79,7 @@ check: test
 	$(MAKE) lib
 	$(MAKE) sample
 	$(MAKE) check-default
+	$(MAKE) fault-lib
 	$(MAKE) rank
 	$(MAKE) map
 	$(MAKE) signoff
@@ -86,8 +87,9 @@ check: test
 	$(MAKE) pending
 
 # FAULTS
-# The [[fault]] entries of signoff/utsens.toml run these in signoff's copy of the project. The copy's
-# own sources go first on the path, because the venv's editable install names the original folder.
+# The [[fault]] entries of signoff/utsens.toml run these in signoff's copies of the project. The clean
+# copy runs only the command, so make check writes the unpatched library first, from the cache. The
+# copy's own sources go first on the path, because the venv's editable install names the original folder.
 FAULT_UTSENS := PYTHONPATH=src $(VENV)/bin/python -m utsens.cli
 FAULT_LIB := build/fault/utsens_first_vector_$(CORNER).lib
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, and rows R1 to R4 from the work on ``rank``. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 1
      - ``first_vector`` fault on ``sg13g2_a221oi_1`` C1 to Y rising. With ``when`` twins present, signoff holds a default arc only between the fastest and slowest state, so a default taken from the first vector passes.
      - high
-     - Our own check holds each default table to the slowest of its twins at every point. The fault itself and the exhaustive rank check come with ``rank``.
-     - ``utsens check-default`` in ``make check`` and its tests in ``tests/test_liberty.py``; the fault is pending as ``release1:first_vector_fault``
+     - Our own check holds each default table to the slowest of its twins at every point, and ``make rank`` holds the confirmed picks to an exhaustive sweep. The ``[[fault]]`` entries ``first_vector_default`` and ``first_vector_rank`` plant the first-vector pick and must fail each of them through ``command`` and ``says``.
+     - ``utsens check-default`` and ``make rank`` in ``make check``; ``tests/test_liberty.py``, ``tests/test_rank_exhaustive.py``; signoff's ``faults`` items (2 of 2 caught in the work tree at cc9973a)
    * - 2
      - A failed run (a measure that never crosses, or a worker started with another kit) left its cell out and CI passed.
      - high
@@ -25,8 +25,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 3
      - ``discover`` on the kit CDL stopped at its first device, whose line has no ``ad as pd ps``.
      - medium
-     - The four are optional in the parser. The Elmore engine will refuse a device without them.
-     - ``make discover`` on the CDL for the nine cells; ``tests/test_netlist.py``. The Elmore half comes with ``rank``.
+     - The four are optional in the parser. The Elmore engine refuses a device without them, with its file and line.
+     - ``make discover`` on the CDL for the nine cells; ``tests/test_netlist.py``; ``tests/test_elmore.py`` (a device of the kit CDL and one of ``tests/cases``)
    * - 4
      - ``sg13g2_inv_1`` at 1.263 and 2.507 ns slew misses bilinear interpolation by 6 to 14% in the first load interval.
      - high
@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 10
      - ``rank sg13g2_nand4_1 --arc B:Y`` has one vector, so contamination delay equalled delay.
      - medium
-     - ``rank`` will print the simultaneous transition as the cell's contamination delay.
-     - pending as ``release1:contamination``
+     - ``rank`` prints the arc's fastest vector as its contamination delay, and beside it the cell's: the fastest of the arc's vectors and of every simultaneous transition that completes the same edge. On ``sg13g2_nand4_1`` B to Y rising that is 134.74 ps with all four inputs falling, against 272.65 ps for B alone, at 329.4 ps and 39 fF.
+     - ``tests/test_rank.py`` (simultaneous faster than single, and a separately written batch deck within 5%)
    * - 11
      - A fixed 74 ps input ramp gave the inverter a parasitic delay near 4.8.
      - medium
@@ -90,8 +90,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S2
      - The simultaneous-switching run for contamination delay on ``sg13g2_xnor2_1`` switches both inputs and lands on the same output value, so there is no output edge.
      - medium
-     - The switching sets will be chosen from the truth table, keeping only those whose final state gives the required output edge. XNOR2 becomes a test case of ``rank``.
-     - pending as ``release1:contamination``
+     - The switching set of each vector and edge is every input that alone completes the edge from the before state, taken from the truth table, and it is kept only when switching them all still gives the edge.
+     - ``tests/test_rank.py`` (``sg13g2_xnor2_1`` has no set, ``sg13g2_nand4_1`` and ``sg13g2_mux2_1`` S have one)
    * - B1
      - The output's last crossing lay at a median 40% of the stop time (90th percentile 51%) on the first three cells, yet every run took about 1,000 steps, most of them on a settled output.
      - high
@@ -135,5 +135,25 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - L4
      - The structure of an arc class is the cell's, so ``sg13g2_mux2_1`` A0 to X, which passes through two stages, is filed under ``three stages`` with S to X.
      - low
-     - None. The class is the cell's structure, as the report's classes are defined. A class by the stages an arc passes through would need the Elmore engine's stage walk, which comes with ``rank``.
+     - None. The class is the cell's structure, as the report's classes are defined. The Elmore engine's stage walk now finds the stages an arc passes through, and the report does not use it yet.
      - ``tests/test_report.py`` (structure of the nine cells)
+   * - R1
+     - With at least two candidates for each extreme, every arc of four vectors or fewer is run whole. On the nine cells rank ran 89 of the 92 vectors and edges, and saved runs only on ``sg13g2_a221oi_1`` C1 to Y rising (6 of 9).
+     - low
+     - None. The rule keeps the exhaustive gate safe on these cells, and the saving grows with wide cells such as ``sg13g2_mux4_1``, which is not in the library yet.
+     - ``build/report/rank_tt.md`` of ``make rank``
+   * - R2
+     - The calibration leaves out gate-drain overlap, and the estimate has no input-slew term, so it is not a delay. ``sg13g2_inv_1`` into 100 fF is 4% slower than its estimate, and on ``sg13g2_nand4_1`` four parallel PMOS make the estimate four times faster where ngspice is twice as fast.
+     - low
+     - None. Only the order of the estimates within an arc and edge is used. The orders that disagree with ngspice are listed in the rank report.
+     - ``tests/test_calibrate.py`` (second deck), ``build/report/rank_tt.md``
+   * - R3
+     - signoff plants a fault in a copy of the project, but the copy's ``.venv`` holds an editable install whose ``.pth`` file names the original ``src`` folder, so ``.venv/bin/utsens`` in the copy would run the unpatched code and no fault could ever be caught.
+     - medium
+     - The fault targets run ``python -m utsens.cli`` with the copy's ``src`` first on ``PYTHONPATH``.
+     - signoff's ``faults`` items
+   * - R4
+     - The clean copy of a fault runs only its command, not its build, so ``first_vector_default`` failed there for want of the library that the build writes.
+     - low
+     - ``make check`` writes the unpatched library of the fault (``make fault-lib``) before signoff, all from the cache of ``make lib``.
+     - signoff's ``faults`` items

@@ -1,6 +1,8 @@
 import os
 from pathlib import Path
 
+import pytest
+
 from utsens import cli
 
 CASES = Path(__file__).parent / "cases"
@@ -55,10 +57,10 @@ def liberty_without_runs(monkeypatch, tmp_path, cells, output):
 
 
 def test_a_missing_second_cell_stops_the_command_before_any_run(monkeypatch, tmp_path, capsys):
-    status = liberty_without_runs(monkeypatch, tmp_path, ["sg13g2_inv_1", "sg13g2_nokit_1"], "utsens_tt.lib")
+    status = liberty_without_runs(monkeypatch, tmp_path, ["sg13g2_inv_1", "sg13g2_missing_1"], "utsens_tt.lib")
     printed = capsys.readouterr().err
     assert status == 2
-    assert "sg13g2_nokit_1 is not in the kit SPICE netlist or the kit Liberty" in printed
+    assert "sg13g2_missing_1 is not in the kit SPICE netlist or the kit Liberty" in printed
     assert not (tmp_path / "run").exists() and not (tmp_path / "utsens_tt.lib").exists()
 
 
@@ -71,12 +73,12 @@ def test_a_hyphen_in_the_library_name_stops_the_command_before_any_run(monkeypat
 
 
 def test_every_problem_is_named_at_once(monkeypatch, tmp_path, capsys):
-    status = liberty_without_runs(monkeypatch, tmp_path, ["sg13g2_nokit_1", "sg13g2_inv_1", "sg13g2_nokit_2"],
+    status = liberty_without_runs(monkeypatch, tmp_path, ["sg13g2_missing_1", "sg13g2_inv_1", "sg13g2_nokit_2"],
                                   "utsens-tt.lib")
     printed = capsys.readouterr().err
     assert status == 2
     assert "not a plain name" in printed
-    assert "sg13g2_nokit_1 is not" in printed and "sg13g2_nokit_2 is not" in printed
+    assert "sg13g2_missing_1 is not" in printed and "sg13g2_nokit_2 is not" in printed
 
 
 # LIBERTY COMMENT
@@ -88,3 +90,29 @@ def test_the_generator_leaves_out_options_that_steer_the_run_only():
     assert cli.generator(argv) == ("utsens liberty --cells liberty/sample_cells.txt "
                                    "-o build/lib/utsens_sample_tt.lib --corner tt")
     assert cli.generator(argv[:7]) == cli.generator(argv)
+
+
+# RANK ARGUMENTS
+
+@pytest.mark.parametrize("argv, says", [
+    (["rank"], "give a cell or --cells"),
+    (["rank", "sg13g2_nand4_1"], "give --arc IN:OUT or --all"),
+    (["rank", "sg13g2_nand4_1", "--arc", "B"], "--arc takes IN:OUT"),
+    (["rank", "sg13g2_nand4_1", "--cells", "cells.txt", "--exhaustive"], "not both"),
+    (["rank", "--cells", "cells.txt"], "needs --exhaustive"),
+    (["rank", "sg13g2_nand4_1", "--all", "--report", "rank.md"], "needs --exhaustive"),
+])
+def test_rank_refuses_its_arguments(argv, says):
+    with pytest.raises(SystemExit, match=says):
+        cli.main(argv)
+
+
+def test_rank_refuses_an_arc_the_cell_lacks_before_any_run(monkeypatch, capsys):
+    def no_pool(*args, **kwargs):
+        raise AssertionError("a pool was started")
+
+    monkeypatch.setattr("utsens.spice.pool.Pool", no_pool)
+    assert cli.main(["rank", "sg13g2_nand4_1", "--arc", "E:Y"]) == 2
+    assert "has no arc E:Y; its arcs are A:Y, B:Y, C:Y, D:Y" in capsys.readouterr().err
+    assert cli.main(["rank", "sg13g2_missing_1", "--all"]) == 2
+    assert "not in the kit SPICE netlist" in capsys.readouterr().err

@@ -160,28 +160,33 @@ def rank(args):
         raise SystemExit("give --arc IN:OUT or --all")
     if args.cells and (args.arc or not args.exhaustive):
         raise SystemExit("--cells ranks every arc of each cell and needs --exhaustive")
+    if args.report and not args.exhaustive:
+        raise SystemExit("--report writes the sweep and needs --exhaustive")
     cells = _cells(args.cells) if args.cells else [args.cell]
     wanted = _arc_key(args.arc) if args.arc else None
 
     corner = kit.CORNERS[args.corner]
     library = kit.KitLibrary.read(kit.liberty_path(corner))
     subckts = netlist.parse(kit.spice_netlist())
+    prepared = []
+    for cell in cells:
+        if cell not in subckts:
+            raise RankError(f"{cell} is not in the kit SPICE netlist")
+        subckt = subckts[cell]
+        derived = logic.analyse(subckt)
+        arcs = [arc for arc in derived.arcs if wanted is None or (arc.input, arc.output) == wanted]
+        if not arcs:
+            raise RankError(f"{cell} has no arc {args.arc}; its arcs are "
+                            + ", ".join(f"{arc.input}:{arc.output}" for arc in derived.arcs))
+        prepared.append((cell, subckt, derived, arcs, library.cell(cell)))
+
     pdk_root = os.environ.get("PDK_ROOT") or str(kit.kit_root().parent)
     rows, problems = [], []
     with Pool(args.jobs, Path(args.run_dir), None if args.no_cache else _cache(args, pdk_root),
               pdk_root, kit.KIT) as pool:
         calibration = calibrate(pool, corner)
         print(calibration_line(calibration))
-        for cell in cells:
-            if cell not in subckts:
-                raise RankError(f"{cell} is not in the kit SPICE netlist")
-            subckt = subckts[cell]
-            derived = logic.analyse(subckt)
-            arcs = [arc for arc in derived.arcs if wanted is None or (arc.input, arc.output) == wanted]
-            if not arcs:
-                raise RankError(f"{cell} has no arc {args.arc}; its arcs are "
-                                + ", ".join(f"{arc.input}:{arc.output}" for arc in derived.arcs))
-            kit_cell = library.cell(cell)
+        for cell, subckt, derived, arcs, kit_cell in prepared:
             measurer = Measurer(cell, library.header, corner, render_circuit(cell, subckt, corner), subckt)
             for arc in arcs:
                 slew, load = reference_of(kit_cell, arc.output)

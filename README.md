@@ -1,6 +1,6 @@
 # utsens
 
-utsens characterises standard cells of the IHP SG13G2 kit from their transistor netlists. It derives each cell's function, timing arcs and every sensitising side-input vector by switch-level evaluation, simulates every vector in ngspice through libngspice, and writes Liberty with a `when` arc per vector and a default arc that takes the slowest vector at each table point.
+utsens characterises standard cells of the IHP SG13G2 kit from their transistor netlists. It derives each cell's function, timing arcs and every sensitising side-input vector by switch-level evaluation, ranks the vectors of each arc by an Elmore estimate on the netlist's own R and C and confirms the slowest and fastest in ngspice, simulates every vector through libngspice, and writes Liberty with a `when` arc per vector and a default arc that takes the slowest vector at each table point.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 | command | what it does |
 |---|---|
 | `make lib` | characterises the nine cells of `cells.txt` at the typical corner and writes `build/lib/utsens_tt.lib` |
-| `make check` | the test command: pytest, `utsens discover` on the nine cells, `make lib`, the sample library, the default-arc check, the Yosys mapping, `signoff run signoff/utsens.toml`, the error report and the pending list |
+| `make check` | the test command: pytest, `utsens discover` on the nine cells, `make lib`, the sample library, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep (`make rank`), the Yosys mapping, `signoff run signoff/utsens.toml`, the error report and the pending list |
 
 `JOBS=N` sets the number of ngspice workers (default: every core). `.ci/run` installs what it uses and runs `make check` with an empty HOME.
 
@@ -24,6 +24,7 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 | ngspice 45 and `libngspice.so` | every simulation, through ctypes |
 | `signoff` | the project's sign-off of the written Liberty (`signoff run signoff/utsens.toml`) |
 | Yosys | mapping a design onto the written library (`synth/map.ys`) |
+| NumPy | the Elmore engine's network solve, installed into `.venv` by `make install` |
 | matplotlib | the histograms of the error report, installed into `.venv` by `make install` |
 
 `signoff` is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make check` prints at the end. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the check.
@@ -33,12 +34,14 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 ```
 utsens discover sg13g2_a221oi_1 --netlist $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 utsens liberty --cells cells.txt -o build/lib/utsens_tt.lib
+utsens rank sg13g2_nand4_1 --arc B:Y
+utsens rank --cells cells.txt --exhaustive --report build/report/rank_tt.md
 utsens replay HASH              # a cached deck rerun in batch ngspice
 utsens check-default build/lib/utsens_tt.lib
 utsens report                   # build/report/errors_tt.md and its histograms, after signoff run
 utsens pending signoff/pending
 ```
 
-`discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error.
+`discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme.
 
 The method and the run budget are in `doc/method.md`, and the design review in `doc/design_review.rst`.

@@ -33,6 +33,39 @@ Every sensitising vector then runs on the final grid and gets its own `when` arc
 
 Pin capacitance is the charge drawn from the input's source over its edge, to the end of the run, divided by the supply, at the middle slew and load with the side inputs at the pin's slowest vector. A separate AC deck at the two DC states of the edge, with the output held, gives the input and coupling capacitances. Their sum predicts the charge over swing, because the output swings the other way and its coupling sees twice the supply. On `sg13g2_nand4_1` B the charge gives 3.658 fF and the AC prediction 3.751 fF. The plain small-signal input capacitance alone (2.62 fF) is 40% below the charge, so the test that compares those two is kept as a listed miss (`xfail`).
 
+## Rank
+
+`utsens rank CELL --arc IN:OUT` (or `--all`) orders the sensitising vectors of an arc by an Elmore estimate, runs the ones near each extreme in ngspice, and prints the slowest as the arc's delay and the fastest as its contamination delay. Both picks go through `pick.slowest` and `pick.fastest`, the functions that the Liberty writer uses for the default arc. The runs are made at the reference point, the middle entry of the slew index and of the load index with its added loads (329.4 ps and 39 fF on the cells with the kit's 300 fF grid), so they are the same decks as the reference runs of `make lib`.
+
+The Elmore engine reads the `.spice` netlist. An on device is a resistor of `rsq * L / W / m`. A net carries the gate capacitance of the devices it drives, the junction capacitance of the drains and sources on it (from AD, AS, PD and PS) and its external load. A device without AD, AS, PD or PS, which is every device of the kit CDL, is refused with its file and line.
+
+- The time constant of a stage output is the first moment of the network of on devices rooted at the rail it moves to, `sum over k of (G^-1)[out, k] * C_k`. On a tree this is the lecture's shared-path sum, and a node beyond the output is weighted by the resistance up to the output only.
+- In the lecture's mode the network is the on devices of the conducting polarity, and every node they reach counts. The switching mode adds the on devices of the opposing network that do not touch its rail, and counts their nodes only where they switch.
+- A stage starts when the latest of its switching gate nets arrives, and its output arrives `ln 2 * tau` later. An arc's estimate is the arrival at the cell output.
+
+The unit tests recompute the lecture's results on unit-sized netlists in `tests/cases/`: the NAND2 worst rise `(6+4h)RC` and worst fall `(7+4h)RC` for h = 1 and 4, the n-input NAND parasitic delay `(n^2/2 + 5n/2)RC` for n = 2 to 6, and the switching mode's NAND2 rise with the bottom input falling, `(8+4h)RC`.
+
+The figures come from twelve runs of `calibrate.py` at the corner, cached like every other run.
+
+| polarity | rsq (kOhm/sq) | gate (fF/um2) | junction area (fF/um2) | junction perimeter (fF/um) |
+|---|---|---|---|---|
+| nmos | 17.99 | 12.99 | 0.827 | 0.022 |
+| pmos | 34.21 | 10.99 | 0.721 | 0.030 |
+
+- `rsq` is taken from a device of the `sg13g2_inv_1` sizes discharging (or charging) 20 fF and 60 fF after a 5 ps gate step, as `(t50(60 fF) - t50(20 fF)) / (ln 2 * 40 fF)`. The device's own drain and the gate step drop out of the difference.
+- Gate capacitance is the gate's charge over the full swing with source, drain and bulk at the rail. Junction capacitance is the drain's charge with the gate off, taken as the difference when AD or PD is doubled. Gate-drain overlap (about 0.4 fF a device) is therefore in neither figure.
+- In a separately written deck `sg13g2_inv_1` stepping into 100 fF takes 1.041 (falling) and 1.036 (rising) times the estimate, where the test allows 10%. Its input charge is 1.317 times the calibrated gate capacitance, where the test allows 1.2 to 1.45. The difference is the overlap, which the input edge sees at twice the swing.
+
+A vector goes to ngspice when its estimate lies within 15% of the extreme, and at least two go for the slowest and for the fastest separately. On the nine cells this runs every vector of every arc of four vectors or fewer, so rank saves runs only on `sg13g2_a221oi_1` C1 to Y rising (6 of 9).
+
+The cell's contamination delay follows the lecture's definition, the fastest output change for any input pattern. From the before state of each vector and edge, every other input that alone completes the edge switches with the arc's input, as long as the final state still gives the edge. On `sg13g2_xnor2_1` switching A and B together leaves Y where it was, so that cell has no such case. The fastest of these runs and of the arc's own vectors is printed as the cell's contamination delay. On `sg13g2_nand4_1` B to Y rising it is 134.74 ps with all four inputs falling together, against 272.65 ps for B alone, and the separately written batch deck `tests/cases/nand4_together.sp` gives 134.74 ps.
+
+`make rank` runs the exhaustive sweep, every vector of every arc and edge of the nine cells at the reference point, and fails when a confirmed pick is not the sweep's extreme. A pick agrees when its ngspice delay equals the extreme, so an exact tie counts as the same extreme. The sweep's extremes are found by code of its own, apart from the picker module that it checks. It writes `build/report/rank_tt.md`, which also lists the vector pairs that the estimate orders against ngspice and the arcs whose spread between vectors is within 5% or 2 ps.
+
+In the work tree at cc9973a every pick of the 46 arcs and edges agreed with the sweep. Rank ran 89 of the 92 vectors and edges, and 54 simultaneous cases besides. In the switching mode the estimate ordered 5 pairs against ngspice and gave 14 pairs the same value where ngspice differed, on 8 of the 46 arcs and edges. The lecture's mode gave 8 and 29 pairs on 15, so `rank` uses the switching mode unless `--mode lecture` is given.
+
+The `first_vector` fault (`tests/faults/first_vector.patch`) makes `pick.slowest` return the first vector it is given. signoff's `arcs` check would pass the library it writes, because a default taken from one twin still lies between the fastest and slowest `when` states. Two `[[fault]]` entries hold it instead. `first_vector_default` rebuilds `sg13g2_a221oi_1` with the patch and must fail `utsens check-default`, and `first_vector_rank` must fail the exhaustive rank of C1 to Y. That arc spreads from 370.42 ps to 520.07 ps rising at the reference point, 5.76 times the bound.
+
 ## Run budget
 
 `make bench` (`bench/budget.py`) runs the flow of a502f42, checked out beside the work tree with `git worktree`, and the current flow on each of the three cells in turn, every run with an empty cache. The figures below are from `make bench JOBS=8` at 756110d on this machine (8 cores, ngspice-45). A run is a point simulated in ngspice, and CPU is the user and system time of the `utsens liberty` command with its workers.
