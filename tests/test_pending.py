@@ -15,7 +15,8 @@ def test_project_and_present_rows_pass(tmp_path):
     assert accuracy_rows(path) == []
 
 
-@pytest.mark.parametrize("key", ["utsens:arcs", "utsens:arcs:sg13g2_inv_1/tt", "utsens:reference", "*:reference:tt"])
+@pytest.mark.parametrize("key", ["utsens:arcs", "utsens:arcs:sg13g2_inv_1/tt", "utsens:reference", "*:reference:tt",
+                                 "release1:rank_exhaustive"])
 def test_accuracy_rows_are_found(tmp_path, key):
     path = write(tmp_path, f"{key}  missed by 6%\n")
     assert len(accuracy_rows(path)) == 1

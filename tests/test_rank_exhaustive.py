@@ -75,3 +75,54 @@ def test_discordant_pairs_in_both_orders():
 def test_spread_in_both_orders():
     assert spread({0: 3.12e-10, 1: 4.69e-10}) == pytest.approx((1.57e-10, 1, 0))
     assert spread({0: 4.69e-10, 1: 3.12e-10}) == pytest.approx((1.57e-10, 0, 1))
+
+
+# SWEEP REPORT
+
+def sweep_rows(first, second, slowest, fastest):
+    from utsens.logic import Arc, Vector
+    from utsens.rank import ArcRank
+
+    vectors = (Vector((("B", 0),), "negative_unate", "!B", "B == 1'b0"),
+               Vector((("B", 1),), "negative_unate", "B", "B == 1'b1"))
+    arc = Arc("A", "Y", "negative_unate", vectors)
+    edges = {"rise": EdgeRank("rise", [Entry(0, 2.0, first), Entry(1, 1.0, second)], slowest, fastest)}
+    return [(ArcRank("cell_x", arc, 3e-10, 4e-14, "switching", edges), {"rise": {0: first, 1: second}})]
+
+
+def report(rows):
+    from utsens.calibrate import Calibration, Polarity
+    from utsens.rank_report import sweep_report
+
+    numbers = Polarity(1e4, 1e-2, 1e-3, 1e-11)
+    return sweep_report(rows, Calibration("tt", numbers, numbers), "utsens rank", [("commit", "x")], (5.0, 2e-12))
+
+
+def unusable(text):
+    return text.split("## Not usable for the first_vector fault")[1]
+
+
+def test_a_spread_just_inside_the_bound_is_not_usable_in_both_orders():
+    # 5% of 400 ps is 20 ps, above the 2 ps floor
+    text = report(sweep_rows(400e-12, 380.01e-12, 0, 1))
+    assert "cell_x A->Y rise: spread 19.99 ps" in unusable(text)
+    text = report(sweep_rows(380.01e-12, 400e-12, 1, 0))
+    assert "cell_x A->Y rise: spread 19.99 ps" in unusable(text)
+
+
+def test_a_spread_just_past_the_bound_is_usable():
+    text = report(sweep_rows(400e-12, 379.9e-12, 0, 1))
+    assert "cell_x" not in unusable(text)
+    assert "| !B agrees | B agrees | 20.10 | 1.01 | agrees |" in text
+
+
+def test_a_spread_under_the_two_picosecond_floor_is_not_usable():
+    # 5% of 30 ps is 1.5 ps, so the 2 ps floor holds
+    text = report(sweep_rows(30e-12, 28.1e-12, 0, 1))
+    assert "spread 1.90 ps, 0.95 of the bound" in unusable(text)
+
+
+def test_the_report_marks_a_pick_that_differs():
+    text = report(sweep_rows(400e-12, 300e-12, 1, 0))
+    assert "| B DIFFERS | !B DIFFERS |" in text
+    assert "cell_x A->Y rise slowest: rank confirmed vector 1" in text.split("## Picks that differ")[1]

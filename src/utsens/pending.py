@@ -1,8 +1,9 @@
 import re
 from pathlib import Path
 
-# signoff's accuracy checks for kind models; a missed delay, slew or median never waits here
-ACCURACY_CHECKS = ("arcs", "reference")
+# signoff's accuracy checks for kind models and our own exhaustive rank sweep; a missed delay,
+# slew, median or pick never waits here
+ACCURACY_CHECKS = ("arcs", "reference", "rank_exhaustive")
 ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
 
 
