@@ -1,11 +1,11 @@
 import itertools
 import math
 import os
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
+from utsens.calibrate import Calibration, Polarity
 from utsens.elmore import (MODES, ElmoreError, arc_estimate, check_geometry, node_capacitances,
                            stage_tau)
 from utsens.netlist import read_cell
@@ -20,30 +20,12 @@ RC = R * C
 LN2 = math.log(2)
 
 
-@dataclass(frozen=True)
-class Numbers:
-    rsq: float
-    gate: float
-    junction_area: float
-    junction_perimeter: float
-
-
-@dataclass(frozen=True)
-class Units:
-    corner: str
-    nmos: Numbers
-    pmos: Numbers
-
-    def of(self, polarity):
-        return getattr(self, polarity)
-
-
 # A unit NMOS (1u by 1u) has R, a unit PMOS 2R, and every square micron of
 # gate or of diffusion (1p) carries C.
-UNITS = Units(
+UNITS = Calibration(
     corner="unit",
-    nmos=Numbers(rsq=R, gate=C / 1e-12, junction_area=C / 1e-12, junction_perimeter=0.0),
-    pmos=Numbers(rsq=2 * R, gate=C / 1e-12, junction_area=C / 1e-12, junction_perimeter=0.0),
+    nmos=Polarity(rsq=R, gate=C / 1e-12, junction_area=C / 1e-12, junction_perimeter=0.0),
+    pmos=Polarity(rsq=2 * R, gate=C / 1e-12, junction_area=C / 1e-12, junction_perimeter=0.0),
 )
 
 
