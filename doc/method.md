@@ -64,6 +64,8 @@ The cell's contamination delay follows the lecture's definition, the fastest out
 
 In the work tree at cc9973a every pick of the 46 arcs and edges agreed with the sweep. Rank ran 89 of the 92 vectors and edges, and 54 simultaneous cases besides. In the switching mode the estimate ordered 5 pairs against ngspice and gave 14 pairs the same value where ngspice differed, on 8 of the 46 arcs and edges. The lecture's mode gave 8 and 29 pairs on 15, so `rank` uses the switching mode unless `--mode lecture` is given.
 
+In `.ci/run` on a clean clone at 64b5963 (`JOBS=2`) the sweep agreed on every arc as well. `make rank` simulated 66 points there (12 calibration runs and 54 simultaneous cases) and took the 92 vectors and edges from the cache of `make lib`. signoff's two fault items took 95 s, most of it the 600 new runs of the patched `sg13g2_a221oi_1`, and the whole of `.ci/run` took 18 min 46 s.
+
 The `first_vector` fault (`tests/faults/first_vector.patch`) makes `pick.slowest` return the first vector it is given. signoff's `arcs` check would pass the library it writes, because a default taken from one twin still lies between the fastest and slowest `when` states. Two `[[fault]]` entries hold it instead. `first_vector_default` rebuilds `sg13g2_a221oi_1` with the patch and must fail `utsens check-default`, and `first_vector_rank` must fail the exhaustive rank of C1 to Y. That arc spreads from 370.42 ps to 520.07 ps rising at the reference point, 5.76 times the bound.
 
 ## Run budget
