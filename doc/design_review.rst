@@ -143,7 +143,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - None. The rule keeps the exhaustive gate safe on these cells, and the saving grows with wide cells such as ``sg13g2_mux4_1``, which is not in the library yet.
      - ``build/report/rank_tt.md`` of ``make rank``
    * - R2
-     - The calibration leaves out gate-drain overlap, and the estimate has no input-slew term, so it is not a delay. ``sg13g2_inv_1`` into 100 fF is 4% slower than its estimate, and on ``sg13g2_nand4_1`` four parallel PMOS make the estimate four times faster where ngspice is twice as fast.
+     - The calibration leaves out gate-drain overlap, and the estimate has no input-slew term, so it is not a delay. ``sg13g2_inv_1`` into 100 fF is 4% slower than its estimate, and on ``sg13g2_nand4_1`` four parallel PMOS make the estimate 4.05 times faster where ngspice is 2.02 times as fast (``tests/test_calibrate.py`` and ``utsens rank sg13g2_nand4_1 --arc B:Y`` at 28eb775).
      - low
      - None. Only the order of the estimates within an arc and edge is used. The orders that disagree with ngspice are listed in the rank report.
      - ``tests/test_calibrate.py`` (second deck), ``build/report/rank_tt.md``

@@ -73,7 +73,7 @@ def test_a_window_from_a_neighbour_keeps_delay_and_slew_and_its_step_halves_clea
     vector = arc.vectors[0]
     slews, loads = library.cell(cell).indices(arc.output)
 
-    corners = stimuli_at(arc, vector, [(slews[0], loads[0]), (slews[-1], loads[-1])])
+    corners = stimuli_at(arc, vector, corners_of(cell, library, arc.output))
     neighbours = stimuli_at(arc, vector, [(slews[1], loads[1]), (slews[-2], loads[-2])])
     with Pool(2, tmp_path / "run", None, PDK_ROOT) as pool:
         plain = run_stimuli(pool, fallback, corners)

@@ -126,3 +126,19 @@ def test_the_report_marks_a_pick_that_differs():
     text = report(sweep_rows(400e-12, 300e-12, 1, 0))
     assert "| B DIFFERS | !B DIFFERS |" in text
     assert "cell_x A->Y rise slowest: rank confirmed vector 1" in text.split("## Picks that differ")[1]
+
+
+def test_the_printed_input_edge_follows_the_sense():
+    from utsens.logic import Arc, Vector
+    from utsens.rank import ArcRank
+    from utsens.rank_report import arc_lines
+
+    negative = Vector((("B", 0),), "negative_unate", "!B", "B == 1'b0")
+    positive = Vector((("B", 1),), "positive_unate", "B", "B == 1'b1")
+    for vectors, expected in (((negative,), "Y rise, A fall"), ((positive,), "Y rise, A rise"),
+                              ((negative, positive), "Y rise, A rise or fall by each vector's sense")):
+        entries = [Entry(k, 1.0 + k, 2e-10 + k * 1e-11) for k in range(len(vectors))]
+        edges = {"rise": EdgeRank("rise", entries, len(vectors) - 1, 0)}
+        arc = Arc("A", "Y", vectors[0].sense if len(vectors) == 1 else "non_unate", vectors)
+        lines, _ = arc_lines(ArcRank("cell_x", arc, 3e-10, 4e-14, "switching", edges))
+        assert lines[1].strip() == expected

@@ -1,11 +1,11 @@
 from .measure import RunError
-from .timing import EDGES, Stimulus, input_edge, run_stimuli
+from .timing import EDGES, Stimulus, input_edge, reference_point, run_stimuli
 
 
 def pin_capacitances(pool, measurer, arcs_by_pin, slews, loads):
     """Charge over swing at the middle slew and load, side inputs at the
     slowest vector of the pin's arc."""
-    slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
+    slew, load = reference_point(slews, loads)
     stimuli = {}
     for pin, (arc, vector) in arcs_by_pin.items():
         for edge in EDGES:

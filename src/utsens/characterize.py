@@ -4,7 +4,7 @@ from . import pick
 from .capacitance import pin_capacitances
 from .liberty.writer import CellModel, InputPin, OutputPin, Table, TimingGroup
 from .refinement import excess, initial_loads, out_of_bound, refine
-from .timing import EDGES, TABLES, Measurer, Stimulus, input_edge, reference_point, render_circuit, run_stimuli
+from .timing import EDGES, TABLES, Measurer, arc_stimulus, reference_point, render_circuit, run_stimuli
 
 
 # ARCS
@@ -22,25 +22,21 @@ class ArcResult:
     miss: str | None = None
 
 
-def _stimulus(arc, vector, edge, slew, load):
-    return Stimulus(arc.input, input_edge(vector, edge), vector.side, arc.output, edge, slew, load)
-
-
 def characterize_arc(pool, measurer, arc, slews, loads, bound, log=print):
     result = ArcResult(arc, tuple(slews), tuple(loads))
     vectors = list(arc.vectors)
 
     # slowest vector of each edge at the reference point
     reference = reference_point(slews, loads)
-    stimuli = [_stimulus(arc, v, edge, *reference) for v in vectors for edge in EDGES]
+    stimuli = [arc_stimulus(arc, v, edge, *reference) for v in vectors for edge in EDGES]
     measured = run_stimuli(pool, measurer, stimuli, phase="reference")
     for edge in EDGES:
-        delays = {k: measured[_stimulus(arc, v, edge, *reference)]["delay"] for k, v in enumerate(vectors)}
+        delays = {k: measured[arc_stimulus(arc, v, edge, *reference)]["delay"] for k, v in enumerate(vectors)}
         result.slowest[edge] = pick.slowest(delays)
 
     # index refinement on the slowest vectors
     def measure(points, role):
-        stimuli = {(point, edge): _stimulus(arc, vectors[result.slowest[edge]], edge, *point)
+        stimuli = {(point, edge): arc_stimulus(arc, vectors[result.slowest[edge]], edge, *point)
                    for point in points for edge in EDGES}
         phase = "refinement grid" if role == "grid" else "probes"
         runs = run_stimuli(pool, measurer, list(stimuli.values()), phase=phase)
@@ -64,14 +60,14 @@ def characterize_arc(pool, measurer, arc, slews, loads, bound, log=print):
         return result
 
     # every vector on the final grid
-    stimuli = [_stimulus(arc, v, edge, s, l) for v in vectors for edge in EDGES
+    stimuli = [arc_stimulus(arc, v, edge, s, l) for v in vectors for edge in EDGES
                for s in slews for l in loads]
     measured = run_stimuli(pool, measurer, stimuli, phase="other vectors")
     for k, vector in enumerate(vectors):
         for edge in EDGES:
             for table in TABLES:
                 result.tables[(k, edge, table)] = [
-                    [measured[_stimulus(arc, vector, edge, s, l)][table] for l in loads] for s in slews]
+                    [measured[arc_stimulus(arc, vector, edge, s, l)][table] for l in loads] for s in slews]
     return result
 
 

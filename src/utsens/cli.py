@@ -408,7 +408,17 @@ def pending(args):
     return 1 if found else 0
 
 
+def _run_options(command):
+    command.add_argument("--corner", default="tt")
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--cache", default="build/cache")
+    command.add_argument("--no-cache", action="store_true")
+    command.add_argument("--run-dir", default="build/run")
+
+
 def main(argv=None):
+    from .elmore import MODES
+
     parser = argparse.ArgumentParser(prog="utsens")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -421,11 +431,7 @@ def main(argv=None):
     command = commands.add_parser("liberty", help="characterise cells and write Liberty")
     command.add_argument("--cells", required=True)
     command.add_argument("-o", "--output", required=True)
-    command.add_argument("--corner", default="tt")
-    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
-    command.add_argument("--cache", default="build/cache")
-    command.add_argument("--no-cache", action="store_true")
-    command.add_argument("--run-dir", default="build/run")
+    _run_options(command)
     command.add_argument("--report", default="build/report/liberty.txt")
     command.add_argument("--probes", default="build/report/probes.csv")
     command.set_defaults(handler=liberty)
@@ -437,13 +443,9 @@ def main(argv=None):
     command.add_argument("--cells", help="a cells file; every arc of each cell, with --exhaustive")
     command.add_argument("--exhaustive", action="store_true",
                          help="also run every vector and fail when a confirmed pick is not the sweep's")
-    command.add_argument("--mode", choices=("lecture", "switching"), default="switching")
+    command.add_argument("--mode", choices=MODES, default="switching")
     command.add_argument("--report", help="Markdown report of the sweep")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
-    command.add_argument("--cache", default="build/cache")
-    command.add_argument("--no-cache", action="store_true")
-    command.add_argument("--run-dir", default="build/run")
+    _run_options(command)
     command.set_defaults(handler=rank)
 
     command = commands.add_parser("report", help="error per arc class from signoff's report and the probes")

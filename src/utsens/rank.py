@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from . import pick
 from .elmore import arc_estimate
 from .refinement import initial_loads
-from .timing import EDGES, Stimulus, input_edge, reference_point, run_stimuli
+from .timing import EDGES, arc_stimulus, input_edge, reference_point, run_stimuli
 
 NEAR_EXTREME = 0.15   # vectors whose estimate is this close to the extreme go to ngspice
 LEAST_CANDIDATES = 2
@@ -126,10 +126,6 @@ def reference_of(kit_cell, output):
     return reference_point(slews, initial_loads(loads))
 
 
-def stimulus(arc, vector, edge, slew, load, pins=()):
-    return Stimulus(arc.input, input_edge(vector, edge), vector.side, arc.output, edge, slew, load, tuple(pins))
-
-
 def estimate(subckt, calibration, arc, vector, edge, load, mode, pins=()):
     before, after = before_after(arc, vector, edge, pins)
     loads = {output: (load if output == arc.output else 1e-15) for output in subckt.outputs}
@@ -142,7 +138,7 @@ def rank_arc(pool, measurer, subckt, logic, calibration, arc, slew, load, mode):
     for edge in EDGES:
         estimates = {k: estimate(subckt, calibration, arc, v, edge, load, mode) for k, v in enumerate(vectors)}
         chosen = sorted(set(candidates(estimates, True)) | set(candidates(estimates, False)))
-        stimuli = {k: stimulus(arc, vectors[k], edge, slew, load) for k in chosen}
+        stimuli = {k: arc_stimulus(arc, vectors[k], edge, slew, load) for k in chosen}
         measured = run_stimuli(pool, measurer, list(stimuli.values()), phase="rank")
         delays = {k: measured[stimuli[k]]["delay"] for k in chosen}
 
@@ -158,7 +154,7 @@ def rank_arc(pool, measurer, subckt, logic, calibration, arc, slew, load, mode):
             if reason:
                 result.no_together.append(f"{vector.when or '(none)'}: {reason}")
                 continue
-            cases[k] = (pins, stimulus(arc, vector, edge, slew, load, pins))
+            cases[k] = (pins, arc_stimulus(arc, vector, edge, slew, load, pins))
         if cases:
             measured = run_stimuli(pool, measurer, [item for _, item in cases.values()], phase="rank together")
             for k, (pins, item) in cases.items():
@@ -172,7 +168,7 @@ def rank_arc(pool, measurer, subckt, logic, calibration, arc, slew, load, mode):
 
 def sweep(pool, measurer, arc, slew, load):
     """ngspice delay of every vector and edge at one point: {edge: {vector index: delay}}."""
-    stimuli = {(edge, k): stimulus(arc, v, edge, slew, load) for edge in EDGES for k, v in enumerate(arc.vectors)}
+    stimuli = {(edge, k): arc_stimulus(arc, v, edge, slew, load) for edge in EDGES for k, v in enumerate(arc.vectors)}
     measured = run_stimuli(pool, measurer, list(stimuli.values()), phase="exhaustive")
     return {edge: {k: measured[stimuli[(edge, k)]]["delay"] for k in range(len(arc.vectors))} for edge in EDGES}
 

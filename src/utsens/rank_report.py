@@ -1,4 +1,5 @@
 from .rank import compare, discordant, spread
+from .timing import input_edge
 
 
 def _ps(seconds):
@@ -26,9 +27,10 @@ def arc_lines(ranked, delays=None):
              f"at {ranked.slew * 1e12:.1f} ps and {ranked.load * 1e15:.2f} fF, Elmore in {ranked.mode} mode"]
     problems = []
     for edge, result in ranked.edges.items():
-        vector = arc.vectors[result.slowest]
-        moving = "rise" if (edge == "rise") == (vector.sense == "positive_unate") else "fall"
-        lines.append(f"  {arc.output} {edge}, {arc.input} {moving}")
+        # a non-unate arc's input edge follows each vector's sense
+        moving = {input_edge(vector, edge) for vector in arc.vectors}
+        lines.append(f"  {arc.output} {edge}, {arc.input} "
+                     + (moving.pop() if len(moving) == 1 else "rise or fall by each vector's sense"))
         header = f"    {'vector':<24} {'Elmore ps':>10} {'ngspice ps':>11}"
         if delays is not None:
             header += f" {'sweep ps':>9}"

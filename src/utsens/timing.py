@@ -63,6 +63,11 @@ def input_edge(vector, output_edge):
     return "fall" if output_edge == "rise" else "rise"
 
 
+def arc_stimulus(arc, vector, edge, slew, load, together=()):
+    """The arc's input edge that gives the output edge under the vector."""
+    return Stimulus(arc.input, input_edge(vector, edge), vector.side, arc.output, edge, slew, load, tuple(together))
+
+
 # WINDOWS
 
 @dataclass(frozen=True)

@@ -45,7 +45,7 @@ The Elmore engine reads the `.spice` netlist. An on device is a resistor of `rsq
 
 The unit tests recompute the lecture's results on unit-sized netlists in `tests/cases/`: the NAND2 worst rise `(6+4h)RC` and worst fall `(7+4h)RC` for h = 1 and 4, the n-input NAND parasitic delay `(n^2/2 + 5n/2)RC` for n = 2 to 6, and the switching mode's NAND2 rise with the bottom input falling, `(8+4h)RC`.
 
-The figures come from twelve runs of `calibrate.py` at the corner, cached like every other run.
+The figures come from twelve runs of `calibrate.py` at the corner, cached like every other run. Those below were printed by `utsens rank` in the work tree at cc9973a and again at 28eb775.
 
 | polarity | rsq (kOhm/sq) | gate (fF/um2) | junction area (fF/um2) | junction perimeter (fF/um) |
 |---|---|---|---|---|
@@ -53,8 +53,8 @@ The figures come from twelve runs of `calibrate.py` at the corner, cached like e
 | pmos | 34.21 | 10.99 | 0.721 | 0.030 |
 
 - `rsq` is taken from a device of the `sg13g2_inv_1` sizes discharging (or charging) 20 fF and 60 fF after a 5 ps gate step, as `(t50(60 fF) - t50(20 fF)) / (ln 2 * 40 fF)`. The device's own drain and the gate step drop out of the difference.
-- Gate capacitance is the gate's charge over the full swing with source, drain and bulk at the rail. Junction capacitance is the drain's charge with the gate off, taken as the difference when AD or PD is doubled. Gate-drain overlap (about 0.4 fF a device) is therefore in neither figure.
-- In a separately written deck `sg13g2_inv_1` stepping into 100 fF takes 1.041 (falling) and 1.036 (rising) times the estimate, where the test allows 10%. Its input charge is 1.317 times the calibrated gate capacitance, where the test allows 1.2 to 1.45. The difference is the overlap, which the input edge sees at twice the swing.
+- Gate capacitance is the gate's charge over the full swing with source, drain and bulk at the rail. Junction capacitance is the drain's charge with the gate off, taken as the difference when AD or PD is doubled. Gate-drain overlap is therefore in neither figure. The drain charge of the calibration's junction run that AD and PD do not explain is 0.42 fF (nmos) and 0.48 fF (pmos), at 28eb775.
+- In a separately written deck (`tests/test_calibrate.py`, run with `-s` at 28eb775) `sg13g2_inv_1` stepping into 100 fF takes 1.041 (falling) and 1.036 (rising) times the estimate, where the test allows 10%. Its input charge is 1.317 times the calibrated gate capacitance, where the test allows 1.2 to 1.45. The difference is the overlap, which the input edge sees at twice the swing.
 
 A vector goes to ngspice when its estimate lies within 15% of the extreme, and at least two go for the slowest and for the fastest separately. On the nine cells this runs every vector of every arc of four vectors or fewer, so rank saves runs only on `sg13g2_a221oi_1` C1 to Y rising (6 of 9).
 
