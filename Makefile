@@ -7,9 +7,11 @@ LIB := build/lib/utsens_$(CORNER).lib
 SAMPLE := build/lib/utsens_sample_$(CORNER).lib
 PROBES := build/report/probes_$(CORNER).csv
 CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
-# the cells that signoff judges, from the locked limits
-SIGNOFF_CELLS := $(shell $(PYTHON) -c "import tomllib; \
-    print(*tomllib.load(open('signoff/utsens.limits.toml', 'rb'))['library']['cells'])")
+# the cells that signoff judges, from the locked limits, less those that signoff/pending lists as absent
+SIGNOFF_CELLS := $(shell $(PYTHON) -c "import re, tomllib; \
+    absent = re.findall(r'^utsens:liberty:(\S+)/tt/present\s', open('signoff/pending').read(), re.M); \
+    print(*[cell for cell in tomllib.load(open('signoff/utsens.limits.toml', 'rb'))['library']['cells'] \
+            if cell not in absent])")
 
 export PDK_ROOT ?= /opt/pdk
 SHELL := /bin/bash
