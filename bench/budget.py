@@ -14,9 +14,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from utsens import kit, logic, netlist  # noqa: E402
-from utsens.measure import RunError, parse_measures  # noqa: E402
+from utsens import kit  # noqa: E402
+from utsens.discovery import logic, netlist  # noqa: E402
 from utsens.spice.cache import batch_version, replay, standalone_deck  # noqa: E402
+from utsens.spice.measure import RunError, parse_measures  # noqa: E402
 from utsens.spice.pool import Job, Pool  # noqa: E402
 
 OLD_COMMIT = "a502f42"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, and rows R1 to R4 from the work on ``rank``. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, and rows P1 and P2 from the regrouping of the package by the method's steps and the lock that added the next release's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - ``make check`` writes the unpatched library of the fault (``make fault-lib``) before signoff, all from the cache of ``make lib``.
      - signoff's ``faults`` items
+   * - P1
+     - ``liberty/writer.py`` and ``liberty/check.py`` imported ``kit.py`` for the table names and the header, and ``kit.py`` imports ``liberty/reader.py``. Once the next release's modules import the Liberty package from several steps, any import of ``kit`` from ``liberty`` can close a circle that fails only at import time.
+     - low
+     - The header reader and the table names moved to ``liberty/header.py``, which raises the reader's ``LibertyError``. ``kit.py`` reports it as a ``KitError``, and ``liberty/`` imports nothing from the rest of the package.
+     - ``tests/test_layout.py`` (a scan of every import in the sources and a load in a fresh interpreter, each shown to find a planted import)
+   * - P2
+     - The lock lists ``sg13g2_ebufn_2``, ``sg13g2_einvn_2``, ``sg13g2_dfrbp_1`` and ``sg13g2_dlhq_1``, and ``make discover`` took its cells from the lock. ``discover`` refuses all four (a three-state output is Z with ``TE_B`` high, and a loop output is X without the sequential evaluator), so ``make check`` would fail on cells that are not built.
+     - low
+     - ``make discover`` takes the locked cells less those that ``signoff/pending`` lists as absent (``utsens:liberty:CELL/tt/present``). A cell joins discover when its row is removed.
+     - ``make discover`` in ``make check``; signoff's ``liberty`` items for the four cells stand open on their ``present`` rows

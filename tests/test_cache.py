@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from utsens.measure import RunError
 from utsens.spice.cache import Cache, batch_version, model_files, osdi_files, source_dirs, standalone_deck
+from utsens.spice.measure import RunError
 from utsens.spice.pool import Job, Pool
 
 CASES = Path(__file__).parent / "cases"

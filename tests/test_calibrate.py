@@ -3,8 +3,9 @@ import os
 
 import pytest
 
-from utsens import kit, netlist
-from utsens.calibrate import DEVICES, Calibration, CalibrationError, Polarity, calibrate
+from utsens import kit
+from utsens.discovery import netlist
+from utsens.rank.calibrate import DEVICES, Calibration, CalibrationError, Polarity, calibrate
 from utsens.spice.cache import Cache, batch_version
 from utsens.spice.pool import Job, Outcome, Pool
 
@@ -87,7 +88,7 @@ def test_a_second_run_comes_from_the_cache(tmp_path):
 # FAILURES
 @pytest.mark.spice
 def test_a_drain_that_never_crosses_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr("utsens.calibrate.SWITCH_WINDOW", 10e-12)
+    monkeypatch.setattr("utsens.rank.calibrate.SWITCH_WINDOW", 10e-12)
     with Pool(3, tmp_path / "run", None, PDK_ROOT) as pool:
         with pytest.raises(CalibrationError, match=r"nmos t50 0 run at tt failed: no crossing for t50 \[deck"):
             calibrate(pool, CORNER)

@@ -10,12 +10,13 @@ from pathlib import Path
 
 import pytest
 
-from utsens import cli, kit, logic, netlist
-from utsens.capacitance import pin_capacitances
-from utsens.measure import RunError
+from utsens import cli, kit
+from utsens.characterize.capacitance import pin_capacitances
+from utsens.characterize.timing import EDGES, RETRIES, Measurer, Stimulus, input_edge, render_circuit, run_stimuli
+from utsens.discovery import logic, netlist
 from utsens.spice.cache import Cache, batch_version
+from utsens.spice.measure import RunError
 from utsens.spice.pool import Pool
-from utsens.timing import EDGES, RETRIES, Measurer, Stimulus, input_edge, render_circuit, run_stimuli
 
 CASES = Path(__file__).parent / "cases"
 CORNER = kit.CORNERS["tt"]
@@ -216,12 +217,12 @@ def test_a_missing_kit_stops_the_command(tmp_path):
 
 
 def test_a_failed_run_gives_a_non_zero_exit(monkeypatch, tmp_path):
-    import utsens.characterize
+    import utsens.characterize.cells
 
     def failing(*args, **kwargs):
         raise RunError("planted failure", "abc123")
 
-    monkeypatch.setattr(utsens.characterize, "characterize_cell", failing)
+    monkeypatch.setattr(utsens.characterize.cells, "characterize_cell", failing)
     cells = tmp_path / "cells.txt"
     cells.write_text("sg13g2_inv_1\n")
     status = cli.main(["liberty", "--cells", str(cells), "-o", str(tmp_path / "out.lib"), "-j", "1",

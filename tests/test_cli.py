@@ -43,12 +43,12 @@ def test_check_default_fails_on_a_library_without_cells(capsys):
 
 # CHECKS BEFORE THE FIRST RUN
 def liberty_without_runs(monkeypatch, tmp_path, cells, output):
-    import utsens.characterize
+    import utsens.characterize.cells
 
     def never(*args, **kwargs):
         raise AssertionError("a cell was characterised before every cell was checked")
 
-    monkeypatch.setattr(utsens.characterize, "characterize_cell", never)
+    monkeypatch.setattr(utsens.characterize.cells, "characterize_cell", never)
     listing = tmp_path / "cells.txt"
     listing.write_text("\n".join(cells) + "\n")
     return cli.main(["liberty", "--cells", str(listing), "-o", str(tmp_path / output), "-j", "1",

@@ -5,11 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from utsens.calibrate import Calibration, Polarity
-from utsens.elmore import (MODES, ElmoreError, arc_estimate, check_geometry, node_capacitances,
-                           stage_tau)
-from utsens.netlist import read_cell
-from utsens.switch import evaluate
+from utsens.discovery.netlist import read_cell
+from utsens.discovery.switch import evaluate
+from utsens.rank.calibrate import Calibration, Polarity
+from utsens.rank.elmore import MODES, ElmoreError, arc_estimate, check_geometry, node_capacitances, stage_tau
 
 CASES = Path(__file__).parent / "cases"
 KIT_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
@@ -272,8 +271,9 @@ def test_node_without_path_to_root_is_refused():
 
 @pytest.mark.spice
 def test_inverter_estimate_against_hand_calculation(tmp_path):
-    from utsens import kit, netlist
-    from utsens.calibrate import calibrate
+    from utsens import kit
+    from utsens.discovery import netlist
+    from utsens.rank.calibrate import calibrate
     from utsens.spice.pool import Pool
 
     with Pool(2, tmp_path / "run", None, os.environ.get("PDK_ROOT", "/opt/pdk")) as pool:

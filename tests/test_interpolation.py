@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from utsens.refinement import Bound, bilinear, initial_loads, intervals, lines, midpoint, probes_of
+from utsens.characterize.refinement import Bound, bilinear, initial_loads, intervals, lines, midpoint, probes_of
 
 SLEWS = (1.0, 2.0, 4.0)
 LOADS = (10.0, 20.0, 50.0)

@@ -70,20 +70,6 @@ def test_lef_area_errors():
         kit.lef_area("case_inv_sized", CASES / "liberty_missing.lef")
 
 
-# UNITS
-
-def test_unit_values():
-    assert kit.unit_value("1ns", "s") == 1e-9
-    assert kit.unit_value("1ps", "s") == 1e-12
-    assert kit.unit_value("1pf", "f") == 1e-12
-    assert kit.unit_value("1ff", "f") == 1e-15
-    assert kit.unit_value("1V", "V") == 1.0
-    assert kit.unit_value("1mV", "V") == 1e-3
-    for text, base in (("1ns", "f"), ("1xs", "s"), ("ns", "s"), ("", "s")):
-        with pytest.raises(KitError):
-            kit.unit_value(text, base)
-
-
 # HEADER
 
 def test_header(typical):
@@ -102,25 +88,6 @@ def test_header(typical):
 
     keys = list(header.attributes)
     assert keys.index("delay_model") < keys.index("capacitive_load_unit") < keys.index("current_unit")
-
-
-def test_header_without_time_unit(tmp_path):
-    text = (CASES / "liberty_default_max.lib").read_text()
-    assert '  time_unit : "1ns";\n' in text
-    path = tmp_path / "no_time_unit.lib"
-    path.write_text(text.replace('  time_unit : "1ns";\n', ""))
-    with pytest.raises(KitError, match="no time_unit"):
-        KitLibrary.read(path)
-
-
-def test_header_with_threshold_past_100(tmp_path):
-    text = (CASES / "liberty_default_max.lib").read_text()
-    path = tmp_path / "threshold.lib"
-    path.write_text(text.replace("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 100.1;"))
-    with pytest.raises(KitError, match="not a percentage"):
-        KitLibrary.read(path)
-    path.write_text(text.replace("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 100;"))
-    assert KitLibrary.read(path).header.slew_upper_rise == 100.0
 
 
 # CELLS

@@ -6,9 +6,10 @@ from pathlib import Path
 import pytest
 
 from utsens import kit
-from utsens.kit import CORNERS, Header, KitLibrary
+from utsens.kit import CORNERS, KitLibrary
 from utsens.liberty import reader
 from utsens.liberty.check import default_arc_problems
+from utsens.liberty.header import Header
 from utsens.liberty.reader import LibertyError
 from utsens.liberty.writer import (CellModel, InputPin, LibertyWriteError, OutputPin, Table, TimingGroup,
                                    write_library)

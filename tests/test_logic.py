@@ -7,11 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from utsens import switch
-from utsens.logic import (LogicError, analyse, diff_against_kit, evaluate_expression, format_discover,
-                          literal_count, minimal_sop, prime_implicants, same_function)
-from utsens.netlist import parse, read_cell
-from utsens.switch import SwitchError, components, evaluate
+from utsens.discovery import switch
+from utsens.discovery.logic import (LogicError, analyse, diff_against_kit, evaluate_expression, format_discover,
+                                    literal_count, minimal_sop, prime_implicants, same_function)
+from utsens.discovery.netlist import parse, read_cell
+from utsens.discovery.switch import SwitchError, components, evaluate
 
 CASES = Path(__file__).parent / "cases"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from utsens.measure import MeasureError, RunError, parse_measures
+from utsens.spice.measure import MeasureError, RunError, parse_measures
 
 CASES = Path(__file__).parent / "cases"
 

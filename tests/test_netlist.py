@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from utsens.netlist import NetlistError, parse, read_cell, value
+from utsens.discovery.netlist import NetlistError, parse, read_cell, value
 
 CASES = Path(__file__).parent / "cases"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"

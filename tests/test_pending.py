@@ -1,6 +1,6 @@
 import pytest
 
-from utsens.pending import PendingError, accuracy_rows, read_rows
+from utsens.reports.pending import PendingError, accuracy_rows, read_rows
 
 
 def write(tmp_path, text):

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from utsens import pick
+from utsens.characterize import pick
 
 
 def test_slowest_and_fastest_in_both_orders():

@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from utsens import kit, logic, netlist
-from utsens.rank import (EdgeRank, Entry, RankError, Together, before_after, candidates, reference_of, together_pins)
+from utsens import kit
+from utsens.discovery import logic, netlist
+from utsens.rank.confirm import (EdgeRank, Entry, RankError, Together, before_after, candidates, reference_of,
+                                 together_pins)
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CASES = Path(__file__).parent / "cases"
@@ -105,11 +107,11 @@ def test_contamination_takes_the_faster_in_both_orders():
 
 @pytest.mark.spice
 def test_nand4_simultaneous_rise_against_a_second_deck(cells, tmp_path):
-    from utsens.calibrate import calibrate
-    from utsens.rank import rank_arc
+    from utsens.characterize.timing import Measurer, render_circuit
+    from utsens.rank.calibrate import calibrate
+    from utsens.rank.confirm import rank_arc
     from utsens.spice.cache import replay
     from utsens.spice.pool import Pool
-    from utsens.timing import Measurer, render_circuit
 
     corner = kit.CORNERS["tt"]
     library = kit.KitLibrary.read(kit.liberty_path(corner))

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from utsens.rank import EdgeRank, Entry, RankError, compare, discordant, extremes, spread
+from utsens.rank.confirm import EdgeRank, Entry, RankError, compare, discordant, extremes, spread
 
 
 def ranked(slowest, fastest, estimates):
@@ -80,8 +80,8 @@ def test_spread_in_both_orders():
 # SWEEP REPORT
 
 def sweep_rows(first, second, slowest, fastest):
-    from utsens.logic import Arc, Vector
-    from utsens.rank import ArcRank
+    from utsens.discovery.logic import Arc, Vector
+    from utsens.rank.confirm import ArcRank
 
     vectors = (Vector((("B", 0),), "negative_unate", "!B", "B == 1'b0"),
                Vector((("B", 1),), "negative_unate", "B", "B == 1'b1"))
@@ -91,8 +91,8 @@ def sweep_rows(first, second, slowest, fastest):
 
 
 def report(rows):
-    from utsens.calibrate import Calibration, Polarity
-    from utsens.rank_report import sweep_report
+    from utsens.rank.calibrate import Calibration, Polarity
+    from utsens.rank.report import sweep_report
 
     numbers = Polarity(1e4, 1e-2, 1e-3, 1e-11)
     return sweep_report(rows, Calibration("tt", numbers, numbers), "utsens rank", [("commit", "x")], (5.0, 2e-12))
@@ -129,9 +129,9 @@ def test_the_report_marks_a_pick_that_differs():
 
 
 def test_the_printed_input_edge_follows_the_sense():
-    from utsens.logic import Arc, Vector
-    from utsens.rank import ArcRank
-    from utsens.rank_report import arc_lines
+    from utsens.discovery.logic import Arc, Vector
+    from utsens.rank.confirm import ArcRank
+    from utsens.rank.report import arc_lines
 
     negative = Vector((("B", 0),), "negative_unate", "!B", "B == 1'b0")
     positive = Vector((("B", 1),), "positive_unate", "B", "B == 1'b1")

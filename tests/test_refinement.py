@@ -3,8 +3,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from utsens.characterize import characterize_arc
-from utsens.refinement import MAX_AXIS_POINTS, Bound, refine
+from utsens.characterize.cells import characterize_arc
+from utsens.characterize.refinement import MAX_AXIS_POINTS, Bound, refine
 
 BOUND = Bound(5.0, 2e-12)
 SLEWS = (20e-12, 200e-12, 1e-9, 2.5e-9)
@@ -111,7 +111,7 @@ def test_a_miss_names_the_worst_table_whatever_its_order():
 
 
 def test_the_ramp_follows_the_thresholds_of_its_own_edge():
-    from utsens.timing import Measurer
+    from utsens.characterize.timing import Measurer
 
     header = SimpleNamespace(slew_lower_rise=20.0, slew_upper_rise=80.0, slew_lower_fall=10.0,
                              slew_upper_fall=90.0, slew_derate=1.0)

@@ -3,13 +3,14 @@ from pathlib import Path
 
 import pytest
 
-from utsens import cli, kit, netlist, switch
-from utsens.characterize import ArcResult, CellResult
-from utsens.logic import analyse
-from utsens.refinement import Bound
-from utsens.report import (KIT_BINS, QUANTITIES, SHARE_BINS, ArcClass, Classifier, KitPoint, ReportError,
-                           SimPoint, bin_counts, grouped, kit_table, probe_rows, read_probes, read_reference,
-                           read_signoff, worst, write_probes)
+from utsens import cli, kit
+from utsens.characterize.cells import ArcResult, CellResult
+from utsens.characterize.refinement import Bound
+from utsens.discovery import netlist, switch
+from utsens.discovery.logic import analyse
+from utsens.reports.errors import (KIT_BINS, QUANTITIES, SHARE_BINS, ArcClass, Classifier, KitPoint, ReportError,
+                                   SimPoint, bin_counts, grouped, kit_table, probe_rows, read_probes, read_reference,
+                                   read_signoff, worst, write_probes)
 
 CASES = Path(__file__).parent / "cases"
 BOUND = Bound(5.0, 2e-12)

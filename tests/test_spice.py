@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from utsens.measure import RunError, parse_measures
 from utsens.spice.cache import Cache, batch_version, replay
+from utsens.spice.measure import RunError, parse_measures
 from utsens.spice.pool import Job, Pool
 
 CASES = Path(__file__).parent / "cases"
@@ -71,7 +71,7 @@ def test_wrong_kit_worker_fails(tmp_path):
 BIND = """
 import sys
 from pathlib import Path
-from utsens.measure import RunError
+from utsens.spice.measure import RunError
 from utsens.spice.ngspice import Ngspice
 try:
     Ngspice(Path(sys.argv[1]), sys.argv[2], sys.argv[3], Path(sys.argv[4]))

@@ -4,9 +4,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from utsens.measure import RunError
-from utsens.timing import (RAMP_START, RETRIES, WINDOW_MARGIN, Hint, Measurer, Stimulus, nearest_hint,
-                           run_stimuli)
+from utsens.characterize.timing import (RAMP_START, RETRIES, WINDOW_MARGIN, Hint, Measurer, Stimulus, nearest_hint,
+                                        run_stimuli)
+from utsens.spice.measure import RunError
 
 # 20/80 slew thresholds and no derate, so the full ramp is slew / 0.6
 HEADER = SimpleNamespace(slew_lower_rise=20.0, slew_upper_rise=80.0, slew_lower_fall=20.0, slew_upper_fall=80.0,

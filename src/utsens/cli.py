@@ -27,7 +27,8 @@ def _cells(path):
 # DISCOVER
 
 def discover(args):
-    from . import kit, logic, netlist
+    from . import kit
+    from .discovery import logic, netlist
 
     corner = kit.CORNERS[args.corner]
     subckt = netlist.read_cell(args.netlist, args.cell)
@@ -52,7 +53,8 @@ class PrepareError(RuntimeError):
 def _prepare(cells, corner, output):
     """Everything that can fail before the first run: each cell is in the kit's
     netlist, Liberty and LEF, its logic derives, and the library has a plain name."""
-    from . import kit, logic, netlist
+    from . import kit
+    from .discovery import logic, netlist
     from .liberty.writer import plain_name
 
     problems = []
@@ -86,10 +88,10 @@ def _prepare(cells, corner, output):
 
 def liberty(args):
     from . import kit
-    from .characterize import characterize_cell
+    from .characterize.cells import characterize_cell
+    from .characterize.refinement import Bound
     from .liberty.writer import write_library
-    from .refinement import Bound
-    from .report import probe_rows, write_probes
+    from .reports.errors import probe_rows, write_probes
     from .spice.pool import Pool
 
     corner = kit.CORNERS[args.corner]
@@ -145,12 +147,13 @@ def _arc_key(text):
 
 
 def rank(args):
-    from . import kit, logic, netlist
-    from .calibrate import calibrate
-    from .rank import RankError, rank_arc, reference_of, sweep
-    from .rank_report import arc_lines, calibration_line, sweep_report
+    from . import kit
+    from .characterize.timing import Measurer, render_circuit
+    from .discovery import logic, netlist
+    from .rank.calibrate import calibrate
+    from .rank.confirm import RankError, rank_arc, reference_of, sweep
+    from .rank.report import arc_lines, calibration_line, sweep_report
     from .spice.pool import Pool
-    from .timing import Measurer, render_circuit
 
     if args.cells and args.cell:
         raise SystemExit("give a cell or --cells, not both")
@@ -223,7 +226,7 @@ def rank(args):
 def _commit():
     import subprocess
 
-    from .report import ReportError
+    from .reports.errors import ReportError
 
     try:
         head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, timeout=60)
@@ -238,10 +241,11 @@ def _commit():
 
 
 def report(args):
-    from . import kit, netlist
-    from .refinement import Bound
-    from .report import (QUANTITIES, Classifier, ReportError, draw, grouped, kit_table, probe_table,
-                         read_probes, read_reference, read_signoff, sim_table)
+    from . import kit
+    from .characterize.refinement import Bound
+    from .discovery import netlist
+    from .reports.errors import (QUANTITIES, Classifier, ReportError, draw, grouped, kit_table, probe_table,
+                                 read_probes, read_reference, read_signoff, sim_table)
     from .spice.cache import batch_version
 
     corner = kit.CORNERS[args.corner]
@@ -356,7 +360,7 @@ def _cache(args, pdk_root):
 
 
 def _print_cell(result, bound):
-    from .refinement import excess
+    from .characterize.refinement import excess
 
     for arc_result in result.arcs:
         arc = arc_result.arc
@@ -396,7 +400,7 @@ def check_default(args):
 
 
 def pending(args):
-    from .pending import accuracy_rows, read_rows
+    from .reports.pending import accuracy_rows, read_rows
 
     rows = read_rows(args.path)
     found = accuracy_rows(args.path)
@@ -417,7 +421,7 @@ def _run_options(command):
 
 
 def main(argv=None):
-    from .elmore import MODES
+    from .rank.elmore import MODES
 
     parser = argparse.ArgumentParser(prog="utsens")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -471,20 +475,20 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     args.argv = sys.argv[1:] if argv is None else list(argv)
-    from .timing import CharacterizationError
+    from .characterize.pick import PickError
+    from .characterize.timing import CharacterizationError
+    from .discovery.logic import LogicError
+    from .discovery.netlist import NetlistError
+    from .discovery.switch import SwitchError
     from .kit import KitError
     from .liberty.reader import LibertyError
     from .liberty.writer import LibertyWriteError
-    from .logic import LogicError
-    from .measure import RunError
-    from .netlist import NetlistError
-    from .pending import PendingError
-    from .pick import PickError
-    from .report import ReportError
-    from .switch import SwitchError
-    from .calibrate import CalibrationError
-    from .elmore import ElmoreError
-    from .rank import RankError
+    from .rank.calibrate import CalibrationError
+    from .rank.confirm import RankError
+    from .rank.elmore import ElmoreError
+    from .reports.errors import ReportError
+    from .reports.pending import PendingError
+    from .spice.measure import RunError
     try:
         return args.handler(args)
     except RunError as error:

@@ -5,15 +5,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from utsens.liberty import reader
-from utsens.liberty.reader import Group, LibertyError
+from .liberty import reader
+from .liberty.header import LOAD_VARIABLE, SLEW_VARIABLE, TABLE_NAMES, Header, read_header
+from .liberty.reader import Group, LibertyError
 
 KIT = "ihp-sg13g2"
-
-TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-SLEW_VARIABLE = "input_net_transition"
-LOAD_VARIABLE = "total_output_net_capacitance"
-
 
 class KitError(RuntimeError):
     pass
@@ -116,112 +112,6 @@ def lef_area(cell: str, path: Path | None = None) -> float:
     if not (width > 0 and height > 0 and math.isfinite(width * height)):
         raise KitError(f"{path}: MACRO {cell} has size {width} BY {height}")
     return width * height
-
-
-# UNITS
-
-_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
-
-
-def unit_value(text: str, base: str) -> float:
-    match = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]*)\s*", text)
-    if match is None or not match.group(2).lower().endswith(base.lower()):
-        raise KitError(f"unit {text!r} is not a multiple of {base}")
-    prefix = match.group(2)[: len(match.group(2)) - len(base)]
-    if prefix not in _PREFIXES:
-        raise KitError(f"unit {text!r} has an unknown prefix {prefix!r}")
-    return float(match.group(1)) * _PREFIXES[prefix]
-
-
-# HEADER
-
-@dataclass(frozen=True)
-class Header:
-    library: str
-    time_unit: float
-    capacitance_unit: float
-    voltage_unit: float
-    attributes: dict[str, str]
-    operating_conditions: tuple[str, dict[str, str]]
-    input_threshold_rise: float
-    input_threshold_fall: float
-    output_threshold_rise: float
-    output_threshold_fall: float
-    slew_lower_rise: float
-    slew_upper_rise: float
-    slew_lower_fall: float
-    slew_upper_fall: float
-    slew_derate: float
-
-
-_PERCENT_FIELDS = {
-    "input_threshold_rise": "input_threshold_pct_rise",
-    "input_threshold_fall": "input_threshold_pct_fall",
-    "output_threshold_rise": "output_threshold_pct_rise",
-    "output_threshold_fall": "output_threshold_pct_fall",
-    "slew_lower_rise": "slew_lower_threshold_pct_rise",
-    "slew_upper_rise": "slew_upper_threshold_pct_rise",
-    "slew_lower_fall": "slew_lower_threshold_pct_fall",
-    "slew_upper_fall": "slew_upper_threshold_pct_fall",
-}
-
-
-def _library_attributes(library: Group) -> dict[str, str]:
-    # Complex attributes join as comma lists. A repeated one (define) has no single value and is left out
-    placed = [(library.attribute_positions[key], key, value) for key, value in library.attributes.items()]
-    names = [name for name, _, _ in library.complex]
-    for name, args, position in library.complex:
-        if names.count(name) == 1:
-            placed.append((position, name, ",".join(args)))
-    return {key: value for _, key, value in sorted(placed)}
-
-
-def _header(library: Group) -> Header:
-    attributes = _library_attributes(library)
-
-    def required(key: str) -> str:
-        if key not in attributes:
-            raise KitError(f"{library.where()}: library header has no {key}")
-        return attributes[key]
-
-    def percent(key: str) -> float:
-        value = reader.number(required(key), library, key)
-        if not 0.0 <= value <= 100.0:
-            raise KitError(f"{library.where()}: {key} is {value}, not a percentage")
-        return value
-
-    derate = reader.number(required("slew_derate_from_library"), library, "slew_derate_from_library")
-    if not 0.0 < derate <= 1.0:
-        raise KitError(f"{library.where()}: slew_derate_from_library is {derate}, outside (0, 1]")
-
-    conditions = library.children("operating_conditions")
-    default_name = attributes.get("default_operating_conditions")
-    if default_name is not None:
-        conditions = [group for group in conditions if group.name == default_name]
-    if not conditions:
-        raise KitError(f"{library.where()}: no operating_conditions "
-                       f"{default_name or ''}".rstrip())
-
-    try:
-        units = dict(
-            time_unit=unit_value(required("time_unit"), "s"),
-            capacitance_unit=unit_value(required("capacitive_load_unit").replace(",", ""), "f"),
-            voltage_unit=unit_value(required("voltage_unit"), "V"),
-        )
-    except KitError as error:
-        raise KitError(f"{library.where()}: {error}") from None
-
-    header = Header(
-        library=library.name,
-        attributes=attributes,
-        operating_conditions=(conditions[0].name, dict(conditions[0].attributes)),
-        slew_derate=derate,
-        **units,
-        **{name: percent(key) for name, key in _PERCENT_FIELDS.items()},
-    )
-    if header.slew_lower_rise >= header.slew_upper_rise or header.slew_lower_fall >= header.slew_upper_fall:
-        raise KitError(f"{library.where()}: slew thresholds are not ordered")
-    return header
 
 
 # CELLS
@@ -365,7 +255,7 @@ class KitLibrary:
         path = Path(path)
         try:
             library = reader.read(path)
-            header = _header(library)
+            header = read_header(library)
         except LibertyError as error:
             raise KitError(str(error)) from error
         return cls(path, library, header)

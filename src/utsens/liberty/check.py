@@ -1,8 +1,8 @@
 from pathlib import Path
 
-from utsens.kit import TABLE_NAMES
-from utsens.liberty import reader
-from utsens.liberty.reader import Group
+from . import reader
+from .header import TABLE_NAMES
+from .reader import Group
 
 Grid = tuple[tuple[float, ...], tuple[float, ...]]
 Values = tuple[tuple[float, ...], ...]

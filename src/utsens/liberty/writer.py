@@ -3,7 +3,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from utsens.kit import LOAD_VARIABLE, SLEW_VARIABLE, TABLE_NAMES, Header, KitError, unit_value
+from .header import LOAD_VARIABLE, SLEW_VARIABLE, TABLE_NAMES, Header, unit_value
+from .reader import LibertyError
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 
@@ -129,7 +130,7 @@ def _header_lines(header: Header) -> list[str]:
     try:
         stated = (unit_value(attributes["time_unit"], "s"),
                   unit_value(attributes["capacitive_load_unit"].replace(",", ""), "f"))
-    except KitError as error:
+    except LibertyError as error:
         raise LibertyWriteError(str(error)) from None
     if not (math.isclose(stated[0], header.time_unit, rel_tol=1e-9)
             and math.isclose(stated[1], header.capacitance_unit, rel_tol=1e-9)):

@@ -7,8 +7,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from utsens.measure import RunError
-from utsens.spice.ngspice import kit_spiceinit
+from .measure import RunError
+from .ngspice import kit_spiceinit
 
 REPLAY_TIMEOUT = 600  # seconds for one batch run
 SETTLE_NS = 2_000_000_000  # files younger than this are hashed afresh

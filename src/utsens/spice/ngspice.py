@@ -4,7 +4,7 @@ import re
 import shutil
 from pathlib import Path
 
-from utsens.measure import RunError
+from .measure import RunError
 
 LIBRARY = "libngspice.so"
 VERSION = re.compile(r"\*\*\s+(ngspice-\S+)")

@@ -9,9 +9,9 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from utsens.measure import MeasureError, RunError, parse_measures
-from utsens.spice.cache import Cache, deck_hash, standalone_deck
-from utsens.spice.ngspice import Ngspice
+from .cache import Cache, deck_hash, standalone_deck
+from .measure import MeasureError, RunError, parse_measures
+from .ngspice import Ngspice
 
 
 @dataclass(frozen=True)

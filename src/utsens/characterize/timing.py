@@ -3,8 +3,8 @@ from dataclasses import dataclass, replace
 from importlib import resources
 from string import Template
 
-from .measure import RunError
-from .spice.pool import Job
+from ..spice.measure import RunError
+from ..spice.pool import Job
 
 EDGES = ("rise", "fall")
 TABLES = ("delay", "transition")

@@ -3,8 +3,8 @@ import math
 import numpy
 
 from .calibrate import Calibration, Polarity
-from .netlist import SUPPLIES
-from .switch import SwitchError, channel_nodes, components, conduction, evaluate
+from ..discovery.netlist import SUPPLIES
+from ..discovery.switch import SwitchError, channel_nodes, components, conduction, evaluate
 
 MODES = ("lecture", "switching")
 GEOMETRY = (("ad", "ad"), ("as_", "as"), ("pd", "pd"), ("ps", "ps"))

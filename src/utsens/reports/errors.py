@@ -5,7 +5,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from .refinement import excess
+from ..characterize.refinement import excess
 
 KIT_BINS = (0.0, 1.0, 2.0, 5.0, 10.0, 25.0)     # |own - kit| / kit in %, each bin [low, next)
 SHARE_BINS = (0.0, 0.25, 0.5, 0.75, 1.0)        # |table - ngspice| as a share of the bound
@@ -236,7 +236,7 @@ class Classifier:
 
     def _cell(self, cell):
         if cell not in self.cells:
-            from . import logic, switch
+            from ..discovery import logic, switch
 
             if cell not in self.subckts:
                 raise ReportError(f"{cell} is not in the kit netlist")

@@ -1,10 +1,10 @@
 import itertools
 from dataclasses import dataclass, field
 
-from . import pick
+from ..characterize import pick
+from ..characterize.refinement import initial_loads
+from ..characterize.timing import EDGES, arc_stimulus, input_edge, reference_point, run_stimuli
 from .elmore import arc_estimate
-from .refinement import initial_loads
-from .timing import EDGES, arc_stimulus, input_edge, reference_point, run_stimuli
 
 NEAR_EXTREME = 0.15   # vectors whose estimate is this close to the extreme go to ngspice
 LEAST_CANDIDATES = 2

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 from importlib import resources
 from string import Template
 
-from . import kit
-from .spice.pool import Job
+from .. import kit
+from ..spice.pool import Job
 
 POLARITIES = ("nmos", "pmos")
 LOADS = (20e-15, 60e-15)     # farads on the drain of the two resistance runs

@@ -1,4 +1,4 @@
-from .measure import RunError
+from ..spice.measure import RunError
 from .timing import EDGES, Stimulus, input_edge, reference_point, run_stimuli
 
 

@@ -1,5 +1,5 @@
-from .rank import compare, discordant, spread
-from .timing import input_edge
+from ..characterize.timing import input_edge
+from .confirm import compare, discordant, spread
 
 
 def _ps(seconds):

@@ -45,3 +45,18 @@ utsens pending signoff/pending
 `discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme.
 
 The method and the run budget are in `doc/method.md`, and the design review in `doc/design_review.rst`.
+
+## Source layout
+
+The package `src/utsens/` holds one subpackage for each step of the method. `cli.py` and `kit.py` (paths into the installed kit, the corner table, and the kit's cells and arcs) stay at the top.
+
+| package | modules | step |
+|---|---|---|
+| `discovery/` | `netlist.py`, `switch.py`, `logic.py` | netlist graph, switch-level evaluation, function, arcs and vectors |
+| `characterize/` | `timing.py`, `refinement.py`, `capacitance.py`, `cells.py`, `pick.py` | stimuli and windows, index refinement, pin capacitance, one cell's tables, slowest and fastest picks |
+| `rank/` | `elmore.py`, `calibrate.py`, `confirm.py`, `report.py` | Elmore estimate, its technology numbers, the ngspice confirmation and sweep, the rank report |
+| `spice/` | `ngspice.py`, `pool.py`, `cache.py`, `measure.py` | libngspice binding, worker pool, deck-hash cache, measure parsing |
+| `liberty/` | `reader.py`, `header.py`, `writer.py`, `check.py` | Liberty reading, the header and table names, writing, the default-arc check |
+| `reports/` | `errors.py`, `pending.py` | error per arc class, the pending list |
+
+The deck templates stay in `src/utsens/decks/`. `liberty/` imports nothing from the rest of the package, so a header error is a `LibertyError` that `kit.py` reports as a `KitError`. `tests/test_layout.py` holds both rules.

@@ -4,7 +4,7 @@ utsens characterises a cell from the kit's own SPICE netlist (`sg13g2_stdcell.sp
 
 ## Logic
 
-The netlist parser reads the CDL and the SPICE netlist. The switch-level evaluator splits the devices into channel-connected components, evaluates each for every input vector, and derives the truth table of each output. From it we write the function as a minimal sum of products and list, for every input and output, each side-input vector that sensitises the arc, with its own sense. `utsens discover` compares the function, the arc set and the senses with the kit Liberty and exits 1 on any difference. The kit's `when` lists are shorter than ours on some arcs (`sg13g2_a221oi_1` C1 has 9 sensitising vectors and the kit lists 5). `discover` prints the vectors the kit lacks as information.
+The netlist parser (`discovery/netlist.py`) reads the CDL and the SPICE netlist. The switch-level evaluator (`discovery/switch.py`) splits the devices into channel-connected components, evaluates each for every input vector, and derives the truth table of each output. From it we write the function as a minimal sum of products and list, for every input and output, each side-input vector that sensitises the arc, with its own sense. `utsens discover` compares the function, the arc set and the senses with the kit Liberty and exits 1 on any difference. The kit's `when` lists are shorter than ours on some arcs (`sg13g2_a221oi_1` C1 has 9 sensitising vectors and the kit lists 5). `discover` prints the vectors the kit lacks as information.
 
 ## Runs
 
@@ -16,11 +16,11 @@ Every later point of the family takes its window from the nearest point of the f
 
 The window depends only on points measured earlier in the same arc, in a fixed order, so a rerun renders the same decks and finds them in the cache. Halving the maximum step moves delay and slew by less than 0.2 ps at the two extreme grid corners of `sg13g2_inv_1` and `sg13g2_a221oi_1`, both with the fallback window and with a window from a neighbouring grid point. At those corners the windowed runs give the fallback's delay and slew to within 0.001 ps (`tests/test_characterize.py`).
 
-Each worker process holds one libngspice with `set num_threads=1`, loads a cell's circuit once, and runs each point by `alter`, `tran` and `meas`, followed by `destroy all`. A run is cached under the SHA-256 of its stand-alone deck, the ngspice version and the digests of `.spiceinit`, every model file reached through `.lib` and `.include`, and every `.osdi` file. `utsens replay HASH` reruns the stand-alone deck in batch ngspice.
+The stimuli and windows are built in `characterize/timing.py`, and the runs go through the worker pool and cache of `spice/`. Each worker process holds one libngspice with `set num_threads=1`, loads a cell's circuit once, and runs each point by `alter`, `tran` and `meas`, followed by `destroy all`. A run is cached under the SHA-256 of its stand-alone deck, the ngspice version and the digests of `.spiceinit`, every model file reached through `.lib` and `.include`, and every `.osdi` file. `utsens replay HASH` reruns the stand-alone deck in batch ngspice.
 
 ## Tables
 
-The table indices start from the cell's own kit indices, with three log-spaced loads added inside the first load interval. The index is then refined on the slowest vector of each output edge, picked at the reference point (the middle entry of each index).
+The table indices (`characterize/refinement.py`) start from the cell's own kit indices, with three log-spaced loads added inside the first load interval. The index is then refined on the slowest vector of each output edge, picked at the reference point (the middle entry of each index).
 
 - Probes lie on the four table edges and on the middle row and column of the first index. These lines stay grid lines as points are added. The first round places one probe at the linear middle of every interval along them, which is where a table is read between points.
 - The grid of a round runs before its probes, so every probe has measured neighbours to size its window.
@@ -31,13 +31,13 @@ The table indices start from the cell's own kit indices, with three log-spaced l
 
 Every sensitising vector then runs on the final grid and gets its own `when` arc with a matching `sdf_cond`. The default arc takes, separately for each of its four tables, the slowest vector at each point. `utsens check-default` holds every default table of the written library to that rule, because signoff only holds a default arc with `when` twins between its fastest and slowest states.
 
-Pin capacitance is the charge drawn from the input's source over its edge, to the end of the run, divided by the supply, at the middle slew and load with the side inputs at the pin's slowest vector. A separate AC deck at the two DC states of the edge, with the output held, gives the input and coupling capacitances. Their sum predicts the charge over swing, because the output swings the other way and its coupling sees twice the supply. On `sg13g2_nand4_1` B the charge gives 3.658 fF and the AC prediction 3.751 fF. The plain small-signal input capacitance alone (2.62 fF) is 40% below the charge, so the test that compares those two is kept as a listed miss (`xfail`).
+Pin capacitance (`characterize/capacitance.py`) is the charge drawn from the input's source over its edge, to the end of the run, divided by the supply, at the middle slew and load with the side inputs at the pin's slowest vector. A separate AC deck at the two DC states of the edge, with the output held, gives the input and coupling capacitances. Their sum predicts the charge over swing, because the output swings the other way and its coupling sees twice the supply. On `sg13g2_nand4_1` B the charge gives 3.658 fF and the AC prediction 3.751 fF. The plain small-signal input capacitance alone (2.62 fF) is 40% below the charge, so the test that compares those two is kept as a listed miss (`xfail`).
 
 ## Rank
 
-`utsens rank CELL --arc IN:OUT` (or `--all`) orders the sensitising vectors of an arc by an Elmore estimate, runs the ones near each extreme in ngspice, and prints the slowest as the arc's delay and the fastest as its contamination delay. Both picks go through `pick.slowest` and `pick.fastest`, the functions that the Liberty writer uses for the default arc. The runs are made at the reference point, the middle entry of the slew index and of the load index with its added loads (329.4 ps and 39 fF on the cells with the kit's 300 fF grid), so they are the same decks as the reference runs of `make lib`.
+`utsens rank CELL --arc IN:OUT` (or `--all`) orders the sensitising vectors of an arc by an Elmore estimate, runs the ones near each extreme in ngspice, and prints the slowest as the arc's delay and the fastest as its contamination delay. Both picks go through `pick.slowest` and `pick.fastest` (`characterize/pick.py`), the functions that the Liberty writer uses for the default arc. The runs are made at the reference point, the middle entry of the slew index and of the load index with its added loads (329.4 ps and 39 fF on the cells with the kit's 300 fF grid), so they are the same decks as the reference runs of `make lib`.
 
-The Elmore engine reads the `.spice` netlist. An on device is a resistor of `rsq * L / W / m`. A net carries the gate capacitance of the devices it drives, the junction capacitance of the drains and sources on it (from AD, AS, PD and PS) and its external load. A device without AD, AS, PD or PS, which is every device of the kit CDL, is refused with its file and line.
+The Elmore engine (`rank/elmore.py`) reads the `.spice` netlist. An on device is a resistor of `rsq * L / W / m`. A net carries the gate capacitance of the devices it drives, the junction capacitance of the drains and sources on it (from AD, AS, PD and PS) and its external load. A device without AD, AS, PD or PS, which is every device of the kit CDL, is refused with its file and line.
 
 - The time constant of a stage output is the first moment of the network of on devices rooted at the rail it moves to, `sum over k of (G^-1)[out, k] * C_k`. On a tree this is the lecture's shared-path sum, and a node beyond the output is weighted by the resistance up to the output only.
 - In the lecture's mode the network is the on devices of the conducting polarity, and every node they reach counts. The switching mode adds the on devices of the opposing network that do not touch its rail, and counts their nodes only where they switch.
@@ -45,7 +45,7 @@ The Elmore engine reads the `.spice` netlist. An on device is a resistor of `rsq
 
 The unit tests recompute the lecture's results on unit-sized netlists in `tests/cases/`: the NAND2 worst rise `(6+4h)RC` and worst fall `(7+4h)RC` for h = 1 and 4, the n-input NAND parasitic delay `(n^2/2 + 5n/2)RC` for n = 2 to 6, and the switching mode's NAND2 rise with the bottom input falling, `(8+4h)RC`.
 
-The figures come from twelve runs of `calibrate.py` at the corner, cached like every other run. Those below were printed by `utsens rank` in the work tree at cc9973a and again at 28eb775.
+The figures come from twelve runs of `rank/calibrate.py` at the corner, cached like every other run. Those below were printed by `utsens rank` in the work tree at cc9973a and again at 28eb775.
 
 | polarity | rsq (kOhm/sq) | gate (fF/um2) | junction area (fF/um2) | junction perimeter (fF/um) |
 |---|---|---|---|---|
@@ -98,7 +98,7 @@ Earlier figures for the three cells: with `-j 8` at c9415ca they took 967 s of C
 
 ## Error report
 
-`utsens report` reads signoff's report of the written library and writes `build/report/errors_tt.md`, with `kit_error_tt.png` and `ngspice_error_tt.png` beside it. An arc class is the cell's structure, the sense, the output edge and the quantity (delay or slew). The structure comes from the transistor netlist: the number of channel-connected components, and for a one-stage cell the most devices in series from the output to a rail (`one stage, 3-stack` for `sg13g2_a221oi_1`, `three stages` for `sg13g2_mux2_1`). A default arc takes the arc's sense, so the default of a non-unate arc is `non_unate`, and a `when` arc takes its vector's sense.
+`utsens report` (`reports/errors.py`) reads signoff's report of the written library and writes `build/report/errors_tt.md`, with `kit_error_tt.png` and `ngspice_error_tt.png` beside it. An arc class is the cell's structure, the sense, the output edge and the quantity (delay or slew). The structure comes from the transistor netlist: the number of channel-connected components, and for a one-stage cell the most devices in series from the output to a rail (`one stage, 3-stack` for `sg13g2_a221oi_1`, `three stages` for `sg13g2_mux2_1`). A default arc takes the arc's sense, so the default of a non-unate arc is `non_unate`, and a `when` arc takes its vector's sense.
 
 - Against the kit, every row of signoff's `models/reference.tt.csv` gives `(own - kit) / kit`. The report gives the median absolute error of each class, its worst entry and a count in bins of 1, 2, 5, 10 and 25%.
 - Against ngspice, each delay and slew item of signoff's `arcs` check gives `table_ps` less `ngspice_ps`, as a share of 5% or 2 ps. Where signoff gives the two ends of a range of side states (a default arc with `when` twins), the error is taken to the nearer end, and a table inside the range counts as no error.
