@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, and rows P1 and P2 from the regrouping of the package by the method's steps and the lock that added the next release's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, and rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - ``make discover`` takes the locked cells less those that ``signoff/pending`` lists as absent (``utsens:liberty:CELL/tt/present``). A cell joins discover when its row is removed.
      - ``make discover`` in ``make check``; signoff's ``liberty`` items for the four cells stand open on their ``present`` rows
+   * - P3
+     - A warm cache does not make a rebuild free. A second ``make lib`` of the nine cells simulated 106 of its 10,042 points, the predicted-window tries whose output had not crossed, because a run whose measures fail is never cached. The regrouping was to simulate no point on a warm cache, and that figure is missed by these 106.
+     - low
+     - None yet. Caching a window that did not cross, as an outcome of its deck, would change the measurement rule, and the regrouping changes no behaviour. The rule is left for the issue that next changes the window.
+     - the warm-cache run in ``doc/method.md`` (Run budget), at 36ae981 and at 4d054d1 with a byte-identical library

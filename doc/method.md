@@ -94,6 +94,8 @@ The whole library of the nine cells (`utsens liberty --cells cells.txt -j 8`, em
 
 The projection made from the three cells (about 10,200 runs and 1,800 s of CPU) held. The CPU a run stayed at about 0.17 s (1,735 s over 10,042 runs, against 967 s over 5,456 for the three cells), and the grids of `sg13g2_mux2_1` and `sg13g2_buf_8` settled in one round (7 by 10). Three corners would make about 5,200 s of CPU, 43 minutes on two workers before rank, effort and timed paths, so CI will characterise a fixed sample of cells at the fast and slow corners and the whole library becomes a release job.
 
+A second `make lib` on a warm cache (`JOBS=6`, in the work tree at 36ae981) counted 10,042 points, took 9,936 from the cache and simulated 106. The 106 are the predicted-window tries whose output had not crossed its last threshold. Such a run fails its measures, so it is never cached and runs again on every build before its fallback, which is cached. The flow at 4d054d1, before the package was regrouped by step, gave the same counts on the same cache and a byte-identical library.
+
 Earlier figures for the three cells: with `-j 8` at c9415ca they took 967 s of CPU and 144 s of wall time, and in `.ci/run` on a clean clone at 130f71f with `JOBS=2` 783 s of CPU and 410 s of wall time. The flow of a502f42, run again on 8 workers for the bench, took 1,985 s of CPU and 288 s of wall time.
 
 ## Error report
