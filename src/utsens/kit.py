@@ -11,6 +11,7 @@ from .liberty.reader import Group, LibertyError
 
 KIT = "ihp-sg13g2"
 
+
 class KitError(RuntimeError):
     pass
 

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass, field
 
 MAX_AXIS_POINTS = 16
