@@ -46,7 +46,7 @@ test: $(UTSENS)
 	$(VENV)/bin/pytest -q
 
 discover: $(UTSENS)
-	test -n "$(SIGNOFF_CELLS)" || { echo "no cells in signoff/utsens.limits.toml" >&2; exit 1; }
+	test -n "$(SIGNOFF_CELLS)" || { echo "no cells from signoff/utsens.limits.toml less the present rows of signoff/pending" >&2; exit 1; }
 	mkdir -p build
 	for cell in $(SIGNOFF_CELLS); do $(UTSENS) discover $$cell --netlist $(CDL) > build/discover_$$cell.txt \
 	    || { cat build/discover_$$cell.txt; exit 1; }; tail -n 1 build/discover_$$cell.txt; done

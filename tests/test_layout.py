@@ -60,7 +60,7 @@ def loaded_outside(modules: list[str], allowed: str, path: Path) -> list[str]:
     result = subprocess.run([sys.executable, "-c", code, *modules], capture_output=True, text=True,
                             timeout=120, env=environment)
     if result.returncode != 0:
-        raise ImportError(result.stderr.strip().splitlines()[-1])
+        raise ImportError(result.stderr.strip() or f"the interpreter exited with {result.returncode}")
     top = allowed.split(".")[0]
     return [name for name in result.stdout.split()
             if name.split(".")[0] == top and name != top

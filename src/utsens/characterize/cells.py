@@ -1,8 +1,8 @@
 from dataclasses import dataclass, field
 
+from ..liberty.writer import CellModel, InputPin, OutputPin, Table, TimingGroup
 from . import pick
 from .capacitance import pin_capacitances
-from ..liberty.writer import CellModel, InputPin, OutputPin, Table, TimingGroup
 from .refinement import excess, initial_loads, out_of_bound, refine
 from .timing import EDGES, TABLES, Measurer, arc_stimulus, reference_point, render_circuit, run_stimuli
 
