@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, and rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, and rows I1 to I3 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -133,10 +133,10 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The report takes the error to the nearer end of the range and counts a table inside it as no error. ``utsens check-default`` holds the default to the slowest twin at every point.
      - ``tests/test_report.py``
    * - L4
-     - The structure of an arc class is the cell's, so ``sg13g2_mux2_1`` A0 to X, which passes through two stages, is filed under ``three stages`` with S to X.
+     - The structure of an arc class was the cell's, so ``sg13g2_mux2_1`` A0 to X, which passes through two stages, was filed under ``three stages`` with S to X.
      - low
-     - None. The class is the cell's structure, as the report's classes are defined. The Elmore engine's stage walk now finds the stages an arc passes through, and the report does not use it yet.
-     - ``tests/test_report.py`` (structure of the nine cells)
+     - Fixed. The class is now the arc's structure: ``switch.arc_stages`` counts the most channel-connected components on a path from the arc's input to its output, so A0 and A1 to X are two stages and S to X three. A one-stage arc keeps the deepest stack at its output.
+     - ``tests/test_report.py`` (``test_an_arc_counts_the_stages_on_its_own_path``: ``sg13g2_mux2_1`` A0 and A1 two, S three, ``sg13g2_buf_8`` two, ``sg13g2_inv_1`` one; the arc structure of the nine cells; two mux arcs in two classes; an input with no path refused)
    * - R1
      - With at least two candidates for each extreme, every arc of four vectors or fewer is run whole. On the nine cells rank ran 89 of the 92 vectors and edges, and saved runs only on ``sg13g2_a221oi_1`` C1 to Y rising (6 of 9).
      - low
@@ -172,3 +172,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - None yet. Caching a window that did not cross, as an outcome of its deck, would change the measurement rule, and the regrouping changes no behaviour. The rule is left for the issue that next changes the window.
      - the warm-cache run in ``doc/method.md`` (Run budget), at 36ae981 and at 4d054d1 with a byte-identical library
+   * - I1
+     - ``utsens liberty`` with ``-o`` or ``--report`` under a path whose folder is a file ran every cell and then failed with a traceback when it wrote the library; ``-j 0`` failed with a traceback from the pool.
+     - medium
+     - Fixed. The places of the library, the run summary and the probes file, the rank report and the error report's folder are checked before any run, and ``-j`` takes whole numbers from 1.
+     - ``tests/test_inputs.py`` (an output under a file, a folder as output, ``-j`` 0, -1, ``two`` and 1)
+   * - I2
+     - The machine runs the tests as root, for whom a file without read permission is still readable, so a ``chmod 000`` case would pass without reaching the unreadable branch.
+     - low
+     - The unreadable case plants a ``PermissionError`` on the one path instead. A folder in place of a file and bytes that are not UTF-8 are tested as files.
+     - ``tests/test_inputs.py`` (``test_an_unreadable_input_file_is_one_line``, the folder and the not-text kinds)
+   * - I3
+     - A pending list of zero bytes would read as a list with no open rows, which only a finished specification may have.
+     - low
+     - A pending list that is empty or blank is refused like any other input. A list with no open rows keeps its heading comment, as ``signoff/pending`` has.
+     - ``tests/test_inputs.py`` (the pending list with each bad kind)

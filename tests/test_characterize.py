@@ -232,8 +232,8 @@ def test_a_failed_run_gives_a_non_zero_exit(monkeypatch, tmp_path):
     assert not (tmp_path / "out.lib").exists()
 
 
-def test_a_garbled_cell_list_fails(tmp_path):
+def test_a_garbled_cell_list_fails(tmp_path, capsys):
     cells = tmp_path / "cells.txt"
     cells.write_text("sg13g2_inv_1 sg13g2_nand4_1\n")
-    with pytest.raises(SystemExit):
-        cli.main(["liberty", "--cells", str(cells), "-o", str(tmp_path / "out.lib")])
+    assert cli.main(["liberty", "--cells", str(cells), "-o", str(tmp_path / "out.lib")]) == 2
+    assert capsys.readouterr().err == f"utsens: {cells}:1: one cell name a line, not 'sg13g2_inv_1 sg13g2_nand4_1'\n"

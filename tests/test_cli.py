@@ -102,9 +102,10 @@ def test_the_generator_leaves_out_options_that_steer_the_run_only():
     (["rank", "--cells", "cells.txt"], "needs --exhaustive"),
     (["rank", "sg13g2_nand4_1", "--all", "--report", "rank.md"], "needs --exhaustive"),
 ])
-def test_rank_refuses_its_arguments(argv, says):
-    with pytest.raises(SystemExit, match=says):
-        cli.main(argv)
+def test_rank_refuses_its_arguments(argv, says, capsys):
+    assert cli.main(argv) == 2
+    printed = capsys.readouterr().err
+    assert says in printed and printed.count("\n") == 1
 
 
 def test_rank_refuses_an_arc_the_cell_lacks_before_any_run(monkeypatch, capsys):

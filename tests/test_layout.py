@@ -12,7 +12,7 @@ import utsens
 
 SOURCE = Path(utsens.__file__).parent
 PACKAGES = ("characterize", "discovery", "liberty", "rank", "reports", "spice")
-TOP_MODULES = ("cli", "kit")
+TOP_MODULES = ("__main__", "cli", "kit")
 
 
 # IMPORT SCANS

@@ -28,17 +28,42 @@ def classify(subckts):
 
 # STRUCTURE
 
-def test_structure_counts_stages_and_the_deepest_stack(subckts):
-    expected = {"sg13g2_inv_1": "one stage", "sg13g2_nand2_1": "one stage, 2-stack",
-                "sg13g2_o21ai_1": "one stage, 2-stack", "sg13g2_a221oi_1": "one stage, 3-stack",
-                "sg13g2_nand4_1": "one stage, 4-stack", "sg13g2_buf_8": "two stages",
-                "sg13g2_xnor2_1": "two stages", "sg13g2_mux2_1": "three stages"}
-    assert {cell: switch.structure(subckts[cell]) for cell in expected} == expected
+@pytest.mark.parametrize("cell, arc, stages", [
+    ("sg13g2_mux2_1", ("A0", "X"), 2), ("sg13g2_mux2_1", ("A1", "X"), 2), ("sg13g2_mux2_1", ("S", "X"), 3),
+    ("sg13g2_buf_8", ("A", "X"), 2), ("sg13g2_inv_1", ("A", "Y"), 1),
+])
+def test_an_arc_counts_the_stages_on_its_own_path(subckts, cell, arc, stages):
+    # mux2_1: S drives the inverter to Sb and the select stack; A0 and A1 enter the select stack only
+    assert switch.arc_stages(subckts[cell], *arc) == stages
 
 
-def test_structure_of_a_cell_with_a_floating_branch_still_counts_its_stack():
+def test_an_arc_structure_counts_stages_and_the_deepest_stack(subckts):
+    expected = {("sg13g2_inv_1", "A"): "one stage", ("sg13g2_nand2_1", "B"): "one stage, 2-stack",
+                ("sg13g2_o21ai_1", "B1"): "one stage, 2-stack", ("sg13g2_a221oi_1", "C1"): "one stage, 3-stack",
+                ("sg13g2_nand4_1", "D"): "one stage, 4-stack", ("sg13g2_buf_8", "A"): "two stages",
+                ("sg13g2_xnor2_1", "A"): "two stages", ("sg13g2_mux2_1", "A0"): "two stages",
+                ("sg13g2_mux2_1", "S"): "three stages"}
+    found = {(cell, pin): switch.arc_structure(subckts[cell], pin, subckts[cell].outputs[0])
+             for cell, pin in expected}
+    assert found == expected
+
+
+def test_an_input_that_reaches_no_output_is_refused():
     subckt = netlist.read_cell(CASES / "float_cell.sp", "float_cell")
-    assert switch.structure(subckt) == "one stage, 2-stack"
+    with pytest.raises(switch.SwitchError, match="no path of stages leads from VDD to Y"):
+        switch.arc_stages(subckt, "VDD", "Y")
+    with pytest.raises(switch.SwitchError, match="no channel-connected component drives A"):
+        switch.arc_stages(subckt, "B", "A")
+
+
+def test_an_arc_structure_of_a_cell_with_a_floating_branch_still_counts_its_stack():
+    subckt = netlist.read_cell(CASES / "float_cell.sp", "float_cell")
+    assert switch.arc_structure(subckt, "B", "Y") == "one stage, 2-stack"
+
+
+def test_the_two_arcs_of_the_mux_fall_in_two_classes(classify):
+    assert classify("sg13g2_mux2_1", "A0-X", "rise", "delay").structure == "two stages"
+    assert classify("sg13g2_mux2_1", "S-X", "rise", "delay").structure == "three stages"
 
 
 # KIT ENTRIES
@@ -248,7 +273,7 @@ def test_the_command_fails_without_the_signoff_report(tmp_path, capsys):
     status = cli.main(["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
                        "-o", str(tmp_path / "report")])
     assert status == 2
-    assert "report.json: no such file" in capsys.readouterr().err
+    assert "report.json: no such signoff report" in capsys.readouterr().err
     assert not (tmp_path / "report" / "errors_tt.md").exists()
 
 

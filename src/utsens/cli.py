@@ -10,6 +10,65 @@ from pathlib import Path
 ARC_BOUND = (5.0, 2e-12)   # the specification's bound for unseen points: 5% or 2 ps
 
 
+class UsageError(Exception):
+    """A command line or input file that the command refuses before any run."""
+
+
+# INPUT FILES
+
+def check_input(path, what):
+    """Refuse a missing, unreadable or empty input file with one line that names it."""
+    path = Path(path)
+    if not path.exists():
+        raise UsageError(f"{path}: no such {what}")
+    if not path.is_file():
+        raise UsageError(f"{path}: the {what} is not a file")
+    try:
+        text = path.read_bytes().decode()
+    except OSError as error:
+        raise UsageError(f"{path}: the {what} cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise UsageError(f"{path}: the {what} is not UTF-8 text (byte {error.start})") from None
+    if not text.strip():
+        raise UsageError(f"{path}: the {what} is empty")
+
+
+def input_files(args):
+    """(path, what) of each input file the command reads, checked before any run."""
+    if args.command == "discover":
+        return [(args.netlist, "netlist")]
+    if args.command in ("liberty", "rank"):
+        return [(args.cells, "cells file")] if args.cells else []
+    if args.command == "report":
+        signoff = Path(args.signoff)
+        return [(signoff / "report.json", "signoff report"),
+                (signoff / "models" / f"reference.{args.corner}.csv", "signoff reference table"),
+                (args.probes, "probes file")]
+    if args.command == "replay":
+        return [(Path(args.cache) / f"{args.key}.sp", "cached deck")]
+    if args.command == "check-default":
+        return [(args.library, "Liberty file")]
+    if args.command == "pending":
+        return [(args.path, "pending list")]
+    raise UsageError(f"no input files are listed for the command {args.command!r}")
+
+
+def unwritable(path):
+    """Why the file path cannot be written, or None: it is a folder, or its nearest existing
+    folder is a file or refuses writing."""
+    path = Path(path)
+    if path.is_dir():
+        return f"{path} is a folder, not a file to write"
+    parent = path.parent
+    while not parent.exists() and parent != parent.parent:
+        parent = parent.parent
+    if not parent.is_dir():
+        return f"{path} cannot be written: {parent} is not a folder"
+    if not os.access(parent, os.W_OK | os.X_OK):
+        return f"{path} cannot be written: {parent} refuses writing"
+    return None
+
+
 def _cells(path):
     cells = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
@@ -17,10 +76,10 @@ def _cells(path):
         if not line:
             continue
         if len(line.split()) != 1:
-            raise SystemExit(f"{path}:{number}: one cell name a line, not {line!r}")
+            raise UsageError(f"{path}:{number}: one cell name a line, not {line!r}")
         cells.append(line)
     if not cells:
-        raise SystemExit(f"{path}: no cells")
+        raise UsageError(f"{path}: no cells")
     return cells
 
 
@@ -50,14 +109,15 @@ class PrepareError(RuntimeError):
     pass
 
 
-def _prepare(cells, corner, output):
+def _prepare(cells, corner, output, written=()):
     """Everything that can fail before the first run: each cell is in the kit's
-    netlist, Liberty and LEF, its logic derives, and the library has a plain name."""
+    netlist, Liberty and LEF, its logic derives, and the library has a plain name
+    and a place that can be written."""
     from . import kit
     from .discovery import logic, netlist
     from .liberty.writer import plain_name
 
-    problems = []
+    problems = [place for place in map(unwritable, (output, *written)) if place]
     if not plain_name(output.stem):
         problems.append(f"library name {output.stem!r}, taken from {output}, is not a plain name "
                         f"(a letter or _, then letters, digits and _)")
@@ -97,7 +157,7 @@ def liberty(args):
     corner = kit.CORNERS[args.corner]
     cells = _cells(args.cells)
     output = Path(args.output)
-    library, prepared = _prepare(cells, corner, output)
+    library, prepared = _prepare(cells, corner, output, (Path(args.report), Path(args.probes)))
     bound = Bound(*ARC_BOUND)
     pdk_root = os.environ.get("PDK_ROOT") or str(kit.kit_root().parent)
     started = time.monotonic()
@@ -142,7 +202,7 @@ def liberty(args):
 def _arc_key(text):
     pin, colon, output = text.partition(":")
     if not colon or not pin or not output:
-        raise SystemExit(f"--arc takes IN:OUT, not {text!r}")
+        raise UsageError(f"--arc takes IN:OUT, not {text!r}")
     return pin, output
 
 
@@ -156,15 +216,17 @@ def rank(args):
     from .spice.pool import Pool
 
     if args.cells and args.cell:
-        raise SystemExit("give a cell or --cells, not both")
+        raise UsageError("give a cell or --cells, not both")
     if not args.cells and not args.cell:
-        raise SystemExit("give a cell or --cells")
+        raise UsageError("give a cell or --cells")
     if args.cell and not args.all and not args.arc:
-        raise SystemExit("give --arc IN:OUT or --all")
+        raise UsageError("give --arc IN:OUT or --all")
     if args.cells and (args.arc or not args.exhaustive):
-        raise SystemExit("--cells ranks every arc of each cell and needs --exhaustive")
+        raise UsageError("--cells ranks every arc of each cell and needs --exhaustive")
     if args.report and not args.exhaustive:
-        raise SystemExit("--report writes the sweep and needs --exhaustive")
+        raise UsageError("--report writes the sweep and needs --exhaustive")
+    if args.report and unwritable(args.report):
+        raise UsageError(unwritable(args.report))
     cells = _cells(args.cells) if args.cells else [args.cell]
     wanted = _arc_key(args.arc) if args.arc else None
 
@@ -248,6 +310,10 @@ def report(args):
                                  read_probes, read_reference, read_signoff, sim_table)
     from .spice.cache import batch_version
 
+    output = Path(args.output)
+    place = unwritable(output / f"errors_{args.corner}.md")
+    if place:
+        raise UsageError(place)
     corner = kit.CORNERS[args.corner]
     bound = Bound(*ARC_BOUND)
     signoff = Path(args.signoff)
@@ -270,7 +336,6 @@ def report(args):
     sim_classes = grouped(simulated, by_edge)
     probe_classes = grouped(probes, by_edge)
 
-    output = Path(args.output)
     output.mkdir(parents=True, exist_ok=True)
     kit_picture = output / f"kit_error_{args.corner}.png"
     sim_picture = output / f"ngspice_error_{args.corner}.png"
@@ -292,9 +357,10 @@ def report(args):
         f"| ngspice | {ngspice} |",
         f"| signoff | report version {version}, verdict `{verdict}` |",
         "",
-        "An arc class is the cell's structure (stages, and the deepest stack of a one-stage cell, from the "
-        "transistor netlist), the sense of the arc (its vector's for a `when` arc), the output edge and "
-        "the quantity. The bound against ngspice is 5% or 2 ps, whichever is larger.",
+        "An arc class is the arc's structure (the most channel-connected stages on a path from its input "
+        "to its output in the transistor netlist, and for a one-stage arc the deepest stack at the output), "
+        "the sense of the arc (its vector's for a `when` arc), the output edge and the quantity. The bound "
+        "against ngspice is 5% or 2 ps, whichever is larger.",
         "",
         "## Against the kit's tables",
         "",
@@ -381,8 +447,6 @@ def replay(args):
     from .spice.cache import replay as run_deck
 
     deck = Path(args.cache) / f"{args.key}.sp"
-    if not deck.is_file():
-        raise SystemExit(f"no cached deck {deck}")
     pdk_root = os.environ.get("PDK_ROOT") or str(kit.kit_root().parent)
     for line in run_deck(deck, Path(args.run_dir) / "replay", pdk_root, kit.KIT):
         print(line)
@@ -412,68 +476,114 @@ def pending(args):
     return 1 if found else 0
 
 
+class Parser(argparse.ArgumentParser):
+    """argparse with its refusals on one line: the error and where the help is."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message} (see {self.prog} --help)\n")
+
+
+def _workers(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} workers; give 1 or more")
+    return count
+
+
+def _corner(command):
+    from .kit import CORNERS
+
+    command.add_argument("--corner", choices=sorted(CORNERS), default="tt",
+                         help="process corner from the kit's corner table (default: tt)")
+
+
 def _run_options(command):
-    command.add_argument("--corner", default="tt")
-    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
-    command.add_argument("--cache", default="build/cache")
-    command.add_argument("--no-cache", action="store_true")
-    command.add_argument("--run-dir", default="build/run")
+    _corner(command)
+    command.add_argument("-j", "--jobs", type=_workers, default=os.cpu_count() or 1, metavar="N",
+                         help="ngspice workers, one thread a run (default: every core)")
+    command.add_argument("--cache", default="build/cache", metavar="DIR",
+                         help="deck-hash cache of ngspice results (default: build/cache)")
+    command.add_argument("--no-cache", action="store_true",
+                         help="simulate every point and neither read nor write the cache")
+    command.add_argument("--run-dir", default="build/run", metavar="DIR",
+                         help="one run folder a worker under DIR (default: build/run)")
 
 
-def main(argv=None):
+def build_parser():
     from .rank.elmore import MODES
 
-    parser = argparse.ArgumentParser(prog="utsens")
-    commands = parser.add_subparsers(dest="command", required=True)
+    parser = Parser(prog="utsens", description="Characterise IHP SG13G2 standard cells from their transistor "
+                                               "netlists and write Liberty.")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
     command = commands.add_parser("discover", help="function, arcs and sensitising vectors of a cell")
-    command.add_argument("cell")
-    command.add_argument("--netlist", required=True)
-    command.add_argument("--corner", default="tt")
+    command.add_argument("cell", help="cell name, for example sg13g2_a221oi_1")
+    command.add_argument("--netlist", required=True, metavar="FILE",
+                         help="SPICE or CDL netlist that holds the cell's subcircuit")
+    _corner(command)
     command.set_defaults(handler=discover)
 
     command = commands.add_parser("liberty", help="characterise cells and write Liberty")
-    command.add_argument("--cells", required=True)
-    command.add_argument("-o", "--output", required=True)
+    command.add_argument("--cells", required=True, metavar="FILE",
+                         help="cells file, one cell name a line, # starts a comment")
+    command.add_argument("-o", "--output", required=True, metavar="LIB",
+                         help="Liberty file to write; its stem names the library")
     _run_options(command)
-    command.add_argument("--report", default="build/report/liberty.txt")
-    command.add_argument("--probes", default="build/report/probes.csv")
+    command.add_argument("--report", default="build/report/liberty.txt", metavar="FILE",
+                         help="run summary: points, runs, CPU and every miss (default: build/report/liberty.txt)")
+    command.add_argument("--probes", default="build/report/probes.csv", metavar="FILE",
+                         help="worst refinement probe of each arc, edge and table, CSV "
+                              "(default: build/report/probes.csv)")
     command.set_defaults(handler=liberty)
 
     command = commands.add_parser("rank", help="order an arc's vectors by Elmore and confirm the extremes in ngspice")
-    command.add_argument("cell", nargs="?")
-    command.add_argument("--arc", help="IN:OUT")
-    command.add_argument("--all", action="store_true", help="every arc of the cell")
-    command.add_argument("--cells", help="a cells file; every arc of each cell, with --exhaustive")
+    command.add_argument("cell", nargs="?", help="cell name; or give --cells")
+    command.add_argument("--arc", metavar="IN:OUT", help="the arc to rank, input pin and output pin")
+    command.add_argument("--all", action="store_true", help="rank every arc of the cell")
+    command.add_argument("--cells", metavar="FILE", help="cells file; every arc of each cell, with --exhaustive")
     command.add_argument("--exhaustive", action="store_true",
                          help="also run every vector and fail when a confirmed pick is not the sweep's")
-    command.add_argument("--mode", choices=MODES, default="switching")
-    command.add_argument("--report", help="Markdown report of the sweep")
+    command.add_argument("--mode", choices=MODES, default="switching",
+                         help="Elmore network: lecture (on devices of the conducting polarity) or switching (also the opposing network's on devices off its rail) (default: switching)")
+    command.add_argument("--report", metavar="FILE", help="Markdown report of the sweep, with --exhaustive")
     _run_options(command)
     command.set_defaults(handler=rank)
 
     command = commands.add_parser("report", help="error per arc class from signoff's report and the probes")
-    command.add_argument("--signoff", default="build/signoff/utsens")
-    command.add_argument("--probes", default="build/report/probes_tt.csv")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("-o", "--output", default="build/report")
+    command.add_argument("--signoff", default="build/signoff/utsens", metavar="DIR",
+                         help="signoff's output folder with report.json and models/ "
+                              "(default: build/signoff/utsens)")
+    command.add_argument("--probes", default="build/report/probes_tt.csv", metavar="FILE",
+                         help="probes file written by utsens liberty (default: build/report/probes_tt.csv)")
+    _corner(command)
+    command.add_argument("-o", "--output", default="build/report", metavar="DIR",
+                         help="folder for the Markdown report and its histograms (default: build/report)")
     command.set_defaults(handler=report)
 
     command = commands.add_parser("replay", help="rerun a cached deck in batch ngspice")
-    command.add_argument("key")
-    command.add_argument("--cache", default="build/cache")
-    command.add_argument("--run-dir", default="build/run")
+    command.add_argument("key", help="deck hash, the cached deck's file name without .sp")
+    command.add_argument("--cache", default="build/cache", metavar="DIR",
+                         help="deck-hash cache that holds the deck (default: build/cache)")
+    command.add_argument("--run-dir", default="build/run", metavar="DIR",
+                         help="the replay runs in DIR/replay (default: build/run)")
     command.set_defaults(handler=replay)
 
     command = commands.add_parser("check-default", help="each default table is the slowest of its twins")
-    command.add_argument("library")
+    command.add_argument("library", help="Liberty file to check")
     command.set_defaults(handler=check_default)
 
     command = commands.add_parser("pending", help="print the pending list; fail on an accuracy row")
-    command.add_argument("path", nargs="?", default="signoff/pending")
+    command.add_argument("path", nargs="?", default="signoff/pending",
+                         help="pending list, a key and its reason a row (default: signoff/pending)")
     command.set_defaults(handler=pending)
+    return parser
 
-    args = parser.parse_args(argv)
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
     args.argv = sys.argv[1:] if argv is None else list(argv)
     from .characterize.pick import PickError
     from .characterize.timing import CharacterizationError
@@ -490,6 +600,8 @@ def main(argv=None):
     from .reports.pending import PendingError
     from .spice.measure import RunError
     try:
+        for path, what in input_files(args):
+            check_input(path, what)
         return args.handler(args)
     except RunError as error:
         hash_note = f" (deck {error.deck_hash})" if getattr(error, "deck_hash", None) else ""
@@ -497,7 +609,7 @@ def main(argv=None):
         return 2
     except (CharacterizationError, KitError, LibertyError, LibertyWriteError, LogicError, NetlistError,
             PendingError, PickError, PrepareError, ReportError, SwitchError, CalibrationError, ElmoreError,
-            RankError) as error:
+            RankError, UsageError) as error:
         print(f"utsens: {error}", file=sys.stderr)
         return 2
 

@@ -279,17 +279,45 @@ def deepest_stack(group, node):
     return depth
 
 
-def structure(subckt):
-    """The cell's class by stages (channel-connected components) and, for one stage, its deepest stack."""
+def arc_stages(subckt, input_pin, output_pin):
+    """The most channel-connected components on a path from input_pin to output_pin. A path enters
+    a component at a device gate and leaves it at one of the component's channel nodes; a loop is
+    passed once."""
     groups = components(subckt)
-    if not groups:
-        raise SwitchError(f"{subckt.path}:{subckt.line}: {subckt.name} has no channel-connected component")
-    if len(groups) > 1:
-        return f"{STAGE_WORDS.get(len(groups), str(len(groups)))} stages"
-    if len(subckt.outputs) != 1:
-        raise SwitchError(f"{subckt.name}: one stage with {len(subckt.outputs)} outputs")
+    owner = {node: number for number, group in enumerate(groups) for device in group
+             for node in channel_nodes(device)}
+    if output_pin not in owner:
+        raise SwitchError(f"{subckt.name}: no channel-connected component drives {output_pin}")
+    following = [set() for _ in groups]
+    for number, group in enumerate(groups):
+        for device in group:
+            if device.gate in owner:
+                following[owner[device.gate]].add(number)
+    target = owner[output_pin]
+
+    def most(number, visited):
+        if number == target:
+            return 1
+        below = [most(other, visited | {other}) for other in sorted(following[number]) if other not in visited]
+        below = [count for count in below if count]
+        return 1 + max(below) if below else 0
+
+    starts = sorted({number for number, group in enumerate(groups) for device in group if device.gate == input_pin})
+    counts = [count for count in (most(number, {number}) for number in starts) if count]
+    if not counts:
+        raise SwitchError(f"{subckt.name}: no path of stages leads from {input_pin} to {output_pin}")
+    return max(counts)
+
+
+def arc_structure(subckt, input_pin, output_pin):
+    """An arc's class by the stages it passes through and, for one stage, the deepest stack
+    at its output."""
+    count = arc_stages(subckt, input_pin, output_pin)
+    if count > 1:
+        return f"{STAGE_WORDS.get(count, str(count))} stages"
+    group = next(group for group in components(subckt) for device in group if output_pin in channel_nodes(device))
     try:
-        depth = deepest_stack(groups[0], subckt.outputs[0])
+        depth = deepest_stack(group, output_pin)
     except SwitchError as error:
         raise SwitchError(f"{subckt.path}:{subckt.line}: {subckt.name}: {error}") from None
     return "one stage" if depth == 1 else f"one stage, {depth}-stack"

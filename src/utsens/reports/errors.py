@@ -227,8 +227,8 @@ def read_probes(path):
 # CLASSES
 
 class Classifier:
-    """Arc classes from the transistor netlist: the cell's structure and the sense of the arc
-    (the default arc) or of its vector (a when arc)."""
+    """Arc classes from the transistor netlist: the stages the arc passes through (design review
+    row L4) and the sense of the arc (the default arc) or of its vector (a when arc)."""
 
     def __init__(self, subckts):
         self.subckts = subckts
@@ -242,21 +242,22 @@ class Classifier:
                 raise ReportError(f"{cell} is not in the kit netlist")
             subckt = self.subckts[cell]
             derived = logic.analyse(subckt)
-            senses = {}
+            arcs = {}
             for arc in derived.arcs:
                 name = f"{arc.input}-{arc.output}"
-                senses[name] = arc.sense
+                structure = switch.arc_structure(subckt, arc.input, arc.output)
+                arcs[name] = (structure, arc.sense)
                 for vector in arc.vectors:
                     if vector.when:
-                        senses[f"{name}@{vector.when}"] = vector.sense
-            self.cells[cell] = (switch.structure(subckt), senses)
+                        arcs[f"{name}@{vector.when}"] = (structure, vector.sense)
+            self.cells[cell] = arcs
         return self.cells[cell]
 
     def __call__(self, cell, arc, edge, quantity):
-        structure, senses = self._cell(cell)
-        if arc not in senses:
+        arcs = self._cell(cell)
+        if arc not in arcs:
             raise ReportError(f"{cell} has no arc or when {arc!r} in its derived logic")
-        return ArcClass(structure, senses[arc], edge, quantity)
+        return ArcClass(*arcs[arc], edge, quantity)
 
 
 def bin_counts(values, edges):

@@ -1,0 +1,7 @@
+"""python -m utsens: the same command line as utsens."""
+import sys
+
+from .cli import main
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,246 @@
+"""Bad command lines and input files: one line on stderr, exit 2, and no run (issue 19)."""
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from utsens import cli, kit
+
+CASES = Path(__file__).parent / "cases"
+CDL = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+ROOT = Path(__file__).parent.parent
+
+
+def utsens(*argv, cwd):
+    """The command in a fresh interpreter, as python -m utsens, with a time-out."""
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    return subprocess.run([sys.executable, "-m", "utsens", *argv], capture_output=True, text=True, cwd=cwd,
+                          timeout=300, env=environment)
+
+
+def one_line(result):
+    assert result.returncode == 2, result.stderr
+    assert result.stdout == ""
+    assert result.stderr.count("\n") == 1 and result.stderr.endswith("\n"), result.stderr
+    return result.stderr
+
+
+# THE ROWS OF THE ISSUE'S TABLE
+
+def test_a_missing_cells_file_is_one_line_and_no_run(tmp_path):
+    said = one_line(utsens("liberty", "--cells", "/nonexistent", "-o", "build/x.lib", cwd=tmp_path))
+    assert said == "utsens: /nonexistent: no such cells file\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_an_unknown_corner_is_refused_by_the_parser_with_the_corners(tmp_path):
+    shutil.copy(CASES / "first_vector_cells.txt", tmp_path / "cells.txt")
+    said = one_line(utsens("liberty", "--cells", "cells.txt", "-o", "build/x.lib", "--corner", "zz", cwd=tmp_path))
+    corners = ", ".join(repr(name) for name in sorted(kit.CORNERS))
+    assert f"argument --corner: invalid choice: 'zz' (choose from {corners})" in said
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["cells.txt"]
+
+
+def test_python_m_utsens_runs_the_same_command_line(tmp_path):
+    result = utsens("--help", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("usage: utsens ")
+    assert result.stdout == cli.build_parser().format_help()
+
+
+def options_without_help(parser):
+    """Each option of each command with no help, or with a default that its help does not give."""
+    commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
+    found = [f"{name}: no help line" for name in commands.choices
+             if name not in {choice.dest for choice in commands._choices_actions}]
+    for name, command in commands.choices.items():
+        for action in command._actions:
+            if isinstance(action, argparse._HelpAction):
+                continue
+            label = f"{name} {'/'.join(action.option_strings) or action.dest}"
+            if not action.help:
+                found.append(f"{label}: no help")
+            elif action.default not in (None, False) and "default" not in action.help:
+                found.append(f"{label}: default {action.default!r} not in its help")
+    return found
+
+
+def test_every_option_of_every_command_has_help_with_its_default():
+    parser = cli.build_parser()
+    commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
+    assert set(commands.choices) == {"discover", "liberty", "rank", "report", "replay", "check-default", "pending"}
+    assert options_without_help(parser) == []
+
+
+def test_the_help_check_finds_a_bare_option_and_an_unstated_default():
+    parser = cli.build_parser()
+    commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
+    commands.choices["pending"].add_argument("--bare")
+    commands.choices["pending"].add_argument("--quiet-default", default="x", help="says nothing of it")
+    commands.add_parser("planted")
+    assert options_without_help(parser) == ["planted: no help line", "pending --bare: no help",
+                                            "pending --quiet-default: default 'x' not in its help"]
+
+
+# EACH KIND OF BAD INPUT FILE, FOR EACH COMMAND THAT READS ONE
+
+def signoff_folder(root):
+    folder = root / "signoff"
+    (folder / "models").mkdir(parents=True)
+    shutil.copy(CASES / "signoff_report.json", folder / "report.json")
+    shutil.copy(CASES / "reference_two_classes.csv", folder / "models" / "reference.tt.csv")
+    return folder
+
+
+def command_with(root, role, path):
+    """The command line that reads path as its input of the given role, every other input sound."""
+    cells = root / "sound_cells.txt"
+    cells.write_text("sg13g2_inv_1\n")
+    folder = signoff_folder(root / "sound")
+    run = ["--run-dir", str(root / "run"), "--cache", str(root / "cache"), "-j", "1"]
+    if role == "netlist":
+        return ["discover", "sg13g2_inv_1", "--netlist", str(path)]
+    if role == "liberty cells":
+        return ["liberty", "--cells", str(path), "-o", str(root / "out" / "x.lib"), *run,
+                "--report", str(root / "out" / "r.txt"), "--probes", str(root / "out" / "p.csv")]
+    if role == "rank cells":
+        return ["rank", "--cells", str(path), "--exhaustive", *run]
+    if role in ("signoff report", "signoff reference table"):
+        target = folder / ("report.json" if role == "signoff report" else "models/reference.tt.csv")
+        target.unlink()
+        if path.exists():
+            shutil.move(path, target)
+        return ["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
+                "-o", str(root / "out")]
+    if role == "probes file":
+        return ["report", "--signoff", str(folder), "--probes", str(path), "-o", str(root / "out")]
+    if role == "cached deck":
+        (root / "cache").mkdir(exist_ok=True)
+        if path.exists():
+            shutil.move(path, root / "cache" / "0123abcd.sp")
+        return ["replay", "0123abcd", "--cache", str(root / "cache"), "--run-dir", str(root / "run")]
+    if role == "Liberty file":
+        return ["check-default", str(path)]
+    if role == "pending list":
+        return ["pending", str(path)]
+    raise AssertionError(role)
+
+
+ROLES = {"netlist": "netlist", "liberty cells": "cells file", "rank cells": "cells file",
+         "signoff report": "signoff report", "signoff reference table": "signoff reference table",
+         "probes file": "probes file", "cached deck": "cached deck", "Liberty file": "Liberty file",
+         "pending list": "pending list"}
+KINDS = {"missing": "no such {what}", "empty": "the {what} is empty", "blank": "the {what} is empty",
+         "folder": "the {what} is not a file", "not text": "the {what} is not UTF-8 text (byte 1)"}
+
+
+def bad_file(root, kind):
+    path = root / "input"
+    if kind == "empty":
+        path.write_bytes(b"")
+    elif kind == "blank":
+        path.write_bytes(b" \n\t\n")
+    elif kind == "folder":
+        path.mkdir()
+    elif kind == "not text":
+        path.write_bytes(b"#\xff\n")
+    return path
+
+
+@pytest.fixture
+def no_runs(monkeypatch):
+    def never(*args, **kwargs):
+        raise AssertionError("a worker pool was started")
+
+    monkeypatch.setattr("utsens.spice.pool.Pool", never)
+    monkeypatch.setattr("utsens.spice.cache.replay", never)
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("role", ROLES)
+def test_a_bad_input_file_is_one_line_exit_2_and_no_run(tmp_path, capsys, no_runs, role, kind):
+    path = bad_file(tmp_path, kind)
+    argv = command_with(tmp_path, role, path)
+    named = {"signoff report": tmp_path / "sound" / "signoff" / "report.json",
+             "signoff reference table": tmp_path / "sound" / "signoff" / "models" / "reference.tt.csv",
+             "cached deck": tmp_path / "cache" / "0123abcd.sp"}.get(role, path)
+    assert cli.main(argv) == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == f"utsens: {named}: {KINDS[kind].format(what=ROLES[role])}\n"
+    assert not (tmp_path / "run").exists() and not (tmp_path / "out").exists()
+
+
+def test_an_unreadable_input_file_is_one_line(tmp_path, capsys, monkeypatch):
+    path = tmp_path / "cells.txt"
+    path.write_text("sg13g2_inv_1\n")
+    original = Path.read_bytes
+
+    def refuse(self):
+        if self == path:
+            raise PermissionError(13, "Permission denied")
+        return original(self)
+
+    monkeypatch.setattr(Path, "read_bytes", refuse)
+    assert cli.main(["liberty", "--cells", str(path), "-o", str(tmp_path / "x.lib")]) == 2
+    assert capsys.readouterr().err == f"utsens: {path}: the cells file cannot be read (Permission denied)\n"
+
+
+def test_one_character_is_enough_to_pass_the_input_check(tmp_path):
+    path = tmp_path / "one"
+    path.write_text("x")
+    cli.check_input(path, "cells file")
+
+
+def test_a_cells_file_of_comments_only_names_no_cells(tmp_path, capsys, no_runs):
+    path = tmp_path / "cells.txt"
+    path.write_text("# no cell here\n")
+    assert cli.main(["liberty", "--cells", str(path), "-o", str(tmp_path / "x.lib")]) == 2
+    assert capsys.readouterr().err == f"utsens: {path}: no cells\n"
+
+
+# OUTPUTS AND WORKERS
+
+def test_an_output_that_cannot_be_written_stops_the_command_before_any_run(tmp_path, capsys, no_runs):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("sg13g2_inv_1\n")
+    (tmp_path / "file").write_text("x")
+    assert cli.main(["liberty", "--cells", str(cells), "-o", str(tmp_path / "file" / "x.lib"),
+                     "--run-dir", str(tmp_path / "run")]) == 2
+    printed = capsys.readouterr().err
+    assert f"{tmp_path / 'file' / 'x.lib'} cannot be written: {tmp_path / 'file'} is not a folder" in printed
+    assert not (tmp_path / "run").exists()
+
+
+def test_unwritable_names_a_folder_and_a_file_in_the_way_and_passes_a_new_folder(tmp_path):
+    (tmp_path / "file").write_text("x")
+    assert cli.unwritable(tmp_path) == f"{tmp_path} is a folder, not a file to write"
+    assert cli.unwritable(tmp_path / "file" / "deeper" / "x.lib") == \
+        f"{tmp_path / 'file' / 'deeper' / 'x.lib'} cannot be written: {tmp_path / 'file'} is not a folder"
+    assert cli.unwritable(tmp_path / "new" / "deeper" / "x.lib") is None
+
+
+def test_the_report_refuses_an_output_folder_that_is_a_file(tmp_path, capsys):
+    folder = signoff_folder(tmp_path)
+    (tmp_path / "out").write_text("x")
+    assert cli.main(["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
+                     "-o", str(tmp_path / "out")]) == 2
+    assert "is not a folder" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("jobs, says", [("0", "0 workers; give 1 or more"), ("-1", "-1 workers; give 1 or more"),
+                                        ("two", "'two' is not a whole number")])
+def test_the_worker_count_is_refused_below_one(jobs, says, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.build_parser().parse_args(["liberty", "--cells", "c", "-o", "x.lib", "-j", jobs])
+    assert stop.value.code == 2
+    printed = capsys.readouterr().err
+    assert says in printed and printed.count("\n") == 1
+
+
+def test_one_worker_is_accepted():
+    assert cli.build_parser().parse_args(["liberty", "--cells", "c", "-o", "x.lib", "-j", "1"]).jobs == 1

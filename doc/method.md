@@ -100,7 +100,7 @@ Earlier figures for the three cells: with `-j 8` at c9415ca they took 967 s of C
 
 ## Error report
 
-`utsens report` (`reports/errors.py`) reads signoff's report of the written library and writes `build/report/errors_tt.md`, with `kit_error_tt.png` and `ngspice_error_tt.png` beside it. An arc class is the cell's structure, the sense, the output edge and the quantity (delay or slew). The structure comes from the transistor netlist: the number of channel-connected components, and for a one-stage cell the most devices in series from the output to a rail (`one stage, 3-stack` for `sg13g2_a221oi_1`, `three stages` for `sg13g2_mux2_1`). A default arc takes the arc's sense, so the default of a non-unate arc is `non_unate`, and a `when` arc takes its vector's sense.
+`utsens report` (`reports/errors.py`) reads signoff's report of the written library and writes `build/report/errors_tt.md`, with `kit_error_tt.png` and `ngspice_error_tt.png` beside it. An arc class is the arc's structure, the sense, the output edge and the quantity (delay or slew). The structure comes from the transistor netlist (`switch.arc_structure`): the most channel-connected components on a path from the arc's input to its output, where a path enters a component at a gate and leaves it at a channel node, and for a one-stage arc the most devices in series from the output to a rail. So `sg13g2_a221oi_1` C1 to Y is `one stage, 3-stack`, `sg13g2_mux2_1` A0 and A1 to X are `two stages` (the select stack, then the output inverter), and S to X is `three stages` (the inverter to `Sb` before them). Until issue 19 the class was the cell's structure, which filed all three mux arcs under three stages (design review row L4). A default arc takes the arc's sense, so the default of a non-unate arc is `non_unate`, and a `when` arc takes its vector's sense.
 
 - Against the kit, every row of signoff's `models/reference.tt.csv` gives `(own - kit) / kit`. The report gives the median absolute error of each class, its worst entry and a count in bins of 1, 2, 5, 10 and 25%.
 - Against ngspice, each delay and slew item of signoff's `arcs` check gives `table_ps` less `ngspice_ps`, as a share of 5% or 2 ps. Where signoff gives the two ends of a range of side states (a default arc with `when` twins), the error is taken to the nearer end, and a table inside the range counts as no error.
