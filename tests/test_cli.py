@@ -60,7 +60,8 @@ def test_a_missing_second_cell_stops_the_command_before_any_run(monkeypatch, tmp
     status = liberty_without_runs(monkeypatch, tmp_path, ["sg13g2_inv_1", "sg13g2_missing_1"], "utsens_tt.lib")
     printed = capsys.readouterr().err
     assert status == 2
-    assert "sg13g2_missing_1 is not in the kit SPICE netlist or the kit Liberty" in printed
+    assert printed == "utsens: nothing was simulated, because sg13g2_missing_1 is not in the kit SPICE netlist " \
+                      "or the kit Liberty\n"
     assert not (tmp_path / "run").exists() and not (tmp_path / "utsens_tt.lib").exists()
 
 

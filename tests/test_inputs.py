@@ -211,8 +211,8 @@ def test_an_output_that_cannot_be_written_stops_the_command_before_any_run(tmp_p
     (tmp_path / "file").write_text("x")
     assert cli.main(["liberty", "--cells", str(cells), "-o", str(tmp_path / "file" / "x.lib"),
                      "--run-dir", str(tmp_path / "run")]) == 2
-    printed = capsys.readouterr().err
-    assert f"{tmp_path / 'file' / 'x.lib'} cannot be written: {tmp_path / 'file'} is not a folder" in printed
+    assert capsys.readouterr().err == (f"utsens: nothing was simulated, because {tmp_path / 'file' / 'x.lib'} "
+                                       f"cannot be written: {tmp_path / 'file'} is not a folder\n")
     assert not (tmp_path / "run").exists()
 
 

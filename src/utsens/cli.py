@@ -141,6 +141,8 @@ def _prepare(cells, corner, output, written=()):
             problems.append(f"{cell}: {error}")
             continue
         prepared.append((cell, subckts[cell], derived, kit_cell, area))
+    if len(problems) == 1:
+        raise PrepareError(f"nothing was simulated, because {problems[0]}")
     if problems:
         raise PrepareError("nothing was simulated, because:\n  " + "\n  ".join(problems))
     return library, prepared

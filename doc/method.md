@@ -125,7 +125,7 @@ The figures are from `.ci/run` on a clean clone at e3fbf46 with `JOBS=2`. There 
 | worst remaining probe, per arc, edge and table | 0.07 to 0.49 of the bound, on grid lines (design review row B5) |
 | mapping of `tests/cases/adder_mux.v` | 32 cells: 6 `sg13g2_inv_1`, 9 `sg13g2_nand2_1`, 4 `sg13g2_nor2_1`, 3 `sg13g2_o21ai_1`, 2 `sg13g2_a221oi_1`, 8 `sg13g2_xnor2_1` |
 
-The worst item between points of each structure, over sense, edge and quantity:
+The worst item between points of each arc structure, over sense, edge and quantity, from `build/report/errors_tt.md` of `.ci/run` on a clean clone at 058084b (8 workers), the first run that files an arc under its own stages (design review row L4). That run gave the same kit median (3.10%), 559 of 559 arcs items and the same worst items on and between grid points as the run above; the mux's A0 and A1 arcs moved from three stages to two.
 
 | structure | items between points | worst | where |
 |---|---|---|---|
@@ -133,5 +133,5 @@ The worst item between points of each structure, over sense, edge and quantity:
 | one stage, 2-stack | 64 | -3.07% (0.61) | `sg13g2_nor2_1` B to Y rising slew, `!A` |
 | one stage, 3-stack | 104 | -2.62% (0.52) | `sg13g2_a221oi_1` C1 to Y falling delay, `A1&!A2&B1&!B2` |
 | one stage, 4-stack | 32 | -2.44% (0.49) | `sg13g2_nand4_1` B to Y rising delay |
-| two stages | 28 | -2.70% (0.54) | `sg13g2_buf_8` A to X falling delay |
-| three stages | 36 | -2.01% (0.40) | `sg13g2_mux2_1` A0 to X rising delay, `A1&!S` |
+| two stages | 52 | -2.70% (0.54) | `sg13g2_buf_8` A to X falling delay |
+| three stages | 12 | -0.75% (0.15) | `sg13g2_mux2_1` S to X rising delay, `A0&!A1` |
