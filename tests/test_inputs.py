@@ -1,4 +1,3 @@
-"""Bad command lines and input files: one line on stderr, exit 2, and no run (issue 19)."""
 import argparse
 import os
 import shutil
@@ -8,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from test_report import signoff_folder
 from utsens import cli, kit
 
 CASES = Path(__file__).parent / "cases"
@@ -87,14 +87,6 @@ def test_the_help_check_finds_a_bare_option_and_an_unstated_default():
 
 
 # EACH KIND OF BAD INPUT FILE, FOR EACH COMMAND THAT READS ONE
-
-def signoff_folder(root):
-    folder = root / "signoff"
-    (folder / "models").mkdir(parents=True)
-    shutil.copy(CASES / "signoff_report.json", folder / "report.json")
-    shutil.copy(CASES / "reference_two_classes.csv", folder / "models" / "reference.tt.csv")
-    return folder
-
 
 def command_with(root, role, path):
     """The command line that reads path as its input of the given role, every other input sound."""

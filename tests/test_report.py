@@ -48,6 +48,20 @@ def test_an_arc_structure_counts_stages_and_the_deepest_stack(subckts):
     assert found == expected
 
 
+@pytest.mark.parametrize("name", ["stages_short_first", "stages_long_first"])
+def test_the_longer_of_two_paths_counts_in_either_netlist_order(name):
+    subckt = netlist.read_cell(CASES / f"{name}.sp", name)
+    assert switch.arc_stages(subckt, "A", "Y") == 2
+    assert switch.arc_stages(subckt, "n1", "Y") == 1
+
+
+def test_a_path_into_a_loop_ends_before_it_comes_round():
+    # EN -> n1 -> n2 -> Y, and Y feeds n1 again
+    subckt = netlist.read_cell(CASES / "ring_cell.sp", "ring_cell")
+    assert switch.arc_stages(subckt, "EN", "Y") == 3
+    assert switch.arc_stages(subckt, "EN", "n1") == 1
+
+
 def test_an_input_that_reaches_no_output_is_refused():
     subckt = netlist.read_cell(CASES / "float_cell.sp", "float_cell")
     with pytest.raises(switch.SwitchError, match="no path of stages leads from VDD to Y"):

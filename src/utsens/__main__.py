@@ -1,4 +1,3 @@
-"""python -m utsens: the same command line as utsens."""
 import sys
 
 from .cli import main

@@ -227,8 +227,9 @@ def rank(args):
         raise UsageError("--cells ranks every arc of each cell and needs --exhaustive")
     if args.report and not args.exhaustive:
         raise UsageError("--report writes the sweep and needs --exhaustive")
-    if args.report and unwritable(args.report):
-        raise UsageError(unwritable(args.report))
+    place = unwritable(args.report) if args.report else None
+    if place:
+        raise UsageError(place)
     cells = _cells(args.cells) if args.cells else [args.cell]
     wanted = _arc_key(args.arc) if args.arc else None
 
@@ -549,7 +550,8 @@ def build_parser():
     command.add_argument("--exhaustive", action="store_true",
                          help="also run every vector and fail when a confirmed pick is not the sweep's")
     command.add_argument("--mode", choices=MODES, default="switching",
-                         help="Elmore network: lecture (on devices of the conducting polarity) or switching (also the opposing network's on devices off its rail) (default: switching)")
+                         help="Elmore network: lecture (on devices of the conducting polarity) or switching "
+                              "(also the opposing network's on devices off its rail) (default: switching)")
     command.add_argument("--report", metavar="FILE", help="Markdown report of the sweep, with --exhaustive")
     _run_options(command)
     command.set_defaults(handler=rank)

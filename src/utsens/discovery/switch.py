@@ -98,21 +98,23 @@ def strongly_connected(count, edges):
     return found
 
 
-def schedule(subckt):
-    """CCCs in gate-dependency order as (block, looped) pairs, a block being one CCC or one loop of them."""
-    groups = grouped(subckt)
-    owner = {}
-    for number, group in enumerate(groups):
-        for device in group:
-            for node in channel_nodes(device):
-                owner[node] = number
-
+def gate_edges(groups):
+    """The component that owns each channel node, and for each component the components whose
+    gates its channel nodes drive."""
+    owner = {node: number for number, group in enumerate(groups) for device in group
+             for node in channel_nodes(device)}
     edges = [set() for _ in groups]
     for number, group in enumerate(groups):
         for device in group:
             if device.gate in owner:
                 edges[owner[device.gate]].add(number)
+    return owner, edges
 
+
+def schedule(subckt):
+    """CCCs in gate-dependency order as (block, looped) pairs, a block being one CCC or one loop of them."""
+    groups = grouped(subckt)
+    _, edges = gate_edges(groups)
     blocks = []
     for component in ordered(strongly_connected(len(groups), edges), edges):
         looped = len(component) > 1 or component[0] in edges[component[0]]
@@ -281,18 +283,12 @@ def deepest_stack(group, node):
 
 def arc_stages(subckt, input_pin, output_pin):
     """The most channel-connected components on a path from input_pin to output_pin. A path enters
-    a component at a device gate and leaves it at one of the component's channel nodes; a loop is
-    passed once."""
-    groups = components(subckt)
-    owner = {node: number for number, group in enumerate(groups) for device in group
-             for node in channel_nodes(device)}
+    a component at a device gate and leaves it at one of its channel nodes, and counts no component
+    twice, so a path into a loop ends where it would come round again."""
+    groups = grouped(subckt)
+    owner, following = gate_edges(groups)
     if output_pin not in owner:
         raise SwitchError(f"{subckt.name}: no channel-connected component drives {output_pin}")
-    following = [set() for _ in groups]
-    for number, group in enumerate(groups):
-        for device in group:
-            if device.gate in owner:
-                following[owner[device.gate]].add(number)
     target = owner[output_pin]
 
     def most(number, visited):
@@ -315,7 +311,7 @@ def arc_structure(subckt, input_pin, output_pin):
     count = arc_stages(subckt, input_pin, output_pin)
     if count > 1:
         return f"{STAGE_WORDS.get(count, str(count))} stages"
-    group = next(group for group in components(subckt) for device in group if output_pin in channel_nodes(device))
+    group = next(group for group in grouped(subckt) for device in group if output_pin in channel_nodes(device))
     try:
         depth = deepest_stack(group, output_pin)
     except SwitchError as error:
