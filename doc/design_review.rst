@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, and rows I1 to I3 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, and rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - A pending list that is empty or blank is refused like any other input. A list with no open rows keeps its heading comment, as ``signoff/pending`` has.
      - ``tests/test_inputs.py`` (the pending list with each bad kind)
+   * - I4
+     - A cells file that lists ``sg13g2_inv_1`` twice made ``utsens liberty`` characterise the cell twice, on its way to a library with two cells of one name.
+     - low
+     - Fixed. A cell listed twice is refused with both line numbers, before any run.
+     - ``tests/test_inputs.py`` (``test_a_cell_listed_twice_is_refused_with_both_lines``)

@@ -195,6 +195,13 @@ def test_a_cells_file_of_comments_only_names_no_cells(tmp_path, capsys, no_runs)
     assert capsys.readouterr().err == f"utsens: {path}: no cells\n"
 
 
+def test_a_cell_listed_twice_is_refused_with_both_lines(tmp_path, capsys, no_runs):
+    path = tmp_path / "cells.txt"
+    path.write_text("sg13g2_inv_1\n# comment\nsg13g2_nand2_1\nsg13g2_inv_1  # again\n")
+    assert cli.main(["liberty", "--cells", str(path), "-o", str(tmp_path / "x.lib")]) == 2
+    assert capsys.readouterr().err == f"utsens: {path}:4: sg13g2_inv_1 is listed twice (first on line 1)\n"
+
+
 # OUTPUTS AND WORKERS
 
 def test_an_output_that_cannot_be_written_stops_the_command_before_any_run(tmp_path, capsys, no_runs):

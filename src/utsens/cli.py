@@ -70,17 +70,19 @@ def unwritable(path):
 
 
 def _cells(path):
-    cells = []
+    cells = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
         if len(line.split()) != 1:
             raise UsageError(f"{path}:{number}: one cell name a line, not {line!r}")
-        cells.append(line)
+        if line in cells:
+            raise UsageError(f"{path}:{number}: {line} is listed twice (first on line {cells[line]})")
+        cells[line] = number
     if not cells:
         raise UsageError(f"{path}: no cells")
-    return cells
+    return list(cells)
 
 
 # DISCOVER
