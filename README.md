@@ -42,7 +42,7 @@ utsens report                   # build/report/errors_tt.md and its histograms, 
 utsens pending signoff/pending
 ```
 
-`python -m utsens` runs the same command line, and `utsens COMMAND --help` gives each option with its default. Every command checks its input files first and refuses one that is missing, not a file, unreadable, not UTF-8 text or empty, with one line that names it and exit 2, before any run; so are an unknown corner (the choices come from the corner table), a worker count below 1 and an output that cannot be written. `discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme.
+`python -m utsens` runs the same command line, and `utsens COMMAND --help` gives each option with its default. Every command checks its input files first and refuses one that is missing, not a file, unreadable, not UTF-8 text or empty, with one line that names it and exit 2, before any run. An unknown corner (the choices come from the corner table), a worker count below 1, a cell listed twice and an output that cannot be written are refused the same way. `discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme.
 
 The method and the run budget are in `doc/method.md`, and the design review in `doc/design_review.rst`.
 
