@@ -137,6 +137,14 @@ def test_missing_width():
     assert "missing_width.cdl:4: MN0 has no w" in failure("missing_width.cdl")
 
 
+def test_unknown_parameter_of_a_mos_device():
+    assert "unknown_mos_parameter.cdl:5: MN0 has unknown parameter nf" in failure("unknown_mos_parameter.cdl")
+
+
+def test_unknown_parameter_of_a_diode():
+    assert "unknown_diode_parameter.cdl:4: DD1 has unknown parameter nf" in failure("unknown_diode_parameter.cdl")
+
+
 def test_missing_file():
     message = failure("no_such_cell.cdl")
     assert "no_such_cell.cdl:0: cannot read netlist" in message

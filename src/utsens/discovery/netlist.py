@@ -150,15 +150,19 @@ def split_fields(path, line, tokens):
     return nodes, parameters
 
 
+def known_parameters(path, line, name, parameters, allowed):
+    for key in parameters:
+        if key not in allowed:
+            raise NetlistError(path, line, f"{name} has unknown parameter {key}")
+
+
 def mos(path, line, name, nodes, parameters):
     model = nodes[-1]
     terminals = nodes[:-1]
     if len(terminals) != 4:
         raise NetlistError(path, line, f"{name} has {len(terminals)} terminals, a MOS device needs d g s b")
 
-    for key in parameters:
-        if key not in MOS_PARAMETERS:
-            raise NetlistError(path, line, f"{name} has unknown parameter {key}")
+    known_parameters(path, line, name, parameters, MOS_PARAMETERS)
     for key in ("w", "l"):
         if key not in parameters:
             raise NetlistError(path, line, f"{name} has no {key}")
@@ -199,9 +203,7 @@ def diode(path, line, name, nodes, parameters):
     terminals = nodes[:-1]
     if len(terminals) != 2:
         raise NetlistError(path, line, f"{name} has {len(terminals)} terminals, a diode needs two")
-    for key in parameters:
-        if key not in DIODE_PARAMETERS:
-            raise NetlistError(path, line, f"{name} has unknown parameter {key}")
+    known_parameters(path, line, name, parameters, DIODE_PARAMETERS)
     return Diode(name=name, anode=terminals[0], cathode=terminals[1], model=model, path=str(path), line=line)
 
 

@@ -311,7 +311,9 @@ def arc_structure(subckt, input_pin, output_pin):
     count = arc_stages(subckt, input_pin, output_pin)
     if count > 1:
         return f"{STAGE_WORDS.get(count, str(count))} stages"
-    group = next(group for group in grouped(subckt) for device in group if output_pin in channel_nodes(device))
+    groups = grouped(subckt)
+    owner, _ = gate_edges(groups)
+    group = groups[owner[output_pin]]
     try:
         depth = deepest_stack(group, output_pin)
     except SwitchError as error:
