@@ -50,6 +50,10 @@ def input_files(args):
         return [(args.library, "Liberty file")]
     if args.command == "pending":
         return [(args.path, "pending list")]
+    if args.command == "effort":
+        return [(args.lecture, "lecture table")]
+    if args.command == "check-effort":
+        return [(args.library, "Liberty file"), (args.pending, "pending list")]
     raise UsageError(f"no input files are listed for the command {args.command!r}")
 
 
@@ -111,10 +115,10 @@ class PrepareError(RuntimeError):
     pass
 
 
-def _prepare(cells, corner, output, written=()):
+def _prepare(cells, corner, output, written=(), reference=None):
     """Everything that can fail before the first run: each cell is in the kit's
-    netlist, Liberty and LEF, its logic derives, and the library has a plain name
-    and a place that can be written."""
+    netlist, Liberty and LEF, its logic derives, the effort reference is an inverter,
+    and the library has a plain name and a place that can be written."""
     from . import kit
     from .discovery import logic, netlist
     from .liberty.writer import plain_name
@@ -143,11 +147,36 @@ def _prepare(cells, corner, output, written=()):
             problems.append(f"{cell}: {error}")
             continue
         prepared.append((cell, subckts[cell], derived, kit_cell, area))
+    if reference is not None:
+        found = _reference(reference, subckts, library)
+        if isinstance(found, str):
+            problems.append(found)
+        else:
+            prepared.append(found)
     if len(problems) == 1:
         raise PrepareError(f"nothing was simulated, because {problems[0]}")
     if problems:
         raise PrepareError("nothing was simulated, because:\n  " + "\n  ".join(problems))
     return library, prepared
+
+
+def _reference(name, subckts, library):
+    """The effort reference as (name, subckt, logic, kit cell, None), or the problem with it."""
+    from . import kit
+    from .characterize.effort import is_inverter
+    from .discovery import logic
+
+    if name not in subckts or name not in library.cell_names:
+        return f"the effort reference {name} is not in the kit SPICE netlist and Liberty"
+    try:
+        derived = logic.analyse(subckts[name])
+        kit_cell = library.cell(name)
+        kit_cell.indices(derived.outputs[0])
+    except (kit.KitError, logic.LogicError) as error:
+        return f"the effort reference {name}: {error}"
+    if not is_inverter(derived):
+        return f"the effort reference {name} is not an inverter, so its g is not 1 by definition"
+    return name, subckts[name], derived, kit_cell, None
 
 
 def liberty(args):
@@ -161,14 +190,15 @@ def liberty(args):
     corner = kit.CORNERS[args.corner]
     cells = _cells(args.cells)
     output = Path(args.output)
-    library, prepared = _prepare(cells, corner, output, (Path(args.report), Path(args.probes)))
+    library, prepared = _prepare(cells, corner, output, (Path(args.report), Path(args.probes)), args.ref)
+    reference = prepared.pop()
     bound = Bound(*ARC_BOUND)
     pdk_root = os.environ.get("PDK_ROOT") or str(kit.kit_root().parent)
     started = time.monotonic()
 
     with Pool(args.jobs, Path(args.run_dir), None if args.no_cache else _cache(args, pdk_root),
               pdk_root, kit.KIT, progress="ngspice runs" if sys.stderr.isatty() else None) as pool:
-        models, misses, runs, phases, probes = [], [], 0, {}, []
+        models, misses, runs, phases, probes, measurers = [], [], 0, {}, [], {}
         for cell, subckt, derived, kit_cell, area in prepared:
             result = characterize_cell(pool, cell, subckt, derived, kit_cell, library.header,
                                        corner, bound, area)
@@ -179,11 +209,15 @@ def liberty(args):
             probes += probe_rows(result, bound)
             if result.model:
                 models.append(result.model)
+                measurers[cell] = result.measurer
             _print_cell(result, bound)
+        tau, effort_lines = _effort_attributes(pool, prepared, reference, models, measurers, library.header,
+                                               corner, args, bound)
+        misses += effort_lines
         simulated, cached = pool.simulated, pool.cached
 
     output.parent.mkdir(parents=True, exist_ok=True)
-    write_library(output, output.stem, library.header, models, generator(args.argv))
+    write_library(output, output.stem, library.header, models, generator(args.argv), tau)
     write_probes(args.probes, probes)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -193,12 +227,154 @@ def liberty(args):
                f"points: {runs}, of which {simulated} simulated in ngspice and {cached} taken from the cache",
                f"wall {time.monotonic() - started:.0f} s, CPU {cpu:.0f} s, {args.jobs} workers",
                "points by step: " + ", ".join(f"{phase} {count}" for phase, count in phases.items())]
+    summary.append(f"effort: tau {tau * 1e12:.4g} ps from {args.ref}, g and p on "
+                   f"{sum(pin.logical_effort is not None for model in models for pin in model.inputs)} of "
+                   f"{sum(len(model.inputs) for model in models)} input pins")
     summary += [f"miss: {line}" for line in misses]
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(summary) + "\n")
     print("\n".join(summary))
     return 0
+
+
+def _effort_attributes(pool, prepared, reference, models, measurers, header, corner, args, bound):
+    """tau and each written input pin's g and p. A pin whose fit misses a held-out fanout
+    carries neither, and every pin does so when the reference misses."""
+    from .characterize.effort import cell_effort, held_out_misses, reference_tau
+
+    entries = {cell: (subckt, derived, kit_cell) for cell, subckt, derived, kit_cell, _ in prepared}
+    name, subckt, derived, kit_cell, _ = reference
+    fitted = cell_effort(pool, name, subckt, derived, kit_cell, header, corner, args.fanout, args.held_out,
+                         measurers.get(name))
+    tau = reference_tau(fitted)
+    reference_misses = held_out_misses(fitted, bound)
+    lines = [f"effort {line}, so no pin carries g and p" for line in reference_misses.values()]
+
+    efforts = {name: fitted}
+    for model in models:
+        if model.name not in efforts:
+            subckt, derived, kit_cell = entries[model.name]
+            efforts[model.name] = cell_effort(pool, model.name, subckt, derived, kit_cell, header, corner,
+                                              args.fanout, args.held_out, measurers.get(model.name))
+        misses = held_out_misses(efforts[model.name], bound)
+        lines += [f"effort {line}, left out of the effort attributes" for line in misses.values()]
+        for pin in model.inputs:
+            if reference_misses or pin.name in misses:
+                continue
+            effort = efforts[model.name].pins[pin.name]
+            pin.logical_effort, pin.parasitic_delay = effort.g(tau), effort.p(tau)
+    return tau, lines
+
+
+def _effort_table(result, tau, lecture, bound):
+    lines = [f"{'pin':<6} {'vector':<20} {'g':>7} {'p':>7} {'rms ps':>7}  {'worst held-out':<26} "
+             f"{'lecture g':>9} {'lecture p':>9}"]
+    for pin, effort in result.pins.items():
+        vector = " ".join(f"{name}={value}" for name, value in effort.vector.side) or "-"
+        worst = effort.held_out_excess(bound)
+        if worst is None:
+            held = "-"
+        else:
+            share, fanout, predicted, measured = worst
+            held = f"{100 * (predicted - measured) / measured:+.2f}% at {fanout:g} ({share:.2f} bound)"
+        lecture_g, lecture_p = lecture.get(pin, (None, None))
+        lines.append(f"{pin:<6} {vector:<20} {effort.g(tau):>7.3f} {effort.p(tau):>7.3f} "
+                     f"{effort.line.residual * 1e12:>7.3f}  {held:<26} {lecture_g or '-':>9} {lecture_p or '-':>9}")
+    return lines
+
+
+def effort(args):
+    from . import kit
+    from .characterize.effort import EffortError, cell_effort, held_out_misses, reference_tau
+    from .characterize.lecture import pin_values, read_lecture
+    from .characterize.refinement import Bound
+    from .discovery import logic, netlist
+    from .spice.pool import Pool
+
+    if len(set(args.fanout)) < 2:
+        raise UsageError(f"--fanout needs two distinct fanouts, not {','.join(f'{f:g}' for f in args.fanout)}")
+    overlap = set(args.fanout) & set(args.held_out)
+    if overlap:
+        raise UsageError(f"fanout {', '.join(f'{f:g}' for f in sorted(overlap))} is both fitted and held out")
+    corner = kit.CORNERS[args.corner]
+    lecture_rows = read_lecture(args.lecture)
+    library = kit.KitLibrary.read(kit.liberty_path(corner))
+    subckts = netlist.parse(kit.spice_netlist())
+    reference = _reference(args.ref, subckts, library)
+    if isinstance(reference, str):
+        raise UsageError(reference)
+    if args.cell not in subckts or args.cell not in library.cell_names:
+        raise UsageError(f"{args.cell} is not in the kit SPICE netlist and Liberty")
+    derived = logic.analyse(subckts[args.cell])
+    bound = Bound(*ARC_BOUND)
+
+    pdk_root = os.environ.get("PDK_ROOT") or str(kit.kit_root().parent)
+    with Pool(args.jobs, Path(args.run_dir), None if args.no_cache else _cache(args, pdk_root),
+              pdk_root, kit.KIT) as pool:
+        name, ref_subckt, ref_logic, ref_kit, _ = reference
+        fitted = cell_effort(pool, name, ref_subckt, ref_logic, ref_kit, library.header, corner,
+                             args.fanout, args.held_out)
+        result = fitted if args.cell == name else cell_effort(
+            pool, args.cell, subckts[args.cell], derived, library.cell(args.cell), library.header, corner,
+            args.fanout, args.held_out)
+        runs = f"ngspice points: {pool.simulated} simulated, {pool.cached} from the cache"
+    tau = reference_tau(fitted)
+    if not tau > 0:
+        raise EffortError(f"the reference {name} gave tau {tau:g} s")
+
+    (ref_pin, ref_effort), = fitted.pins.items()
+    print(f"reference {name} {ref_pin}: tau {tau * 1e12:.3f} ps, p {ref_effort.p(tau):.3f}, "
+          f"rms residual {ref_effort.line.residual * 1e12:.3f} ps")
+    print(f"{args.cell}: d = p + g*h fitted on fanouts {','.join(f'{f:g}' for f in args.fanout)}, "
+          f"held out {','.join(f'{f:g}' for f in args.held_out) or 'none'}, {corner.name} corner; "
+          "the lecture's figures are for comparison only")
+    print("\n".join(_effort_table(result, tau, pin_values(derived, lecture_rows), bound)))
+    print(runs)
+    misses = {**{f"reference {pin}": line for pin, line in held_out_misses(fitted, bound).items()},
+              **held_out_misses(result, bound)}
+    for line in misses.values():
+        print(f"miss: {line}")
+    return 1 if misses else 0
+
+
+def check_effort(args):
+    from . import kit
+    from .characterize.effort import left_out_items, pin_chains, written_problems
+    from .characterize.refinement import Bound
+    from .discovery import logic, netlist
+    from .liberty.check import written_effort
+    from .reports.pending import read_rows
+    from .spice.pool import Pool
+
+    tau, cells = written_effort(Path(args.library))
+    left_out = left_out_items(read_rows(args.pending))
+    corner = kit.CORNERS[args.corner]
+    library = kit.KitLibrary.read(kit.liberty_path(corner))
+    subckts = netlist.parse(kit.spice_netlist())
+    absent = [cell for cell in cells if cell not in subckts or cell not in library.cell_names]
+    if absent:
+        raise UsageError(f"{', '.join(absent)} of {args.library} are not in the kit SPICE netlist and Liberty")
+
+    measured = {}
+    pdk_root = os.environ.get("PDK_ROOT") or str(kit.kit_root().parent)
+    with Pool(args.jobs, Path(args.run_dir), None if args.no_cache else _cache(args, pdk_root),
+              pdk_root, kit.KIT) as pool:
+        for cell in cells:
+            derived = logic.analyse(subckts[cell])
+            chains = pin_chains(pool, cell, subckts[cell], derived, library.cell(cell), library.header, corner,
+                                args.held_out)
+            for pin, (_, runs) in chains.items():
+                measured[(cell, pin)] = {fanout: run.delay for fanout, run in runs.items()}
+        runs = f"ngspice points: {pool.simulated} simulated, {pool.cached} from the cache"
+    lines, problems = written_problems(tau, cells, measured, left_out, Bound(*ARC_BOUND))
+    print("\n".join(lines))
+    print(runs)
+    for problem in problems:
+        print(f"effort: {problem}")
+    print(f"{args.library}: {len(lines)} input pins checked at held-out fanouts "
+          f"{','.join(f'{f:g}' for f in args.held_out)}, {len(problems)} problems")
+    return 1 if problems else 0
 
 
 # RANK
@@ -498,6 +674,28 @@ def _workers(text):
     return count
 
 
+def _fanouts(text):
+    from .characterize.effort import EffortError, fanout_list
+
+    try:
+        return fanout_list(text)
+    except EffortError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def _effort_options(command):
+    from .characterize.effort import FANOUTS, HELD_OUT, REFERENCE
+
+    command.add_argument("--ref", default=REFERENCE, metavar="CELL",
+                         help=f"inverter whose chain slope is tau (default: {REFERENCE})")
+    command.add_argument("--fanout", type=_fanouts, default=FANOUTS, metavar="H,H,...",
+                         help="fanouts of the fit, each 1 or more (default: "
+                              f"{','.join(map(str, FANOUTS))})")
+    command.add_argument("--held-out", type=_fanouts, default=HELD_OUT, metavar="H,H,...",
+                         help="fanouts run directly and never fitted, each within 5%% or 2 ps of the fit "
+                              f"(default: {','.join(map(str, HELD_OUT))})")
+
+
 def _corner(command):
     from .kit import CORNERS
 
@@ -518,6 +716,7 @@ def _run_options(command):
 
 
 def build_parser():
+    from .characterize.effort import HELD_OUT
     from .rank.elmore import MODES
 
     parser = Parser(prog="utsens", description="Characterise IHP SG13G2 standard cells from their transistor "
@@ -542,7 +741,28 @@ def build_parser():
     command.add_argument("--probes", default="build/report/probes.csv", metavar="FILE",
                          help="worst refinement probe of each arc, edge and table, CSV "
                               "(default: build/report/probes.csv)")
+    _effort_options(command)
     command.set_defaults(handler=liberty)
+
+    command = commands.add_parser("effort", help="fit g and p of each input pin in the lecture's test chain")
+    command.add_argument("cell", help="cell name, for example sg13g2_mux2_1")
+    _effort_options(command)
+    command.add_argument("--lecture", default="tests/fixtures/lecture_effort.tsv", metavar="FILE",
+                         help="the lecture's tables of g and p, printed for comparison only "
+                              "(default: tests/fixtures/lecture_effort.tsv)")
+    _run_options(command)
+    command.set_defaults(handler=effort)
+
+    command = commands.add_parser("check-effort",
+                                  help="hold a library's g, p and tau to direct chain runs at held-out fanouts")
+    command.add_argument("library", help="Liberty file written by utsens liberty")
+    command.add_argument("--held-out", type=_fanouts, default=HELD_OUT, metavar="H,H,...",
+                         help=f"fanouts to run (default: {','.join(map(str, HELD_OUT))})")
+    command.add_argument("--pending", default="signoff/pending", metavar="FILE",
+                         help="pending list whose liberty_effort rows name the pins left out "
+                              "(default: signoff/pending)")
+    _run_options(command)
+    command.set_defaults(handler=check_effort)
 
     command = commands.add_parser("rank", help="order an arc's vectors by Elmore and confirm the extremes in ngspice")
     command.add_argument("cell", nargs="?", help="cell name; or give --cells")
@@ -591,6 +811,8 @@ def build_parser():
 def main(argv=None):
     args = build_parser().parse_args(argv)
     args.argv = sys.argv[1:] if argv is None else list(argv)
+    from .characterize.effort import EffortError
+    from .characterize.lecture import LectureError
     from .characterize.pick import PickError
     from .characterize.timing import CharacterizationError
     from .discovery.logic import LogicError
@@ -613,7 +835,7 @@ def main(argv=None):
         hash_note = f" (deck {error.deck_hash})" if getattr(error, "deck_hash", None) else ""
         print(f"utsens: run failed{hash_note}: {error}", file=sys.stderr)
         return 2
-    except (CharacterizationError, KitError, LibertyError, LibertyWriteError, LogicError, NetlistError,
+    except (CharacterizationError, EffortError, LectureError, KitError, LibertyError, LibertyWriteError, LogicError, NetlistError,
             PendingError, PickError, PrepareError, ReportError, SwitchError, CalibrationError, ElmoreError,
             RankError, UsageError) as error:
         print(f"utsens: {error}", file=sys.stderr)

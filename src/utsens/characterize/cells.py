@@ -82,6 +82,7 @@ class CellResult:
     misses: list
     runs: int
     phases: dict
+    measurer: object = None   # its memo holds the reference runs that effort picks vectors from
 
 
 def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound, area, log=print):
@@ -121,7 +122,7 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
             model = CellModel(cell, area, inputs, outputs)
     else:
         misses.append(f"{cell}: left out, every arc misses")
-    return CellResult(cell, model, results, capacitances, misses, measurer.runs, dict(measurer.phases))
+    return CellResult(cell, model, results, capacitances, misses, measurer.runs, dict(measurer.phases), measurer)
 
 
 def _timing_groups(result):

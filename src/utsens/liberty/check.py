@@ -99,3 +99,35 @@ def default_arc_report(path: Path) -> tuple[int, list[str]]:
                 for table in TABLE_NAMES:
                     problems += _table_problems(label, table, defaults[0], twins, templates)
     return checked, problems
+
+
+# EFFORT ATTRIBUTES
+
+def written_effort(path: Path) -> tuple[float | None, dict[str, dict[str, tuple[float, float] | None]]]:
+    """tau in seconds, or None when the library states none, and each cell's input pins with
+    their (g, p), or None for a pin that carries neither. A pin with one of the two is refused."""
+    library = reader.read(Path(path))
+    tau = None
+    if "utsens_tau_ps" in library.attributes:
+        tau = reader.number(library.attributes["utsens_tau_ps"], library, "utsens_tau_ps") * 1e-12
+        if not tau > 0:
+            raise library.error(f"utsens_tau_ps is {tau * 1e12:g}, not a positive time")
+    cells = {}
+    for cell in library.children("cell"):
+        pins = {}
+        for pin in cell.children("pin"):
+            if pin.attributes.get("direction") != "input":
+                continue
+            found = [pin.attributes.get(name) for name in ("utsens_logical_effort", "utsens_parasitic_delay")]
+            if found == [None, None]:
+                pins[pin.name] = None
+            elif None in found:
+                raise pin.error(f"{cell.name} pin {pin.name} has only one of utsens_logical_effort and "
+                                "utsens_parasitic_delay")
+            else:
+                pins[pin.name] = (reader.number(found[0], pin, "utsens_logical_effort"),
+                                  reader.number(found[1], pin, "utsens_parasitic_delay"))
+        cells[cell.name] = pins
+    if not cells:
+        raise library.error(f"{path} holds no cell")
+    return tau, cells

@@ -54,6 +54,8 @@ class InputPin:
     name: str
     rise_capacitance: float
     fall_capacitance: float
+    logical_effort: float | None = None     # g, from the fit of the pin's chain
+    parasitic_delay: float | None = None    # p, in units of the library's tau
 
 
 @dataclass
@@ -119,6 +121,8 @@ def _attribute_text(value: str) -> str:
 
 
 # HEADER
+EFFORT_DEFINES = (("utsens_logical_effort", "pin"), ("utsens_parasitic_delay", "pin"), ("utsens_tau_ps", "library"))
+
 
 def _header_lines(header: Header) -> list[str]:
     attributes = header.attributes
@@ -237,7 +241,7 @@ def _timing_lines(timing: TimingGroup, cell: str, pin: str, inputs: set[str], he
     return lines
 
 
-def _cell_lines(cell: CellModel, header: Header) -> list[str]:
+def _cell_lines(cell: CellModel, header: Header, has_tau: bool) -> list[str]:
     name = _name(cell.name, "cell")
     lines = [f"  cell ({name}) {{", f"    area : {_figure(cell.area, 1.0, f'{name} area')};"]
 
@@ -256,8 +260,15 @@ def _cell_lines(cell: CellModel, header: Header) -> list[str]:
             f"      capacitance : {mean};",
             f"      rise_capacitance : {rise};",
             f"      fall_capacitance : {fall};",
-            "    }",
         ]
+        if (pin.logical_effort is None) != (pin.parasitic_delay is None):
+            raise LibertyWriteError(f"{what}: logical effort and parasitic delay must be given together")
+        if pin.logical_effort is not None:
+            if not has_tau:
+                raise LibertyWriteError(f"{what}: effort attributes need the library's tau")
+            lines += [f"      utsens_logical_effort : {_figure(pin.logical_effort, 1.0, what)};",
+                      f"      utsens_parasitic_delay : {_figure(pin.parasitic_delay, 1.0, what)};"]
+        lines.append("    }")
 
     inputs = {pin.name for pin in cell.inputs}
     for pin in sorted(cell.outputs, key=lambda pin: pin.name):
@@ -276,7 +287,9 @@ def _cell_lines(cell: CellModel, header: Header) -> list[str]:
     return lines
 
 
-def write_library(path: Path, name: str, header: Header, cells: list[CellModel], generator: str) -> None:
+def write_library(path: Path, name: str, header: Header, cells: list[CellModel], generator: str,
+                  tau: float | None = None) -> None:
+    """tau in seconds, written with each input pin's g and p; without it no pin may carry them."""
     if "*/" in generator or "\n" in generator:
         raise LibertyWriteError(f"generator {generator!r} cannot stand in a comment")
     cell_names = [cell.name for cell in cells]
@@ -288,10 +301,16 @@ def write_library(path: Path, name: str, header: Header, cells: list[CellModel],
         f"/* Do not edit, rerun the command that wrote this file: {generator} */",
         f"library ({_name(name, 'library')}) {{",
     ]
+    if tau is not None:
+        lines += [f"  define ({attribute}, {group}, float);" for attribute, group in EFFORT_DEFINES]
     lines += _header_lines(header)
+    if tau is not None:
+        if not tau > 0:
+            raise LibertyWriteError(f"tau {tau!r} is not a positive time")
+        lines.append(f"  utsens_tau_ps : {_figure(tau, 1e-12, 'tau')};")
     lines += _template_lines(cells, header)
     for cell in sorted(cells, key=lambda cell: cell.name):
-        lines += _cell_lines(cell, header)
+        lines += _cell_lines(cell, header, tau is not None)
     lines.append("}")
 
     path = Path(path)

@@ -1,0 +1,95 @@
+from pathlib import Path
+
+import pytest
+
+from utsens.characterize import lecture
+
+FIXTURE = Path(__file__).parent / "fixtures" / "lecture_effort.tsv"
+HEADER = "table\tgate\tinputs\tvalue\n"
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return lecture.read_lecture(FIXTURE)
+
+
+# FIXTURE VALUES
+@pytest.mark.parametrize("gate, inputs, effort, parasitic", [
+    ("NAND", 2, "4/3", "2"),
+    ("NOR", 4, "9/3", "4"),
+    ("XOR, XNOR", 3, "6, 12, 6", "6"),
+    ("Inverter", 1, "1", "1"),
+    ("Tristate / mux", 2, "2", "4"),
+])
+def test_fixture_gives_lecture_values(rows, gate, inputs, effort, parasitic):
+    assert lecture.lecture_values(rows, gate, inputs) == (effort, parasitic)
+
+
+def test_blank_cells_give_none(rows):
+    assert lecture.lecture_values(rows, "NAND", 1) == (None, None)
+    assert lecture.lecture_values(rows, "Inverter", 2) == (None, None)
+
+
+def test_question_mark_gives_none():
+    rows = {("logical_effort", "XOR, XNOR", "2"): "?", ("parasitic_delay", "XOR, XNOR", "2"): "4"}
+    assert lecture.lecture_values(rows, "XOR, XNOR", 2) == (None, "4")
+
+
+def test_unknown_gate_or_input_count_is_refused(rows):
+    with pytest.raises(lecture.LectureError):
+        lecture.lecture_values(rows, "XOR", 2)
+    with pytest.raises(lecture.LectureError):
+        lecture.lecture_values(rows, "NAND", 5)
+
+
+# VALUES AND INPUTS
+def test_value_of_fractions_and_whole_numbers():
+    assert lecture.value("4/3") == 4 / 3
+    assert lecture.value("6/3") == 2.0
+    assert lecture.value("2") == 2.0
+
+
+@pytest.mark.parametrize("text", ["$(n+2)/3$", "2n", "?", "", "4/0", "1/2/3"])
+def test_value_refuses_other_text(text):
+    with pytest.raises(lecture.LectureError):
+        lecture.value(text)
+
+
+def test_input_effort_by_position():
+    assert lecture.input_effort("6, 12, 6", 1) == "12"
+    assert lecture.input_effort("4/3", 2) == "4/3"
+    with pytest.raises(lecture.LectureError):
+        lecture.input_effort("6, 12, 6", 3)
+
+
+# REFUSED FILES
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(lecture.LectureError, match="missing.tsv"):
+        lecture.read_lecture(tmp_path / "missing.tsv")
+
+
+def test_garbled_row_is_refused_with_its_line(tmp_path):
+    path = tmp_path / "garbled.tsv"
+    path.write_text("# comment\n" + HEADER + "logical_effort\tNAND\t2\t4/3\nlogical_effort\tNOR\t2\n")
+    with pytest.raises(lecture.LectureError, match=r"garbled\.tsv:4:"):
+        lecture.read_lecture(path)
+
+
+def test_repeated_key_is_refused(tmp_path):
+    path = tmp_path / "repeated.tsv"
+    path.write_text(HEADER + "parasitic_delay\tNAND\t2\t2\nparasitic_delay\tNAND\t2\t3\n")
+    with pytest.raises(lecture.LectureError, match=r"repeated\.tsv:3:.*line 2"):
+        lecture.read_lecture(path)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "# comment only\n",
+    "table\tgate\tvalue\nlogical_effort\tNAND\t4/3\n",
+    HEADER + "stage_effort\tNAND\t2\t4/3\n",
+])
+def test_missing_header_or_unknown_table_is_refused(tmp_path, text):
+    path = tmp_path / "lecture.tsv"
+    path.write_text(text)
+    with pytest.raises(lecture.LectureError, match=r"lecture\.tsv:\d+:"):
+        lecture.read_lecture(path)
