@@ -17,7 +17,7 @@ export PDK_ROOT ?= /opt/pdk
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-.PHONY: install lib sample update-sample test discover check-default rank map signoff report pending check bench clean \
+.PHONY: install lib sample update-sample test discover effort check-default rank map signoff report pending check bench clean \
     fault-lib fault-default fault-rank
 
 install: $(UTSENS)
@@ -51,6 +51,14 @@ discover: $(UTSENS)
 	for cell in $(SIGNOFF_CELLS); do $(UTSENS) discover $$cell --netlist $(CDL) > build/discover_$$cell.txt \
 	    || { cat build/discover_$$cell.txt; exit 1; }; tail -n 1 build/discover_$$cell.txt; done
 
+# The held-out fanouts of every written pin, then each cell's fit beside the lecture's figures;
+# after make lib every chain comes from the cache
+effort: $(UTSENS)
+	mkdir -p build/report
+	$(UTSENS) check-effort $(LIB) --corner $(CORNER) -j $(JOBS) | tee build/report/effort_$(CORNER).txt
+	grep -v '^\s*\(#\|$$\)' cells.txt | while read -r cell; do \
+	    $(UTSENS) effort $$cell --corner $(CORNER) -j $(JOBS) || exit 1; done | tee build/report/effort_cells_$(CORNER).txt
+
 check-default: $(UTSENS)
 	$(UTSENS) check-default $(LIB)
 
@@ -79,6 +87,7 @@ check: test
 	mkdir -p build
 	$(MAKE) discover
 	$(MAKE) lib
+	$(MAKE) effort
 	$(MAKE) sample
 	$(MAKE) check-default
 	$(MAKE) fault-lib

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, and rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, and rows E1 to E4 from the work on ``effort``. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -65,13 +65,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 11
      - A fixed 74 ps input ramp gave the inverter a parasitic delay near 4.8.
      - medium
-     - Effort will run in the lecture's test chain.
-     - pending as ``release1:effort``
+     - Effort runs in the lecture's test chain. The cell under test is driven by an identical cell at the same fanout, which the kit's smallest slew drives, and the inverter's p is now 0.851.
+     - ``make effort`` (the lecture's figures printed beside the fit for every cell); the ring oscillator of row 12
    * - 12
      - tau, g and p were checked only by replaying the same deck.
      - medium
-     - A ring oscillator of eleven ``sg13g2_inv_1`` will check the fit at one point.
-     - pending as ``release1:effort_ring``
+     - A separately written ring oscillator of eleven ``sg13g2_inv_1`` checks the fit at one point. Its stage delay of 26.39 ps lies 4.8% above (p_inv + 1)·tau = 25.17 ps, where 15% is allowed.
+     - ``tests/test_effort_ring.py`` (the ring, and tau and p worked out by hand from two chain delays within 1%)
    * - 13
      - ``sg13g2_buf_8``'s kit tables run to 2.4 pF, but one 300 fF template was planned.
      - low
@@ -192,3 +192,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - Fixed. A cell listed twice is refused with both line numbers, before any run.
      - ``tests/test_inputs.py`` (``test_a_cell_listed_twice_is_refused_with_both_lines``)
+   * - E1
+     - A driver ramp of the kit's middle slew (329 ps) gave the inverter a p of 2.53 in the test chain, because one driver stage does not absorb so slow an edge.
+     - medium
+     - The driver takes the kit's smallest slew (18.6 ps). From a twentieth of it to twice it, p stayed between 0.831 and 0.859.
+     - the runs named in ``doc/method.md`` (section Effort); ``tests/test_effort_ring.py``
+   * - E2
+     - The chains of ``sg13g2_o21ai_1`` B1 at fanouts 2 to 8 printed ``singular matrix`` warnings at the operating point, on the open outputs at the end of the chain, and the run failed.
+     - high
+     - Each chain node is given its level with the input low through ``.nodeset``. The delays of a run that converged before are unchanged to seven digits.
+     - ``tests/test_effort.py`` (the nodeset levels of both senses); ``make lib`` runs every chain of the nine cells
+   * - E3
+     - ``sg13g2_a221oi_1`` at fanouts 5 to 8 had not settled 1 ns after an edge.
+     - low
+     - A chain whose nodes stand more than 5% of the supply off their rail at the second edge or at the end runs again with the half period doubled, at most three times, and then stops the command.
+     - ``tests/test_effort_ring.py`` (a half period too short at every try fails); ``tests/test_effort.py`` (the settling rule just inside and past 5%)
+   * - E4
+     - A half period shorter than the input ramp gave ``non-increasing PWL time points``.
+     - low
+     - The chain job refuses such a half period before it runs.
+     - ``tests/test_effort.py``

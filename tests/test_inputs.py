@@ -120,13 +120,20 @@ def command_with(root, role, path):
         return ["check-default", str(path)]
     if role == "pending list":
         return ["pending", str(path)]
+    if role == "lecture table":
+        return ["effort", "sg13g2_inv_1", "--lecture", str(path), *run]
+    if role == "effort Liberty file":
+        return ["check-effort", str(path), "--pending", str(ROOT / "signoff" / "pending"), *run]
+    if role == "effort pending list":
+        return ["check-effort", str(ROOT / "liberty" / "utsens_sample_tt.lib"), "--pending", str(path), *run]
     raise AssertionError(role)
 
 
 ROLES = {"netlist": "netlist", "liberty cells": "cells file", "rank cells": "cells file",
          "signoff report": "signoff report", "signoff reference table": "signoff reference table",
          "probes file": "probes file", "cached deck": "cached deck", "Liberty file": "Liberty file",
-         "pending list": "pending list"}
+         "pending list": "pending list", "lecture table": "lecture table",
+         "effort Liberty file": "Liberty file", "effort pending list": "pending list"}
 KINDS = {"missing": "no such {what}", "empty": "the {what} is empty", "blank": "the {what} is empty",
          "folder": "the {what} is not a file", "not text": "the {what} is not UTF-8 text (byte 1)"}
 
@@ -244,3 +251,55 @@ def test_the_worker_count_is_refused_below_one(jobs, says, capsys):
 
 def test_one_worker_is_accepted():
     assert cli.build_parser().parse_args(["liberty", "--cells", "c", "-o", "x.lib", "-j", "1"]).jobs == 1
+
+
+# EFFORT
+
+def effort_argv(tmp_path, *extra):
+    return ["effort", "sg13g2_inv_1", "--lecture", str(ROOT / "tests" / "fixtures" / "lecture_effort.tsv"),
+            "--run-dir", str(tmp_path / "run"), "--cache", str(tmp_path / "cache"), "-j", "1", *extra]
+
+
+@pytest.mark.parametrize("extra, says", [
+    (["--fanout", "2"], "--fanout needs two distinct fanouts, not 2"),
+    (["--fanout", "2,2"], "--fanout needs two distinct fanouts, not 2,2"),
+    (["--fanout", "1,2", "--held-out", "2,3"], "fanout 2 is both fitted and held out"),
+    (["--ref", "sg13g2_nand2_1"], "the effort reference sg13g2_nand2_1 is not an inverter"),
+    (["--ref", "sg13g2_buf_8"], "the effort reference sg13g2_buf_8 is not an inverter"),
+    (["--ref", "nokit_inv"], "the effort reference nokit_inv is not in the kit"),
+])
+def test_effort_refuses_a_bad_fit_before_any_run(tmp_path, capsys, no_runs, extra, says):
+    assert cli.main(effort_argv(tmp_path, *extra)) == 2
+    printed = capsys.readouterr()
+    assert says in printed.err and printed.err.count("\n") == 1, printed.err
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("fanouts, says", [("0,1", "fanout 0 is below 1"), ("0.5,2", "fanout 0.5 is below 1"),
+                                           ("1,x", "fanout 'x' is not a number"), ("1,nan", "not finite")])
+def test_a_fanout_below_one_or_garbled_is_refused_by_the_parser(capsys, fanouts, says):
+    with pytest.raises(SystemExit) as stop:
+        cli.build_parser().parse_args(["effort", "sg13g2_inv_1", "--fanout", fanouts])
+    assert stop.value.code == 2
+    printed = capsys.readouterr().err
+    assert says in printed and printed.count("\n") == 1, printed
+
+
+def test_liberty_refuses_a_reference_that_is_no_inverter_before_any_run(tmp_path, capsys, no_runs):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("sg13g2_inv_1\n")
+    assert cli.main(["liberty", "--cells", str(cells), "-o", str(tmp_path / "out" / "x.lib"), "--ref",
+                     "sg13g2_nand2_1", "--report", str(tmp_path / "out" / "r.txt"),
+                     "--probes", str(tmp_path / "out" / "p.csv"), "--run-dir", str(tmp_path / "run")]) == 2
+    printed = capsys.readouterr().err
+    assert "the effort reference sg13g2_nand2_1 is not an inverter" in printed
+    assert not (tmp_path / "run").exists() and not (tmp_path / "out").exists()
+
+
+def test_check_effort_refuses_a_library_cell_that_is_not_in_the_kit(tmp_path, capsys, no_runs):
+    library = tmp_path / "x.lib"
+    library.write_text((ROOT / "liberty" / "utsens_sample_tt.lib").read_text().replace("sg13g2_inv_1", "nokit_inv_1"))
+    assert cli.main(["check-effort", str(library), "--pending", str(ROOT / "signoff" / "pending"),
+                     "--run-dir", str(tmp_path / "run")]) == 2
+    assert "nokit_inv_1 of" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()

@@ -10,13 +10,15 @@ def write(tmp_path, text):
 
 
 def test_project_and_present_rows_pass(tmp_path):
-    path = write(tmp_path, "# comment\nutsens:liberty:sg13g2_buf_8/tt/present  not built\nrelease1:rank  not built\n")
-    assert len(read_rows(path)) == 2
+    path = write(tmp_path, "# comment\nutsens:liberty:sg13g2_buf_8/tt/present  not built\nrelease1:rank  not built\n"
+                           "release1:liberty_effort:sg13g2_mux2_1/S  fanout 5 misses by 6.1%\n")
+    assert len(read_rows(path)) == 3
     assert accuracy_rows(path) == []
 
 
 @pytest.mark.parametrize("key", ["utsens:arcs", "utsens:arcs:sg13g2_inv_1/tt", "utsens:reference", "*:reference:tt",
-                                 "release1:rank_exhaustive"])
+                                 "release1:rank_exhaustive", "release1:effort_heldout",
+                                 "release1:effort_heldout:sg13g2_mux2_1/S"])
 def test_accuracy_rows_are_found(tmp_path, key):
     path = write(tmp_path, f"{key}  missed by 6%\n")
     assert len(accuracy_rows(path)) == 1

@@ -211,9 +211,11 @@ def liberty(args):
                 models.append(result.model)
                 measurers[cell] = result.measurer
             _print_cell(result, bound)
-        tau, effort_lines = _effort_attributes(pool, prepared, reference, models, measurers, library.header,
-                                               corner, args, bound)
+        tau, effort_lines, effort_runs = _effort_attributes(pool, prepared, reference, models, measurers,
+                                                            library.header, corner, args, bound)
         misses += effort_lines
+        runs += effort_runs
+        phases["effort"] = effort_runs
         simulated, cached = pool.simulated, pool.cached
 
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -264,7 +266,7 @@ def _effort_attributes(pool, prepared, reference, models, measurers, header, cor
                 continue
             effort = efforts[model.name].pins[pin.name]
             pin.logical_effort, pin.parasitic_delay = effort.g(tau), effort.p(tau)
-    return tau, lines
+    return tau, lines, sum(result.runs for result in efforts.values())
 
 
 def _effort_table(result, tau, lecture, bound):

@@ -41,11 +41,11 @@ def fit_line(points, min_slope=0.0):
     below min_slope is refused, because a delay must grow with its load."""
     points = list(points)
     for fanout, delay in points:
-        if not (isinstance(fanout, (int, float)) and math.isfinite(fanout)):
+        if isinstance(fanout, bool) or not (isinstance(fanout, (int, float)) and math.isfinite(fanout)):
             raise EffortError(f"fanout {fanout!r} is not a number")
         if fanout < 1:
             raise EffortError(f"fanout {fanout:g} is below 1")
-        if not (isinstance(delay, (int, float)) and math.isfinite(delay)):
+        if isinstance(delay, bool) or not (isinstance(delay, (int, float)) and math.isfinite(delay)):
             raise EffortError(f"delay {delay!r} at fanout {fanout:g} is not a finite number")
     distinct = sorted({fanout for fanout, _ in points})
     if len(distinct) < 2:
@@ -83,8 +83,8 @@ def fanout_list(text):
 
 @dataclass(frozen=True)
 class Chain:
-    """The lecture's test chain for one input pin: a driver, the cell under test and
-    fanout-1 siblings on the driver's output, each with fanout copies of the same pin."""
+    """The lecture's test chain for one input pin: a driver, the cell under test and its
+    fanout - 1 siblings on the driver's output, each loaded by fanout copies of the pin."""
     pin: str
     output: str
     side: tuple[tuple[str, int], ...]
@@ -137,6 +137,8 @@ def chain_job(circuit, header, corner, chain, ramp, half_period):
     """Input rises, then falls half_period later. Through two stages of the same sense y
     rises first, whatever that sense. Each delay runs from the cell's input a to its
     output y, at the library's thresholds."""
+    if not half_period > ramp:
+        raise EffortError(f"half period {half_period:g} s is not longer than the input ramp {ramp:g} s")
     vdd = corner.vdd
     fall_start = RAMP_START + half_period
     stop = fall_start + half_period
@@ -283,6 +285,8 @@ class PinEffort:
         worst = None
         for fanout, (predicted, measured) in self.held_out.items():
             share = excess(predicted - measured, measured, bound)
+            if not math.isfinite(share):
+                share = math.inf
             if worst is None or share > worst[0]:
                 worst = (share, fanout, predicted, measured)
         return worst
@@ -292,7 +296,7 @@ class PinEffort:
 class CellEffort:
     cell: str
     pins: dict       # pin -> PinEffort
-    runs: int        # chain runs with their retries, simulated or from the cache
+    runs: int        # chain runs with their retries and reference runs not yet made, simulated or cached
 
 
 def _fanout_text(fanouts):
@@ -328,7 +332,11 @@ def cell_effort(pool, cell, subckt, logic, kit_cell, header, corner, fanouts=FAN
     if overlap:
         raise EffortError(f"fanouts {_fanout_text(sorted(overlap))} are both fitted and held out")
     held_out = tuple(dict.fromkeys(held_out))
+    if measurer is None:
+        measurer = Measurer(cell, header, corner, render_circuit(cell, subckt, corner), subckt)
+    reference_runs = measurer.runs
     chains = pin_chains(pool, cell, subckt, logic, kit_cell, header, corner, (*fitted, *held_out), measurer)
+    reference_runs = measurer.runs - reference_runs
 
     pins = {}
     for pin, (vector, measured) in chains.items():
@@ -336,7 +344,8 @@ def cell_effort(pool, cell, subckt, logic, kit_cell, header, corner, fanouts=FAN
         effort = PinEffort(pin, vector, line, measured)
         effort.held_out = {fanout: (line.at(fanout), measured[fanout].delay) for fanout in held_out}
         pins[pin] = effort
-    return CellEffort(cell, pins, sum(run.tries for _, runs in chains.values() for run in runs.values()))
+    chain_runs = sum(run.tries for _, runs in chains.values() for run in runs.values())
+    return CellEffort(cell, pins, chain_runs + reference_runs)
 
 
 def reference_tau(reference):
@@ -407,6 +416,8 @@ def written_problems(tau, cells, measured, left_out, bound):
             for fanout, delay in runs.items():
                 predicted = tau * (p + g * fanout)
                 share = excess(predicted - delay, delay, bound)
+                if not math.isfinite(share):
+                    share = math.inf
                 if worst is None or share > worst[0]:
                     worst = (share, fanout, predicted, delay)
             share, fanout, predicted, delay = worst

@@ -1,9 +1,9 @@
 import re
 from pathlib import Path
 
-# signoff's accuracy checks for kind models and our own exhaustive rank sweep; a missed delay,
-# slew, median or pick never waits here
-ACCURACY_CHECKS = ("arcs", "reference", "rank_exhaustive")
+# signoff's accuracy checks for kind models, our own exhaustive rank sweep and the held-out
+# fanouts of the effort fit; a missed delay, slew, median, pick or fanout never waits here
+ACCURACY_CHECKS = ("arcs", "reference", "rank_exhaustive", "effort_heldout")
 ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
 
 

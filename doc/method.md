@@ -68,6 +68,45 @@ In `.ci/run` on a clean clone at 64b5963 (`JOBS=2`) the sweep agreed on every ar
 
 The `first_vector` fault (`tests/faults/first_vector.patch`) makes `pick.slowest` return the first vector it is given. signoff's `arcs` check would pass the library it writes, because a default taken from one twin still lies between the fastest and slowest `when` states. Two `[[fault]]` entries hold it instead. `first_vector_default` rebuilds `sg13g2_a221oi_1` with the patch and must fail `utsens check-default`, and `first_vector_rank` must fail the exhaustive rank of C1 to Y. That arc spreads from 370.42 ps to 520.07 ps rising at the reference point, 5.76 times the bound.
 
+## Effort
+
+`utsens effort CELL` fits the lecture's linear delay model d = p + g·h for each input pin (`characterize/effort.py`, deck `decks/effort_chain.sp`). The pin is measured in the lecture's test chain, in which every cell holds its other inputs at the pin's slowest vector, the one with the largest mean of rise and fall delay at the reference point.
+
+| instance | input | output | multiplier |
+|---|---|---|---|
+| driver | the ramp | `a` | 1 |
+| cell under test | `a` | `y` | 1 |
+| siblings | `a` | `s` | h − 1 |
+| loads of the cell | `y` | `z` | h |
+| loads of the loads | `z` | open | h² |
+| loads of the siblings | `s` | open | h(h − 1) |
+
+The driver thus drives h copies of the pin, as the cell under test does, and every copy's output carries h copies again, so h = Cout/Cin holds with each load's own Miller charge. A copy is one instance with ngspice's multiplier `m`, which scales every device of the subcircuit (`m=4` on one `sg13g2_inv_1` drew the same charge to six digits as four instances). One run raises the ramp and lowers it 1 ns later, and the delay at h is the mean of the rise and fall delays from `a` to `y` at the kit's thresholds. A run in which `a`, `y`, `s` or `z` stands more than 5% of the supply off its rail at the second edge or at the end is run again with the half period doubled, at most three times, and then stops the command. The maximum step is a thousandth of the stop time. At a 2 ns half period a quarter of that step moved the mean delay of `sg13g2_inv_1` at fanout 1 by 0.01 ps and of `sg13g2_a221oi_1` A2 at fanout 8 by 0.003 ps. The outputs at the end of the chain drive only gates, so the operating point met a singular matrix on `sg13g2_o21ai_1` B1. Each node is therefore given its level with the input low through `.nodeset`.
+
+The ramp into the driver is the kit's smallest slew (18.6 ps). The driver then hands the cell under test an edge of its own making. In runs made while building bcf7f79, the middle slew (329 ps) gave the inverter a p of 2.53, while from a twentieth of the smallest slew to twice it p stayed between 0.831 and 0.859 and tau within 0.05 ps.
+
+tau is the slope of the reference inverter's line (`--ref`, default `sg13g2_inv_1`), whose g is 1 by definition. Every other pin's g is its slope over tau and p its intercept over tau. The fit is least squares over `--fanout` (default 1, 2, 4, 6 and 8) and refuses fewer than two distinct fanouts, a fanout below 1, a delay that is not a finite number and a slope that is not positive. Fanouts 3, 5 and 7 are never fitted. Each is run directly, and the fit must predict it within 5% or 2 ps.
+
+`utsens liberty` writes the same fit, `utsens_logical_effort` and `utsens_parasitic_delay` on each input pin and `utsens_tau_ps` on the library, each declared by `define`. A pin whose fit misses a held-out fanout carries neither and is printed as a miss, and when the reference misses no pin carries them. `utsens check-effort` (`make effort`) reads a written library, runs the held-out chains of every input pin again, and fails when a written g and p miss, when a pin carries neither and no `release1:liberty_effort:CELL/PIN` row of `signoff/pending` gives its measured error, or when such a row names a pin that carries them.
+
+In the work tree at bcf7f79, tau was 13.60 ps and every one of the 23 input pins of the nine cells passed its held-out fanouts. The worst was `sg13g2_mux2_1` S at fanout 3 (−1.24%, 0.25 of the bound), and no line had a root-mean-square residual above 2 ps. The lecture's figures are printed beside ours for comparison only. They assume unit-sized gates, and the kit's cells are neither unit-sized nor, for `sg13g2_mux2_1` and `sg13g2_buf_8`, single-stage.
+
+| cell | pin | g | p | lecture g | lecture p |
+|---|---|---|---|---|---|
+| `sg13g2_inv_1` | A | 1 | 0.851 | 1 | 1 |
+| `sg13g2_buf_8` | A | 0.375 | 3.533 | | |
+| `sg13g2_nand2_1` | A, B | 1.289, 1.300 | 1.542, 1.911 | 4/3 | 2 |
+| `sg13g2_nor2_1` | A, B | 1.512, 1.473 | 2.224, 1.704 | 5/3 | 2 |
+| `sg13g2_nand4_1` | A to D | 1.840 to 1.880 | 3.322 to 4.698 | 6/3 | 4 |
+| `sg13g2_o21ai_1` | A1, A2, B1 | 2.187, 2.142, 1.552 | 4.280, 3.422, 2.503 | | |
+| `sg13g2_a221oi_1` | A1, A2, B1, B2, C1 | 2.269, 2.326, 2.246, 2.301, 1.959 | 6.743, 7.379, 5.616, 6.281, 4.284 | | |
+| `sg13g2_mux2_1` | A0, A1, S | 0.962, 0.962, 1.445 | 6.304, 6.293, 9.476 | 2 (data) | 4 |
+| `sg13g2_xnor2_1` | A, B | 3.101, 2.865 | 3.747, 3.069 | 4 | 4 |
+
+The gate type of the lecture's row is taken from the cell's derived truth table (`characterize/lecture.py`). A mux counts its data inputs, so its select has no tabulated g.
+
+A separately written batch deck, `tests/cases/ring_inv_1.sp`, checks tau and p at one point. Its ring of eleven `sg13g2_inv_1` gives a stage delay of 26.39 ps (half the period over eleven), against (p_inv + 1)·tau = 25.17 ps from the fit, 4.8% apart where `tests/test_effort_ring.py` allows 15%. The same test works the inverter's tau and p out by hand from its chain delays at fanouts 1 and 8 and holds the fit to them within 1%.
+
 ## Run budget
 
 `make bench` (`bench/budget.py`) runs the flow of a502f42, checked out beside the work tree with `git worktree`, and the current flow on each of the three cells in turn, every run with an empty cache. The figures below are from `make bench JOBS=8` at 756110d on this machine (8 cores, ngspice-45). A run is a point simulated in ngspice, and CPU is the user and system time of the `utsens liberty` command with its workers.
