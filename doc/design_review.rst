@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - tau, g and p were checked only by replaying the same deck.
      - medium
      - A separately written ring oscillator of eleven ``sg13g2_inv_1`` checks the fit at one point. Its stage delay of 26.39 ps lies 4.8% above (p_inv + 1)·tau = 25.17 ps, where 15% is allowed.
-     - ``tests/test_effort_ring.py`` (the ring, and tau and p worked out by hand from two chain delays within 1%)
+     - ``tests/test_effort_ring.py`` (the ring, and the fitted tau and p within 1% of the two-point figures from the chain delays at fanouts 1 and 8)
    * - 13
      - ``sg13g2_buf_8``'s kit tables run to 2.4 pF, but one 300 fF template was planned.
      - low
@@ -203,9 +203,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Each chain node is given its level with the input low through ``.nodeset``. The delays of a run that converged before are unchanged to seven digits.
      - ``tests/test_effort.py`` (the nodeset levels of both senses); ``make lib`` runs every chain of the nine cells
    * - E3
-     - ``sg13g2_a221oi_1`` at fanouts 5 to 8 had not settled 1 ns after an edge.
+     - With a half period of 1 ns, 44 of the 228 chain runs of the nine cells (20 of them on ``sg13g2_a221oi_1``) had not settled before the second edge.
      - low
-     - A chain whose nodes stand more than 5% of the supply off their rail at the second edge or at the end runs again with the half period doubled, at most three times, and then stops the command.
+     - The first half period is 2 ns, and no chain of the nine cells runs again. A chain whose nodes stand more than 5% of the supply off their rail at the second edge or at the end runs again with the half period doubled, at most three times, and then stops the command.
      - ``tests/test_effort_ring.py`` (a half period too short at every try fails); ``tests/test_effort.py`` (the settling rule just inside and past 5%)
    * - E4
      - A half period shorter than the input ramp gave ``non-increasing PWL time points``.

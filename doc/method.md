@@ -81,7 +81,7 @@ The `first_vector` fault (`tests/faults/first_vector.patch`) makes `pick.slowest
 | loads of the loads | `z` | open | h² |
 | loads of the siblings | `s` | open | h(h − 1) |
 
-The driver thus drives h copies of the pin, as the cell under test does, and every copy's output carries h copies again, so h = Cout/Cin holds with each load's own Miller charge. A copy is one instance with ngspice's multiplier `m`, which scales every device of the subcircuit (`m=4` on one `sg13g2_inv_1` drew the same charge to six digits as four instances). One run raises the ramp and lowers it 1 ns later, and the delay at h is the mean of the rise and fall delays from `a` to `y` at the kit's thresholds. A run in which `a`, `y`, `s` or `z` stands more than 5% of the supply off its rail at the second edge or at the end is run again with the half period doubled, at most three times, and then stops the command. The maximum step is a thousandth of the stop time. At a 2 ns half period a quarter of that step moved the mean delay of `sg13g2_inv_1` at fanout 1 by 0.01 ps and of `sg13g2_a221oi_1` A2 at fanout 8 by 0.003 ps. The outputs at the end of the chain drive only gates, so the operating point met a singular matrix on `sg13g2_o21ai_1` B1. Each node is therefore given its level with the input low through `.nodeset`.
+The driver thus drives h copies of the pin, as the cell under test does, and every copy's output carries h copies again, so h = Cout/Cin holds with each load's own Miller charge. A copy is one instance with ngspice's multiplier `m`, which scales every device of the subcircuit (`m=4` on one `sg13g2_inv_1` drew the same charge to six digits as four instances). One run raises the ramp and lowers it 2 ns later, and the delay at h is the mean of the rise and fall delays from `a` to `y` at the kit's thresholds. A run in which `a`, `y`, `s` or `z` stands more than 5% of the supply off its rail at the second edge or at the end is run again with the half period doubled, at most three times, and then stops the command. The maximum step is a thousandth of the stop time. At a 2 ns half period a quarter of that step moved the mean delay of `sg13g2_inv_1` at fanout 1 by 0.01 ps and of `sg13g2_a221oi_1` A2 at fanout 8 by 0.003 ps. The outputs at the end of the chain drive only gates, so the operating point met a singular matrix on `sg13g2_o21ai_1` B1. Each node is therefore given its level with the input low through `.nodeset`.
 
 The ramp into the driver is the kit's smallest slew (18.6 ps). The driver then hands the cell under test an edge of its own making. In runs made while building bcf7f79, the middle slew (329 ps) gave the inverter a p of 2.53, while from a twentieth of the smallest slew to twice it p stayed between 0.831 and 0.859 and tau within 0.05 ps.
 
@@ -89,23 +89,23 @@ tau is the slope of the reference inverter's line (`--ref`, default `sg13g2_inv_
 
 `utsens liberty` writes the same fit, `utsens_logical_effort` and `utsens_parasitic_delay` on each input pin and `utsens_tau_ps` on the library, each declared by `define`. A pin whose fit misses a held-out fanout carries neither and is printed as a miss, and when the reference misses no pin carries them. `utsens check-effort` (`make effort`) reads a written library, runs the held-out chains of every input pin again, and fails when a written g and p miss, when a pin carries neither and no `release1:liberty_effort:CELL/PIN` row of `signoff/pending` gives its measured error, or when such a row names a pin that carries them.
 
-In the work tree at bcf7f79, tau was 13.60 ps and every one of the 23 input pins of the nine cells passed its held-out fanouts. The worst was `sg13g2_mux2_1` S at fanout 3 (−1.24%, 0.25 of the bound), and no line had a root-mean-square residual above 2 ps. The lecture's figures are printed beside ours for comparison only. They assume unit-sized gates, and the kit's cells are neither unit-sized nor, for `sg13g2_mux2_1` and `sg13g2_buf_8`, single-stage.
+In the work tree at 9bfa70d with the 2 ns half period of the next commit, tau was 13.60 ps and every one of the 23 input pins of the nine cells passed its held-out fanouts. The worst was `sg13g2_mux2_1` S at fanout 3 (−1.25%, 0.25 of the bound), whose line also has the largest root-mean-square residual (2.03 ps). The lecture's figures are printed beside ours for comparison only. They assume unit-sized gates, and the kit's cells are neither unit-sized nor, for `sg13g2_mux2_1` and `sg13g2_buf_8`, single-stage.
 
 | cell | pin | g | p | lecture g | lecture p |
 |---|---|---|---|---|---|
 | `sg13g2_inv_1` | A | 1 | 0.851 | 1 | 1 |
-| `sg13g2_buf_8` | A | 0.375 | 3.533 | | |
-| `sg13g2_nand2_1` | A, B | 1.289, 1.300 | 1.542, 1.911 | 4/3 | 2 |
-| `sg13g2_nor2_1` | A, B | 1.512, 1.473 | 2.224, 1.704 | 5/3 | 2 |
-| `sg13g2_nand4_1` | A to D | 1.840 to 1.880 | 3.322 to 4.698 | 6/3 | 4 |
-| `sg13g2_o21ai_1` | A1, A2, B1 | 2.187, 2.142, 1.552 | 4.280, 3.422, 2.503 | | |
-| `sg13g2_a221oi_1` | A1, A2, B1, B2, C1 | 2.269, 2.326, 2.246, 2.301, 1.959 | 6.743, 7.379, 5.616, 6.281, 4.284 | | |
-| `sg13g2_mux2_1` | A0, A1, S | 0.962, 0.962, 1.445 | 6.304, 6.293, 9.476 | 2 (data) | 4 |
-| `sg13g2_xnor2_1` | A, B | 3.101, 2.865 | 3.747, 3.069 | 4 | 4 |
+| `sg13g2_buf_8` | A | 0.375 | 3.537 | | |
+| `sg13g2_nand2_1` | A, B | 1.289, 1.303 | 1.542, 1.915 | 4/3 | 2 |
+| `sg13g2_nor2_1` | A, B | 1.514, 1.474 | 2.222, 1.703 | 5/3 | 2 |
+| `sg13g2_nand4_1` | A, B, C, D | 1.849, 1.870, 1.865, 1.872 | 3.317, 4.037, 4.504, 4.763 | 6/3 | 4 |
+| `sg13g2_o21ai_1` | A1, A2, B1 | 2.185, 2.142, 1.556 | 4.305, 3.444, 2.502 | | |
+| `sg13g2_a221oi_1` | A1, A2, B1, B2, C1 | 2.269, 2.323, 2.246, 2.298, 1.959 | 6.748, 7.408, 5.620, 6.308, 4.286 | | |
+| `sg13g2_mux2_1` | A0, A1, S | 0.962, 0.963, 1.443 | 6.317, 6.305, 9.494 | 2 (data) | 4 |
+| `sg13g2_xnor2_1` | A, B | 3.098, 2.862 | 3.775, 3.092 | 4 | 4 |
 
 The gate type of the lecture's row is taken from the cell's derived truth table (`characterize/lecture.py`). A mux counts its data inputs, so its select has no tabulated g.
 
-A separately written batch deck, `tests/cases/ring_inv_1.sp`, checks tau and p at one point. Its ring of eleven `sg13g2_inv_1` gives a stage delay of 26.39 ps (half the period over eleven), against (p_inv + 1)·tau = 25.17 ps from the fit, 4.8% apart where `tests/test_effort_ring.py` allows 15%. The same test works the inverter's tau and p out by hand from its chain delays at fanouts 1 and 8 and holds the fit to them within 1%.
+A separately written batch deck, `tests/cases/ring_inv_1.sp`, checks tau and p at one point. Its ring of eleven `sg13g2_inv_1` gives a stage delay of 26.39 ps (half the period over eleven), against (p_inv + 1)·tau = 25.17 ps from the fit, 4.8% apart where `tests/test_effort_ring.py` allows 15%. The same test takes tau and p from the inverter's chain delays at fanouts 1 and 8 alone, by the two-point formula, and holds the fit to them within 1%.
 
 ## Run budget
 
@@ -134,6 +134,8 @@ The whole library of the nine cells (`utsens liberty --cells cells.txt -j 8`, em
 The projection made from the three cells (about 10,200 runs and 1,800 s of CPU) held. The CPU a run stayed at about 0.17 s (1,735 s over 10,042 runs, against 967 s over 5,456 for the three cells), and the grids of `sg13g2_mux2_1` and `sg13g2_buf_8` settled in one round (7 by 10). Three corners would make about 5,200 s of CPU, 43 minutes on two workers before rank, effort and timed paths, so CI will characterise a fixed sample of cells at the fast and slow corners and the whole library becomes a release job.
 
 A second `make lib` on a warm cache (`JOBS=6`, in the work tree at 36ae981) counted 10,042 points, took 9,936 from the cache and simulated 106. The 106 are the predicted-window tries whose output had not crossed its last threshold. Such a run fails its measures, so it is never cached and runs again on every build before its fallback, which is cached. The flow at 4d054d1, before the package was regrouped by step, gave the same counts on the same cache and a byte-identical library.
+
+Effort adds 184 chain runs to `make lib` on the nine cells, 23 pins at eight fanouts. With a first half period of 1 ns, 44 of them (20 of `sg13g2_a221oi_1`, 11 of `sg13g2_nand4_1`, 7 of `sg13g2_xnor2_1`, 5 of `sg13g2_o21ai_1` and 1 of `sg13g2_mux2_1`) had not settled and ran again at 2 ns, so 2 ns is now the first try. In `.ci/run` on a clean clone at 9bfa70d (8 workers, 1 ns) the library took 10,270 points, 2,181 s of CPU and 355 s of wall time, and the whole of `.ci/run` took 13 min 8 s, against 10 min 1 s at ea567c6. To cost effort on its own, the same `utsens liberty` command was run on 2 workers with that run's cache less its 228 chain decks. It took 447 s of CPU and 240 s of wall time, against 43 s and 31 s for the same command with every chain in the cache, so effort cost about 400 s of CPU and 210 s of wall time on two workers before the retries were dropped. `make effort` takes every chain from the cache. The patched copy of the `first_vector` fault picks other vectors for `sg13g2_a221oi_1` and runs its chains again, and signoff's two fault items took 207 s in that run.
 
 Earlier figures for the three cells: with `-j 8` at c9415ca they took 967 s of CPU and 144 s of wall time, and in `.ci/run` on a clean clone at 130f71f with `JOBS=2` 783 s of CPU and 410 s of wall time. The flow of a502f42, run again on 8 workers for the bench, took 1,985 s of CPU and 288 s of wall time.
 
