@@ -135,7 +135,7 @@ The projection made from the three cells (about 10,200 runs and 1,800 s of CPU) 
 
 A second `make lib` on a warm cache (`JOBS=6`, in the work tree at 36ae981) counted 10,042 points, took 9,936 from the cache and simulated 106. The 106 are the predicted-window tries whose output had not crossed its last threshold. Such a run fails its measures, so it is never cached and runs again on every build before its fallback, which is cached. The flow at 4d054d1, before the package was regrouped by step, gave the same counts on the same cache and a byte-identical library.
 
-Effort adds 184 chain runs to `make lib` on the nine cells, 23 pins at eight fanouts. With a first half period of 1 ns, 44 of them (20 of `sg13g2_a221oi_1`, 11 of `sg13g2_nand4_1`, 7 of `sg13g2_xnor2_1`, 5 of `sg13g2_o21ai_1` and 1 of `sg13g2_mux2_1`) had not settled and ran again at 2 ns, so 2 ns is now the first try. In `.ci/run` on a clean clone at 9bfa70d (8 workers, 1 ns) the library took 10,270 points, 2,181 s of CPU and 355 s of wall time, and the whole of `.ci/run` took 13 min 8 s, against 10 min 1 s at ea567c6. To cost effort on its own, the same `utsens liberty` command was run on 2 workers with that run's cache less its 228 chain decks. It took 447 s of CPU and 240 s of wall time, against 43 s and 31 s for the same command with every chain in the cache, so effort cost about 400 s of CPU and 210 s of wall time on two workers before the retries were dropped. `make effort` takes every chain from the cache. The patched copy of the `first_vector` fault picks other vectors for `sg13g2_a221oi_1` and runs its chains again, and signoff's two fault items took 207 s in that run.
+Effort adds 184 chain runs to `make lib` on the nine cells, 23 pins at eight fanouts. With a first half period of 1 ns, 44 of them (20 of `sg13g2_a221oi_1`, 11 of `sg13g2_nand4_1`, 7 of `sg13g2_xnor2_1`, 5 of `sg13g2_o21ai_1` and 1 of `sg13g2_mux2_1`) had not settled and ran again at 2 ns, so 2 ns is now the first try. In `.ci/run` on a clean clone at 9bfa70d (8 workers, 1 ns) the library took 10,270 points, 2,181 s of CPU and 355 s of wall time, and the whole of `.ci/run` took 13 min 8 s, against 10 min 1 s at ea567c6. To cost effort on its own, the same `utsens liberty` command was run on 2 workers with that run's cache less its 228 chain decks. It took 447 s of CPU and 240 s of wall time, against 43 s and 31 s for the same command with every chain in the cache, so effort cost about 400 s of CPU and 210 s of wall time on two workers before the retries were dropped. Measured the same way at 94b8756, with the 2 ns first try, its 184 runs took 332 s of CPU and 168 s of wall time, about 1.8 s of CPU a run as before. In `.ci/run` on a clean clone at 94b8756 with `JOBS=2`, the library took 10,226 points, 1,841 s of CPU and 964 s of wall time, signoff's fault items 155 s, and the whole of `.ci/run` 22 min 28 s. `make effort` takes every chain from the cache. The patched copy of the `first_vector` fault picks other vectors for `sg13g2_a221oi_1` and runs its chains again, and signoff's two fault items took 207 s in that run.
 
 Earlier figures for the three cells: with `-j 8` at c9415ca they took 967 s of CPU and 144 s of wall time, and in `.ci/run` on a clean clone at 130f71f with `JOBS=2` 783 s of CPU and 410 s of wall time. The flow of a502f42, run again on 8 workers for the bench, took 1,985 s of CPU and 288 s of wall time.
 
