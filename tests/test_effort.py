@@ -9,9 +9,9 @@ import pytest
 
 from utsens import kit
 from utsens.characterize import lecture
-from utsens.characterize.effort import (Chain, CellEffort, EffortError, Line, PinEffort, chain_job, fanout_list,
-                                        fit_line, held_out_misses, is_inverter, left_out_items, render_chain,
-                                        unsettled, written_problems)
+from utsens.characterize.effort import (Chain, CellEffort, EffortError, Line, PinEffort, chain_job, check_fanouts,
+                                        fanout_list, fit_line, held_out_misses, is_inverter, left_out_items,
+                                        render_chain, unsettled, written_problems)
 from utsens.characterize.refinement import Bound
 from utsens.discovery import logic, netlist
 from utsens.kit import CORNERS, KitLibrary
@@ -543,3 +543,20 @@ def test_a_half_period_no_longer_than_the_ramp_is_refused(header):
     with pytest.raises(EffortError, match="not longer than the input ramp"):
         chain_job(circuit, header, CORNERS["tt"], NAND_CHAIN, 30e-12, 30e-12)
     assert chain_job(circuit, header, CORNERS["tt"], NAND_CHAIN, 30e-12, 31e-12).commands
+
+
+@pytest.mark.parametrize("fitted, held_out, says", [
+    ((2,), (3,), "two distinct fanouts, not 2"),
+    ((2, 2), (3,), "two distinct fanouts, not 2,2"),
+    ((0.999, 2), (3,), "fanout 0.999 is below 1"),
+    ((1, 2), (0.999,), "fanout 0.999 is below 1"),
+    ((1, 2, 4), (4, 3), "fanout 4 is both fitted and held out"),
+])
+def test_check_fanouts_refuses_a_bad_fit(fitted, held_out, says):
+    with pytest.raises(EffortError, match=says):
+        check_fanouts(fitted, held_out)
+
+
+def test_check_fanouts_passes_fanout_one_and_no_held_out():
+    check_fanouts((1, 2), ())
+    check_fanouts((1, 1.001), (3,))

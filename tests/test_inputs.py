@@ -261,8 +261,8 @@ def effort_argv(tmp_path, *extra):
 
 
 @pytest.mark.parametrize("extra, says", [
-    (["--fanout", "2"], "--fanout needs two distinct fanouts, not 2"),
-    (["--fanout", "2,2"], "--fanout needs two distinct fanouts, not 2,2"),
+    (["--fanout", "2"], "a fit needs two distinct fanouts, not 2"),
+    (["--fanout", "2,2"], "a fit needs two distinct fanouts, not 2,2"),
     (["--fanout", "1,2", "--held-out", "2,3"], "fanout 2 is both fitted and held out"),
     (["--ref", "sg13g2_nand2_1"], "the effort reference sg13g2_nand2_1 is not an inverter"),
     (["--ref", "sg13g2_buf_8"], "the effort reference sg13g2_buf_8 is not an inverter"),
@@ -283,6 +283,19 @@ def test_a_fanout_below_one_or_garbled_is_refused_by_the_parser(capsys, fanouts,
     assert stop.value.code == 2
     printed = capsys.readouterr().err
     assert says in printed and printed.count("\n") == 1, printed
+
+
+@pytest.mark.parametrize("extra, says", [(["--fanout", "2"], "a fit needs two distinct fanouts, not 2"),
+                                         (["--held-out", "4"], "fanout 4 is both fitted and held out")])
+def test_liberty_refuses_a_bad_fit_before_any_run(tmp_path, capsys, no_runs, extra, says):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("sg13g2_inv_1\n")
+    assert cli.main(["liberty", "--cells", str(cells), "-o", str(tmp_path / "out" / "x.lib"), *extra,
+                     "--report", str(tmp_path / "out" / "r.txt"), "--probes", str(tmp_path / "out" / "p.csv"),
+                     "--run-dir", str(tmp_path / "run")]) == 2
+    printed = capsys.readouterr().err
+    assert says in printed and printed.count("\n") == 1, printed
+    assert not (tmp_path / "run").exists() and not (tmp_path / "out").exists()
 
 
 def test_liberty_refuses_a_reference_that_is_no_inverter_before_any_run(tmp_path, capsys, no_runs):

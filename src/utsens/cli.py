@@ -182,11 +182,13 @@ def _reference(name, subckts, library):
 def liberty(args):
     from . import kit
     from .characterize.cells import characterize_cell
+    from .characterize.effort import check_fanouts
     from .characterize.refinement import Bound
     from .liberty.writer import write_library
     from .reports.errors import probe_rows, write_probes
     from .spice.pool import Pool
 
+    check_fanouts(args.fanout, args.held_out)
     corner = kit.CORNERS[args.corner]
     cells = _cells(args.cells)
     output = Path(args.output)
@@ -288,17 +290,13 @@ def _effort_table(result, tau, lecture, bound):
 
 def effort(args):
     from . import kit
-    from .characterize.effort import EffortError, cell_effort, held_out_misses, reference_tau
+    from .characterize.effort import cell_effort, check_fanouts, held_out_misses, reference_tau
     from .characterize.lecture import pin_values, read_lecture
     from .characterize.refinement import Bound
     from .discovery import logic, netlist
     from .spice.pool import Pool
 
-    if len(set(args.fanout)) < 2:
-        raise UsageError(f"--fanout needs two distinct fanouts, not {','.join(f'{f:g}' for f in args.fanout)}")
-    overlap = set(args.fanout) & set(args.held_out)
-    if overlap:
-        raise UsageError(f"fanout {', '.join(f'{f:g}' for f in sorted(overlap))} is both fitted and held out")
+    check_fanouts(args.fanout, args.held_out)
     corner = kit.CORNERS[args.corner]
     lecture_rows = read_lecture(args.lecture)
     library = kit.KitLibrary.read(kit.liberty_path(corner))
@@ -322,9 +320,6 @@ def effort(args):
             args.fanout, args.held_out)
         runs = f"ngspice points: {pool.simulated} simulated, {pool.cached} from the cache"
     tau = reference_tau(fitted)
-    if not tau > 0:
-        raise EffortError(f"the reference {name} gave tau {tau:g} s")
-
     (ref_pin, ref_effort), = fitted.pins.items()
     print(f"reference {name} {ref_pin}: tau {tau * 1e12:.3f} ps, p {ref_effort.p(tau):.3f}, "
           f"rms residual {ref_effort.line.residual * 1e12:.3f} ps")

@@ -15,7 +15,7 @@ REFERENCE = "sg13g2_inv_1"
 RAMP_START = 10e-12
 HALF_PERIOD = 2e-9     # seconds from each input edge to the next, first try
 RETRIES = 3            # doublings of the half period
-STEPS = 1000           # maximum step is the half period over this
+STEPS = 1000           # maximum step is the stop time over this
 SETTLED = 0.05         # share of the supply that a node may stand off its rail before an edge
 
 
@@ -63,6 +63,23 @@ def fit_line(points, min_slope=0.0):
     if not slope > min_slope:
         raise EffortError(f"fitted slope {slope:.4g} s is not above {min_slope:.4g} s per unit of fanout")
     return Line(slope, intercept, residual, tuple(distinct))
+
+
+def check_fanouts(fitted, held_out):
+    """Refuse a fit with fewer than two distinct fanouts, a fanout below 1, or a fanout
+    that is both fitted and held out."""
+    for fanout in (*fitted, *held_out):
+        if not fanout >= 1:
+            raise EffortError(f"fanout {fanout:g} is below 1")
+    if len(set(fitted)) < 2:
+        raise EffortError(f"a fit needs two distinct fanouts, not {_fanout_text(fitted)}")
+    overlap = set(fitted) & set(held_out)
+    if overlap:
+        raise EffortError(f"fanout {_fanout_text(sorted(overlap))} is both fitted and held out")
+
+
+def _fanout_text(fanouts):
+    return ",".join(f"{fanout:g}" for fanout in fanouts)
 
 
 def fanout_list(text):
@@ -281,15 +298,20 @@ class PinEffort:
         return self.line.intercept / tau
 
     def held_out_excess(self, bound):
-        """(share of the bound, fanout, predicted, measured) of the worst held-out fanout."""
-        worst = None
-        for fanout, (predicted, measured) in self.held_out.items():
-            share = excess(predicted - measured, measured, bound)
-            if not math.isfinite(share):
-                share = math.inf
-            if worst is None or share > worst[0]:
-                worst = (share, fanout, predicted, measured)
-        return worst
+        return worst_excess(self.held_out, bound)
+
+
+def worst_excess(predictions, bound):
+    """(share of the bound, fanout, predicted, measured) of the worst of {fanout: (predicted,
+    measured)}, or None when there is none. A share that is not a number counts as the worst."""
+    worst = None
+    for fanout, (predicted, measured) in predictions.items():
+        share = excess(predicted - measured, measured, bound)
+        if not math.isfinite(share):
+            share = math.inf
+        if worst is None or share > worst[0]:
+            worst = (share, fanout, predicted, measured)
+    return worst
 
 
 @dataclass
@@ -297,10 +319,6 @@ class CellEffort:
     cell: str
     pins: dict       # pin -> PinEffort
     runs: int        # chain runs with their retries and reference runs not yet made, simulated or cached
-
-
-def _fanout_text(fanouts):
-    return ", ".join(f"{fanout:g}" for fanout in fanouts)
 
 
 def pin_chains(pool, cell, subckt, logic, kit_cell, header, corner, fanouts, measurer=None):
@@ -325,12 +343,8 @@ def pin_chains(pool, cell, subckt, logic, kit_cell, header, corner, fanouts, mea
 def cell_effort(pool, cell, subckt, logic, kit_cell, header, corner, fanouts=FANOUTS, held_out=HELD_OUT,
                 measurer=None):
     """The chain of each input pin at every fanout, fitted on fanouts and checked on held_out."""
+    check_fanouts(fanouts, held_out)
     fitted = tuple(dict.fromkeys(fanouts))
-    if len(fitted) < 2:
-        raise EffortError(f"a fit needs two distinct fanouts, not {_fanout_text(fitted)}")
-    overlap = set(fitted) & set(held_out)
-    if overlap:
-        raise EffortError(f"fanouts {_fanout_text(sorted(overlap))} are both fitted and held out")
     held_out = tuple(dict.fromkeys(held_out))
     if measurer is None:
         measurer = Measurer(cell, header, corner, render_circuit(cell, subckt, corner), subckt)
@@ -356,11 +370,6 @@ def reference_tau(reference):
     return effort.line.slope
 
 
-def check_reference(cell, logic):
-    if not is_inverter(logic):
-        raise EffortError(f"the reference {cell} is not an inverter, so its g is not 1 by definition")
-
-
 def held_out_misses(cell_effort_result, bound):
     """A line per pin whose fit misses a held-out fanout by more than the bound."""
     misses = {}
@@ -372,7 +381,6 @@ def held_out_misses(cell_effort_result, bound):
                            f"{predicted * 1e12:.2f} ps, chain gave {measured * 1e12:.2f} ps "
                            f"({100 * (predicted - measured) / measured:+.1f}%, {share:.2f} of the bound)")
     return misses
-
 
 
 # WRITTEN LIBRARY
@@ -412,15 +420,8 @@ def written_problems(tau, cells, measured, left_out, bound):
             if tau is None:
                 continue
             g, p = written
-            worst = None
-            for fanout, delay in runs.items():
-                predicted = tau * (p + g * fanout)
-                share = excess(predicted - delay, delay, bound)
-                if not math.isfinite(share):
-                    share = math.inf
-                if worst is None or share > worst[0]:
-                    worst = (share, fanout, predicted, delay)
-            share, fanout, predicted, delay = worst
+            share, fanout, predicted, delay = worst_excess(
+                {fanout: (tau * (p + g * fanout), delay) for fanout, delay in runs.items()}, bound)
             text = (f"{item}: g {g:.4g}, p {p:.4g}, worst fanout {fanout:g}: {predicted * 1e12:.2f} ps "
                     f"predicted, {delay * 1e12:.2f} ps run ({100 * (predicted - delay) / delay:+.2f}%, "
                     f"{share:.2f} of the bound)")

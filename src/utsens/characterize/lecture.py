@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+from .effort import is_inverter
+
 TABLES = ("parasitic_delay", "logical_effort")
 HEADER = ["table", "gate", "inputs", "value"]
 NUMBER = re.compile(r"(\d+)(?:/(\d+))?")
@@ -95,7 +97,7 @@ def gate_type(logic):
     inputs = list(logic.inputs)
     count = len(inputs)
     rows = list(table)
-    if count == 1 and table == {(0,): 1, (1,): 0}:
+    if is_inverter(logic):
         return "Inverter", 1, inputs
     if count >= 2 and all(table[row] == (0 if all(row) else 1) for row in rows):
         return "NAND", count, inputs

@@ -3,6 +3,7 @@ from pathlib import Path
 from . import reader
 from .header import TABLE_NAMES
 from .reader import Group
+from .writer import LOGICAL_EFFORT, PARASITIC_DELAY, TAU_PS
 
 Grid = tuple[tuple[float, ...], tuple[float, ...]]
 Values = tuple[tuple[float, ...], ...]
@@ -108,25 +109,24 @@ def written_effort(path: Path) -> tuple[float | None, dict[str, dict[str, tuple[
     their (g, p), or None for a pin that carries neither. A pin with one of the two is refused."""
     library = reader.read(Path(path))
     tau = None
-    if "utsens_tau_ps" in library.attributes:
-        tau = reader.number(library.attributes["utsens_tau_ps"], library, "utsens_tau_ps") * 1e-12
+    if TAU_PS in library.attributes:
+        tau = reader.number(library.attributes[TAU_PS], library, TAU_PS) * 1e-12
         if not tau > 0:
-            raise library.error(f"utsens_tau_ps is {tau * 1e12:g}, not a positive time")
+            raise library.error(f"{TAU_PS} is {tau * 1e12:g}, not a positive time")
     cells = {}
     for cell in library.children("cell"):
         pins = {}
         for pin in cell.children("pin"):
             if pin.attributes.get("direction") != "input":
                 continue
-            found = [pin.attributes.get(name) for name in ("utsens_logical_effort", "utsens_parasitic_delay")]
+            found = [pin.attributes.get(name) for name in (LOGICAL_EFFORT, PARASITIC_DELAY)]
             if found == [None, None]:
                 pins[pin.name] = None
             elif None in found:
-                raise pin.error(f"{cell.name} pin {pin.name} has only one of utsens_logical_effort and "
-                                "utsens_parasitic_delay")
+                raise pin.error(f"{cell.name} pin {pin.name} has only one of {LOGICAL_EFFORT} and {PARASITIC_DELAY}")
             else:
-                pins[pin.name] = (reader.number(found[0], pin, "utsens_logical_effort"),
-                                  reader.number(found[1], pin, "utsens_parasitic_delay"))
+                pins[pin.name] = (reader.number(found[0], pin, LOGICAL_EFFORT),
+                                  reader.number(found[1], pin, PARASITIC_DELAY))
         cells[cell.name] = pins
     if not cells:
         raise library.error(f"{path} holds no cell")

@@ -121,7 +121,10 @@ def _attribute_text(value: str) -> str:
 
 
 # HEADER
-EFFORT_DEFINES = (("utsens_logical_effort", "pin"), ("utsens_parasitic_delay", "pin"), ("utsens_tau_ps", "library"))
+LOGICAL_EFFORT = "utsens_logical_effort"
+PARASITIC_DELAY = "utsens_parasitic_delay"
+TAU_PS = "utsens_tau_ps"
+EFFORT_DEFINES = ((LOGICAL_EFFORT, "pin"), (PARASITIC_DELAY, "pin"), (TAU_PS, "library"))
 
 
 def _header_lines(header: Header) -> list[str]:
@@ -266,8 +269,8 @@ def _cell_lines(cell: CellModel, header: Header, has_tau: bool) -> list[str]:
         if pin.logical_effort is not None:
             if not has_tau:
                 raise LibertyWriteError(f"{what}: effort attributes need the library's tau")
-            lines += [f"      utsens_logical_effort : {_figure(pin.logical_effort, 1.0, what)};",
-                      f"      utsens_parasitic_delay : {_figure(pin.parasitic_delay, 1.0, what)};"]
+            lines += [f"      {LOGICAL_EFFORT} : {_figure(pin.logical_effort, 1.0, what)};",
+                      f"      {PARASITIC_DELAY} : {_figure(pin.parasitic_delay, 1.0, what)};"]
         lines.append("    }")
 
     inputs = {pin.name for pin in cell.inputs}
@@ -307,7 +310,7 @@ def write_library(path: Path, name: str, header: Header, cells: list[CellModel],
     if tau is not None:
         if not tau > 0:
             raise LibertyWriteError(f"tau {tau!r} is not a positive time")
-        lines.append(f"  utsens_tau_ps : {_figure(tau, 1e-12, 'tau')};")
+        lines.append(f"  {TAU_PS} : {_figure(tau, 1e-12, 'tau')};")
     lines += _template_lines(cells, header)
     for cell in sorted(cells, key=lambda cell: cell.name):
         lines += _cell_lines(cell, header, tau is not None)

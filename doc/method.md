@@ -81,7 +81,7 @@ The `first_vector` fault (`tests/faults/first_vector.patch`) makes `pick.slowest
 | loads of the loads | `z` | open | h² |
 | loads of the siblings | `s` | open | h(h − 1) |
 
-The driver thus drives h copies of the pin, as the cell under test does, and every copy's output carries h copies again, so h = Cout/Cin holds with each load's own Miller charge. A copy is one instance with ngspice's multiplier `m`, which scales every device of the subcircuit (`m=4` on one `sg13g2_inv_1` drew the same charge to six digits as four instances). One run raises the ramp and lowers it 2 ns later, and the delay at h is the mean of the rise and fall delays from `a` to `y` at the kit's thresholds. A run in which `a`, `y`, `s` or `z` stands more than 5% of the supply off its rail at the second edge or at the end is run again with the half period doubled, at most three times, and then stops the command. The maximum step is a thousandth of the stop time. At a 2 ns half period a quarter of that step moved the mean delay of `sg13g2_inv_1` at fanout 1 by 0.01 ps and of `sg13g2_a221oi_1` A2 at fanout 8 by 0.003 ps. The outputs at the end of the chain drive only gates, so the operating point met a singular matrix on `sg13g2_o21ai_1` B1. Each node is therefore given its level with the input low through `.nodeset`.
+The driver thus drives h copies of the pin, as the cell under test does, and every copy's output carries h copies again, so h = Cout/Cin holds with each load's own Miller charge. A copy is one instance with ngspice's multiplier `m`, which scales every device of the subcircuit (in a batch ngspice run made while building bcf7f79, `m=4` on one `sg13g2_inv_1` drew the same charge to six digits as four instances). One run raises the ramp and lowers it 2 ns later, and the delay at h is the mean of the rise and fall delays from `a` to `y` at the kit's thresholds. A run in which `a`, `y`, `s` or `z` stands more than 5% of the supply off its rail at the second edge or at the end is run again with the half period doubled, at most three times, and then stops the command. The maximum step is a thousandth of the stop time. In batch runs of the chain decks of 9bfa70d at a 2 ns half period, a quarter of that step moved the mean delay of `sg13g2_inv_1` at fanout 1 by 0.01 ps and of `sg13g2_a221oi_1` A2 at fanout 8 by 0.003 ps. The outputs at the end of the chain drive only gates, so the operating point met a singular matrix on `sg13g2_o21ai_1` B1. Each node is therefore given its level with the input low through `.nodeset`.
 
 The ramp into the driver is the kit's smallest slew (18.6 ps). The driver then hands the cell under test an edge of its own making. In runs made while building bcf7f79, the middle slew (329 ps) gave the inverter a p of 2.53, while from a twentieth of the smallest slew to twice it p stayed between 0.831 and 0.859 and tau within 0.05 ps.
 
