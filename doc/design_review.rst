@@ -200,7 +200,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - E2
      - The chains of ``sg13g2_o21ai_1`` B1 at fanouts 2 to 8 printed ``singular matrix`` warnings at the operating point, on the open outputs at the end of the chain, and the run failed.
      - high
-     - Each chain node is given its level with the input low through ``.nodeset``. On the failing deck of B1 at fanout 8 the delays equal, to seven digits, those of the same deck with a 1 TOhm shunt on every node (``.options rshunt=1e12``), and the inverter's tau and p came out the same to four digits before and after the change.
+     - Each chain node is given its level with the input low through ``.nodeset``. On the failing deck of B1 at fanout 8 the delays equal, to seven digits, those of the same deck with a 1 TOhm shunt on every node (``.options rshunt=1e12``), and the inverter's tau and p printed the same before and after the change (13.601 ps and 0.851).
      - ``tests/test_effort.py`` (the nodeset levels of both senses); ``make lib`` runs every chain of the nine cells
    * - E3
      - With a half period of 1 ns, 44 of the 228 chain runs of the nine cells (20 of them on ``sg13g2_a221oi_1``) had not settled before the second edge.
