@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from utsens import kit  # noqa: E402
 from utsens.discovery import logic, netlist  # noqa: E402
 from utsens.spice.cache import batch_version, replay, standalone_deck  # noqa: E402
-from utsens.spice.measure import RunError, parse_measures  # noqa: E402
+from utsens.spice.measure import MeasureError, RunError, parse_measures  # noqa: E402
 from utsens.spice.pool import Job, Pool  # noqa: E402
 
 OLD_COMMIT = "a502f42"
@@ -183,24 +183,24 @@ class Scan:
     charge: int
     repeated: int               # points with more than one deck
     points: dict                # Point -> Measured
+    uncrossed: int = 0          # window tries that ended before the output crossed
 
 
 def scan_cache(folder, derate):
     decks = sorted(Path(folder).glob("*.sp"))
     if not decks:
         raise BenchError(f"{folder}: no decks")
-    charge = 0
+    charge = uncrossed = 0
     found = {}
     for path in decks:
         deck = read_deck(path)
         if deck.charge:
             charge += 1
             continue
-        output = path.with_suffix(".out")
-        if not output.is_file():
-            raise BenchError(f"{path}: no ngspice output beside it")
-        # the same strict parse that the flow applies to a cached run
-        values = parse_measures(output.read_text().split("\n")[:-1], list(deck.measures), path.stem)
+        values = cached_values(path, deck)
+        if values is None:
+            uncrossed += 1
+            continue
         delay, transition = values["delay"], values["transition"]
         stamp = (path.stat().st_mtime_ns, path.name)
         found.setdefault(deck.point, []).append((stamp, Measured(delay, transition / derate, path.stem)))
@@ -208,7 +208,21 @@ def scan_cache(folder, derate):
     # last written wins
     points = {point: max(entries, key=lambda entry: entry[0])[1] for point, entries in found.items()}
     repeated = sum(1 for entries in found.values() if len(entries) > 1)
-    return Scan(len(decks), charge, repeated, points)
+    return Scan(len(decks), charge, repeated, points, uncrossed)
+
+
+def cached_values(path, deck):
+    """The measures of a cached deck, or None for a window try that ended before its output
+    crossed, whose point has a longer try in the same cache."""
+    output = path.with_suffix(".out")
+    if not output.is_file():
+        raise BenchError(f"{path}: no ngspice output beside it")
+
+    # the same strict parse that the flow applies to a cached run
+    try:
+        return parse_measures(output.read_text().split("\n")[:-1], list(deck.measures), path.stem)
+    except MeasureError:
+        return None
 
 
 # POINTS THAT MOVED
@@ -403,11 +417,11 @@ def pool_decks(cache):
     chosen = []
     for path in sorted(Path(cache).glob("*.sp")):
         deck = read_deck(path)
-        if not deck.charge:
+        if not deck.charge and cached_values(path, deck) is not None:
             chosen.append((path, deck))
         if len(chosen) == POOL_DECKS:
             return chosen
-    raise BenchError(f"{cache}: only {len(chosen)} decks without a charge integral, {POOL_DECKS} needed")
+    raise BenchError(f"{cache}: only {len(chosen)} crossing decks without a charge integral, {POOL_DECKS} needed")
 
 
 def agrees(first, second):

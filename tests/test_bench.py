@@ -141,3 +141,24 @@ def test_a_cached_run_is_read_with_the_flow_s_strict_parse(tmp_path):
 def test_a_cached_run_missing_a_measure_or_holding_a_stray_line_fails(tmp_path, output):
     with pytest.raises(budget.RunError):
         budget.scan_cache(cache_of(tmp_path, output), 0.5)
+
+
+NO_CROSSING_OUTPUT = GOOD_OUTPUT.replace("finish              =  1.368888e-10\n",
+                                         "out of interval\nmeas tran finish when v(y)=0.96 rise=LAST failed!\n")
+
+
+def test_a_cached_try_that_never_crossed_is_counted_and_left_out(tmp_path):
+    scan = budget.scan_cache(cache_of(tmp_path, NO_CROSSING_OUTPUT), 0.5)
+    assert (scan.decks, scan.uncrossed, scan.points) == (1, 1, {})
+    with pytest.raises(budget.BenchError, match="only 0 crossing decks"):
+        budget.pool_decks(tmp_path)
+
+
+def test_the_pool_decks_skip_a_try_that_never_crossed(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "POOL_DECKS", 1)
+    cache_of(tmp_path, NO_CROSSING_OUTPUT)
+    crossing = tmp_path / f"{'b' * 64}.sp"
+    crossing.write_text((CASES / "bench_deck.sp").read_text())
+    crossing.with_suffix(".out").write_text(GOOD_OUTPUT)
+    ((path, _),) = budget.pool_decks(tmp_path)
+    assert path == crossing

@@ -1,12 +1,16 @@
 import os
+import re
 import shutil
 import string
 from pathlib import Path
 
 import pytest
 
+from utsens.characterize.timing import RAMP_START, Measurer, arc_stimulus, render_circuit, run_stimuli
+from utsens.discovery import logic, netlist
+from utsens.kit import CORNERS, KitLibrary, liberty_path, spice_netlist
 from utsens.spice.cache import Cache, batch_version, model_files, osdi_files, source_dirs, standalone_deck
-from utsens.spice.measure import RunError
+from utsens.spice.measure import MeasureError, RunError
 from utsens.spice.pool import Job, Pool
 
 CASES = Path(__file__).parent / "cases"
@@ -180,19 +184,135 @@ def test_success_is_cached_and_reused(tmp_path):
     assert second.values == {"tpd": 1.5e-10}
 
 
+def kit_cache(tmp_path: Path) -> Cache:
+    return Cache(tmp_path / "cache", KIT / ".spiceinit", PDK_ROOT, "ihp-sg13g2", batch_version())
+
+
 @pytest.mark.spice
-def test_failed_measure_is_not_cached(tmp_path):
-    cache = Cache(tmp_path / "cache", KIT / ".spiceinit", PDK_ROOT, "ihp-sg13g2", batch_version())
+def test_no_crossing_is_cached_as_its_outcome(tmp_path):
+    job = inverter_job(1.5)
+    with Pool(1, tmp_path / "run", kit_cache(tmp_path), PDK_ROOT) as pool:
+        [first] = pool.run([job])
+    assert first.values is None and "tpd" in first.error
+    assert (tmp_path / "cache" / f"{first.key}.out").is_file()
+
+    with Pool(1, tmp_path / "run", kit_cache(tmp_path), PDK_ROOT) as pool:
+        [second] = pool.run([job])
+        assert (pool.simulated, pool.cached) == (0, 1)
+    assert second == first
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("thresholds", [(0.6, 1.5), (1.5, 0.6)], ids=["crossing first", "no crossing first"])
+def test_crossing_and_no_crossing_in_one_run_keep_their_own_outcomes(tmp_path, thresholds):
+    jobs = [inverter_job(threshold) for threshold in thresholds]
+    with Pool(1, tmp_path / "run", kit_cache(tmp_path), PDK_ROOT) as pool:
+        first = pool.run(jobs)
+    assert [outcome.values is None for outcome in first] == [threshold > 1.2 for threshold in thresholds]
+    assert all((tmp_path / "cache" / f"{outcome.key}.out").is_file() for outcome in first)
+
+    with Pool(1, tmp_path / "run", kit_cache(tmp_path), PDK_ROOT) as pool:
+        second = pool.run(jobs)
+        assert (pool.simulated, pool.cached) == (0, 2)
+    assert second == first
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("commands, message", [
+    (("alter c1 = 39f", "tran 0.6p 600p 0 0.6p",
+      "meas tran tpd trig v(A) val=0.6 rise=1 targ v(nowhere) val=0.6 fall=1"), None),
+    (("alter c_none = 39f", "tran 0.6p 600p 0 0.6p", COMMANDS[2]), "ngspice error"),
+], ids=["missing node", "error line"])
+def test_other_failed_run_is_not_cached(tmp_path, commands, message):
+    cache = kit_cache(tmp_path)
+    job = Job(inverter(), commands, ("tpd",))
+    key = cache.key(job.circuit, list(job.commands))
     with Pool(1, tmp_path / "run", cache, PDK_ROOT) as pool:
-        [outcome] = pool.run([inverter_job(1.5)])
-    assert outcome.values is None and "tpd" in outcome.error
-    assert list(cache.root.iterdir()) == []
+        with pytest.raises(RunError, match=message) as caught:
+            pool.run([job])
+    assert caught.value.deck_hash == key
+    assert not isinstance(caught.value, MeasureError)
+    assert not (cache.root / f"{key}.out").exists()
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("lines", [
+    ["tpd = 1.7e-10", "an unexpected line"],
+    ["meas tran tpd trig v(A) val=0.6 rise=1 targ v(Y) val=1.5 fall=1 failed!"],
+    ["out of interval"],
+    ["out of interval", "meas tran tpd trig v(A) val=0.6 rise=1 targ v(Y) val=1.5 fall=1 failed!",
+     "Error: no such device or model name c_none"],
+    ["out of interval", "meas tran tf trig v(Y) val=1.08 fall=1 targ v(Y) val=0.12 fall=1 failed!"],
+], ids=["stray line", "failure without cause", "cause without failure", "error line", "unknown measure"])
+def test_garbled_cached_output_fails_on_read(tmp_path, lines):
+    cache = kit_cache(tmp_path)
+    job = inverter_job(1.5)
+    key = cache.key(job.circuit, list(job.commands))
+    cache.put(key, standalone_deck(job.circuit, list(job.commands)), lines)
+    with Pool(1, tmp_path / "run", cache, PDK_ROOT) as pool:
+        with pytest.raises(RunError) as caught:
+            pool.run([job])
+        assert pool.simulated == 0
+    assert caught.value.deck_hash == key
+
+
+# WARM REBUILD
+class Recorder:
+    """A pool that keeps every outcome it hands back."""
+
+    def __init__(self, pool):
+        self.pool = pool
+        self.outcomes = []
+
+    def run(self, jobs):
+        outcomes = self.pool.run(jobs)
+        self.outcomes += outcomes
+        return outcomes
+
+
+def short_window_pass(tmp_path, library):
+    """One point of sg13g2_inv_1 at its largest load, after a neighbour whose finish
+    predicts a window that ends with the input ramp, so the first try cannot cross."""
+    corner = CORNERS["tt"]
+    subckt = netlist.read_cell(spice_netlist(), "sg13g2_inv_1")
+    arc = logic.analyse(subckt).arcs[0]
+    measurer = Measurer("sg13g2_inv_1", library.header, corner, render_circuit("sg13g2_inv_1", subckt, corner),
+                        subckt)
+    slews, loads = library.cell("sg13g2_inv_1").indices(arc.output)
+    neighbour = arc_stimulus(arc, arc.vectors[0], "rise", slews[0], loads[-2])
+    measurer.record(neighbour, RAMP_START + 1e-15)
+    stimulus = arc_stimulus(arc, arc.vectors[0], "rise", slews[0], loads[-1])
+
+    with Pool(1, tmp_path / "run", kit_cache(tmp_path), PDK_ROOT) as pool:
+        recorder = Recorder(pool)
+        values = run_stimuli(recorder, measurer, [stimulus])[stimulus]
+        counts = (pool.simulated, pool.cached)
+    return values, measurer.runs, recorder.outcomes, counts
+
+
+@pytest.mark.spice
+def test_warm_cache_grows_the_window_as_the_cold_run_did(tmp_path):
+    library = KitLibrary.read(liberty_path(CORNERS["tt"]))
+    cold = short_window_pass(tmp_path, library)
+    warm = short_window_pass(tmp_path, library)
+
+    values, tries, outcomes, counts = cold
+    assert tries > 1 and outcomes[0].values is None and "no crossing" in outcomes[0].error
+    assert counts == (tries, 0)
+
+    warm_values, warm_tries, warm_outcomes, warm_counts = warm
+    assert warm_counts == (0, tries)
+    assert warm_tries == tries
+    assert warm_values == values
+    assert [outcome.key for outcome in warm_outcomes] == [outcome.key for outcome in outcomes]
+    assert warm_outcomes == outcomes
 
 
 @pytest.mark.spice
 def test_version_mismatch_fails(tmp_path):
     cache = Cache(tmp_path / "cache", KIT / ".spiceinit", PDK_ROOT, "ihp-sg13g2", "ngspice-44")
     with Pool(1, tmp_path / "run", cache, PDK_ROOT) as pool:
-        with pytest.raises(RunError, match=batch_version()):
+        message = re.escape(f"libngspice is {batch_version()} but the cache is keyed for {cache.ngspice_version}")
+        with pytest.raises(RunError, match=message):
             pool.run([inverter_job(0.6)])
     assert list(cache.root.iterdir()) == []

@@ -1,4 +1,5 @@
 import os
+import re
 import signal
 import string
 import subprocess
@@ -42,15 +43,16 @@ def test_output_above_supply_gives_failed_measure(tmp_path):
     assert good.error is None and good.values["tpd"] < good.values["tf"] * 2
     assert bad.values is None
     assert "tpd" in bad.error and bad.key in bad.error
-    assert sorted(path.suffix for path in cache.root.iterdir()) == [".out", ".sp"]
+    assert sorted(path.suffix for path in cache.root.iterdir()) == [".out", ".out", ".sp", ".sp"]
 
 
 @pytest.mark.spice
 def test_unknown_cell_fails_and_caches_nothing(tmp_path):
     cache = new_cache(tmp_path)
     jobs = [inverter_job(), inverter_job(name="spice_unknown_cell.sp")]
+    title = jobs[1].circuit.split("\n")[0].strip()
     with Pool(1, tmp_path / "run", cache, PDK_ROOT) as pool:
-        with pytest.raises(RunError, match="sg13g2_inv_nope") as caught:
+        with pytest.raises(RunError, match=re.escape(f"circuit {title!r} failed to load")) as caught:
             pool.run(jobs[1:])
         assert caught.value.deck_hash == cache.key(jobs[1].circuit, list(jobs[1].commands))
         assert list(cache.root.iterdir()) == []

@@ -207,9 +207,11 @@ class Pool:
                     raise RunError(f"libngspice is {version} but the cache is keyed for "
                                    f"{self.cache.ngspice_version}", keys[members[0]])
                 for index, lines in zip(members, results):
-                    outcome = self._outcome(jobs[index], keys[index], lines)
-                    outcomes[index] = outcome
-                    if self.cache is not None and outcome.values is not None:
+                    # A run that stopped before its output crossed is stored like one with values,
+                    # because a warm cache must grow the window as a cold one does. Every other
+                    # failure has raised by now, so it is never stored.
+                    outcomes[index] = self._outcome(jobs[index], keys[index], lines)
+                    if self.cache is not None:
                         self.cache.put(keys[index], standalone_deck(circuit, list(jobs[index].commands)), lines)
                 bar.update(len(members))
         except BaseException:

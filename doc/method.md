@@ -16,7 +16,7 @@ Every later point of the family takes its window from the nearest point of the f
 
 The window depends only on points measured earlier in the same arc, in a fixed order, so a rerun renders the same decks and finds them in the cache. Halving the maximum step moves delay and slew by less than 0.2 ps at the two extreme grid corners of `sg13g2_inv_1` and `sg13g2_a221oi_1`, both with the fallback window and with a window from a neighbouring grid point. At those corners the windowed runs give the fallback's delay and slew to within 0.001 ps (`tests/test_characterize.py`).
 
-The stimuli and windows are built in `characterize/timing.py`, and the runs go through the worker pool and cache of `spice/`. Each worker process holds one libngspice with `set num_threads=1`, loads a cell's circuit once, and runs each point by `alter`, `tran` and `meas`, followed by `destroy all`. A run is cached under the SHA-256 of its stand-alone deck, the ngspice version and the digests of `.spiceinit`, every model file reached through `.lib` and `.include`, and every `.osdi` file. `utsens replay HASH` reruns the stand-alone deck in batch ngspice.
+The stimuli and windows are built in `characterize/timing.py`, and the runs go through the worker pool and cache of `spice/`. Each worker process holds one libngspice with `set num_threads=1`, loads a cell's circuit once, and runs each point by `alter`, `tran` and `meas`, followed by `destroy all`. A run is cached under the SHA-256 of its stand-alone deck, the ngspice version and the digests of `.spiceinit`, every model file reached through `.lib` and `.include`, and every `.osdi` file. A run that stopped before its output crossed is cached as well, with its raw lines like any other, because that is the outcome of its deck and a warm cache must grow the window as ngspice did. Every other failed run stops the command and is never cached. That covers an ngspice error line, a line the parser does not know, a missing or non-finite measure, a worker that dies and a libngspice version other than the cache's. The stored lines are parsed again on every use, so a change to the measure parser is never hidden by the cache. `utsens replay HASH` reruns the stand-alone deck in batch ngspice.
 
 ## Tables
 
@@ -133,7 +133,11 @@ The whole library of the nine cells (`utsens liberty --cells cells.txt -j 8`, em
 
 The projection made from the three cells (about 10,200 runs and 1,800 s of CPU) held. The CPU a run stayed at about 0.17 s (1,735 s over 10,042 runs, against 967 s over 5,456 for the three cells), and the grids of `sg13g2_mux2_1` and `sg13g2_buf_8` settled in one round (7 by 10). Three corners would make about 5,200 s of CPU, 43 minutes on two workers before rank, effort and timed paths, so CI will characterise a fixed sample of cells at the fast and slow corners and the whole library becomes a release job.
 
-A second `make lib` on a warm cache (`JOBS=6`, in the work tree at 36ae981) counted 10,042 points, took 9,936 from the cache and simulated 106. The 106 are the predicted-window tries whose output had not crossed its last threshold. Such a run fails its measures, so it is never cached and runs again on every build before its fallback, which is cached. The flow at 4d054d1, before the package was regrouped by step, gave the same counts on the same cache and a byte-identical library.
+A second `make lib` on a warm cache (`JOBS=6`, in the work tree at 36ae981) counted 10,042 points, took 9,936 from the cache and simulated 106. The 106 were the predicted-window tries whose output had not crossed its last threshold. Such a try failed its measures, so it was not cached and ran again on every build before its fallback, which was cached. The flow at 4d054d1, before the package was regrouped by step, gave the same counts on the same cache and a byte-identical library.
+
+A try whose output had not crossed is now cached as that outcome and read back as one, so a warm build grows the window from the cache exactly as the cold build did. Any other failed run is still never cached (see Runs). `tests/test_cache.py` runs one such point of `sg13g2_inv_1` twice on one cache folder, and the second pass simulates nothing, with the same tries, deck keys and values.
+
+With that change, `make lib` (`JOBS=6`, in the work tree at b99446f with the change) ran twice on the cache of a clean-clone `.ci/run` at b99446f. The first run simulated only the 106 tries that the old flow had not cached. The second counted 10,226 points and took all of them from the cache, in 12 s of wall time and 14 s of CPU. Both libraries were byte-identical to the one that the clean clone wrote.
 
 Effort adds 184 chain runs to `make lib` on the nine cells, 23 pins at eight fanouts. With a first half period of 1 ns, 44 of them (20 of `sg13g2_a221oi_1`, 11 of `sg13g2_nand4_1`, 7 of `sg13g2_xnor2_1`, 5 of `sg13g2_o21ai_1` and 1 of `sg13g2_mux2_1`) had not settled and ran again at 2 ns, so 2 ns is now the first try. In `.ci/run` on a clean clone at 9bfa70d (8 workers, 1 ns) the library took 10,270 points, 2,181 s of CPU and 355 s of wall time, and the whole of `.ci/run` took 13 min 8 s, against 10 min 1 s at ea567c6. To cost effort on its own, the same `utsens liberty` command was run on 2 workers with that run's cache less its 228 chain decks. It took 447 s of CPU and 240 s of wall time, against 43 s and 31 s for the same command with every chain in the cache, so effort cost about 400 s of CPU and 210 s of wall time on two workers before the retries were dropped. Measured the same way at 94b8756, with the 2 ns first try, its 184 runs took 332 s of CPU and 168 s of wall time, about 1.8 s of CPU a run as before. In `.ci/run` on a clean clone at 94b8756 with `JOBS=2`, the library took 10,226 points, 1,841 s of CPU and 964 s of wall time, signoff's fault items 155 s, and the whole of `.ci/run` 22 min 28 s. `make effort` takes every chain from the cache. The patched copy of the `first_vector` fault picks other vectors for `sg13g2_a221oi_1` and runs its chains again, and signoff's two fault items took 207 s in that run.
 
