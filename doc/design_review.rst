@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, and rows E1 to E4 from the work on ``effort``. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, and rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -168,10 +168,10 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ``make discover`` takes the locked cells less those that ``signoff/pending`` lists as absent (``utsens:liberty:CELL/tt/present``). A cell joins discover when its row is removed.
      - ``make discover`` in ``make check``; signoff's ``liberty`` items for the four cells stand open on their ``present`` rows
    * - P3
-     - A warm cache does not make a rebuild free. A second ``make lib`` of the nine cells simulated 106 of its 10,042 points, the predicted-window tries whose output had not crossed, because a run whose measures fail is never cached. The regrouping was to simulate no point on a warm cache, and that figure is missed by these 106.
+     - A warm cache did not make a rebuild free. A second ``make lib`` of the nine cells simulated 106 of its 10,042 points, the predicted-window tries whose output had not crossed, because a run whose measures failed was never cached. The regrouping was to simulate no point on a warm cache, and that figure was missed by these 106.
      - low
-     - None yet. Caching a window that did not cross, as an outcome of its deck, would change the measurement rule, and the regrouping changes no behaviour. The rule is left for the issue that next changes the window.
-     - the warm-cache run in ``doc/method.md`` (Run budget), at 36ae981 and at 4d054d1 with a byte-identical library
+     - Fixed. A try whose output had not crossed is cached as the outcome of its deck, with its raw lines, and is parsed again on every read, so a warm build grows the window as the cold build did. Any other failed run (an ngspice error line, an unparsed line, a missing or non-finite measure, a dead worker, a version mismatch) still stops the command and is never cached.
+     - ``tests/test_cache.py`` (a warm second pass of one ``sg13g2_inv_1`` point, a crossing and a no-crossing try in either order, runs that fail otherwise, garbled cached lines); the warm-cache runs in ``doc/method.md`` (Run budget), at 36ae981 and 4d054d1 before the fix and the second ``make lib`` after it
    * - I1
      - ``utsens liberty`` with ``-o`` or ``--report`` under a path whose folder is a file ran every cell and then failed with a traceback when it wrote the library; ``-j 0`` failed with a traceback from the pool.
      - medium
@@ -212,3 +212,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - The chain job refuses such a half period before it runs.
      - ``tests/test_effort.py``
+   * - U1
+     - ``.ci/run`` on a clean clone with an empty HOME and ``PATH=/usr/local/bin:/usr/bin:/bin``, where ``python3`` is 3.13, failed in pytest. The unknown-corner test held argparse's wording ``(choose from 'tt')``, and Python 3.13 writes ``(choose from tt)``.
+     - high
+     - Fixed. The test holds the project's contract: exit 2, one line, no file written, and the line names ``--corner``, ``zz`` and every corner of the table. The other tests that held the wording of argparse, Yosys or ngspice were rewritten the same way. ``pyproject.toml`` and the README name Python 3.11 and 3.13.
+     - ``tests/test_inputs.py``, ``tests/test_map.py``, ``tests/test_spice.py``, ``tests/test_report.py``, ``tests/test_cache.py``; ``.ci/run`` on a clean clone under each interpreter
+   * - U2
+     - ``utsens effort sg13g2_mux2_1`` run from ``/tmp`` stopped with ``tests/fixtures/lecture_effort.tsv: no such lecture table``, because the default table was a path relative to the project folder.
+     - medium
+     - Fixed. The table is package data, written with the test fixture by the same command, and ``read_lecture`` reads it when no ``--lecture`` is given. ``--lecture`` still overrides it.
+     - ``tests/test_lecture.py`` (the packaged table equals the fixture byte for byte; ``utsens effort`` from a temporary folder prints the lecture columns)
+   * - U3
+     - ``make lib`` in CI printed nothing for the five minutes of the build. The per-cell lines came out at the end, because stdout was a pipe and Python buffered it.
+     - low
+     - Fixed. The command line turns on line buffering of stdout, so each cell's lines reach a pipe as the cell finishes.
+     - ``tests/test_cli.py`` (``test_a_cell_line_reaches_a_pipe_before_the_build_ends``, which fails with the buffering left as Python sets it)
+   * - U4
+     - ``src/utsens/cli.py`` had grown to 843 lines. Beside parsing it held the library build, the effort fit and check, and the bodies of ``rank`` and ``report``, which the corners, three-state and sequential cells and extracted netlists would each grow further.
+     - low
+     - Fixed. Each command's work is one function of its step (``characterize/library.py``, ``characterize/effort_report.py``, ``rank/cells.py``, ``reports/error_report.py``, ``discovery/logic.py``), and ``cli.py`` parses, checks input files, calls and prints. The nine-cell library, the sample and the rank and error reports came out the same from one cache.
+     - ``tests/test_layout.py`` (``cli.py`` names no module of ``spice/`` and starts no pool, with planted files); the byte comparison in ``doc/method.md`` (Run budget)

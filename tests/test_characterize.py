@@ -1,7 +1,6 @@
 import copy
 import dataclasses
 import os
-import re
 import shutil
 import string
 import subprocess
@@ -15,7 +14,7 @@ from utsens.characterize.capacitance import pin_capacitances
 from utsens.characterize.timing import EDGES, RETRIES, Measurer, Stimulus, input_edge, render_circuit, run_stimuli
 from utsens.discovery import logic, netlist
 from utsens.spice.cache import Cache, batch_version
-from utsens.spice.measure import RunError
+from utsens.spice.measure import RunError, parse_measures
 from utsens.spice.pool import Pool
 
 CASES = Path(__file__).parent / "cases"
@@ -119,11 +118,9 @@ def test_replay_of_a_nand4_point_agrees_with_the_pool(tmp_path, library, capsys)
     assert cli.main(["replay", outcome.key, "--cache", str(tmp_path / "cache"),
                      "--run-dir", str(tmp_path / "replay")]) == 0
     printed = capsys.readouterr().out
+    replayed = parse_measures(printed.split("\n"), list(job.measures), outcome.key)
     for name in ("delay", "transition"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", printed, re.M)
-        assert match, f"replay printed no {name}"
-        replayed = float(match.group(1))
-        assert replayed == pytest.approx(outcome.values[name], rel=0.01)
+        assert replayed[name] == pytest.approx(outcome.values[name], rel=0.01)
 
 
 def ac_capacitances(tmp_path, subckt, cell, pin, sides, bias, held):
@@ -138,12 +135,7 @@ def ac_capacitances(tmp_path, subckt, cell, pin, sides, bias, held):
     result = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT), timeout=120)
     assert result.returncode == 0, result.stderr[-500:]
-    figures = {}
-    for name in ("input", "coupling"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.M)
-        assert match, result.stdout[-500:]
-        figures[name] = float(match.group(1))
-    return figures
+    return parse_measures(result.stdout.split("\n"), ["input", "coupling"])
 
 
 def charge_and_ac(tmp_path, library):
@@ -217,12 +209,12 @@ def test_a_missing_kit_stops_the_command(tmp_path):
 
 
 def test_a_failed_run_gives_a_non_zero_exit(monkeypatch, tmp_path):
-    import utsens.characterize.cells
+    import utsens.characterize.library
 
     def failing(*args, **kwargs):
         raise RunError("planted failure", "abc123")
 
-    monkeypatch.setattr(utsens.characterize.cells, "characterize_cell", failing)
+    monkeypatch.setattr(utsens.characterize.library, "characterize_cell", failing)
     cells = tmp_path / "cells.txt"
     cells.write_text("sg13g2_inv_1\n")
     status = cli.main(["liberty", "--cells", str(cells), "-o", str(tmp_path / "out.lib"), "-j", "1",

@@ -43,12 +43,12 @@ def test_check_default_fails_on_a_library_without_cells(capsys):
 
 # CHECKS BEFORE THE FIRST RUN
 def liberty_without_runs(monkeypatch, tmp_path, cells, output):
-    import utsens.characterize.cells
+    import utsens.characterize.library
 
     def never(*args, **kwargs):
         raise AssertionError("a cell was characterised before every cell was checked")
 
-    monkeypatch.setattr(utsens.characterize.cells, "characterize_cell", never)
+    monkeypatch.setattr(utsens.characterize.library, "characterize_cell", never)
     listing = tmp_path / "cells.txt"
     listing.write_text("\n".join(cells) + "\n")
     return cli.main(["liberty", "--cells", str(listing), "-o", str(tmp_path / output), "-j", "1",
@@ -118,3 +118,49 @@ def test_rank_refuses_an_arc_the_cell_lacks_before_any_run(monkeypatch, capsys):
     assert "has no arc E:Y; its arcs are A:Y, B:Y, C:Y, D:Y" in capsys.readouterr().err
     assert cli.main(["rank", "sg13g2_missing_1", "--all"]) == 2
     assert "not in the kit SPICE netlist" in capsys.readouterr().err
+
+
+# A LOG THAT MOVES
+
+STALLED_BUILD = """
+import sys
+
+import utsens.characterize.library as library
+from utsens import cli
+
+
+def build(*args, show):
+    show("first cell done")
+    sys.stdin.readline()
+    show("summary")
+
+
+library.build_library = build
+sys.exit(cli.main(["liberty", "--cells", sys.argv[1], "-o", "x.lib"]))
+"""
+
+
+def test_a_cell_line_reaches_a_pipe_before_the_build_ends(tmp_path):
+    import selectors
+    import subprocess
+    import sys
+
+    cells = tmp_path / "cells.txt"
+    cells.write_text("sg13g2_inv_1\n")
+    script = tmp_path / "stalled.py"
+    script.write_text(STALLED_BUILD)
+    # PYTHONUNBUFFERED would flush every line whatever the command does
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONUNBUFFERED"}
+    process = subprocess.Popen([sys.executable, str(script), str(cells)], cwd=tmp_path, text=True, env=environment,
+                               stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    try:
+        with selectors.DefaultSelector() as selector:
+            selector.register(process.stdout, selectors.EVENT_READ)
+            ready = selector.select(timeout=60)
+        assert ready, "no line reached the pipe while the build was still running"
+        assert process.stdout.readline() == "first cell done\n"
+        assert process.poll() is None
+        rest, errors = process.communicate("\n", timeout=60)
+    finally:
+        process.kill()
+    assert (rest, errors, process.returncode) == ("summary\n", "", 0)

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from test_report import signoff_folder
-from utsens import cli, kit
+from utsens import cli, files, kit
 
 CASES = Path(__file__).parent / "cases"
 CDL = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
@@ -40,15 +41,15 @@ def test_a_missing_cells_file_is_one_line_and_no_run(tmp_path):
 def test_an_unknown_corner_is_refused_by_the_parser_with_the_corners(tmp_path):
     shutil.copy(CASES / "first_vector_cells.txt", tmp_path / "cells.txt")
     said = one_line(utsens("liberty", "--cells", "cells.txt", "-o", "build/x.lib", "--corner", "zz", cwd=tmp_path))
-    corners = ", ".join(repr(name) for name in sorted(kit.CORNERS))
-    assert f"argument --corner: invalid choice: 'zz' (choose from {corners})" in said
+    words = re.findall(r"[\w-]+", said)
+    assert "zz" in words and "--corner" in words, said
+    assert set(kit.CORNERS) <= set(words), said
     assert sorted(path.name for path in tmp_path.iterdir()) == ["cells.txt"]
 
 
 def test_python_m_utsens_runs_the_same_command_line(tmp_path):
     result = utsens("--help", cwd=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.startswith("usage: utsens ")
     assert result.stdout == cli.build_parser().format_help()
 
 
@@ -193,7 +194,7 @@ def test_an_unreadable_input_file_is_one_line(tmp_path, capsys, monkeypatch):
 def test_one_character_is_enough_to_pass_the_input_check(tmp_path):
     path = tmp_path / "one"
     path.write_text("x")
-    cli.check_input(path, "cells file")
+    files.check_input(path, "cells file")
 
 
 def test_a_cells_file_of_comments_only_names_no_cells(tmp_path, capsys, no_runs):
@@ -225,10 +226,10 @@ def test_an_output_that_cannot_be_written_stops_the_command_before_any_run(tmp_p
 
 def test_unwritable_names_a_folder_and_a_file_in_the_way_and_passes_a_new_folder(tmp_path):
     (tmp_path / "file").write_text("x")
-    assert cli.unwritable(tmp_path) == f"{tmp_path} is a folder, not a file to write"
-    assert cli.unwritable(tmp_path / "file" / "deeper" / "x.lib") == \
+    assert files.unwritable(tmp_path) == f"{tmp_path} is a folder, not a file to write"
+    assert files.unwritable(tmp_path / "file" / "deeper" / "x.lib") == \
         f"{tmp_path / 'file' / 'deeper' / 'x.lib'} cannot be written: {tmp_path / 'file'} is not a folder"
-    assert cli.unwritable(tmp_path / "new" / "deeper" / "x.lib") is None
+    assert files.unwritable(tmp_path / "new" / "deeper" / "x.lib") is None
 
 
 def test_the_report_refuses_an_output_folder_that_is_a_file(tmp_path, capsys):

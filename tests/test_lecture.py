@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -93,3 +96,30 @@ def test_missing_header_or_unknown_table_is_refused(tmp_path, text):
     path.write_text(text)
     with pytest.raises(lecture.LectureError, match=r"lecture\.tsv:\d+:"):
         lecture.read_lecture(path)
+
+
+# THE TABLE THAT TRAVELS WITH THE PACKAGE
+
+def test_the_packaged_table_is_the_fixture_byte_for_byte():
+    assert lecture.packaged_table().read_bytes() == FIXTURE.read_bytes()
+    assert lecture.read_lecture() == lecture.read_lecture(FIXTURE)
+
+
+def test_a_given_table_overrides_the_packaged_one(tmp_path):
+    table = tmp_path / "table.tsv"
+    table.write_text(HEADER + "logical_effort\tNAND\t2\t5/3\n")
+    assert lecture.lecture_values(lecture.read_lecture(table), "NAND", 2) == ("5/3", None)
+    assert lecture.lecture_values(lecture.read_lecture(), "NAND", 2) == ("4/3", "2")
+
+
+@pytest.mark.spice
+def test_effort_prints_the_lecture_columns_from_a_folder_outside_the_project(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"}
+    result = subprocess.run([sys.executable, "-m", "utsens", "effort", "sg13g2_mux2_1", "--ref", "sg13g2_inv_1",
+                             "--fanout", "1,2,4,6,8", "-j", "2"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=600, env=environment)
+    assert result.returncode == 0, result.stderr
+    rows = {line.split()[0]: line.split()[-2:] for line in result.stdout.splitlines()
+            if line.split() and line.split()[0] in ("A0", "A1", "S")}
+    assert rows == {"A0": ["2", "4"], "A1": ["2", "4"], "S": ["-", "-"]}
+    assert [path.name for path in tmp_path.iterdir()] == ["build"]

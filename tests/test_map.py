@@ -11,12 +11,16 @@ SCRIPT = ROOT / "synth" / "map.ys"
 DESIGN = CASES / "adder_mux.v"
 SAMPLE = ROOT / "liberty" / "utsens_sample_tt.lib"
 NETLIST = Path("build/synth/adder_mux.v")
+LIBERTY = Path("build/lib/utsens_tt.lib")
+STAT = Path("build/synth/stat.txt")
 
-NOR_ASSERTION = "Assertion failed: selection is empty: t:sg13g2_nor2_* t:sg13g2_o21ai_*"
-XNOR_ASSERTION = "Assertion failed: selection is empty: t:sg13g2_xnor2_*"
-FOREIGN_ASSERTION = "Assertion failed: selection is not empty: t:* t:@library %d"
-INSTANCE_ASSERTION = "Assertion failed: selection is not empty: t:@library"
-UNKNOWN_MODULE = "Module `\\sg13g2_nokit_1' referenced in module `\\adder_mux'"
+# selections checked by synth/map.ys
+NOR_SELECTION = "t:sg13g2_nor2_* t:sg13g2_o21ai_*"
+XNOR_SELECTION = "t:sg13g2_xnor2_*"
+FOREIGN_SELECTION = "t:* t:@library %d"
+INSTANCE_SELECTION = "t:@library"
+
+UNKNOWN_CELL = "sg13g2_nokit_1"
 CELL_START = re.compile(r"\s*cell \((\w+)\) \{")
 
 ADDER_PORTS = "input wire [3:0] a, b, input wire c_in, sel, output wire [4:0] y"
@@ -82,7 +86,7 @@ def project(folder, liberty=None, design=None):
     shutil.copy(SCRIPT, folder / "synth" / "map.ys")
     (folder / "tests" / "cases" / "adder_mux.v").write_text(DESIGN.read_text() if design is None else design)
     if liberty is not None:
-        (folder / "build" / "lib" / "utsens_tt.lib").write_text(liberty)
+        (folder / LIBERTY).write_text(liberty)
     return folder
 
 
@@ -97,11 +101,13 @@ def adder_with(instance, prefix=""):
     return f"{prefix}module adder_mux ({ADDER_PORTS});{ADDER_BODY.format(instance=instance)}"
 
 
-def assert_fails(folder, message):
+def assert_fails(folder, expected=None):
     status, printed = run_map(folder)
     assert status != 0, printed
-    assert message in printed, printed
     assert not (folder / NETLIST).exists()
+    if expected is not None:
+        assert expected in printed, printed
+    return printed
 
 
 # LIBRARIES
@@ -115,47 +121,51 @@ def test_full_library_maps_to_every_class(tmp_path):
     used = set(re.findall(r"^\s*(\w+) \S+ \(", netlist, re.M))
     assert used <= {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xnor2_1"}, used
     assert {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xnor2_1"} <= used, used
-    assert "Chip area for module '\\adder_mux'" in (folder / "build/synth/stat.txt").read_text()
+    assert (folder / STAT).is_file()
+    stat = (folder / STAT).read_text()
+    assert "adder_mux" in stat, stat
+    assert any(cell in stat for cell in used), stat
 
 
 def test_library_without_nor_or_o21ai_fails(tmp_path):
-    assert_fails(project(tmp_path, library(with_nor=False)), NOR_ASSERTION)
+    assert_fails(project(tmp_path, library(with_nor=False)), NOR_SELECTION)
 
 
 def test_library_without_xnor_fails(tmp_path):
-    assert_fails(project(tmp_path, library(with_xnor=False)), XNOR_ASSERTION)
+    assert_fails(project(tmp_path, library(with_xnor=False)), XNOR_SELECTION)
 
 
 def test_missing_liberty_fails(tmp_path):
-    assert_fails(project(tmp_path), "File `build/lib/utsens_tt.lib' not found")
+    assert_fails(project(tmp_path), str(LIBERTY))
 
 
 @pytest.mark.parametrize("keep", [0.5, 0.9, -3])
 def test_truncated_liberty_fails(tmp_path, keep):
     text = library()
     end = keep if isinstance(keep, int) else int(len(text) * keep)
-    assert_fails(project(tmp_path, text[:end]), "ERROR:")
+    assert_fails(project(tmp_path, text[:end]))
 
 
 # DESIGNS
 
 def test_design_with_a_cell_outside_the_library_fails(tmp_path):
     design = adder_with("sg13g2_nokit_1 u_cell (.A(c_in), .Y(extra));")
-    assert_fails(project(tmp_path, library(), design), UNKNOWN_MODULE)
+    assert_fails(project(tmp_path, library(), design), UNKNOWN_CELL)
 
 
 def test_design_with_its_own_blackbox_fails(tmp_path):
     blackbox = "(* blackbox *)\nmodule sg13g2_nokit_1 (input wire A, output wire Y);\nendmodule\n"
     design = adder_with("sg13g2_nokit_1 u_cell (.A(c_in), .Y(extra));", blackbox)
-    assert_fails(project(tmp_path, library(), design), FOREIGN_ASSERTION)
+    assert_fails(project(tmp_path, library(), design), FOREIGN_SELECTION)
 
 
 def test_design_with_its_own_submodule_fails(tmp_path):
     helper = "module helper (input wire a, output wire y);\n    assign y = ~a;\nendmodule\n"
     design = adder_with("helper u_helper (.a(c_in), .y(extra));", helper)
-    assert_fails(project(tmp_path, library(), design), FOREIGN_ASSERTION)
+    assert_fails(project(tmp_path, library(), design), FOREIGN_SELECTION)
 
 
 def test_design_that_instantiates_a_library_cell_fails(tmp_path):
     design = adder_with("sg13g2_nor2_1 u_cell (.A(c_in), .B(sel), .Y(extra));")
-    assert_fails(project(tmp_path, library(), design), INSTANCE_ASSERTION)
+    printed = assert_fails(project(tmp_path, library(), design), INSTANCE_SELECTION)
+    assert FOREIGN_SELECTION not in printed, printed

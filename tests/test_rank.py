@@ -1,5 +1,4 @@
 import os
-import re
 from pathlib import Path
 
 import pytest
@@ -110,7 +109,8 @@ def test_nand4_simultaneous_rise_against_a_second_deck(cells, tmp_path):
     from utsens.characterize.timing import Measurer, render_circuit
     from utsens.rank.calibrate import calibrate
     from utsens.rank.confirm import rank_arc
-    from utsens.spice.cache import replay
+    from utsens.spice.cache import replay, standalone_deck
+    from utsens.spice.measure import parse_measures
     from utsens.spice.pool import Pool
 
     corner = kit.CORNERS["tt"]
@@ -132,7 +132,12 @@ def test_nand4_simultaneous_rise_against_a_second_deck(cells, tmp_path):
     assert together.pins == ("B", "A", "C", "D")
     assert together.delay < single
 
-    lines = replay(CASES / "nand4_together.sp", tmp_path / "replay", PDK_ROOT)
-    found = [re.match(r"together\s*=\s*(\S+)", line.strip()) for line in lines]
-    [second] = [float(match.group(1)) for match in found if match]
+    # The analysis is moved into a control block, because batch ngspice prints a heading and run statistics
+    # around a netlist .meas and parse_measures rejects both.
+    deck = (CASES / "nand4_together.sp").read_text().split("\n")
+    analysis = [line[1:] for line in deck if line.startswith((".tran", ".meas"))]
+    circuit = "\n".join(line for line in deck if not line.startswith((".tran", ".meas")))
+    (tmp_path / "nand4_together.sp").write_text(standalone_deck(circuit, analysis))
+    lines = replay(tmp_path / "nand4_together.sp", tmp_path / "replay", PDK_ROOT)
+    second = parse_measures(lines, ["together"])["together"]
     assert abs(together.delay - second) <= 0.05 * second, (together.delay, second)

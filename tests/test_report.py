@@ -11,6 +11,7 @@ from utsens.discovery.logic import analyse
 from utsens.reports.errors import (KIT_BINS, QUANTITIES, SHARE_BINS, ArcClass, Classifier, KitPoint, ReportError,
                                    SimPoint, bin_counts, grouped, kit_table, probe_rows, read_probes, read_reference,
                                    read_signoff, worst, write_probes)
+from utsens.spice.cache import batch_version
 
 CASES = Path(__file__).parent / "cases"
 BOUND = Bound(5.0, 2e-12)
@@ -276,7 +277,8 @@ def test_the_command_writes_tables_and_pictures(tmp_path, capsys):
     assert "| two stages, negative_unate, fall slew | 1 | none | 0.50 of the bound, +1.00 ps (+5.00%)" in text
     assert "| 0.60 of the bound, -3.00 ps (-3.00%), sg13g2_inv_1 A-Y | 77.1 ps, 10.6 fF | 0 |" in text
     assert "signoff's median over every entry: 7.50%" in text
-    assert "| ngspice | ngspice-4" in text and "| commit | " in text and "standard-cell Liberty revision" in text
+    assert f"| ngspice | {batch_version()} |" in text
+    assert "| commit | " in text and "standard-cell Liberty revision" in text
     for picture in ("kit_error_tt.png", "ngspice_error_tt.png"):
         assert (output / picture).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 

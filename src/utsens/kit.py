@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import UtsensError
 from .liberty import reader
 from .liberty.header import LOAD_VARIABLE, SLEW_VARIABLE, TABLE_NAMES, Header, read_header
 from .liberty.reader import Group, LibertyError
@@ -12,7 +13,7 @@ from .liberty.reader import Group, LibertyError
 KIT = "ihp-sg13g2"
 
 
-class KitError(RuntimeError):
+class KitError(UtsensError):
     pass
 
 

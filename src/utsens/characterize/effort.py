@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 from importlib import resources
 from string import Template
 
+from ..errors import UtsensError
 from ..spice.measure import RunError
 from ..spice.pool import Job
 from . import pick
@@ -19,7 +20,7 @@ STEPS = 1000           # maximum step is the stop time over this
 SETTLED = 0.05         # share of the supply that a node may stand off its rail before an edge
 
 
-class EffortError(RuntimeError):
+class EffortError(UtsensError):
     pass
 
 

@@ -1,20 +1,28 @@
 import re
+from importlib import resources
 from pathlib import Path
 
+from ..errors import UtsensError
 from .effort import is_inverter
 
 TABLES = ("parasitic_delay", "logical_effort")
 HEADER = ["table", "gate", "inputs", "value"]
 NUMBER = re.compile(r"(\d+)(?:/(\d+))?")
+PACKAGED = "lecture_effort.tsv"   # written with the test fixture by tests/fixtures/lecture_tables.py
 
 
-class LectureError(ValueError):
+class LectureError(UtsensError):
     pass
 
 
-# FIXTURE READING
-def read_lecture(path) -> dict[tuple[str, str, str], str]:
-    path = Path(path)
+# TABLE READING
+def packaged_table():
+    return resources.files("utsens.characterize").joinpath(PACKAGED)
+
+
+def read_lecture(path=None) -> dict[tuple[str, str, str], str]:
+    """The lecture's rows from path, or from the table that travels with the package."""
+    path = packaged_table() if path is None else Path(path)
     try:
         lines = path.read_text(encoding="utf-8").splitlines()
     except (OSError, UnicodeDecodeError) as error:

@@ -1,8 +1,10 @@
 import math
 from collections.abc import Hashable, Mapping, Sequence
 
+from ..errors import UtsensError
 
-class PickError(ValueError):
+
+class PickError(UtsensError):
     pass
 
 

@@ -15,6 +15,9 @@ class Bound:
         return Bound(self.percent / 2, self.seconds / 2)
 
 
+ARC_BOUND = Bound(5.0, 2e-12)   # the specification's bound for unseen points: 5% or 2 ps
+
+
 def excess(error, reference, bound):
     return abs(error) / max(bound.percent / 100 * abs(reference), bound.seconds)
 

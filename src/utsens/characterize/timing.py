@@ -3,6 +3,7 @@ from dataclasses import dataclass, replace
 from importlib import resources
 from string import Template
 
+from ..errors import UtsensError
 from ..spice.measure import RunError
 from ..spice.pool import Job
 
@@ -15,7 +16,7 @@ WINDOW_RESISTANCE = 10e3  # ohms, a generous output resistance for the fallback 
 WINDOW_MARGIN = 1.3       # on the finish predicted from a neighbouring point
 
 
-class CharacterizationError(RuntimeError):
+class CharacterizationError(UtsensError):
     pass
 
 

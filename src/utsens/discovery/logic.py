@@ -2,6 +2,9 @@ import itertools
 import re
 from dataclasses import dataclass
 
+from ..errors import UtsensError
+from ..kit import KitLibrary, liberty_path
+from .netlist import read_cell
 from .switch import evaluate
 
 POSITIVE = "positive_unate"
@@ -10,7 +13,7 @@ NON_UNATE = "non_unate"
 SENSES = (POSITIVE, NEGATIVE, NON_UNATE)
 
 
-class LogicError(Exception):
+class LogicError(UtsensError):
     pass
 
 
@@ -394,3 +397,14 @@ def format_discover(logic, kit_whens=None):
             else:
                 lines.append("  kit when list has every vector")
     return "\n".join(lines) + "\n"
+
+
+def discover(cell, netlist_path, corner):
+    """The discover command's lines, and whether the derived cell differs from the kit Liberty."""
+    derived = analyse(read_cell(netlist_path, cell))
+    library = KitLibrary.read(liberty_path(corner))
+    kit_cell = library.cell(cell)
+    mismatches = diff_against_kit(derived, kit_cell.functions, kit_cell.default_arcs())
+    lines = [format_discover(derived, kit_cell.whens()), *[f"mismatch: {line}" for line in mismatches],
+             f"{cell}: {'MISMATCH' if mismatches else 'matches'} the kit Liberty {liberty_path(corner).name}"]
+    return lines, bool(mismatches)

@@ -2,6 +2,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..errors import UtsensError
+
 SUPPLIES = ("VDD", "VSS")
 
 MOS_MODELS = {
@@ -37,7 +39,7 @@ PININFO = re.compile(r"\*\.PININFO\b(.*)", re.IGNORECASE)
 PINFIELD = re.compile(r"([^\s:]+):([IOB])", re.IGNORECASE)
 
 
-class NetlistError(Exception):
+class NetlistError(UtsensError):
     def __init__(self, path, line, what):
         self.path = str(path)
         self.line = line

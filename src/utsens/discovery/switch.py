@@ -1,12 +1,13 @@
 from collections import deque
 
+from ..errors import UtsensError
 from .netlist import SUPPLIES
 
 PASS_LIMIT = 4  # passes over a loop of CCCs before it counts as unsettled
 LEVELS = (0, 1, "X", "Z")
 
 
-class SwitchError(Exception):
+class SwitchError(UtsensError):
     pass
 
 

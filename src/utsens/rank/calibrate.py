@@ -4,6 +4,7 @@ from importlib import resources
 from string import Template
 
 from .. import kit
+from ..errors import UtsensError
 from ..spice.pool import Job
 
 POLARITIES = ("nmos", "pmos")
@@ -16,7 +17,7 @@ CHARGE_WINDOW = 100e-12
 STEP = 0.5e-12               # maximum time step
 
 
-class CalibrationError(RuntimeError):
+class CalibrationError(UtsensError):
     pass
 
 

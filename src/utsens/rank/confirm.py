@@ -4,13 +4,14 @@ from dataclasses import dataclass, field
 from ..characterize import pick
 from ..characterize.refinement import initial_loads
 from ..characterize.timing import EDGES, arc_stimulus, input_edge, reference_point, run_stimuli
+from ..errors import UtsensError
 from .elmore import arc_estimate
 
 NEAR_EXTREME = 0.15   # vectors whose estimate is this close to the extreme go to ngspice
 LEAST_CANDIDATES = 2
 
 
-class RankError(RuntimeError):
+class RankError(UtsensError):
     pass
 
 

@@ -5,12 +5,13 @@ import numpy
 from .calibrate import Calibration, Polarity
 from ..discovery.netlist import SUPPLIES
 from ..discovery.switch import SwitchError, channel_nodes, components, conduction, evaluate
+from ..errors import UtsensError
 
 MODES = ("lecture", "switching")
 GEOMETRY = (("ad", "ad"), ("as_", "as"), ("pd", "pd"), ("ps", "ps"))
 
 
-class ElmoreError(Exception):
+class ElmoreError(UtsensError):
     pass
 
 

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..characterize.refinement import excess
+from ..errors import UtsensError
 
 KIT_BINS = (0.0, 1.0, 2.0, 5.0, 10.0, 25.0)     # |own - kit| / kit in %, each bin [low, next)
 SHARE_BINS = (0.0, 0.25, 0.5, 0.75, 1.0)        # |table - ngspice| as a share of the bound
@@ -16,7 +17,7 @@ PROBE_FIELDS = ("cell", "arc", "sense", "vector", "edge", "table", "error_ps", "
 REFERENCE_FIELDS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 
 
-class ReportError(RuntimeError):
+class ReportError(UtsensError):
     pass
 
 

@@ -1,13 +1,15 @@
 import re
 from pathlib import Path
 
+from ..errors import UtsensError
+
 # signoff's accuracy checks for kind models, our own exhaustive rank sweep and the held-out
 # fanouts of the effort fit; a missed delay, slew, median, pick or fanout never waits here
 ACCURACY_CHECKS = ("arcs", "reference", "rank_exhaustive", "effort_heldout")
 ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
 
 
-class PendingError(ValueError):
+class PendingError(UtsensError):
     pass
 
 

@@ -1,8 +1,10 @@
 import math
 import re
 
+from ..errors import UtsensError
 
-class RunError(RuntimeError):
+
+class RunError(UtsensError):
     def __init__(self, message: str, deck_hash: str | None = None):
         self.message = message
         self.deck_hash = deck_hash
@@ -10,6 +12,9 @@ class RunError(RuntimeError):
 
     def __reduce__(self):
         return type(self), (self.message, self.deck_hash)
+
+    def line(self):
+        return f"run failed{f' (deck {self.deck_hash})' if self.deck_hash else ''}: {self}"
 
 
 class MeasureError(RunError):

@@ -4,7 +4,7 @@ utsens characterises standard cells of the IHP SG13G2 kit from their transistor 
 
 ## Set-up
 
-Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspice 45 with `libngspice.so`, Python 3.11 and GNU make. The first command creates `.venv` itself.
+Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspice 45 with `libngspice.so`, Python 3.11 or 3.13 and GNU make. The first command creates `.venv` itself with the `python3` that comes first on the PATH (`PYTHON=...` picks another). CI passes under both versions.
 
 | command | what it does |
 |---|---|
@@ -44,21 +44,21 @@ utsens report                   # build/report/errors_tt.md and its histograms, 
 utsens pending signoff/pending
 ```
 
-`python -m utsens` runs the same command line, and `utsens COMMAND --help` gives each option with its default. Every command checks its input files first and refuses one that is missing, not a file, unreadable, not UTF-8 text or empty, with one line that names it and exit 2, before any run. An unknown corner (the choices come from the corner table), a worker count below 1, a cell listed twice and an output that cannot be written are refused the same way. `discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. `liberty` also fits each input pin's logical effort g and parasitic delay p in the lecture's test chain and writes them, with the reference inverter's tau, through `define` as `utsens_logical_effort`, `utsens_parasitic_delay` and `utsens_tau_ps`. A pin whose fit misses a held-out fanout (3, 5 and 7) by more than 5% or 2 ps carries neither and is printed as a miss. `effort` prints that fit for one cell, with the lecture's g and p beside it for comparison only, read from `tests/fixtures/lecture_effort.tsv`. It exits 1 when a held-out fanout misses. `check-effort` runs the held-out fanouts of every input pin of a written library again and exits 1 when a written g and p miss one, when a pin carries neither without a `release1:liberty_effort:CELL/PIN` row in `signoff/pending`, or when such a row names a pin that carries them. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme.
+`python -m utsens` runs the same command line, and `utsens COMMAND --help` gives each option with its default. Every command checks its input files first and refuses one that is missing, not a file, unreadable, not UTF-8 text or empty, with one line that names it and exit 2, before any run. An unknown corner (the choices come from the corner table), a worker count below 1, a cell listed twice and an output that cannot be written are refused the same way. `discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. `liberty` also fits each input pin's logical effort g and parasitic delay p in the lecture's test chain and writes them, with the reference inverter's tau, through `define` as `utsens_logical_effort`, `utsens_parasitic_delay` and `utsens_tau_ps`. A pin whose fit misses a held-out fanout (3, 5 and 7) by more than 5% or 2 ps carries neither and is printed as a miss. `effort` prints that fit for one cell, with the lecture's g and p beside it for comparison only, read from the table installed with the package wherever the command is run (`--lecture FILE` reads another). It exits 1 when a held-out fanout misses. `check-effort` runs the held-out fanouts of every input pin of a written library again and exits 1 when a written g and p miss one, when a pin carries neither without a `release1:liberty_effort:CELL/PIN` row in `signoff/pending`, or when such a row names a pin that carries them. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme.
 
 The method and the run budget are in `doc/method.md`, and the design review in `doc/design_review.rst`.
 
 ## Source layout
 
-The package `src/utsens/` holds one subpackage for each step of the method. `cli.py` and `kit.py` (paths into the installed kit, the corner table, and the kit's cells and arcs) stay at the top.
+The package `src/utsens/` holds one subpackage for each step of the method. Each command's work is one function of its step, which takes plain arguments and returns its result. `cli.py` parses the command line, checks the input files, calls that function and prints. It starts no worker pool and imports nothing from `spice/`. At the top stay `cli.py`, `kit.py` (paths into the installed kit, the corner table, and the kit's cells and arcs), `errors.py` (the error every command reports on one line with exit 2) and `files.py` (the input and output file checks and the cells file).
 
 | package | modules | step |
 |---|---|---|
 | `discovery/` | `netlist.py`, `switch.py`, `logic.py` | netlist graph, switch-level evaluation, function, arcs and vectors |
-| `characterize/` | `timing.py`, `refinement.py`, `capacitance.py`, `cells.py`, `pick.py`, `effort.py`, `lecture.py` | stimuli and windows, index refinement, pin capacitance, one cell's tables, slowest and fastest picks, the effort chain and its fit, the lecture's tables |
-| `rank/` | `elmore.py`, `calibrate.py`, `confirm.py`, `report.py` | Elmore estimate, its technology numbers, the ngspice confirmation and sweep, the rank report |
+| `characterize/` | `timing.py`, `refinement.py`, `capacitance.py`, `cells.py`, `pick.py`, `effort.py`, `lecture.py`, `library.py`, `effort_report.py`, `runs.py` | stimuli and windows, index refinement, pin capacitance, one cell's tables, slowest and fastest picks, the effort chain and its fit, the lecture's tables, the library build, the `effort` and `check-effort` commands, the worker pool on the kit and the replay of a cached deck |
+| `rank/` | `elmore.py`, `calibrate.py`, `confirm.py`, `report.py`, `cells.py` | Elmore estimate, its technology numbers, the ngspice confirmation and sweep, the rank report, the `rank` command |
 | `spice/` | `ngspice.py`, `pool.py`, `cache.py`, `measure.py` | libngspice binding, worker pool, deck-hash cache, measure parsing |
 | `liberty/` | `reader.py`, `header.py`, `writer.py`, `check.py` | Liberty reading, the header and table names, writing, the default-arc check and the written effort attributes |
-| `reports/` | `errors.py`, `pending.py` | error per arc class, the pending list |
+| `reports/` | `errors.py`, `error_report.py`, `provenance.py`, `pending.py` | error per arc class, the `report` command, the commit a report names, the pending list |
 
-The deck templates stay in `src/utsens/decks/`. `tests/fixtures/lecture_effort.tsv` holds the lecture's tables of g and p, written by `tests/fixtures/lecture_tables.py` from the lecture text outside the repository; CI does not run that command. `liberty/` imports nothing from the rest of the package, so a header error is a `LibertyError` that `kit.py` reports as a `KitError`. `tests/test_layout.py` holds both rules.
+The deck templates stay in `src/utsens/decks/`. The lecture's tables of g and p are package data, `src/utsens/characterize/lecture_effort.tsv`, and the same text is the test fixture `tests/fixtures/lecture_effort.tsv`. `tests/fixtures/lecture_tables.py` writes both from the lecture text outside the repository, CI does not run that command, and a test requires the two files to be equal byte for byte. `liberty/` imports nothing from the rest of the package, so a header error is a `LibertyError` that `kit.py` reports as a `KitError`. `tests/test_layout.py` holds these rules.
