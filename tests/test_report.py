@@ -5,12 +5,13 @@ import pytest
 
 from utsens import cli, kit
 from utsens.characterize.cells import ArcResult, CellResult
+from utsens.characterize.probes import probe_rows, write_probes
 from utsens.characterize.refinement import Bound
 from utsens.discovery import netlist, switch
 from utsens.discovery.logic import analyse
 from utsens.reports.errors import (KIT_BINS, QUANTITIES, SHARE_BINS, ArcClass, Classifier, KitPoint, ReportError,
-                                   SimPoint, bin_counts, grouped, kit_table, probe_rows, read_probes, read_reference,
-                                   read_signoff, worst, write_probes)
+                                   SimPoint, bin_counts, grouped, kit_table, read_probes, read_reference, read_signoff,
+                                   worst)
 from utsens.spice.cache import batch_version
 
 CASES = Path(__file__).parent / "cases"

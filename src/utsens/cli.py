@@ -97,8 +97,9 @@ def effort(args):
 
 def check_effort(args):
     from .characterize.effort_report import check_library
+    from .reports.pending import read_rows
 
-    report = check_library(args.library, args.pending, args.held_out, args.corner, *runs(args))
+    report = check_library(args.library, read_rows(args.pending), args.held_out, args.corner, *runs(args))
     print("\n".join(report.lines))
     for problem in report.misses:
         print(f"effort: {problem}")

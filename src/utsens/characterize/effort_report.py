@@ -5,7 +5,6 @@ from .. import kit
 from ..discovery import logic, netlist
 from ..errors import UsageError
 from ..liberty.check import written_effort
-from ..reports.pending import read_rows
 from .effort import cell_effort, check_fanouts, held_out_misses, left_out_items, pin_chains, reference_tau, \
     written_problems
 from .lecture import pin_values, read_lecture
@@ -81,11 +80,12 @@ def effort_table(result, tau, lecture, bound):
 
 # A WRITTEN LIBRARY
 
-def check_library(library_path, pending, held_out, corner_name, jobs, cache, run_dir):
+def check_library(library_path, pending_rows, held_out, corner_name, jobs, cache, run_dir):
     """The check-effort command: the written g, p and tau of every input pin against direct
-    chain runs at the held-out fanouts. The misses are the problems found."""
+    chain runs at the held-out fanouts, with the pins that the pending rows leave out. The
+    misses are the problems found."""
     tau, cells = written_effort(Path(library_path))
-    left_out = left_out_items(read_rows(pending))
+    left_out = left_out_items(pending_rows)
     corner = kit.CORNERS[corner_name]
     library = kit.KitLibrary.read(kit.liberty_path(corner))
     subckts = netlist.parse(kit.spice_netlist())

@@ -8,9 +8,9 @@ from ..discovery import logic, netlist
 from ..errors import UtsensError
 from ..files import unwritable
 from ..liberty.writer import plain_name, write_library
-from ..reports.errors import probe_rows, write_probes
 from .cells import characterize_cell
 from .effort import cell_effort, check_fanouts, held_out_misses, is_inverter, reference_tau
+from .probes import probe_rows, write_probes
 from .refinement import ARC_BOUND, excess
 from .runs import open_pool
 

@@ -5,6 +5,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..characterize.probes import PROBE_FIELDS
 from ..characterize.refinement import excess
 from ..errors import UtsensError
 
@@ -12,8 +13,6 @@ KIT_BINS = (0.0, 1.0, 2.0, 5.0, 10.0, 25.0)     # |own - kit| / kit in %, each b
 SHARE_BINS = (0.0, 0.25, 0.5, 0.75, 1.0)        # |table - ngspice| as a share of the bound
 QUANTITIES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
               "rise_transition": ("rise", "slew"), "fall_transition": ("fall", "slew")}
-PROBE_FIELDS = ("cell", "arc", "sense", "vector", "edge", "table", "error_ps", "ngspice_ps",
-                "slew_ps", "load_ff", "share", "state")
 REFERENCE_FIELDS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 
 
@@ -92,34 +91,6 @@ class ProbePoint:
     load: float         # fF
     share: float
     state: str
-
-
-# PROBES
-
-def probe_rows(cell_result, bound):
-    """The worst remaining probe of each arc, edge and table, as rows of the probe file."""
-    rows = []
-    for arc_result in cell_result.arcs:
-        arc = arc_result.arc
-        for (edge, table), (error, simulated, slew, load) in sorted(arc_result.probe_error.items()):
-            vector = arc.vectors[arc_result.slowest[edge]]
-            rows.append({
-                "cell": cell_result.cell, "arc": f"{arc.input}-{arc.output}", "sense": arc.sense,
-                "vector": vector.when, "edge": edge, "table": table,
-                "error_ps": f"{error * 1e12:.4f}", "ngspice_ps": f"{simulated * 1e12:.4f}",
-                "slew_ps": f"{slew * 1e12:.4f}", "load_ff": f"{load * 1e15:.4f}",
-                "share": f"{excess(error, simulated, bound):.4f}",
-                "state": "miss" if arc_result.miss else "kept"})
-    return rows
-
-
-def write_probes(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, PROBE_FIELDS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(rows)
 
 
 # READERS

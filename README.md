@@ -55,7 +55,7 @@ The package `src/utsens/` holds one subpackage for each step of the method. Each
 | package | modules | step |
 |---|---|---|
 | `discovery/` | `netlist.py`, `switch.py`, `logic.py` | netlist graph, switch-level evaluation, function, arcs and vectors |
-| `characterize/` | `timing.py`, `refinement.py`, `capacitance.py`, `cells.py`, `pick.py`, `effort.py`, `lecture.py`, `library.py`, `effort_report.py`, `runs.py` | stimuli and windows, index refinement, pin capacitance, one cell's tables, slowest and fastest picks, the effort chain and its fit, the lecture's tables, the library build, the `effort` and `check-effort` commands, the worker pool on the kit and the replay of a cached deck |
+| `characterize/` | `timing.py`, `refinement.py`, `capacitance.py`, `cells.py`, `pick.py`, `probes.py`, `effort.py`, `lecture.py`, `library.py`, `effort_report.py`, `runs.py` | stimuli and windows, index refinement, pin capacitance, one cell's tables, slowest and fastest picks, the probe file, the effort chain and its fit, the lecture's tables, the library build, the `effort` and `check-effort` commands, the worker pool on the kit and the replay of a cached deck |
 | `rank/` | `elmore.py`, `calibrate.py`, `confirm.py`, `report.py`, `cells.py` | Elmore estimate, its technology numbers, the ngspice confirmation and sweep, the rank report, the `rank` command |
 | `spice/` | `ngspice.py`, `pool.py`, `cache.py`, `measure.py` | libngspice binding, worker pool, deck-hash cache, measure parsing |
 | `liberty/` | `reader.py`, `header.py`, `writer.py`, `check.py` | Liberty reading, the header and table names, writing, the default-arc check and the written effort attributes |
