@@ -17,7 +17,8 @@ export PDK_ROOT ?= /opt/pdk
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-.PHONY: install lib sample update-sample test discover effort check-default rank map signoff report pending check bench clean \
+.PHONY: install lib sample update-sample test discover effort check-default rank map sdf signoff report pending check \
+    bench clean \
     fault-lib fault-default fault-rank
 
 install: $(UTSENS)
@@ -74,6 +75,11 @@ map:
 	yosys -q -l build/synth/map.log -s synth/map.ys
 	cat build/synth/stat.txt
 
+# SPEF of the mapped design and the SDF that OpenSTA writes, each read back by OpenSTA
+sdf: $(UTSENS)
+	mkdir -p build/report
+	$(UTSENS) check-sdf $(LIB) build/synth/adder_mux.v --folder build/sta | tee build/report/sdf_$(CORNER).txt
+
 signoff:
 	signoff run signoff/utsens.toml
 
@@ -93,6 +99,7 @@ check: test
 	$(MAKE) fault-lib
 	$(MAKE) rank
 	$(MAKE) map
+	$(MAKE) sdf
 	$(MAKE) signoff
 	$(MAKE) report
 	$(MAKE) pending

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, and rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, and rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - Fixed. Each command's work is one function of its step (``characterize/library.py``, ``characterize/effort_report.py``, ``rank/cells.py``, ``reports/error_report.py``, ``discovery/logic.py``), and ``cli.py`` parses, checks input files, calls and prints. The nine-cell library, the sample and the rank and error reports came out the same from one cache.
      - ``tests/test_layout.py`` (``cli.py`` names no module of ``spice/`` and starts no pool, with planted files); the byte comparison in ``doc/method.md`` (Run budget)
+   * - T1
+     - Timed paths of ``adder_mux`` in OpenSTA 3.1.0 against ngspice, 128 vectors: 9 of 382 paths over 10%. OpenSTA merges into a cell output's slew the arcs from inputs that case analysis holds constant. ``_56_`` (``sg13g2_o21ai_1``, ``sel`` on B1, ``a[3]`` and ``b[3]`` held) took 80.6 ps from its held A1 arc, where its B1 arc gives 43.9 ps and ngspice 44.6 ps, and ``sel`` falling to ``y[4]`` came out 10.5% slow.
+     - high
+     - Tried in the work tree, not in the product: each cell input whose simulated value is constant is disabled with ``set_disable_timing`` while its vector is timed. The same path was then 4.0% slow, and 3 of 382 paths stayed over 10% (row T2). The later OpenSTA fix named in the architecture (no slew merge for constant disabled arcs) is not in this machine's OpenSTA or OpenROAD 26Q2.
+     - ``release1:paths`` in ``signoff/pending``; the trial in ``doc/method.md`` (Timed paths)
+   * - T2
+     - After row T1, 3 of 382 paths stay over 10%. ``sel`` rising to ``y[4]`` (+12.1%): ``_58_`` (``sg13g2_o21ai_1``) has its A2 switching with the path through ``_56_``, so OpenSTA takes the ``A1&!A2`` arc (60.9 ps, as a single-cell ngspice run gives) while the transistors still see A2 falling (53.2 ps in the path run). ``b[2]`` rising to ``y[2]`` (+10.7%, +10.1% with wires): the rising slew of ``_34_`` (``sg13g2_xnor2_1``) is merged with the arc of B falling under ``!A`` (111.0 ps) where B rising under ``A`` gives 53.4 ps and ngspice 50.7 ps, and the next stage comes out 20% slow.
+     - high
+     - None in the product. Both are graph-based STA pessimism, and no SDC statement removed them (``set_case_analysis rising`` on the input left the slew at 111.0 ps). Meeting the gate needs a decision that is not a developer's: the specification's wider bound for a class with a measured reason, or a timer that recomputes slews along the path. The comparison stays out of the product until then.
+     - ``release1:paths`` in ``signoff/pending``; the trial in ``doc/method.md`` (Timed paths)
+   * - T3
+     - OpenSTA 3.1.0 writes each default arc as a plain ``IOPATH`` after its ``COND`` twins and reads a plain ``IOPATH`` back onto every arc of the pin pair. Read back as written, the SDF moved vector paths of ``adder_mux`` by up to 48 ps.
+     - high
+     - Fixed. ``utsens check-sdf`` writes those entries as ``CONDELSE`` before the SDF is read back, and the vector paths then move by at most 0.05 ps (0.48 ps with the SPEF).
+     - ``tests/test_paths_sta.py``, ``tests/test_paths_annotation.py``; ``make sdf`` in ``make check``
+   * - T4
+     - A path run of ``adder_mux`` (about 270 devices, 1,000 steps) costs about 5.3 s of CPU, so 256 vectors with and without wires (512 runs) would add about 24 minutes to CI on two cores.
+     - medium
+     - None yet, because the comparison is not in the product. A smaller sample, or a step count chosen for the 10% bound of a whole path, is to be measured with it.
+     - the trial in ``doc/method.md`` (Timed paths)

@@ -74,7 +74,7 @@ def test_every_option_of_every_command_has_help_with_its_default():
     parser = cli.build_parser()
     commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
     assert set(commands.choices) == {"discover", "liberty", "effort", "check-effort", "rank", "report", "replay",
-                                     "check-default", "pending"}
+                                     "check-default", "pending", "check-sdf"}
     assert options_without_help(parser) == []
 
 
@@ -127,6 +127,12 @@ def command_with(root, role, path):
         return ["check-effort", str(path), "--pending", str(ROOT / "signoff" / "pending"), *run]
     if role == "effort pending list":
         return ["check-effort", str(ROOT / "liberty" / "utsens_sample_tt.lib"), "--pending", str(path), *run]
+    if role.startswith("sdf "):
+        files = {"sdf Liberty file": ROOT / "liberty" / "utsens_sample_tt.lib",
+                 "sdf netlist": CASES / "paths_sta_chain.v", "sdf SDC file": ROOT / "sta" / "paths.sdc",
+                 "sdf script": ROOT / "sta" / "paths.tcl", role: path}
+        return ["check-sdf", str(files["sdf Liberty file"]), str(files["sdf netlist"]),
+                "--sdc", str(files["sdf SDC file"]), "--tcl", str(files["sdf script"]), "--folder", str(root / "out")]
     raise AssertionError(role)
 
 
@@ -134,7 +140,9 @@ ROLES = {"netlist": "netlist", "liberty cells": "cells file", "rank cells": "cel
          "signoff report": "signoff report", "signoff reference table": "signoff reference table",
          "probes file": "probes file", "cached deck": "cached deck", "Liberty file": "Liberty file",
          "pending list": "pending list", "lecture table": "lecture table",
-         "effort Liberty file": "Liberty file", "effort pending list": "pending list"}
+         "effort Liberty file": "Liberty file", "effort pending list": "pending list",
+         "sdf Liberty file": "Liberty file", "sdf netlist": "mapped netlist", "sdf SDC file": "SDC file",
+         "sdf script": "OpenSTA script"}
 KINDS = {"missing": "no such {what}", "empty": "the {what} is empty", "blank": "the {what} is empty",
          "folder": "the {what} is not a file", "not text": "the {what} is not UTF-8 text (byte 1)"}
 

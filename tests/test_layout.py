@@ -11,7 +11,7 @@ import pytest
 import utsens
 
 SOURCE = Path(utsens.__file__).parent
-PACKAGES = ("characterize", "discovery", "liberty", "rank", "reports", "spice")
+PACKAGES = ("characterize", "discovery", "liberty", "paths", "rank", "reports", "spice")
 TOP_MODULES = ("__main__", "cli", "errors", "files", "kit")
 POOL_NAMES = ("Pool", "open_pool", "ProcessPoolExecutor", "multiprocessing", "concurrent")
 

@@ -33,6 +33,9 @@ def input_files(args):
         return [(args.lecture, "lecture table")] if args.lecture else []
     if args.command == "check-effort":
         return [(args.library, "Liberty file"), (args.pending, "pending list")]
+    if args.command == "check-sdf":
+        return [(args.library, "Liberty file"), (args.netlist, "mapped netlist"), (args.sdc, "SDC file"),
+                (args.tcl, "OpenSTA script")]
     raise UsageError(f"no input files are listed for the command {args.command!r}")
 
 
@@ -143,6 +146,17 @@ def rank(args):
     return 1 if problems else 0
 
 
+def check_sdf(args):
+    from .paths.annotation import check_annotation
+
+    run = check_annotation(args.library, args.netlist, args.sdc, args.tcl, args.folder, args.sample, args.seed,
+                           show=print)
+    for problem in run.problems:
+        print(f"sdf: {problem}")
+    print(f"{args.netlist}: SPEF and SDF read back, {len(run.problems)} problems")
+    return 1 if run.problems else 0
+
+
 def report(args):
     from .reports.error_report import write_error_report
 
@@ -191,14 +205,18 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: error: {message} (see {self.prog} --help)\n")
 
 
-def _workers(text):
+def _count(text, what):
     try:
         count = int(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
     if count < 1:
-        raise argparse.ArgumentTypeError(f"{count} workers; give 1 or more")
+        raise argparse.ArgumentTypeError(f"{count} {what}; give 1 or more")
     return count
+
+
+def _workers(text):
+    return _count(text, "workers")
 
 
 def _fanouts(text):
@@ -244,6 +262,7 @@ def _run_options(command):
 
 def build_parser():
     from .characterize.effort import HELD_OUT
+    from .paths.annotation import SAMPLE, SEED
     from .rank.elmore import MODES
 
     parser = Parser(prog="utsens", description="Characterise IHP SG13G2 standard cells from their transistor "
@@ -304,6 +323,22 @@ def build_parser():
     command.add_argument("--report", metavar="FILE", help="Markdown report of the sweep, with --exhaustive")
     _run_options(command)
     command.set_defaults(handler=rank)
+
+    command = commands.add_parser("check-sdf", help="write SPEF and SDF of a mapped design and hold what "
+                                                    "OpenSTA reads back to them")
+    command.add_argument("library", help="Liberty file that the design is mapped onto")
+    command.add_argument("netlist", help="the mapped design as Yosys writes it (write_verilog -noattr)")
+    command.add_argument("--sdc", default="sta/paths.sdc", metavar="FILE",
+                         help="input transition and output load (default: sta/paths.sdc)")
+    command.add_argument("--tcl", default="sta/paths.tcl", metavar="FILE",
+                         help="OpenSTA script that times the vectors (default: sta/paths.tcl)")
+    command.add_argument("--folder", default="build/sta", metavar="DIR",
+                         help="folder for the SPEF, the SDF and the OpenSTA runs (default: build/sta)")
+    command.add_argument("--sample", type=lambda text: _count(text, "vectors"), default=SAMPLE, metavar="N",
+                         help=f"vectors to time when the design has more, a fixed sample (default: {SAMPLE})")
+    command.add_argument("--seed", type=int, default=SEED, metavar="N",
+                         help=f"seed of the sample (default: {SEED})")
+    command.set_defaults(handler=check_sdf)
 
     command = commands.add_parser("report", help="error per arc class from signoff's report and the probes")
     command.add_argument("--signoff", default="build/signoff/utsens", metavar="DIR",

@@ -1,0 +1,4 @@
+# set_load given twice.
+set_input_transition 0.1 [all_inputs]
+set_load 0.005 [all_outputs]
+set_load 0.01 [all_outputs]

@@ -9,7 +9,7 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 | command | what it does |
 |---|---|
 | `make lib` | characterises the nine cells of `cells.txt` at the typical corner and writes `build/lib/utsens_tt.lib` |
-| `make check` | the test command: pytest, `utsens discover` on the nine cells, `make lib`, the effort check and each cell's fit (`make effort`), the sample library, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep (`make rank`), the Yosys mapping, `signoff run signoff/utsens.toml`, the error report and the pending list |
+| `make check` | the test command: pytest, `utsens discover` on the nine cells, `make lib`, the effort check and each cell's fit (`make effort`), the sample library, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep (`make rank`), the Yosys mapping, the SPEF and SDF read back in OpenSTA (`make sdf`), `signoff run signoff/utsens.toml`, the error report and the pending list |
 
 `JOBS=N` sets the number of ngspice workers (default: every core). `.ci/run` installs what it uses and runs `make check` with an empty HOME.
 
@@ -24,6 +24,7 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 | ngspice 45 and `libngspice.so` | every simulation, through ctypes |
 | `signoff` | the project's sign-off of the written Liberty (`signoff run signoff/utsens.toml`) |
 | Yosys | mapping a design onto the written library (`synth/map.ys`) |
+| OpenSTA 3.1.0 (`sta`) | timing the mapped design under stated vectors, writing its SDF and reading the SDF and our SPEF back (`sta/paths.tcl`) |
 | NumPy | the Elmore engine's network solve, installed into `.venv` by `make install` |
 | matplotlib | the histograms of the error report, installed into `.venv` by `make install` |
 
@@ -40,11 +41,12 @@ utsens rank sg13g2_nand4_1 --arc B:Y
 utsens rank --cells cells.txt --exhaustive --report build/report/rank_tt.md
 utsens replay HASH              # a cached deck rerun in batch ngspice
 utsens check-default build/lib/utsens_tt.lib
+utsens check-sdf build/lib/utsens_tt.lib build/synth/adder_mux.v
 utsens report                   # build/report/errors_tt.md and its histograms, after signoff run
 utsens pending signoff/pending
 ```
 
-`python -m utsens` runs the same command line, and `utsens COMMAND --help` gives each option with its default. Every command checks its input files first and refuses one that is missing, not a file, unreadable, not UTF-8 text or empty, with one line that names it and exit 2, before any run. An unknown corner (the choices come from the corner table), a worker count below 1, a cell listed twice and an output that cannot be written are refused the same way. `discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. `liberty` also fits each input pin's logical effort g and parasitic delay p in the lecture's test chain and writes them, with the reference inverter's tau, through `define` as `utsens_logical_effort`, `utsens_parasitic_delay` and `utsens_tau_ps`. A pin whose fit misses a held-out fanout (3, 5 and 7) by more than 5% or 2 ps carries neither and is printed as a miss. `effort` prints that fit for one cell, with the lecture's g and p beside it for comparison only, read from the table installed with the package wherever the command is run (`--lecture FILE` reads another). It exits 1 when a held-out fanout misses. `check-effort` runs the held-out fanouts of every input pin of a written library again and exits 1 when a written g and p miss one, when a pin carries neither without a `release1:liberty_effort:CELL/PIN` row in `signoff/pending`, or when such a row names a pin that carries them. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme.
+`python -m utsens` runs the same command line, and `utsens COMMAND --help` gives each option with its default. Every command checks its input files first and refuses one that is missing, not a file, unreadable, not UTF-8 text or empty, with one line that names it and exit 2, before any run. An unknown corner (the choices come from the corner table), a worker count below 1, a cell listed twice and an output that cannot be written are refused the same way. `discover` exits 1 when the derived function, arc set or senses differ from the kit Liberty. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. `liberty` also fits each input pin's logical effort g and parasitic delay p in the lecture's test chain and writes them, with the reference inverter's tau, through `define` as `utsens_logical_effort`, `utsens_parasitic_delay` and `utsens_tau_ps`. A pin whose fit misses a held-out fanout (3, 5 and 7) by more than 5% or 2 ps carries neither and is printed as a miss. `effort` prints that fit for one cell, with the lecture's g and p beside it for comparison only, read from the table installed with the package wherever the command is run (`--lecture FILE` reads another). It exits 1 when a held-out fanout misses. `check-effort` runs the held-out fanouts of every input pin of a written library again and exits 1 when a written g and p miss one, when a pin carries neither without a `release1:liberty_effort:CELL/PIN` row in `signoff/pending`, or when such a row names a pin that carries them. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme. `check-sdf` writes the SPEF of a mapped design and has OpenSTA write its SDF, reads both back in a fresh OpenSTA, and exits 1 when a vector path moves by more than 1 ps or a `COND` is no `sdf_cond` of the library. Any warning of OpenSTA stops it. The comparison of whole timed paths with ngspice is not built yet (`release1:paths` in `signoff/pending`).
 
 The method and the run budget are in `doc/method.md`, and the design review in `doc/design_review.rst`.
 
@@ -60,5 +62,6 @@ The package `src/utsens/` holds one subpackage for each step of the method. Each
 | `spice/` | `ngspice.py`, `pool.py`, `cache.py`, `measure.py` | libngspice binding, worker pool, deck-hash cache, measure parsing |
 | `liberty/` | `reader.py`, `header.py`, `writer.py`, `check.py` | Liberty reading, the header and table names, writing, the default-arc check and the written effort attributes |
 | `reports/` | `errors.py`, `error_report.py`, `provenance.py`, `pending.py` | error per arc class, the `report` command, the commit a report names, the pending list |
+| `paths/` | `verilog.py`, `vectors.py`, `wires.py`, `sta.py`, `annotation.py` | the mapped netlist, its vectors, the wire model and SPEF, OpenSTA runs and their reports, the `check-sdf` command |
 
 The deck templates stay in `src/utsens/decks/`. The lecture's tables of g and p are package data, `src/utsens/characterize/lecture_effort.tsv`, and the same text is the test fixture `tests/fixtures/lecture_effort.tsv`. `tests/fixtures/lecture_tables.py` writes both from the lecture text outside the repository, CI does not run that command, and a test requires the two files to be equal byte for byte. `liberty/` imports nothing from the rest of the package, so a header error is a `LibertyError` that `kit.py` reports as a `KitError`. `tests/test_layout.py` holds these rules.

@@ -157,6 +157,26 @@ The report names the command, the commit, the kit's Liberty revision, the ngspic
 
 `synth/map.ys` maps `tests/cases/adder_mux.v`, a 4-bit adder with a multiplexed output, onto the written library with `abc -liberty`. The script fails unless every cell of the mapped netlist is a cell of the written library and the netlist holds at least one inverter, one `nand2`, one `nor2` or `o21ai`, and one `xnor2`. `sg13g2_nand2_1` and `sg13g2_nor2_1` are in the library for this, as ABC cannot map onto the seven cells of the specification alone.
 
+## SDF and SPEF
+
+`utsens check-sdf LIB NETLIST` (`paths/annotation.py`, `make sdf`) writes the parasitics of the mapped design as SPEF and has OpenSTA write SDF from the written library. The wire model is a star: 200 ohms from the driver to each load pin and 1 fF at each load pin (`paths/wires.py`). A fresh OpenSTA reads each SDF back. Every OpenSTA run fails on any warning or error, so each file is read with none.
+
+The paths that the SDF must keep are vectors of the mapped design. A vector is one primary input rising or falling with every other input held, and it counts when at least one output toggles (`paths/vectors.py`, from the cells' logic derived from the kit netlist). `tests/cases/adder_mux.v` has 10 inputs and 10,078 such vectors, so a fixed sample of 256 with seed 1 is timed, with the same share for every input and edge. `sta/paths.tcl` holds the side inputs with `set_case_analysis` and `sta_cond_default_arcs_enabled` at 0, so each stage takes the `when` arc of its side inputs, and reports the longest path from the input's edge to each toggling output. The input transition (100 ps) and the output load (5 fF) are in `sta/paths.sdc`. Each vector path must keep its delay within 1 ps when the SDF is read back, without and with the SPEF, and every `COND` of the SDF must be an `sdf_cond` of the library.
+
+OpenSTA 3.1.0 writes each default arc as a plain `IOPATH` after its `COND` twins, and reads a plain `IOPATH` back onto every arc of the pin pair, the `when` arcs too. Read back as written, the vector paths of `adder_mux` moved by up to 48 ps (the carry path to `y[2]` from 381.3 to 429.1 ps). The check therefore writes those default entries as `CONDELSE` before it reads the file back, and then no vector path moves by more than 0.05 ps without wires and 0.48 ps with them (`make sdf` in the work tree at 35204bf with this check). The longest default-arc paths still move by up to 12.8 ps, because OpenSTA writes no edge into an `IOPATH` of a non-unate arc. That figure is reported and has no bound.
+
+## Timed paths
+
+The specification's last accuracy gate, each whole timed path within 10% of a direct transistor-level run, is not in the product. It was built and run in the work tree at 35204bf (uncommitted code). The design that `synth/map.ys` maps was flattened to the kit's subcircuits, and the sampled vectors ran through the worker pool, with and without the wire model of the SPEF as the same resistors and capacitors. The table below gives what that comparison found, in order of the fixes tried. Every path was pessimistic in OpenSTA where it missed.
+
+| run (128 vectors, 382 paths, unless named) | over 10% | worst |
+|---|---|---|
+| 256 vectors, 768 paths, the held inputs as in `sta/paths.sdc` | 17 | +14.7%, `sel` rising to `y[4]` |
+| held inputs with no transition | 9 | +12.1% |
+| cell inputs that case analysis holds disabled with `set_disable_timing` | 3 | +12.1%, `sel` rising to `y[4]`; +10.7%, `b[2]` rising to `y[2]` |
+
+The median error of the last run was +1.56% without wires and +0.96% with them. The three misses come from two behaviours of OpenSTA, rows T1 and T2 of `doc/design_review.rst`, and not from the tables, which agree with single-cell ngspice runs at the same points. 512 path runs of `adder_mux` (about 270 devices, 1,000 time steps) took 2,736 s of CPU on 8 workers, 5.3 s a run, so the comparison needs its own budget in CI.
+
 ## Results
 
 The figures are from `.ci/run` on a clean clone at e3fbf46 with `JOBS=2`. There the library took 10,042 runs, 1,680 s of CPU and 885 s of wall time, and the whole of `.ci/run` took 17 minutes. `build/report/errors_tt.md` of that run holds every class.
