@@ -2,6 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 UTSENS := $(VENV)/bin/utsens
 JOBS ?= $(shell nproc)
+CORNERS ?= tt ff ss
 CORNER := tt
 LIB := build/lib/utsens_$(CORNER).lib
 SAMPLE := build/lib/utsens_sample_$(CORNER).lib
@@ -12,13 +13,23 @@ SIGNOFF_CELLS := $(shell $(PYTHON) -c "import re, tomllib; \
     absent = re.findall(r'^utsens:liberty:(\S+)/tt/present\s', open('signoff/pending').read(), re.M); \
     print(*[cell for cell in tomllib.load(open('signoff/utsens.limits.toml', 'rb'))['library']['cells'] \
             if cell not in absent])")
+# the corner sample, from its locked limits, less the cells that signoff/pending lists as absent at a corner
+SAMPLE_CORNERS := $(shell $(PYTHON) -c "import tomllib; \
+    print(*[corner['name'] for corner in tomllib.load(open('signoff/utsens_corners.limits.toml', 'rb'))['corner']])")
+CORNER_CELLS := $(shell $(PYTHON) -c "import re, tomllib; \
+    absent = re.findall(r'^utsens_corners:liberty:(\S+)/\w+/present\s', open('signoff/pending').read(), re.M); \
+    print(*[cell for cell in tomllib.load(open('signoff/utsens_corners.limits.toml', 'rb'))['library']['cells'] \
+            if cell not in absent])")
 
+empty :=
+space := $(empty) $(empty)
+comma := ,
 export PDK_ROOT ?= /opt/pdk
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-.PHONY: install lib sample update-sample test discover effort check-default rank map sdf signoff report pending check \
-    bench clean \
+.PHONY: install lib corner-sample sample update-sample test discover effort check-default rank rank-corners map sdf \
+    signoff report pending check bench clean \
     fault-lib fault-default fault-rank
 
 install: $(UTSENS)
@@ -29,9 +40,22 @@ $(UTSENS): pyproject.toml
 	touch $@
 
 # MAIN JOB
+# One library a corner; each run prints its points, CPU and wall time
 lib: $(UTSENS)
-	$(UTSENS) liberty --cells cells.txt -o $(LIB) --corner $(CORNER) -j $(JOBS) \
-	    --report build/report/liberty_$(CORNER).txt --probes $(PROBES)
+	for corner in $(CORNERS); do \
+	    $(UTSENS) liberty --cells cells.txt -o build/lib/utsens_$$corner.lib --corner $$corner -j $(JOBS) \
+	        --report build/report/liberty_$$corner.txt --probes build/report/probes_$$corner.csv || exit 1; done
+
+# The locked sample of cells at the fast and slow corners, which CI builds in place of their whole libraries
+corner-sample: $(UTSENS)
+	test -n "$(CORNER_CELLS)" || { echo "no cells from signoff/utsens_corners.limits.toml less the present rows of signoff/pending" >&2; exit 1; }
+	mkdir -p build
+	printf '%s\n' $(CORNER_CELLS) > build/corner_cells.txt
+	for corner in $(SAMPLE_CORNERS); do \
+	    $(UTSENS) liberty --cells build/corner_cells.txt -o build/lib/utsens_$$corner.lib --corner $$corner -j $(JOBS) \
+	        --report build/report/liberty_$$corner.txt --probes build/report/probes_$$corner.csv || exit 1; \
+	    $(UTSENS) check-effort build/lib/utsens_$$corner.lib --corner $$corner -j $(JOBS) \
+	        | tee build/report/effort_$$corner.txt; done
 
 # The committed sample liberty/utsens_sample_tt.lib is a copy of this file (make update-sample).
 # After make lib every point comes from the cache.
@@ -61,12 +85,17 @@ effort: $(UTSENS)
 	    $(UTSENS) effort $$cell --corner $(CORNER) -j $(JOBS) || exit 1; done | tee build/report/effort_cells_$(CORNER).txt
 
 check-default: $(UTSENS)
-	$(UTSENS) check-default $(LIB)
+	for corner in $(CORNER) $(SAMPLE_CORNERS); do $(UTSENS) check-default build/lib/utsens_$$corner.lib || exit 1; done
 
 # The sweep's points are the reference points of make lib, so after it they come from the cache.
 rank: $(UTSENS)
 	$(UTSENS) rank --cells cells.txt --exhaustive --corner $(CORNER) -j $(JOBS) \
 	    --report build/report/rank_$(CORNER).md | tee build/report/rank_$(CORNER).txt
+
+# The slowest and fastest vector of every arc at each corner's reference point, held to the sweep
+rank-corners: $(UTSENS)
+	$(UTSENS) rank --cells cells.txt --exhaustive --corners $(subst $(space),$(comma),$(strip $(CORNERS))) -j $(JOBS) \
+	    --report build/report/rank_corners.md | tee build/report/rank_corners.txt
 
 # synth/map.ys reads build/lib/utsens_tt.lib, the typical corner
 map:
@@ -82,9 +111,12 @@ sdf: $(UTSENS)
 
 signoff:
 	signoff run signoff/utsens.toml
+	signoff run signoff/utsens_corners.toml
 
 report: $(UTSENS)
 	$(UTSENS) report --signoff build/signoff/utsens --probes $(PROBES) --corner $(CORNER) -o build/report
+	for corner in $(SAMPLE_CORNERS); do $(UTSENS) report --signoff build/signoff/utsens_corners \
+	    --probes build/report/probes_$$corner.csv --corner $$corner -o build/report || exit 1; done
 
 pending: $(UTSENS)
 	$(UTSENS) pending signoff/pending
@@ -92,12 +124,14 @@ pending: $(UTSENS)
 check: test
 	mkdir -p build
 	$(MAKE) discover
-	$(MAKE) lib
+	$(MAKE) lib CORNERS=$(CORNER)
+	$(MAKE) corner-sample
 	$(MAKE) effort
 	$(MAKE) sample
 	$(MAKE) check-default
 	$(MAKE) fault-lib
 	$(MAKE) rank
+	$(MAKE) rank-corners
 	$(MAKE) map
 	$(MAKE) sdf
 	$(MAKE) signoff

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, and rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, and rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,28 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - None yet, because the comparison is not in the product. A smaller sample, or a step count chosen for the 10% bound of a whole path, is to be measured with it.
      - the trial in ``doc/method.md`` (Timed paths)
+   * - N1
+     - ``sg13g2_ebufn_2`` disable at 18.6 ps slew: the held-output delay is 39.2 ps (0 to Z) and 25.5 ps (1 to Z). With a 10 kOhm pull and 1 fF, Z moves 12 mV at 26.3 ps and 5.6 ps, so a check of "no earlier than the delay" fails correct tables and at 600 fF passes the swapped pair.
+     - high
+     - Open until the three-state cells are built. The second simulation is a separately written deck of the same held-output method at one point per edge, two-sided within 5% or 2 ps, and the structure fixes the edge order (1 to Z faster than 0 to Z on both cells).
+     - ``release2:tristate`` in ``signoff/pending``
+   * - N2
+     - ``sg13g2_dfrbp_1`` setup at 2.5074 ns slews: at 250 ps and 100 ps offset Q stays low and the CLK to Q measure fails, which fails ``make lib`` by the measurement rule. Removal has no output edge when it passes.
+     - high
+     - Open until the constraints are built. A bisection step reads the stored value with ``find ... at=``, a step that did not store is an expected and cached outcome, CLK to Q is timed only where the value was stored, and removal passes when Q stays within 10% of the reset rail.
+     - ``release2:sequential`` in ``signoff/pending``
+   * - N3
+     - A bracket of about 45 ps around a neighbour's value misses every point along the constrained slew of ``sg13g2_dfrbp_1``, where the kit's values change by 120 to 160 ps, and the search settles on an end 75 to 115 ps off.
+     - high
+     - Open until the constraints are built. Both ends run first and the bracket doubles until they differ, within 16 runs, or the point fails. The bracket is centred on an extrapolation of the neighbour.
+     - ``release2:sequential`` in ``signoff/pending``
+   * - N4
+     - Kit setup and hold values of 1.6 ps, -2.7 ps and -169 ps on ``sg13g2_dfrbp_1``: 30% short moves a value at 1 ps resolution by under 1 ps, or to the safer side of a negative value, so a correct value need not be disturbed there.
+     - medium
+     - Open until the constraints are built. The resolution is 1% and at least 0.1 ps, each point gets one cached run at signoff's short offset, the report lists the points not disturbed, and an item no correct value can meet stands in ``signoff/pending`` with its measured case.
+     - ``release2:sequential`` in ``signoff/pending``
+   * - N5
+     - ``sg13g2_ebufn_2`` Z with the driver off: charge over swing gives 4.48 fF (A low) and 5.72 and 5.25 fF (A high), while AC capacitance at 0, 0.6 and 1.2 V gives 2.39 to 7.26 fF, so an AC check within 10% fails a correct figure.
+     - medium
+     - Open until the three-state cells are built. The second measurement is a constant current charging Z rail to rail, and each edge is written as the largest over the states of A (row C5 of the pin-capacitance review).
+     - ``release2:tristate`` in ``signoff/pending``

@@ -118,7 +118,7 @@ def _arc_key(text):
 
 
 def rank(args):
-    from .rank.cells import rank_cells
+    from .rank.cells import corner_names, rank_cells, rank_corners
 
     if args.cells and args.cell:
         raise UsageError("give a cell or --cells, not both")
@@ -130,14 +130,14 @@ def rank(args):
         raise UsageError("--cells ranks every arc of each cell and needs --exhaustive")
     if args.report and not args.exhaustive:
         raise UsageError("--report writes the sweep and needs --exhaustive")
-    place = unwritable(args.report) if args.report else None
-    if place:
-        raise UsageError(place)
+    if args.report and unwritable(args.report):
+        raise UsageError(unwritable(args.report))
     cells = read_cells(args.cells) if args.cells else [args.cell]
     wanted = _arc_key(args.arc) if args.arc else None
 
-    problems = rank_cells(cells, wanted, args.corner, *runs(args), args.mode, args.exhaustive, args.report,
-                          command_line(args), show=print)
+    step, corners = (rank_corners, corner_names(args.corners)) if args.corners else (rank_cells, args.corner)
+    problems = step(cells, wanted, corners, *runs(args), args.mode, args.exhaustive, args.report, command_line(args),
+                    show=print)
     if not args.exhaustive:
         return 0
     for problem in problems:
@@ -248,8 +248,8 @@ def _corner(command):
                          help="process corner from the kit's corner table (default: tt)")
 
 
-def _run_options(command):
-    _corner(command)
+def _run_options(command, corner=None):
+    _corner(corner or command)
     command.add_argument("-j", "--jobs", type=_workers, default=os.cpu_count() or 1, metavar="N",
                          help="ngspice workers, one thread a run (default: every core)")
     command.add_argument("--cache", default="build/cache", metavar="DIR",
@@ -321,7 +321,10 @@ def build_parser():
                          help="Elmore network: lecture (on devices of the conducting polarity) or switching "
                               "(also the opposing network's on devices off its rail) (default: switching)")
     command.add_argument("--report", metavar="FILE", help="Markdown report of the sweep, with --exhaustive")
-    _run_options(command)
+    corners = command.add_mutually_exclusive_group()
+    corners.add_argument("--corners", metavar="C,C,...", help="rank at two or more corners instead of --corner and "
+                                                              "mark the picks that differ (default: one --corner)")
+    _run_options(command, corners)
     command.set_defaults(handler=rank)
 
     command = commands.add_parser("check-sdf", help="write SPEF and SDF of a mapped design and hold what "

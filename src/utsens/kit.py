@@ -26,7 +26,11 @@ class Corner:
     liberty_stem: str
 
 
-CORNERS = {"tt": Corner("tt", "mos_tt", 1.2, 25.0, "sg13g2_stdcell_typ_1p20V_25C")}
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.2, 25.0, "sg13g2_stdcell_typ_1p20V_25C"),
+    "ff": Corner("ff", "mos_ff", 1.32, -40.0, "sg13g2_stdcell_fast_1p32V_m40C"),
+    "ss": Corner("ss", "mos_ss", 1.08, 125.0, "sg13g2_stdcell_slow_1p08V_125C"),
+}
 
 
 # KIT FILES

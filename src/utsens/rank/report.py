@@ -1,5 +1,7 @@
 from ..characterize.timing import input_edge
-from .confirm import compare, discordant, spread
+from .confirm import RankError, compare, discordant, spread
+
+PICKS = ("slowest", "fastest")
 
 
 def _ps(seconds):
@@ -19,18 +21,27 @@ def calibration_line(calibration):
     return f"calibration {calibration.corner}: " + "; ".join(parts)
 
 
+def _arc_title(ranked):
+    arc = ranked.arc
+    count = len(arc.vectors)
+    return f"{ranked.cell} {arc.input} -> {arc.output} {arc.sense}, {count} vector{'s' if count != 1 else ''}"
+
+
+def _edge_title(arc, edge):
+    # a non-unate arc's input edge follows each vector's sense
+    moving = {input_edge(vector, edge) for vector in arc.vectors}
+    return (f"  {arc.output} {edge}, {arc.input} "
+            + (moving.pop() if len(moving) == 1 else "rise or fall by each vector's sense"))
+
+
 def arc_lines(ranked, delays=None):
     """The printed rank of one arc, and the problems against the sweep when one was run."""
     arc = ranked.arc
-    count = len(arc.vectors)
-    lines = [f"{ranked.cell} {arc.input} -> {arc.output} {arc.sense}, {count} vector{'s' if count != 1 else ''}, "
-             f"at {ranked.slew * 1e12:.1f} ps and {ranked.load * 1e15:.2f} fF, Elmore in {ranked.mode} mode"]
+    lines = [f"{_arc_title(ranked)}, at {ranked.slew * 1e12:.1f} ps and {ranked.load * 1e15:.2f} fF, "
+             f"Elmore in {ranked.mode} mode"]
     problems = []
     for edge, result in ranked.edges.items():
-        # a non-unate arc's input edge follows each vector's sense
-        moving = {input_edge(vector, edge) for vector in arc.vectors}
-        lines.append(f"  {arc.output} {edge}, {arc.input} "
-                     + (moving.pop() if len(moving) == 1 else "rise or fall by each vector's sense"))
+        lines.append(_edge_title(arc, edge))
         header = f"    {'vector':<24} {'Elmore ps':>10} {'ngspice ps':>11}"
         if delays is not None:
             header += f" {'sweep ps':>9}"
@@ -133,5 +144,201 @@ def sweep_report(rows, calibration, command, run_lines, bound):
         "not planted there.",
         "",
         *([f"- {line}" for line in unusable] or ["None."]),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# CORNERS
+
+def _key(ranked, edge):
+    return ranked.cell, f"{ranked.arc.input}->{ranked.arc.output}", edge
+
+
+def _picks(rows):
+    """{corner: {(cell, arc, edge): (slowest, fastest)}} of rows, each {corner: (ranked, delays)}."""
+    picks = {}
+    for results in rows:
+        for name, (ranked, _) in results.items():
+            for edge, result in ranked.edges.items():
+                picks.setdefault(name, {})[_key(ranked, edge)] = (result.slowest, result.fastest)
+    return picks
+
+
+def corner_differences(picks):
+    """The keys whose slowest or fastest vector is not the same at every corner, each with the
+    words of the picks that differ. picks is {corner: {(cell, arc, edge): (slowest, fastest)}}.
+    A key that some corner lacks is an error, never a match."""
+    keys = dict.fromkeys(key for found in picks.values() for key in found)
+    differences = {}
+    for key in keys:
+        missing = [name for name, found in picks.items() if key not in found]
+        if missing:
+            raise RankError(f"{' '.join(key)}: no result at {', '.join(missing)}")
+        words = tuple(word for place, word in enumerate(PICKS)
+                      if len({found[key][place] for found in picks.values()}) > 1)
+        if words:
+            differences[key] = words
+    return differences
+
+
+def _delay_at(ranked, delays, edge, index):
+    # the sweep holds every vector, the rank only its candidates
+    if delays is not None:
+        return delays[edge][index]
+    return ranked.edges[edge].entry(index).delay
+
+
+def _pick(result, word):
+    return result.slowest if word == "slowest" else result.fastest
+
+
+def _picked(results, edge, word):
+    """{vector index: corners that pick it} for one pick of one edge."""
+    picked = {}
+    for name, (ranked, _) in results.items():
+        picked.setdefault(_pick(ranked.edges[edge], word), []).append(name)
+    return picked
+
+
+def _by_key(rows):
+    found = {}
+    for results in rows:
+        ranked = next(iter(results.values()))[0]
+        for edge in ranked.edges:
+            found[_key(ranked, edge)] = results
+    return found
+
+
+def corner_lines(results):
+    """The picks of one arc at each corner, {corner: (ranked, delays)}, marked where they differ
+    between corners, and the problems against the sweep when one was run."""
+    first = next(iter(results.values()))[0]
+    arc = first.arc
+    swept = all(delays is not None for _, delays in results.values())
+    differences = corner_differences(_picks([results]))
+    lines = [f"{_arc_title(first)}, Elmore in {first.mode} mode"]
+    problems = []
+    for edge in first.edges:
+        lines.append(_edge_title(arc, edge))
+        header = (f"    {'corner':<6} {'slew ps':>8} {'load fF':>8}  {'slowest':<24} {'ps':>8}  "
+                  f"{'fastest':<24} {'ps':>8}")
+        lines.append(header + ("  sweep" if swept else ""))
+        for name, (ranked, delays) in results.items():
+            result = ranked.edges[edge]
+            slowest, fastest = result.entry(result.slowest), result.entry(result.fastest)
+            row = (f"    {name:<6} {ranked.slew * 1e12:>8.1f} {ranked.load * 1e15:>8.2f}  "
+                   f"{_when(arc, slowest.index):<24} {_ps(slowest.delay):>8}  "
+                   f"{_when(arc, fastest.index):<24} {_ps(fastest.delay):>8}")
+            if swept:
+                found = compare(result, delays[edge])
+                row += "  " + ("DIFFERS" if found else "agrees")
+                problems += [f"{name} {ranked.cell} {arc.input}->{arc.output} {problem}" for problem in found]
+            lines.append(row)
+
+        # vectors picked at some corner, with their delay at each
+        for word in differences.get(_key(first, edge), ()):
+            lines.append(f"    {word} differs between corners")
+            lines.append(f"      {'vector':<24}" + "".join(f" {name + ' ps':>9}" for name in results))
+            for index, names in _picked(results, edge, word).items():
+                columns = "".join(f" {_ps(_delay_at(ranked, delays, edge, index)):>9}"
+                                  for ranked, delays in results.values())
+                lines.append(f"      {_when(arc, index):<24}{columns}  {word} at {', '.join(names)}")
+    return lines, problems
+
+
+def difference_lines(rows):
+    """A count of the arc edges whose picks differ between corners, then a line for each such
+    pick with the vector and its delay at every corner."""
+    differences = corner_differences(_picks(rows))
+    by_key = _by_key(rows)
+    corners = list(rows[0]) if rows else []
+    lines = [f"corners {', '.join(corners)}: picks differ on {len(differences)} of {len(by_key)} arc edges"]
+    for key, words in differences.items():
+        for word in words:
+            picks = []
+            for name, (ranked, _) in by_key[key].items():
+                result = ranked.edges[key[2]]
+                entry = result.entry(_pick(result, word))
+                picks.append(f"{name} {_when(ranked.arc, entry.index)} {_ps(entry.delay)} ps")
+            lines.append(f"  {' '.join(key)} {word}: " + ", ".join(picks))
+    return lines
+
+
+def corner_report(rows, calibrations, command, run_lines):
+    corners = list(calibrations)
+    lines = [
+        "# Rank across corners",
+        "",
+        "| run | |",
+        "|---|---|",
+        f"| command | `{command}` |",
+        *[f"| {key} | {value} |" for key, value in run_lines],
+        *[f"| calibration {name} | {calibration_line(calibration)} |" for name, calibration in calibrations.items()],
+        "",
+        "We rank every arc at each corner as a single-corner rank does, at the corner's reference point (the "
+        "middle entry of the slew index and of the load index with its added loads, read from the corner's "
+        "kit Liberty) and with the corner's Elmore calibration. The sweep runs every vector at every corner. "
+        "A pick that is not the sweep's extreme at its corner is marked (not the sweep's), and the picks "
+        "differ between corners when any corner confirms another vector than the rest. Delays are ngspice "
+        "delays in ps.",
+        "",
+        "| cell | arc | edge | " + " | ".join(f"{name} {word}" for name in corners for word in PICKS)
+        + " | between corners |",
+        "|---|---|---|" + "---|" * (2 * len(corners)) + "---|",
+    ]
+    differences = corner_differences(_picks(rows))
+    differ = []
+    for results in rows:
+        first = next(iter(results.values()))[0]
+        arc = first.arc
+        for edge in first.edges:
+            columns = []
+            for name, (ranked, delays) in results.items():
+                result = ranked.edges[edge]
+                problems = compare(result, delays[edge])
+                differ += [f"{name} {ranked.cell} {arc.input}->{arc.output} {problem}" for problem in problems]
+                for word in PICKS:
+                    entry = result.entry(_pick(result, word))
+                    missed = any(problem.startswith(f"{edge} {word}") for problem in problems)
+                    mark = " (not the sweep's)" if missed else ""
+                    columns.append(f"{_when(arc, entry.index)} {_ps(entry.delay)}{mark}")
+            words = differences.get(_key(first, edge), ())
+            between = "same"
+            if words:
+                between = " and ".join(words) + (" differ" if len(words) > 1 else " differs")
+            lines.append(f"| {first.cell} | {arc.input}->{arc.output} | {edge} | " + " | ".join(columns)
+                         + f" | {between} |")
+
+    # vectors picked at some corner, with their sweep delay at each
+    by_key = _by_key(rows)
+    moved = []
+    for key, words in differences.items():
+        results = by_key[key]
+        arc = next(iter(results.values()))[0].arc
+        for word in words:
+            for index, names in _picked(results, key[2], word).items():
+                columns = " | ".join(_ps(sweep[key[2]][index]) for _, sweep in results.values())
+                moved.append(f"| {' | '.join(key)} | {word} | {_when(arc, index)} | {columns} | "
+                             f"{', '.join(names)} |")
+    lines += [
+        "",
+        "## Picks that differ between corners",
+        "",
+    ]
+    if moved:
+        lines += [
+            "Each vector that some corner picks is given with its sweep delay (ps) at every corner.",
+            "",
+            "| cell | arc | edge | pick | vector | " + " | ".join(corners) + " | picked at |",
+            "|---|---|---|---|---|" + "---|" * len(corners) + "---|",
+            *moved,
+        ]
+    else:
+        lines.append("None.")
+    lines += [
+        "",
+        "## Picks that differ from the sweep",
+        "",
+        *([f"- {line}" for line in differ] or ["None."]),
     ]
     return "\n".join(lines) + "\n"

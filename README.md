@@ -8,8 +8,8 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 
 | command | what it does |
 |---|---|
-| `make lib` | characterises the nine cells of `cells.txt` at the typical corner and writes `build/lib/utsens_tt.lib` |
-| `make check` | the test command: pytest, `utsens discover` on the nine cells, `make lib`, the effort check and each cell's fit (`make effort`), the sample library, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep (`make rank`), the Yosys mapping, the SPEF and SDF read back in OpenSTA (`make sdf`), `signoff run signoff/utsens.toml`, the error report and the pending list |
+| `make lib` | characterises the nine cells of `cells.txt` at every corner of `CORNERS` (default `tt ff ss`) and writes `build/lib/utsens_CORNER.lib`, printing the points, CPU and wall time of each corner |
+| `make check` | the test command: pytest, `utsens discover` on the nine cells, `make lib` at the typical corner, the locked sample of cells at the fast and slow corners (`make corner-sample`), the effort check and each cell's fit (`make effort`), the sample library, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep at the typical corner (`make rank`) and at every corner (`make rank-corners`), the Yosys mapping, the SPEF and SDF read back in OpenSTA (`make sdf`), `signoff run` on `signoff/utsens.toml` and `signoff/utsens_corners.toml`, the error reports and the pending list |
 
 `JOBS=N` sets the number of ngspice workers (default: every core). `.ci/run` installs what it uses and runs `make check` with an empty HOME.
 
@@ -39,6 +39,7 @@ utsens effort sg13g2_mux2_1 --ref sg13g2_inv_1 --fanout 1,2,4,6,8
 utsens check-effort build/lib/utsens_tt.lib
 utsens rank sg13g2_nand4_1 --arc B:Y
 utsens rank --cells cells.txt --exhaustive --report build/report/rank_tt.md
+utsens rank --cells cells.txt --exhaustive --corners tt,ff,ss --report build/report/rank_corners.md
 utsens replay HASH              # a cached deck rerun in batch ngspice
 utsens check-default build/lib/utsens_tt.lib
 utsens check-sdf build/lib/utsens_tt.lib build/synth/adder_mux.v
