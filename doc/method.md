@@ -143,6 +143,37 @@ Effort adds 184 chain runs to `make lib` on the nine cells, 23 pins at eight fan
 
 Earlier figures for the three cells: with `-j 8` at c9415ca they took 967 s of CPU and 144 s of wall time, and in `.ci/run` on a clean clone at 130f71f with `JOBS=2` 783 s of CPU and 410 s of wall time. The flow of a502f42, run again on 8 workers for the bench, took 1,985 s of CPU and 288 s of wall time.
 
+## Corners
+
+A corner is a row of the corner table in `kit.py`: its models section, supply, temperature and the kit Liberty that supplies its header and its comparison tables.
+
+| corner | models | VDD (V) | temperature (C) | kit Liberty |
+|---|---|---|---|---|
+| tt | `mos_tt` | 1.20 | 25 | `sg13g2_stdcell_typ_1p20V_25C` |
+| ff | `mos_ff` | 1.32 | -40 | `sg13g2_stdcell_fast_1p32V_m40C` |
+| ss | `mos_ss` | 1.08 | 125 | `sg13g2_stdcell_slow_1p08V_125C` |
+
+Every step takes the corner, and each corner refines its own index from its own kit tables. The deck hash holds the models section, supply and temperature, so corners never share a run. `make lib` writes `build/lib/utsens_CORNER.lib` for every corner of `CORNERS`. CI builds the whole typical library and, at ff and ss, the locked sample of `signoff/utsens_corners.limits.toml` less the cells not built yet (today `sg13g2_inv_1` and `sg13g2_nand4_1`), and signs it off with `signoff/utsens_corners.toml`. A library does not depend on the worker count: the sample at ff and ss came out byte-identical on 8 and on 2 workers, apart from the command on its first line, and `tests/test_corners.py` builds `sg13g2_inv_1` at ss on one and on three workers.
+
+| corner | cells | points | 8 workers, CPU and wall | 2 workers, CPU and wall | kit median | worst item between points |
+|---|---|---|---|---|---|---|
+| tt | the nine | 10,226 | 1,544 s, 245 s | 1,774 s, 934 s | 3.10% | 0.61 of the bound, `sg13g2_nor2_1` B to Y rising slew under `!A`, -3.07% |
+| ff | the sample | 1,512 | 245 s, 41 s | 210 s, 109 s | 3.66% | 0.57 of the bound, `sg13g2_inv_1` falling slew, -2.87% |
+| ss | the sample | 1,357 | 279 s, 46 s | 193 s, 99 s | 2.78% | 0.50 of the bound, `sg13g2_nand4_1` A to Y rising delay under `B&C&D`, -2.48% |
+
+The 2-worker figures are from `JOBS=2 .ci/run` on a clean clone at a8cf64b (Python 3.13), which took 26 min 35 s in all. The 8-worker figures of tt are from `.ci/run` at d9c5216, and those of ff and ss from the same sample built again on 8 workers with an empty cache. The medians and the worst items are from signoff's reports of `.ci/run` at a8cf64b. `make rank-corners` added 296 runs there, the reference runs and sweeps at ff and ss with their calibrations.
+
+The four locked cells not built yet add, by the architecture's estimates, about 1,700 s of CPU for the flip-flop, 360 s for the latch and 450 s for the two three-state cells at tt, and about 600 s a corner for `sg13g2_ebufn_2` and `sg13g2_dlhq_1` at ff and ss (800 s a corner for the four sample cells, less the 200 s measured for the two built). That is about 3,700 s of CPU, 33 minutes on two workers, so the whole `.ci/run` projects to 59 minutes on two cores. That is under 60 minutes by one, so the first lever (the fast and slow corners start from the typical corner's refined index) is not built yet. Each of those cells must measure its own cost on two workers as it lands, and the levers of the architecture stay ready in their order.
+
+`utsens rank --corners tt,ff,ss --cells cells.txt --exhaustive` holds the picks to the sweep at every corner and marks the arcs whose slowest or fastest vector moves. In `.ci/run` at a8cf64b every pick agreed with the sweep, and two of the 46 arc edges moved, both on `sg13g2_xnor2_1` with the output falling, where the two vectors lie within 1.5 to 8% of each other:
+
+| arc | pick | tt | ff | ss |
+|---|---|---|---|---|
+| A to Y, Y falling | slowest | `B` 328.37 ps | `!B` 240.46 ps | `B` 494.35 ps |
+| A to Y, Y falling | fastest | `!B` 319.31 ps | `B` 229.14 ps | `!B` 458.67 ps |
+| B to Y, Y falling | slowest | `A` 315.71 ps | `!A` 233.91 ps | `A` 481.27 ps |
+| B to Y, Y falling | fastest | `!A` 311.09 ps | `A` 218.85 ps | `!A` 445.76 ps |
+
 ## Error report
 
 `utsens report` (`reports/errors.py`) reads signoff's report of the written library and writes `build/report/errors_tt.md`, with `kit_error_tt.png` and `ngspice_error_tt.png` beside it. An arc class is the arc's structure, the sense, the output edge and the quantity (delay or slew). The structure comes from the transistor netlist (`switch.arc_structure`): the most channel-connected components on a path from the arc's input to its output, where a path enters a component at a gate and leaves it at a channel node, and for a one-stage arc the most devices in series from the output to a rail. So `sg13g2_a221oi_1` C1 to Y is `one stage, 3-stack`, `sg13g2_mux2_1` A0 and A1 to X are `two stages` (the select stack, then the output inverter), and S to X is `three stages` (the inverter to `Sb` before them). Until issue 19 the class was the cell's structure, which filed all three mux arcs under three stages (design review row L4). A default arc takes the arc's sense, so the default of a non-unate arc is `non_unate`, and a `when` arc takes its vector's sense.
