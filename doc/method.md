@@ -206,7 +206,7 @@ The specification's last accuracy gate, each whole timed path within 10% of a di
 | held inputs with no transition | 9 | +12.1% |
 | cell inputs that case analysis holds disabled with `set_disable_timing` | 3 | +12.1%, `sel` rising to `y[4]`; +10.7%, `b[2]` rising to `y[2]` |
 
-The median error of the last run was +1.56% without wires and +0.96% with them. The three misses come from two behaviours of OpenSTA, rows T1 and T2 of `doc/design_review.rst`, and not from the tables, which agree with single-cell ngspice runs at the same points. 512 path runs of `adder_mux` (about 270 devices, 1,000 time steps) took 2,736 s of CPU on 8 workers, 5.3 s a run, so the comparison needs its own budget in CI.
+The median error of the last run was +1.56% without wires and +0.96% with them. The three misses come from two behaviours of OpenSTA, rows T1 and T2 of `doc/design_review.rst`, and not from the tables: the `sg13g2_o21ai_1` arc that OpenSTA takes on the worst path gives 60.9 ps in the library and in a single-cell ngspice run at the same point. 512 path runs of `adder_mux` (about 270 devices, 1,000 time steps) took 2,736 s of CPU on 8 workers, 5.3 s a run, so the comparison needs its own budget in CI.
 
 ## Results
 
