@@ -165,6 +165,8 @@ The 2-worker figures are from `JOBS=2 .ci/run` on a clean clone at a8cf64b (Pyth
 
 The four locked cells not built yet add, by the architecture's estimates, about 1,700 s of CPU for the flip-flop, 360 s for the latch and 450 s for the two three-state cells at tt, and about 600 s a corner for `sg13g2_ebufn_2` and `sg13g2_dlhq_1` at ff and ss (800 s a corner for the four sample cells, less the 200 s measured for the two built). That is about 3,700 s of CPU, 33 minutes on two workers, so the whole `.ci/run` projects to 59 minutes on two cores. That is under 60 minutes by one, so the first lever (the fast and slow corners start from the typical corner's refined index) is not built yet. Each of those cells must measure its own cost on two workers as it lands, and the levers of the architecture stay ready in their order.
 
+`make lib` at 9b472bc (8 workers, the cache of the sample) wrote the whole library at every corner and kept every arc: ff took 10,459 points, of which 8,865 were simulated, in 1,508 s of CPU and 242 s of wall time, and ss 9,830 points, 8,391 simulated, in 2,009 s and 319 s. A configuration of the nine cells at ff and ss, written for this run in the work tree and not committed, passed signoff's `liberty`, `logic`, `reference` and `arcs` checks on both libraries (1,118 of 1,118 arcs items, kit medians 3.47% at ff and 2.75% at ss). No committed configuration signs off the whole library at the three corners yet (`release2:release_config`).
+
 `utsens rank --corners tt,ff,ss --cells cells.txt --exhaustive` holds the picks to the sweep at every corner and marks the arcs whose slowest or fastest vector moves. In `.ci/run` at a8cf64b every pick agreed with the sweep, and two of the 46 arc edges moved, both on `sg13g2_xnor2_1` with the output falling, where the two vectors lie within 1.5 to 8% of each other:
 
 | arc | pick | tt | ff | ss |
