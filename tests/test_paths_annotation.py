@@ -43,6 +43,15 @@ def test_a_cond_that_matches_no_arc_fails(tmp_path, monkeypatch):
         check(tmp_path)
 
 
+def test_an_sdc_with_a_clock_is_refused_before_any_run(tmp_path):
+    sdc = tmp_path / "paths.sdc"
+    sdc.write_text((ROOT / "sta" / "paths.sdc").read_text() + "create_clock -period 1 [get_ports c]\n")
+    with pytest.raises(PathError, match="only set_input_transition and set_load"):
+        annotation.check_annotation(SAMPLE, CHAIN, sdc, ROOT / "sta" / "paths.tcl", tmp_path / "sta",
+                                    show=lambda line: None)
+    assert not (tmp_path / "sta").exists()
+
+
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(PathError):
         annotation.check_annotation(SAMPLE, tmp_path / "absent.v", ROOT / "sta" / "paths.sdc",
@@ -100,3 +109,22 @@ def test_a_path_timed_in_one_run_only_fails(written, read_back):
 
 def test_a_path_found_in_neither_run_passes():
     assert annotation.sdf_changes({("path", "0", "y"): None}, {("path", "0", "y"): None}, "wires") == ([], 0.0, 0.0)
+
+
+# PATHS THAT THE LOGIC TOGGLES
+
+VECTOR = ("0", "a[0]", "rise", {"a[1]": 1}, ["y", "z"])
+
+
+def test_every_toggling_output_with_a_path_passes():
+    reports = {("path", "0", "y"): timed(1e-10), ("path", "0", "z"): timed(2e-10)}
+    assert annotation.untimed(reports, [VECTOR], "no wires") == []
+
+
+@pytest.mark.parametrize("reports, says", [
+    ({("path", "0", "y"): timed(1e-10), ("path", "0", "z"): None}, "finds no path for a[0] rise to z"),
+    ({("path", "0", "y"): timed(1e-10)}, "printed no report for a[0] rise to z"),
+])
+def test_a_toggling_output_without_a_path_fails(reports, says):
+    problems = annotation.untimed(reports, [VECTOR], "wires")
+    assert len(problems) == 1 and says in problems[0]

@@ -39,6 +39,7 @@ def check_annotation(liberty, verilog, sdc, tcl, folder, count=SAMPLE, seed=SEED
     if absent:
         raise PathError(f"{verilog}: {', '.join(absent)} not in the kit SPICE netlist")
     logics = {cell: logic.analyse(subckts[cell]) for cell in cells}
+    slew, load = sta.sdc_values(sdc)
     every = toggling(design, logics)
     chosen = sample(every, count, seed)
     vectors = [(str(index), vector.input, vector.edge, dict(vector.side), [output for output, _ in vector.outputs])
@@ -49,7 +50,8 @@ def check_annotation(liberty, verilog, sdc, tcl, folder, count=SAMPLE, seed=SEED
     spef = write_spef(folder / "paths.spef", design, star)
     lines = [f"{spef}: {len(star)} nets, {sum(len(wire.loads) for wire in star)} loads, "
              f"{star[0].ohms:g} ohm and {star[0].farads * 1e15:g} fF to each load",
-             f"vectors: {len(chosen)} of {len(every)}, a fixed sample with seed {seed}"]
+             f"vectors: {len(chosen)} of {len(every)}, a fixed sample with seed {seed}, input transition "
+             f"{slew * 1e12:g} ps and output load {load * 1e15:g} fF from {sdc}"]
     problems = []
     for wiring in WIRINGS:
         stem = wiring.replace(" ", "_")
@@ -58,6 +60,7 @@ def check_annotation(liberty, verilog, sdc, tcl, folder, count=SAMPLE, seed=SEED
         written = sta.parse_reports(sta.run_sta(
             sta.job(**common, spef=spef if wiring == "wires" else None, write_sdf_to=sdf),
             folder / f"sta_{stem}", STA_TIMEOUT))
+        problems += untimed(written, vectors, wiring)
 
         # OpenSTA would read its own default IOPATHs back onto the when arcs too
         sdf.write_text(sta.condelse_defaults(sdf.read_text()))
@@ -75,6 +78,21 @@ def check_annotation(liberty, verilog, sdc, tcl, folder, count=SAMPLE, seed=SEED
     for line in lines:
         show(line)
     return AnnotationRun(problems, lines)
+
+
+def untimed(reports, vectors, wiring):
+    """Each toggling output of a vector that OpenSTA left without a path or without a report."""
+    problems = []
+    for identifier, toggled, edge, sides, outputs in vectors:
+        for output in outputs:
+            key = ("path", identifier, output)
+            if key not in reports:
+                problems.append(f"{wiring}: OpenSTA printed no report for {toggled} {edge} to {output} "
+                                f"(vector {identifier})")
+            elif reports[key] is None:
+                problems.append(f"{wiring}: OpenSTA finds no path for {toggled} {edge} to {output} under {sides}, "
+                                "which toggles the output")
+    return problems
 
 
 def sdf_changes(written, read_back, wiring):

@@ -196,7 +196,7 @@ The report names the command, the commit, the kit's Liberty revision, the ngspic
 
 The paths that the SDF must keep are vectors of the mapped design. A vector is one primary input rising or falling with every other input held, and it counts when at least one output toggles (`paths/vectors.py`, from the cells' logic derived from the kit netlist). `tests/cases/adder_mux.v` has 10 inputs and 10,078 such vectors, so a fixed sample of 256 with seed 1 is timed, with the same share for every input and edge. `sta/paths.tcl` holds the side inputs with `set_case_analysis` and `sta_cond_default_arcs_enabled` at 0, so each stage takes the `when` arc of its side inputs, and reports the longest path from the input's edge to each toggling output. The input transition (100 ps) and the output load (5 fF) are in `sta/paths.sdc`. Each vector path must keep its delay within 1 ps when the SDF is read back, without and with the SPEF, and every `COND` of the SDF must be an `sdf_cond` of the library.
 
-OpenSTA 3.1.0 writes each default arc as a plain `IOPATH` after its `COND` twins, and reads a plain `IOPATH` back onto every arc of the pin pair, the `when` arcs too. Read back as written, the vector paths of `adder_mux` moved by up to 48 ps (the carry path to `y[2]` from 381.3 to 429.1 ps). The check therefore writes those default entries as `CONDELSE` before it reads the file back, and then no vector path moves by more than 0.05 ps without wires and 0.48 ps with them (`make sdf` in the work tree at 35204bf with this check). The longest default-arc paths still move by up to 12.8 ps, because OpenSTA writes no edge into an `IOPATH` of a non-unate arc. That figure is reported and has no bound.
+OpenSTA 3.1.0 writes each default arc as a plain `IOPATH` after its `COND` twins, and reads a plain `IOPATH` back onto every arc of the pin pair, the `when` arcs too. Read back as written, the vector paths of `adder_mux` moved by up to 48 ps (the carry path to `y[2]` from 381.3 to 429.1 ps, in a run of `sta/paths.tcl` with 300 random vectors on the library of the clean clone at b99446f). The check therefore writes those default entries as `CONDELSE` before it reads the file back, and then no vector path moved by more than 0.050 ps without wires and 0.480 ps with them (`make sdf` in `.ci/run` on a clean clone at 578a041). The longest default-arc paths still move by up to 12.8 ps, because OpenSTA writes no edge into an `IOPATH` of a non-unate arc. That figure is reported and has no bound.
 
 ## Timed paths
 
