@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, and rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, row C5 from the review of pin capacitance, taken up with the three-state cells, and rows Z1 and Z2 from building those cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -255,8 +255,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - N1
      - ``sg13g2_ebufn_2`` disable at 18.6 ps slew: the held-output delay is 39.2 ps (0 to Z) and 25.5 ps (1 to Z). With a 10 kOhm pull and 1 fF, Z moves 12 mV at 26.3 ps and 5.6 ps, so a check of "no earlier than the delay" fails correct tables and at 600 fF passes the swapped pair.
      - high
-     - Open until the three-state cells are built. The second simulation is a separately written deck of the same held-output method at one point per edge, two-sided within 5% or 2 ps, and the structure fixes the edge order (1 to Z faster than 0 to Z on both cells).
-     - ``release2:tristate`` in ``signoff/pending``
+     - Fixed. The disable is timed by the held output's current, never by a pull. The second simulation (``tests/three_state_reference.py`` and its batch decks) agrees at 18.6 ps on each edge of both cells within 0.24%, the swapped edges fail the same comparison, and the product's 1 to Z is faster than its 0 to Z on both cells (``doc/method.md``, Three-state cells).
+     - ``tests/test_three_state.py``: the disable against the second simulation, the swapped edges, the edge order, and a synthetic current just inside and just past 10%, one that never falls and one that draws nothing
    * - N2
      - ``sg13g2_dfrbp_1`` setup at 2.5074 ns slews: at 250 ps and 100 ps offset Q stays low and the CLK to Q measure fails, which fails ``make lib`` by the measurement rule. Removal has no output edge when it passes.
      - high
@@ -275,5 +275,20 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - N5
      - ``sg13g2_ebufn_2`` Z with the driver off: charge over swing gives 4.48 fF (A low) and 5.72 and 5.25 fF (A high), while AC capacitance at 0, 0.6 and 1.2 V gives 2.39 to 7.26 fF, so an AC check within 10% fails a correct figure.
      - medium
-     - Open until the three-state cells are built. The second measurement is a constant current charging Z rail to rail, and each edge is written as the largest over the states of A (row C5 of the pin-capacitance review).
-     - ``release2:tristate`` in ``signoff/pending``
+     - Fixed. The second measurement is a constant current of 10 uA charging or discharging Z rail to rail, and each edge is written as the largest over the states of A (row C5). The product measures 4.46 and 5.72 fF rising and 4.86 and 5.22 fF falling on ``sg13g2_ebufn_2``.
+     - ``tests/test_three_state.py``: each edge against the constant current, and the figure taken with the driver on, which differs by more than 10%
+   * - C5
+     - From the pin-capacitance review: a single largest Z figure checked within 10% passes a swapped edge (rise and fall 9.6% apart at the largest state), a charging current tests only the rise, the charge grows 5% with the run's length, and at 100 uA a correct figure reads 10.5% low.
+     - medium
+     - Fixed in part. Z rise and fall are written separately, each the largest over A, over a fixed window (the ramp and 1 ns after it), and each edge is compared with a 10 uA constant current that charges for the rise and discharges for the fall. The rise agrees within 0.7% on both cells. The fall is 4.19% (``sg13g2_ebufn_2``) and 4.13% (``sg13g2_einvn_2``) above the constant current, past the 4% bound: a listed miss, and ``release2:tristate_fall_capacitance`` in ``signoff/pending``. The review's own decks, which found 0.4% to 3.5%, are not in the project.
+     - ``tests/test_three_state.py``: each edge, with the fall an expected failure that names its figures, and the swapped edges, which must fail
+   * - Z1
+     - Found while building the three-state cells: the disable's window was sized by its load like a combinational run's, so at 0.6 pF its maximum step was 18 ps, and the 1 to Z delay moved by up to 1.6 ps from one load to another at one slew, which the refinement took for a bend in load.
+     - medium
+     - Fixed. The held output's current does not wait on its load, so the disable window leaves the load out, and the disable tables came out flat in load as the method expects.
+     - ``tests/test_three_state.py`` (the disable window does not grow with the load)
+   * - Z2
+     - Found while building the three-state cells: OpenSTA 3.1.0 warns on a ``three_state_disable`` group with no ``rise_transition`` or ``fall_transition``.
+     - low
+     - Fixed. The disable group carries transition tables of zeros, because a disabled output gives its fanout no edge (``doc/method.md``, Three-state cells), and signoff's liberty check reads the library with no warning.
+     - signoff ``liberty`` in ``make check``

@@ -495,7 +495,7 @@ def hand_logic(inputs, function, outputs=("Y",)):
     rows = itertools.product((0, 1), repeat=len(inputs))
     table = {row: int(function(*row)) for row in rows}
     return SimpleNamespace(inputs=list(inputs), outputs=list(outputs),
-                           truth={output: dict(table) for output in outputs})
+                           truth={output: dict(table) for output in outputs}, three_state={})
 
 
 def mux(select, low, high):
@@ -560,3 +560,27 @@ def test_check_fanouts_refuses_a_bad_fit(fitted, held_out, says):
 def test_check_fanouts_passes_fanout_one_and_no_held_out():
     check_fanouts((1, 2), ())
     check_fanouts((1, 1.001), (3,))
+
+
+# PINS WITH NO CHAIN
+
+def test_an_enable_pin_has_no_chain_and_must_carry_neither_figure():
+    from utsens.characterize.effort import chainless_pins
+    from utsens.discovery import logic, netlist
+    from utsens import kit
+
+    derived = logic.analyse(netlist.read_cell(kit.spice_netlist(), "sg13g2_ebufn_2"))
+    assert chainless_pins(derived) == {"TE_B"}
+    runs = exact_runs(1.5, 2.0)
+    cells = {"sg13g2_ebufn_2": {"A": (1.5, 2.0), "TE_B": None}}
+    measured = {("sg13g2_ebufn_2", "A"): runs}
+    lines, problems = written_problems(TAU, cells, measured, {}, BOUND, {"sg13g2_ebufn_2/TE_B"})
+    assert problems == []
+    assert "sg13g2_ebufn_2/TE_B: no combinational arc, so no chain and no g or p" in lines
+    cells["sg13g2_ebufn_2"]["TE_B"] = (1.5, 2.0)
+    _, problems = written_problems(TAU, cells, measured, {}, BOUND, {"sg13g2_ebufn_2/TE_B"})
+    assert problems == ["sg13g2_ebufn_2/TE_B carries g and p, but it has no combinational arc and so no chain"]
+    # without the chainless item the same pin is a pin that lacks its figures
+    cells["sg13g2_ebufn_2"]["TE_B"] = None
+    _, problems = written_problems(TAU, cells, measured, {}, BOUND)
+    assert len(problems) == 1 and "sg13g2_ebufn_2/TE_B carries no g and p" in problems[0]

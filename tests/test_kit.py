@@ -135,9 +135,40 @@ def test_non_unate_twins(typical):
     assert sorted(cell.whens()[("A", "Y")]) == ["!B", "B"]
 
 
-def test_split_rise_and_fall_grids_are_refused(typical):
-    with pytest.raises(KitError, match="sg13g2_ebufn_2 cell_fall from A has other indices"):
-        typical.cell("sg13g2_ebufn_2")
+def test_three_state_cell_keeps_a_grid_for_each_edge(typical):
+    cell = typical.cell("sg13g2_ebufn_2")
+    assert cell.three_state == {"Z": "TE_B"}
+    assert cell.functions == {"Z": "A"}
+    rise_slews, rise_loads = cell.indices("Z", "rise")
+    fall_slews, fall_loads = cell.indices("Z", "fall")
+    assert rise_slews == fall_slews
+    # The kit offsets each edge's loads by Z's own rise (4.4993 fF) or fall (7.40361 fF) capacitance
+    assert rise_loads[0] == pytest.approx(5.4993e-15, rel=1e-9)
+    assert fall_loads[0] == pytest.approx(8.40361e-15, rel=1e-9)
+    with pytest.raises(KitError, match="sg13g2_ebufn_2: tables on output Z use 2 different grids"):
+        cell.indices("Z")
+    with pytest.raises(KitError, match="edge 'up'"):
+        cell.indices("Z", "up")
+
+
+def test_three_state_arcs_are_read_apart_from_the_combinational_ones(typical):
+    cell = typical.cell("sg13g2_ebufn_2")
+    assert cell.default_arcs() == {("A", "Z", "positive_unate")}
+    assert cell.state_arcs() == {("TE_B", "Z", "three_state_enable", "negative_unate"),
+                                 ("TE_B", "Z", "three_state_disable", "positive_unate")}
+    assert cell.whens() == {}
+    assert typical.cell("sg13g2_inv_1").three_state == {}
+    assert typical.cell("sg13g2_inv_1").state_arcs() == set()
+
+
+def test_a_timing_group_whose_edge_tables_disagree_is_refused(tmp_path):
+    # cell_fall keeps the template's loads and fall_transition overrides them
+    text = (CASES / "liberty_default_max.lib").read_text()
+    head = "fall_transition (delay_2x2) {\n"
+    broken = tmp_path / "split.lib"
+    broken.write_text(text.replace(head, head + '          index_2 ("0.002, 0.1");\n', 1))
+    with pytest.raises(KitError, match="twin_xor2 fall_transition from A has other indices than cell_fall"):
+        KitLibrary.read(broken).cell("twin_xor2")
 
 
 def test_absent_cell(typical):

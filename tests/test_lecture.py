@@ -123,3 +123,15 @@ def test_effort_prints_the_lecture_columns_from_a_folder_outside_the_project(tmp
             if line.split() and line.split()[0] in ("A0", "A1", "S")}
     assert rows == {"A0": ["2", "4"], "A1": ["2", "4"], "S": ["-", "-"]}
     assert [path.name for path in tmp_path.iterdir()] == ["build"]
+
+
+def test_a_tristate_inverter_takes_the_lecture_row_of_one_input_and_a_tristate_buffer_none(rows):
+    from utsens import kit
+    from utsens.characterize.lecture import gate_type, pin_values
+    from utsens.discovery import logic, netlist
+
+    subckts = netlist.parse(kit.spice_netlist())
+    inverter = logic.analyse(subckts["sg13g2_einvn_2"])
+    assert gate_type(inverter) == ("Tristate / mux", 1, ["A"])
+    assert pin_values(inverter, rows) == {"A": ("2", "2"), "TE_B": (None, None)}
+    assert gate_type(logic.analyse(subckts["sg13g2_ebufn_2"])) is None

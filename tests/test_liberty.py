@@ -106,8 +106,9 @@ def test_round_trip(header, tmp_path):
     assert read_cell.inputs == ("A", "B")
     assert [arc.when for arc in read_cell.arcs] == [None, "B", "!B", None]
     for arc, group in zip(read_cell.arcs, cell.outputs[0].timings):
-        assert arc.index_1 == pytest.approx(SLEWS, rel=5e-6)
-        assert arc.index_2 == pytest.approx(LOADS, rel=5e-6)
+        for edge in ("rise", "fall"):
+            assert arc.grids[edge][0] == pytest.approx(SLEWS, rel=5e-6)
+            assert arc.grids[edge][1] == pytest.approx(LOADS, rel=5e-6)
         for name in TABLE_NAMES:
             for read_row, row in zip(arc.tables[name], getattr(group, name).values):
                 assert read_row == pytest.approx(row, rel=5e-6)
@@ -299,3 +300,50 @@ def test_non_finite_number_in_file_raises(tmp_path):
     path.write_text(text.replace('"0.1, 0.35", \\', '"0.1, nan", \\', 1))
     with pytest.raises(LibertyError, match="not a list of numbers"):
         default_arc_problems(path)
+
+
+# THREE-STATE OUTPUTS
+
+def three_state_model(timings=None, three_state="TE_B", rise=4.5e-15, fall=5.5e-15):
+    timings = timings if timings is not None else [
+        timing(SLOW_LOW, related="A", sense="positive_unate"),
+        dataclasses.replace(timing(SLOW_LOW, related="TE_B", sense="negative_unate"),
+                            timing_type="three_state_enable"),
+        dataclasses.replace(timing(SLOW_HIGH, related="TE_B", sense="positive_unate"),
+                            timing_type="three_state_disable"),
+    ]
+    inputs = [InputPin("A", 2.9e-15, 2.7e-15), InputPin("TE_B", 6e-15, 7e-15)]
+    return CellModel("test_ebufn", 18.144, inputs,
+                     [OutputPin("Z", "A", 2e-14, timings, three_state, rise, fall)])
+
+
+def test_a_three_state_output_round_trips_with_its_condition_capacitance_and_groups(header, tmp_path):
+    path = tmp_path / "three.lib"
+    write_library(path, "three", header, [three_state_model()], GENERATOR)
+    cell = KitLibrary.read(path).cell("test_ebufn")
+    assert cell.three_state == {"Z": "TE_B"}
+    assert cell.state_arcs() == {("TE_B", "Z", "three_state_enable", "negative_unate"),
+                                 ("TE_B", "Z", "three_state_disable", "positive_unate")}
+    pin = {pin.name: pin for pin in reader.read(path).children("cell")[0].children("pin")}["Z"]
+    assert (pin.attributes["rise_capacitance"], pin.attributes["fall_capacitance"],
+            pin.attributes["capacitance"]) == ("0.0045", "0.0055", "0.005")
+
+
+def test_three_state_output_models_that_cannot_be_written_are_refused(header, tmp_path):
+    path = tmp_path / "three.lib"
+    with pytest.raises(LibertyWriteError, match="three_state_enable group on an output with no three_state"):
+        write_library(path, "three", header, [three_state_model(three_state=None, rise=None, fall=None)],
+                      GENERATOR)
+    with pytest.raises(LibertyWriteError, match="needs its rise and fall capacitance"):
+        write_library(path, "three", header, [three_state_model(fall=None)], GENERATOR)
+    plain = three_state_model(timings=[timing(SLOW_LOW, related="A", sense="positive_unate")], three_state=None)
+    with pytest.raises(LibertyWriteError, match="belongs to a three-state output only"):
+        write_library(path, "three", header, [plain], GENERATOR)
+    bare = dataclasses.replace(timing(SLOW_HIGH, related="TE_B", sense="positive_unate"),
+                               timing_type="three_state_disable", rise_transition=None)
+    with pytest.raises(LibertyWriteError, match="three_state_disable group without rise_transition"):
+        write_library(path, "three", header, [three_state_model(timings=[bare])], GENERATOR)
+    odd = dataclasses.replace(timing(SLOW_HIGH, related="TE_B"), timing_type="rising_edge")
+    with pytest.raises(LibertyWriteError, match="timing type 'rising_edge'"):
+        write_library(path, "three", header, [three_state_model(timings=[odd])], GENERATOR)
+    assert not path.exists()

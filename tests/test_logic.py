@@ -424,3 +424,78 @@ def test_format_discover_kit_whens(derived):
     assert "kit when list has every vector" in inverter
     with pytest.raises(LogicError):
         format_discover(logic, {("A1", "Y"): ["(A2 * "]})
+
+
+# THREE-STATE OUTPUTS
+
+THREE_STATE = {"sg13g2_ebufn_2": ("A", "positive_unate"), "sg13g2_einvn_2": ("!A", "negative_unate")}
+
+
+@pytest.mark.parametrize("cell", list(THREE_STATE))
+def test_three_state_output_from_its_driven_and_floating_states(netlists, cell):
+    function, sense = THREE_STATE[cell]
+    logic = analyse(netlists["spice"][cell])
+    assert logic.functions == {"Z": function}
+    assert logic.three_state == {"Z": "TE_B"}
+    assert logic.truth["Z"][(0, 1)] == "Z" and logic.truth["Z"][(1, 1)] == "Z"
+    (arc,) = logic.arcs
+    assert (arc.input, arc.output, arc.sense) == ("A", "Z", sense)
+    assert [(vector.side, vector.when, vector.sdf_cond) for vector in arc.vectors] == \
+        [((("TE_B", 0),), "!TE_B", "TE_B == 1'b0")]
+
+    kinds = {state.timing_type: state for state in logic.state_arcs}
+    assert set(kinds) == {"three_state_enable", "three_state_disable"}
+    enable, disable = kinds["three_state_enable"], kinds["three_state_disable"]
+    assert (enable.input, enable.sense, disable.input, disable.sense) == \
+        ("TE_B", "negative_unate", "TE_B", "positive_unate")
+    driven_one = 1 if function == "A" else 0
+    # An enable times the driven level's own edge; a disable's cell_rise is 0 to Z and its cell_fall 1 to Z
+    assert {vector.side: vector.edge for vector in enable.vectors} == \
+        {(("A", driven_one),): "rise", (("A", 1 - driven_one),): "fall"}
+    assert {vector.side: vector.edge for vector in disable.vectors} == \
+        {(("A", driven_one),): "fall", (("A", 1 - driven_one),): "rise"}
+
+
+def test_three_state_condition_and_sense_diff_with_the_kit(netlists):
+    logic = analyse(netlists["spice"]["sg13g2_ebufn_2"])
+    arcs = {("A", "Z", "positive_unate")}
+    states = {("TE_B", "Z", "three_state_enable", "negative_unate"),
+              ("TE_B", "Z", "three_state_disable", "positive_unate")}
+    assert diff_against_kit(logic, {"Z": "A"}, arcs, {"Z": "TE_B"}, states) == []
+    assert diff_against_kit(logic, {"Z": "A"}, arcs, {"Z": "!TE_B"}, states) == \
+        ["sg13g2_ebufn_2: three_state of Z is 'TE_B', the kit has '!TE_B'"]
+    assert diff_against_kit(logic, {"Z": "A"}, arcs, {}, states) == \
+        ["sg13g2_ebufn_2: output Z floats when TE_B, and the kit has no three_state"]
+    swapped = {("TE_B", "Z", "three_state_enable", "positive_unate"),
+               ("TE_B", "Z", "three_state_disable", "negative_unate")}
+    assert diff_against_kit(logic, {"Z": "A"}, arcs, {"Z": "TE_B"}, swapped) == [
+        "sg13g2_ebufn_2: arc TE_B -> Z three_state_disable is positive_unate, the kit has negative_unate",
+        "sg13g2_ebufn_2: arc TE_B -> Z three_state_enable is negative_unate, the kit has positive_unate"]
+    assert diff_against_kit(logic, {"Z": "A"}, arcs, {"Z": "TE_B"}, set()) == [
+        "sg13g2_ebufn_2: extra arc TE_B -> Z three_state_enable (negative_unate) not in the kit",
+        "sg13g2_ebufn_2: extra arc TE_B -> Z three_state_disable (positive_unate) not in the kit"]
+    # The function is compared on the driven states only, where the kit's A and our A agree
+    assert diff_against_kit(logic, {"Z": "A&!TE_B"}, arcs, {"Z": "TE_B"}, states) == []
+    assert diff_against_kit(logic, {"Z": "!A"}, arcs, {"Z": "TE_B"}, states) == \
+        ["sg13g2_ebufn_2: function of Z is 'A', the kit has '!A'"]
+
+
+def test_a_driven_output_against_a_kit_three_state(derived):
+    assert diff_against_kit(derived["sg13g2_inv_1"], {"Y": "!A"}, {("A", "Y", "negative_unate")}, {"Y": "A"}) == \
+        ["sg13g2_inv_1: the kit gives Y three_state 'A', and it never floats here"]
+
+
+def test_three_state_discover_text(netlists):
+    text = format_discover(analyse(netlists["spice"]["sg13g2_ebufn_2"]))
+    assert "three_state Z = TE_B" in text
+    assert "arc TE_B -> Z three_state_enable negative_unate, fall at !A, rise at A" in text
+    assert "arc TE_B -> Z three_state_disable positive_unate, rise at !A, fall at A" in text
+
+
+def test_dont_care_rows_shorten_the_sum_of_products():
+    inputs = ["A", "B"]
+    table = {(0, 0): 0, (1, 0): 1}
+    assert minimal_sop(inputs, table) == "A&!B"
+    assert minimal_sop(inputs, table, dont_care=[(0, 1), (1, 1)]) == "A"
+    assert minimal_sop(inputs, {(1, 0): 1}, dont_care=[(0, 0), (0, 1), (1, 1)]) == "1"
+    assert minimal_sop(inputs, {(0, 0): 0}, dont_care=[(0, 1), (1, 0), (1, 1)]) == "0"

@@ -169,3 +169,16 @@ def test_design_that_instantiates_a_library_cell_fails(tmp_path):
     design = adder_with("sg13g2_nor2_1 u_cell (.A(c_in), .B(sel), .Y(extra));")
     printed = assert_fails(project(tmp_path, library(), design), INSTANCE_SELECTION)
     assert FOREIGN_SELECTION not in printed, printed
+
+
+def test_three_state_cells_stay_out_of_the_mapping(tmp_path):
+    # Copies of the buffer and the inverter under the three-state cells' names, with their tables,
+    # would serve ABC as well as the originals if the script let it use them
+    head, groups, tail = split_library(library())
+    cells = [*groups.values(), renamed(groups["sg13g2_buf_1"], "sg13g2_ebufn_2", "A"),
+             renamed(groups["sg13g2_inv_1"], "sg13g2_einvn_2", "!A")]
+    folder = project(tmp_path, head + "\n".join(cells) + tail)
+    status, printed = run_map(folder)
+    assert status == 0, printed
+    used = set(re.findall(r"^\s*(\w+) \S+ \(", (folder / NETLIST).read_text(), re.M))
+    assert not used & {"sg13g2_ebufn_2", "sg13g2_einvn_2"}, used

@@ -141,3 +141,13 @@ def test_nand4_simultaneous_rise_against_a_second_deck(cells, tmp_path):
     lines = replay(tmp_path / "nand4_together.sp", tmp_path / "replay", PDK_ROOT)
     second = parse_measures(lines, ["together"])["together"]
     assert abs(together.delay - second) <= 0.05 * second, (together.delay, second)
+
+
+def test_an_enable_that_floats_the_output_completes_no_edge(cells):
+    # TE_B rising alone leaves Z floating, which is no edge, so A to Z has no simultaneous case
+    for name in ("sg13g2_ebufn_2", "sg13g2_einvn_2"):
+        logic = derived(cells, name)
+        arc = arc_of(logic, "A", "Z")
+        for edge in ("rise", "fall"):
+            pins, reason = together_pins(logic, arc, arc.vectors[0], edge)
+            assert pins == () and "no other input" in reason

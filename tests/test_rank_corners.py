@@ -49,8 +49,10 @@ def test_a_corner_without_a_result_fails(picks):
 # PRINTED PICKS
 
 def ranked_at(slowest, delays):
-    vectors = [SimpleNamespace(when=when, sense="negative_unate") for when in ("A1&!B1", "!A1&B1", "!A1&!B1")]
-    arc = SimpleNamespace(input="C1", output="Y", sense="negative_unate", vectors=vectors)
+    vectors = [SimpleNamespace(when=when, sense="negative_unate", edge=None)
+               for when in ("A1&!B1", "!A1&B1", "!A1&!B1")]
+    arc = SimpleNamespace(input="C1", output="Y", sense="negative_unate", vectors=vectors,
+                          timing_type="combinational")
     entries = [Entry(index, 1e-10, delay) for index, delay in enumerate(delays)]
     edge = EdgeRank("rise", entries, slowest, 2)
     return ArcRank("sg13g2_a221oi_1", arc, 329.4e-12, 39e-15, "switching", {"rise": edge})

@@ -26,7 +26,7 @@ class FakePool:
         return [SimpleNamespace(key="fake", error=None,
                                 values={"delay": self.delay(j.slew, j.load, j.output_edge, j.side),
                                         "transition": self.transition(j.slew, j.load, j.output_edge, j.side),
-                                        "finish": 1e-9})
+                                        "finish": 1e-9, "before": 1e-4})
                 for j in jobs]
 
 
@@ -39,8 +39,13 @@ def measurer():
 
 
 def arc(*sides):
-    vectors = tuple(SimpleNamespace(side=side, sense="negative_unate", when="") for side in sides)
-    return SimpleNamespace(input="A", output="Y", sense="negative_unate", vectors=vectors)
+    vectors = tuple(SimpleNamespace(side=side, sense="negative_unate", when="", edge=None) for side in sides)
+    return SimpleNamespace(input="A", output="Y", sense="negative_unate", vectors=vectors,
+                           timing_type="combinational")
+
+
+def both(slews, loads):
+    return {"rise": (slews, loads), "fall": (slews, loads)}
 
 
 def plane(s, l, edge, side):
@@ -48,9 +53,9 @@ def plane(s, l, edge, side):
 
 
 def test_a_plane_needs_no_refinement():
-    result = characterize_arc(FakePool(plane), measurer(), arc(()), SLEWS, LOADS, BOUND, log=lambda _: None)
+    result = characterize_arc(FakePool(plane), measurer(), arc(()), both(SLEWS, LOADS), BOUND, log=lambda _: None)
     assert result.rounds == 1 and result.miss is None
-    assert (result.slews, result.loads) == (SLEWS, LOADS)
+    assert result.grids == both(SLEWS, LOADS)
     assert result.tables[(0, "rise", "delay")][2][3] == pytest.approx(plane(1e-9, 300e-15, "", ()))
 
 
@@ -58,9 +63,10 @@ def test_a_concave_load_axis_gains_points_until_within_half_the_bound():
     def concave(s, l, edge, side):
         return 5e-12 + 0.2 * s + 40e-12 * math.sqrt(l / 1e-15)
 
-    result = characterize_arc(FakePool(concave), measurer(), arc(()), SLEWS, LOADS, BOUND, log=lambda _: None)
+    result = characterize_arc(FakePool(concave), measurer(), arc(()), both(SLEWS, LOADS), BOUND, log=lambda _: None)
     assert result.miss is None
-    assert len(result.loads) > len(LOADS) and result.slews == SLEWS
+    slews, loads = result.grids["rise"]
+    assert len(loads) > len(LOADS) and slews == SLEWS and result.grids["fall"] == (slews, loads)
     for error, reference, _, _ in result.probe_error.values():
         assert BOUND.half().allows(error, reference)
 
@@ -69,8 +75,8 @@ def test_a_step_that_no_grid_resolves_is_a_miss_with_its_error():
     def step(s, l, edge, side):
         return (100e-12 if s < 0.6e-9 else 200e-12) + 1e3 * l
 
-    result = characterize_arc(FakePool(step), measurer(), arc(()), SLEWS, LOADS, BOUND, log=lambda _: None)
-    assert len(result.slews) == MAX_AXIS_POINTS
+    result = characterize_arc(FakePool(step), measurer(), arc(()), both(SLEWS, LOADS), BOUND, log=lambda _: None)
+    assert len(result.grids["rise"][0]) == MAX_AXIS_POINTS
     assert result.miss is not None and "ps" in result.miss and "%" in result.miss
     assert result.tables == {}
 
@@ -81,10 +87,10 @@ def test_the_point_limit_holds_for_each_axis_on_its_own():
     def curved_in_slew(s, l, edge, side):
         return 5e-12 + 50e-12 * math.sqrt(s / 1e-12) + 1e3 * l
 
-    result = characterize_arc(FakePool(curved_in_slew), measurer(), arc(()), SLEWS, loads, BOUND,
+    result = characterize_arc(FakePool(curved_in_slew), measurer(), arc(()), both(SLEWS, loads), BOUND,
                               log=lambda _: None)
-    assert len(result.loads) == MAX_AXIS_POINTS
-    assert len(result.slews) > len(SLEWS)
+    assert len(result.grids["rise"][1]) == MAX_AXIS_POINTS
+    assert len(result.grids["rise"][0]) > len(SLEWS)
 
 
 def test_refinement_follows_the_slowest_vector_in_either_order():
@@ -93,7 +99,7 @@ def test_refinement_follows_the_slowest_vector_in_either_order():
         return plane(s, l, edge, side) + extra
 
     for order in [((("B", 0),), (("B", 1),)), ((("B", 1),), (("B", 0),))]:
-        result = characterize_arc(FakePool(two_vectors), measurer(), arc(*order), SLEWS, LOADS, BOUND,
+        result = characterize_arc(FakePool(two_vectors), measurer(), arc(*order), both(SLEWS, LOADS), BOUND,
                                   log=lambda _: None)
         slow = [k for k, side in enumerate(order) if side == (("B", 1),)][0]
         assert result.slowest == {"rise": slow, "fall": slow}
@@ -104,7 +110,7 @@ def test_a_miss_names_the_worst_table_whatever_its_order():
         height = 300e-12 if edge == "rise" else 100e-12
         return (100e-12 if s < 0.6e-9 else 100e-12 + height) + 1e3 * l
 
-    result = characterize_arc(FakePool(step, transition=plane), measurer(), arc(()), SLEWS, LOADS, BOUND,
+    result = characterize_arc(FakePool(step, transition=plane), measurer(), arc(()), both(SLEWS, LOADS), BOUND,
                               log=lambda _: None)
     assert result.miss.startswith("A->Y rise delay")
     assert "worst of 2 tables" in result.miss
@@ -170,9 +176,62 @@ def test_a_split_lands_on_its_probe_so_no_point_runs_twice():
         return 5e-12 + 0.2 * s + 40e-12 * math.sqrt(l / 1e-15)
 
     pool = FakePool(concave)
-    result = characterize_arc(pool, measurer(), arc(()), SLEWS, LOADS, BOUND, log=lambda _: None)
-    assert len(result.loads) > len(LOADS)
+    result = characterize_arc(pool, measurer(), arc(()), both(SLEWS, LOADS), BOUND, log=lambda _: None)
+    assert len(result.grids["rise"][1]) > len(LOADS)
     assert len(pool.requested) == len(set(pool.requested))
+
+
+# EDGES ON THEIR OWN GRIDS
+
+def test_edges_on_different_kit_loads_are_refined_each_on_its_own():
+    # Concave in load on the rise edge only: the fall edge keeps its own kit loads
+    def concave_rise(s, l, edge, side):
+        bend = 40e-12 * math.sqrt(l / 1e-15) if edge == "rise" else 2e3 * l
+        return 5e-12 + 0.2 * s + bend
+
+    fall_loads = tuple(load * 1.5 for load in LOADS)
+    pool = FakePool(concave_rise)
+    grids = {"rise": (SLEWS, LOADS), "fall": (SLEWS, fall_loads)}
+    result = characterize_arc(pool, measurer(), arc(()), grids, BOUND, log=lambda _: None)
+    assert result.miss is None
+    assert len(result.grids["rise"][1]) > len(LOADS) and result.grids["fall"] == (SLEWS, fall_loads)
+    assert result.grid_text() == f"rise 4x{len(result.grids['rise'][1])}, fall 4x4"
+    # each edge runs only on its own loads
+    assert {j.load for j in pool.requested if j.output_edge == "fall"} <= set(fall_loads) | {
+        (low + high) / 2 for low, high in zip(fall_loads, fall_loads[1:])}
+    assert len(result.tables[(0, "fall", "delay")][0]) == 4
+    assert len(result.tables[(0, "rise", "delay")][0]) == len(result.grids["rise"][1])
+
+
+def state_arc(timing_type):
+    """TE_B -> Z of an active-low enable: A=1 gives the rise table, A=0 the fall one."""
+    rise, fall = (1, 0) if timing_type == "three_state_enable" else (0, 1)
+    sense = "negative_unate" if timing_type == "three_state_enable" else "positive_unate"
+    vectors = tuple(SimpleNamespace(side=(("A", level),), sense=sense, when="A" if level else "!A", edge=edge)
+                    for level, edge in sorted(((rise, "rise"), (fall, "fall"))))
+    return SimpleNamespace(input="TE_B", output="Z", sense=sense, vectors=vectors, timing_type=timing_type)
+
+
+@pytest.mark.parametrize("timing_type", ["three_state_enable", "three_state_disable"])
+def test_a_three_state_state_times_its_own_edge_only(timing_type):
+    def by_state(s, l, edge, side):
+        return plane(s, l, edge, side) + (20e-12 if side == (("A", 1),) else 0.0)
+
+    pool = FakePool(by_state)
+    result = characterize_arc(pool, measurer(), state_arc(timing_type), both(SLEWS, LOADS), BOUND,
+                              log=lambda _: None)
+    levels = {"rise": 1, "fall": 0} if timing_type == "three_state_enable" else {"rise": 0, "fall": 1}
+    assert {edge: result.arc.vectors[k].side for edge, k in result.slowest.items()} == \
+        {edge: (("A", level),) for edge, level in levels.items()}
+    for job in pool.requested:
+        assert job.side == (("A", levels[job.output_edge]),)
+        assert job.mode == timing_type
+        assert job.input_edge == ("fall" if timing_type == "three_state_enable" else "rise")
+    tables = {key[1:] for key in result.tables}
+    if timing_type == "three_state_disable":
+        assert tables == {("rise", "delay"), ("fall", "delay")}
+    else:
+        assert tables == {(edge, table) for edge in ("rise", "fall") for table in ("delay", "transition")}
 
 
 def test_the_half_bound_splits_just_past_it_and_not_just_short_of_it():

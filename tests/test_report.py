@@ -331,3 +331,27 @@ def test_a_probe_with_no_ngspice_figure_fails(tmp_path):
     path.write_text(text.replace(",100.0000,77.1000,31.2000", ",0,77.1000,31.2000", 1))
     with pytest.raises(ReportError, match=":2: ngspice_ps is 0"):
         read_probes(path)
+
+
+# THREE-STATE ARCS
+
+def test_three_state_rows_are_read_under_their_timing_type_and_other_types_fail(tmp_path):
+    path = tmp_path / "reference.tt.csv"
+    head = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+    path.write_text(head + "sg13g2_ebufn_2,TE_B-Z,three_state_enable,cell_rise,0 0,66.6,64.0\n"
+                    "sg13g2_ebufn_2,A-Z,combinational,cell_rise,0 0,70.0,71.0\n")
+    assert [point.arc for point in read_reference(path)] == ["TE_B-Z~three_state_enable", "A-Z"]
+    path.write_text(head + "sg13g2_dlhq_1,GATE-Q,rising_edge,cell_rise,0 0,66.6,64.0\n")
+    with pytest.raises(ReportError, match=":2: timing type 'rising_edge' is neither combinational nor three-state"):
+        read_reference(path)
+
+
+def test_a_three_state_arc_is_classed_by_its_timing_type_under_either_name(classify):
+    enable = classify("sg13g2_ebufn_2", "TE_B-Z~three_state_enable", "rise", "delay")
+    assert enable.structure.endswith(", three_state_enable") and enable.sense == "negative_unate"
+    # signoff names the enable of the active-low pin by its sense
+    assert classify("sg13g2_ebufn_2", "TE_B-Z~neg", "rise", "delay") == enable
+    disable = classify("sg13g2_ebufn_2", "TE_B-Z~pos", "fall", "delay")
+    assert disable.structure.endswith(", three_state_disable") and disable.sense == "positive_unate"
+    with pytest.raises(ReportError, match="no arc or when 'TE_B-Z'"):
+        classify("sg13g2_ebufn_2", "TE_B-Z", "rise", "delay")

@@ -2,7 +2,7 @@ import functools
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import UtsensError
@@ -122,15 +122,19 @@ def lef_area(cell: str, path: Path | None = None) -> float:
 
 # CELLS
 
+EDGE_TABLES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
+STATE_TYPES = ("three_state_enable", "three_state_disable")
+
+
 @dataclass(frozen=True)
 class KitArc:
     related_pin: str
     output: str
     sense: str
     when: str | None
-    index_1: tuple[float, ...]
-    index_2: tuple[float, ...]
+    grids: dict[str, tuple[tuple[float, ...], tuple[float, ...]]]   # edge -> (slews, loads)
     tables: dict[str, tuple[tuple[float, ...], ...]]
+    timing_type: str = "combinational"
 
 
 @dataclass(frozen=True)
@@ -141,35 +145,63 @@ class KitCell:
     outputs: tuple[str, ...]
     functions: dict[str, str]
     arcs: tuple[KitArc, ...]
+    three_state: dict[str, str] = field(default_factory=dict)   # output -> the condition that floats it
 
     def default_arcs(self) -> set[tuple[str, str, str]]:
-        return {(arc.related_pin, arc.output, arc.sense) for arc in self.arcs if arc.when is None}
+        return {(arc.related_pin, arc.output, arc.sense) for arc in self.arcs
+                if arc.when is None and arc.timing_type == "combinational"}
+
+    def state_arcs(self) -> set[tuple[str, str, str, str]]:
+        """(pin, output, timing_type, sense) of each three-state enable and disable group."""
+        return {(arc.related_pin, arc.output, arc.timing_type, arc.sense) for arc in self.arcs
+                if arc.timing_type in STATE_TYPES}
 
     def whens(self) -> dict[tuple[str, str], list[str]]:
         found: dict[tuple[str, str], list[str]] = {}
         for arc in self.arcs:
-            if arc.when is not None:
+            if arc.when is not None and arc.timing_type == "combinational":
                 found.setdefault((arc.related_pin, arc.output), []).append(arc.when)
         return found
 
-    def indices(self, output: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
-        grids = {(arc.index_1, arc.index_2) for arc in self.arcs if arc.output == output}
+    def indices(self, output: str, edge: str | None = None) -> tuple[tuple[float, ...], tuple[float, ...]]:
+        """The slews and loads of every table on the output, or of its tables of one edge.
+        The three-state cells index rise and fall on different loads, so they need the edge."""
+        edges = EDGES if edge is None else (edge,)
+        if edge is not None and edge not in EDGES:
+            raise KitError(f"{self.name}: edge {edge!r} is not one of {', '.join(EDGES)}")
+        grids = {arc.grids[name] for arc in self.arcs if arc.output == output for name in edges
+                 if name in arc.grids}
         if not grids:
-            raise KitError(f"{self.name}: no timing tables on output {output}")
+            raise KitError(f"{self.name}: no {edge + ' ' if edge else ''}timing tables on output {output}")
         if len(grids) > 1:
-            raise KitError(f"{self.name}: tables on output {output} use {len(grids)} different grids")
+            raise KitError(f"{self.name}: {edge + ' ' if edge else ''}tables on output {output} use "
+                           f"{len(grids)} different grids")
         return grids.pop()
+
+
+EDGES = ("rise", "fall")
+
+
+def state_type(timing_type: str) -> str:
+    """Liberty's three_state_enable_rise and the like name one edge of the arc, whose tables say
+    which; the arc is the same. sg13g2_einvn_2 gives only those."""
+    for base in STATE_TYPES:
+        if timing_type in (f"{base}_rise", f"{base}_fall"):
+            return base
+    return timing_type
 
 
 def _arc(timing: Group, output: str, cell: str, templates: dict[str, Group], header: Header) -> KitArc:
     where = f"{timing.where()}: {cell} pin {output}"
     related = timing.attributes.get("related_pin")
     sense = timing.attributes.get("timing_sense")
+    timing_type = state_type(timing.attributes.get("timing_type", "combinational"))
     if related is None or sense is None:
-        raise KitError(f"{where}: combinational timing without related_pin or timing_sense")
+        raise KitError(f"{where}: {timing_type} timing without related_pin or timing_sense")
 
     tables: dict[str, tuple[tuple[float, ...], ...]] = {}
-    grid: tuple[tuple[float, ...], tuple[float, ...]] | None = None
+    grids: dict[str, tuple[tuple[float, ...], tuple[float, ...]]] = {}
+    first: dict[str, str] = {}
     for table in timing.groups:
         if table.kind not in TABLE_NAMES:
             continue
@@ -187,15 +219,19 @@ def _arc(timing: Group, output: str, cell: str, templates: dict[str, Group], hea
         if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
             raise KitError(f"{table.where()}: {cell} {table.kind} values do not fill "
                            f"{len(slews)}x{len(loads)}")
-        # The tri-state cells index rise and fall on different loads, which one KitArc cannot hold
-        if grid is None:
-            grid = (slews, loads)
-            first = table.kind
-        elif grid != (slews, loads):
+
+        # Each edge has one grid; the three-state cells give rise and fall different loads
+        edge = EDGE_TABLES[table.kind]
+        grid = (tuple(value * header.time_unit for value in slews),
+                tuple(value * header.capacitance_unit for value in loads))
+        if edge not in grids:
+            grids[edge] = grid
+            first[edge] = table.kind
+        elif grids[edge] != grid:
             raise KitError(f"{table.where()}: {cell} {table.kind} from {related} has other indices "
-                           f"than {first} of the same timing group")
+                           f"than {first[edge]} of the same timing group")
         tables[table.kind] = tuple(tuple(value * header.time_unit for value in row) for row in values)
-    if grid is None:
+    if not grids:
         raise KitError(f"{where}: timing from {related} has no delay tables")
 
     return KitArc(
@@ -203,9 +239,9 @@ def _arc(timing: Group, output: str, cell: str, templates: dict[str, Group], hea
         output=output,
         sense=sense,
         when=timing.attributes.get("when"),
-        index_1=tuple(value * header.time_unit for value in grid[0]),
-        index_2=tuple(value * header.capacitance_unit for value in grid[1]),
+        grids=grids,
         tables=tables,
+        timing_type=timing_type,
     )
 
 
@@ -218,6 +254,7 @@ def _cell(group: Group, templates: dict[str, Group], header: Header) -> KitCell:
     outputs: list[str] = []
     functions: dict[str, str] = {}
     arcs: list[KitArc] = []
+    three_state: dict[str, str] = {}
     for pin in group.children("pin"):
         direction = pin.attributes.get("direction")
         if direction == "input":
@@ -226,15 +263,18 @@ def _cell(group: Group, templates: dict[str, Group], header: Header) -> KitCell:
             outputs.append(pin.name)
             if "function" in pin.attributes:
                 functions[pin.name] = pin.attributes["function"]
+            if "three_state" in pin.attributes:
+                three_state[pin.name] = pin.attributes["three_state"]
         else:
             continue
 
-        # Only combinational arcs; three-state and sequential timing groups are skipped
+        # Combinational and three-state arcs; sequential timing groups are skipped
         for timing in pin.children("timing"):
-            if timing.attributes.get("timing_type", "combinational") != "combinational":
+            timing_type = state_type(timing.attributes.get("timing_type", "combinational"))
+            if timing_type != "combinational" and timing_type not in STATE_TYPES:
                 continue
             if direction != "output":
-                raise KitError(f"{timing.where()}: combinational timing on input pin {pin.name}")
+                raise KitError(f"{timing.where()}: {timing_type} timing on input pin {pin.name}")
             arcs.append(_arc(timing, pin.name, group.name, templates, header))
 
     return KitCell(
@@ -244,6 +284,7 @@ def _cell(group: Group, templates: dict[str, Group], header: Header) -> KitCell:
         outputs=tuple(outputs),
         functions=functions,
         arcs=tuple(arcs),
+        three_state=three_state,
     )
 
 

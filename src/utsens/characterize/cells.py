@@ -4,7 +4,9 @@ from ..liberty.writer import CellModel, InputPin, OutputPin, Table, TimingGroup
 from . import pick
 from .capacitance import pin_capacitances
 from .refinement import excess, initial_loads, out_of_bound, refine
-from .timing import EDGES, TABLES, Measurer, arc_stimulus, reference_point, render_circuit, run_stimuli
+from .three_state import output_capacitances, state_input_capacitances
+from .timing import DISABLE, EDGES, TABLES, CharacterizationError, Measurer, arc_stimulus, reference_point, \
+    render_circuit, run_stimuli
 
 
 # ARCS
@@ -12,8 +14,7 @@ from .timing import EDGES, TABLES, Measurer, arc_stimulus, reference_point, rend
 @dataclass
 class ArcResult:
     arc: object
-    slews: tuple
-    loads: tuple
+    grids: dict                                      # edge -> (slews, loads)
     tables: dict = field(default_factory=dict)      # (vector index, edge, table) -> values[slew][load]
     probe_error: dict = field(default_factory=dict)  # (edge, table) -> worst (error, reference, slew, load)
     slowest: dict = field(default_factory=dict)      # edge -> vector index at the reference point
@@ -21,51 +22,95 @@ class ArcResult:
     probes: int = 0
     miss: str | None = None
 
+    @property
+    def largest_load(self):
+        return max(loads[-1] for _, loads in self.grids.values())
 
-def characterize_arc(pool, measurer, arc, slews, loads, bound, log=print):
-    result = ArcResult(arc, tuple(slews), tuple(loads))
-    vectors = list(arc.vectors)
+    def grid_text(self):
+        sizes = {edge: f"{len(slews)}x{len(loads)}" for edge, (slews, loads) in self.grids.items()}
+        if self.grids["rise"] == self.grids["fall"]:
+            return sizes["rise"]
+        return ", ".join(f"{edge} {size}" for edge, size in sizes.items())
 
-    # slowest vector of each edge at the reference point
-    reference = reference_point(slews, loads)
-    stimuli = [arc_stimulus(arc, v, edge, *reference) for v in vectors for edge in EDGES]
-    measured = run_stimuli(pool, measurer, stimuli, phase="reference")
+
+def arc_tables(arc):
+    """A disabled output does not move, so a disable has delays and no transitions."""
+    return ("delay",) if arc.timing_type == DISABLE else TABLES
+
+
+def edge_vectors(arc, edge):
+    """(index, vector) of the states that time the edge: all of a combinational arc's,
+    and those of a three-state arc whose driven level gives that table."""
+    return [(k, vector) for k, vector in enumerate(arc.vectors) if vector.edge in (None, edge)]
+
+
+def starting_grids(arc, kit_cell):
+    """Each edge's slews and loads to refine from: the kit's, with three points added in the
+    first load interval. A disable is flat in load, so it takes the kit's smallest and
+    largest load. Edges that share the kit's grid are refined together."""
+    grids = {}
     for edge in EDGES:
-        delays = {k: measured[arc_stimulus(arc, v, edge, *reference)]["delay"] for k, v in enumerate(vectors)}
+        slews, loads = kit_cell.indices(arc.output, edge)
+        grids[edge] = (slews, (loads[0], loads[-1]) if arc.timing_type == DISABLE else initial_loads(loads))
+    return grids
+
+
+def characterize_arc(pool, measurer, arc, grids, bound, log=print):
+    result = ArcResult(arc, dict(grids))
+    tables = arc_tables(arc)
+    states = {edge: edge_vectors(arc, edge) for edge in EDGES}
+    for edge in EDGES:
+        if not states[edge]:
+            raise CharacterizationError(f"{measurer.cell} {arc.input}->{arc.output} {arc.timing_type} has no "
+                                        f"state that times its {edge} table")
+
+    # slowest vector of each edge at its reference point
+    stimuli = {(k, edge): arc_stimulus(arc, v, edge, *reference_point(*grids[edge]))
+               for edge in EDGES for k, v in states[edge]}
+    measured = run_stimuli(pool, measurer, list(stimuli.values()), phase="reference")
+    for edge in EDGES:
+        delays = {k: measured[stimuli[(k, edge)]]["delay"] for k, _ in states[edge]}
         result.slowest[edge] = pick.slowest(delays)
 
-    # index refinement on the slowest vectors
-    def measure(points, role):
-        stimuli = {(point, edge): arc_stimulus(arc, vectors[result.slowest[edge]], edge, *point)
-                   for point in points for edge in EDGES}
-        phase = "refinement grid" if role == "grid" else "probes"
-        runs = run_stimuli(pool, measurer, list(stimuli.values()), phase=phase)
-        return {point: {(edge, table): runs[stimuli[(point, edge)]][table] for edge in EDGES for table in TABLES}
-                for point in points}
+    # index refinement on the slowest vectors, each edge on its own grid unless both share one
+    groups = [EDGES] if grids["rise"] == grids["fall"] else [(edge,) for edge in EDGES]
+    missed = []
+    for edges in groups:
+        def measure(points, role, edges=edges):
+            stimuli = {(point, edge): arc_stimulus(arc, arc.vectors[result.slowest[edge]], edge, *point)
+                       for point in points for edge in edges}
+            phase = "refinement grid" if role == "grid" else "probes"
+            runs = run_stimuli(pool, measurer, list(stimuli.values()), phase=phase)
+            return {point: {(edge, table): runs[stimuli[(point, edge)]][table] for edge in edges for table in tables}
+                    for point in points}
 
-    keys = [(edge, table) for edge in EDGES for table in TABLES]
-    refined = refine(measure, slews, loads, keys, bound)
-    result.slews, result.loads = refined.slews, refined.loads
-    result.probe_error, result.rounds, result.probes = refined.probe_error, refined.rounds, refined.probes
-    slews, loads = result.slews, result.loads
+        keys = [(edge, table) for edge in edges for table in tables]
+        refined = refine(measure, *grids[edges[0]], keys, bound)
+        for edge in edges:
+            result.grids[edge] = (refined.slews, refined.loads)
+        result.probe_error.update(refined.probe_error)
+        result.rounds += refined.rounds
+        result.probes += refined.probes
+        missed += out_of_bound(refined, bound)
 
-    missed = out_of_bound(refined, bound)
     if missed:
         (edge, table), (error, simulated, s, l) = max(missed, key=lambda item: excess(*item[1][:2], bound))
-        result.miss = (f"{arc.input}->{arc.output} {edge} {table}: bilinear misses ngspice by "
+        result.miss = (f"{arc.input}->{arc.output}{'' if arc.timing_type == 'combinational' else ' ' + arc.timing_type}"
+                       f" {edge} {table}: bilinear misses ngspice by "
                        f"{error * 1e12:+.2f} ps ({100 * error / simulated:+.1f}%) at "
                        f"{s * 1e9:.4g} ns, {l * 1e15:.4g} fF after {result.rounds} rounds "
-                       f"({len(slews)}x{len(loads)}), worst of {len(missed)} tables out of bound")
+                       f"({result.grid_text()}), worst of {len(missed)} tables out of bound")
         log(f"miss: {measurer.cell} {result.miss}")
         return result
 
-    # every vector on the final grid
-    stimuli = [arc_stimulus(arc, v, edge, s, l) for v in vectors for edge in EDGES
-               for s in slews for l in loads]
+    # every vector on the final grid of its edge
+    stimuli = [arc_stimulus(arc, v, edge, s, l) for edge in EDGES for _, v in states[edge]
+               for s in result.grids[edge][0] for l in result.grids[edge][1]]
     measured = run_stimuli(pool, measurer, stimuli, phase="other vectors")
-    for k, vector in enumerate(vectors):
-        for edge in EDGES:
-            for table in TABLES:
+    for edge in EDGES:
+        slews, loads = result.grids[edge]
+        for k, vector in states[edge]:
+            for table in tables:
                 result.tables[(k, edge, table)] = [
                     [measured[arc_stimulus(arc, vector, edge, s, l)][table] for l in loads] for s in slews]
     return result
@@ -83,26 +128,29 @@ class CellResult:
     runs: int
     phases: dict
     measurer: object = None   # its memo holds the reference runs that effort picks vectors from
+    outputs_off: dict = field(default_factory=dict)   # three-state output -> its capacitance with the driver off
 
 
 def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound, area, log=print):
     circuit = render_circuit(cell, subckt, corner)
     measurer = Measurer(cell, header, corner, circuit, subckt)
-    results = []
-    for arc in logic.arcs:
-        kit_slews, kit_loads = kit_cell.indices(arc.output)
-        result = characterize_arc(pool, measurer, arc, kit_slews, initial_loads(kit_loads), bound, log)
-        results.append(result)
+    results = [characterize_arc(pool, measurer, arc, starting_grids(arc, kit_cell), bound, log)
+               for arc in (*logic.arcs, *logic.state_arcs)]
     misses = [f"{cell} {r.miss}" for r in results if r.miss]
 
-    # pin capacitance at the slowest vector of each pin's first arc
+    # pin capacitance at the slowest vector of each pin's first arc, at the reference point of
+    # the first output's rise grid; a pin with only three-state arcs takes the edge of each
     arcs_by_pin = {}
     for result in results:
-        if result.arc.input not in arcs_by_pin:
+        if result.arc.input not in arcs_by_pin and result.arc.timing_type == "combinational":
             worst = result.slowest["rise"]
             arcs_by_pin[result.arc.input] = (result.arc, result.arc.vectors[worst])
-    kit_slews, kit_loads = kit_cell.indices(logic.outputs[0])
+    kit_slews, kit_loads = kit_cell.indices(logic.outputs[0], "rise")
     capacitances = pin_capacitances(pool, measurer, arcs_by_pin, kit_slews, kit_loads)
+    state_pins = [pin for pin in logic.inputs if pin not in arcs_by_pin]
+    capacitances.update(state_input_capacitances(pool, measurer, state_pins, results, kit_slews, kit_loads))
+    outputs_off = {output: output_capacitances(pool, measurer, logic, output, kit_slews)
+                   for output in logic.three_state}
 
     kept = [r for r in results if not r.miss]
     model = None
@@ -110,42 +158,60 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
         outputs = []
         for output in logic.outputs:
             ours = [r for r in kept if r.arc.output == output]
-            if not ours:
-                misses.append(f"{cell}: left out, every arc to {output} misses")
+            lost = [r for r in results if r.arc.output == output and r.miss]
+            if not ours or lost:
+                misses.append(f"{cell}: left out, {'every' if not ours else len(lost)} arc"
+                              f"{'s' if len(lost) != 1 else ''} to {output} miss{'es' if len(lost) == 1 else ''}")
                 break
             timings = [group for r in ours for group in _timing_groups(r)]
-            largest = max(r.loads[-1] for r in ours)
-            outputs.append(OutputPin(output, logic.functions[output], largest, timings))
+            largest = max(r.largest_load for r in ours)
+            pin = OutputPin(output, logic.functions[output], largest, timings)
+            if output in logic.three_state:
+                pin.three_state = logic.three_state[output]
+                pin.rise_capacitance = outputs_off[output].rise
+                pin.fall_capacitance = outputs_off[output].fall
+            outputs.append(pin)
         else:
             inputs = [InputPin(pin, capacitances[(pin, "rise")], capacitances[(pin, "fall")])
                       for pin in logic.inputs]
             model = CellModel(cell, area, inputs, outputs)
     else:
         misses.append(f"{cell}: left out, every arc misses")
-    return CellResult(cell, model, results, capacitances, misses, measurer.runs, dict(measurer.phases), measurer)
+    return CellResult(cell, model, results, capacitances, misses, measurer.runs, dict(measurer.phases), measurer,
+                      outputs_off)
 
 
 def _timing_groups(result):
+    """The default group of the arc, taking the slowest state at each point, then a group per
+    when of a combinational arc. A three-state arc is its default group only, since its
+    states each give one edge."""
     arc = result.arc
+    tables = arc_tables(arc)
 
-    def table(values):
-        return Table(result.slews, result.loads, values)
+    def table(edge, values):
+        return Table(*result.grids[edge], values)
 
-    groups = []
     merged = {}
     for edge in EDGES:
-        for name in TABLES:
-            tables = [result.tables[(k, edge, name)] for k in range(len(arc.vectors))]
-            merged[(edge, name)] = pick.slowest_table(tables)
-    groups.append(TimingGroup(arc.input, arc.sense, None, None,
-                              table(merged[("rise", "delay")]), table(merged[("rise", "transition")]),
-                              table(merged[("fall", "delay")]), table(merged[("fall", "transition")])))
+        for name in tables:
+            merged[(edge, name)] = table(edge, pick.slowest_table(
+                [result.tables[(k, edge, name)] for k, _ in edge_vectors(arc, edge)]))
+    if arc.timing_type == DISABLE:
+        # A disabled output gives its fanout no edge, so its slew is written as 0 (doc/method.md)
+        for edge in EDGES:
+            slews, loads = result.grids[edge]
+            merged[(edge, "transition")] = table(edge, [[0.0] * len(loads) for _ in slews])
+    groups = [TimingGroup(arc.input, arc.sense, None, None,
+                          merged[("rise", "delay")], merged[("rise", "transition")],
+                          merged[("fall", "delay")], merged[("fall", "transition")], arc.timing_type)]
+    if arc.timing_type != "combinational":
+        return groups
     for k, vector in enumerate(arc.vectors):
         if not vector.when:
             continue
         groups.append(TimingGroup(arc.input, vector.sense, vector.when, vector.sdf_cond or None,
-                                  table(result.tables[(k, "rise", "delay")]),
-                                  table(result.tables[(k, "rise", "transition")]),
-                                  table(result.tables[(k, "fall", "delay")]),
-                                  table(result.tables[(k, "fall", "transition")])))
+                                  table("rise", result.tables[(k, "rise", "delay")]),
+                                  table("rise", result.tables[(k, "rise", "transition")]),
+                                  table("fall", result.tables[(k, "fall", "delay")]),
+                                  table("fall", result.tables[(k, "fall", "transition")])))
     return groups

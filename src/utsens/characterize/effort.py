@@ -260,21 +260,32 @@ def pin_vectors(pool, measurer, logic, kit_cell):
         arcs.setdefault(arc.input, []).append(arc)
     chosen = {}
     for pin in logic.inputs:
+        if pin in chainless_pins(logic):
+            continue
         if pin not in arcs:
             raise EffortError(f"{logic.cell} input {pin} has no arc, so it has no chain")
         if len(arcs[pin]) > 1:
             raise EffortError(f"{logic.cell} input {pin} has arcs to {len(arcs[pin])} outputs; the chain "
                               "takes one")
         arc = arcs[pin][0]
-        slews, loads = kit_cell.indices(arc.output)
-        slew, load = reference_point(slews, initial_loads(loads))
-        stimuli = {(k, edge): arc_stimulus(arc, vector, edge, slew, load)
+        points = {}
+        for edge in EDGES:
+            slews, loads = kit_cell.indices(arc.output, edge)
+            points[edge] = reference_point(slews, initial_loads(loads))
+        stimuli = {(k, edge): arc_stimulus(arc, vector, edge, *points[edge])
                    for k, vector in enumerate(arc.vectors) for edge in EDGES}
         measured = run_stimuli(pool, measurer, list(stimuli.values()), phase="reference")
         means = {k: sum(measured[stimuli[(k, edge)]]["delay"] for edge in EDGES) / 2
                  for k in range(len(arc.vectors))}
         chosen[pin] = (arc, arc.vectors[pick.slowest(means)])
     return chosen
+
+
+def chainless_pins(logic):
+    """Inputs whose only arcs are three-state enables and disables: the lecture's chain times a
+    gate through a combinational arc, so they have no chain and carry no g or p."""
+    combinational = {arc.input for arc in logic.arcs}
+    return {arc.input for arc in logic.state_arcs if arc.input not in combinational}
 
 
 def is_inverter(logic):
@@ -334,7 +345,7 @@ def pin_chains(pool, cell, subckt, logic, kit_cell, header, corner, fanouts, mea
               for pin, (arc, vector) in vectors.items() for fanout in fanouts}
 
     # The kit's fastest slew into the driver, whose own output edge then reaches the cell
-    slews, _ = kit_cell.indices(logic.outputs[0])
+    slews, _ = kit_cell.indices(logic.outputs[0], "rise")
     ramp = measurer.ramp(slews[0], "rise")
     runs = run_chains(pool, subckt, header, corner, list(chains.values()), ramp)
     return {pin: (vector, {fanout: runs[chains[(pin, fanout)]] for fanout in fanouts})
@@ -396,15 +407,22 @@ def left_out_items(rows):
     return items
 
 
-def written_problems(tau, cells, measured, left_out, bound):
+def written_problems(tau, cells, measured, left_out, bound, chainless=frozenset()):
     """Report lines and problems of the written g and p against direct chain runs.
-    measured maps (cell, pin) to {fanout: delay}; left_out maps CELL/PIN to its pending line."""
+    measured maps (cell, pin) to {fanout: delay}; left_out maps CELL/PIN to its pending line;
+    chainless holds the CELL/PIN items that have no chain, which carry neither figure."""
     lines, problems = [], []
     if tau is None and any(value is not None for pins in cells.values() for value in pins.values()):
         problems.append("the library carries g and p but no utsens_tau_ps")
     for cell, pins in cells.items():
         for pin, written in pins.items():
             item = f"{cell}/{pin}"
+            if item in chainless:
+                if written is not None:
+                    problems.append(f"{item} carries g and p, but it has no combinational arc and so no chain")
+                else:
+                    lines.append(f"{item}: no combinational arc, so no chain and no g or p")
+                continue
             if written is None:
                 if item not in left_out:
                     problems.append(f"{item} carries no g and p, and no liberty_effort row in the pending "

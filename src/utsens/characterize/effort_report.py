@@ -5,8 +5,8 @@ from .. import kit
 from ..discovery import logic, netlist
 from ..errors import UsageError
 from ..liberty.check import written_effort
-from .effort import cell_effort, check_fanouts, held_out_misses, left_out_items, pin_chains, reference_tau, \
-    written_problems
+from .effort import cell_effort, chainless_pins, check_fanouts, held_out_misses, left_out_items, pin_chains, \
+    reference_tau, written_problems
 from .lecture import pin_values, read_lecture
 from .library import reference_entry
 from .refinement import ARC_BOUND
@@ -55,6 +55,7 @@ def fit_cell(cell, reference, fanouts, held_out, corner_name, jobs, cache, run_d
              f"{cell}: d = p + g*h fitted on fanouts {_fanouts(fanouts)}, held out {_fanouts(held_out) or 'none'}, "
              f"{corner.name} corner; the lecture's figures are for comparison only",
              *effort_table(result, tau, pin_values(derived, lecture_rows), bound),
+             *[f"{pin:<6} no combinational arc, so no chain and no g or p" for pin in sorted(chainless_pins(derived))],
              runs]
     misses = {**{f"reference {pin}": line for pin, line in held_out_misses(fitted, bound).items()},
               **held_out_misses(result, bound)}
@@ -93,16 +94,17 @@ def check_library(library_path, pending_rows, held_out, corner_name, jobs, cache
     if absent:
         raise UsageError(f"{', '.join(absent)} of {library_path} are not in the kit SPICE netlist and Liberty")
 
-    measured = {}
+    measured, chainless = {}, set()
     with open_pool(jobs, cache, run_dir) as pool:
         for cell in cells:
             derived = logic.analyse(subckts[cell])
+            chainless |= {f"{cell}/{pin}" for pin in chainless_pins(derived)}
             chains = pin_chains(pool, cell, subckts[cell], derived, library.cell(cell), library.header, corner,
                                 held_out)
             for pin, (_, runs) in chains.items():
                 measured[(cell, pin)] = {fanout: run.delay for fanout, run in runs.items()}
         runs = f"ngspice points: {pool.simulated} simulated, {pool.cached} from the cache"
-    lines, problems = written_problems(tau, cells, measured, left_out, ARC_BOUND)
+    lines, problems = written_problems(tau, cells, measured, left_out, ARC_BOUND, chainless)
     summary = (f"{library_path}: {len(lines)} input pins checked at held-out fanouts {_fanouts(held_out)}, "
                f"{len(problems)} problems")
     return EffortReport([*lines, runs], problems, summary)

@@ -105,6 +105,14 @@ def gate_type(logic):
     inputs = list(logic.inputs)
     count = len(inputs)
     rows = list(table)
+    if logic.outputs[0] in logic.three_state:
+        # The lecture's one-input tristate is an inverter while enabled; a buffer has no row
+        driven = [row for row in rows if table[row] != "Z"]
+        for position, pin in enumerate(inputs):
+            if all(table[row] == 1 - row[position] for row in driven) and \
+                    any(row[position] != other[position] for row in driven for other in driven):
+                return "Tristate / mux", 1, [pin]
+        return None
     if is_inverter(logic):
         return "Inverter", 1, inputs
     if count >= 2 and all(table[row] == (0 if all(row) else 1) for row in rows):

@@ -46,7 +46,7 @@ def reference_entry(name, subckts, library):
     try:
         derived = logic.analyse(subckts[name])
         kit_cell = library.cell(name)
-        kit_cell.indices(derived.outputs[0])
+        kit_cell.indices(derived.outputs[0], "rise")
     except (kit.KitError, logic.LogicError) as error:
         return f"the effort reference {name}: {error}"
     if not is_inverter(derived):
@@ -76,7 +76,8 @@ def prepare(cells, corner, output, written=(), reference=None):
             derived = logic.analyse(subckts[cell])
             kit_cell = library.cell(cell)
             for output_pin in derived.outputs:
-                kit_cell.indices(output_pin)
+                for edge in ("rise", "fall"):
+                    kit_cell.indices(output_pin, edge)
             area = kit.lef_area(cell)
         except (kit.KitError, logic.LogicError) as error:
             problems.append(f"{cell}: {error}")
@@ -161,11 +162,17 @@ def cell_lines(result, bound):
         arc = arc_result.arc
         worst = max(excess(error, reference, bound) for error, reference, _, _ in arc_result.probe_error.values())
         state = "MISS" if arc_result.miss else "kept"
-        lines.append(f"{result.cell} {arc.input}->{arc.output} {arc.sense}: {len(arc.vectors)} vectors, "
-                     f"grid {len(arc_result.slews)}x{len(arc_result.loads)} after {arc_result.rounds} rounds "
+        kind = "" if arc.timing_type == "combinational" else f" {arc.timing_type}"
+        lines.append(f"{result.cell} {arc.input}->{arc.output}{kind} {arc.sense}: {len(arc.vectors)} vectors, "
+                     f"grid {arc_result.grid_text()} after {arc_result.rounds} rounds "
                      f"and {arc_result.probes} probes, worst probe {worst:.2f} of the bound, {state}")
     for (pin, edge), value in sorted(result.capacitances.items()):
         lines.append(f"{result.cell} {pin} {edge}_capacitance {value * 1e15:.4f} fF")
+    for output, off in result.outputs_off.items():
+        for (state, edge), value in off.states.items():
+            levels = " ".join(f"{pin}={level}" for pin, level in state)
+            lines.append(f"{result.cell} {output} {edge}_capacitance with the driver off at {levels}: "
+                         f"{value * 1e15:.4f} fF")
     return lines
 
 
@@ -188,7 +195,8 @@ def effort_attributes(pool, prepared, reference, models, measurers, header, corn
         misses = held_out_misses(efforts[model.name], bound)
         lines += [f"effort {line}, left out of the effort attributes" for line in misses.values()]
         for pin in model.inputs:
-            if reference_misses or pin.name in misses:
+            # a pin with three-state arcs only has no chain (chainless_pins) and carries neither
+            if reference_misses or pin.name in misses or pin.name not in efforts[model.name].pins:
                 continue
             effort = efforts[model.name].pins[pin.name]
             pin.logical_effort, pin.parasitic_delay = effort.g(tau), effort.p(tau)

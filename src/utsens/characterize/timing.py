@@ -9,6 +9,10 @@ from ..spice.pool import Job
 
 EDGES = ("rise", "fall")
 TABLES = ("delay", "transition")
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+DISABLE_SHARE = 0.1       # a disable ends when the held output's current falls to this share
+DRIVEN_CURRENT = 1e-6     # amperes; less from the hold source before a disable is no driven output
 RETRIES = 3
 RAMP_START = 10e-12       # the DC state holds until here
 STEPS = 1000              # maximum step is the fallback stop time over this
@@ -39,7 +43,10 @@ def render_circuit(cell, subckt, corner):
 @dataclass(frozen=True)
 class Stimulus:
     """One edge of one input with the side inputs held, into one load. The side
-    inputs named in together switch at the same time, each away from its side value."""
+    inputs named in together switch at the same time, each away from its side value.
+    mode is "" for a combinational arc, or the three-state timing type: an enable
+    starts the output at the other rail, and a disable holds it at half the supply,
+    where output_edge names Liberty's table (rise is 0 to Z)."""
     pin: str
     input_edge: str
     side: tuple[tuple[str, int], ...]
@@ -48,6 +55,7 @@ class Stimulus:
     slew: float
     load: float
     together: tuple[str, ...] = ()
+    mode: str = ""
 
     @property
     def family(self):
@@ -59,6 +67,9 @@ def reference_point(slews, loads):
 
 
 def input_edge(vector, output_edge):
+    if vector.edge is not None:
+        # A three-state state's sense is that of the pin's edge, whichever table it fills
+        return "rise" if vector.sense == "positive_unate" else "fall"
     if vector.sense == "positive_unate":
         return output_edge
     return "fall" if output_edge == "rise" else "rise"
@@ -66,7 +77,24 @@ def input_edge(vector, output_edge):
 
 def arc_stimulus(arc, vector, edge, slew, load, together=()):
     """The arc's input edge that gives the output edge under the vector."""
-    return Stimulus(arc.input, input_edge(vector, edge), vector.side, arc.output, edge, slew, load, tuple(together))
+    if vector.edge not in (None, edge):
+        raise CharacterizationError(f"{arc.input}->{arc.output} {arc.timing_type} state {vector.when} times "
+                                    f"the {vector.edge} table, not the {edge} one")
+    mode = "" if arc.timing_type == "combinational" else arc.timing_type
+    return Stimulus(arc.input, input_edge(vector, edge), vector.side, arc.output, edge, slew, load,
+                    tuple(together), mode)
+
+
+def with_lines(circuit, lines):
+    """The circuit with lines added before its .end."""
+    body, end = circuit.rstrip().rsplit("\n", 1)
+    if end.strip().lower() != ".end":
+        raise CharacterizationError("circuit text does not end with .end")
+    return "\n".join([body, *lines, end]) + "\n"
+
+
+def hold_source(output):
+    return f"v_hold_{output.lower()}"
 
 
 # WINDOWS
@@ -107,6 +135,19 @@ class Measurer:
         self.phases = {}
         self.steps = STEPS
 
+    def circuit_of(self, stimulus):
+        """The cell's circuit, with an enabled output's start at the other rail set at the DC
+        point, or a disabled output held at half the supply by an ideal source."""
+        out = stimulus.output.lower()
+        if stimulus.mode == "":
+            return self.circuit
+        if stimulus.mode == ENABLE:
+            start = 0.0 if stimulus.output_edge == "rise" else self.corner.vdd
+            return with_lines(self.circuit, [f".ic v({out})={start:g}"])
+        if stimulus.mode == DISABLE:
+            return with_lines(self.circuit, [f"{hold_source(out)} {out} 0 {self.corner.vdd / 2:g}"])
+        raise CharacterizationError(f"{self.cell}: no measure for timing type {stimulus.mode!r}")
+
     def ramp(self, slew, edge):
         h = self.header
         if edge == "rise":
@@ -117,7 +158,10 @@ class Measurer:
 
     def window(self, stimulus):
         ramp = self.ramp(stimulus.slew, stimulus.input_edge)
-        return 0.5 * ramp + 3 * WINDOW_RESISTANCE * (stimulus.load + 5e-15) + 50e-12
+        # A held output's current does not wait on its load, and a window sized by the load
+        # would coarsen the step that times its fall
+        load = 0.0 if stimulus.mode == DISABLE else stimulus.load
+        return 0.5 * ramp + 3 * WINDOW_RESISTANCE * (load + 5e-15) + 50e-12
 
     def fallback_span(self, stimulus):
         return self.ramp(stimulus.slew, stimulus.input_edge) + self.window(stimulus)
@@ -192,21 +236,32 @@ class Measurer:
         in_dir = "rise" if stimulus.input_edge == "rise" else "fall"
         out_dir = "rise" if stimulus.output_edge == "rise" else "fall"
         in_pct = h.input_threshold_rise if in_dir == "rise" else h.input_threshold_fall
-        out_pct = h.output_threshold_rise if out_dir == "rise" else h.output_threshold_fall
-        if out_dir == "rise":
-            first, second = h.slew_lower_rise, h.slew_upper_rise
+        trigger = f"trig v({pin}) val={vdd * in_pct / 100:.6g} {in_dir}=1"
+        if stimulus.mode == DISABLE:
+            # From the input's threshold to the last time the hold source's current passes
+            # DISABLE_SHARE of its value before the edge; the output has no transition
+            source = hold_source(out)
+            commands.append(f"meas tran before find i({source}) at={RAMP_START:.6g}")
+            commands.append(f"let utsens_share = {DISABLE_SHARE:g} * before")
+            commands.append(f"meas tran delay {trigger} targ i({source}) val=$&utsens_share cross=LAST")
+            commands.append(f"meas tran finish when i({source})=$&utsens_share cross=LAST")
+            measures = ["before", "delay", "finish"]
         else:
-            first, second = h.slew_upper_fall, h.slew_lower_fall
-        commands.append(f"meas tran delay trig v({pin}) val={vdd * in_pct / 100:.6g} {in_dir}=1 "
-                        f"targ v({out}) val={vdd * out_pct / 100:.6g} {out_dir}=LAST")
-        commands.append(f"meas tran transition trig v({out}) val={vdd * first / 100:.6g} {out_dir}=LAST "
-                        f"targ v({out}) val={vdd * second / 100:.6g} {out_dir}=LAST")
-        commands.append(f"meas tran finish when v({out})={vdd * second / 100:.6g} {out_dir}=LAST")
-        measures = ["delay", "transition", "finish"]
+            out_pct = h.output_threshold_rise if out_dir == "rise" else h.output_threshold_fall
+            if out_dir == "rise":
+                first, second = h.slew_lower_rise, h.slew_upper_rise
+            else:
+                first, second = h.slew_upper_fall, h.slew_lower_fall
+            commands.append(f"meas tran delay {trigger} "
+                            f"targ v({out}) val={vdd * out_pct / 100:.6g} {out_dir}=LAST")
+            commands.append(f"meas tran transition trig v({out}) val={vdd * first / 100:.6g} {out_dir}=LAST "
+                            f"targ v({out}) val={vdd * second / 100:.6g} {out_dir}=LAST")
+            commands.append(f"meas tran finish when v({out})={vdd * second / 100:.6g} {out_dir}=LAST")
+            measures = ["delay", "transition", "finish"]
         if charge:
             commands.append(f"meas tran charge integ i(v_{pin}) from={RAMP_START:.6g} to={stop:.6g}")
             measures.append("charge")
-        return Job(self.circuit, tuple(commands), tuple(measures))
+        return Job(self.circuit_of(stimulus), tuple(commands), tuple(measures))
 
 
 def run_stimuli(pool, measurer, stimuli, charge=False, phase="other"):
@@ -225,7 +280,17 @@ def run_stimuli(pool, measurer, stimuli, charge=False, phase="other"):
                 failed.append((stimulus, outcome))
                 continue
             values = dict(outcome.values)
-            values["transition"] /= measurer.header.slew_derate
+            if stimulus.mode == DISABLE:
+                if not abs(values["before"]) >= DRIVEN_CURRENT:
+                    raise RunError(f"{measurer.cell} {stimulus}: the hold source carried {values['before']:.3g} A "
+                                   f"before the edge, less than the {DRIVEN_CURRENT:g} A of a driven output",
+                                   outcome.key)
+                if not values["delay"] > 0:
+                    raise RunError(f"{measurer.cell} {stimulus}: the hold source's current fell to "
+                                   f"{DISABLE_SHARE:g} of its value {-values['delay']:.3g} s before the input's "
+                                   "threshold", outcome.key)
+            else:
+                values["transition"] /= measurer.header.slew_derate
             if not charge:
                 measurer.record(stimulus, values["finish"])
             results[stimulus] = values

@@ -1,6 +1,6 @@
 import itertools
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ..errors import UtsensError
 from ..kit import KitLibrary, liberty_path
@@ -17,12 +17,18 @@ class LogicError(UtsensError):
     pass
 
 
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+FLOATING = "Z"
+
+
 @dataclass(frozen=True)
 class Vector:
     side: tuple[tuple[str, int], ...]  # side inputs in port order
     sense: str
     when: str
     sdf_cond: str
+    edge: str | None = None   # three-state arcs: the one output edge this state times, in Liberty's terms
 
 
 @dataclass(frozen=True)
@@ -31,6 +37,7 @@ class Arc:
     output: str
     sense: str
     vectors: tuple[Vector, ...]  # binary counting order of the side inputs
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -38,9 +45,11 @@ class CellLogic:
     cell: str
     inputs: list[str]
     outputs: list[str]
-    truth: dict[str, dict[tuple[int, ...], int]]
-    functions: dict[str, str]
-    arcs: list[Arc]
+    truth: dict[str, dict[tuple[int, ...], int | str]]   # a three-state output holds Z where it floats
+    functions: dict[str, str]                            # of the driven states
+    arcs: list[Arc]                                      # combinational
+    three_state: dict[str, str] = field(default_factory=dict)   # output -> the condition that floats it
+    state_arcs: list[Arc] = field(default_factory=list)         # three-state enable and disable
 
 
 # TRUTH TABLE
@@ -57,21 +66,49 @@ def analyse(subckt):
         values = evaluate(subckt, assignment)
         for output in outputs:
             level = values[output]
-            if level not in (0, 1):
-                state = " ".join(f"{name}={bit}" for name, bit in assignment.items()) or "no inputs"
-                kind = "conducts to both rails or is unknown" if level == "X" else "conducts to neither rail"
-                raise LogicError(f"{subckt.path}:{subckt.line}: {subckt.name} output {output} is {level} "
-                                 f"({kind}) at {state}")
+            if level not in (0, 1, FLOATING):
+                raise LogicError(f"{level_problem(subckt, output, level, assignment)}")
             truth[output][row] = level
 
-    functions = {output: minimal_sop(inputs, truth[output]) for output in outputs}
+    functions, three_state = {}, {}
     for output in outputs:
-        if not matches(functions[output], inputs, truth[output]):
+        table = truth[output]
+        floating = [row for row, level in table.items() if level == FLOATING]
+        driven = {row: level for row, level in table.items() if level != FLOATING}
+        if floating:
+            condition = {row: int(level == FLOATING) for row, level in table.items()}
+            problem = not driven or (support(inputs, condition) & support(inputs, driven))
+            if problem:
+                # Floating states that also decide the driven value are a broken cell, not a three-state output
+                raise LogicError(level_problem(subckt, output, FLOATING, dict(zip(inputs, floating[0]))))
+            three_state[output] = minimal_sop(inputs, condition)
+        functions[output] = minimal_sop(inputs, driven, dont_care=floating)
+        if not matches(functions[output], inputs, driven):
             raise LogicError(f"{subckt.name}: written function of {output} does not reproduce its truth table")
 
     arcs = [arc for output in outputs for pin in inputs
             if (arc := derive_arc(inputs, truth[output], pin, output)) is not None]
-    return CellLogic(cell=subckt.name, inputs=inputs, outputs=outputs, truth=truth, functions=functions, arcs=arcs)
+    state_arcs = [arc for output in three_state for pin in inputs for kind in (ENABLE, DISABLE)
+                  if (arc := derive_state_arc(inputs, truth[output], pin, output, kind)) is not None]
+    return CellLogic(cell=subckt.name, inputs=inputs, outputs=outputs, truth=truth, functions=functions,
+                     arcs=arcs, three_state=three_state, state_arcs=state_arcs)
+
+
+def level_problem(subckt, output, level, assignment):
+    state = " ".join(f"{name}={bit}" for name, bit in assignment.items()) or "no inputs"
+    kind = "conducts to neither rail" if level == FLOATING else "conducts to both rails or is unknown"
+    return f"{subckt.path}:{subckt.line}: {subckt.name} output {output} is {level} ({kind}) at {state}"
+
+
+def support(inputs, table):
+    """The inputs that change the table's value between two of its rows."""
+    found = set()
+    for row, level in table.items():
+        for position, name in enumerate(inputs):
+            other = row[:position] + (1 - row[position],) + row[position + 1:]
+            if other in table and table[other] != level:
+                found.add(name)
+    return found
 
 
 def matches(expression, inputs, table):
@@ -88,7 +125,7 @@ def derive_arc(inputs, table, pin, output):
     for side in itertools.product((0, 1), repeat=len(side_names)):
         low = table[side[:position] + (0,) + side[position:]]
         high = table[side[:position] + (1,) + side[position:]]
-        if low == high:
+        if low == high or FLOATING in (low, high):
             continue
         pairs = tuple(zip(side_names, side))
         vectors.append(Vector(
@@ -103,6 +140,41 @@ def derive_arc(inputs, table, pin, output):
     senses = {vector.sense for vector in vectors}
     sense = senses.pop() if len(senses) == 1 else NON_UNATE
     return Arc(input=pin, output=output, sense=sense, vectors=tuple(vectors))
+
+
+def derive_state_arc(inputs, table, pin, output, kind):
+    """The pin's three-state enable or disable arc: each side state in which the pin's edge
+    takes the output from floating to driven (enable) or back (disable). The state's edge is
+    the driven level's: rise for 1 when enabled, and Liberty's cell_rise of a disable is 0 to Z,
+    so rise for 0 when disabled. The sense is that of the pin's edge, positive when it rises."""
+    position = inputs.index(pin)
+    side_names = inputs[:position] + inputs[position + 1:]
+
+    vectors = []
+    for side in itertools.product((0, 1), repeat=len(side_names)):
+        low = table[side[:position] + (0,) + side[position:]]
+        high = table[side[:position] + (1,) + side[position:]]
+        if (low == FLOATING) == (high == FLOATING):
+            continue
+        driven, rises_to_float = (low, True) if high == FLOATING else (high, False)
+        pin_rises = rises_to_float if kind == DISABLE else not rises_to_float
+        if kind == ENABLE:
+            edge = "rise" if driven == 1 else "fall"
+        else:
+            edge = "rise" if driven == 0 else "fall"
+        pairs = tuple(zip(side_names, side))
+        vectors.append(Vector(
+            side=pairs,
+            sense=POSITIVE if pin_rises else NEGATIVE,
+            when="&".join(name if bit else f"!{name}" for name, bit in pairs),
+            sdf_cond=" && ".join(f"{name} == 1'b{bit}" for name, bit in pairs),
+            edge=edge,
+        ))
+    if not vectors:
+        return None
+    senses = {vector.sense for vector in vectors}
+    sense = senses.pop() if len(senses) == 1 else NON_UNATE
+    return Arc(input=pin, output=output, sense=sense, vectors=tuple(vectors), timing_type=kind)
 
 
 # MINIMAL SUM OF PRODUCTS
@@ -188,15 +260,21 @@ def cover(count, minterms, primes):
     return best[1]
 
 
-def minimal_sop(inputs, table):
+def minimal_sop(inputs, table, dont_care=()):
+    """The table's rows at 1, with the dont_care rows free to take either value."""
     count = len(inputs)
-    minterms = sorted(int("".join(map(str, row)), 2) if row else 0 for row, level in table.items() if level == 1)
+
+    def number(row):
+        return int("".join(map(str, row)), 2) if row else 0
+
+    minterms = sorted(number(row) for row, level in table.items() if level == 1)
+    free = sorted(number(row) for row in dont_care)
     if not minterms:
         return "0"
-    if len(minterms) == 2 ** count:
+    if len(minterms) + len(free) == 2 ** count:
         return "1"
 
-    terms = cover(count, minterms, prime_implicants(minterms))
+    terms = cover(count, minterms, prime_implicants(minterms + free))
     products = []
     for bits, mask in terms:
         literals = []
@@ -319,8 +397,9 @@ def evaluate_expression(expr, values):
     return Reader(expr, values).whole()
 
 
-def same_function(expr_a, expr_b, inputs):
-    for row in itertools.product((0, 1), repeat=len(inputs)):
+def same_function(expr_a, expr_b, inputs, rows=None):
+    """Whether the two agree on every row, or on the given rows only."""
+    for row in itertools.product((0, 1), repeat=len(inputs)) if rows is None else rows:
         values = dict(zip(inputs, row))
         if evaluate_expression(expr_a, values) != evaluate_expression(expr_b, values):
             return False
@@ -339,30 +418,60 @@ def kit_senses(kit_arcs):
     return {key: senses.pop() if len(senses) == 1 else NON_UNATE for key, senses in grouped.items()}
 
 
-def diff_against_kit(logic, kit_functions, kit_arcs):
+def diff_against_kit(logic, kit_functions, kit_arcs, kit_three_state=None, kit_state_arcs=()):
+    """kit_three_state maps each three-state output to its kit condition; kit_state_arcs holds
+    (pin, output, timing_type, sense) of the kit's enable and disable groups."""
+    kit_three_state = kit_three_state or {}
     messages = []
 
     for output in logic.outputs:
         if output not in kit_functions:
             messages.append(f"{logic.cell}: output {output} has no function in the kit")
-        elif not same_function(logic.functions[output], kit_functions[output], logic.inputs):
+        elif not same_function(logic.functions[output], kit_functions[output], logic.inputs,
+                               driven_rows(logic, output)):
             messages.append(f"{logic.cell}: function of {output} is {logic.functions[output]!r}, "
                             f"the kit has {kit_functions[output]!r}")
     for output in kit_functions:
         if output not in logic.outputs:
             messages.append(f"{logic.cell}: the kit has a function for {output}, which is not an output here")
 
+    for output in sorted(set(logic.three_state) | set(kit_three_state)):
+        ours, theirs = logic.three_state.get(output), kit_three_state.get(output)
+        if theirs is None:
+            messages.append(f"{logic.cell}: output {output} floats when {ours}, and the kit has no three_state")
+        elif ours is None:
+            messages.append(f"{logic.cell}: the kit gives {output} three_state {theirs!r}, and it never floats here")
+        elif not same_function(ours, theirs, logic.inputs):
+            messages.append(f"{logic.cell}: three_state of {output} is {ours!r}, the kit has {theirs!r}")
+
     ours = {(arc.input, arc.output): arc.sense for arc in logic.arcs}
     theirs = kit_senses(kit_arcs)
-    for key, sense in theirs.items():
+    messages += arc_messages(logic.cell, ours, theirs)
+    ours = {(arc.input, arc.output, arc.timing_type): arc.sense for arc in logic.state_arcs}
+    theirs = kit_senses(((pin, (output, kind), sense) for pin, output, kind, sense in kit_state_arcs))
+    theirs = {(pin, output, kind): sense for (pin, (output, kind)), sense in theirs.items()}
+    messages += arc_messages(logic.cell, ours, theirs)
+    return messages
+
+
+def arc_messages(cell, ours, theirs):
+    def name(key):
+        return f"{key[0]} -> {key[1]}" + (f" {key[2]}" if len(key) > 2 else "")
+
+    messages = []
+    for key, sense in sorted(theirs.items()):
         if key not in ours:
-            messages.append(f"{logic.cell}: missing arc {key[0]} -> {key[1]} (kit {sense})")
+            messages.append(f"{cell}: missing arc {name(key)} (kit {sense})")
         elif ours[key] != sense:
-            messages.append(f"{logic.cell}: arc {key[0]} -> {key[1]} is {ours[key]}, the kit has {sense}")
+            messages.append(f"{cell}: arc {name(key)} is {ours[key]}, the kit has {sense}")
     for key, sense in ours.items():
         if key not in theirs:
-            messages.append(f"{logic.cell}: extra arc {key[0]} -> {key[1]} ({sense}) not in the kit")
+            messages.append(f"{cell}: extra arc {name(key)} ({sense}) not in the kit")
     return messages
+
+
+def driven_rows(logic, output):
+    return [row for row, level in logic.truth[output].items() if level != FLOATING]
 
 
 # DISCOVER REPORT
@@ -379,6 +488,8 @@ def format_discover(logic, kit_whens=None):
              f"outputs {' '.join(logic.outputs)}"]
     for output in logic.outputs:
         lines.append(f"function {output} = {logic.functions[output]}")
+        if output in logic.three_state:
+            lines.append(f"three_state {output} = {logic.three_state[output]}")
 
     total = sum(len(arc.vectors) for arc in logic.arcs)
     lines.append(f"arcs {len(logic.arcs)}, vectors {total}")
@@ -396,6 +507,10 @@ def format_discover(logic, kit_whens=None):
                 lines.append(f"  kit when list lacks {len(lacking)} of {len(arc.vectors)}: {', '.join(lacking)}")
             else:
                 lines.append("  kit when list has every vector")
+    for arc in logic.state_arcs:
+        lines.append("")
+        lines.append(f"arc {arc.input} -> {arc.output} {arc.timing_type} {arc.sense}, "
+                     + ", ".join(f"{vector.edge} at {vector.when or '(no side input)'}" for vector in arc.vectors))
     return "\n".join(lines) + "\n"
 
 
@@ -404,7 +519,8 @@ def discover(cell, netlist_path, corner):
     derived = analyse(read_cell(netlist_path, cell))
     library = KitLibrary.read(liberty_path(corner))
     kit_cell = library.cell(cell)
-    mismatches = diff_against_kit(derived, kit_cell.functions, kit_cell.default_arcs())
+    mismatches = diff_against_kit(derived, kit_cell.functions, kit_cell.default_arcs(), kit_cell.three_state,
+                                  kit_cell.state_arcs())
     lines = [format_discover(derived, kit_cell.whens()), *[f"mismatch: {line}" for line in mismatches],
              f"{cell}: {'MISMATCH' if mismatches else 'matches'} the kit Liberty {liberty_path(corner).name}"]
     return lines, bool(mismatches)

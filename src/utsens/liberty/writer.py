@@ -7,6 +7,7 @@ from .header import LOAD_VARIABLE, SLEW_VARIABLE, TABLE_NAMES, Header, unit_valu
 from .reader import LibertyError
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 
 _COPIED_KEYS = (
     "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
@@ -47,6 +48,7 @@ class TimingGroup:
     rise_transition: Table
     cell_fall: Table
     fall_transition: Table
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -64,6 +66,9 @@ class OutputPin:
     function: str
     max_capacitance: float
     timings: list[TimingGroup]
+    three_state: str | None = None          # the condition that floats the output
+    rise_capacitance: float | None = None   # a three-state output's, with the driver off
+    fall_capacitance: float | None = None
 
 
 @dataclass
@@ -174,9 +179,12 @@ def _all_tables(cells: list[CellModel]) -> list[tuple[str, Table]]:
     for cell in cells:
         for pin in cell.outputs:
             for timing in pin.timings:
+                what = f"{cell.name} {pin.name} from {timing.related_pin}"
+                missing = [kind for kind in TABLE_NAMES if getattr(timing, kind) is None]
+                if missing:
+                    raise LibertyWriteError(f"{what}: a {timing.timing_type} group without {', '.join(missing)}")
                 for kind in TABLE_NAMES:
-                    found.append((f"{cell.name} {pin.name} from {timing.related_pin} {kind}",
-                                  getattr(timing, kind)))
+                    found.append((f"{what} {kind}", getattr(timing, kind)))
     return found
 
 
@@ -220,7 +228,8 @@ def _table_lines(kind: str, table: Table, header: Header, what: str) -> list[str
 
 # CELLS
 
-def _timing_lines(timing: TimingGroup, cell: str, pin: str, inputs: set[str], header: Header) -> list[str]:
+def _timing_lines(timing: TimingGroup, cell: str, pin: str, inputs: set[str], header: Header,
+                  three_state: bool = False) -> list[str]:
     what = f"{cell} {pin} from {timing.related_pin}"
     if timing.related_pin not in inputs:
         raise LibertyWriteError(f"{what}: related pin is not an input of the cell")
@@ -228,12 +237,16 @@ def _timing_lines(timing: TimingGroup, cell: str, pin: str, inputs: set[str], he
         raise LibertyWriteError(f"{what}: timing sense {timing.sense!r}")
     if (timing.when is None) != (timing.sdf_cond is None):
         raise LibertyWriteError(f"{what}: when and sdf_cond must be given together")
+    if timing.timing_type not in TIMING_TYPES:
+        raise LibertyWriteError(f"{what}: timing type {timing.timing_type!r}")
+    if timing.timing_type != "combinational" and not three_state:
+        raise LibertyWriteError(f"{what}: a {timing.timing_type} group on an output with no three_state")
 
     lines = [
         "      timing () {",
         f"        related_pin : {_quoted(timing.related_pin, what)};",
         f"        timing_sense : {timing.sense};",
-        "        timing_type : combinational;",
+        f"        timing_type : {timing.timing_type};",
     ]
     if timing.when is not None:
         lines.append(f"        when : {_quoted(timing.when, what)};")
@@ -280,10 +293,24 @@ def _cell_lines(cell: CellModel, header: Header, has_tau: bool) -> list[str]:
             f"    pin ({_name(pin.name, what)}) {{",
             "      direction : output;",
             f"      function : {_quoted(pin.function, what)};",
-            f"      max_capacitance : {_figure(pin.max_capacitance, header.capacitance_unit, what)};",
         ]
+        off = (pin.rise_capacitance, pin.fall_capacitance)
+        if pin.three_state is None:
+            if off != (None, None):
+                raise LibertyWriteError(f"{what}: an output capacitance belongs to a three-state output only")
+        else:
+            # The capacitance with the driver off, as for an input: rise, fall and their mean
+            if None in off:
+                raise LibertyWriteError(f"{what}: a three-state output needs its rise and fall capacitance")
+            lines += [
+                f"      three_state : {_quoted(pin.three_state, what)};",
+                f"      capacitance : {_figure(sum(off) / 2, header.capacitance_unit, what)};",
+                f"      rise_capacitance : {_figure(off[0], header.capacitance_unit, what)};",
+                f"      fall_capacitance : {_figure(off[1], header.capacitance_unit, what)};",
+            ]
+        lines.append(f"      max_capacitance : {_figure(pin.max_capacitance, header.capacitance_unit, what)};")
         for timing in pin.timings:
-            lines += _timing_lines(timing, name, pin.name, inputs, header)
+            lines += _timing_lines(timing, name, pin.name, inputs, header, pin.three_state is not None)
         lines.append("    }")
 
     lines.append("  }")

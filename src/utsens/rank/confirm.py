@@ -86,20 +86,21 @@ def together_pins(logic, arc, vector, edge):
     def output(values):
         return table[tuple(values[name] for name in logic.inputs)]
 
-    level = output(before)
+    # The edge ends at the other driven level; a three-state output that floats makes no edge
+    target = 1 - output(before)
     pins = []
     for name in logic.inputs:
         if name == arc.input:
             continue
         flipped = dict(before, **{name: 1 - before[name]})
-        if output(flipped) != level:
+        if output(flipped) == target:
             pins.append(name)
     if not pins:
         return (), "no other input completes the edge alone"
     final = dict(before)
     for name in (arc.input, *pins):
         final[name] = 1 - final[name]
-    if output(final) == level:
+    if output(final) != target:
         return (), f"switching {' '.join([arc.input, *pins])} together gives no edge"
     return tuple(pins), None
 
@@ -123,7 +124,8 @@ def candidates(estimates, slowest):
 # RANK
 
 def reference_of(kit_cell, output):
-    slews, loads = kit_cell.indices(output)
+    # The rise grid's point; the three-state cells give the fall edge other loads
+    slews, loads = kit_cell.indices(output, "rise")
     return reference_point(slews, initial_loads(loads))
 
 

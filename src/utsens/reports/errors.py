@@ -14,6 +14,9 @@ SHARE_BINS = (0.0, 0.25, 0.5, 0.75, 1.0)        # |table - ngspice| as a share o
 QUANTITIES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
               "rise_transition": ("rise", "slew"), "fall_transition": ("fall", "slew")}
 REFERENCE_FIELDS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+# signoff names a three-state arc by the sense of its group: TE_B-Z~neg is the enable of an active-low pin
+SIGNOFF_SENSES = {"neg": "negative_unate", "pos": "positive_unate"}
 
 
 class ReportError(UtsensError):
@@ -130,12 +133,14 @@ def read_reference(path):
     for number, row in _rows(path, REFERENCE_FIELDS):
         if row["table"] not in QUANTITIES:
             raise ReportError(f"{path}:{number}: table {row['table']!r} is not a delay or slew table")
-        if row["timing_type"] != "combinational":
-            raise ReportError(f"{path}:{number}: timing type {row['timing_type']!r} is not combinational")
+        if row["timing_type"] not in TIMING_TYPES:
+            raise ReportError(f"{path}:{number}: timing type {row['timing_type']!r} is neither combinational "
+                              "nor three-state")
         kit = _number(path, number, row, "kit_ps")
         if kit == 0:
             raise ReportError(f"{path}:{number}: kit figure is 0 ps, so the error has no percentage")
-        points.append(KitPoint(row["cell"], row["arc"], row["table"], row["index"],
+        arc = row["arc"] if row["timing_type"] == "combinational" else f"{row['arc']}~{row['timing_type']}"
+        points.append(KitPoint(row["cell"], arc, row["table"], row["index"],
                                _number(path, number, row, "own_ps"), kit))
     return points
 
@@ -200,7 +205,9 @@ def read_probes(path):
 
 class Classifier:
     """Arc classes from the transistor netlist: the stages the arc passes through (design review
-    row L4) and the sense of the arc (the default arc) or of its vector (a when arc)."""
+    row L4) and the sense of the arc (the default arc) or of its vector (a when arc). A
+    three-state arc is named A-Z~TIMING_TYPE, or A-Z~neg and A-Z~pos by its sense as signoff
+    names it, and its class adds the timing type to the stages."""
 
     def __init__(self, subckts):
         self.subckts = subckts
@@ -222,6 +229,14 @@ class Classifier:
                 for vector in arc.vectors:
                     if vector.when:
                         arcs[f"{name}@{vector.when}"] = (structure, vector.sense)
+            for arc in derived.state_arcs:
+                name = f"{arc.input}-{arc.output}"
+                entry = (f"{switch.arc_structure(subckt, arc.input, arc.output)}, {arc.timing_type}", arc.sense)
+                arcs[f"{name}~{arc.timing_type}"] = entry
+                short = next(key for key, sense in SIGNOFF_SENSES.items() if sense == arc.sense)
+                if f"{name}~{short}" in arcs:
+                    raise ReportError(f"{cell}: two three-state arcs {name} have the sense {arc.sense}")
+                arcs[f"{name}~{short}"] = entry
             self.cells[cell] = arcs
         return self.cells[cell]
 

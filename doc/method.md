@@ -153,7 +153,7 @@ A corner is a row of the corner table in `kit.py`: its models section, supply, t
 | ff | `mos_ff` | 1.32 | -40 | `sg13g2_stdcell_fast_1p32V_m40C` |
 | ss | `mos_ss` | 1.08 | 125 | `sg13g2_stdcell_slow_1p08V_125C` |
 
-Every step takes the corner, and each corner refines its own index from its own kit tables. The deck hash holds the models section, supply and temperature, so corners never share a run. `make lib` writes `build/lib/utsens_CORNER.lib` for every corner of `CORNERS`. CI builds the whole typical library and, at ff and ss, the locked sample of `signoff/utsens_corners.limits.toml` less the cells not built yet (today `sg13g2_inv_1` and `sg13g2_nand4_1`), and signs it off with `signoff/utsens_corners.toml`. A library does not depend on the worker count: the sample at ff and ss came out byte-identical on 8 and on 2 workers, apart from the command on its first line, and `tests/test_corners.py` builds `sg13g2_inv_1` at ss on one and on three workers.
+Every step takes the corner, and each corner refines its own index from its own kit tables. The deck hash holds the models section, supply and temperature, so corners never share a run. `make lib` writes `build/lib/utsens_CORNER.lib` for every corner of `CORNERS`. CI builds the whole typical library and, at ff and ss, the locked sample of `signoff/utsens_corners.limits.toml` less the cells not built yet (today `sg13g2_inv_1`, `sg13g2_nand4_1` and `sg13g2_ebufn_2`), and signs it off with `signoff/utsens_corners.toml`. A library does not depend on the worker count: the sample at ff and ss came out byte-identical on 8 and on 2 workers, apart from the command on its first line, and `tests/test_corners.py` builds `sg13g2_inv_1` at ss on one and on three workers.
 
 | corner | cells | points | 8 workers, CPU and wall | 2 workers, CPU and wall | kit median | worst item between points |
 |---|---|---|---|---|---|---|
@@ -176,9 +176,42 @@ The four locked cells not built yet add, by the architecture's estimates, about 
 | B to Y, Y falling | slowest | `A` 315.71 ps | `!A` 233.91 ps | `A` 481.27 ps |
 | B to Y, Y falling | fastest | `!A` 311.09 ps | `A` 218.85 ps | `!A` 445.76 ps |
 
+## Three-state cells
+
+`sg13g2_ebufn_2` and `sg13g2_einvn_2` drive `Z` from `A` while `TE_B` is low and leave it floating while `TE_B` is high. The switch-level evaluator returns Z for an output that conducts to neither rail. `discover` takes an output's `function` from its driven states, with the floating states free to take either value, and its `three_state` from the states in which it floats. An output may float only where the condition that floats it depends on inputs other than those that decide its driven value; any other floating state is a broken cell, and the command stops as it did before three-state outputs (`tests/cases/float_cell.sp`). Both conditions and the enable and disable arcs are compared with the kit. The kit writes `sg13g2_einvn_2`'s arcs as `three_state_enable_rise` and `three_state_disable_rise` with rise tables only, and the kit reader takes those as the enable and disable arcs.
+
+The kit indexes each edge of these cells on its own loads (each offset by `Z`'s own rise or fall capacitance), so the kit reader keeps a grid for each edge, and an arc whose edges start from different kit grids refines each edge on its own.
+
+| arc | timing_type | sense | measured as |
+|---|---|---|---|
+| A to Z | `combinational`, `when` `!TE_B` and a default | by function | as a combinational arc, with the driver on |
+| TE_B to Z | `three_state_enable` | negative_unate | `Z` starts at the other rail through the DC point (`.ic`), and `TE_B` falls; the output's threshold crossing and its slew |
+| TE_B to Z | `three_state_disable` | positive_unate | `Z` held at half the supply by an ideal source, and `TE_B` rises |
+
+In each three-state arc `A` decides the edge: an enable's `cell_rise` is the state that drives 1, and a disable's `cell_rise` the state that drove 0 (0 to Z, the pull-down turning off) and its `cell_fall` the 1 to Z case, as Liberty defines them. So each table has one state, and the arc is written as its default group only.
+
+The disable delay runs from the enable input's threshold to the last time the hold source's current passes 10% of its value just before the edge. A floating output on a capacitive load does not move, so the output voltage cannot time it, and a pull resistor is no measure of it either (design review row N1). The run fails, and is not given a value, when the current never falls to 10% within the window and its three doublings, when the source carried less than 1 uA before the edge, or when the current fell before the input's threshold. The window leaves the load out, because the held output's current does not wait on it: a window sized by a 0.6 pF load made the maximum step 18 ps and moved the 1 to Z delay of `sg13g2_ebufn_2` by up to 1.6 ps from one load to another at one slew. The measure is flat in load, as the kit's own disable tables are, so the disable tables are written on two loads, the kit's smallest and largest of that edge. The disable group's `rise_transition` and `fall_transition` are tables of zeros: a disabled output gives its fanout no edge, so there is no slew to measure, and OpenSTA 3.1.0 warns ("missing rise_transition") on a disable group without them. signoff lists `three_state_disable` as an entry type that it does not simulate.
+
+The capacitance of `Z` is taken with the driver off, in each state in which `Z` floats (`TE_B` high, `A` low and high): a ramp source on `Z`, at the reference slew (the middle of the kit's slew index, a 549 ps ramp at tt), takes it from one rail to the other, and the charge it delivers over the ramp and 1 ns after it, over the swing, is the capacitance. `rise_capacitance` and `fall_capacitance` are each the largest over the states, and `capacitance` is their mean, as for an input pin. `TE_B` has no combinational arc, so its input capacitance is taken in the arc whose run gives it each edge: rising in the disable run (with `Z` held at half the supply) and falling in the enable run, each at the state that is slowest on the arc's rise table. `TE_B` has no chain in the lecture's test, so it carries no g or p, and `check-effort` holds it to carrying neither.
+
+`tests/test_three_state.py` checks these measures against a second simulation, `tests/three_state_reference.py` with its own batch decks in `tests/cases/three_state/` (the same held-output method for the disable; a 10 uA constant current from rail to rail, `C = I*t/V`, for the capacitance):
+
+| figure (tt) | state | utsens | second simulation | difference | bound |
+|---|---|---|---|---|---|
+| `sg13g2_ebufn_2` disable, 0 to Z, 18.6 ps slew | `A=0` | 39.18 ps | 39.18 ps | +0.00% | 5% or 2 ps |
+| `sg13g2_ebufn_2` disable, 1 to Z | `A=1` | 25.51 ps | 25.51 ps | +0.00% | 5% or 2 ps |
+| `sg13g2_einvn_2` disable, 0 to Z | `A=1` | 43.46 ps | 43.49 ps | -0.07% | 5% or 2 ps |
+| `sg13g2_einvn_2` disable, 1 to Z | `A=0` | 26.42 ps | 26.35 ps | +0.24% | 5% or 2 ps |
+| `sg13g2_ebufn_2` `Z` rise, driver off | `A=0` / `A=1` | 4.460 / 5.723 fF | 4.290 / 5.685 fF | +3.95% / +0.67% | written (largest) within 4% |
+| `sg13g2_ebufn_2` `Z` fall, driver off | `A=0` / `A=1` | 4.864 / 5.222 fF | 4.825 / 5.012 fF | +0.83% / **+4.19%** | written (largest) within 4% |
+| `sg13g2_einvn_2` `Z` rise, driver off | `A=0` / `A=1` | 5.722 / 4.460 fF | 5.705 / 4.298 fF | +0.29% / +3.77% | written (largest) within 4% |
+| `sg13g2_einvn_2` `Z` fall, driver off | `A=0` / `A=1` | 5.222 / 4.864 fF | 5.015 / 4.856 fF | **+4.13%** / +0.18% | written (largest) within 4% |
+
+The figures are from a run of the product's measures and of `tests/three_state_reference.py` made while building this section, with the same decks that `tests/test_three_state.py` runs. The written rise capacitance agrees with the constant current within 0.7% on both cells, and the written fall capacitance misses the 4% bound by 0.19 and 0.13 points: that test is a listed miss (an expected failure with its figures), and the item stands in `signoff/pending` as `release2:tristate_fall_capacitance`. The two methods differ where a series node follows `Z` through a pass device that cannot take it the whole way (the pull-up's node below the p-device's threshold, the pull-down's above the n-device's): the fixed window counts that node's slow tail for 1 ns after the ramp, and the constant current stops when `Z` reaches the far rail. The design review found 0.4% to 3.5% at 10 uA with its own decks, which are not in the project. The tests also swap the edges, which must fail each comparison: 1 to Z is 35% to 39% faster than 0 to Z, and the written rise and the constant-current fall differ by 8% or more. A ramp taken with the driver on (`TE_B` low) differs from the written figure by more than 10% in each state and edge. On both cells 1 to Z is faster than 0 to Z, because the pull-up's series device is gated by `TE_B` itself and the pull-down's through an inverter, and the tests hold the product's disable to that order; the kit's own disable tables give 46.1 ps and 27.6 ps on `sg13g2_ebufn_2` at 18.6 ps, which are compared with ours only through signoff's kit median.
+
 ## Error report
 
-`utsens report` (`reports/errors.py`) reads signoff's report of the written library and writes `build/report/errors_tt.md`, with `kit_error_tt.png` and `ngspice_error_tt.png` beside it. An arc class is the arc's structure, the sense, the output edge and the quantity (delay or slew). The structure comes from the transistor netlist (`switch.arc_structure`): the most channel-connected components on a path from the arc's input to its output, where a path enters a component at a gate and leaves it at a channel node, and for a one-stage arc the most devices in series from the output to a rail. So `sg13g2_a221oi_1` C1 to Y is `one stage, 3-stack`, `sg13g2_mux2_1` A0 and A1 to X are `two stages` (the select stack, then the output inverter), and S to X is `three stages` (the inverter to `Sb` before them). Until issue 19 the class was the cell's structure, which filed all three mux arcs under three stages (design review row L4). A default arc takes the arc's sense, so the default of a non-unate arc is `non_unate`, and a `when` arc takes its vector's sense.
+`utsens report` (`reports/errors.py`) reads signoff's report of the written library and writes `build/report/errors_tt.md`, with `kit_error_tt.png` and `ngspice_error_tt.png` beside it. An arc class is the arc's structure, the sense, the output edge and the quantity (delay or slew). The structure comes from the transistor netlist (`switch.arc_structure`): the most channel-connected components on a path from the arc's input to its output, where a path enters a component at a gate and leaves it at a channel node, and for a one-stage arc the most devices in series from the output to a rail. So `sg13g2_a221oi_1` C1 to Y is `one stage, 3-stack`, `sg13g2_mux2_1` A0 and A1 to X are `two stages` (the select stack, then the output inverter), and S to X is `three stages` (the inverter to `Sb` before them). Until issue 19 the class was the cell's structure, which filed all three mux arcs under three stages (design review row L4). A default arc takes the arc's sense, so the default of a non-unate arc is `non_unate`, and a `when` arc takes its vector's sense. A three-state arc is named `TE_B-Z~three_state_enable` in the probes and the kit's rows, and `TE_B-Z~neg` in signoff's items (signoff names it by its sense), and its class adds the timing type to its stages.
 
 - Against the kit, every row of signoff's `models/reference.tt.csv` gives `(own - kit) / kit`. The report gives the median absolute error of each class, its worst entry and a count in bins of 1, 2, 5, 10 and 25%.
 - Against ngspice, each delay and slew item of signoff's `arcs` check gives `table_ps` less `ngspice_ps`, as a share of 5% or 2 ps. Where signoff gives the two ends of a range of side states (a default arc with `when` twins), the error is taken to the nearer end, and a table inside the range counts as no error.
