@@ -117,29 +117,36 @@ def matches(expression, inputs, table):
 
 # ARCS AND VECTORS
 
-def derive_arc(inputs, table, pin, output):
+def pin_flips(inputs, table, pin):
+    """(side state, output with the pin low, output with it high) for each state of the other
+    inputs, in binary counting order."""
     position = inputs.index(pin)
     side_names = inputs[:position] + inputs[position + 1:]
-
-    vectors = []
     for side in itertools.product((0, 1), repeat=len(side_names)):
         low = table[side[:position] + (0,) + side[position:]]
         high = table[side[:position] + (1,) + side[position:]]
-        if low == high or FLOATING in (low, high):
-            continue
-        pairs = tuple(zip(side_names, side))
-        vectors.append(Vector(
-            side=pairs,
-            sense=POSITIVE if high == 1 else NEGATIVE,
-            when="&".join(name if bit else f"!{name}" for name, bit in pairs),
-            sdf_cond=" && ".join(f"{name} == 1'b{bit}" for name, bit in pairs),
-        ))
+        yield tuple(zip(side_names, side)), low, high
+
+
+def state_vector(pairs, sense, edge=None):
+    return Vector(side=pairs, sense=sense,
+                  when="&".join(name if bit else f"!{name}" for name, bit in pairs),
+                  sdf_cond=" && ".join(f"{name} == 1'b{bit}" for name, bit in pairs),
+                  edge=edge)
+
+
+def arc_sense(vectors):
+    senses = {vector.sense for vector in vectors}
+    return senses.pop() if len(senses) == 1 else NON_UNATE
+
+
+def derive_arc(inputs, table, pin, output):
+    vectors = [state_vector(pairs, POSITIVE if high == 1 else NEGATIVE)
+               for pairs, low, high in pin_flips(inputs, table, pin)
+               if low != high and FLOATING not in (low, high)]
     if not vectors:
         return None
-
-    senses = {vector.sense for vector in vectors}
-    sense = senses.pop() if len(senses) == 1 else NON_UNATE
-    return Arc(input=pin, output=output, sense=sense, vectors=tuple(vectors))
+    return Arc(input=pin, output=output, sense=arc_sense(vectors), vectors=tuple(vectors))
 
 
 def derive_state_arc(inputs, table, pin, output, kind):
@@ -147,13 +154,8 @@ def derive_state_arc(inputs, table, pin, output, kind):
     takes the output from floating to driven (enable) or back (disable). The state's edge is
     the driven level's: rise for 1 when enabled, and Liberty's cell_rise of a disable is 0 to Z,
     so rise for 0 when disabled. The sense is that of the pin's edge, positive when it rises."""
-    position = inputs.index(pin)
-    side_names = inputs[:position] + inputs[position + 1:]
-
     vectors = []
-    for side in itertools.product((0, 1), repeat=len(side_names)):
-        low = table[side[:position] + (0,) + side[position:]]
-        high = table[side[:position] + (1,) + side[position:]]
+    for pairs, low, high in pin_flips(inputs, table, pin):
         if (low == FLOATING) == (high == FLOATING):
             continue
         driven, rises_to_float = (low, True) if high == FLOATING else (high, False)
@@ -162,19 +164,10 @@ def derive_state_arc(inputs, table, pin, output, kind):
             edge = "rise" if driven == 1 else "fall"
         else:
             edge = "rise" if driven == 0 else "fall"
-        pairs = tuple(zip(side_names, side))
-        vectors.append(Vector(
-            side=pairs,
-            sense=POSITIVE if pin_rises else NEGATIVE,
-            when="&".join(name if bit else f"!{name}" for name, bit in pairs),
-            sdf_cond=" && ".join(f"{name} == 1'b{bit}" for name, bit in pairs),
-            edge=edge,
-        ))
+        vectors.append(state_vector(pairs, POSITIVE if pin_rises else NEGATIVE, edge))
     if not vectors:
         return None
-    senses = {vector.sense for vector in vectors}
-    sense = senses.pop() if len(senses) == 1 else NON_UNATE
-    return Arc(input=pin, output=output, sense=sense, vectors=tuple(vectors), timing_type=kind)
+    return Arc(input=pin, output=output, sense=arc_sense(vectors), vectors=tuple(vectors), timing_type=kind)
 
 
 # MINIMAL SUM OF PRODUCTS
