@@ -1,5 +1,5 @@
 """The three-state measures: the disable's held-output current on a synthetic cell whose
-current is known by hand, and the product's disable delay and driver-off capacitance of
+current is known in closed form, and the product's disable delay and driver-off capacitance of
 sg13g2_ebufn_2 and sg13g2_einvn_2 against the second simulation of three_state_reference."""
 import dataclasses
 import os
@@ -53,7 +53,7 @@ def disable(edge, load=1e-15):
 
 
 def crossing(start, end, share):
-    """The time the linear fall from 1 to share passes 0.1, by hand."""
+    """The time the linear fall from 1 to share passes 0.1, in closed form."""
     return start + (end - start) * (1 - 0.1) / (1 - share)
 
 
