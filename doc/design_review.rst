@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, row C5 from the review of pin capacitance, taken up with the three-state cells, and rows Z1 and Z2 from building those cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, row C5 from the review of pin capacitance, taken up with the three-state cells, rows Z1 and Z2 from building those cells, and rows Q1 and Q2 from building the sequential cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -261,17 +261,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ``sg13g2_dfrbp_1`` setup at 2.5074 ns slews: at 250 ps and 100 ps offset Q stays low and the CLK to Q measure fails, which fails ``make lib`` by the measurement rule. Removal has no output edge when it passes.
      - high
      - Open until the constraints are built. A bisection step reads the stored value with ``find ... at=``, a step that did not store is an expected and cached outcome, CLK to Q is timed only where the value was stored, and removal passes when Q stays within 10% of the reset rail.
-     - ``release2:sequential`` in ``signoff/pending``
+     - ``release2:constraints`` in ``signoff/pending``
    * - N3
      - A bracket of about 45 ps around a neighbour's value misses every point along the constrained slew of ``sg13g2_dfrbp_1``, where the kit's values change by 120 to 160 ps, and the search settles on an end 75 to 115 ps off.
      - high
      - Open until the constraints are built. Both ends run first and the bracket doubles until they differ, within 16 runs, or the point fails. The bracket is centred on an extrapolation of the neighbour.
-     - ``release2:sequential`` in ``signoff/pending``
+     - ``release2:constraints`` in ``signoff/pending``
    * - N4
      - Kit setup and hold values of 1.6 ps, -2.7 ps and -169 ps on ``sg13g2_dfrbp_1``: 30% short moves a value at 1 ps resolution by under 1 ps, or to the safer side of a negative value, so a correct value need not be disturbed there.
      - medium
      - Open until the constraints are built. The resolution is 1% and at least 0.1 ps, each point gets one cached run at signoff's short offset, the report lists the points not disturbed, and an item no correct value can meet stands in ``signoff/pending`` with its measured case.
-     - ``release2:sequential`` in ``signoff/pending``
+     - ``release2:constraints`` in ``signoff/pending``
    * - N5
      - ``sg13g2_ebufn_2`` Z with the driver off: charge over swing gives 4.48 fF (A low) and 5.72 and 5.25 fF (A high), while AC capacitance at 0, 0.6 and 1.2 V gives 2.39 to 7.26 fF, so an AC check within 10% fails a correct figure.
      - medium
@@ -282,6 +282,16 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Fixed in part. Z rise and fall are written separately, each the largest over A, over a fixed window (the ramp and 1 ns after it), and each edge is compared with a 10 uA constant current that charges for the rise and discharges for the fall. The rise agrees within 0.7% on both cells. The fall is 4.19% (``sg13g2_ebufn_2``) and 4.13% (``sg13g2_einvn_2``) above the constant current, past the 4% bound: a listed miss, and ``release2:tristate_fall_capacitance`` in ``signoff/pending``. The review's own decks, which found 0.4% to 3.5%, are not in the project.
      - ``tests/test_three_state.py``: each edge, with the fall an expected failure that names its figures, and the swapped edges, which must fail
+   * - Q1
+     - Found while building the sequential cells: switch-level evaluation of two inputs that change together is a race, so a step from ``CLK=0 D=1`` to ``CLK=1 D=0`` on ``sg13g2_dfrbp_1`` stored 1 where a clock edge after D's change stores 0.
+     - medium
+     - Fixed by the method. The walk changes one input at a time, and the states, the storage group and the arcs come from single changes only.
+     - ``tests/test_storage.py`` (a flip-flop changes only at the rising clock edge)
+   * - Q2
+     - Found while building the sequential cells: from an unknown start no vector sets every loop node of ``sg13g2_dfrbp_1`` (with ``CLK`` high and ``RESET_B`` low the master keeps an unknown level), so a walk that required every loop node known found no state.
+     - medium
+     - Fixed. A state needs known outputs only. A change that leaves an output unknown leads to no state, a deck sets only the loop nodes that its state knows, and a run checks the output before the timed edge, so a state the deck did not set fails the run.
+     - ``tests/test_storage.py``; the start check of every sequential run in ``make lib``
    * - Z1
      - Found while building the three-state cells: the disable's window was sized by its load like a combinational run's, so at 0.6 pF its maximum step was 18 ps, and the 1 to Z delay moved by up to 1.6 ps from one load to another at one slew, which the refinement took for a bend in load.
      - medium

@@ -495,7 +495,7 @@ def hand_logic(inputs, function, outputs=("Y",)):
     rows = itertools.product((0, 1), repeat=len(inputs))
     table = {row: int(function(*row)) for row in rows}
     return SimpleNamespace(inputs=list(inputs), outputs=list(outputs),
-                           truth={output: dict(table) for output in outputs}, three_state={})
+                           truth={output: dict(table) for output in outputs}, three_state={}, storage=None)
 
 
 def mux(select, low, high):
@@ -576,10 +576,10 @@ def test_an_enable_pin_has_no_chain_and_must_carry_neither_figure():
     measured = {("sg13g2_ebufn_2", "A"): runs}
     lines, problems = written_problems(TAU, cells, measured, {}, BOUND, {"sg13g2_ebufn_2/TE_B"})
     assert problems == []
-    assert "sg13g2_ebufn_2/TE_B: no combinational arc, so no chain and no g or p" in lines
+    assert "sg13g2_ebufn_2/TE_B: no chain in the lecture's test, so no g or p" in lines
     cells["sg13g2_ebufn_2"]["TE_B"] = (1.5, 2.0)
     _, problems = written_problems(TAU, cells, measured, {}, BOUND, {"sg13g2_ebufn_2/TE_B"})
-    assert problems == ["sg13g2_ebufn_2/TE_B carries g and p, but it has no combinational arc and so no chain"]
+    assert problems == ["sg13g2_ebufn_2/TE_B carries g and p, but it has no chain in the lecture's test (chainless_pins)"]
     # without the chainless item the same pin is a pin that lacks its figures
     cells["sg13g2_ebufn_2"]["TE_B"] = None
     _, problems = written_problems(TAU, cells, measured, {}, BOUND)

@@ -341,9 +341,86 @@ def test_three_state_output_models_that_cannot_be_written_are_refused(header, tm
         write_library(path, "three", header, [plain], GENERATOR)
     bare = dataclasses.replace(timing(SLOW_HIGH, related="TE_B", sense="positive_unate"),
                                timing_type="three_state_disable", rise_transition=None)
-    with pytest.raises(LibertyWriteError, match="three_state_disable group without rise_transition"):
+    with pytest.raises(LibertyWriteError, match="three_state_disable group with cell_rise, cell_fall, "
+                                                "fall_transition, not a delay and a transition for each edge"):
         write_library(path, "three", header, [three_state_model(timings=[bare])], GENERATOR)
-    odd = dataclasses.replace(timing(SLOW_HIGH, related="TE_B"), timing_type="rising_edge")
-    with pytest.raises(LibertyWriteError, match="timing type 'rising_edge'"):
+    odd = dataclasses.replace(timing(SLOW_HIGH, related="TE_B"), timing_type="setup_rising")
+    with pytest.raises(LibertyWriteError, match="timing type .setup_rising."):
         write_library(path, "three", header, [three_state_model(timings=[odd])], GENERATOR)
     assert not path.exists()
+
+
+# SEQUENTIAL CELLS
+
+def edge_group(related, timing_type, sense, when=None, edges=("rise", "fall")):
+    table = Table(SLEWS, LOADS, SLOW_LOW)
+    tables = {"cell_rise": table if "rise" in edges else None, "rise_transition": table if "rise" in edges else None,
+              "cell_fall": table if "fall" in edges else None, "fall_transition": table if "fall" in edges else None}
+    return TimingGroup(related, sense, when, None if when is None else f"({when} == 1'b1)", **tables,
+                       timing_type=timing_type)
+
+
+def flop_model(storage=None, timings=None):
+    from utsens.liberty.writer import Storage
+
+    storage = storage or Storage("ff", "CLK", "D", clear="!RESET_B")
+    timings = timings if timings is not None else [
+        edge_group("CLK", "rising_edge", "non_unate"),
+        edge_group("CLK", "rising_edge", "non_unate", "D", ("rise",)),
+        edge_group("RESET_B", "clear", "positive_unate", edges=("fall",)),
+    ]
+    inputs = [InputPin("CLK", 3e-15, 3e-15, clock=True), InputPin("D", 2e-15, 2e-15),
+              InputPin("RESET_B", 4e-15, 4e-15)]
+    return CellModel("test_dff", 20.0, inputs, [OutputPin("Q", "IQ", 3e-13, timings)], storage)
+
+
+def test_a_flip_flop_round_trips_with_its_group_clock_and_one_edge_arcs(header, tmp_path):
+    path = tmp_path / "flop.lib"
+    write_library(path, "flop", header, [flop_model()], GENERATOR)
+    cell = KitLibrary.read(path).cell("test_dff")
+    assert cell.storage == {"kind": "ff", "names": "IQ,IQN", "clocked_on": "CLK", "next_state": "D",
+                            "clear": "!RESET_B"}
+    assert cell.clocks == ("CLK",)
+    assert cell.sequential_arcs() == {("CLK", "Q", "rising_edge", "non_unate"),
+                                      ("RESET_B", "Q", "clear", "positive_unate")}
+    (clear,) = [arc for arc in cell.arcs if arc.timing_type == "clear"]
+    assert set(clear.tables) == {"cell_fall", "fall_transition"}
+
+
+def test_sequential_models_that_cannot_be_written_are_refused(header, tmp_path):
+    from utsens.liberty.writer import Storage
+
+    path = tmp_path / "flop.lib"
+    with pytest.raises(LibertyWriteError, match="storage kind 'flop' is neither ff nor latch"):
+        write_library(path, "flop", header, [flop_model(Storage("flop", "CLK", "D"))], GENERATOR)
+    with pytest.raises(LibertyWriteError, match="clear_preset_var1 and var2 go together"):
+        write_library(path, "flop", header, [flop_model(Storage("ff", "CLK", "D", "!R", None, "L", "H"))],
+                      GENERATOR)
+    half = dataclasses.replace(edge_group("CLK", "rising_edge", "non_unate"), fall_transition=None)
+    with pytest.raises(LibertyWriteError, match="not a delay and a transition for each edge it times"):
+        write_library(path, "flop", header, [flop_model(timings=[half])], GENERATOR)
+    one_edge = edge_group("A", "combinational", "positive_unate", edges=("rise",))
+    with pytest.raises(LibertyWriteError, match="a combinational group that times one edge only"):
+        write_library(path, "flop", header, [flop_model(timings=[dataclasses.replace(one_edge, related_pin="D")])],
+                      GENERATOR)
+    assert not path.exists()
+
+
+def test_the_default_of_an_edge_arc_is_held_to_the_when_groups_of_each_edge(header, tmp_path):
+    path = tmp_path / "flop.lib"
+
+    def write(default_rise, rise_twin=True):
+        default = edge_group("CLK", "rising_edge", "non_unate")
+        default = dataclasses.replace(default, cell_rise=Table(SLEWS, LOADS, default_rise))
+        timings = [default, edge_group("CLK", "rising_edge", "non_unate", "!D", ("fall",))]
+        if rise_twin:
+            timings.append(edge_group("CLK", "rising_edge", "non_unate", "D", ("rise",)))
+        write_library(path, "flop", header, [flop_model(timings=timings)], GENERATOR)
+        return default_arc_problems(path)
+
+    assert write(SLOW_LOW) == []
+    problems = write(SLOW_HIGH)
+    assert len(problems) == 1 and "default cell_rise differs from the slowest when arc" in problems[0]
+    assert write(SLOW_LOW, rise_twin=False) == [
+        "test_dff Q from CLK (rising_edge): default arc has cell_rise, which no when arc gives",
+        "test_dff Q from CLK (rising_edge): default arc has rise_transition, which no when arc gives"]

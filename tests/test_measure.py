@@ -50,6 +50,8 @@ def test_batch_no_crossing_is_measure_error():
     with pytest.raises(MeasureError) as caught:
         parse_measures(output("spice_meas_batch_no_crossing.out"), ["tpd", "tf", "tr"])
     assert "tr" in str(caught.value)
+    # the measures that did cross stay with the error, under the names asked for
+    assert set(caught.value.found) == {"tpd", "tf"} and "tr" not in caught.value.found
 
 
 def test_missing_vector_is_run_error():
@@ -136,6 +138,7 @@ def test_errors_keep_deck_hash_across_processes():
         assert type(error) is kind
         assert error.deck_hash == "f00d"
         assert "f00d" in str(error)
+    assert pickle.loads(pickle.dumps(MeasureError("no crossing", "f00d", {"start": 1.2}))).found == {"start": 1.2}
 
 
 # OPERATING POINT AIDS

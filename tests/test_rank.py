@@ -151,3 +151,13 @@ def test_an_enable_that_floats_the_output_completes_no_edge(cells):
         for edge in ("rise", "fall"):
             pins, reason = together_pins(logic, arc, arc.vectors[0], edge)
             assert pins == () and "no other input" in reason
+
+
+def test_rank_leaves_the_sequential_cells_out_and_refuses_one_by_name():
+    from utsens.rank.cells import RankError, _prepare
+
+    library = kit.KitLibrary.read(kit.liberty_path(kit.CORNERS["tt"]))
+    prepared = _prepare(["sg13g2_dfrbp_1", "sg13g2_inv_1", "sg13g2_dlhq_1"], None, {"tt": library})
+    assert [entry[0] for entry in prepared] == ["sg13g2_inv_1"]
+    with pytest.raises(RankError, match="sg13g2_dlhq_1 is a latch, whose arcs rank does not order"):
+        _prepare(["sg13g2_dlhq_1"], ("D", "Q"), {"tt": library})

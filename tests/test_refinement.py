@@ -39,7 +39,7 @@ def measurer():
 
 
 def arc(*sides):
-    vectors = tuple(SimpleNamespace(side=side, sense="negative_unate", when="", edge=None) for side in sides)
+    vectors = tuple(SimpleNamespace(side=side, sense="negative_unate", when="", edge=None, pin_edge=None) for side in sides)
     return SimpleNamespace(input="A", output="Y", sense="negative_unate", vectors=vectors,
                            timing_type="combinational")
 
@@ -207,7 +207,9 @@ def state_arc(timing_type):
     """TE_B -> Z of an active-low enable: A=1 gives the rise table, A=0 the fall one."""
     rise, fall = (1, 0) if timing_type == "three_state_enable" else (0, 1)
     sense = "negative_unate" if timing_type == "three_state_enable" else "positive_unate"
-    vectors = tuple(SimpleNamespace(side=(("A", level),), sense=sense, when="A" if level else "!A", edge=edge)
+    pin_edge = "fall" if timing_type == "three_state_enable" else "rise"
+    vectors = tuple(SimpleNamespace(side=(("A", level),), sense=sense, when="A" if level else "!A", edge=edge,
+                                    pin_edge=pin_edge, state=())
                     for level, edge in sorted(((rise, "rise"), (fall, "fall"))))
     return SimpleNamespace(input="TE_B", output="Z", sense=sense, vectors=vectors, timing_type=timing_type)
 

@@ -341,8 +341,9 @@ def test_three_state_rows_are_read_under_their_timing_type_and_other_types_fail(
     path.write_text(head + "sg13g2_ebufn_2,TE_B-Z,three_state_enable,cell_rise,0 0,66.6,64.0\n"
                     "sg13g2_ebufn_2,A-Z,combinational,cell_rise,0 0,70.0,71.0\n")
     assert [point.arc for point in read_reference(path)] == ["TE_B-Z~three_state_enable", "A-Z"]
-    path.write_text(head + "sg13g2_dlhq_1,GATE-Q,rising_edge,cell_rise,0 0,66.6,64.0\n")
-    with pytest.raises(ReportError, match=":2: timing type 'rising_edge' is neither combinational nor three-state"):
+    path.write_text(head + "sg13g2_dlhq_1,D-GATE,setup_falling,cell_rise,0 0,66.6,64.0\n")
+    with pytest.raises(ReportError, match=":2: timing type 'setup_falling' is not combinational, three-state "
+                                          "or sequential"):
         read_reference(path)
 
 
@@ -355,3 +356,11 @@ def test_a_three_state_arc_is_classed_by_its_timing_type_under_either_name(class
     assert disable.structure.endswith(", three_state_disable") and disable.sense == "positive_unate"
     with pytest.raises(ReportError, match="no arc or when 'TE_B-Z'"):
         classify("sg13g2_ebufn_2", "TE_B-Z", "rise", "delay")
+
+
+def test_a_sequential_arc_is_classed_by_its_storage_and_timing_type(classify):
+    edge = classify("sg13g2_dfrbp_1", "CLK-Q", "rise", "delay")
+    assert (edge.structure, edge.sense) == ("ff, rising_edge", "non_unate")
+    assert classify("sg13g2_dfrbp_1", "CLK-Q~rising_edge", "rise", "delay") == edge
+    assert classify("sg13g2_dfrbp_1", "RESET_B-Q_N@CLK&D", "rise", "delay").structure == "ff, preset"
+    assert classify("sg13g2_dlhq_1", "D-Q@GATE", "fall", "slew").structure == "latch, combinational"

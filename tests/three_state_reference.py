@@ -1,17 +1,12 @@
-import math
-import os
-import re
-import shutil
+import functools
 import string
-import subprocess
-import tempfile
 from pathlib import Path
 
+import batch_ngspice
+from batch_ngspice import SimulationError, corner_fields, pdk_root, read_measures
+
 DECKS = Path(__file__).parent / "cases" / "three_state"
-PDK = "ihp-sg13g2"
-CORNERS = {"tt": (1.2, 25), "ff": (1.32, -40), "ss": (1.08, 125)}  # supply V, temperature C
 DRIVES_LOW = {"sg13g2_ebufn_2": 0, "sg13g2_einvn_2": 1}  # A level that drives Z to 0
-TIMEOUT = 300  # s a run
 
 # DISABLE RUN
 HOLD = 50e-12
@@ -25,64 +20,14 @@ CEILING = 40e-15
 SWING_POINTS = 8000
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 # DECKS AND RUNS
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
 def render(name: str, **fields) -> str:
     template = string.Template((DECKS / name).read_text())
     return template.substitute(pdk_root=pdk_root(), **fields)
 
 
-def corner_fields(corner: str) -> dict:
-    if corner not in CORNERS:
-        raise ValueError(f"unknown corner {corner!r}")
-    vdd, temperature = CORNERS[corner]
-    return {"corner": corner, "vdd": vdd, "temperature": temperature}
-
-
 def run(deck: str, names: list[str]) -> dict[str, float]:
-    binary = shutil.which("ngspice")
-    if binary is None:
-        raise SimulationError("ngspice is not on PATH")
-    spiceinit = pdk_root() / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=PDK)
-
-    with tempfile.TemporaryDirectory(prefix="three_state_") as folder:
-        shutil.copyfile(spiceinit, Path(folder) / ".spiceinit")
-        (Path(folder) / "deck.sp").write_text(deck)
-        result = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT)
-
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}: {output[-800:]}")
-    return read_measures(output, names)
-
-
-def read_measures(output: str, names: list[str]) -> dict[str, float]:
-    values = {}
-    for name in names:
-        head = re.compile(rf"\s*{re.escape(name)}\s*=")
-        lines = [line for line in output.splitlines() if head.match(line)]
-        if len(lines) != 1:
-            problems = [line.strip() for line in output.splitlines() if re.search(r"(?i)error|failed", line)]
-            raise SimulationError(f"{len(lines)} lines for measure {name!r}, ngspice said {problems}")
-
-        match = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\S+)(\s+\w+=\s*\S+)*\s*", lines[0])
-        try:
-            value = float(match.group(1)) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise SimulationError(f"garbled measure line {lines[0]!r}")
-        values[name] = value
-    return values
+    return read_measures(batch_ngspice.run(deck), names)
 
 
 # DISABLE DELAY
@@ -108,7 +53,9 @@ def delay_of(deck: str) -> float:
     return values["disable_delay"]
 
 
+@functools.lru_cache(maxsize=None)
 def disable_delays(cell: str, slew: float, corner: str = "tt") -> dict[str, float]:
+    # Kept for the session, since two test modules ask for the same points; callers copy before changing
     return {edge: delay_of(disable_deck(cell, slew, edge, corner)) for edge in ("rise", "fall")}
 
 

@@ -124,6 +124,10 @@ def lef_area(cell: str, path: Path | None = None) -> float:
 
 EDGE_TABLES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
 STATE_TYPES = ("three_state_enable", "three_state_disable")
+SEQUENTIAL_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
+CONSTRAINT_TYPES = tuple(f"{kind}_{edge}" for kind in ("setup", "hold", "recovery", "removal")
+                         for edge in ("rising", "falling")) + ("min_pulse_width",)
+STORAGE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 
 
 @dataclass(frozen=True)
@@ -146,6 +150,9 @@ class KitCell:
     functions: dict[str, str]
     arcs: tuple[KitArc, ...]
     three_state: dict[str, str] = field(default_factory=dict)   # output -> the condition that floats it
+    storage: dict[str, str] = field(default_factory=dict)       # kind, its names and attributes, as written
+    clocks: tuple[str, ...] = ()                                  # inputs with clock : true
+    constraints: frozenset = frozenset()                          # (pin, related_pin, timing_type)
 
     def default_arcs(self) -> set[tuple[str, str, str]]:
         return {(arc.related_pin, arc.output, arc.sense) for arc in self.arcs
@@ -155,6 +162,11 @@ class KitCell:
         """(pin, output, timing_type, sense) of each three-state enable and disable group."""
         return {(arc.related_pin, arc.output, arc.timing_type, arc.sense) for arc in self.arcs
                 if arc.timing_type in STATE_TYPES}
+
+    def sequential_arcs(self) -> set[tuple[str, str, str, str]]:
+        """(pin, output, timing_type, sense) of each default edge, clear and preset group."""
+        return {(arc.related_pin, arc.output, arc.timing_type, arc.sense) for arc in self.arcs
+                if arc.timing_type in SEQUENTIAL_TYPES and arc.when is None}
 
     def whens(self) -> dict[tuple[str, str], list[str]]:
         found: dict[tuple[str, str], list[str]] = {}
@@ -194,8 +206,9 @@ def state_type(timing_type: str) -> str:
 def _arc(timing: Group, output: str, cell: str, templates: dict[str, Group], header: Header) -> KitArc:
     where = f"{timing.where()}: {cell} pin {output}"
     related = timing.attributes.get("related_pin")
-    sense = timing.attributes.get("timing_sense")
     timing_type = state_type(timing.attributes.get("timing_type", "combinational"))
+    # An edge-triggered group may leave its sense out; it is then non-unate
+    sense = timing.attributes.get("timing_sense", "non_unate" if timing_type in SEQUENTIAL_TYPES[:2] else None)
     if related is None or sense is None:
         raise KitError(f"{where}: {timing_type} timing without related_pin or timing_sense")
 
@@ -255,6 +268,8 @@ def _cell(group: Group, templates: dict[str, Group], header: Header) -> KitCell:
     functions: dict[str, str] = {}
     arcs: list[KitArc] = []
     three_state: dict[str, str] = {}
+    clocks: list[str] = []
+    constraints: set[tuple[str, str, str]] = set()
     for pin in group.children("pin"):
         direction = pin.attributes.get("direction")
         if direction == "input":
@@ -268,14 +283,30 @@ def _cell(group: Group, templates: dict[str, Group], header: Header) -> KitCell:
         else:
             continue
 
-        # Combinational and three-state arcs; sequential timing groups are skipped
+        if pin.attributes.get("clock") == "true":
+            clocks.append(pin.name)
+        # Delay arcs with their tables; constraints by their pins and type only
         for timing in pin.children("timing"):
             timing_type = state_type(timing.attributes.get("timing_type", "combinational"))
-            if timing_type != "combinational" and timing_type not in STATE_TYPES:
+            if timing_type in CONSTRAINT_TYPES:
+                constraints.add((pin.name, timing.attributes.get("related_pin"), timing_type))
                 continue
+            if timing_type != "combinational" and timing_type not in STATE_TYPES + SEQUENTIAL_TYPES:
+                raise KitError(f"{timing.where()}: {group.name} pin {pin.name} has timing type {timing_type!r}")
             if direction != "output":
                 raise KitError(f"{timing.where()}: {timing_type} timing on input pin {pin.name}")
             arcs.append(_arc(timing, pin.name, group.name, templates, header))
+
+    storage: dict[str, str] = {}
+    for kind, (clock_key, data_key) in STORAGE_KEYS.items():
+        for found in group.children(kind):
+            if storage:
+                raise KitError(f"{found.where()}: cell {group.name} has a second storage group")
+            storage = {"kind": kind, "names": ",".join(found.args),
+                       **{key: value for key, value in found.attributes.items()}}
+            for key in (clock_key, data_key):
+                if key not in storage:
+                    raise KitError(f"{found.where()}: {kind} group of {group.name} has no {key}")
 
     return KitCell(
         name=group.name,
@@ -285,6 +316,9 @@ def _cell(group: Group, templates: dict[str, Group], header: Header) -> KitCell:
         functions=functions,
         arcs=tuple(arcs),
         three_state=three_state,
+        storage=storage,
+        clocks=tuple(clocks),
+        constraints=frozenset(constraints),
     )
 
 

@@ -5,8 +5,9 @@ from . import pick
 from .capacitance import pin_capacitances
 from .refinement import excess, initial_loads, out_of_bound, refine
 from .three_state import output_capacitances, state_input_capacitances
-from .timing import DISABLE, EDGES, TABLES, CharacterizationError, Measurer, arc_stimulus, reference_point, \
-    render_circuit, run_stimuli
+from .sequential import sequential_capacitances, storage_model
+from .timing import DISABLE, EDGES, SEQUENTIAL, TABLES, CharacterizationError, Measurer, arc_stimulus, \
+    reference_point, render_circuit, run_stimuli
 
 
 # ARCS
@@ -28,8 +29,8 @@ class ArcResult:
 
     def grid_text(self):
         sizes = {edge: f"{len(slews)}x{len(loads)}" for edge, (slews, loads) in self.grids.items()}
-        if self.grids["rise"] == self.grids["fall"]:
-            return sizes["rise"]
+        if len(set(self.grids.values())) == 1:
+            return next(iter(sizes.values())) if len(sizes) == 2 else ", ".join(f"{e} {t}" for e, t in sizes.items())
         return ", ".join(f"{edge} {size}" for edge, size in sizes.items())
 
 
@@ -56,37 +57,37 @@ def starting_grids(arc, kit_cell):
 
 
 def characterize_arc(pool, measurer, arc, grids, bound, log=print):
-    result = ArcResult(arc, dict(grids))
     tables = arc_tables(arc)
     states = {edge: edge_vectors(arc, edge) for edge in EDGES}
-    for edge in EDGES:
-        if not states[edge]:
-            raise CharacterizationError(f"{measurer.cell} {arc.input}->{arc.output} {arc.timing_type} has no "
-                                        f"state that times its {edge} table")
+    edges = tuple(edge for edge in EDGES if states[edge])
+    if not edges or (len(edges) < 2 and arc.timing_type not in SEQUENTIAL):
+        raise CharacterizationError(f"{measurer.cell} {arc.input}->{arc.output} {arc.timing_type} has no state "
+                                    f"that times its {' or '.join(edge for edge in EDGES if not states[edge])} table")
+    result = ArcResult(arc, {edge: grids[edge] for edge in edges})
 
     # slowest vector of each edge at its reference point
     stimuli = {(k, edge): arc_stimulus(arc, v, edge, *reference_point(*grids[edge]))
-               for edge in EDGES for k, v in states[edge]}
+               for edge in edges for k, v in states[edge]}
     measured = run_stimuli(pool, measurer, list(stimuli.values()), phase="reference")
-    for edge in EDGES:
+    for edge in edges:
         delays = {k: measured[stimuli[(k, edge)]]["delay"] for k, _ in states[edge]}
         result.slowest[edge] = pick.slowest(delays)
 
     # index refinement on the slowest vectors, each edge on its own grid unless both share one
-    groups = [EDGES] if grids["rise"] == grids["fall"] else [(edge,) for edge in EDGES]
+    groups = [edges] if len({grids[edge] for edge in edges}) == 1 else [(edge,) for edge in edges]
     missed = []
-    for edges in groups:
-        def measure(points, role, edges=edges):
+    for group in groups:
+        def measure(points, role, group=group):
             stimuli = {(point, edge): arc_stimulus(arc, arc.vectors[result.slowest[edge]], edge, *point)
-                       for point in points for edge in edges}
+                       for point in points for edge in group}
             phase = "refinement grid" if role == "grid" else "probes"
             runs = run_stimuli(pool, measurer, list(stimuli.values()), phase=phase)
-            return {point: {(edge, table): runs[stimuli[(point, edge)]][table] for edge in edges for table in tables}
+            return {point: {(edge, table): runs[stimuli[(point, edge)]][table] for edge in group for table in tables}
                     for point in points}
 
-        keys = [(edge, table) for edge in edges for table in tables]
-        refined = refine(measure, *grids[edges[0]], keys, bound)
-        for edge in edges:
+        keys = [(edge, table) for edge in group for table in tables]
+        refined = refine(measure, *grids[group[0]], keys, bound)
+        for edge in group:
             result.grids[edge] = (refined.slews, refined.loads)
         result.probe_error.update(refined.probe_error)
         result.rounds += refined.rounds
@@ -104,10 +105,10 @@ def characterize_arc(pool, measurer, arc, grids, bound, log=print):
         return result
 
     # every vector on the final grid of its edge
-    stimuli = [arc_stimulus(arc, v, edge, s, l) for edge in EDGES for _, v in states[edge]
+    stimuli = [arc_stimulus(arc, v, edge, s, l) for edge in edges for _, v in states[edge]
                for s in result.grids[edge][0] for l in result.grids[edge][1]]
     measured = run_stimuli(pool, measurer, stimuli, phase="other vectors")
-    for edge in EDGES:
+    for edge in edges:
         slews, loads = result.grids[edge]
         for k, vector in states[edge]:
             for table in tables:
@@ -135,7 +136,7 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
     circuit = render_circuit(cell, subckt, corner)
     measurer = Measurer(cell, header, corner, circuit, subckt)
     results = [characterize_arc(pool, measurer, arc, starting_grids(arc, kit_cell), bound, log)
-               for arc in (*logic.arcs, *logic.state_arcs)]
+               for arc in (*logic.arcs, *logic.state_arcs, *logic.sequential_arcs)]
     misses = [f"{cell} {r.miss}" for r in results if r.miss]
 
     # pin capacitance at the slowest vector of each pin's first arc, at the reference point of
@@ -146,9 +147,12 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
             worst = result.slowest["rise"]
             arcs_by_pin[result.arc.input] = (result.arc, result.arc.vectors[worst])
     kit_slews, kit_loads = kit_cell.indices(logic.outputs[0], "rise")
-    capacitances = pin_capacitances(pool, measurer, arcs_by_pin, kit_slews, kit_loads)
-    state_pins = [pin for pin in logic.inputs if pin not in arcs_by_pin]
-    capacitances.update(state_input_capacitances(pool, measurer, state_pins, results, kit_slews, kit_loads))
+    if logic.storage is not None:
+        capacitances = sequential_capacitances(pool, measurer, subckt, logic, kit_slews, kit_loads)
+    else:
+        capacitances = pin_capacitances(pool, measurer, arcs_by_pin, kit_slews, kit_loads)
+        state_pins = [pin for pin in logic.inputs if pin not in arcs_by_pin]
+        capacitances.update(state_input_capacitances(pool, measurer, state_pins, results, kit_slews, kit_loads))
     outputs_off = {output: output_capacitances(pool, measurer, logic, output, kit_slews)
                    for output in logic.three_state}
 
@@ -172,9 +176,10 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
                 pin.fall_capacitance = outputs_off[output].fall
             outputs.append(pin)
         else:
-            inputs = [InputPin(pin, capacitances[(pin, "rise")], capacitances[(pin, "fall")])
+            clock = logic.storage.clock_pin if logic.storage is not None else None
+            inputs = [InputPin(pin, capacitances[(pin, "rise")], capacitances[(pin, "fall")], clock=pin == clock)
                       for pin in logic.inputs]
-            model = CellModel(cell, area, inputs, outputs)
+            model = CellModel(cell, area, inputs, outputs, storage_model(logic.storage))
     else:
         misses.append(f"{cell}: left out, every arc misses")
     return CellResult(cell, model, results, capacitances, misses, measurer.runs, dict(measurer.phases), measurer,
@@ -183,35 +188,38 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
 
 def _timing_groups(result):
     """The default group of the arc, taking the slowest state at each point, then a group per
-    when of a combinational arc. A three-state arc is its default group only, since its
-    states each give one edge."""
+    when of a combinational or sequential arc. A three-state arc is its default group only,
+    since its states each give one edge; a sequential state's group holds its own edge only."""
     arc = result.arc
     tables = arc_tables(arc)
+    edges = tuple(result.grids)
 
     def table(edge, values):
         return Table(*result.grids[edge], values)
 
     merged = {}
-    for edge in EDGES:
+    for edge in edges:
         for name in tables:
             merged[(edge, name)] = table(edge, pick.slowest_table(
                 [result.tables[(k, edge, name)] for k, _ in edge_vectors(arc, edge)]))
     if arc.timing_type == DISABLE:
         # A disabled output gives its fanout no edge, so its slew is written as 0 (doc/method.md)
-        for edge in EDGES:
+        for edge in edges:
             slews, loads = result.grids[edge]
             merged[(edge, "transition")] = table(edge, [[0.0] * len(loads) for _ in slews])
-    groups = [TimingGroup(arc.input, arc.sense, None, None,
-                          merged[("rise", "delay")], merged[("rise", "transition")],
-                          merged[("fall", "delay")], merged[("fall", "transition")], arc.timing_type)]
-    if arc.timing_type != "combinational":
+
+    def group(sense, when, sdf_cond, found):
+        return TimingGroup(arc.input, sense, when, sdf_cond,
+                           found.get(("rise", "delay")), found.get(("rise", "transition")),
+                           found.get(("fall", "delay")), found.get(("fall", "transition")), arc.timing_type)
+
+    groups = [group(arc.sense, None, None, merged)]
+    if arc.timing_type in ("three_state_enable", "three_state_disable"):
         return groups
     for k, vector in enumerate(arc.vectors):
         if not vector.when:
             continue
-        groups.append(TimingGroup(arc.input, vector.sense, vector.when, vector.sdf_cond or None,
-                                  table("rise", result.tables[(k, "rise", "delay")]),
-                                  table("rise", result.tables[(k, "rise", "transition")]),
-                                  table("fall", result.tables[(k, "fall", "delay")]),
-                                  table("fall", result.tables[(k, "fall", "transition")])))
+        own = {(edge, name): table(edge, result.tables[(k, edge, name)])
+               for edge in edges for name in tables if (k, edge, name) in result.tables}
+        groups.append(group(vector.sense, vector.when, vector.sdf_cond or None, own))
     return groups

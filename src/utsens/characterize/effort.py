@@ -282,8 +282,11 @@ def pin_vectors(pool, measurer, logic, kit_cell):
 
 
 def chainless_pins(logic):
-    """Inputs whose only arcs are three-state enables and disables: the lecture's chain times a
-    gate through a combinational arc, so they have no chain and carry no g or p."""
+    """Inputs whose only arcs are three-state enables and disables, and every input of a
+    sequential cell: the lecture's chain times a gate through a combinational arc, so they have
+    no chain and carry no g or p."""
+    if logic.storage is not None:
+        return set(logic.inputs)
     combinational = {arc.input for arc in logic.arcs}
     return {arc.input for arc in logic.state_arcs if arc.input not in combinational}
 
@@ -419,9 +422,9 @@ def written_problems(tau, cells, measured, left_out, bound, chainless=frozenset(
             item = f"{cell}/{pin}"
             if item in chainless:
                 if written is not None:
-                    problems.append(f"{item} carries g and p, but it has no combinational arc and so no chain")
+                    problems.append(f"{item} carries g and p, but it has no chain in the lecture's test (chainless_pins)")
                 else:
-                    lines.append(f"{item}: no combinational arc, so no chain and no g or p")
+                    lines.append(f"{item}: no chain in the lecture's test, so no g or p")
                 continue
             if written is None:
                 if item not in left_out:

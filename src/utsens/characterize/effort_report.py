@@ -55,7 +55,7 @@ def fit_cell(cell, reference, fanouts, held_out, corner_name, jobs, cache, run_d
              f"{cell}: d = p + g*h fitted on fanouts {_fanouts(fanouts)}, held out {_fanouts(held_out) or 'none'}, "
              f"{corner.name} corner; the lecture's figures are for comparison only",
              *effort_table(result, tau, pin_values(derived, lecture_rows), bound),
-             *[f"{pin:<6} no combinational arc, so no chain and no g or p" for pin in sorted(chainless_pins(derived))],
+             *[f"{pin:<6} no chain in the lecture's test, so no g or p" for pin in sorted(chainless_pins(derived))],
              runs]
     misses = {**{f"reference {pin}": line for pin, line in held_out_misses(fitted, bound).items()},
               **held_out_misses(result, bound)}

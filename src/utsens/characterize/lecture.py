@@ -99,7 +99,7 @@ def gate_type(logic):
     """The lecture's row name, its input count and the pins it tabulates, derived from the
     cell's truth table, or None for a function the lecture has no row for. A mux counts its
     data inputs, so its select has no tabulated logical effort."""
-    if len(logic.outputs) != 1:
+    if len(logic.outputs) != 1 or logic.storage is not None:
         return None
     table = logic.truth[logic.outputs[0]]
     inputs = list(logic.inputs)

@@ -13,6 +13,8 @@ ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
 DISABLE_SHARE = 0.1       # a disable ends when the held output's current falls to this share
 DRIVEN_CURRENT = 1e-6     # amperes; less from the hold source before a disable is no driven output
+SEQUENTIAL = ("rising_edge", "falling_edge", "clear", "preset")
+START_SHARE = 0.1         # a stored output starts within this share of the supply from its rail
 RETRIES = 3
 RAMP_START = 10e-12       # the DC state holds until here
 STEPS = 1000              # maximum step is the fallback stop time over this
@@ -56,6 +58,7 @@ class Stimulus:
     load: float
     together: tuple[str, ...] = ()
     mode: str = ""
+    state: tuple[tuple[str, int], ...] = ()   # a sequential cell's loop nodes at the DC point
 
     @property
     def family(self):
@@ -67,9 +70,9 @@ def reference_point(slews, loads):
 
 
 def input_edge(vector, output_edge):
-    if vector.edge is not None:
-        # A three-state state's sense is that of the pin's edge, whichever table it fills
-        return "rise" if vector.sense == "positive_unate" else "fall"
+    if vector.pin_edge is not None:
+        # A three-state or sequential state's input edge is fixed, whichever table it fills
+        return vector.pin_edge
     if vector.sense == "positive_unate":
         return output_edge
     return "fall" if output_edge == "rise" else "rise"
@@ -82,7 +85,7 @@ def arc_stimulus(arc, vector, edge, slew, load, together=()):
                                     f"the {vector.edge} table, not the {edge} one")
     mode = "" if arc.timing_type == "combinational" else arc.timing_type
     return Stimulus(arc.input, input_edge(vector, edge), vector.side, arc.output, edge, slew, load,
-                    tuple(together), mode)
+                    tuple(together), mode, tuple(getattr(vector, "state", ())))
 
 
 def with_lines(circuit, lines):
@@ -146,6 +149,11 @@ class Measurer:
             return with_lines(self.circuit, [f".ic v({out})={start:g}"])
         if stimulus.mode == DISABLE:
             return with_lines(self.circuit, [f"{hold_source(out)} {out} 0 {self.corner.vdd / 2:g}"])
+        if stimulus.mode in SEQUENTIAL:
+            if not stimulus.state:
+                raise CharacterizationError(f"{self.cell}: a {stimulus.mode} run needs the loop nodes' levels")
+            levels = " ".join(f"v(xdut.{node})={self.corner.vdd * level:g}" for node, level in stimulus.state)
+            return with_lines(self.circuit, [f".ic {levels}"])
         raise CharacterizationError(f"{self.cell}: no measure for timing type {stimulus.mode!r}")
 
     def ramp(self, slew, edge):
@@ -258,10 +266,23 @@ class Measurer:
                             f"targ v({out}) val={vdd * second / 100:.6g} {out_dir}=LAST")
             commands.append(f"meas tran finish when v({out})={vdd * second / 100:.6g} {out_dir}=LAST")
             measures = ["delay", "transition", "finish"]
+            if stimulus.mode in SEQUENTIAL:
+                # the stored value before the edge, which the run must start from
+                commands.append(f"meas tran start find v({out}) at={RAMP_START:.6g}")
+                measures.append("start")
         if charge:
             commands.append(f"meas tran charge integ i(v_{pin}) from={RAMP_START:.6g} to={stop:.6g}")
             measures.append("charge")
         return Job(self.circuit_of(stimulus), tuple(commands), tuple(measures))
+
+
+def check_start(measurer, stimulus, start, key):
+    """A sequential run's output before the edge lies within START_SHARE of the supply from the
+    rail its edge leaves, or the deck did not set the stored state."""
+    rail = 0.0 if stimulus.output_edge == "rise" else measurer.corner.vdd
+    if not abs(start - rail) <= START_SHARE * measurer.corner.vdd:
+        raise RunError(f"{measurer.cell} {stimulus}: {stimulus.output} starts at {start:.3g} V before the edge, "
+                       f"not at {rail:g} V, so the stored state was not set", key)
 
 
 def run_stimuli(pool, measurer, stimuli, charge=False, phase="other"):
@@ -277,6 +298,9 @@ def run_stimuli(pool, measurer, stimuli, charge=False, phase="other"):
         failed = []
         for stimulus, outcome in zip(pending, outcomes):
             if outcome.values is None:
+                # A stored output that starts on the wrong rail never crosses; say so, with no retry
+                if stimulus.mode in SEQUENTIAL and "start" in (outcome.found or {}):
+                    check_start(measurer, stimulus, outcome.found["start"], outcome.key)
                 failed.append((stimulus, outcome))
                 continue
             values = dict(outcome.values)
@@ -291,6 +315,8 @@ def run_stimuli(pool, measurer, stimuli, charge=False, phase="other"):
                                    "threshold", outcome.key)
             else:
                 values["transition"] /= measurer.header.slew_derate
+            if stimulus.mode in SEQUENTIAL:
+                check_start(measurer, stimulus, values["start"], outcome.key)
             if not charge:
                 measurer.record(stimulus, values["finish"])
             results[stimulus] = values

@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 from ..errors import UtsensError
 from ..kit import KitLibrary, liberty_path
 from .netlist import read_cell
-from .switch import evaluate
+from . import storage
+from .switch import SwitchError, evaluate
 
 POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"
@@ -28,7 +29,9 @@ class Vector:
     sense: str
     when: str
     sdf_cond: str
-    edge: str | None = None   # three-state arcs: the one output edge this state times, in Liberty's terms
+    edge: str | None = None   # three-state and sequential arcs: the one output edge this state times
+    pin_edge: str | None = None   # and the edge of the arc's input that times it
+    state: tuple[tuple[str, int], ...] = ()   # sequential arcs: the loop nodes' levels before the edge
 
 
 @dataclass(frozen=True)
@@ -50,6 +53,9 @@ class CellLogic:
     arcs: list[Arc]                                      # combinational
     three_state: dict[str, str] = field(default_factory=dict)   # output -> the condition that floats it
     state_arcs: list[Arc] = field(default_factory=list)         # three-state enable and disable
+    storage: object = None                                       # a sequential cell's ff or latch
+    sequential_arcs: list[Arc] = field(default_factory=list)    # edge, clear and preset arcs
+    constraints: frozenset = frozenset()                         # (pin, related pin, timing_type)
 
 
 # TRUTH TABLE
@@ -67,7 +73,14 @@ def analyse(subckt):
         for output in outputs:
             level = values[output]
             if level not in (0, 1, FLOATING):
-                raise LogicError(f"{level_problem(subckt, output, level, assignment)}")
+                problem = level_problem(subckt, output, level, assignment)
+                if not storage.loop_nodes(subckt):
+                    raise LogicError(problem)
+                # An output that no single vector decides may still be stored: walk the loops
+                try:
+                    return analyse_sequential(subckt)
+                except (storage.StorageError, SwitchError) as error:
+                    raise LogicError(f"{problem}, and as a sequential cell: {error}") from None
             truth[output][row] = level
 
     functions, three_state = {}, {}
@@ -92,6 +105,23 @@ def analyse(subckt):
                   if (arc := derive_state_arc(inputs, truth[output], pin, output, kind)) is not None]
     return CellLogic(cell=subckt.name, inputs=inputs, outputs=outputs, truth=truth, functions=functions,
                      arcs=arcs, three_state=three_state, state_arcs=state_arcs)
+
+
+def analyse_sequential(subckt):
+    """A cell with loops whose outputs no single vector decides: its storage from sequences, the
+    outputs' functions of IQ and IQN, the edge, clear and preset arcs, the combinational arcs
+    through an open latch, and the constraint arcs."""
+    found = storage.derive(subckt)
+    inputs, outputs = list(subckt.inputs), list(subckt.outputs)
+    arcs = []
+    if found.kind == "latch":
+        for output in outputs:
+            table = storage.transparent_table(subckt, found, output)
+            arcs += [arc for pin in inputs if pin != found.clock_pin and pin not in found.async_pins
+                     if (arc := derive_arc(inputs, table, pin, output)) is not None]
+    return CellLogic(cell=subckt.name, inputs=inputs, outputs=outputs, truth={}, functions=dict(found.functions),
+                     arcs=arcs, storage=found, sequential_arcs=storage.delay_arcs(subckt, found),
+                     constraints=storage.constraint_arcs(subckt, found))
 
 
 def level_problem(subckt, output, level, assignment):
@@ -128,11 +158,11 @@ def pin_flips(inputs, table, pin):
         yield tuple(zip(side_names, side)), low, high
 
 
-def state_vector(pairs, sense, edge=None):
+def state_vector(pairs, sense, edge=None, pin_edge=None):
     return Vector(side=pairs, sense=sense,
                   when="&".join(name if bit else f"!{name}" for name, bit in pairs),
                   sdf_cond=" && ".join(f"{name} == 1'b{bit}" for name, bit in pairs),
-                  edge=edge)
+                  edge=edge, pin_edge=pin_edge)
 
 
 def arc_sense(vectors):
@@ -164,7 +194,7 @@ def derive_state_arc(inputs, table, pin, output, kind):
             edge = "rise" if driven == 1 else "fall"
         else:
             edge = "rise" if driven == 0 else "fall"
-        vectors.append(state_vector(pairs, POSITIVE if pin_rises else NEGATIVE, edge))
+        vectors.append(state_vector(pairs, POSITIVE if pin_rises else NEGATIVE, edge, "rise" if pin_rises else "fall"))
     if not vectors:
         return None
     return Arc(input=pin, output=output, sense=arc_sense(vectors), vectors=tuple(vectors), timing_type=kind)
@@ -420,6 +450,10 @@ def diff_against_kit(logic, kit_functions, kit_arcs, kit_three_state=None, kit_s
     for output in logic.outputs:
         if output not in kit_functions:
             messages.append(f"{logic.cell}: output {output} has no function in the kit")
+        elif logic.storage is not None:
+            if plain(logic.functions[output]) != plain(kit_functions[output]):
+                messages.append(f"{logic.cell}: function of {output} is {logic.functions[output]!r}, "
+                                f"the kit has {kit_functions[output]!r}")
         elif not same_function(logic.functions[output], kit_functions[output], logic.inputs,
                                driven_rows(logic, output)):
             messages.append(f"{logic.cell}: function of {output} is {logic.functions[output]!r}, "
@@ -444,6 +478,52 @@ def diff_against_kit(logic, kit_functions, kit_arcs, kit_three_state=None, kit_s
     theirs = kit_senses(((pin, (output, kind), sense) for pin, output, kind, sense in kit_state_arcs))
     theirs = {(pin, output, kind): sense for (pin, (output, kind)), sense in theirs.items()}
     messages += arc_messages(logic.cell, ours, theirs)
+    return messages
+
+
+def plain(expression):
+    """An expression without spaces or outer parentheses, to compare names such as IQ."""
+    text = expression.replace(" ", "")
+    while text.startswith("(") and text.endswith(")"):
+        text = text[1:-1]
+    return text
+
+
+def storage_messages(logic, kit_cell):
+    """The derived storage group, clock pins, edge, clear and preset arcs and constraint arcs
+    against the kit's."""
+    cell, ours, theirs = logic.cell, logic.storage, kit_cell.storage
+    if ours is None and not theirs:
+        return []
+    if ours is None:
+        return [f"{cell}: the kit has a {theirs['kind']} group, and the derived cell stores nothing"]
+    if not theirs:
+        return [f"{cell}: the derived cell is a {ours.kind}, and the kit has no storage group"]
+    if ours.kind != theirs["kind"]:
+        return [f"{cell}: the derived cell is a {ours.kind}, the kit has a {theirs['kind']}"]
+
+    clock_key, data_key = storage.STORAGE_KEYS[ours.kind]
+    messages = []
+    for key, mine in ((clock_key, ours.clock), (data_key, ours.data), ("clear", ours.clear), ("preset", ours.preset)):
+        kit_value = theirs.get(key)
+        if mine is None or kit_value is None:
+            if (mine is None) != (kit_value is None):
+                messages.append(f"{cell}: {key} is {mine!r}, the kit has {kit_value!r}")
+        elif not same_function(mine, kit_value, logic.inputs):
+            messages.append(f"{cell}: {key} is {mine!r}, the kit has {kit_value!r}")
+    for key, mine in (("clear_preset_var1", ours.clear_preset_var1), ("clear_preset_var2", ours.clear_preset_var2)):
+        if mine != theirs.get(key):
+            messages.append(f"{cell}: {key} is {mine!r}, the kit has {theirs.get(key)!r}")
+    if (ours.clock_pin,) != tuple(kit_cell.clocks):
+        messages.append(f"{cell}: the clock pin is {ours.clock_pin}, the kit marks {', '.join(kit_cell.clocks) or 'none'}")
+
+    mine = {(arc.input, arc.output, arc.timing_type): arc.sense for arc in logic.sequential_arcs}
+    kit_arcs = {(pin, output, kind): sense for pin, output, kind, sense in kit_cell.sequential_arcs()}
+    messages += arc_messages(cell, mine, kit_arcs)
+    for pin, related, kind in sorted(kit_cell.constraints - logic.constraints):
+        messages.append(f"{cell}: missing constraint {kind} of {pin} on {related}")
+    for pin, related, kind in sorted(logic.constraints - kit_cell.constraints):
+        messages.append(f"{cell}: extra constraint {kind} of {pin} on {related} not in the kit")
     return messages
 
 
@@ -500,10 +580,19 @@ def format_discover(logic, kit_whens=None):
                 lines.append(f"  kit when list lacks {len(lacking)} of {len(arc.vectors)}: {', '.join(lacking)}")
             else:
                 lines.append("  kit when list has every vector")
-    for arc in logic.state_arcs:
+    for arc in (*logic.state_arcs, *logic.sequential_arcs):
         lines.append("")
         lines.append(f"arc {arc.input} -> {arc.output} {arc.timing_type} {arc.sense}, "
                      + ", ".join(f"{vector.edge} at {vector.when or '(no side input)'}" for vector in arc.vectors))
+    found = logic.storage
+    if found is not None:
+        clock_key, data_key = storage.STORAGE_KEYS[found.kind]
+        lines += ["", f"{found.kind} (IQ, IQN): {clock_key} {found.clock}, {data_key} {found.data}"
+                  + (f", clear {found.clear}" if found.clear else "") + (f", preset {found.preset}" if found.preset else "")
+                  + (f", clear_preset_var1 {found.clear_preset_var1}, clear_preset_var2 {found.clear_preset_var2}"
+                     if found.clear_preset_var1 else ""),
+                  f"loop nodes {' '.join(found.loop_nodes)}"]
+        lines += [f"constraint {kind} of {pin} on {related}" for pin, related, kind in sorted(logic.constraints)]
     return "\n".join(lines) + "\n"
 
 
@@ -513,7 +602,7 @@ def discover(cell, netlist_path, corner):
     library = KitLibrary.read(liberty_path(corner))
     kit_cell = library.cell(cell)
     mismatches = diff_against_kit(derived, kit_cell.functions, kit_cell.default_arcs(), kit_cell.three_state,
-                                  kit_cell.state_arcs())
+                                  kit_cell.state_arcs()) + storage_messages(derived, kit_cell)
     lines = [format_discover(derived, kit_cell.whens()), *[f"mismatch: {line}" for line in mismatches],
              f"{cell}: {'MISMATCH' if mismatches else 'matches'} the kit Liberty {liberty_path(corner).name}"]
     return lines, bool(mismatches)

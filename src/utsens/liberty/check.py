@@ -22,8 +22,19 @@ def _table(timing: Group, kind: str, templates: dict[str, Group]) -> tuple[Grid,
     return (slews, loads), values
 
 
+ONE_EDGE_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
+
+
 def _table_problems(label: str, kind: str, default: Group, twins: list[Group],
-                    templates: dict[str, Group]) -> list[str]:
+                    templates: dict[str, Group], one_edge: bool = False) -> list[str]:
+    if one_edge:
+        # Each state of an edge, clear or preset arc gives one output edge, so a when group holds
+        # the tables of its own edge and the default those of every edge some state gives
+        twins = [twin for twin in twins if twin.children(kind)]
+        if not twins and not default.children(kind):
+            return []
+        if not twins:
+            return [f"{label}: default arc has {kind}, which no when arc gives"]
     found = _table(default, kind, templates)
     if isinstance(found, str):
         return [f"{label}: default arc {found}"]
@@ -98,7 +109,7 @@ def default_arc_report(path: Path) -> tuple[int, list[str]]:
                     continue
                 checked += 1
                 for table in TABLE_NAMES:
-                    problems += _table_problems(label, table, defaults[0], twins, templates)
+                    problems += _table_problems(label, table, defaults[0], twins, templates, kind in ONE_EDGE_TYPES)
     return checked, problems
 
 

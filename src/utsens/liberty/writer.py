@@ -7,7 +7,10 @@ from .header import LOAD_VARIABLE, SLEW_VARIABLE, TABLE_NAMES, Header, unit_valu
 from .reader import LibertyError
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
-TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable", "rising_edge", "falling_edge",
+                "clear", "preset")
+STORAGE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+ONE_EDGE_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
 
 _COPIED_KEYS = (
     "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
@@ -44,10 +47,10 @@ class TimingGroup:
     sense: str
     when: str | None
     sdf_cond: str | None
-    cell_rise: Table
-    rise_transition: Table
-    cell_fall: Table
-    fall_transition: Table
+    cell_rise: Table | None          # a sequential group may time one edge only
+    rise_transition: Table | None
+    cell_fall: Table | None
+    fall_transition: Table | None
     timing_type: str = "combinational"
 
 
@@ -58,6 +61,7 @@ class InputPin:
     fall_capacitance: float
     logical_effort: float | None = None     # g, from the fit of the pin's chain
     parasitic_delay: float | None = None    # p, in units of the library's tau
+    clock: bool = False
 
 
 @dataclass
@@ -72,11 +76,23 @@ class OutputPin:
 
 
 @dataclass
+class Storage:
+    kind: str                 # ff or latch
+    clock: str                # clocked_on or enable
+    data: str                 # next_state or data_in
+    clear: str | None = None
+    preset: str | None = None
+    clear_preset_var1: str | None = None
+    clear_preset_var2: str | None = None
+
+
+@dataclass
 class CellModel:
     name: str
     area: float
     inputs: list[InputPin]
     outputs: list[OutputPin]
+    storage: Storage | None = None
 
 
 # FORMATTING
@@ -180,12 +196,24 @@ def _all_tables(cells: list[CellModel]) -> list[tuple[str, Table]]:
         for pin in cell.outputs:
             for timing in pin.timings:
                 what = f"{cell.name} {pin.name} from {timing.related_pin}"
-                missing = [kind for kind in TABLE_NAMES if getattr(timing, kind) is None]
-                if missing:
-                    raise LibertyWriteError(f"{what}: a {timing.timing_type} group without {', '.join(missing)}")
-                for kind in TABLE_NAMES:
+                for kind in written_tables(timing, what):
                     found.append((f"{what} {kind}", getattr(timing, kind)))
     return found
+
+
+def written_tables(timing: TimingGroup, what: str) -> list[str]:
+    """The tables of the group: a delay and a transition for each edge it times. A
+    combinational or three-state group times both edges; an edge, clear or preset group may
+    time one, since each of its states gives one."""
+    present = [kind for kind in TABLE_NAMES if getattr(timing, kind) is not None]
+    pairs = [("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")]
+    whole = [pair for pair in pairs if all(kind in present for kind in pair)]
+    if not whole or sum(len(pair) for pair in whole) != len(present):
+        raise LibertyWriteError(f"{what}: a {timing.timing_type} group with {', '.join(present) or 'no tables'}, "
+                                "not a delay and a transition for each edge it times")
+    if len(whole) < 2 and timing.timing_type not in ONE_EDGE_TYPES:
+        raise LibertyWriteError(f"{what}: a {timing.timing_type} group that times one edge only")
+    return present
 
 
 def _template_lines(cells: list[CellModel], header: Header) -> list[str]:
@@ -239,7 +267,7 @@ def _timing_lines(timing: TimingGroup, cell: str, pin: str, inputs: set[str], he
         raise LibertyWriteError(f"{what}: when and sdf_cond must be given together")
     if timing.timing_type not in TIMING_TYPES:
         raise LibertyWriteError(f"{what}: timing type {timing.timing_type!r}")
-    if timing.timing_type != "combinational" and not three_state:
+    if timing.timing_type.startswith("three_state") and not three_state:
         raise LibertyWriteError(f"{what}: a {timing.timing_type} group on an output with no three_state")
 
     lines = [
@@ -251,7 +279,7 @@ def _timing_lines(timing: TimingGroup, cell: str, pin: str, inputs: set[str], he
     if timing.when is not None:
         lines.append(f"        when : {_quoted(timing.when, what)};")
         lines.append(f"        sdf_cond : {_quoted(timing.sdf_cond, what)};")
-    for kind in TABLE_NAMES:
+    for kind in written_tables(timing, what):
         lines += _table_lines(kind, getattr(timing, kind), header, f"{what} {kind}")
     lines.append("      }")
     return lines
@@ -270,8 +298,10 @@ def _cell_lines(cell: CellModel, header: Header, has_tau: bool) -> list[str]:
         rise = _figure(pin.rise_capacitance, header.capacitance_unit, what)
         fall = _figure(pin.fall_capacitance, header.capacitance_unit, what)
         mean = _figure((pin.rise_capacitance + pin.fall_capacitance) / 2, header.capacitance_unit, what)
+        lines.append(f"    pin ({_name(pin.name, what)}) {{")
+        if pin.clock:
+            lines.append("      clock : true;")
         lines += [
-            f"    pin ({_name(pin.name, what)}) {{",
             "      direction : input;",
             f"      capacitance : {mean};",
             f"      rise_capacitance : {rise};",
@@ -287,6 +317,7 @@ def _cell_lines(cell: CellModel, header: Header, has_tau: bool) -> list[str]:
         lines.append("    }")
 
     inputs = {pin.name for pin in cell.inputs}
+    lines += _storage_lines(cell, name)
     for pin in sorted(cell.outputs, key=lambda pin: pin.name):
         what = f"{name} pin {pin.name}"
         lines += [
@@ -314,6 +345,28 @@ def _cell_lines(cell: CellModel, header: Header, has_tau: bool) -> list[str]:
         lines.append("    }")
 
     lines.append("  }")
+    return lines
+
+
+def _storage_lines(cell: CellModel, name: str) -> list[str]:
+    storage = cell.storage
+    if storage is None:
+        return []
+    if storage.kind not in STORAGE_KEYS:
+        raise LibertyWriteError(f"{name}: storage kind {storage.kind!r} is neither ff nor latch")
+    clock_key, data_key = STORAGE_KEYS[storage.kind]
+    if (storage.clear_preset_var1 is None) != (storage.clear_preset_var2 is None) or \
+            (storage.clear_preset_var1 is not None and not (storage.clear and storage.preset)):
+        raise LibertyWriteError(f"{name}: clear_preset_var1 and var2 go together, and only with clear and preset")
+    what = f"{name} {storage.kind}"
+    lines = [f"    {storage.kind} (IQ, IQN) {{",
+             f"      {clock_key} : {_quoted(storage.clock, what)};",
+             f"      {data_key} : {_quoted(storage.data, what)};"]
+    for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+        value = getattr(storage, key)
+        if value is not None:
+            lines.append(f"      {key} : {_quoted(value, what)};")
+    lines.append("    }")
     return lines
 
 

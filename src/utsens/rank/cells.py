@@ -24,6 +24,11 @@ def _prepare(cells, wanted, libraries):
             raise RankError(f"{cell} is not in the kit SPICE netlist")
         subckt = subckts[cell]
         derived = logic.analyse(subckt)
+        if derived.storage is not None:
+            # The Elmore rank orders the side vectors of a gate; a stored cell's states come from its storage
+            if wanted is not None:
+                raise RankError(f"{cell} is a {derived.storage.kind}, whose arcs rank does not order")
+            continue
         arcs = [arc for arc in derived.arcs if wanted is None or (arc.input, arc.output) == wanted]
         if not arcs:
             raise RankError(f"{cell} has no arc {':'.join(wanted)}; its arcs are "

@@ -14,7 +14,9 @@ SHARE_BINS = (0.0, 0.25, 0.5, 0.75, 1.0)        # |table - ngspice| as a share o
 QUANTITIES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
               "rise_transition": ("rise", "slew"), "fall_transition": ("fall", "slew")}
 REFERENCE_FIELDS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
-TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+THREE_STATE_TYPES = ("three_state_enable", "three_state_disable")
+SEQUENTIAL_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
+TIMING_TYPES = ("combinational", *THREE_STATE_TYPES, *SEQUENTIAL_TYPES)
 # signoff names a three-state arc by the sense of its group: TE_B-Z~neg is the enable of an active-low pin
 SIGNOFF_SENSES = {"neg": "negative_unate", "pos": "positive_unate"}
 
@@ -134,12 +136,13 @@ def read_reference(path):
         if row["table"] not in QUANTITIES:
             raise ReportError(f"{path}:{number}: table {row['table']!r} is not a delay or slew table")
         if row["timing_type"] not in TIMING_TYPES:
-            raise ReportError(f"{path}:{number}: timing type {row['timing_type']!r} is neither combinational "
-                              "nor three-state")
+            raise ReportError(f"{path}:{number}: timing type {row['timing_type']!r} is not combinational, "
+                              "three-state or sequential")
         kit = _number(path, number, row, "kit_ps")
         if kit == 0:
             raise ReportError(f"{path}:{number}: kit figure is 0 ps, so the error has no percentage")
-        arc = row["arc"] if row["timing_type"] == "combinational" else f"{row['arc']}~{row['timing_type']}"
+        # signoff names a three-state arc's items by its sense, so its rows take the timing type
+        arc = f"{row['arc']}~{row['timing_type']}" if row["timing_type"] in THREE_STATE_TYPES else row["arc"]
         points.append(KitPoint(row["cell"], arc, row["table"], row["index"],
                                _number(path, number, row, "own_ps"), kit))
     return points
@@ -224,11 +227,21 @@ class Classifier:
             arcs = {}
             for arc in derived.arcs:
                 name = f"{arc.input}-{arc.output}"
-                structure = switch.arc_structure(subckt, arc.input, arc.output)
+                if derived.storage is not None:
+                    structure = f"{derived.storage.kind}, combinational"
+                else:
+                    structure = switch.arc_structure(subckt, arc.input, arc.output)
                 arcs[name] = (structure, arc.sense)
                 for vector in arc.vectors:
                     if vector.when:
                         arcs[f"{name}@{vector.when}"] = (structure, vector.sense)
+            for arc in derived.sequential_arcs:
+                # a stored cell's arcs pass through its loops, so their class is the storage and the timing type
+                name = f"{arc.input}-{arc.output}"
+                entry = (f"{derived.storage.kind}, {arc.timing_type}", arc.sense)
+                arcs[name] = arcs[f"{name}~{arc.timing_type}"] = entry
+                for vector in arc.vectors:
+                    arcs[f"{name}@{vector.when}"] = (entry[0], vector.sense)
             for arc in derived.state_arcs:
                 name = f"{arc.input}-{arc.output}"
                 entry = (f"{switch.arc_structure(subckt, arc.input, arc.output)}, {arc.timing_type}", arc.sense)

@@ -18,7 +18,14 @@ class RunError(UtsensError):
 
 
 class MeasureError(RunError):
-    pass
+    """A run whose measures did not all cross; found holds those that did."""
+
+    def __init__(self, message: str, deck_hash: str | None = None, found: dict[str, float] | None = None):
+        super().__init__(message, deck_hash)
+        self.found = dict(found or {})
+
+    def __reduce__(self):
+        return type(self), (self.message, self.deck_hash, self.found)
 
 
 # BENIGN NGSPICE OUTPUT
@@ -127,7 +134,8 @@ def parse_measures(lines: list[str], names: list[str], deck_hash: str | None = N
             raise RunError(f"measure failures without a matching cause: {failed}", deck_hash)
         if len(set(failed)) != len(failed) or any(name in values for name in failed):
             raise RunError(f"measure failure repeats a name: {failed}", deck_hash)
-        raise MeasureError(f"no crossing for {', '.join(wanted[name] for name in failed)}", deck_hash)
+        raise MeasureError(f"no crossing for {', '.join(wanted[name] for name in failed)}", deck_hash,
+                           {wanted[name]: value for name, value in values.items()})
 
     missing = [wanted[name] for name in wanted if name not in values]
     if missing:

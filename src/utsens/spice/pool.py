@@ -26,6 +26,7 @@ class Outcome:
     key: str
     values: dict[str, float] | None    # None only after a measure that never crossed
     error: str | None
+    found: dict[str, float] | None = None   # then the measures that did
 
 
 # WORKER PROCESS
@@ -145,7 +146,7 @@ class Pool:
         try:
             values = parse_measures(lines, list(job.measures), key)
         except MeasureError as error:
-            return Outcome(key, None, str(error))
+            return Outcome(key, None, str(error), error.found)
         return Outcome(key, values, None)
 
     def run(self, jobs: list[Job]) -> list[Outcome]:

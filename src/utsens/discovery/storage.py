@@ -1,0 +1,386 @@
+"""The storage of a sequential cell, derived from sequences of input vectors only.
+
+The switch-level evaluator keeps every loop node's value from one vector to the next, so a
+cell is walked from state to state by changing one input at a time. From the states reached
+this way come the storage group (ff or latch), its clock or enable, its next state or data,
+its asynchronous clear and preset, each output's function of IQ and IQN, and the arcs."""
+import itertools
+from dataclasses import dataclass, field, replace
+
+from ..errors import UtsensError
+from .switch import channel_nodes, evaluate, schedule
+
+STATE_LIMIT = 512      # reachable states before a cell counts as too large to walk
+STORAGE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+KNOWN = (0, 1)
+
+
+class StorageError(UtsensError):
+    pass
+
+
+@dataclass(frozen=True)
+class State:
+    """A settled state: the input vector it settled under and every node's level."""
+    vector: tuple[tuple[str, int], ...]
+    nodes: tuple[tuple[str, int], ...]
+
+    def inputs(self):
+        return dict(self.vector)
+
+    def levels(self):
+        return dict(self.nodes)
+
+
+@dataclass
+class Storage:
+    kind: str                       # "ff" or "latch"
+    clock: str                      # clocked_on or enable, as a Liberty expression
+    data: str                       # next_state or data_in
+    clear: str | None
+    preset: str | None
+    clear_preset_var1: str | None   # IQ while clear and preset both act, "L" or "H"
+    clear_preset_var2: str | None   # IQN then
+    functions: dict[str, str]       # output -> "IQ" or "IQN"
+    loop_nodes: tuple[str, ...]     # the nodes a deck sets with .ic
+    clock_pin: str
+    clock_level: int                # the clock level that opens a latch, or the level an ff's edge rises to
+    async_pins: dict = field(default_factory=dict)   # pin -> (active level, IQ it forces)
+    states: list = field(default_factory=list)
+
+
+# SEQUENCES
+
+def loop_nodes(subckt):
+    nodes = []
+    for block, looped in schedule(subckt):
+        if looped:
+            nodes += [node for group in block for device in group for node in channel_nodes(device)]
+    return tuple(sorted(set(nodes)))
+
+
+def run_sequence(subckt, vectors, start=None):
+    """The node levels after each vector of the sequence, each step starting from the last.
+    A vector is a {input: level} map; start is the levels before the first, or None for none known."""
+    levels = start
+    found = []
+    for number, vector in enumerate(vectors):
+        if not isinstance(vector, dict) or set(vector) != set(subckt.inputs) or \
+                any(level not in KNOWN or isinstance(level, bool) for level in vector.values()):
+            raise StorageError(f"{subckt.name}: step {number + 1} of the sequence is {vector!r}, not a level "
+                               f"0 or 1 for each of {', '.join(subckt.inputs)}")
+        levels = evaluate(subckt, vector, levels)
+        found.append(levels)
+    return found
+
+
+def internal(subckt, levels):
+    inputs = set(subckt.inputs) | {"VDD", "VSS"}
+    return tuple(sorted((node, level) for node, level in levels.items() if node not in inputs))
+
+
+def known(subckt, levels):
+    return all(levels[node] in KNOWN for node in subckt.outputs)
+
+
+def reachable(subckt):
+    """Every settled state with known outputs, reached from a vector that sets the outputs from
+    an unknown start and then changing one input at a time. A change that leaves an output
+    unknown (a loop node never set, as at power-up) leads to no state."""
+    nodes = loop_nodes(subckt)
+    if not nodes:
+        raise StorageError(f"{subckt.name} has no loop, so it stores nothing")
+    inputs = list(subckt.inputs)
+    seen = {}
+    queue = []
+    for row in itertools.product(KNOWN, repeat=len(inputs)):
+        vector = dict(zip(inputs, row))
+        levels = evaluate(subckt, vector)
+        if known(subckt, levels):
+            state = State(tuple(vector.items()), internal(subckt, levels))
+            if state not in seen:
+                seen[state] = levels
+                queue.append(state)
+    if not queue:
+        raise StorageError(f"{subckt.name}: no input vector sets its outputs from an unknown start")
+    while queue:
+        state = queue.pop(0)
+        for pin in inputs:
+            vector = dict(state.vector, **{pin: 1 - state.inputs()[pin]})
+            levels = evaluate(subckt, vector, seen[state])
+            if not known(subckt, levels):
+                continue
+            after = State(tuple(vector.items()), internal(subckt, levels))
+            if after not in seen:
+                if len(seen) >= STATE_LIMIT:
+                    raise StorageError(f"{subckt.name} reaches more than {STATE_LIMIT} states")
+                seen[after] = levels
+                queue.append(after)
+    return seen
+
+
+def describe(vector):
+    return " ".join(f"{name}={level}" for name, level in vector)
+
+
+def step(subckt, levels, vector):
+    return evaluate(subckt, vector, levels)
+
+
+# STORAGE
+
+def outputs_of(subckt, levels):
+    return tuple(levels[output] for output in subckt.outputs)
+
+
+def derive(subckt):
+    """The cell's storage from its reachable states, or a StorageError that says what is missing."""
+    states = reachable(subckt)
+    inputs = list(subckt.inputs)
+    outputs = list(subckt.outputs)
+    first = outputs[0]
+
+    def output(levels, name=first):
+        return levels[name]
+
+    # Asynchronous: one input at one level sets the outputs whatever the state and the other inputs
+    async_pins = {}
+    for pin in inputs:
+        for level in KNOWN:
+            forced = {outputs_of(subckt, levels) for state, levels in states.items() if state.inputs()[pin] == level}
+            others = {outputs_of(subckt, levels) for state, levels in states.items()
+                      if state.inputs()[pin] != level}
+            if len(forced) == 1 and len(others) > 1:
+                async_pins[pin] = (level, dict(zip(outputs, forced.pop())))
+    quiet = {state: levels for state, levels in states.items()
+             if all(state.inputs()[pin] != level for pin, (level, _) in async_pins.items())}
+    if not quiet:
+        raise StorageError(f"{subckt.name}: no state leaves every asynchronous input inactive")
+    free = [pin for pin in inputs if pin not in async_pins]
+
+    # A latch: one level of one input makes the outputs a function of the others, the other level holds
+    for pin in free:
+        for level in KNOWN:
+            found = transparent(subckt, quiet, pin, level)
+            if found is not None and holds(subckt, quiet, pin, 1 - level, free):
+                return finish(subckt, states, "latch", pin, level, found, async_pins, free)
+
+    # A flip-flop: changing any other input holds, and one edge of one input loads a function of the others
+    for pin in free:
+        if not holds(subckt, quiet, pin, None, free):
+            continue
+        for level in KNOWN:
+            found = loaded(subckt, quiet, pin, level)
+            if found is not None and not changes_on(subckt, quiet, pin, 1 - level):
+                return finish(subckt, states, "ff", pin, level, found, async_pins, free)
+    raise StorageError(f"{subckt.name}: no input is a clock or an enable by the states reached")
+
+
+def transparent(subckt, quiet, pin, level):
+    """The first output as a function of the other inputs while pin is at level, or None
+    when some vector gives two outputs from two states."""
+    table = {}
+    for state, levels in quiet.items():
+        vector = state.inputs()
+        if vector[pin] != level:
+            continue
+        key = tuple(sorted(vector.items()))
+        value = levels[subckt.outputs[0]]
+        if table.setdefault(key, value) != value:
+            return None
+    values = set(table.values())
+    return table if len(values) == 2 else None
+
+
+def holds(subckt, quiet, pin, level, free):
+    """Whether changing any free input but pin, with pin at level (or at either, for None),
+    leaves the outputs as they were."""
+    for state, levels in quiet.items():
+        vector = state.inputs()
+        if level is not None and vector[pin] != level:
+            continue
+        for other in free:
+            if other == pin:
+                continue
+            after = step(subckt, levels, dict(vector, **{other: 1 - vector[other]}))
+            if outputs_of(subckt, after) != outputs_of(subckt, levels):
+                return False
+    return True
+
+
+def loaded(subckt, quiet, pin, level):
+    """What the first output takes when pin changes to level, as a function of the other inputs,
+    or None when it depends on the state."""
+    table = {}
+    for state, levels in quiet.items():
+        vector = state.inputs()
+        if vector[pin] == level:
+            continue
+        after = step(subckt, levels, dict(vector, **{pin: level}))
+        key = tuple(sorted((name, value) for name, value in vector.items() if name != pin))
+        value = after[subckt.outputs[0]]
+        if table.setdefault(key, value) != value:
+            return None
+    return table if len(set(table.values())) == 2 else None
+
+
+def changes_on(subckt, quiet, pin, level):
+    for state, levels in quiet.items():
+        vector = state.inputs()
+        if vector[pin] == level:
+            continue
+        after = step(subckt, levels, dict(vector, **{pin: level}))
+        if outputs_of(subckt, after) != outputs_of(subckt, levels):
+            return True
+    return False
+
+
+def finish(subckt, states, kind, pin, level, table, async_pins, free):
+    from .logic import minimal_sop
+
+    data_inputs = [name for name in free if name != pin]
+    rows = {}
+    for key, value in table.items():
+        vector = dict(key)
+        row = tuple(vector[name] for name in data_inputs)
+        if rows.setdefault(row, value) != value:
+            raise StorageError(f"{subckt.name}: what {kind} {pin} takes depends on more than "
+                               f"{', '.join(data_inputs)}")
+    data = minimal_sop(data_inputs, rows)
+
+    # IQ is what the first output takes; every output follows it or its complement
+    functions = {}
+    for output in subckt.outputs:
+        same = other = True
+        for state, levels in states.items():
+            first, this = levels[subckt.outputs[0]], levels[output]
+            same &= this == first
+            other &= this == 1 - first
+        if not (same or other):
+            raise StorageError(f"{subckt.name}: output {output} is neither IQ nor IQN")
+        functions[output] = "IQ" if same else "IQN"
+
+    clear = preset = var1 = var2 = None
+    terms = {"clear": [], "preset": []}
+    for name, (active, forced) in async_pins.items():
+        iq = forced[subckt.outputs[0]]
+        terms["clear" if iq == 0 else "preset"].append(name if active else f"!{name}")
+    if terms["clear"]:
+        clear = " | ".join(terms["clear"])
+    if terms["preset"]:
+        preset = " | ".join(terms["preset"])
+    if clear and preset:
+        both = [levels for state, levels in states.items()
+                if all(state.inputs()[name] == active for name, (active, _) in async_pins.items())]
+        if not both:
+            raise StorageError(f"{subckt.name}: no state has clear and preset at once")
+        iq = {levels[subckt.outputs[0]] for levels in both}
+        if len(iq) != 1:
+            raise StorageError(f"{subckt.name}: clear and preset together leave IQ at {sorted(iq)}")
+        value = iq.pop()
+        var1, var2 = ("H", "L") if value == 1 else ("L", "H")
+    clock = pin if level == 1 else f"!{pin}"
+    return Storage(kind, clock, data, clear, preset, var1, var2, functions, loop_nodes(subckt), pin, level,
+                   {name: (active, forced[subckt.outputs[0]]) for name, (active, forced) in async_pins.items()},
+                   list(states))
+
+
+# ARCS
+
+EDGE_NAMES = {1: "rise", 0: "fall"}
+
+
+def quiet_states(storage, states):
+    return {state: levels for state, levels in states.items()
+            if all(state.inputs()[pin] != active for pin, (active, _) in storage.async_pins.items())}
+
+
+def ic_state(storage, levels):
+    """The loop nodes' known levels, which a deck sets at its DC point."""
+    return tuple((node, levels[node]) for node in storage.loop_nodes if levels[node] in KNOWN)
+
+
+def before_states(subckt, storage, states, pin, level, output):
+    """For each state of the other inputs, the first settled state with pin at 1 - level from
+    which changing pin to level moves the output, with the output's level after, preferring a
+    state whose loop nodes are all known."""
+    found = {}
+    for state in states:
+        levels = states[state]
+        vector = state.inputs()
+        if vector[pin] == level:
+            continue
+        after = step(subckt, levels, dict(vector, **{pin: level}))
+        if after[output] not in KNOWN or after[output] == levels[output]:
+            continue
+        side = tuple((name, value) for name, value in state.vector if name != pin)
+        complete = len(ic_state(storage, levels)) == len(storage.loop_nodes)
+        if side not in found or (complete and not found[side][2]):
+            found[side] = (levels, after[output], complete)
+    return found
+
+
+def edge_arcs(subckt, storage, states, pin, level, timing_type, sense_of):
+    from .logic import Arc, arc_sense, state_vector
+
+    arcs = []
+    for output in subckt.outputs:
+        vectors = []
+        for side, (levels, after, _) in before_states(subckt, storage, states, pin, level, output).items():
+            edge = EDGE_NAMES[after]
+            vector = state_vector(side, sense_of(edge), edge)
+            vectors.append(replace(vector, pin_edge=EDGE_NAMES[level], state=ic_state(storage, levels)))
+        if vectors:
+            # binary counting order of the other inputs, as for combinational vectors
+            vectors.sort(key=lambda vector: tuple(level for _, level in vector.side))
+            kind = timing_type(vectors[0].edge) if callable(timing_type) else timing_type
+            arcs.append(Arc(pin, output, arc_sense(vectors), tuple(vectors), kind))
+    return arcs
+
+
+def delay_arcs(subckt, storage):
+    """The clock's (or enable's) edge arcs to every output, and each asynchronous input's
+    clear and preset arcs: a state per vector of the other inputs that gives the output an edge."""
+    quiet = quiet_states(storage, reachable(subckt))
+    kind = "rising_edge" if storage.clock_level == 1 else "falling_edge"
+    arcs = edge_arcs(subckt, storage, quiet, storage.clock_pin, storage.clock_level, kind,
+                     lambda edge: "non_unate")
+    for pin, (active, _) in storage.async_pins.items():
+        # The output falls under a clear and rises under a preset, whatever its function
+        for arc in edge_arcs(subckt, storage, quiet, pin, active,
+                             lambda edge: "clear" if edge == "fall" else "preset",
+                             lambda edge, active=active: "positive_unate" if EDGE_NAMES[active] == edge
+                             else "negative_unate"):
+            arcs.append(arc)
+    return arcs
+
+
+def transparent_table(subckt, storage, output):
+    """The output over every input row while the latch is open and no asynchronous input acts,
+    and FLOATING (no arc) elsewhere, for the combinational arcs through the open latch."""
+    from .logic import FLOATING
+
+    states = quiet_states(storage, reachable(subckt))
+    table = {row: FLOATING for row in itertools.product(KNOWN, repeat=len(subckt.inputs))}
+    for state, levels in states.items():
+        vector = state.inputs()
+        if vector[storage.clock_pin] == storage.clock_level:
+            table[tuple(vector[name] for name in subckt.inputs)] = levels[output]
+    return table
+
+
+def constraint_arcs(subckt, storage):
+    """(pin, related pin, timing_type) of every constraint the cell has: setup and hold of each
+    data input and recovery and removal of each asynchronous input on the edge that stores
+    (an ff's clock edge, a latch's closing edge), and the pulse widths of the clock and of
+    each asynchronous input."""
+    if storage.kind == "ff":
+        edge = "rising" if storage.clock_level == 1 else "falling"
+    else:
+        edge = "falling" if storage.clock_level == 1 else "rising"
+    data = [pin for pin in subckt.inputs if pin != storage.clock_pin and pin not in storage.async_pins]
+    found = {(pin, storage.clock_pin, f"{kind}_{edge}") for pin in data for kind in ("setup", "hold")}
+    found |= {(pin, storage.clock_pin, f"{kind}_{edge}") for pin in storage.async_pins
+              for kind in ("recovery", "removal")}
+    found |= {(pin, pin, "min_pulse_width") for pin in (storage.clock_pin, *storage.async_pins)}
+    return frozenset(found)

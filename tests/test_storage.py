@@ -1,0 +1,155 @@
+"""Sequential cells from sequences of input vectors: the evaluator that keeps the loops' levels,
+the storage group, the arcs, and their comparison with the kit."""
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from utsens import kit
+from utsens.discovery import logic, netlist, storage, switch
+from utsens.discovery.logic import LogicError, analyse, format_discover, storage_messages
+from utsens.discovery.storage import StorageError, run_sequence
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return netlist.parse(kit.spice_netlist())
+
+
+@pytest.fixture(scope="module")
+def library():
+    return kit.KitLibrary.read(kit.liberty_path(kit.CORNERS["tt"]))
+
+
+def outputs(subckt, sequence, start=None):
+    return [levels[subckt.outputs[0]] for levels in run_sequence(subckt, sequence, start)]
+
+
+# THE SEQUENCE EVALUATOR
+
+def test_a_latch_follows_its_data_while_open_and_holds_through_its_closed_level(cells):
+    latch = cells["sg13g2_dlhq_1"]
+    sequence = [{"D": 1, "GATE": 1}, {"D": 0, "GATE": 1}, {"D": 1, "GATE": 1}, {"D": 1, "GATE": 0},
+                {"D": 0, "GATE": 0}, {"D": 1, "GATE": 0}, {"D": 0, "GATE": 0}]
+    assert outputs(latch, sequence) == [1, 0, 1, 1, 1, 1, 1]
+    # the same closed level holds a stored 0 as well
+    sequence = [{"D": 0, "GATE": 1}, {"D": 0, "GATE": 0}, {"D": 1, "GATE": 0}]
+    assert outputs(latch, sequence) == [0, 0, 0]
+
+
+def test_a_flip_flop_changes_only_at_the_rising_clock_edge(cells):
+    flop = cells["sg13g2_dfrbp_1"]
+    reset = {"CLK": 0, "D": 0, "RESET_B": 0}
+    sequence = [reset, {"CLK": 0, "D": 0, "RESET_B": 1}, {"CLK": 0, "D": 1, "RESET_B": 1},
+                {"CLK": 1, "D": 1, "RESET_B": 1}, {"CLK": 1, "D": 0, "RESET_B": 1},
+                {"CLK": 0, "D": 0, "RESET_B": 1}, {"CLK": 1, "D": 0, "RESET_B": 1},
+                {"CLK": 0, "D": 0, "RESET_B": 1}, {"CLK": 0, "D": 1, "RESET_B": 1}]
+    # D moves while the clock is low or high and Q follows only at each rise
+    assert outputs(flop, sequence) == [0, 0, 0, 1, 1, 1, 0, 0, 0]
+
+
+def test_an_unknown_start_stays_unknown_until_the_loops_are_set(cells):
+    flop = cells["sg13g2_dfrbp_1"]
+    assert outputs(flop, [{"CLK": 0, "D": 1, "RESET_B": 1}]) == ["X"]
+
+
+def test_a_loop_that_does_not_settle_in_the_pass_limit_is_refused():
+    ring = netlist.read_cell(CASES / "ring_cell.sp", "ring_cell")
+    with pytest.raises(switch.SwitchError, match="ring_cell does not settle in 4 passes"):
+        run_sequence(ring, [{"EN": 0}, {"EN": 1}])
+    # analyse names the unknown output and the sequential walk that failed too
+    with pytest.raises(LogicError, match="output Y is X .* and as a sequential cell: .*does not settle"):
+        analyse(ring)
+
+
+@pytest.mark.parametrize("step", [{"D": 1}, {"D": 1, "GATE": 2}, {"D": 1, "GATE": True}, ["D", "GATE"],
+                                  {"D": 1, "GATE": 1, "Q": 0}])
+def test_a_garbled_sequence_fails(cells, step):
+    with pytest.raises(StorageError, match="step 2 of the sequence"):
+        run_sequence(cells["sg13g2_dlhq_1"], [{"D": 1, "GATE": 1}, step])
+
+
+# STORAGE
+
+def test_the_flip_flop_storage_from_sequences(cells):
+    found = analyse(cells["sg13g2_dfrbp_1"])
+    group = found.storage
+    assert (group.kind, group.clock, group.data, group.clear, group.preset) == ("ff", "CLK", "D", "!RESET_B", None)
+    assert found.functions == {"Q": "IQ", "Q_N": "IQN"}
+    assert found.arcs == []
+    kinds = {(arc.input, arc.output): (arc.timing_type, arc.sense) for arc in found.sequential_arcs}
+    assert kinds == {("CLK", "Q"): ("rising_edge", "non_unate"), ("CLK", "Q_N"): ("rising_edge", "non_unate"),
+                     ("RESET_B", "Q"): ("clear", "positive_unate"), ("RESET_B", "Q_N"): ("preset", "negative_unate")}
+    (clock_q,) = [arc for arc in found.sequential_arcs if (arc.input, arc.output) == ("CLK", "Q")]
+    assert [(vector.when, vector.edge, vector.pin_edge) for vector in clock_q.vectors] == \
+        [("!D&RESET_B", "fall", "rise"), ("D&RESET_B", "rise", "rise")]
+    # every state names the level of each loop node that a deck sets
+    assert all(len(vector.state) == len(group.loop_nodes) for vector in clock_q.vectors)
+    assert found.constraints == {("D", "CLK", "setup_rising"), ("D", "CLK", "hold_rising"),
+                                 ("RESET_B", "CLK", "recovery_rising"), ("RESET_B", "CLK", "removal_rising"),
+                                 ("CLK", "CLK", "min_pulse_width"), ("RESET_B", "RESET_B", "min_pulse_width")}
+
+
+def test_the_latch_storage_from_sequences(cells):
+    found = analyse(cells["sg13g2_dlhq_1"])
+    group = found.storage
+    assert (group.kind, group.clock, group.data, group.clear, group.preset) == ("latch", "GATE", "D", None, None)
+    (through,) = found.arcs
+    assert (through.input, through.output, through.sense, [vector.when for vector in through.vectors]) == \
+        ("D", "Q", "positive_unate", ["GATE"])
+    (opens,) = found.sequential_arcs
+    assert (opens.input, opens.timing_type, [vector.edge for vector in opens.vectors]) == \
+        ("GATE", "rising_edge", ["fall", "rise"])
+    assert found.constraints == {("D", "GATE", "setup_falling"), ("D", "GATE", "hold_falling"),
+                                 ("GATE", "GATE", "min_pulse_width")}
+
+
+def test_an_active_low_enable_and_a_clear_on_a_latch(cells):
+    # sg13g2_dllr_1 is not in the library; its storage is derived the same way
+    group = analyse(cells["sg13g2_dllr_1"]).storage
+    assert (group.kind, group.clock, group.data, group.clear) == ("latch", "!GATE_N", "D", "!RESET_B")
+
+
+def test_a_cell_with_no_loop_stores_nothing(cells):
+    with pytest.raises(StorageError, match="sg13g2_inv_1 has no loop"):
+        storage.derive(cells["sg13g2_inv_1"])
+
+
+# AGAINST THE KIT
+
+@pytest.mark.parametrize("cell", ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"])
+def test_the_derived_storage_matches_the_kit(cells, library, cell):
+    found = analyse(cells[cell])
+    assert storage_messages(found, library.cell(cell)) == []
+    assert logic.diff_against_kit(found, library.cell(cell).functions, library.cell(cell).default_arcs()) == []
+
+
+def test_each_difference_from_the_kit_is_named(cells, library):
+    found = analyse(cells["sg13g2_dfrbp_1"])
+    kit_cell = library.cell("sg13g2_dfrbp_1")
+    wrong = dataclasses.replace(found.storage, clock="!CLK", data="!D", clear=None, preset="!RESET_B")
+    messages = storage_messages(dataclasses.replace(found, storage=wrong), kit_cell)
+    assert messages[:4] == ["sg13g2_dfrbp_1: clocked_on is '!CLK', the kit has 'CLK'",
+                            "sg13g2_dfrbp_1: next_state is '!D', the kit has 'D'",
+                            "sg13g2_dfrbp_1: clear is None, the kit has '!RESET_B'",
+                            "sg13g2_dfrbp_1: preset is '!RESET_B', the kit has None"]
+    latch = dataclasses.replace(found.storage, kind="latch")
+    assert storage_messages(dataclasses.replace(found, storage=latch), kit_cell) == \
+        ["sg13g2_dfrbp_1: the derived cell is a latch, the kit has a ff"]
+    fewer = dataclasses.replace(found, sequential_arcs=found.sequential_arcs[1:],
+                                constraints=found.constraints - {("D", "CLK", "setup_rising")})
+    messages = storage_messages(fewer, kit_cell)
+    assert "sg13g2_dfrbp_1: missing arc CLK -> Q rising_edge (kit non_unate)" in messages
+    assert "sg13g2_dfrbp_1: missing constraint setup_rising of D on CLK" in messages
+    assert storage_messages(dataclasses.replace(found, storage=None), kit_cell) == \
+        ["sg13g2_dfrbp_1: the kit has a ff group, and the derived cell stores nothing"]
+
+
+def test_discover_prints_the_storage_group(cells):
+    text = format_discover(analyse(cells["sg13g2_dfrbp_1"]))
+    assert "ff (IQ, IQN): clocked_on CLK, next_state D, clear !RESET_B" in text
+    assert "arc RESET_B -> Q clear positive_unate, fall at !CLK&!D, fall at !CLK&D, fall at CLK&!D, fall at CLK&D" \
+        in text
+    assert "constraint setup_rising of D on CLK" in text

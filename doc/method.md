@@ -60,7 +60,7 @@ A vector goes to ngspice when its estimate lies within 15% of the extreme, and a
 
 The cell's contamination delay follows the lecture's definition, the fastest output change for any input pattern. From the before state of each vector and edge, every other input that alone completes the edge switches with the arc's input, as long as the final state still gives the edge. On `sg13g2_xnor2_1` switching A and B together leaves Y where it was, so that cell has no such case. The fastest of these runs and of the arc's own vectors is printed as the cell's contamination delay. On `sg13g2_nand4_1` B to Y rising it is 134.74 ps with all four inputs falling together, against 272.65 ps for B alone, and the separately written batch deck `tests/cases/nand4_together.sp` gives 134.74 ps.
 
-`make rank` runs the exhaustive sweep, every vector of every arc and edge of the nine cells at the reference point, and fails when a confirmed pick is not the sweep's extreme. A pick agrees when its ngspice delay equals the extreme, so an exact tie counts as the same extreme. The sweep's extremes are found by code of its own, apart from the picker module that it checks. It writes `build/report/rank_tt.md`, which also lists the vector pairs that the estimate orders against ngspice and the arcs whose spread between vectors is within 5% or 2 ps.
+`make rank` runs the exhaustive sweep, every vector of every combinational arc and edge of the cells of `cells.txt` at the reference point (the sequential cells are left out), and fails when a confirmed pick is not the sweep's extreme. A pick agrees when its ngspice delay equals the extreme, so an exact tie counts as the same extreme. The sweep's extremes are found by code of its own, apart from the picker module that it checks. It writes `build/report/rank_tt.md`, which also lists the vector pairs that the estimate orders against ngspice and the arcs whose spread between vectors is within 5% or 2 ps.
 
 In the work tree at cc9973a every pick of the 46 arcs and edges agreed with the sweep. Rank ran 89 of the 92 vectors and edges, and 54 simultaneous cases besides. In the switching mode the estimate ordered 5 pairs against ngspice and gave 14 pairs the same value where ngspice differed, on 8 of the 46 arcs and edges. The lecture's mode gave 8 and 29 pairs on 15, so `rank` uses the switching mode unless `--mode lecture` is given.
 
@@ -208,6 +208,19 @@ The capacitance of `Z` is taken with the driver off, in each state in which `Z` 
 | `sg13g2_einvn_2` `Z` fall, driver off | `A=0` / `A=1` | 5.222 / 4.864 fF | 5.015 / 4.856 fF | **+4.13%** / +0.18% | written (largest) within 4% |
 
 The figures are from a run of the product's measures and of `tests/three_state_reference.py` made while building this section, with the same decks that `tests/test_three_state.py` runs. The written rise capacitance agrees with the constant current within 0.7% on both cells, and the written fall capacitance misses the 4% bound by 0.19 and 0.13 points: that test is a listed miss (an expected failure with its figures), and the item stands in `signoff/pending` as `release2:tristate_fall_capacitance`. The two methods differ where a series node follows `Z` through a pass device that cannot take it the whole way (the pull-up's node below the p-device's threshold, the pull-down's above the n-device's): the fixed window counts that node's slow tail for 1 ns after the ramp, and the constant current stops when `Z` reaches the far rail. The design review found 0.4% to 3.5% at 10 uA with its own decks, which are not in the project. The tests also swap the edges, which must fail each comparison: 1 to Z is 35% to 39% faster than 0 to Z, and the written rise and the constant-current fall differ by 8% or more. A ramp taken with the driver on (`TE_B` low) differs from the written figure by more than 10% in each state and edge. On both cells 1 to Z is faster than 0 to Z, because the pull-up's series device is gated by `TE_B` itself and the pull-down's through an inverter, and the tests hold the product's disable to that order; the kit's own disable tables give 46.1 ps and 27.6 ps on `sg13g2_ebufn_2` at 18.6 ps, which are compared with ours only through signoff's kit median.
+
+## Sequential cells
+
+`sg13g2_dfrbp_1` (a rising-edge flip-flop with an active-low clear `RESET_B` and outputs `Q` and `Q_N`) and `sg13g2_dlhq_1` (a latch open while `GATE` is high) have loops of channel-connected components, so no single input vector decides their outputs. `discover` then walks the cell (`discovery/storage.py`): the switch-level evaluator keeps every node's level from one vector to the next, the walk starts from each vector that sets the outputs from an unknown start, and from every state reached it changes one input at a time. A change that leaves an output unknown, as at power-up before a reset, leads to no state. `sg13g2_dfrbp_1` reaches 47 states and `sg13g2_dlhq_1` 12. From those states only:
+
+- an input is asynchronous where one of its levels sets the outputs whatever the state and the other inputs; it is a `clear` where IQ then is 0 and a `preset` where it is 1, and with both, `clear_preset_var1` and `var2` are IQ and IQN with both acting;
+- with no asynchronous input acting, a latch has an input one of whose levels makes the first output a function of the other inputs (`enable`, `data_in`) while its other level holds the outputs through any change of the others;
+- otherwise a flip-flop has an input whose every other input's change holds the outputs, one of whose edges loads a function of the others (`clocked_on`, `next_state`), and whose other edge changes nothing;
+- IQ is what the first output takes, and every output is `IQ` or `IQN`.
+
+The arcs follow: the clock's edge to every output (`rising_edge` or `falling_edge`), a `when` per state of the other inputs that gives the output an edge; each asynchronous input to every output, `clear` where the output falls and `preset` where it rises; and through an open latch, the combinational arcs of its data under the enabling level (`D` to `Q` when `GATE`). The constraint arcs are derived too (setup and hold of the data and recovery and removal of the asynchronous inputs on the storing edge, and the pulse widths), and `discover` compares all of these with the kit, which they match on both cells. The walk also derives `sg13g2_dlhr_1`, `sg13g2_dllr_1`, `sg13g2_dlhrq_1` and `sg13g2_dfrbpq_1`, which are not in the library; `sg13g2_sdfbbp_1` stops at the limit of 512 states.
+
+A run of an edge, clear or preset arc starts from its state: the deck sets every loop node that the state knows with `.ic` at the DC point, then applies the timed edge, and it measures the output before the edge; an output more than 10% of the supply from the rail it must start from fails the run. A state times one output edge, so each `when` group of these arcs holds that edge's tables only, and the default group takes the slowest state at each point of each edge. The tables then follow the combinational rules: the kit's indices with three loads added, refinement on the slowest state, and windows from the neighbouring point. Every input's capacitance is the charge over swing of its source when it changes from the first state reached with it at the other level and all loop nodes known, over the ramp and 1 ns after it at the reference point, since not every input edge has an arc (`D` of the flip-flop has none). The Liberty writer writes the `ff` or `latch` group, `clock : true` on the clock or enable, and the output functions `IQ` and `IQN`. The constraint arcs are not written yet (`release2:constraints`). The sequential cells have no chain in the lecture's test, so they carry no g or p, and `rank` leaves them out, as it orders the side vectors of gates.
 
 ## Error report
 
