@@ -9,7 +9,8 @@ import pytest
 
 from utsens.discovery import switch
 from utsens.discovery.logic import (LogicError, analyse, diff_against_kit, evaluate_expression, format_discover,
-                                    literal_count, minimal_sop, prime_implicants, same_function)
+                                    same_function)
+from utsens.discovery.sop import literal_count, minimal_sop, prime_implicants
 from utsens.discovery.netlist import parse, read_cell
 from utsens.discovery.switch import SwitchError, components, evaluate
 

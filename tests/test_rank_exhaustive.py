@@ -80,7 +80,7 @@ def test_spread_in_both_orders():
 # SWEEP REPORT
 
 def sweep_rows(first, second, slowest, fastest):
-    from utsens.discovery.logic import Arc, Vector
+    from utsens.discovery.arcs import Arc, Vector
     from utsens.rank.confirm import ArcRank
 
     vectors = (Vector((("B", 0),), "negative_unate", "!B", "B == 1'b0"),
@@ -129,7 +129,7 @@ def test_the_report_marks_a_pick_that_differs():
 
 
 def test_the_printed_input_edge_follows_the_sense():
-    from utsens.discovery.logic import Arc, Vector
+    from utsens.discovery.arcs import Arc, Vector
     from utsens.rank.confirm import ArcRank
     from utsens.rank.report import arc_lines
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .errors import UtsensError
 from .liberty import reader
-from .liberty.header import LOAD_VARIABLE, SLEW_VARIABLE, TABLE_NAMES, Header, read_header
+from .liberty.header import LOAD_VARIABLE, SLEW_VARIABLE, STORAGE_KEYS, TABLE_NAMES, Header, read_header
 from .liberty.reader import Group, LibertyError
 
 KIT = "ihp-sg13g2"
@@ -127,7 +127,6 @@ STATE_TYPES = ("three_state_enable", "three_state_disable")
 SEQUENTIAL_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
 CONSTRAINT_TYPES = tuple(f"{kind}_{edge}" for kind in ("setup", "hold", "recovery", "removal")
                          for edge in ("rising", "falling")) + ("min_pulse_width",)
-STORAGE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 
 
 @dataclass(frozen=True)

@@ -2,7 +2,7 @@
 have no combinational arc, and of its three-state outputs with the driver off."""
 from dataclasses import dataclass, field
 
-from ..discovery.logic import FLOATING
+from ..discovery.arcs import FLOATING
 from ..spice.measure import RunError
 from ..spice.pool import Job
 from .capacitance import capacitance

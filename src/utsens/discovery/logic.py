@@ -4,43 +4,16 @@ from dataclasses import dataclass, field
 
 from ..errors import UtsensError
 from ..kit import KitLibrary, liberty_path
-from .netlist import read_cell
+from ..liberty.header import STORAGE_KEYS
 from . import storage
+from .arcs import DISABLE, ENABLE, FLOATING, NEGATIVE, NON_UNATE, POSITIVE, SENSES, Arc, arc_sense, state_vector
+from .netlist import read_cell
+from .sop import minimal_sop
 from .switch import SwitchError, evaluate
-
-POSITIVE = "positive_unate"
-NEGATIVE = "negative_unate"
-NON_UNATE = "non_unate"
-SENSES = (POSITIVE, NEGATIVE, NON_UNATE)
 
 
 class LogicError(UtsensError):
     pass
-
-
-ENABLE = "three_state_enable"
-DISABLE = "three_state_disable"
-FLOATING = "Z"
-
-
-@dataclass(frozen=True)
-class Vector:
-    side: tuple[tuple[str, int], ...]  # side inputs in port order
-    sense: str
-    when: str
-    sdf_cond: str
-    edge: str | None = None   # three-state and sequential arcs: the one output edge this state times
-    pin_edge: str | None = None   # and the edge of the arc's input that times it
-    state: tuple[tuple[str, int], ...] = ()   # sequential arcs: the loop nodes' levels before the edge
-
-
-@dataclass(frozen=True)
-class Arc:
-    input: str
-    output: str
-    sense: str
-    vectors: tuple[Vector, ...]  # binary counting order of the side inputs
-    timing_type: str = "combinational"
 
 
 @dataclass
@@ -158,18 +131,6 @@ def pin_flips(inputs, table, pin):
         yield tuple(zip(side_names, side)), low, high
 
 
-def state_vector(pairs, sense, edge=None, pin_edge=None):
-    return Vector(side=pairs, sense=sense,
-                  when="&".join(name if bit else f"!{name}" for name, bit in pairs),
-                  sdf_cond=" && ".join(f"{name} == 1'b{bit}" for name, bit in pairs),
-                  edge=edge, pin_edge=pin_edge)
-
-
-def arc_sense(vectors):
-    senses = {vector.sense for vector in vectors}
-    return senses.pop() if len(senses) == 1 else NON_UNATE
-
-
 def derive_arc(inputs, table, pin, output):
     vectors = [state_vector(pairs, POSITIVE if high == 1 else NEGATIVE)
                for pairs, low, high in pin_flips(inputs, table, pin)
@@ -198,117 +159,6 @@ def derive_state_arc(inputs, table, pin, output, kind):
     if not vectors:
         return None
     return Arc(input=pin, output=output, sense=arc_sense(vectors), vectors=tuple(vectors), timing_type=kind)
-
-
-# MINIMAL SUM OF PRODUCTS
-
-def prime_implicants(minterms):
-    """Quine-McCluskey; a term is (bits, mask) with mask bits marking eliminated inputs."""
-    current = {(term, 0) for term in minterms}
-    primes = set()
-    while current:
-        merged = set()
-        used = set()
-        terms = sorted(current)
-        for first, second in itertools.combinations(terms, 2):
-            if first[1] != second[1]:
-                continue
-            difference = first[0] ^ second[0]
-            if difference and difference & (difference - 1) == 0:
-                merged.add((first[0] & ~difference, first[1] | difference))
-                used.update((first, second))
-        primes.update(current - used)
-        current = merged
-    return sorted(primes)
-
-
-def literal_count(count, term):
-    return count - bin(term[1]).count("1")
-
-
-def cover(count, minterms, primes):
-    # Exact branch and bound on (terms, literals), with minterm sets held as bit masks.
-    reach = {}
-    for term in primes:
-        bits, mask = term
-        reach[term] = sum(1 << minterm for minterm in minterms if (minterm & ~mask) == bits)
-    literals = {term: literal_count(count, term) for term in primes}
-    options = {}
-    neighbours = {}
-    for minterm in minterms:
-        bit = 1 << minterm
-        options[bit] = [term for term in primes if reach[term] & bit]
-        neighbours[bit] = 0
-        for term in options[bit]:
-            neighbours[bit] |= reach[term]
-    cheapest = min(literals.values())
-    best = [None, None]
-
-    def bound(uncovered):
-        # Minterms that share no prime each need a term of their own.
-        needed = 0
-        while uncovered:
-            low = uncovered & -uncovered
-            uncovered &= ~neighbours[low]
-            needed += 1
-        return needed
-
-    def search(uncovered, picked, spent):
-        if uncovered == 0:
-            cost = (len(picked), spent)
-            if best[0] is None or cost < best[0]:
-                best[0], best[1] = cost, list(picked)
-            return
-        if best[0] is not None:
-            needed = bound(uncovered)
-            if (len(picked) + needed, spent + needed * cheapest) >= best[0]:
-                return
-
-        target = None
-        remaining = uncovered
-        while remaining:
-            low = remaining & -remaining
-            remaining ^= low
-            if target is None or len(options[low]) < len(options[target]):
-                target = low
-                if len(options[low]) == 1:
-                    break
-        choices = sorted(options[target], key=lambda term: (-bin(reach[term] & uncovered).count("1"), literals[term]))
-        for term in choices:
-            picked.append(term)
-            search(uncovered & ~reach[term], picked, spent + literals[term])
-            picked.pop()
-
-    search(sum(1 << minterm for minterm in minterms), [], 0)
-    return best[1]
-
-
-def minimal_sop(inputs, table, dont_care=()):
-    """The table's rows at 1, with the dont_care rows free to take either value."""
-    count = len(inputs)
-
-    def number(row):
-        return int("".join(map(str, row)), 2) if row else 0
-
-    minterms = sorted(number(row) for row, level in table.items() if level == 1)
-    free = sorted(number(row) for row in dont_care)
-    if not minterms:
-        return "0"
-    if len(minterms) + len(free) == 2 ** count:
-        return "1"
-
-    terms = cover(count, minterms, prime_implicants(minterms + free))
-    products = []
-    for bits, mask in terms:
-        literals = []
-        for index, name in enumerate(inputs):
-            weight = 1 << (count - 1 - index)
-            if mask & weight:
-                continue
-            literals.append((index, 1 if bits & weight else 0, name if bits & weight else f"!{name}"))
-        products.append(literals)
-    products.sort(key=lambda literals: (len(literals), [(index, bit) for index, bit, _ in literals]))
-    return " | ".join("&".join(text for _, _, text in literals) for literals in products)
 
 
 # LIBERTY EXPRESSIONS
@@ -502,7 +352,7 @@ def storage_messages(logic, kit_cell):
     if ours.kind != theirs["kind"]:
         return [f"{cell}: the derived cell is a {ours.kind}, the kit has a {theirs['kind']}"]
 
-    clock_key, data_key = storage.STORAGE_KEYS[ours.kind]
+    clock_key, data_key = STORAGE_KEYS[ours.kind]
     messages = []
     for key, mine in ((clock_key, ours.clock), (data_key, ours.data), ("clear", ours.clear), ("preset", ours.preset)):
         kit_value = theirs.get(key)
@@ -586,7 +436,7 @@ def format_discover(logic, kit_whens=None):
                      + ", ".join(f"{vector.edge} at {vector.when or '(no side input)'}" for vector in arc.vectors))
     found = logic.storage
     if found is not None:
-        clock_key, data_key = storage.STORAGE_KEYS[found.kind]
+        clock_key, data_key = STORAGE_KEYS[found.kind]
         lines += ["", f"{found.kind} (IQ, IQN): {clock_key} {found.clock}, {data_key} {found.data}"
                   + (f", clear {found.clear}" if found.clear else "") + (f", preset {found.preset}" if found.preset else "")
                   + (f", clear_preset_var1 {found.clear_preset_var1}, clear_preset_var2 {found.clear_preset_var2}"

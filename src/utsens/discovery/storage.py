@@ -8,10 +8,11 @@ import itertools
 from dataclasses import dataclass, field, replace
 
 from ..errors import UtsensError
+from .arcs import FLOATING, Arc, arc_sense, state_vector
+from .sop import minimal_sop
 from .switch import channel_nodes, evaluate, schedule
 
 STATE_LIMIT = 512      # reachable states before a cell counts as too large to walk
-STORAGE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 KNOWN = (0, 1)
 
 
@@ -27,9 +28,6 @@ class State:
 
     def inputs(self):
         return dict(self.vector)
-
-    def levels(self):
-        return dict(self.nodes)
 
 
 @dataclass
@@ -138,10 +136,6 @@ def derive(subckt):
     states = reachable(subckt)
     inputs = list(subckt.inputs)
     outputs = list(subckt.outputs)
-    first = outputs[0]
-
-    def output(levels, name=first):
-        return levels[name]
 
     # Asynchronous: one input at one level sets the outputs whatever the state and the other inputs
     async_pins = {}
@@ -236,8 +230,6 @@ def changes_on(subckt, quiet, pin, level):
 
 
 def finish(subckt, states, kind, pin, level, table, async_pins, free):
-    from .logic import minimal_sop
-
     data_inputs = [name for name in free if name != pin]
     rows = {}
     for key, value in table.items():
@@ -321,8 +313,6 @@ def before_states(subckt, storage, states, pin, level, output):
 
 
 def edge_arcs(subckt, storage, states, pin, level, timing_type, sense_of):
-    from .logic import Arc, arc_sense, state_vector
-
     arcs = []
     for output in subckt.outputs:
         vectors = []
@@ -358,8 +348,6 @@ def delay_arcs(subckt, storage):
 def transparent_table(subckt, storage, output):
     """The output over every input row while the latch is open and no asynchronous input acts,
     and FLOATING (no arc) elsewhere, for the combinational arcs through the open latch."""
-    from .logic import FLOATING
-
     states = quiet_states(storage, reachable(subckt))
     table = {row: FLOATING for row in itertools.product(KNOWN, repeat=len(subckt.inputs))}
     for state, levels in states.items():

@@ -5,6 +5,8 @@ from . import reader
 from .reader import Group, LibertyError
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# The storage groups, each with its clock and data attributes
+STORAGE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
 

@@ -3,13 +3,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .header import LOAD_VARIABLE, SLEW_VARIABLE, TABLE_NAMES, Header, unit_value
+from .header import LOAD_VARIABLE, SLEW_VARIABLE, STORAGE_KEYS, TABLE_NAMES, Header, unit_value
 from .reader import LibertyError
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable", "rising_edge", "falling_edge",
                 "clear", "preset")
-STORAGE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 ONE_EDGE_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
 
 _COPIED_KEYS = (
