@@ -163,7 +163,14 @@ Every step takes the corner, and each corner refines its own index from its own 
 
 The 2-worker figures are from `JOBS=2 .ci/run` on a clean clone at a8cf64b (Python 3.13), which took 26 min 35 s in all. The 8-worker figures of tt are from `.ci/run` at d9c5216, and those of ff and ss from the same sample built again on 8 workers with an empty cache. The medians and the worst items are from signoff's reports of `.ci/run` at a8cf64b. `make rank-corners` added 296 runs there, the reference runs and sweeps at ff and ss with their calibrations.
 
-The four locked cells not built yet add, by the architecture's estimates, about 1,700 s of CPU for the flip-flop, 360 s for the latch and 450 s for the two three-state cells at tt, and about 600 s a corner for `sg13g2_ebufn_2` and `sg13g2_dlhq_1` at ff and ss (800 s a corner for the four sample cells, less the 200 s measured for the two built). That is about 3,700 s of CPU, 33 minutes on two workers, so the whole `.ci/run` projects to 59 minutes on two cores. That is under 60 minutes by one, so the first lever (the fast and slow corners start from the typical corner's refined index) is not built yet. Each of those cells must measure its own cost on two workers as it lands, and the levers of the architecture stay ready in their order.
+The four cells that the architecture's estimates once priced are now built, and each was measured on two workers with an empty cache (`utsens liberty --no-cache -j 2` on the cells alone, effort included):
+
+| cells | corner | points | CPU | wall | estimate (CPU) |
+|---|---|---|---|---|---|
+| `sg13g2_ebufn_2`, `sg13g2_einvn_2` | tt | 1,389 | 198 s | 108 s | 450 s |
+| `sg13g2_dfrbp_1`, `sg13g2_dlhq_1` | tt | 1,816 | 1,086 s | 564 s | 2,060 s (with constraints) |
+
+The three-state figures are from a run made while a 4-worker `make check` shared the machine, and the sequential ones from a run alone. A sequential run costs about 0.6 s of CPU, three to four times a combinational one, and the constraints (`release2:constraints`) are still to come. At ff and ss the corner sample's two new cells cost, in `.ci/run` at 70ebe41 and in `make corner-sample JOBS=2` after 37a2c28, about 180 s of CPU a corner for `sg13g2_ebufn_2` and about 200 s a corner for `sg13g2_dlhq_1`. The whole `.ci/run` on two workers with all thirteen cells is given under Results.
 
 `make lib` at 9b472bc (8 workers, the cache of the sample) wrote the whole library at every corner and kept every arc: ff took 10,459 points, of which 8,865 were simulated, in 1,508 s of CPU and 242 s of wall time, and ss 9,830 points, 8,391 simulated, in 2,009 s and 319 s. A configuration of the nine cells at ff and ss, written for this run in the work tree and not committed, passed signoff's `liberty`, `logic`, `reference` and `arcs` checks on both libraries (1,118 of 1,118 arcs items, kit medians 3.47% at ff and 2.75% at ss). No committed configuration signs off the whole library at the three corners yet (`release2:release_config`).
 
