@@ -265,7 +265,20 @@ The median error of the last run was +1.56% without wires and +0.96% with them. 
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone at e3fbf46 with `JOBS=2`. There the library took 10,042 runs, 1,680 s of CPU and 885 s of wall time, and the whole of `.ci/run` took 17 minutes. `build/report/errors_tt.md` of that run holds every class.
+The latest figures are from `.ci/run` on a clean clone at 9ca9623 with `JOBS=2` (Python 3.13.5), on this 8-core machine with nothing else of weight running. There the library of the thirteen cells took 13,411 points, 3,524 s of CPU and 1,852 s of wall time. The fast and slow sample of four cells took 301 s and 333 s. The whole of `.ci/run` took 54 min 5 s, against the specification's 60 minutes, so the levers of the run budget are due before the constraints are added (`release2:constraints`). signoff passed both configurations (`SIGNOFF PASS`, with the lock compared), and `build/report/errors_tt.md` of that run holds every class.
+
+| figure | value |
+|---|---|
+| median error against the kit's tables | tt 3.03% (the whole library), ff 3.42% and ss 2.70% (the sample) |
+| median error against the kit, by new cell | `sg13g2_ebufn_2` 4.15%, `sg13g2_einvn_2` 6.13%, `sg13g2_dfrbp_1` 2.15%, `sg13g2_dlhq_1` 2.10% |
+| arcs items at tt | 720 of 720 pass, with the enable, edge, clear and preset arcs |
+| worst delay or slew item on a grid point | +3.41% (0.68 of the bound), `sg13g2_dfrbp_1` RESET_B to Q falling delay, default arc |
+| worst delay or slew item between points | +3.17% (0.63 of the bound), `sg13g2_dfrbp_1` RESET_B to Q falling delay, `!CLK&D` |
+| worst item between points of each new cell | `sg13g2_ebufn_2` 0.25 of the bound, `sg13g2_einvn_2` 0.41, `sg13g2_dfrbp_1` 0.63, `sg13g2_dlhq_1` 0.48 |
+| worst remaining probe, per arc, edge and table | 0.07 to 0.49 of the bound over 132 |
+| mapping of `tests/cases/adder_mux.v` | the same 32 cells as below |
+
+The figures of the first release's nine cells are from `.ci/run` on a clean clone at e3fbf46 with `JOBS=2`. There the library took 10,042 runs, 1,680 s of CPU and 885 s of wall time, and the whole of `.ci/run` took 17 minutes. `build/report/errors_tt.md` of that run holds every class.
 
 | figure | value |
 |---|---|
