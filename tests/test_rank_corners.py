@@ -49,7 +49,7 @@ def test_a_corner_without_a_result_fails(picks):
 # PRINTED PICKS
 
 def ranked_at(slowest, delays):
-    vectors = [SimpleNamespace(when=when, sense="negative_unate", edge=None, pin_edge=None)
+    vectors = [SimpleNamespace(when=when, sense="negative_unate", edge=None, pin_edge=None, state=(), side=())
                for when in ("A1&!B1", "!A1&B1", "!A1&!B1")]
     arc = SimpleNamespace(input="C1", output="Y", sense="negative_unate", vectors=vectors,
                           timing_type="combinational")

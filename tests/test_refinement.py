@@ -39,7 +39,8 @@ def measurer():
 
 
 def arc(*sides):
-    vectors = tuple(SimpleNamespace(side=side, sense="negative_unate", when="", edge=None, pin_edge=None) for side in sides)
+    vectors = tuple(SimpleNamespace(side=side, sense="negative_unate", when="", edge=None, pin_edge=None, state=())
+                    for side in sides)
     return SimpleNamespace(input="A", output="Y", sense="negative_unate", vectors=vectors,
                            timing_type="combinational")
 

@@ -29,8 +29,8 @@ class ArcResult:
 
     def grid_text(self):
         sizes = {edge: f"{len(slews)}x{len(loads)}" for edge, (slews, loads) in self.grids.items()}
-        if len(set(self.grids.values())) == 1:
-            return next(iter(sizes.values())) if len(sizes) == 2 else ", ".join(f"{e} {t}" for e, t in sizes.items())
+        if len(sizes) == 2 and self.grids["rise"] == self.grids["fall"]:
+            return sizes["rise"]
         return ", ".join(f"{edge} {size}" for edge, size in sizes.items())
 
 
@@ -40,8 +40,8 @@ def arc_tables(arc):
 
 
 def edge_vectors(arc, edge):
-    """(index, vector) of the states that time the edge: all of a combinational arc's,
-    and those of a three-state arc whose driven level gives that table."""
+    """(index, vector) of the states that time the edge: all of a combinational arc's, and
+    those of a three-state or sequential arc whose own output edge is that table's."""
     return [(k, vector) for k, vector in enumerate(arc.vectors) if vector.edge in (None, edge)]
 
 
@@ -162,10 +162,8 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
         outputs = []
         for output in logic.outputs:
             ours = [r for r in kept if r.arc.output == output]
-            lost = [r for r in results if r.arc.output == output and r.miss]
-            if not ours or lost:
-                misses.append(f"{cell}: left out, {'every' if not ours else len(lost)} arc"
-                              f"{'s' if len(lost) != 1 else ''} to {output} miss{'es' if len(lost) == 1 else ''}")
+            if not ours:
+                misses.append(f"{cell}: left out, every arc to {output} misses")
                 break
             timings = [group for r in ours for group in _timing_groups(r)]
             largest = max(r.largest_load for r in ours)

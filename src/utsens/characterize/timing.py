@@ -46,9 +46,10 @@ def render_circuit(cell, subckt, corner):
 class Stimulus:
     """One edge of one input with the side inputs held, into one load. The side
     inputs named in together switch at the same time, each away from its side value.
-    mode is "" for a combinational arc, or the three-state timing type: an enable
-    starts the output at the other rail, and a disable holds it at half the supply,
-    where output_edge names Liberty's table (rise is 0 to Z)."""
+    mode is "" for a combinational arc, or the arc's timing type: an enable starts the
+    output at the other rail, a disable holds it at half the supply, where output_edge
+    names Liberty's table (rise is 0 to Z), and an edge, clear or preset run starts from
+    state, the levels of the loop nodes, which the deck sets at its DC point."""
     pin: str
     input_edge: str
     side: tuple[tuple[str, int], ...]
@@ -85,7 +86,7 @@ def arc_stimulus(arc, vector, edge, slew, load, together=()):
                                     f"the {vector.edge} table, not the {edge} one")
     mode = "" if arc.timing_type == "combinational" else arc.timing_type
     return Stimulus(arc.input, input_edge(vector, edge), vector.side, arc.output, edge, slew, load,
-                    tuple(together), mode, tuple(getattr(vector, "state", ())))
+                    tuple(together), mode, tuple(vector.state))
 
 
 def with_lines(circuit, lines):
