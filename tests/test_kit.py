@@ -203,3 +203,16 @@ def test_garbled_number_fails_on_its_cell():
 def test_missing_liberty_fails():
     with pytest.raises(KitError, match="cannot read Liberty file"):
         KitLibrary.read(CASES / "liberty_missing.lib")
+
+
+def test_a_timing_group_without_a_sense_is_refused_whatever_its_type(tmp_path):
+    text = (CASES / "liberty_default_max.lib").read_text()
+    first = text.index("timing_sense : non_unate;")
+    broken = tmp_path / "senseless.lib"
+    broken.write_text(text[:first] + text[first + len("timing_sense : non_unate;"):])
+    with pytest.raises(KitError, match="timing without related_pin or timing_sense"):
+        KitLibrary.read(broken).cell("twin_xor2")
+    broken.write_text(text[:first] + "timing_type : rising_edge;" + text[first + len("timing_sense : non_unate;"):]
+                      .replace("timing_type : combinational;", "", 1))
+    with pytest.raises(KitError, match="rising_edge timing without related_pin or timing_sense"):
+        KitLibrary.read(broken).cell("twin_xor2")

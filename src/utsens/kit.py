@@ -7,7 +7,8 @@ from pathlib import Path
 
 from .errors import UtsensError
 from .liberty import reader
-from .liberty.header import LOAD_VARIABLE, SLEW_VARIABLE, STORAGE_KEYS, TABLE_NAMES, Header, read_header
+from .liberty.header import (LOAD_VARIABLE, SEQUENTIAL_TYPES, SLEW_VARIABLE, STORAGE_KEYS, TABLE_NAMES,
+                             THREE_STATE_TYPES, Header, read_header)
 from .liberty.reader import Group, LibertyError
 
 KIT = "ihp-sg13g2"
@@ -123,8 +124,7 @@ def lef_area(cell: str, path: Path | None = None) -> float:
 # CELLS
 
 EDGE_TABLES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
-STATE_TYPES = ("three_state_enable", "three_state_disable")
-SEQUENTIAL_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
+STATE_TYPES = THREE_STATE_TYPES
 CONSTRAINT_TYPES = tuple(f"{kind}_{edge}" for kind in ("setup", "hold", "recovery", "removal")
                          for edge in ("rising", "falling")) + ("min_pulse_width",)
 
@@ -206,8 +206,7 @@ def _arc(timing: Group, output: str, cell: str, templates: dict[str, Group], hea
     where = f"{timing.where()}: {cell} pin {output}"
     related = timing.attributes.get("related_pin")
     timing_type = state_type(timing.attributes.get("timing_type", "combinational"))
-    # An edge-triggered group may leave its sense out; it is then non-unate
-    sense = timing.attributes.get("timing_sense", "non_unate" if timing_type in SEQUENTIAL_TYPES[:2] else None)
+    sense = timing.attributes.get("timing_sense")
     if related is None or sense is None:
         raise KitError(f"{where}: {timing_type} timing without related_pin or timing_sense")
 

@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 
+from ..liberty.header import THREE_STATE_TYPES
 from ..liberty.writer import CellModel, InputPin, OutputPin, Table, TimingGroup
 from . import pick
 from .capacitance import pin_capacitances
@@ -212,7 +213,7 @@ def _timing_groups(result):
                            found.get(("fall", "delay")), found.get(("fall", "transition")), arc.timing_type)
 
     groups = [group(arc.sense, None, None, merged)]
-    if arc.timing_type in ("three_state_enable", "three_state_disable"):
+    if arc.timing_type in THREE_STATE_TYPES:
         return groups
     for k, vector in enumerate(arc.vectors):
         if not vector.when:

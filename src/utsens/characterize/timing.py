@@ -4,6 +4,7 @@ from importlib import resources
 from string import Template
 
 from ..errors import UtsensError
+from ..liberty.header import SEQUENTIAL_TYPES
 from ..spice.measure import RunError
 from ..spice.pool import Job
 
@@ -13,7 +14,7 @@ ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
 DISABLE_SHARE = 0.1       # a disable ends when the held output's current falls to this share
 DRIVEN_CURRENT = 1e-6     # amperes; less from the hold source before a disable is no driven output
-SEQUENTIAL = ("rising_edge", "falling_edge", "clear", "preset")
+SEQUENTIAL = SEQUENTIAL_TYPES
 START_SHARE = 0.1         # a stored output starts within this share of the supply from its rail
 RETRIES = 3
 RAMP_START = 10e-12       # the DC state holds until here

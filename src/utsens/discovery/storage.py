@@ -266,11 +266,13 @@ def finish(subckt, states, kind, pin, level, table, async_pins, free):
                 if all(state.inputs()[name] == active for name, (active, _) in async_pins.items())]
         if not both:
             raise StorageError(f"{subckt.name}: no state has clear and preset at once")
-        iq = {levels[subckt.outputs[0]] for levels in both}
-        if len(iq) != 1:
-            raise StorageError(f"{subckt.name}: clear and preset together leave IQ at {sorted(iq)}")
-        value = iq.pop()
-        var1, var2 = ("H", "L") if value == 1 else ("L", "H")
+        # IQN is read from an output that follows it, and is taken as IQ's complement in a cell with none
+        inverse = next((output for output, function in functions.items() if function == "IQN"), None)
+        found = {(levels[subckt.outputs[0]], 1 - levels[subckt.outputs[0]] if inverse is None else levels[inverse])
+                 for levels in both}
+        if len(found) != 1:
+            raise StorageError(f"{subckt.name}: clear and preset together leave IQ and IQN at {sorted(found)}")
+        var1, var2 = ("H" if level == 1 else "L" for level in found.pop())
     clock = pin if level == 1 else f"!{pin}"
     return Storage(kind, clock, data, clear, preset, var1, var2, functions, loop_nodes(subckt), pin, level,
                    {name: (active, forced[subckt.outputs[0]]) for name, (active, forced) in async_pins.items()},

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import reader
-from .header import TABLE_NAMES
+from .header import SEQUENTIAL_TYPES, TABLE_NAMES
 from .reader import Group
 from .writer import LOGICAL_EFFORT, PARASITIC_DELAY, TAU_PS
 
@@ -22,7 +22,6 @@ def _table(timing: Group, kind: str, templates: dict[str, Group]) -> tuple[Grid,
     return (slews, loads), values
 
 
-ONE_EDGE_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
 
 
 def _table_problems(label: str, kind: str, default: Group, twins: list[Group],
@@ -109,7 +108,7 @@ def default_arc_report(path: Path) -> tuple[int, list[str]]:
                     continue
                 checked += 1
                 for table in TABLE_NAMES:
-                    problems += _table_problems(label, table, defaults[0], twins, templates, kind in ONE_EDGE_TYPES)
+                    problems += _table_problems(label, table, defaults[0], twins, templates, kind in SEQUENTIAL_TYPES)
     return checked, problems
 
 

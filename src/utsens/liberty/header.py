@@ -5,6 +5,10 @@ from . import reader
 from .reader import Group, LibertyError
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# Timing types of the groups with delay tables: the three-state ones time both edges, and an edge,
+# clear or preset group may time one, since each of its states gives one
+THREE_STATE_TYPES = ("three_state_enable", "three_state_disable")
+SEQUENTIAL_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
 # The storage groups, each with its clock and data attributes
 STORAGE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 SLEW_VARIABLE = "input_net_transition"

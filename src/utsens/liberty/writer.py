@@ -3,13 +3,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .header import LOAD_VARIABLE, SLEW_VARIABLE, STORAGE_KEYS, TABLE_NAMES, Header, unit_value
+from .header import (LOAD_VARIABLE, SEQUENTIAL_TYPES, SLEW_VARIABLE, STORAGE_KEYS, TABLE_NAMES, THREE_STATE_TYPES,
+                     Header, unit_value)
 from .reader import LibertyError
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
-TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable", "rising_edge", "falling_edge",
-                "clear", "preset")
-ONE_EDGE_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
+TIMING_TYPES = ("combinational", *THREE_STATE_TYPES, *SEQUENTIAL_TYPES)
 
 _COPIED_KEYS = (
     "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
@@ -210,7 +209,7 @@ def written_tables(timing: TimingGroup, what: str) -> list[str]:
     if not whole or sum(len(pair) for pair in whole) != len(present):
         raise LibertyWriteError(f"{what}: a {timing.timing_type} group with {', '.join(present) or 'no tables'}, "
                                 "not a delay and a transition for each edge it times")
-    if len(whole) < 2 and timing.timing_type not in ONE_EDGE_TYPES:
+    if len(whole) < 2 and timing.timing_type not in SEQUENTIAL_TYPES:
         raise LibertyWriteError(f"{what}: a {timing.timing_type} group that times one edge only")
     return present
 
@@ -266,7 +265,7 @@ def _timing_lines(timing: TimingGroup, cell: str, pin: str, inputs: set[str], he
         raise LibertyWriteError(f"{what}: when and sdf_cond must be given together")
     if timing.timing_type not in TIMING_TYPES:
         raise LibertyWriteError(f"{what}: timing type {timing.timing_type!r}")
-    if timing.timing_type.startswith("three_state") and not three_state:
+    if timing.timing_type in THREE_STATE_TYPES and not three_state:
         raise LibertyWriteError(f"{what}: a {timing.timing_type} group on an output with no three_state")
 
     lines = [

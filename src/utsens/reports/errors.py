@@ -8,14 +8,13 @@ from pathlib import Path
 from ..characterize.probes import PROBE_FIELDS
 from ..characterize.refinement import excess
 from ..errors import UtsensError
+from ..liberty.header import SEQUENTIAL_TYPES, THREE_STATE_TYPES
 
 KIT_BINS = (0.0, 1.0, 2.0, 5.0, 10.0, 25.0)     # |own - kit| / kit in %, each bin [low, next)
 SHARE_BINS = (0.0, 0.25, 0.5, 0.75, 1.0)        # |table - ngspice| as a share of the bound
 QUANTITIES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
               "rise_transition": ("rise", "slew"), "fall_transition": ("fall", "slew")}
 REFERENCE_FIELDS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
-THREE_STATE_TYPES = ("three_state_enable", "three_state_disable")
-SEQUENTIAL_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
 TIMING_TYPES = ("combinational", *THREE_STATE_TYPES, *SEQUENTIAL_TYPES)
 # signoff names a three-state arc by the sense of its group: TE_B-Z~neg is the enable of an active-low pin
 SIGNOFF_SENSES = {"neg": "negative_unate", "pos": "positive_unate"}
