@@ -7,6 +7,7 @@ CORNER := tt
 LIB := build/lib/utsens_$(CORNER).lib
 SAMPLE := build/lib/utsens_sample_$(CORNER).lib
 THREE_STATE_SAMPLE := build/lib/utsens_three_state_$(CORNER).lib
+SEQUENTIAL_SAMPLE := build/lib/utsens_sequential_$(CORNER).lib
 PROBES := build/report/probes_$(CORNER).csv
 CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 # the cells that signoff judges, from the locked limits, less those that signoff/pending lists as absent
@@ -58,16 +59,19 @@ corner-sample: $(UTSENS)
 	    $(UTSENS) check-effort build/lib/utsens_$$corner.lib --corner $$corner -j $(JOBS) \
 	        | tee build/report/effort_$$corner.txt; done
 
-# The committed samples liberty/utsens_sample_tt.lib and liberty/utsens_three_state_tt.lib are copies
-# of these files (make update-sample). After make lib every point comes from the cache.
+# The committed samples liberty/utsens_sample_tt.lib, liberty/utsens_three_state_tt.lib and
+# liberty/utsens_sequential_tt.lib are copies of these files (make update-sample). After make lib every
+# point comes from the cache.
 sample: $(UTSENS)
 	$(UTSENS) liberty --cells liberty/sample_cells.txt -o $(SAMPLE) --corner $(CORNER) -j $(JOBS) \
 	    --report build/report/sample_$(CORNER).txt --probes build/report/sample_probes_$(CORNER).csv
 	$(UTSENS) liberty --cells liberty/three_state_cells.txt -o $(THREE_STATE_SAMPLE) --corner $(CORNER) -j $(JOBS) \
 	    --report build/report/three_state_$(CORNER).txt --probes build/report/three_state_probes_$(CORNER).csv
+	$(UTSENS) liberty --cells liberty/sequential_cells.txt -o $(SEQUENTIAL_SAMPLE) --corner $(CORNER) -j $(JOBS) \
+	    --report build/report/sequential_$(CORNER).txt --probes build/report/sequential_probes_$(CORNER).csv
 
 update-sample: sample
-	cp $(SAMPLE) $(THREE_STATE_SAMPLE) liberty/
+	cp $(SAMPLE) $(THREE_STATE_SAMPLE) $(SEQUENTIAL_SAMPLE) liberty/
 
 # CHECKS
 test: $(UTSENS)

@@ -260,18 +260,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - N2
      - ``sg13g2_dfrbp_1`` setup at 2.5074 ns slews: at 250 ps and 100 ps offset Q stays low and the CLK to Q measure fails, which fails ``make lib`` by the measurement rule. Removal has no output edge when it passes.
      - high
-     - Open until the constraints are built. A bisection step reads the stored value with ``find ... at=``, a step that did not store is an expected and cached outcome, CLK to Q is timed only where the value was stored, and removal passes when Q stays within 10% of the reset rail.
-     - ``release2:constraints`` in ``signoff/pending``
+     - Fixed. A step reads Q with ``find v(q) at=`` the end of its window. A step whose delay measure never crosses is an answer that the pool caches, and the search reads the stored level from the measures that did cross. CLK to Q is timed only where the value was stored and passes at most 10% over its delay at a long offset. Removal, and the latch's hold, which have no output edge, pass while Q stays within 10% of its rail through the window.
+     - ``tests/test_constraints.py``: a step of ``sg13g2_dlhq_1`` that does not store, simulated once and read back from the cache as the same answer; the held output within and just past 10% on either side; the pushout just inside and just past 10%
    * - N3
      - A bracket of about 45 ps around a neighbour's value misses every point along the constrained slew of ``sg13g2_dfrbp_1``, where the kit's values change by 120 to 160 ps, and the search settles on an end 75 to 115 ps off.
      - high
-     - Open until the constraints are built. Both ends run first and the bracket doubles until they differ, within 16 runs, or the point fails. The bracket is centred on an extrapolation of the neighbour.
-     - ``release2:constraints`` in ``signoff/pending``
+     - Fixed. Both ends run first and the bracket doubles until they differ, or the point fails after 16 runs. The bracket is centred on the neighbouring points, extrapolated one index step along each axis or on the plane through three neighbours.
+     - ``tests/test_bisection.py``: answers above and below the first bracket, a point never bracketed in 16 runs, a cell that works early and fails late, the extrapolated centres
    * - N4
      - Kit setup and hold values of 1.6 ps, -2.7 ps and -169 ps on ``sg13g2_dfrbp_1``: 30% short moves a value at 1 ps resolution by under 1 ps, or to the safer side of a negative value, so a correct value need not be disturbed there.
      - medium
-     - Open until the constraints are built. The resolution is 1% and at least 0.1 ps, each point gets one cached run at signoff's short offset, the report lists the points not disturbed, and an item no correct value can meet stands in ``signoff/pending`` with its measured case.
-     - ``release2:constraints`` in ``signoff/pending``
+     - Fixed. The resolution is 1% of the value and at least 0.1 ps. Every point gets one cached run at the value less 30% of its magnitude, the side that signoff's decks take whatever the sign, and the run report lists each point not disturbed there. At tt no point of either cell was left undisturbed, so no item stands in ``signoff/pending`` for it.
+     - ``tests/test_bisection.py``: the resolution just inside and just past its limit, and the floor near zero; ``tests/test_constraints.py``: the short offset of a positive and a negative value; the ``Constraints`` lines of ``build/report/liberty_tt.txt`` in ``make check``
    * - N5
      - ``sg13g2_ebufn_2`` Z with the driver off: charge over swing gives 4.48 fF (A low) and 5.72 and 5.25 fF (A high), while AC capacitance at 0, 0.6 and 1.2 V gives 2.39 to 7.26 fF, so an AC check within 10% fails a correct figure.
      - medium

@@ -153,3 +153,18 @@ def test_replay_agrees_with_pool(tmp_path):
     batch = parse_measures(lines, list(job.measures), outcome.key)
     for name in job.measures:
         assert batch[name] == pytest.approx(outcome.values[name], rel=0.01)
+
+
+def test_a_chunk_goes_to_the_worker_that_has_its_circuit(tmp_path):
+    pool = Pool(2, tmp_path, None, PDK_ROOT)
+    # two circuits alternate; each stays on the worker that loaded it first, this batch and the next
+    assert pool._assign([("X", [1, 2]), ("Y", [3, 4]), ("X", [5]), ("Y", [6])]) == [0, 1, 0, 1]
+    assert pool._assign([("Y", [1]), ("X", [2])]) == [1, 0]
+
+
+def test_one_circuit_is_shared_once_a_worker_is_busier_by_more_than_a_load(tmp_path):
+    pool = Pool(2, tmp_path, None, PDK_ROOT)
+    found = pool._assign([("X", [1, 2])] * 4)
+    # the second worker loads X as soon as the first has more than LOAD_COST points queued
+    assert found == [0, 1, 0, 1]
+    assert pool._assign([("Z", [1])]) == [0]

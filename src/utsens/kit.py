@@ -7,8 +7,9 @@ from pathlib import Path
 
 from .errors import UtsensError
 from .liberty import reader
-from .liberty.header import (LOAD_VARIABLE, SEQUENTIAL_TYPES, SLEW_VARIABLE, STORAGE_KEYS, TABLE_NAMES,
-                             THREE_STATE_TYPES, Header, read_header)
+from .liberty.header import (CONSTRAINED_VARIABLE, CONSTRAINT_TYPES, LOAD_VARIABLE, RELATED_VARIABLE,
+                             SEQUENTIAL_TYPES, SLEW_VARIABLE, STORAGE_KEYS, TABLE_NAMES, THREE_STATE_TYPES, Header,
+                             read_header)
 from .liberty.reader import Group, LibertyError
 
 KIT = "ihp-sg13g2"
@@ -125,8 +126,7 @@ def lef_area(cell: str, path: Path | None = None) -> float:
 
 EDGE_TABLES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
 STATE_TYPES = THREE_STATE_TYPES
-CONSTRAINT_TYPES = tuple(f"{kind}_{edge}" for kind in ("setup", "hold", "recovery", "removal")
-                         for edge in ("rising", "falling")) + ("min_pulse_width",)
+CONSTRAINT_TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 
 
 @dataclass(frozen=True)
@@ -141,6 +141,18 @@ class KitArc:
 
 
 @dataclass(frozen=True)
+class KitConstraint:
+    """A constraint group: each edge of the constrained pin that it times, with its index of the
+    constrained pin's slews and of the related pin's (empty for a pulse width), and its values
+    in seconds, values[constrained][related]."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    grids: dict[str, tuple[tuple[float, ...], tuple[float, ...]]]
+    tables: dict[str, tuple[tuple[float, ...], ...]]
+
+
+@dataclass(frozen=True)
 class KitCell:
     name: str
     area: float
@@ -152,6 +164,14 @@ class KitCell:
     storage: dict[str, str] = field(default_factory=dict)       # kind, its names and attributes, as written
     clocks: tuple[str, ...] = ()                                  # inputs with clock : true
     constraints: frozenset = frozenset()                          # (pin, related_pin, timing_type)
+    constraint_tables: tuple[KitConstraint, ...] = ()
+
+    def constraint(self, pin: str, related_pin: str, timing_type: str) -> KitConstraint:
+        found = [group for group in self.constraint_tables
+                 if (group.pin, group.related_pin, group.timing_type) == (pin, related_pin, timing_type)]
+        if len(found) != 1:
+            raise KitError(f"{self.name}: {len(found)} {timing_type} groups of {pin} on {related_pin}, not one")
+        return found[0]
 
     def default_arcs(self) -> set[tuple[str, str, str]]:
         return {(arc.related_pin, arc.output, arc.sense) for arc in self.arcs
@@ -256,6 +276,47 @@ def _arc(timing: Group, output: str, cell: str, templates: dict[str, Group], hea
     )
 
 
+def _constraint(timing: Group, pin: str, cell: str, templates: dict[str, Group], header: Header) -> KitConstraint:
+    where = f"{timing.where()}: {cell} pin {pin}"
+    related = timing.attributes.get("related_pin")
+    timing_type = timing.attributes["timing_type"]
+    if related is None:
+        raise KitError(f"{where}: {timing_type} timing without related_pin")
+    grids: dict[str, tuple[tuple[float, ...], tuple[float, ...]]] = {}
+    tables: dict[str, tuple[tuple[float, ...], ...]] = {}
+    for table in timing.groups:
+        if table.kind not in CONSTRAINT_TABLES:
+            continue
+        template = templates.get(table.name)
+        if template is None:
+            raise KitError(f"{table.where()}: {cell} {table.kind} uses unknown template {table.name!r}")
+        variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+        expected = (CONSTRAINED_VARIABLE, None if timing_type == "min_pulse_width" else RELATED_VARIABLE)
+        if variables != expected:
+            raise KitError(f"{table.where()}: template {table.name} of a {timing_type} table has variables "
+                           f"{variables}, expected {expected}")
+        constrained, related_slews = reader.table_indices(table, templates)
+        if constrained is None or (related_slews is None) != (expected[1] is None):
+            raise KitError(f"{table.where()}: {cell} {table.kind} lacks an index of its template's variables")
+        values = reader.table_values(table)
+        if expected[1] is None:
+            # A pulse width is one row over the pin's own slews
+            related_slews = ()
+            if len(values) != 1 or len(values[0]) != len(constrained):
+                raise KitError(f"{table.where()}: {cell} {table.kind} values do not fill 1x{len(constrained)}")
+            values = tuple((value,) for value in values[0])
+        elif len(values) != len(constrained) or any(len(row) != len(related_slews) for row in values):
+            raise KitError(f"{table.where()}: {cell} {table.kind} values do not fill "
+                           f"{len(constrained)}x{len(related_slews)}")
+        edge = CONSTRAINT_TABLES[table.kind]
+        grids[edge] = (tuple(value * header.time_unit for value in constrained),
+                       tuple(value * header.time_unit for value in related_slews))
+        tables[edge] = tuple(tuple(value * header.time_unit for value in row) for row in values)
+    if not grids:
+        raise KitError(f"{where}: {timing_type} timing from {related} has no rise_constraint or fall_constraint")
+    return KitConstraint(pin, related, timing_type, grids, tables)
+
+
 def _cell(group: Group, templates: dict[str, Group], header: Header) -> KitCell:
     if "area" not in group.attributes:
         raise KitError(f"{group.where()}: cell {group.name} has no area")
@@ -268,6 +329,7 @@ def _cell(group: Group, templates: dict[str, Group], header: Header) -> KitCell:
     three_state: dict[str, str] = {}
     clocks: list[str] = []
     constraints: set[tuple[str, str, str]] = set()
+    constraint_tables: list[KitConstraint] = []
     for pin in group.children("pin"):
         direction = pin.attributes.get("direction")
         if direction == "input":
@@ -288,6 +350,7 @@ def _cell(group: Group, templates: dict[str, Group], header: Header) -> KitCell:
             timing_type = state_type(timing.attributes.get("timing_type", "combinational"))
             if timing_type in CONSTRAINT_TYPES:
                 constraints.add((pin.name, timing.attributes.get("related_pin"), timing_type))
+                constraint_tables.append(_constraint(timing, pin.name, group.name, templates, header))
                 continue
             if timing_type != "combinational" and timing_type not in STATE_TYPES + SEQUENTIAL_TYPES:
                 raise KitError(f"{timing.where()}: {group.name} pin {pin.name} has timing type {timing_type!r}")
@@ -317,6 +380,7 @@ def _cell(group: Group, templates: dict[str, Group], header: Header) -> KitCell:
         storage=storage,
         clocks=tuple(clocks),
         constraints=frozenset(constraints),
+        constraint_tables=tuple(constraint_tables),
     )
 
 

@@ -1,9 +1,10 @@
 from dataclasses import dataclass, field
 
 from ..liberty.header import THREE_STATE_TYPES
-from ..liberty.writer import CellModel, InputPin, OutputPin, Table, TimingGroup
+from ..liberty.writer import CellModel, ConstraintGroup, ConstraintTable, InputPin, OutputPin, Table, TimingGroup
 from . import pick
 from .capacitance import pin_capacitances
+from .constraints import characterize_constraints
 from .refinement import excess, initial_loads, out_of_bound, refine
 from .three_state import output_capacitances, state_input_capacitances
 from .sequential import sequential_capacitances, storage_model
@@ -131,6 +132,7 @@ class CellResult:
     phases: dict
     measurer: object = None   # its memo holds the reference runs that effort picks vectors from
     outputs_off: dict = field(default_factory=dict)   # three-state output -> its capacitance with the driver off
+    constraints: list = field(default_factory=list)   # a ConstraintResult a table
 
 
 def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound, area, log=print):
@@ -156,6 +158,9 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
         capacitances.update(state_input_capacitances(pool, measurer, state_pins, results, kit_slews, kit_loads))
     outputs_off = {output: output_capacitances(pool, measurer, logic, output, kit_slews)
                    for output in logic.three_state}
+    constraints = characterize_constraints(pool, measurer, logic.constraint_cases, kit_cell, kit_loads[0])
+    misses += [f"{cell} {result.miss}, so {result.case.timing_type} of {result.case.pin} is left out"
+               for result in constraints if result.miss]
 
     kept = [r for r in results if not r.miss]
     model = None
@@ -176,13 +181,31 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
             outputs.append(pin)
         else:
             clock = logic.storage.clock_pin if logic.storage is not None else None
-            inputs = [InputPin(pin, capacitances[(pin, "rise")], capacitances[(pin, "fall")], clock=pin == clock)
+            inputs = [InputPin(pin, capacitances[(pin, "rise")], capacitances[(pin, "fall")], clock=pin == clock,
+                               constraints=constraint_groups(constraints, pin))
                       for pin in logic.inputs]
             model = CellModel(cell, area, inputs, outputs, storage_model(logic.storage))
     else:
         misses.append(f"{cell}: left out, every arc misses")
     return CellResult(cell, model, results, capacitances, misses, measurer.runs, dict(measurer.phases), measurer,
-                      outputs_off)
+                      outputs_off, constraints)
+
+
+def constraint_groups(results, pin):
+    """The pin's constraint groups, in the order derived; a group any of whose tables missed is
+    left out whole."""
+    groups = {}
+    for result in results:
+        if result.case.pin == pin:
+            groups.setdefault((result.case.related, result.case.timing_type), []).append(result)
+    found = []
+    for (related, timing_type), tables in groups.items():
+        if any(result.miss for result in tables):
+            continue
+        edges = {result.case.edge: ConstraintTable(result.constrained, result.related, result.table())
+                 for result in tables}
+        found.append(ConstraintGroup(related, timing_type, edges.get("rise"), edges.get("fall")))
+    return found
 
 
 def _timing_groups(result):

@@ -29,6 +29,7 @@ class CellLogic:
     storage: object = None                                       # a sequential cell's ff or latch
     sequential_arcs: list[Arc] = field(default_factory=list)    # edge, clear and preset arcs
     constraints: frozenset = frozenset()                         # (pin, related pin, timing_type)
+    constraint_cases: tuple = ()                                 # a storage.ConstraintCase a table
 
 
 # TRUTH TABLE
@@ -85,6 +86,7 @@ def analyse_sequential(subckt):
     outputs' functions of IQ and IQN, the edge, clear and preset arcs, the combinational arcs
     through an open latch, and the constraint arcs."""
     found = storage.derive(subckt)
+    cases = storage.constraint_cases(subckt, found)
     inputs, outputs = list(subckt.inputs), list(subckt.outputs)
     arcs = []
     if found.kind == "latch":
@@ -94,7 +96,7 @@ def analyse_sequential(subckt):
                      if (arc := derive_arc(inputs, table, pin, output)) is not None]
     return CellLogic(cell=subckt.name, inputs=inputs, outputs=outputs, truth={}, functions=dict(found.functions),
                      arcs=arcs, storage=found, sequential_arcs=storage.delay_arcs(subckt, found),
-                     constraints=storage.constraint_arcs(subckt, found))
+                     constraints=frozenset(case.key for case in cases), constraint_cases=cases)
 
 
 def level_problem(subckt, output, level, assignment):
@@ -374,6 +376,16 @@ def storage_messages(logic, kit_cell):
         messages.append(f"{cell}: missing constraint {kind} of {pin} on {related}")
     for pin, related, kind in sorted(logic.constraints - kit_cell.constraints):
         messages.append(f"{cell}: extra constraint {kind} of {pin} on {related} not in the kit")
+
+    # each constraint's tables: the constrained pin's edges, or a pulse's level
+    mine = {(*case.key, case.edge) for case in logic.constraint_cases}
+    theirs = {(group.pin, group.related_pin, group.timing_type, edge)
+              for group in kit_cell.constraint_tables for edge in group.grids}
+    both = logic.constraints & kit_cell.constraints
+    for pin, related, kind, edge in sorted((theirs - mine) | (mine - theirs)):
+        if (pin, related, kind) in both:
+            side = "the kit has" if (pin, related, kind, edge) in theirs else "the kit lacks"
+            messages.append(f"{cell}: {kind} of {pin} on {related}: {side} a {edge}_constraint table")
     return messages
 
 
@@ -442,7 +454,10 @@ def format_discover(logic, kit_whens=None):
                   + (f", clear_preset_var1 {found.clear_preset_var1}, clear_preset_var2 {found.clear_preset_var2}"
                      if found.clear_preset_var1 else ""),
                   f"loop nodes {' '.join(found.loop_nodes)}"]
-        lines += [f"constraint {kind} of {pin} on {related}" for pin, related, kind in sorted(logic.constraints)]
+        for pin, related, kind in sorted(logic.constraints):
+            edges = [case.edge for case in logic.constraint_cases if case.key == (pin, related, kind)]
+            lines.append(f"constraint {kind} of {pin} on {related}, "
+                         + " and ".join(f"{edge}_constraint" for edge in sorted(edges)))
     return "\n".join(lines) + "\n"
 
 

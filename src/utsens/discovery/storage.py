@@ -360,17 +360,110 @@ def transparent_table(subckt, storage, output):
 
 
 def constraint_arcs(subckt, storage):
-    """(pin, related pin, timing_type) of every constraint the cell has: setup and hold of each
-    data input and recovery and removal of each asynchronous input on the edge that stores
-    (an ff's clock edge, a latch's closing edge), and the pulse widths of the clock and of
-    each asynchronous input."""
-    if storage.kind == "ff":
-        edge = "rising" if storage.clock_level == 1 else "falling"
-    else:
-        edge = "falling" if storage.clock_level == 1 else "rising"
-    data = [pin for pin in subckt.inputs if pin != storage.clock_pin and pin not in storage.async_pins]
-    found = {(pin, storage.clock_pin, f"{kind}_{edge}") for pin in data for kind in ("setup", "hold")}
-    found |= {(pin, storage.clock_pin, f"{kind}_{edge}") for pin in storage.async_pins
-              for kind in ("recovery", "removal")}
-    found |= {(pin, pin, "min_pulse_width") for pin in (storage.clock_pin, *storage.async_pins)}
-    return frozenset(found)
+    """(pin, related pin, timing_type) of every constraint the cell has."""
+    return frozenset((case.pin, case.related, case.timing_type) for case in constraint_cases(subckt, storage))
+
+
+# CONSTRAINTS
+
+@dataclass(frozen=True)
+class ConstraintCase:
+    """One table of a constraint: the state before, two input events whose crossings are offset
+    apart (the second's less the first's, so a longer offset is the safer one), and what the
+    output must hold at the end. timed is the event whose edge the output follows, or None when
+    the output must stay at its rail throughout."""
+    pin: str
+    related: str
+    timing_type: str
+    edge: str                                   # the constrained pin's edge that names the table
+    inputs: tuple[tuple[str, int], ...]         # every input before the first event
+    state: tuple[tuple[str, int], ...]          # the loop nodes, set at the DC point
+    events: tuple[tuple[str, int], ...]         # (pin, level it goes to), in order
+    output: str
+    level: int
+    timed: int | None
+
+    @property
+    def key(self):
+        return self.pin, self.related, self.timing_type
+
+
+def _outputs_after(subckt, levels, vector, events, output):
+    found = [levels[output]]
+    for pin, level in events:
+        vector = dict(vector, **{pin: level})
+        levels = step(subckt, levels, vector)
+        found.append(levels[output])
+    return found
+
+
+def _case(subckt, storage, states, pin, related, timing_type, edge, events, start, swapped):
+    """The first state, in the order reached, from which the events give the output a known
+    end that the constraint protects: swapping the two events (or leaving out a pulse) ends
+    elsewhere. A state whose loop nodes are all known and that gives an edge comes first."""
+    output = next(name for name, function in storage.functions.items() if function == "IQ")
+    best = None
+    for state, levels in states.items():
+        vector = state.inputs()
+        if any(vector[name] != level for name, level in start.items()):
+            continue
+        path = _outputs_after(subckt, levels, vector, events, output)
+        other = _outputs_after(subckt, levels, vector, swapped, output)
+        if any(level not in KNOWN for level in path + other) or path[-1] == other[-1]:
+            continue
+        if path[-1] != path[0]:
+            changed = [k for k in range(2) if path[k + 1] != path[k]]
+            if len(changed) != 1:
+                continue
+            timed = changed[0]
+        elif path[1] != path[0]:
+            continue
+        else:
+            timed = None
+        nodes = ic_state(storage, levels)
+        rank = (len(nodes) == len(storage.loop_nodes), timed is not None)
+        if best is None or rank > best[0]:
+            best = (rank, ConstraintCase(pin, related, timing_type, edge, state.vector, nodes, tuple(events),
+                                         output, path[-1], timed))
+    return None if best is None else best[1]
+
+
+def constraint_cases(subckt, storage):
+    """Every constraint table the cell has, each found by walking its events at switch level:
+    setup and hold of each data input and recovery and removal of each asynchronous input on
+    the edge that stores (an ff's clock edge, a latch's closing edge), and the pulse widths of
+    the clock and of each asynchronous input, each at the levels whose pulse changes the output."""
+    states = reachable(subckt)
+    clock = storage.clock_pin
+    stores = storage.clock_level if storage.kind == "ff" else 1 - storage.clock_level
+    word = "rising" if stores == 1 else "falling"
+    data = [pin for pin in subckt.inputs if pin != clock and pin not in storage.async_pins]
+
+    def quiet(*free):
+        return {name: 1 - active for name, (active, _) in storage.async_pins.items() if name not in free}
+
+    cases = []
+    for pin in data:
+        for level in KNOWN:
+            edge = EDGE_NAMES[level]
+            start = dict(quiet(), **{pin: 1 - level, clock: 1 - stores})
+            before, after = (pin, level), (clock, stores)
+            cases.append(_case(subckt, storage, states, pin, clock, f"setup_{word}", edge,
+                               (before, after), start, (after, before)))
+            cases.append(_case(subckt, storage, states, pin, clock, f"hold_{word}", edge,
+                               (after, before), start, (before, after)))
+    for pin, (active, _) in storage.async_pins.items():
+        edge = EDGE_NAMES[1 - active]
+        start = dict(quiet(pin), **{pin: active, clock: 1 - stores})
+        release, store = (pin, 1 - active), (clock, stores)
+        cases.append(_case(subckt, storage, states, pin, clock, f"recovery_{word}", edge,
+                           (release, store), start, (store, release)))
+        cases.append(_case(subckt, storage, states, pin, clock, f"removal_{word}", edge,
+                           (store, release), start, (release, store)))
+    for pin in (clock, *storage.async_pins):
+        for level in KNOWN:
+            # A pulse that leaves the output where it was is no constraint: the pulse has no effect
+            start = dict(quiet(pin), **{pin: 1 - level})
+            cases.append(_case(subckt, storage, states, pin, pin, "min_pulse_width", EDGE_NAMES[level],
+                               ((pin, level), (pin, 1 - level)), start, ()))
+    return tuple(case for case in cases if case is not None)

@@ -12,6 +12,11 @@ SEQUENTIAL_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
 # The storage groups, each with its clock and data attributes
 STORAGE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 SLEW_VARIABLE = "input_net_transition"
+CONSTRAINED_VARIABLE = "constrained_pin_transition"
+RELATED_VARIABLE = "related_pin_transition"
+# Constraint groups, written on the constrained input pin
+CONSTRAINT_TYPES = tuple(f"{kind}_{edge}" for kind in ("setup", "hold", "recovery", "removal")
+                         for edge in ("rising", "falling")) + ("min_pulse_width",)
 LOAD_VARIABLE = "total_output_net_capacitance"
 
 

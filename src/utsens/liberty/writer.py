@@ -1,9 +1,10 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from .header import (LOAD_VARIABLE, SEQUENTIAL_TYPES, SLEW_VARIABLE, STORAGE_KEYS, TABLE_NAMES, THREE_STATE_TYPES,
+from .header import (CONSTRAINED_VARIABLE, CONSTRAINT_TYPES, LOAD_VARIABLE, RELATED_VARIABLE, SEQUENTIAL_TYPES,
+                     SLEW_VARIABLE, STORAGE_KEYS, TABLE_NAMES, THREE_STATE_TYPES,
                      Header, unit_value)
 from .reader import LibertyError
 
@@ -53,6 +54,21 @@ class TimingGroup:
 
 
 @dataclass
+class ConstraintTable:
+    constrained: tuple[float, ...]     # the constrained pin's slews
+    related: tuple[float, ...]         # the related pin's, empty for a pulse width
+    values: list[list[float]]          # values[constrained][related], one column for a pulse width
+
+
+@dataclass
+class ConstraintGroup:
+    related_pin: str
+    timing_type: str
+    rise_constraint: ConstraintTable | None
+    fall_constraint: ConstraintTable | None
+
+
+@dataclass
 class InputPin:
     name: str
     rise_capacitance: float
@@ -60,6 +76,7 @@ class InputPin:
     logical_effort: float | None = None     # g, from the fit of the pin's chain
     parasitic_delay: float | None = None    # p, in units of the library's tau
     clock: bool = False
+    constraints: list[ConstraintGroup] = field(default_factory=list)
 
 
 @dataclass
@@ -214,9 +231,39 @@ def written_tables(timing: TimingGroup, what: str) -> list[str]:
     return present
 
 
+def _constraint_template_name(table: ConstraintTable) -> str:
+    if not table.related:
+        return f"width_template_{len(table.constrained)}"
+    return f"constraint_template_{len(table.constrained)}x{len(table.related)}"
+
+
+def _all_constraint_tables(cells: list[CellModel]) -> list[tuple[str, ConstraintTable]]:
+    found = []
+    for cell in cells:
+        for pin in cell.inputs:
+            for group in pin.constraints:
+                for kind in ("rise_constraint", "fall_constraint"):
+                    table = getattr(group, kind)
+                    if table is not None:
+                        found.append((f"{cell.name} {pin.name} {group.timing_type} {kind}", table))
+    return found
+
+
 def _template_lines(cells: list[CellModel], header: Header) -> list[str]:
     lines = []
     seen: set[str] = set()
+    for what, table in _all_constraint_tables(cells):
+        name = _constraint_template_name(table)
+        if name in seen:
+            continue
+        seen.add(name)
+        lines += [f"  lu_table_template ({name}) {{", f"    variable_1 : {CONSTRAINED_VARIABLE};"]
+        if table.related:
+            lines.append(f"    variable_2 : {RELATED_VARIABLE};")
+        lines.append(f'    index_1 ("{_index(table.constrained, header.time_unit, what)}");')
+        if table.related:
+            lines.append(f'    index_2 ("{_index(table.related, header.time_unit, what)}");')
+        lines.append("  }")
     for what, table in _all_tables(cells):
         name = _template_name(table)
         if name in seen:
@@ -249,6 +296,50 @@ def _table_lines(kind: str, table: Table, header: Header, what: str) -> list[str
     lines += [f'{indent}  "{row}", \\' for row in rows[:-1]]
     lines.append(f'{indent}  "{rows[-1]}" \\')
     lines += [f"{indent});", "        }"]
+    return lines
+
+
+def _constraint_lines(kind: str, table: ConstraintTable, header: Header, what: str) -> list[str]:
+    columns = max(1, len(table.related))
+    if len(table.values) != len(table.constrained) or any(len(row) != columns for row in table.values):
+        raise LibertyWriteError(f"{what}: values do not fill {len(table.constrained)}x{columns}")
+    indent = " " * 10
+    lines = [f"        {kind} ({_constraint_template_name(table)}) {{",
+             f'          index_1 ("{_index(table.constrained, header.time_unit, what)}");']
+    if table.related:
+        lines.append(f'          index_2 ("{_index(table.related, header.time_unit, what)}");')
+        rows = [", ".join(_figure(value, header.time_unit, what) for value in row) for row in table.values]
+    else:
+        # A pulse width is one row over the pin's own slews
+        rows = [", ".join(_figure(row[0], header.time_unit, what) for row in table.values)]
+    lines.append("          values ( \\")
+    lines += [f'{indent}  "{row}", \\' for row in rows[:-1]]
+    lines.append(f'{indent}  "{rows[-1]}" \\')
+    lines += [f"{indent});", "        }"]
+    return lines
+
+
+def _constraint_group_lines(group: ConstraintGroup, cell: str, pin: str, inputs: set[str],
+                            header: Header) -> list[str]:
+    what = f"{cell} {pin} {group.timing_type} on {group.related_pin}"
+    if group.related_pin not in inputs:
+        raise LibertyWriteError(f"{what}: related pin is not an input of the cell")
+    if group.timing_type not in CONSTRAINT_TYPES:
+        raise LibertyWriteError(f"{what}: timing type {group.timing_type!r} is no constraint")
+    if (group.timing_type == "min_pulse_width") != (group.related_pin == pin):
+        raise LibertyWriteError(f"{what}: a pulse width, and only a pulse width, is related to its own pin")
+    tables = [(kind, getattr(group, kind)) for kind in ("rise_constraint", "fall_constraint")
+              if getattr(group, kind) is not None]
+    if not tables:
+        raise LibertyWriteError(f"{what}: no rise_constraint or fall_constraint")
+    lines = ["      timing () {",
+             f"        related_pin : {_quoted(group.related_pin, what)};",
+             f"        timing_type : {group.timing_type};"]
+    for kind, table in tables:
+        if bool(table.related) == (group.timing_type == "min_pulse_width"):
+            raise LibertyWriteError(f"{what} {kind}: a pulse width has one index, every other constraint two")
+        lines += _constraint_lines(kind, table, header, f"{what} {kind}")
+    lines.append("      }")
     return lines
 
 
@@ -312,6 +403,8 @@ def _cell_lines(cell: CellModel, header: Header, has_tau: bool) -> list[str]:
                 raise LibertyWriteError(f"{what}: effort attributes need the library's tau")
             lines += [f"      {LOGICAL_EFFORT} : {_figure(pin.logical_effort, 1.0, what)};",
                       f"      {PARASITIC_DELAY} : {_figure(pin.parasitic_delay, 1.0, what)};"]
+        for group in pin.constraints:
+            lines += _constraint_group_lines(group, name, pin.name, {other.name for other in cell.inputs}, header)
         lines.append("    }")
 
     inputs = {pin.name for pin in cell.inputs}

@@ -356,6 +356,9 @@ def draw(path, classes, value, xlabel, title, bins=30):
         axis.set_xlabel(xlabel, fontsize=8)
         axis.tick_params(labelsize=7)
     figure.suptitle(title, fontsize=10)
-    figure.tight_layout(rect=(0, 0, 1, 1 - 0.4 / (2.6 * rows)))
+    # Fixed margins: tight_layout measured every tick label and took half of the report's time
+    height = 2.6 * rows
+    figure.subplots_adjust(left=0.04, right=0.99, bottom=0.5 / height, top=1 - 0.9 / height, wspace=0.25,
+                           hspace=0.9)
     figure.savefig(path, dpi=90, metadata={"Software": None})
     plt.close(figure)

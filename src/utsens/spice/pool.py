@@ -37,10 +37,7 @@ class _Worker:
     circuit: str | None = None
 
 
-def _start(counter, run_root: str, pdk_root: str, pdk: str):
-    with counter.get_lock():
-        index = counter.value
-        counter.value += 1
+def _start(index: int, run_root: str, pdk_root: str, pdk: str):
     _Worker.name = f"w{index}"
     try:
         _Worker.ngspice = Ngspice(Path(run_root) / _Worker.name, pdk_root, pdk)
@@ -88,6 +85,9 @@ def _probe():
 
 
 # POOL
+LOAD_COST = 2    # points of work that loading a circuit costs a worker, for the chunk assignment
+
+
 class Pool:
     def __init__(self, workers: int, run_root: Path, cache: Cache | None, pdk_root, pdk: str = "ihp-sg13g2",
                  progress: str | None = None):
@@ -101,7 +101,9 @@ class Pool:
         self.progress = progress
         self.simulated = 0       # points run in ngspice
         self.cached = 0          # points answered from the cache
-        self._executor: ProcessPoolExecutor | None = None
+        # one process a worker, so that a chunk can go to the worker that has its circuit loaded
+        self._executors: list[ProcessPoolExecutor] | None = None
+        self._loaded: list[str | None] = [None] * workers
 
     def __enter__(self):
         return self
@@ -110,28 +112,31 @@ class Pool:
         self.close()
 
     def close(self):
-        if self._executor is not None:
-            self._executor.shutdown(wait=True, cancel_futures=True)
-            self._executor = None
+        if self._executors is not None:
+            for executor in self._executors:
+                executor.shutdown(wait=True, cancel_futures=True)
+            self._executors = None
 
-    def _start_executor(self) -> ProcessPoolExecutor:
-        if self._executor is None:
+    def _start_executors(self) -> list[ProcessPoolExecutor]:
+        if self._executors is None:
             # spawn, so no worker inherits threads or library state from the caller
             context = multiprocessing.get_context("spawn")
             self.run_root.mkdir(parents=True, exist_ok=True)
-            self._executor = ProcessPoolExecutor(
-                self.workers, mp_context=context, initializer=_start,
-                initargs=(context.Value("i", 0), str(self.run_root), self.pdk_root, self.pdk))
-        return self._executor
+            self._executors = [ProcessPoolExecutor(1, mp_context=context, initializer=_start,
+                                                   initargs=(index, str(self.run_root), self.pdk_root, self.pdk))
+                               for index in range(self.workers)]
+            self._loaded = [None] * self.workers
+        return self._executors
 
     def _broken(self, message: str, key: str | None) -> RunError:
-        if self._executor is not None:
-            self._executor.shutdown(wait=False, cancel_futures=True)
-            self._executor = None
+        if self._executors is not None:
+            for executor in self._executors:
+                executor.shutdown(wait=False, cancel_futures=True)
+            self._executors = None
         return RunError(message, key)
 
     def probe(self) -> dict:
-        executor = self._start_executor()
+        executor = self._start_executors()[0]
         try:
             return executor.submit(_probe).result()
         except BrokenProcessPool:
@@ -186,13 +191,27 @@ class Pool:
                 outcomes[index] = Outcome(**vars(outcomes[first[key]]))
         return outcomes
 
+    def _assign(self, chunks) -> list[int]:
+        """The worker of each chunk: the one with the least work queued, counting a circuit it
+        must load as LOAD_COST points more."""
+        queued = [0] * self.workers
+        found = []
+        for circuit, members in chunks:
+            costs = [queued[index] + (0 if self._loaded[index] == circuit else LOAD_COST)
+                     for index in range(self.workers)]
+            index = costs.index(min(costs))
+            queued[index] = costs[index] + len(members)
+            self._loaded[index] = circuit
+            found.append(index)
+        return found
+
     def _run_chunks(self, jobs, keys, chunks, outcomes):
-        executor = self._start_executor()
+        executors = self._start_executors()
         futures = []
         try:
-            for circuit, members in chunks:
-                points = [(keys[index], jobs[index].commands) for index in members]
-                futures.append(executor.submit(_run_chunk, circuit, points))
+            for (circuit, members), index in zip(chunks, self._assign(chunks)):
+                points = [(keys[member], jobs[member].commands) for member in members]
+                futures.append(executors[index].submit(_run_chunk, circuit, points))
         except BrokenProcessPool:
             raise self._broken("a worker died before its jobs were handed out", keys[chunks[0][1][0]]) from None
 

@@ -9,11 +9,11 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 | command | what it does |
 |---|---|
 | `make lib` | characterises the thirteen cells of `cells.txt` (the nine combinational cells, the three-state `sg13g2_ebufn_2` and `sg13g2_einvn_2`, and the sequential `sg13g2_dfrbp_1` and `sg13g2_dlhq_1`) at every corner of `CORNERS` (default `tt ff ss`) and writes `build/lib/utsens_CORNER.lib`, printing the points, CPU and wall time of each corner |
-| `make check` | the test command: pytest, `utsens discover` on the cells of `cells.txt`, `make lib` at the typical corner, the locked sample of cells at the fast and slow corners (`make corner-sample`), the effort check and each cell's fit (`make effort`), the two sample libraries, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep at the typical corner (`make rank`) and at every corner (`make rank-corners`), the Yosys mapping, the SPEF and SDF read back in OpenSTA (`make sdf`), `signoff run` on `signoff/utsens.toml` and `signoff/utsens_corners.toml`, the error reports and the pending list |
+| `make check` | the test command: pytest, `utsens discover` on the cells of `cells.txt`, `make lib` at the typical corner, the locked sample of cells at the fast and slow corners (`make corner-sample`), the effort check and each cell's fit (`make effort`), the three sample libraries, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep at the typical corner (`make rank`) and at every corner (`make rank-corners`), the Yosys mapping, the SPEF and SDF read back in OpenSTA (`make sdf`), `signoff run` on `signoff/utsens.toml` and `signoff/utsens_corners.toml`, the error reports and the pending list |
 
 `JOBS=N` sets the number of ngspice workers (default: every core). `.ci/run` installs what it uses and runs `make check` with an empty HOME.
 
-`liberty/utsens_sample_tt.lib` is a committed sample of three cells (`sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1`), and `liberty/utsens_three_state_tt.lib` one of the two three-state cells, whose written disable tables `tests/test_three_state.py` reads. Each is written by `utsens liberty`, as its first line says. `make sample` writes both again into `build/lib/` from the cache of `make lib`, signoff's `rebuilt` items compare them, and `make update-sample` copies new ones in.
+`liberty/utsens_sample_tt.lib` is a committed sample of three cells (`sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1`), `liberty/utsens_three_state_tt.lib` one of the two three-state cells, whose written disable tables `tests/test_three_state.py` reads, and `liberty/utsens_sequential_tt.lib` one of the two sequential cells, whose written setup tables `tests/test_constraint_reference.py` reads. Each is written by `utsens liberty`, as its first line says. `make sample` writes all three again into `build/lib/` from the cache of `make lib`, signoff's `rebuilt` items compare them, and `make update-sample` copies new ones in.
 
 `make bench` runs the flow of commit a502f42 and the current flow side by side on the first three cells, each from an empty cache, and writes `build/bench/budget.md` with the runs, CPU time and ratios per cell, every point whose delay or slew moved by more than 0.2 ps, and the cost of 40 decks in the worker pool against batch ngspice. `make bench JOBS=8` at 756110d took 8 minutes on this 8-core machine. The bench is not part of CI.
 
@@ -47,7 +47,7 @@ utsens report                   # build/report/errors_tt.md and its histograms, 
 utsens pending signoff/pending
 ```
 
-`python -m utsens` runs the same command line, and `utsens COMMAND --help` gives each option with its default. Every command checks its input files first and refuses one that is missing, not a file, unreadable, not UTF-8 text or empty, with one line that names it and exit 2, before any run. An unknown corner (the choices come from the corner table), a worker count below 1, a cell listed twice and an output that cannot be written are refused the same way. `discover` exits 1 when the derived function, three-state condition, arc set (with the three-state enable and disable arcs) or senses differ from the kit Liberty. An output that floats is a three-state output only where the inputs that float it are not those that decide its driven value; any other floating output stops the command. A cell whose outputs no single vector decides is walked through sequences of vectors, and its storage group (`ff` or `latch`, clock, data, clear and preset), its edge, clear and preset arcs and its constraint arcs are compared with the kit too. `rank` orders the side vectors of gates, so it leaves the sequential cells out. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. `liberty` also fits each input pin's logical effort g and parasitic delay p in the lecture's test chain and writes them, with the reference inverter's tau, through `define` as `utsens_logical_effort`, `utsens_parasitic_delay` and `utsens_tau_ps`. A pin whose fit misses a held-out fanout (3, 5 and 7) by more than 5% or 2 ps carries neither and is printed as a miss. `effort` prints that fit for one cell, with the lecture's g and p beside it for comparison only, read from the table installed with the package wherever the command is run (`--lecture FILE` reads another). It exits 1 when a held-out fanout misses. `check-effort` runs the held-out fanouts of every input pin of a written library again and exits 1 when a written g and p miss one, when a pin carries neither without a `release1:liberty_effort:CELL/PIN` row in `signoff/pending`, or when such a row names a pin that carries them. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme. `check-sdf` writes the SPEF of a mapped design and has OpenSTA write its SDF, reads both back in a fresh OpenSTA, and exits 1 when a vector path moves by more than 1 ps or a `COND` is no `sdf_cond` of the library. Any warning of OpenSTA stops it. The comparison of whole timed paths with ngspice is not built yet (`release1:paths` in `signoff/pending`).
+`python -m utsens` runs the same command line, and `utsens COMMAND --help` gives each option with its default. Every command checks its input files first and refuses one that is missing, not a file, unreadable, not UTF-8 text or empty, with one line that names it and exit 2, before any run. An unknown corner (the choices come from the corner table), a worker count below 1, a cell listed twice and an output that cannot be written are refused the same way. `discover` exits 1 when the derived function, three-state condition, arc set (with the three-state enable and disable arcs) or senses differ from the kit Liberty. An output that floats is a three-state output only where the inputs that float it are not those that decide its driven value; any other floating output stops the command. A cell whose outputs no single vector decides is walked through sequences of vectors, and its storage group (`ff` or `latch`, clock, data, clear and preset), its edge, clear and preset arcs and its constraint arcs, each with the edges of its tables, are compared with the kit too. `rank` orders the side vectors of gates, so it leaves the sequential cells out. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. The sequential cells' setup, hold, recovery, removal and minimum pulse width are each found by bisection on the kit's constraint grid, and the run report lists every point that is not disturbed 30% short of its value; a constraint group with a point that cannot be found is left out and printed with its case. `liberty` also fits each input pin's logical effort g and parasitic delay p in the lecture's test chain and writes them, with the reference inverter's tau, through `define` as `utsens_logical_effort`, `utsens_parasitic_delay` and `utsens_tau_ps`. A pin whose fit misses a held-out fanout (3, 5 and 7) by more than 5% or 2 ps carries neither and is printed as a miss. `effort` prints that fit for one cell, with the lecture's g and p beside it for comparison only, read from the table installed with the package wherever the command is run (`--lecture FILE` reads another). It exits 1 when a held-out fanout misses. `check-effort` runs the held-out fanouts of every input pin of a written library again and exits 1 when a written g and p miss one, when a pin carries neither without a `release1:liberty_effort:CELL/PIN` row in `signoff/pending`, or when such a row names a pin that carries them. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme. `check-sdf` writes the SPEF of a mapped design and has OpenSTA write its SDF, reads both back in a fresh OpenSTA, and exits 1 when a vector path moves by more than 1 ps or a `COND` is no `sdf_cond` of the library. Any warning of OpenSTA stops it. The comparison of whole timed paths with ngspice is not built yet (`release1:paths` in `signoff/pending`).
 
 Three-state outputs carry `three_state`, their rise and fall capacitance with the driver off, and `three_state_enable` and `three_state_disable` groups; Yosys's mapping leaves those cells out of ABC's library (`synth/map.ys`), and OpenSTA and Yosys read them through signoff. The method and the run budget are in `doc/method.md`, and the design review in `doc/design_review.rst`.
 

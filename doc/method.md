@@ -227,7 +227,32 @@ The figures are from a run of the product's measures and of `tests/three_state_r
 
 The arcs follow: the clock's edge to every output (`rising_edge` or `falling_edge`), a `when` per state of the other inputs that gives the output an edge; each asynchronous input to every output, `clear` where the output falls and `preset` where it rises; and through an open latch, the combinational arcs of its data under the enabling level (`D` to `Q` when `GATE`). The constraint arcs are derived too (setup and hold of the data and recovery and removal of the asynchronous inputs on the storing edge, and the pulse widths), and `discover` compares all of these with the kit, which they match on both cells. The walk also derives `sg13g2_dlhr_1`, `sg13g2_dllr_1`, `sg13g2_dlhrq_1` and `sg13g2_dfrbpq_1`, which are not in the library; `sg13g2_sdfbbp_1` stops at the limit of 512 states.
 
-A run of an edge, clear or preset arc starts from its state: the deck sets every loop node that the state knows with `.ic` at the DC point, then applies the timed edge, and it measures the output before the edge; an output more than 10% of the supply from the rail it must start from fails the run. A state times one output edge, so each `when` group of these arcs holds that edge's tables only, and the default group takes the slowest state at each point of each edge. The tables then follow the combinational rules: the kit's indices with three loads added, refinement on the slowest state, and windows from the neighbouring point. Every input's capacitance is the charge over swing of its source when it changes from the first state reached with it at the other level and all loop nodes known, over the ramp and 1 ns after it at the reference point, since not every input edge has an arc (`D` of the flip-flop has none). The Liberty writer writes the `ff` or `latch` group, `clock : true` on the clock or enable, and the output functions `IQ` and `IQN`. The constraint arcs are not written yet (`release2:constraints`). The sequential cells have no chain in the lecture's test, so they carry no g or p, and `rank` leaves them out, as it orders the side vectors of gates.
+A run of an edge, clear or preset arc starts from its state: the deck sets every loop node that the state knows with `.ic` at the DC point, then applies the timed edge, and it measures the output before the edge; an output more than 10% of the supply from the rail it must start from fails the run. A state times one output edge, so each `when` group of these arcs holds that edge's tables only, and the default group takes the slowest state at each point of each edge. The tables then follow the combinational rules: the kit's indices with three loads added, refinement on the slowest state, and windows from the neighbouring point. Every input's capacitance is the charge over swing of its source when it changes from the first state reached with it at the other level and all loop nodes known, over the ramp and 1 ns after it at the reference point, since not every input edge has an arc (`D` of the flip-flop has none). The Liberty writer writes the `ff` or `latch` group, `clock : true` on the clock or enable, and the output functions `IQ` and `IQN`. The sequential cells have no chain in the lecture's test, so they carry no g or p, and `rank` leaves them out, as it orders the side vectors of gates.
+
+## Constraints
+
+Each constraint table is one case that `discover` finds by walking the cell at switch level (`storage.constraint_cases`): a settled state to start from, two input events whose threshold crossings lie an offset apart, the output's level at the end, and whether the output has an edge on the way. The offset is the later event's crossing less the earlier one's, so a longer offset is always the safer one, and it is the value Liberty writes.
+
+| timing_type | events, in order | the output | pushout timed from |
+|---|---|---|---|
+| `setup_rising` (ff), `setup_falling` (latch) | data to its new level, storing edge | stores the new value | the clock (ff), the data (latch, which passes it while open) |
+| `hold_rising`, `hold_falling` | storing edge, data to its new level | keeps the stored value | the clock (ff); the latch's output has no edge, so it must stay at its rail |
+| `recovery_rising` | reset released, storing edge | stores the data | the clock |
+| `removal_rising` | storing edge, reset released | stays at the reset rail | none |
+| `min_pulse_width` | the pin to a level and back | takes the value the pulse stores or forces | the edge that changes the output |
+
+A state qualifies when the two events in the stated order end on a known output and in the other order (or without the pulse) end elsewhere, so the case protects something. A state with every loop node known, and with an output edge, is preferred. The walk gives exactly the kit's tables: both edges of `D` for setup and hold, the release edge of `RESET_B` for recovery and removal, both pulse levels of the flip-flop's `CLK`, the low pulse of `RESET_B`, and the high pulse of the latch's `GATE`. `discover` compares the edges with the kit's `rise_constraint` and `fall_constraint` tables.
+
+A step runs the case at one offset. The deck sets the state with `.ic` on the loop nodes, as the delay decks do, ramps each event at its slew (a pulse's two ramps are added, so a pulse shorter than its ramps never reaches the other rail), and reads the output with `find v(Q) at=` the end of a fixed window: the related edge's crossing, its ramp and 1 ns. The maximum step is a three-hundredth of the run. The cell works at the step when
+
+- the output is within 10% of the supply from the rail it must end at, and, where the output has an edge, the edge's delay from the timed input's threshold to the output's is at most 10% over its delay at a long offset (the two events a ramp and the window apart);
+- or, where the output has no edge, it stays within 10% of its rail from the start to the end of the window.
+
+A step that did not store is an answer, not a failure: its delay measure never crosses, ngspice reports that, the pool caches the outcome like any other, and the search reads the stored level from the measures that did cross. A run without the output's level at the window's end, or one that stored the value without a timed edge, fails the command. A pulse too short to cross the pin's threshold is no pulse by Liberty's measure, so it does not work, whatever the output did (at 2.5 ns slews the flip-flop stores on a `CLK` dip that barely reaches half the supply).
+
+Each point is a bisection on the offset (`constraints.bisect`). Both ends of the bracket run first. While they give the same answer, the bracket doubles away from the end that works, or towards later offsets from the end that fails, and a point that is not bracketed within 16 runs fails. The working end is then halved towards the failing one until the bracket is within 1% of the working end's magnitude, and no less than 0.1 ps, and the working end is written. A point takes at most 16 runs in all, and a cell that works at the earlier end and fails at the later one fails the point. The bracket is centred on the neighbouring points: along each index one step on from the two points before it, and inside the grid on the plane through the three neighbours before it, with a half width of 5 ps, and round a single neighbour or, at the first point, round zero with 30 ps. Neighbouring kit values differ by 120 to 160 ps along the constrained slew, which no fixed narrow bracket covers (design review row N3), while the extrapolated centre mostly lands within a few picoseconds. The half widths were chosen by replaying the bisection on the values of a first run (`sg13g2_dfrbp_1` and `sg13g2_dlhq_1` at tt, and `sg13g2_dlhq_1` at ff and ss, with 20 and 60 ps): the replay needs 824 search runs for the flip-flop with 5 and 30 ps against 902 with 20 and 60 ps, and the latch about 8% fewer at each corner.
+
+Every point then gets one more cached run at signoff's short offset, the value less 30% of its magnitude, where the cell must be disturbed, and the run report lists each point that is not. signoff's own decks, read for the first cell, place that run on the less safe side of the value whatever its sign, as we do, and at slews of 1,263 ps they placed it further short than 30% (105.3 ps short of a 145.1 ps setup). A group any of whose points fails is left out of the library and printed as a miss with its measured case. The tables are written on the kit's constraint grids, `constrained_pin_transition` by `related_pin_transition`, and a pulse width over the pin's own slews only.
 
 ## Error report
 
