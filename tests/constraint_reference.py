@@ -26,7 +26,7 @@ PUSHOUT = 0.1  # of the reference delay
 # own edge into 1 fF is the fastest ramp of the trial (15 ps to 20 ps from 20% to 80%),
 # and going from 1 ps down to 0.25 ps moved the long-offset delay by less than 0.01%.
 STEP = 1e-12
-WORKERS = 4
+WORKERS = 2   # batch runs at once, as many as CI has cores
 
 
 @dataclass(frozen=True)

@@ -254,6 +254,23 @@ Each point is a bisection on the offset (`constraints.bisect`). Both ends of the
 
 Every point then gets one more cached run at signoff's short offset, the value less 30% of its magnitude, where the cell must be disturbed, and the run report lists each point that is not. signoff's own decks, read for the first cell, place that run on the less safe side of the value whatever its sign, as we do, and at slews of 1,263 ps they placed it further short than 30% (105.3 ps short of a 145.1 ps setup). A group any of whose points fails is left out of the library and printed as a miss with its measured case. The tables are written on the kit's constraint grids, `constrained_pin_transition` by `related_pin_transition`, and a pulse width over the pin's own slews only.
 
+The criterion is the architecture's, and it was held against signoff before the grids were filled. The first full run of both cells at tt, with brackets of 20 and 60 ps and otherwise the measures of a42c4df, was written to a library outside the repository and passed `signoff run --only arcs` on a configuration of that library: all 14 constraint items, each working at the written value and disturbed short of it, and 123 of 123 items in all. No point of either cell was left undisturbed at 30% short. At a42c4df itself, `make signoff` in the work tree passed both configurations (`SIGNOFF PASS`), with the 14 constraint items at tt and the 5 of `sg13g2_dlhq_1` at each of ff and ss. The second simulation, `tests/constraint_reference.py` with its batch deck `tests/cases/sequential/setup.sp`, clocks the old value into `sg13g2_dfrbp_1` after a reset instead of setting it with `.ic`, and reads the written setup of the committed sample at a `D` slew of 516 ps and a `CLK` slew of 1,263 ps:
+
+| table | written | `D` 10 ps earlier | `D` 10 ps later |
+|---|---|---|---|
+| `rise_constraint` | 145.08 ps | stores, 441.65 ps against 416.47 ps at a long offset | `Q` stays at 0 |
+| `fall_constraint` | 92.89 ps | stores, 400.08 ps against 379.71 ps | stores 436.50 ps late, over the 10% pushout |
+
+The same deck fails both the sign-swapped values and the other edge's value, since at that point the two edges' setups lie 52 ps apart.
+
+| cell, corner | tables | points | runs | CPU | wall |
+|---|---|---|---|---|---|
+| `sg13g2_dfrbp_1`, tt, neighbours' bracket | 9 | 108 | 964 | 543 s | 320 s |
+| `sg13g2_dlhq_1`, tt, neighbours' bracket | 5 | 68 | 613 | 155 s | 100 s |
+| `sg13g2_dlhq_1`, tt, fixed bracket of 30 ps round zero | 5 | 68 | 831 | 205 s | 111 s |
+
+Each row is `characterize_constraints` alone on two workers pinned to two cores of its own (`taskset`), at a42c4df with an empty cache, while other runs kept the machine's remaining cores busy (a load average of about 8 on 8 cores), so the CPU figures run high. The two `sg13g2_dlhq_1` rows ran side by side. Against a fixed bracket the neighbours' bracket saves 218 of 831 runs (26%) and 24% of the CPU, but only 10% of the wall time, because a point waits for its neighbours while fixed brackets let every point of a table run at once. The costs inside `.ci/run` are under Results.
+
 ## Error report
 
 `utsens report` (`reports/errors.py`) reads signoff's report of the written library and writes `build/report/errors_tt.md`, with `kit_error_tt.png` and `ngspice_error_tt.png` beside it. An arc class is the arc's structure, the sense, the output edge and the quantity (delay or slew). The structure comes from the transistor netlist (`switch.arc_structure`): the most channel-connected components on a path from the arc's input to its output, where a path enters a component at a gate and leaves it at a channel node, and for a one-stage arc the most devices in series from the output to a rail. So `sg13g2_a221oi_1` C1 to Y is `one stage, 3-stack`, `sg13g2_mux2_1` A0 and A1 to X are `two stages` (the select stack, then the output inverter), and S to X is `three stages` (the inverter to `Sb` before them). Until issue 19 the class was the cell's structure, which filed all three mux arcs under three stages (design review row L4). A default arc takes the arc's sense, so the default of a non-unate arc is `non_unate`, and a `when` arc takes its vector's sense. A three-state arc is named `TE_B-Z~three_state_enable` in the probes and the kit's rows, and `TE_B-Z~neg` in signoff's items (signoff names it by its sense), and its class adds the timing type to its stages.
