@@ -26,6 +26,7 @@ xstage11 stage1 stage11 VDD VSS sg13g2_inv_1
 .ic v(stage1)=0
 
 .control
+set num_threads=1
 tran 1p 4n 0 0.1p
 meas tran period_first trig v(stage1) val=0.6 rise=5 targ v(stage1) val=0.6 rise=6
 meas tran period_second trig v(stage1) val=0.6 rise=6 targ v(stage1) val=0.6 rise=7
