@@ -70,8 +70,10 @@ update-sample: sample
 	cp $(SAMPLE) $(THREE_STATE_SAMPLE) liberty/
 
 # CHECKS
+# One pytest worker a core, a whole file to a worker; tests/conftest.py adds the pairs of files
+# that share a second simulation
 test: $(UTSENS)
-	$(VENV)/bin/pytest -q
+	$(VENV)/bin/pytest -q -n $(JOBS) --dist loadfile
 
 discover: $(UTSENS)
 	test -n "$(SIGNOFF_CELLS)" || { echo "no cells from signoff/utsens.limits.toml less the present rows of signoff/pending" >&2; exit 1; }

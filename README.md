@@ -9,9 +9,11 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 | command | what it does |
 |---|---|
 | `make lib` | characterises the thirteen cells of `cells.txt` (the nine combinational cells, the three-state `sg13g2_ebufn_2` and `sg13g2_einvn_2`, and the sequential `sg13g2_dfrbp_1` and `sg13g2_dlhq_1`) at every corner of `CORNERS` (default `tt ff ss`) and writes `build/lib/utsens_CORNER.lib`, printing the points, CPU and wall time of each corner |
-| `make check` | the test command: pytest, `utsens discover` on the cells of `cells.txt`, `make lib` at the typical corner, the locked sample of cells at the fast and slow corners (`make corner-sample`), the effort check and each cell's fit (`make effort`), the two sample libraries, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep at the typical corner (`make rank`) and at every corner (`make rank-corners`), the Yosys mapping, the SPEF and SDF read back in OpenSTA (`make sdf`), `signoff run` on `signoff/utsens.toml` and `signoff/utsens_corners.toml`, the error reports and the pending list |
+| `make check` | the test command: pytest on `JOBS` processes (`make test`), `utsens discover` on the cells of `cells.txt`, `make lib` at the typical corner, the locked sample of cells at the fast and slow corners (`make corner-sample`), the effort check and each cell's fit (`make effort`), the two sample libraries, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep at the typical corner (`make rank`) and at every corner (`make rank-corners`), the Yosys mapping, the SPEF and SDF read back in OpenSTA (`make sdf`), `signoff run` on `signoff/utsens.toml` and `signoff/utsens_corners.toml`, the error reports and the pending list |
 
-`JOBS=N` sets the number of ngspice workers (default: every core). `.ci/run` installs what it uses and runs `make check` with an empty HOME.
+`JOBS=N` sets the number of ngspice workers and of pytest processes (default: every core). `.ci/run` installs what it uses and runs `make check` with an empty HOME.
+
+`make test` runs `.venv/bin/pytest -q -n $JOBS --dist loadfile`. pytest-xdist sends each test file whole to one process, so a module's fixtures run once, and `tests/conftest.py` keeps `tests/test_sequential_reference.py` with `tests/test_sequential.py` and `tests/test_three_state_reference.py` with `tests/test_three_state.py`, because each pair asks for the same second simulations and keeps them for the session. No test writes into the work tree, and each works in temporary folders of its own. A plain `.venv/bin/pytest` runs the same tests in one process.
 
 `liberty/utsens_sample_tt.lib` is a committed sample of three cells (`sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1`), and `liberty/utsens_three_state_tt.lib` one of the two three-state cells, whose written disable tables `tests/test_three_state.py` reads. Each is written by `utsens liberty`, as its first line says. `make sample` writes both again into `build/lib/` from the cache of `make lib`, signoff's `rebuilt` items compare them, and `make update-sample` copies new ones in.
 
@@ -27,6 +29,7 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 | OpenSTA 3.1.0 (`sta`) | timing the mapped design under stated vectors, writing its SDF and reading the SDF and our SPEF back (`sta/paths.tcl`) |
 | NumPy | the Elmore engine's network solve, installed into `.venv` by `make install` |
 | matplotlib | the histograms of the error report, installed into `.venv` by `make install` |
+| pytest and pytest-xdist | the tests, one process a core, installed into `.venv` by `make install` |
 
 `signoff` is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make check` prints at the end. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the check.
 
