@@ -222,6 +222,13 @@ def state_type(timing_type: str) -> str:
     return timing_type
 
 
+def template_variables(table: Group, templates: dict[str, Group], cell: str) -> tuple[str | None, str | None]:
+    template = templates.get(table.name)
+    if template is None:
+        raise KitError(f"{table.where()}: {cell} {table.kind} uses unknown template {table.name!r}")
+    return template.attributes.get("variable_1"), template.attributes.get("variable_2")
+
+
 def _arc(timing: Group, output: str, cell: str, templates: dict[str, Group], header: Header) -> KitArc:
     where = f"{timing.where()}: {cell} pin {output}"
     related = timing.attributes.get("related_pin")
@@ -236,10 +243,7 @@ def _arc(timing: Group, output: str, cell: str, templates: dict[str, Group], hea
     for table in timing.groups:
         if table.kind not in TABLE_NAMES:
             continue
-        template = templates.get(table.name)
-        if template is None:
-            raise KitError(f"{table.where()}: {cell} {table.kind} uses unknown template {table.name!r}")
-        variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+        variables = template_variables(table, templates, cell)
         if variables != (SLEW_VARIABLE, LOAD_VARIABLE):
             raise KitError(f"{table.where()}: template {table.name} has variables {variables}, "
                            f"expected {SLEW_VARIABLE} and {LOAD_VARIABLE}")
@@ -287,10 +291,7 @@ def _constraint(timing: Group, pin: str, cell: str, templates: dict[str, Group],
     for table in timing.groups:
         if table.kind not in CONSTRAINT_TABLES:
             continue
-        template = templates.get(table.name)
-        if template is None:
-            raise KitError(f"{table.where()}: {cell} {table.kind} uses unknown template {table.name!r}")
-        variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+        variables = template_variables(table, templates, cell)
         expected = (CONSTRAINED_VARIABLE, None if timing_type == "min_pulse_width" else RELATED_VARIABLE)
         if variables != expected:
             raise KitError(f"{table.where()}: template {table.name} of a {timing_type} table has variables "

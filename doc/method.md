@@ -153,7 +153,7 @@ A corner is a row of the corner table in `kit.py`: its models section, supply, t
 | ff | `mos_ff` | 1.32 | -40 | `sg13g2_stdcell_fast_1p32V_m40C` |
 | ss | `mos_ss` | 1.08 | 125 | `sg13g2_stdcell_slow_1p08V_125C` |
 
-Every step takes the corner, and each corner refines its own index from its own kit tables. The deck hash holds the models section, supply and temperature, so corners never share a run. `make lib` writes `build/lib/utsens_CORNER.lib` for every corner of `CORNERS`. CI builds the whole typical library and, at ff and ss, the locked sample of `signoff/utsens_corners.limits.toml` less the cells not built yet (today `sg13g2_inv_1`, `sg13g2_nand4_1` and `sg13g2_ebufn_2`), and signs it off with `signoff/utsens_corners.toml`. A library does not depend on the worker count: the sample at ff and ss came out byte-identical on 8 and on 2 workers, apart from the command on its first line, and `tests/test_corners.py` builds `sg13g2_inv_1` at ss on one and on three workers.
+Every step takes the corner, and each corner refines its own index from its own kit tables. The deck hash holds the models section, supply and temperature, so corners never share a run. The architecture's second lever of the run budget, starting ff and ss from the typical library's refined index and only probing it, was built and measured on the branch `start-from` (8216b48 to b4eff64) and is not merged, because it saves nothing: refinement from the kit's grid spends no run that a started corner does not also spend, since a probe that misses becomes a grid point and a probe that passes must be run either way, while a started corner keeps every point that tt needed. On the four sample cells, two workers pinned to two cores and an empty cache, the started ff library took 2,857 points against 2,733 from the kit (CPU 540 s against 517 s) and the started ss library 2,663 against 2,461 (623 s against 614 s), with signoff passing all four libraries. `make lib` writes `build/lib/utsens_CORNER.lib` for every corner of `CORNERS`. CI builds the whole typical library and, at ff and ss, the locked sample of `signoff/utsens_corners.limits.toml` less the cells not built yet (today `sg13g2_inv_1`, `sg13g2_nand4_1` and `sg13g2_ebufn_2`), and signs it off with `signoff/utsens_corners.toml`. A library does not depend on the worker count: the sample at ff and ss came out byte-identical on 8 and on 2 workers, apart from the command on its first line, and `tests/test_corners.py` builds `sg13g2_inv_1` at ss on one and on three workers.
 
 | corner | cells | points | 8 workers, CPU and wall | 2 workers, CPU and wall | kit median | worst item between points |
 |---|---|---|---|---|---|---|
