@@ -173,3 +173,14 @@ def test_a_step_that_does_not_store_is_cached_and_read_back_as_one(cells, tmp_pa
     (simulated, cached, step), (again_simulated, again_cached, again) = answers
     assert (simulated, cached, again_simulated, again_cached) == (1, 0, 0, 1)
     assert not step.works and step == again and abs(step.final) < 0.1
+
+
+def test_the_short_offset_report_tells_calm_from_late_points(cells):
+    from utsens.characterize.constraints import ConstraintResult, Step
+    _, cases, _ = cells["sg13g2_dfrbp_1"]
+    result = ConstraintResult(cases[("setup_rising", "D", "rise")], (1e-11, 2e-11), (1e-11,))
+    result.short = {(0, 0): (70 * PS, Step(True, 160 * PS, 1.2)),     # works 30% short: not disturbed
+                    (1, 0): (140 * PS, Step(False, 190 * PS, 1.2))}   # stored, but the edge over 10% late
+    assert result.calm() == [(0, 0)] and result.late() == [(1, 0)]
+    result.short = {(1, 0): (140 * PS, Step(False, None, 0.0)), (0, 0): (70 * PS, Step(False, None, 0.0))}
+    assert result.calm() == [] and result.late() == []

@@ -295,6 +295,16 @@ class ConstraintResult:
         """(constrained, related) slews of a point; a pulse's related slew is its own."""
         return self.constrained[i], self.related[j] if self.related else self.constrained[i]
 
+    def calm(self):
+        """The points not disturbed at the short offset."""
+        return [point for point, (_, step) in sorted(self.short.items()) if step.works]
+
+    def late(self):
+        """The points whose short offset still stores the value, only with the edge more than
+        PUSHOUT late: disturbed by our criterion, but not by one that asks for the value alone."""
+        return [point for point, (_, step) in sorted(self.short.items())
+                if not step.works and step.delay is not None]
+
     def table(self):
         """values[constrained][related], one column for a pulse width."""
         return [[self.values[(i, j)] for j in range(max(1, len(self.related)))] for i in range(len(self.constrained))]

@@ -172,12 +172,12 @@ def cell_lines(result, bound):
         case = table.case
         values = list(table.values.values())
         span = f"{min(values) * 1e12:.4g} to {max(values) * 1e12:.4g} ps" if values else "no value"
-        calm = [f"{point} {table.values[point] * 1e12:.4g} ps" for point, (_, step) in sorted(table.short.items())
-                if step.works]
+        calm = [f"{point} {table.values[point] * 1e12:.4g} ps" for point in table.calm()]
+        late = [f"{point} {table.values[point] * 1e12:.4g} ps" for point in table.late()]
         lines.append(f"{result.cell} {case.pin} {case.timing_type} {case.edge}_constraint on {case.related}: "
                      f"{len(table.values)} of {len(table.points())} points, {span}, "
-                     f"{sum(table.runs.values())} runs, {'MISS' if table.miss else 'kept'}; not disturbed at "
-                     f"signoff's short offset: {', '.join(calm) or 'none'}")
+                     f"{sum(table.runs.values())} runs, {'MISS' if table.miss else 'kept'}; not disturbed 30% "
+                     f"short: {', '.join(calm) or 'none'}; stored there but over 10% late: {', '.join(late) or 'none'}")
     for output, off in result.outputs_off.items():
         for (state, edge), value in off.states.items():
             levels = " ".join(f"{pin}={level}" for pin, level in state)

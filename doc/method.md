@@ -252,7 +252,7 @@ A step that did not store is an answer, not a failure: its delay measure never c
 
 Each point is a bisection on the offset (`constraints.bisect`). Both ends of the bracket run first. While they give the same answer, the bracket doubles away from the end that works, or towards later offsets from the end that fails, and a point that is not bracketed within 16 runs fails. The working end is then halved towards the failing one until the bracket is within 1% of the working end's magnitude, and no less than 0.1 ps, and the working end is written. A point takes at most 16 runs in all, and a cell that works at the earlier end and fails at the later one fails the point. The bracket is centred on the neighbouring points: along each index one step on from the two points before it, and inside the grid on the plane through the three neighbours before it, with a half width of 5 ps, and round a single neighbour or, at the first point, round zero with 30 ps. Neighbouring kit values differ by 120 to 160 ps along the constrained slew, which no fixed narrow bracket covers (design review row N3), while the extrapolated centre mostly lands within a few picoseconds. The half widths were chosen by replaying the bisection on the values of a first run (`sg13g2_dfrbp_1` and `sg13g2_dlhq_1` at tt, and `sg13g2_dlhq_1` at ff and ss, with 20 and 60 ps): the replay needs 824 search runs for the flip-flop with 5 and 30 ps against 902 with 20 and 60 ps, and the latch about 8% fewer at each corner.
 
-Every point then gets one more cached run at signoff's short offset, the value less 30% of its magnitude, where the cell must be disturbed, and the run report lists each point that is not. signoff's own decks, read for the first cell, place that run on the less safe side of the value whatever its sign, as we do, and at slews of 1,263 ps they placed it further short than 30% (105.3 ps short of a 145.1 ps setup). A group any of whose points fails is left out of the library and printed as a miss with its measured case. The tables are written on the kit's constraint grids, `constrained_pin_transition` by `related_pin_transition`, and a pulse width over the pin's own slews only.
+Every point then gets one more cached run at signoff's short offset, the value less 30% of its magnitude, where the cell must be disturbed, and the run report lists each point that is not. It also lists each point where the short run still stores the value and is disturbed only by the pushout, since a criterion that asks for the value alone would call those undisturbed (design review row N4). At a42c4df no point of either cell was undisturbed at tt, ff or ss. At tt, 22 points were stored but late there: 12 of the flip-flop's 32 hold points (most of them negative holds at the smaller slews), 3 of its setup points and 1 of its recovery points, all near zero, and 6 of the latch's setup points, 5 of them on its rising setup at the larger `GATE` slews, where it writes 308 ps against the kit's 138 ps at the largest. signoff's own decks, read for the first cell, place that run on the less safe side of the value whatever its sign, as we do, and at slews of 1,263 ps they placed it further short than 30% (105.3 ps short of a 145.1 ps setup). A group any of whose points fails is left out of the library and printed as a miss with its measured case. The tables are written on the kit's constraint grids, `constrained_pin_transition` by `related_pin_transition`, and a pulse width over the pin's own slews only.
 
 The criterion is the architecture's, and it was held against signoff before the grids were filled. The first full run of both cells at tt, with brackets of 20 and 60 ps and otherwise the measures of a42c4df, was written to a library outside the repository and passed `signoff run --only arcs` on a configuration of that library: all 14 constraint items, each working at the written value and disturbed short of it, and 123 of 123 items in all. No point of either cell was left undisturbed at 30% short. At a42c4df itself, `make signoff` in the work tree passed both configurations (`SIGNOFF PASS`), with the 14 constraint items at tt and the 5 of `sg13g2_dlhq_1` at each of ff and ss. The second simulation, `tests/constraint_reference.py` with its batch deck `tests/cases/sequential/setup.sp`, clocks the old value into `sg13g2_dfrbp_1` after a reset instead of setting it with `.ic`, and reads the written setup of the committed sample at a `D` slew of 516 ps and a `CLK` slew of 1,263 ps:
 
