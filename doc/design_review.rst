@@ -270,7 +270,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - N4
      - Kit setup and hold values of 1.6 ps, -2.7 ps and -169 ps on ``sg13g2_dfrbp_1``: 30% short moves a value at 1 ps resolution by under 1 ps, or to the safer side of a negative value, so a correct value need not be disturbed there.
      - medium
-     - Fixed. The resolution is 1% of the value and at least 0.1 ps. Every point gets one cached run at the value less 30% of its magnitude, the side that signoff's decks take whatever the sign, and the run report lists each point not disturbed there. At tt no point of either cell was left undisturbed, so no item stands in ``signoff/pending`` for it.
+     - Fixed. The resolution is 1% of the value and at least 0.1 ps. Every point gets one cached run at the value less 30% of its magnitude, the side that signoff's decks take whatever the sign, and the run report lists each point not disturbed there, and each point that still stores the value there with its edge over 10% late. No point of either cell was left undisturbed at tt, ff or ss, so no item stands in ``signoff/pending`` for it. 22 points at tt are disturbed only by the pushout (``doc/method.md``, Constraints).
      - ``tests/test_bisection.py``: the resolution just inside and just past its limit, and the floor near zero; ``tests/test_constraints.py``: the short offset of a positive and a negative value; the ``Constraints`` lines of ``build/report/liberty_tt.txt`` in ``make check``
    * - N5
      - ``sg13g2_ebufn_2`` Z with the driver off: charge over swing gives 4.48 fF (A low) and 5.72 and 5.25 fF (A high), while AC capacitance at 0, 0.6 and 1.2 V gives 2.39 to 7.26 fF, so an AC check within 10% fails a correct figure.
