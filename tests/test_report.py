@@ -9,8 +9,9 @@ from utsens.characterize.probes import probe_rows, write_probes
 from utsens.characterize.refinement import Bound
 from utsens.discovery import netlist, switch
 from utsens.discovery.logic import analyse
-from utsens.reports.errors import (KIT_BINS, QUANTITIES, SHARE_BINS, ArcClass, Classifier, KitPoint, ReportError,
-                                   SimPoint, bin_counts, grouped, kit_table, read_probes, read_reference, read_signoff,
+from utsens.reports.errors import (KIT_BINS, QUANTITIES, SHARE_BINS, ArcClass, Classifier, ConstraintItem, KitPoint,
+                                   ReportError, SimPoint, bin_counts, constraint_table, grouped, kit_table, read_probes,
+                                   read_constraint_reference, read_reference, read_signoff, read_signoff_constraints,
                                    worst)
 from utsens.spice.cache import batch_version
 
@@ -364,3 +365,64 @@ def test_a_sequential_arc_is_classed_by_its_storage_and_timing_type(classify):
     assert classify("sg13g2_dfrbp_1", "CLK-Q~rising_edge", "rise", "delay") == edge
     assert classify("sg13g2_dfrbp_1", "RESET_B-Q_N@CLK&D", "rise", "delay").structure == "ff, preset"
     assert classify("sg13g2_dlhq_1", "D-Q@GATE", "fall", "slew").structure == "latch, combinational"
+
+
+# CONSTRAINTS
+
+CONSTRAINT_ITEMS = ('{"verdict": "SIGNOFF PASS", "figures": {}, "checks": {"arcs": {"items": ['
+                    '{"name": "sg13g2_inv_1/tt/delay/A-Y/rise", "table_ps": 10, "ngspice_ps": [10.1]},'
+                    '{"name": "sg13g2_dlhq_1/tt/setup/GATE-D/rise", "status": "pass", "text": "works"},'
+                    '{"name": "sg13g2_dlhq_1/tt/pulse/GATE-GATE/rise", "status": "fail", "text": "not disturbed"}'
+                    ']}}}')
+
+
+def test_constraint_items_are_read_apart_from_delays_and_slews(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(CONSTRAINT_ITEMS)
+    _, _, _, points = read_signoff(path)
+    assert [(point.cell, point.quantity) for point in points] == [("sg13g2_inv_1", "delay")]
+    assert [(item.kind, item.arc, item.edge, item.status) for item in read_signoff_constraints(path)] == \
+        [("setup", "GATE-D", "rise", "pass"), ("pulse", "GATE-GATE", "rise", "fail")]
+
+
+@pytest.mark.parametrize("name", ["sg13g2_dlhq_1/tt/setup/GATE-D", "sg13g2_dlhq_1/tt/hold/GATE-D/up"])
+def test_a_constraint_item_of_another_shape_fails(tmp_path, name):
+    path = tmp_path / "report.json"
+    path.write_text(CONSTRAINT_ITEMS.replace("sg13g2_dlhq_1/tt/setup/GATE-D/rise", name))
+    with pytest.raises(ReportError, match="is not CELL/CORNER/setup"):
+        read_signoff(path)
+    with pytest.raises(ReportError, match="is not CELL/CORNER/setup"):
+        read_signoff_constraints(path)
+
+
+REFERENCE_HEAD = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+CONSTRAINT_ROWS = ("sg13g2_dlhq_1,GATE-D,setup_falling,rise_constraint,0 0,100.0,90.0\n"
+                   "sg13g2_dlhq_1,GATE-D,setup_falling,rise_constraint,0 1,80.0,95.0\n"
+                   "sg13g2_dlhq_1,GATE-D,setup_falling,rise_constraint,1 0,1.0,0.0\n"
+                   "sg13g2_dlhq_1,D-Q,combinational,cell_rise,0 0,70.0,71.0\n")
+
+
+def test_constraint_rows_are_read_apart_and_kept_in_ps(tmp_path):
+    path = tmp_path / "reference.tt.csv"
+    path.write_text(REFERENCE_HEAD + CONSTRAINT_ROWS)
+    assert [point.table for point in read_reference(path)] == ["cell_rise"]
+    found = read_constraint_reference(path)
+    # a kit value of 0 ps is no error here: constraints are compared in ps
+    assert [point.difference for point in found] == pytest.approx([10.0, -15.0, 1.0])
+    path.write_text(REFERENCE_HEAD + "sg13g2_dlhq_1,GATE-D,combinational,rise_constraint,0 0,1,1\n")
+    with pytest.raises(ReportError, match=":2: a rise_constraint under timing type 'combinational'"):
+        read_constraint_reference(path)
+    with pytest.raises(ReportError, match=":2: a rise_constraint under timing type 'combinational'"):
+        read_reference(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_constraint_table_gives_the_median_and_the_largest_difference_in_either_order(tmp_path, order):
+    path = tmp_path / "reference.tt.csv"
+    rows = CONSTRAINT_ROWS.splitlines(keepends=True)[:3]
+    path.write_text(REFERENCE_HEAD + "".join(rows[::order]))
+    items = [ConstraintItem("sg13g2_dlhq_1", "setup", "GATE-D", "rise", "pass", ""),
+             ConstraintItem("sg13g2_dlhq_1", "setup", "GATE-D", "fall", "fail", "")]
+    (line,) = constraint_table(read_constraint_reference(path), items)[2:]
+    assert line == ("| sg13g2_dlhq_1 GATE-D setup_falling | rise_constraint | 1 of 1 | 3 | +1.0 ps | "
+                    "-15.0 ps (80.0 against 95.0 at [0 1]) |")

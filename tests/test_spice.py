@@ -168,3 +168,29 @@ def test_one_circuit_is_shared_once_a_worker_is_busier_by_more_than_a_load(tmp_p
     # the second worker loads X as soon as the first has more than LOAD_COST points queued
     assert found == [0, 1, 0, 1]
     assert pool._assign([("Z", [1])]) == [0]
+
+
+def output_lines(lines):
+    # ngspice's progress lines tell the wall clock, not the run
+    return [line for line in lines if line.strip() and "Reference value" not in line]
+
+
+@pytest.mark.spice
+def test_a_point_gives_its_stand_alone_output_whatever_the_worker_ran_before(tmp_path):
+    # three loads and a threshold on one circuit, run by one worker in two orders with no reset between
+    jobs = [inverter_job(load, threshold) for load, threshold in ((39, 0.6), (1, 0.5), (20, 0.7))]
+    found = {}
+    for order, step in (("forward", 1), ("backward", -1)):
+        cache = new_cache(tmp_path / order)
+        with Pool(1, tmp_path / order / "run", cache, PDK_ROOT) as pool:
+            outcomes = pool.run(jobs[::step])[::step]
+        found[order] = [output_lines((cache.root / f"{outcome.key}.out").read_text().split("\n"))
+                        for outcome in outcomes]
+        for outcome in outcomes:
+            # the measure lines of batch ngspice on the stand-alone deck, digit for digit
+            alone = replay(cache.root / f"{outcome.key}.sp", tmp_path / order / "replay", PDK_ROOT)
+            measured = [line for line in output_lines(alone) if line.split()[0] in ("tpd", "tf")]
+            assert measured == [line for line in found[order][outcomes.index(outcome)]
+                                if line.split()[0] in ("tpd", "tf")]
+            assert len(measured) == 2
+    assert found["forward"] == found["backward"]

@@ -7,8 +7,9 @@ from ..discovery import netlist
 from ..errors import UsageError
 from ..files import unwritable
 from ..spice.cache import batch_version
-from .errors import (QUANTITIES, Classifier, ReportError, draw, grouped, kit_table, probe_table, read_probes,
-                     read_reference, read_signoff, sim_table)
+from .errors import (QUANTITIES, Classifier, ReportError, constraint_table, draw, grouped, kit_table, probe_table,
+                     read_constraint_reference, read_probes, read_reference, read_signoff, read_signoff_constraints,
+                     sim_table)
 from .provenance import commit
 
 
@@ -27,6 +28,8 @@ def write_error_report(signoff, probes, corner_name, output, command):
     if not isinstance(median, (int, float)):
         raise ReportError(f"{signoff / 'report.json'}: no figure kit_median_error_{corner_name}_plain_pct")
     kit_points = read_reference(signoff / "models" / f"reference.{corner_name}.csv")
+    constraint_points = read_constraint_reference(signoff / "models" / f"reference.{corner_name}.csv")
+    constraint_items = read_signoff_constraints(signoff / "report.json")
     probe_points = read_probes(probes)
     classify = Classifier(netlist.parse(kit.spice_netlist()))
     revision = commit()
@@ -94,6 +97,15 @@ def write_error_report(signoff, probes, corner_name, output, command):
         "the error between points (design review row B5).",
         "",
         *probe_table(probe_classes),
+        "",
+        "## Constraints",
+        "",
+        "Each constraint table of the library beside the kit's, from the same reference table, with signoff's "
+        "items that simulate it at one grid point (working at the written value and disturbed short of it). "
+        "Our constraints and the kit's are found by different criteria, so the difference is for comparison "
+        "only and in ps, since many values lie near zero.",
+        "",
+        *(constraint_table(constraint_points, constraint_items) if constraint_points else ["No constraint table."]),
         "",
         "Not in these tables: the capacitance items of the arcs check, and signoff's other checks.",
     ]

@@ -8,7 +8,7 @@ from pathlib import Path
 from ..characterize.probes import PROBE_FIELDS
 from ..characterize.refinement import excess
 from ..errors import UtsensError
-from ..liberty.header import SEQUENTIAL_TYPES, THREE_STATE_TYPES
+from ..liberty.header import CONSTRAINT_TYPES, SEQUENTIAL_TYPES, THREE_STATE_TYPES
 
 KIT_BINS = (0.0, 1.0, 2.0, 5.0, 10.0, 25.0)     # |own - kit| / kit in %, each bin [low, next)
 SHARE_BINS = (0.0, 0.25, 0.5, 0.75, 1.0)        # |table - ngspice| as a share of the bound
@@ -16,6 +16,9 @@ QUANTITIES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
               "rise_transition": ("rise", "slew"), "fall_transition": ("fall", "slew")}
 REFERENCE_FIELDS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TIMING_TYPES = ("combinational", *THREE_STATE_TYPES, *SEQUENTIAL_TYPES)
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+# signoff's arcs items of constraints: CELL/CORNER/KIND/RELATED-PIN/EDGE
+CONSTRAINT_ITEMS = ("setup", "hold", "recovery", "removal", "pulse")
 # signoff names a three-state arc by the sense of its group: TE_B-Z~neg is the enable of an active-low pin
 SIGNOFF_SENSES = {"neg": "negative_unate", "pos": "positive_unate"}
 
@@ -47,6 +50,32 @@ class KitPoint:
     @property
     def error_pct(self):
         return 100 * (self.own - self.kit) / abs(self.kit)
+
+
+@dataclass(frozen=True)
+class ConstraintPoint:
+    cell: str
+    arc: str            # RELATED-PIN, as signoff writes it
+    timing_type: str
+    table: str          # rise_constraint or fall_constraint
+    index: str
+    own: float          # ps
+    kit: float          # ps
+
+    @property
+    def difference(self):
+        """In ps: a constraint near zero has no useful percentage."""
+        return self.own - self.kit
+
+
+@dataclass(frozen=True)
+class ConstraintItem:
+    cell: str
+    kind: str           # setup, hold, recovery, removal or pulse
+    arc: str
+    edge: str
+    status: str
+    text: str
 
 
 @dataclass(frozen=True)
@@ -129,9 +158,12 @@ def _number(path, number, row, key):
 
 
 def read_reference(path):
-    """signoff's own and kit figures of every table entry (models/reference.CORNER.csv)."""
+    """signoff's own and kit figures of every delay and slew table entry (models/reference.CORNER.csv);
+    constraint rows are read by read_constraint_reference."""
     points = []
     for number, row in _rows(path, REFERENCE_FIELDS):
+        if _constraint_row(path, number, row):
+            continue
         if row["table"] not in QUANTITIES:
             raise ReportError(f"{path}:{number}: table {row['table']!r} is not a delay or slew table")
         if row["timing_type"] not in TIMING_TYPES:
@@ -147,16 +179,62 @@ def read_reference(path):
     return points
 
 
-def read_signoff(path):
-    """The verdict, figures and delay and slew items of signoff's report.json."""
+def _constraint_row(path, number, row):
+    """Whether the row is a constraint entry; a constraint table under another timing type fails."""
+    if row["table"] not in CONSTRAINT_TABLES:
+        return False
+    if row["timing_type"] not in CONSTRAINT_TYPES:
+        raise ReportError(f"{path}:{number}: a {row['table']} under timing type {row['timing_type']!r}")
+    return True
+
+
+def read_constraint_reference(path):
+    """signoff's own and kit figures of every constraint table entry."""
+    points = []
+    for number, row in _rows(path, REFERENCE_FIELDS):
+        if _constraint_row(path, number, row):
+            points.append(ConstraintPoint(row["cell"], row["arc"], row["timing_type"], row["table"], row["index"],
+                                          _number(path, number, row, "own_ps"), _number(path, number, row, "kit_ps")))
+    return points
+
+
+def _arcs_items(path):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: no such file")
     try:
         report = json.loads(path.read_text())
-        arcs = report["checks"]["arcs"]["items"]
-        verdict, figures = report["verdict"], report["figures"]
+        return report, report["checks"]["arcs"]["items"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{path}: not a signoff report with an arcs check ({error})") from None
+
+
+def _constraint_item(path, name, item):
+    """The item as a constraint, None for an item of another kind, or a ReportError for a
+    constraint item of another shape."""
+    parts = name.split("/")
+    if len(parts) < 3 or parts[2] not in CONSTRAINT_ITEMS:
+        return None
+    if len(parts) != 5 or parts[4] not in ("rise", "fall") or not isinstance(item.get("status"), str):
+        raise ReportError(f"{path}: arcs item {name!r} is not CELL/CORNER/{'|'.join(CONSTRAINT_ITEMS)}/ARC/EDGE "
+                          "with a status")
+    return ConstraintItem(parts[0], parts[2], parts[3], parts[4], item["status"], str(item.get("text", "")))
+
+
+def read_signoff_constraints(path):
+    """The constraint items of signoff's arcs check."""
+    _, items = _arcs_items(path)
+    return [found for item in items if (found := _constraint_item(path, item.get("name", ""), item)) is not None]
+
+
+def read_signoff(path):
+    """The verdict, figures and delay and slew items of signoff's report.json; its constraint items
+    are read by read_signoff_constraints."""
+    path = Path(path)
+    report, arcs = _arcs_items(path)
+    try:
+        verdict, figures = report["verdict"], report["figures"]
+    except (KeyError, TypeError) as error:
         raise ReportError(f"{path}: not a signoff report with an arcs check ({error})") from None
 
     points = []
@@ -164,6 +242,8 @@ def read_signoff(path):
         name = item.get("name", "")
         parts = name.split("/")
         if len(parts) >= 3 and parts[2] == "capacitance":
+            continue
+        if _constraint_item(path, name, item) is not None:
             continue
         between = parts[-1] == "between"
         if between:
@@ -304,6 +384,24 @@ def kit_table(classes):
         lines.append(f"| {arc_class.label()} | {len(points)} | {statistics.median(errors):.2f}% | "
                      f"{far.error_pct:+.2f}% ({far.cell} {far.arc} {far.table} [{far.index}]) | " +
                      " | ".join(str(count) for count in counts) + " |")
+    return lines
+
+
+def constraint_table(points, items):
+    """Per timing type and table: signoff's items and their verdicts, and our entries against the
+    kit's, in ps, for comparison only."""
+    lines = ["| cell, arc and timing type | table | signoff's items passed | entries | "
+             "median difference from the kit | largest difference |", "|---|---|---|---|---|---|"]
+    groups = grouped(points, lambda point: (point.cell, point.timing_type, point.arc, point.table))
+    for (cell, timing_type, arc, table), ours in groups.items():
+        kind = "pulse" if timing_type == "min_pulse_width" else timing_type.split("_")[0]
+        edge = table.split("_")[0]
+        checked = [item for item in items if (item.cell, item.kind, item.arc, item.edge) == (cell, kind, arc, edge)]
+        far = worst(ours, lambda point: abs(point.difference))
+        lines.append(f"| {cell} {arc} {timing_type} | {table} | "
+                     f"{sum(item.status == 'pass' for item in checked)} of {len(checked)} | {len(ours)} | "
+                     f"{statistics.median(point.difference for point in ours):+.1f} ps | "
+                     f"{far.difference:+.1f} ps ({far.own:.1f} against {far.kit:.1f} at [{far.index}]) |")
     return lines
 
 

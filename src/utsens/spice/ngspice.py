@@ -8,7 +8,6 @@ from .measure import RunError
 
 LIBRARY = "libngspice.so"
 VERSION = re.compile(r"\*\*\s+(ngspice-\S+)")
-RESET_NOTES = re.compile(r"|Reset re-loads circuit .*|Circuit: .*")
 
 # CALLBACK TYPES
 SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -162,11 +161,6 @@ class Ngspice:
             raise RunError(message)
         self._loaded = True
         return [text for _, text in output]
-
-    def reset(self) -> None:
-        if not self._loaded:
-            raise RunError("reset without a loaded circuit")
-        self._quiet("reset", RESET_NOTES)
 
     def run(self, commands: list[str]) -> list[str]:
         if not self._loaded:

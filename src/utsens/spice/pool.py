@@ -53,7 +53,6 @@ def _ready(key: str | None) -> Ngspice:
 
 def _run_chunk(circuit: str, points: list[tuple[str, tuple[str, ...]]]):
     ngspice = _ready(points[0][0])
-    fresh = False
     if _Worker.circuit != circuit:
         _Worker.circuit = None
         try:
@@ -61,16 +60,14 @@ def _run_chunk(circuit: str, points: list[tuple[str, tuple[str, ...]]]):
         except RunError as error:
             raise RunError(f"{_Worker.name}: {error.message}", points[0][0]) from None
         _Worker.circuit = circuit
-        fresh = True
 
     results = []
     for key, commands in points:
         try:
-            # Each point starts from the circuit as loaded, as its stand-alone deck does, so a
-            # result never depends on the points this worker ran before it.
-            if not fresh:
-                ngspice.reset()
-            fresh = False
+            # No reset between points, which cost a quarter of a flip-flop run: every job alters
+            # each source and load of its circuit, and ngspice solves each transient's operating
+            # point afresh, so a result is its stand-alone deck's whatever ran before it
+            # (tests/test_spice.py compares them line by line in two orders).
             results.append(ngspice.run(list(commands)))
         except RunError as error:
             _Worker.circuit = None

@@ -16,7 +16,7 @@ Every later point of the family takes its window from the nearest point of the f
 
 The window depends only on points measured earlier in the same arc, in a fixed order, so a rerun renders the same decks and finds them in the cache. Halving the maximum step moves delay and slew by less than 0.2 ps at the two extreme grid corners of `sg13g2_inv_1` and `sg13g2_a221oi_1`, both with the fallback window and with a window from a neighbouring grid point. At those corners the windowed runs give the fallback's delay and slew to within 0.001 ps (`tests/test_characterize.py`).
 
-The stimuli and windows are built in `characterize/timing.py`, and the runs go through the worker pool and cache of `spice/`. Each worker process holds one libngspice with `set num_threads=1`, loads a cell's circuit once, and runs each point by `alter`, `tran` and `meas`, followed by `destroy all`. A run is cached under the SHA-256 of its stand-alone deck, the ngspice version and the digests of `.spiceinit`, every model file reached through `.lib` and `.include`, and every `.osdi` file. A run that stopped before its output crossed is cached as well, with its raw lines like any other, because that is the outcome of its deck and a warm cache must grow the window as ngspice did. Every other failed run stops the command and is never cached. That covers an ngspice error line, a line the parser does not know, a missing or non-finite measure, a worker that dies and a libngspice version other than the cache's. The stored lines are parsed again on every use, so a change to the measure parser is never hidden by the cache. `utsens replay HASH` reruns the stand-alone deck in batch ngspice.
+The stimuli and windows are built in `characterize/timing.py`, and the runs go through the worker pool and cache of `spice/`. Each worker process holds one libngspice with `set num_threads=1`, loads a cell's circuit once, and runs each point by `alter`, `tran` and `meas`, followed by `destroy all`. The pool sends a chunk of points to the worker that already has its circuit loaded unless another worker has less work queued by more than a load's worth. Points follow one another with no ngspice `reset`, which re-parses the circuit and took about a quarter of the CPU of a flip-flop run: every job alters each source and load of its circuit, and ngspice solves the operating point of each transient afresh. On 585 cached decks (385 drawn from the cache of a whole library, 200 of `sg13g2_dfrbp_1`'s constraint runs) each run without a reset gave its cached output line for line, bar ngspice's wall-clock progress lines, for 10% and 29% less CPU. `tests/test_spice.py` runs three points on one worker in two orders and holds their measures to batch ngspice on each stand-alone deck, digit for digit. A run is cached under the SHA-256 of its stand-alone deck, the ngspice version and the digests of `.spiceinit`, every model file reached through `.lib` and `.include`, and every `.osdi` file. A run that stopped before its output crossed is cached as well, with its raw lines like any other, because that is the outcome of its deck and a warm cache must grow the window as ngspice did. Every other failed run stops the command and is never cached. That covers an ngspice error line, a line the parser does not know, a missing or non-finite measure, a worker that dies and a libngspice version other than the cache's. The stored lines are parsed again on every use, so a change to the measure parser is never hidden by the cache. `utsens replay HASH` reruns the stand-alone deck in batch ngspice.
 
 ## Tables
 
