@@ -1,7 +1,9 @@
 PYTHON ?= python3
 VENV := .venv
 UTSENS := $(VENV)/bin/utsens
-JOBS ?= $(shell nproc)
+# nproc also reads OpenMP's thread limits, which a caller may set to 1 for its own simulations
+# (the fault builds that signoff runs took one worker); the workers follow the cores this process may use
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 CORNERS ?= tt ff ss
 CORNER := tt
 LIB := build/lib/utsens_$(CORNER).lib

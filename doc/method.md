@@ -143,7 +143,7 @@ Effort adds 184 chain runs to `make lib` on the nine cells, 23 pins at eight fan
 
 Earlier figures for the three cells: with `-j 8` at c9415ca they took 967 s of CPU and 144 s of wall time, and in `.ci/run` on a clean clone at 130f71f with `JOBS=2` 783 s of CPU and 410 s of wall time. The flow of a502f42, run again on 8 workers for the bench, took 1,985 s of CPU and 288 s of wall time.
 
-pytest, the first step of `make check`, runs on one pytest-xdist process a core (`make test`, that is `pytest -q -n $JOBS --dist loadfile`). We timed `pytest -q` at ebcb717 against `pytest -q -n 2 --dist loadfile` at c09b286, each in a clone of its commit with its own Python 3.11.7 venv, pinned to two cores (`taskset -c 0,1`), in turn for three pairs after one warm-up run each. Other work shared the machine (load average 5 to 9 on its 8 cores). The median wall time fell from 317 s to 195 s, a ratio of 0.62 (0.59 to 0.64 over the pairs), and every run gave 1,028 passed and 3 expected failures. An earlier set of three pairs under heavier load gave 295 s and 208 s, a ratio of 0.71. The CPU time came to 0.95 and 1.09 of its former figure in the two sets. The ring oscillator deck of `tests/test_effort_ring.py` now runs on one ngspice thread, which alone takes 20 s of CPU against 33 s on the two OpenMP threads that batch ngspice had started. With a second test process on the same two cores, those two threads once made that deck take 234 s in place of 13 s. Two processes keep both cores busy (385 s of CPU in 195 s of wall time), so three were not tried. `make install test` on a clean clone at c09b286 with an empty HOME and Python 3.13.5, on the same two cores, gave the same counts in 177 s of pytest's time. The rest of `.ci/run` was not run again, so its total of about 52 minutes is the 54 minutes of Results less this saving, not a measurement.
+pytest, the first step of `make check`, runs on one pytest-xdist process a core (`make test`, that is `pytest -q -n $JOBS --dist loadfile`). We timed `pytest -q` at ebcb717 against `pytest -q -n 2 --dist loadfile` at c09b286, each in a clone of its commit with its own Python 3.11.7 venv, pinned to two cores (`taskset -c 0,1`), in turn for three pairs after one warm-up run each. Other work shared the machine (load average 5 to 9 on its 8 cores). The median wall time fell from 317 s to 195 s, a ratio of 0.62 (0.59 to 0.64 over the pairs), and every run gave 1,028 passed and 3 expected failures. An earlier set of three pairs under heavier load gave 295 s and 208 s, a ratio of 0.71. The CPU time came to 0.95 and 1.09 of its former figure in the two sets. The ring oscillator deck of `tests/test_effort_ring.py` now runs on one ngspice thread, which alone takes 20 s of CPU against 33 s on the two OpenMP threads that batch ngspice had started. With a second test process on the same two cores, those two threads once made that deck take 234 s in place of 13 s. Two processes keep both cores busy (385 s of CPU in 195 s of wall time), so three were not tried. `make install test` on a clean clone at c09b286 with an empty HOME and Python 3.13.5, on the same two cores, gave the same counts in 177 s of pytest's time. In `.ci/run` at e841f81 (two clones side by side, each pinned to two cores) pytest took 224 s and 234 s with 1,086 tests.
 
 ## Corners
 
