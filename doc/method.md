@@ -309,13 +309,16 @@ The median error of the last run was +1.56% without wires and +0.96% with them. 
 
 ## Results
 
-The latest figures are from `.ci/run` on a clean clone at 9ca9623 with `JOBS=2` (Python 3.13.5), on this 8-core machine with nothing else of weight running. There the library of the thirteen cells took 13,411 points, 3,524 s of CPU and 1,852 s of wall time. The fast and slow sample of four cells took 301 s and 333 s. The whole of `.ci/run` took 54 min 5 s, against the specification's 60 minutes, so the levers of the run budget are due before the constraints are added (`release2:constraints`). signoff passed both configurations (`SIGNOFF PASS`, with the lock compared), and `build/report/errors_tt.md` of that run holds every class.
+The latest figures are from `.ci/run` on two clean clones at 236ac8b with `JOBS=2`, Python 3.13.5 and 3.11.7, run side by side on this 8-core machine, each pinned to two cores of its own (`taskset`). Both ended with rc 0, in 3,569 s (59 min 29 s) and 3,550 s (59 min 10 s), against the specification's 60 minutes, so the margin is under a minute with a second run beside each; no run alone was made at this commit. In the Python 3.13.5 run pytest took 223 s for 1,094 tests, the library of the thirteen cells 14,988 points, 3,963 s of CPU and 2,148 s of wall time (1,577 of the points constraint runs), the fast and slow sample 313 s and 351 s (634 and 593 of their points the latch's constraint runs), and signoff's fault items 177 s. signoff passed both configurations (`SIGNOFF PASS`, with the lock compared), with 734 of 734 arcs items at tt, 14 of them constraints, and 284 of 284 at ff and ss, 10 of them the latch's constraints.
+
+The same pair of runs earlier on the same day at e841f81, with the reset between points and a fault build that took one worker, took 4,233 s to its failure in `make report` (which read signoff's constraint items as unknown), with 2,538 s for the library at tt. The run at 9ca9623 without constraints, alone on the machine, took 54 min 5 s. The worst delay and slew items below are from that run; the later runs wrote the same delay tables (the committed samples rebuilt byte for byte).
 
 | figure | value |
 |---|---|
 | median error against the kit's tables | tt 3.03% (the whole library), ff 3.42% and ss 2.70% (the sample) |
+| median difference of the constraints from the kit's, for comparison only | tt 4.92%, ff 3.17% and ss 3.20% (signoff's `kit_median_error_CORNER_constraints_pct`) |
 | median error against the kit, by new cell | `sg13g2_ebufn_2` 4.15%, `sg13g2_einvn_2` 6.13%, `sg13g2_dfrbp_1` 2.15%, `sg13g2_dlhq_1` 2.10% |
-| arcs items at tt | 720 of 720 pass, with the enable, edge, clear and preset arcs |
+| arcs items at tt | 734 of 734 pass, with the enable, edge, clear and preset arcs and the 14 constraint items |
 | worst delay or slew item on a grid point | +3.41% (0.68 of the bound), `sg13g2_dfrbp_1` RESET_B to Q falling delay, default arc |
 | worst delay or slew item between points | +3.17% (0.63 of the bound), `sg13g2_dfrbp_1` RESET_B to Q falling delay, `!CLK&D` |
 | worst item between points of each new cell | `sg13g2_ebufn_2` 0.25 of the bound, `sg13g2_einvn_2` 0.41, `sg13g2_dfrbp_1` 0.63, `sg13g2_dlhq_1` 0.48 |
