@@ -140,6 +140,21 @@ def test_a_pulse_that_never_crosses_its_threshold_does_not_work(cells):
     assert not judge(measurer, case, outcome(None, {"final": TT.vdd}, "no crossing for edge"), 150 * PS).works
 
 
+@pytest.mark.parametrize("cell, key", [
+    ("sg13g2_dfrbp_1", ("setup_rising", "D", "rise")),
+    ("sg13g2_dfrbp_1", ("hold_rising", "D", "fall")),
+    ("sg13g2_dfrbp_1", ("recovery_rising", "RESET_B", "rise")),
+    ("sg13g2_dlhq_1", ("setup_falling", "D", "rise")),
+], ids=["flop_setup", "flop_hold", "flop_recovery", "latch_setup"])
+def test_a_timed_input_that_never_crosses_its_threshold_fails(cells, cell, key):
+    # the output ends at its rail, so only the missing edge tells the run from a stored step
+    measurer, cases, _ = cells[cell]
+    case = cases[key]
+    with pytest.raises(RunError, match=f"{case.timing_type} of {case.pin}: .*no crossing for edge") as failed:
+        judge(measurer, case, outcome(None, {"final": TT.vdd * case.level}, "no crossing for edge"), 150 * PS)
+    assert failed.value.deck_hash == "k"
+
+
 @pytest.mark.parametrize("values, found, message", [
     (None, {}, "no output level at the window's end"),
     (None, {"final": 1.2, "edge": 1e-9}, "but its edge was not timed"),

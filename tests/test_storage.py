@@ -112,6 +112,31 @@ def test_an_active_low_enable_and_a_clear_on_a_latch(cells):
     assert (group.kind, group.clock, group.data, group.clear) == ("latch", "!GATE_N", "D", "!RESET_B")
 
 
+@pytest.mark.parametrize("left_out, table", [
+    (lambda vector: vector["RESET_B"] == 1, "setup_rising fall_constraint of D on CLK"),
+    (lambda vector: vector["RESET_B"] == 0 and vector["CLK"] == 0, "recovery_rising rise_constraint of RESET_B on CLK"),
+], ids=["setup", "recovery"])
+def test_a_table_with_no_qualifying_state_fails(cells, monkeypatch, left_out, table):
+    # the walk is left without the states that every such table of the flip-flop starts from
+    flop = cells["sg13g2_dfrbp_1"]
+    found = storage.derive(flop)
+    states = {state: levels for state, levels in storage.reachable(flop).items() if not left_out(state.inputs())}
+    monkeypatch.setattr(storage, "reachable", lambda subckt: states)
+    with pytest.raises(StorageError, match=f"sg13g2_dfrbp_1: no reachable state qualifies for the {table}"):
+        storage.constraint_cases(flop, found)
+
+
+def test_a_pulse_that_leaves_the_output_where_it_was_is_no_table(cells):
+    flop = cells["sg13g2_dfrbp_1"]
+    found = storage.derive(flop)
+    cases = storage.constraint_cases(flop, found)
+    widths = {(case.pin, case.edge) for case in cases if case.timing_type == "min_pulse_width"}
+    assert widths == {("CLK", "fall"), ("CLK", "rise"), ("RESET_B", "fall")}
+    # with no state at all, a pulse width is dropped where a setup fails
+    pulse = (("CLK", 1), ("CLK", 0))
+    assert storage._case(flop, found, {}, "CLK", "CLK", "min_pulse_width", "rise", pulse, {"CLK": 0}, ()) is None
+
+
 def test_a_cell_with_no_loop_stores_nothing(cells):
     with pytest.raises(StorageError, match="sg13g2_inv_1 has no loop"):
         storage.derive(cells["sg13g2_inv_1"])

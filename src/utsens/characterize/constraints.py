@@ -239,7 +239,8 @@ class Step:
 
 def judge(measurer, case, outcome, reference=None):
     """Whether the cell did what the case asks. An output that never crossed is a step that did
-    not store; a run without the output's level at the window's end failed."""
+    not store; a run without the output's level at the window's end, or a timed input other
+    than a pulse that never crossed its threshold, failed."""
     found = outcome.values if outcome.values is not None else (outcome.found or {})
     if "final" not in found:
         raise RunError(f"{measurer.cell} {case.timing_type} of {case.pin}: no output level at the window's end: "
@@ -257,7 +258,10 @@ def judge(measurer, case, outcome, reference=None):
         return Step(False, None, final)
     if "edge" not in found:
         # A pulse too short to reach the threshold is no pulse by Liberty's measure, whatever it did
-        return Step(False, None, final)
+        if case.timing_type == "min_pulse_width":
+            return Step(False, None, final)
+        raise RunError(f"{measurer.cell} {case.timing_type} of {case.pin}: the output ends at {final:.3g} V "
+                       f"but the timed input never crossed its threshold: {outcome.error}", outcome.key)
     if outcome.values is None:
         raise RunError(f"{measurer.cell} {case.timing_type} of {case.pin}: the output ends at {final:.3g} V "
                        f"but its edge was not timed: {outcome.error}", outcome.key)

@@ -400,7 +400,8 @@ def _outputs_after(subckt, levels, vector, events, output):
 def _case(subckt, storage, states, pin, related, timing_type, edge, events, start, swapped):
     """The first state, in the order reached, from which the events give the output a known
     end that the constraint protects: swapping the two events (or leaving out a pulse) ends
-    elsewhere. A state whose loop nodes are all known and that gives an edge comes first."""
+    elsewhere. A state whose loop nodes are all known and that gives an edge comes first. With
+    no such state a pulse width is None, and any other table is a StorageError."""
     output = next(name for name, function in storage.functions.items() if function == "IQ")
     best = None
     for state, levels in states.items():
@@ -425,7 +426,12 @@ def _case(subckt, storage, states, pin, related, timing_type, edge, events, star
         if best is None or rank > best[0]:
             best = (rank, ConstraintCase(pin, related, timing_type, edge, state.vector, nodes, tuple(events),
                                          output, path[-1], timed))
-    return None if best is None else best[1]
+    if best is not None:
+        return best[1]
+    if timing_type == "min_pulse_width":
+        return None
+    raise StorageError(f"{subckt.name}: no reachable state qualifies for the {timing_type} {edge}_constraint "
+                       f"of {pin} on {related}")
 
 
 def constraint_cases(subckt, storage):

@@ -243,14 +243,14 @@ Each constraint table is one case that `discover` finds by walking the cell at s
 | `removal_rising` | storing edge, reset released | stays at the reset rail | none |
 | `min_pulse_width` | the pin to a level and back | takes the value the pulse stores or forces | the edge that changes the output |
 
-A state qualifies when the two events in the stated order end on a known output and in the other order (or without the pulse) end elsewhere, so the case protects something. A state with every loop node known, and with an output edge, is preferred. The walk gives exactly the kit's tables: both edges of `D` for setup and hold, the release edge of `RESET_B` for recovery and removal, both pulse levels of the flip-flop's `CLK`, the low pulse of `RESET_B`, and the high pulse of the latch's `GATE`. `discover` compares the edges with the kit's `rise_constraint` and `fall_constraint` tables.
+A state qualifies when the two events in the stated order end on a known output and in the other order (or without the pulse) end elsewhere, so the case protects something. A state with every loop node known, and with an output edge, is preferred. A setup, hold, recovery or removal table for which no state qualifies stops `discover` with the table named, while a pulse that leaves the output where it was is no constraint and is left out. The walk gives exactly the kit's tables: both edges of `D` for setup and hold, the release edge of `RESET_B` for recovery and removal, both pulse levels of the flip-flop's `CLK`, the low pulse of `RESET_B`, and the high pulse of the latch's `GATE`. `discover` compares the edges with the kit's `rise_constraint` and `fall_constraint` tables.
 
 A step runs the case at one offset. The deck sets the state with `.ic` on the loop nodes, as the delay decks do, ramps each event at its slew (a pulse's two ramps are added, so a pulse shorter than its ramps never reaches the other rail), and reads the output with `find v(Q) at=` the end of a fixed window: the related edge's crossing, its ramp and 1 ns. The maximum step is a three-hundredth of the run. The cell works at the step when
 
 - the output is within 10% of the supply from the rail it must end at, and, where the output has an edge, the edge's delay from the timed input's threshold to the output's is at most 10% over its delay at a long offset (the two events a ramp and the window apart);
 - or, where the output has no edge, it stays within 10% of its rail from the start to the end of the window.
 
-A step that did not store is an answer, not a failure: its delay measure never crosses, ngspice reports that, the pool caches the outcome like any other, and the search reads the stored level from the measures that did cross. A run without the output's level at the window's end, or one that stored the value without a timed edge, fails the command. A pulse too short to cross the pin's threshold is no pulse by Liberty's measure, so it does not work, whatever the output did (at 2.5 ns slews the flip-flop stores on a `CLK` dip that barely reaches half the supply).
+A step that did not store is an answer, not a failure: its delay measure never crosses, ngspice reports that, the pool caches the outcome like any other, and the search reads the stored level from the measures that did cross. A run without the output's level at the window's end, or one that stored the value without a timed edge, fails the command. In a setup, hold, recovery or removal run the timed input swings from rail to rail inside the window, so a run in which it never crosses its threshold fails the build too. Only a pulse may be too short to cross the pin's threshold, and such a pulse is no pulse by Liberty's measure, so it does not work, whatever the output did (at 2.5 ns slews the flip-flop stores on a `CLK` dip that barely reaches half the supply).
 
 Each point is a bisection on the offset (`constraints.bisect`). Both ends of the bracket run first. While they give the same answer, the bracket doubles away from the end that works, or towards later offsets from the end that fails, and a point that is not bracketed within 16 runs fails. The working end is then halved towards the failing one until the bracket is within 1% of the working end's magnitude, and no less than 0.1 ps, and the working end is written. A point takes at most 16 runs in all, and a cell that works at the earlier end and fails at the later one fails the point. The bracket is centred on the neighbouring points: along each index one step on from the two points before it, and inside the grid on the plane through the three neighbours before it, with a half width of 5 ps, and round a single neighbour or, at the first point, round zero with 30 ps. Neighbouring kit values differ by 120 to 160 ps along the constrained slew, which no fixed narrow bracket covers (design review row N3), while the extrapolated centre mostly lands within a few picoseconds. The half widths were chosen by replaying the bisection on the values of a first run (`sg13g2_dfrbp_1` and `sg13g2_dlhq_1` at tt, and `sg13g2_dlhq_1` at ff and ss, with 20 and 60 ps): the replay needs 824 search runs for the flip-flop with 5 and 30 ps against 902 with 20 and 60 ps, and the latch about 8% fewer at each corner.
 
