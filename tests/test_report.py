@@ -1,3 +1,4 @@
+import json
 import shutil
 from pathlib import Path
 
@@ -426,3 +427,28 @@ def test_the_constraint_table_gives_the_median_and_the_largest_difference_in_eit
     (line,) = constraint_table(read_constraint_reference(path), items)[2:]
     assert line == ("| sg13g2_dlhq_1 GATE-D setup_falling | rise_constraint | 1 of 1 | 3 | +1.0 ps | "
                     "-15.0 ps (80.0 against 95.0 at [0 1]) |")
+
+
+def test_the_report_of_one_corner_leaves_out_the_items_of_another(tmp_path, capsys):
+    # signoff/utsens_corners.toml judges ff and ss in one report.json; an ss item 4 times the bound
+    # must not reach the ff report, nor an ss constraint item its count
+    folder = signoff_folder(tmp_path)
+    report = json.loads((folder / "report.json").read_text())
+    items = report["checks"]["arcs"]["items"]
+    items.append({"name": "sg13g2_inv_1/ss/delay/A-Y/fall/between", "status": "fail", "text": "between points",
+                  "table_ps": 120.0, "ngspice_ps": [100.0, 100.0]})
+    items.append({"name": "sg13g2_dlhq_1/ss/setup/GATE-D/rise", "status": "pass", "text": "works"})
+    (folder / "report.json").write_text(json.dumps(report))
+    output = tmp_path / "report"
+    status = cli.main(["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
+                       "-o", str(output)])
+    assert status == 0, capsys.readouterr().err
+    text = (output / "errors_tt.md").read_text()
+    assert "(2 items, on the grid and between points)" in text
+    assert "4.00 of the bound" not in text
+
+    shutil.copy(CASES / "reference_two_classes.csv", folder / "models" / "reference.ff.csv")
+    status = cli.main(["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
+                       "--corner", "ff", "-o", str(output)])
+    assert status == 2
+    assert "no delay or slew item at ff" in capsys.readouterr().err

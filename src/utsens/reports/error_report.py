@@ -23,13 +23,17 @@ def write_error_report(signoff, probes, corner_name, output, command):
     corner = kit.CORNERS[corner_name]
     bound = ARC_BOUND
     signoff = Path(signoff)
+    # One configuration may judge several corners, and each report takes its own
     verdict, figures, version, simulated = read_signoff(signoff / "report.json")
+    simulated = [point for point in simulated if point.corner == corner_name]
+    if not simulated:
+        raise ReportError(f"{signoff / 'report.json'}: the arcs check holds no delay or slew item at {corner_name}")
     median = figures.get(f"kit_median_error_{corner_name}_plain_pct")
     if not isinstance(median, (int, float)):
         raise ReportError(f"{signoff / 'report.json'}: no figure kit_median_error_{corner_name}_plain_pct")
     kit_points = read_reference(signoff / "models" / f"reference.{corner_name}.csv")
     constraint_points = read_constraint_reference(signoff / "models" / f"reference.{corner_name}.csv")
-    constraint_items = read_signoff_constraints(signoff / "report.json")
+    constraint_items = [item for item in read_signoff_constraints(signoff / "report.json") if item.corner == corner_name]
     probe_points = read_probes(probes)
     classify = Classifier(netlist.parse(kit.spice_netlist()))
     revision = commit()

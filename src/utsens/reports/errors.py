@@ -76,6 +76,7 @@ class ConstraintItem:
     edge: str
     status: str
     text: str
+    corner: str = ""
 
 
 @dataclass(frozen=True)
@@ -88,6 +89,12 @@ class SimPoint:
     table: float        # ps
     low: float          # ngspice ps, slowest and fastest side state allowed
     high: float
+    corner: str = ""
+
+    @property
+    def name(self):
+        """signoff's name of the item."""
+        return "/".join([self.cell, self.corner, self.quantity, self.arc, self.edge] + ["between"] * self.between)
 
     @property
     def error(self):
@@ -218,7 +225,7 @@ def _constraint_item(path, name, item):
     if len(parts) != 5 or parts[4] not in ("rise", "fall") or not isinstance(item.get("status"), str):
         raise ReportError(f"{path}: arcs item {name!r} is not CELL/CORNER/{'|'.join(CONSTRAINT_ITEMS)}/ARC/EDGE "
                           "with a status")
-    return ConstraintItem(parts[0], parts[2], parts[3], parts[4], item["status"], str(item.get("text", "")))
+    return ConstraintItem(parts[0], parts[2], parts[3], parts[4], item["status"], str(item.get("text", "")), parts[1])
 
 
 def read_signoff_constraints(path):
@@ -260,7 +267,7 @@ def read_signoff(path):
             raise ReportError(f"{path}: arcs item {name!r} has figures {item['table_ps']!r}, "
                               f"{item['ngspice_ps']!r}")
         points.append(SimPoint(parts[0], parts[3], parts[4], parts[2], between, table,
-                               min(simulated), max(simulated)))
+                               min(simulated), max(simulated), parts[1]))
     if not points:
         raise ReportError(f"{path}: the arcs check holds no delay or slew item")
     return verdict, figures, report.get("version"), points
