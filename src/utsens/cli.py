@@ -23,6 +23,10 @@ def input_files(args):
         return [(signoff / "report.json", "signoff report"),
                 (signoff / "models" / f"reference.{args.corner}.csv", "signoff reference table"),
                 (args.probes, "probes file")]
+    if args.command == "release-report":
+        return [(Path(args.signoff) / "report.json", "signoff report"),
+                *[(Path(args.reports) / f"liberty_{corner}.txt", "liberty report") for corner in args.corners],
+                (args.pending, "pending list")]
     if args.command == "replay":
         return [(Path(args.cache) / f"{args.key}.sp", "cached deck")]
     if args.command == "check-default":
@@ -165,6 +169,15 @@ def report(args):
     return 0
 
 
+def release_report(args):
+    from .reports.release import write_release_report
+
+    written = write_release_report(args.signoff, args.reports, args.corners, args.pending, args.output,
+                                   command_line(args))
+    print(f"written: {written}")
+    return 0
+
+
 def replay(args):
     from .characterize.runs import replay_cached
 
@@ -241,6 +254,20 @@ def _effort_options(command):
                               f"(default: {','.join(map(str, HELD_OUT))})")
 
 
+def _corner_list(text):
+    from .kit import CORNERS
+
+    names = [name.strip() for name in text.split(",")]
+    unknown = [name for name in names if name not in CORNERS]
+    if unknown:
+        raise argparse.ArgumentTypeError(f"{', '.join(map(repr, unknown))} not in the corner table "
+                                         f"(choose from {', '.join(sorted(CORNERS))})")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise argparse.ArgumentTypeError(f"{', '.join(repeated)} named more than once")
+    return names
+
+
 def _corner(command):
     from .kit import CORNERS
 
@@ -262,6 +289,7 @@ def _run_options(command, corner=None):
 
 def build_parser():
     from .characterize.effort import HELD_OUT
+    from .kit import CORNERS
     from .paths.annotation import SAMPLE, SEED
     from .rank.elmore import MODES
 
@@ -353,6 +381,22 @@ def build_parser():
     command.add_argument("-o", "--output", default="build/report", metavar="DIR",
                          help="folder for the Markdown report and its histograms (default: build/report)")
     command.set_defaults(handler=report)
+
+    command = commands.add_parser("release-report", help="doc/release.md from the release libraries' run "
+                                                         "reports and signoff's release run")
+    command.add_argument("--signoff", default="build/signoff/utsens_release", metavar="DIR",
+                         help="signoff's output folder with report.json (default: build/signoff/utsens_release)")
+    command.add_argument("--reports", default="build/release/report", metavar="DIR",
+                         help="folder of the run reports liberty_CORNER.txt of utsens liberty "
+                              "(default: build/release/report)")
+    command.add_argument("--corners", type=_corner_list, default="tt,ff,ss", metavar="C,C,...",
+                         help=f"corners of the release, each from the kit's corner table "
+                              f"({', '.join(sorted(CORNERS))}) (default: tt,ff,ss)")
+    command.add_argument("--pending", default="signoff/pending", metavar="FILE",
+                         help="pending list whose rows let an open item stand (default: signoff/pending)")
+    command.add_argument("-o", "--output", default="doc/release.md", metavar="FILE",
+                         help="Markdown report to write (default: doc/release.md)")
+    command.set_defaults(handler=release_report)
 
     command = commands.add_parser("replay", help="rerun a cached deck in batch ngspice")
     command.add_argument("key", help="deck hash, the cached deck's file name without .sp")

@@ -1,0 +1,170 @@
+import json
+import re
+from pathlib import Path
+
+from ..characterize.refinement import ARC_BOUND
+from ..errors import UsageError
+from ..files import unwritable
+from .errors import ReportError, read_signoff, worst
+from .pending import read_rows
+from .provenance import commit
+
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
+WRITTEN = re.compile(r"^written: (?P<library>.+) \((?P<models>\d+) of (?P<cells>\d+) cells\)$")
+POINTS = re.compile(r"^points: (?P<points>\d+), of which (?P<simulated>\d+) simulated in ngspice "
+                    r"and (?P<cached>\d+) taken from the cache$")
+WALL = re.compile(r"^wall (?P<wall>\d+) s, CPU (?P<cpu>\d+) s, (?P<workers>\d+) workers$")
+
+
+# READERS
+
+def _liberty_run(path):
+    """The written, points and wall lines of a run summary of utsens liberty, and its misses."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such liberty report")
+    lines = path.read_text().splitlines()
+    found = {}
+    for what, pattern in (("written", WRITTEN), ("points", POINTS), ("wall", WALL)):
+        matches = [match for line in lines if (match := pattern.match(line))]
+        if len(matches) != 1:
+            raise ReportError(f"{path}: {len(matches)} {what} lines, expected one "
+                              "as utsens liberty writes it")
+        found.update(matches[0].groupdict())
+    found["misses"] = [line.removeprefix("miss: ") for line in lines if line.startswith("miss: ")]
+    return found
+
+
+def _verdict(path, verdict):
+    """signoff's verdict word, from report.json's verdict or from its printed last line."""
+    words = verdict.split() if isinstance(verdict, str) else []
+    if words[:1] == ["SIGNOFF"]:
+        words = words[1:]
+    if not words or words[0] not in VERDICTS:
+        raise ReportError(f"{path}: verdict {verdict!r} is none of signoff's ({', '.join(VERDICTS)})")
+    return words[0]
+
+
+def _failing_items(path):
+    """The report's name and the (check, name, status, text) of each item that did not pass."""
+    report = json.loads(Path(path).read_text())
+    failing = []
+    for check, result in report["checks"].items():
+        items = result.get("items", []) if isinstance(result, dict) else []
+        for item in items:
+            if isinstance(item, dict) and item.get("status") != "pass":
+                failing.append((check, str(item.get("name", "")), str(item.get("status")), str(item.get("text", ""))))
+    return str(report.get("name", "")), failing
+
+
+def _own_rows(rows, report_name):
+    """The pending rows keyed by this configuration's name; signoff alone decides which item each covers."""
+    return [(key, reason) for _, key, reason in rows if key.split(":", 1)[0] == report_name]
+
+
+def _listed(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def _cell(text):
+    return str(text).replace("|", "\\|")
+
+
+# REPORT
+
+def write_release_report(signoff, reports, corners, pending, output, command):
+    """The release notes of the libraries of every corner: the runs of utsens liberty, signoff's
+    verdict and the worst item against ngspice of each corner and each cell. The result is the file written."""
+    output = Path(output)
+    place = unwritable(output)
+    if place:
+        raise UsageError(place)
+    bound = ARC_BOUND
+    signoff = Path(signoff)
+    report = signoff / "report.json"
+    verdict, figures, version, points = read_signoff(report)
+    word = _verdict(report, verdict)
+    runs = {corner: _liberty_run(Path(reports) / f"liberty_{corner}.txt") for corner in corners}
+    medians = {}
+    for corner in corners:
+        median = figures.get(f"kit_median_error_{corner}_plain_pct")
+        if not isinstance(median, (int, float)) or isinstance(median, bool):
+            raise ReportError(f"{report}: no figure kit_median_error_{corner}_plain_pct")
+        medians[corner] = median
+    at_corner = {corner: [point for point in points if point.corner == corner] for corner in corners}
+    for corner, ours in at_corner.items():
+        if not ours:
+            raise ReportError(f"{report}: the arcs check holds no delay or slew item at {corner}")
+    revision = commit()
+
+    # CORNERS
+    lines = [
+        f"Written by `make release` with `{command}`; do not edit it by hand.",
+        "",
+        "# Release",
+        "",
+        "| run | |",
+        "|---|---|",
+        f"| commit | {revision} |",
+        f"| signoff | version {version} |",
+        f"| verdict | `SIGNOFF {word}` |",
+        "",
+        f"We build the library of each corner with `utsens liberty` and judge them together with signoff's "
+        f"release bars. A share of 1.00 is the bound against ngspice, {bound.percent:g}% or "
+        f"{bound.seconds * 1e12:g} ps, whichever is larger. An error is our table less the nearer end of "
+        "ngspice's range of side states, in ps.",
+        "",
+        "## Corners",
+        "",
+        "| corner | cells written | points | simulated | CPU | wall | workers | kit median | "
+        "worst between points | error | item |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        run = runs[corner]
+        far = worst([point for point in at_corner[corner] if point.between], lambda point: point.share(bound))
+        worst_cells = "none | | " if far is None else \
+            f"{far.share(bound):.2f} of the bound | {far.error:+.2f} ps | `{_cell(far.name)}`"
+        lines.append(f"| {corner} | {run['models']} of {run['cells']} | {run['points']} | {run['simulated']} | "
+                     f"{run['cpu']} s | {run['wall']} s | {run['workers']} | {medians[corner]:.2f}% | "
+                     f"{worst_cells} |")
+
+    # CELLS
+    lines += ["", "## Worst item of each cell", "",
+              f"Each cell's worst item is taken over the grid points and the points between them at "
+              f"{_listed(corners)}.", "",
+              "| cell | share of the bound | error | corner | item |", "|---|---|---|---|---|"]
+    cells = {}
+    for corner in corners:
+        for point in at_corner[corner]:
+            cells.setdefault(point.cell, []).append(point)
+    for cell, ours in cells.items():
+        far = worst(ours, lambda point: point.share(bound))
+        lines.append(f"| {cell} | {far.share(bound):.2f} | {far.error:+.2f} ps | {far.corner} | `{_cell(far.name)}` |")
+
+    # MISSES
+    lines += ["", "## Misses", "",
+              "These are the arcs, pins and constraint groups that `utsens liberty` left out of a library, "
+              "each with its measured error or case.", ""]
+    misses = [f"- {corner}: {miss}" for corner in corners for miss in runs[corner]["misses"]]
+    lines += misses or ["none"]
+
+    # OPEN ITEMS
+    lines += ["", "## Open items", ""]
+    if word == "OPEN":
+        name, failing = _failing_items(report)
+        own = _own_rows(read_rows(pending), name)
+        lines += [f"signoff allowed each item below to stand open under a row of `{pending}`.", ""]
+        if failing:
+            lines += ["| check | item | status | text |", "|---|---|---|---|"]
+            lines += [f"| {check} | `{_cell(item)}` | {status} | {_cell(text)} |" for check, item, status, text in failing]
+        else:
+            lines.append("none")
+        lines += ["", f"The rows of `{pending}` keyed by {name}:", ""]
+        lines += [f"- `{key}` {_cell(reason)}" for key, reason in own] or ["none"]
+    else:
+        lines.append(f"none, because the verdict is `SIGNOFF {word}`; {report} lists every item.")
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("\n".join(lines) + "\n")
+    return output
