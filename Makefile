@@ -9,11 +9,16 @@ CORNER := tt
 LIB := build/lib/utsens_$(CORNER).lib
 SAMPLE := build/lib/utsens_sample_$(CORNER).lib
 THREE_STATE_SAMPLE := build/lib/utsens_three_state_$(CORNER).lib
-SEQUENTIAL_SAMPLE := build/lib/utsens_sequential_$(CORNER).lib
+LATCH_SAMPLE := build/lib/utsens_latch_$(CORNER).lib
 PROBES := build/report/probes_$(CORNER).csv
 CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
-# the cells that signoff judges, from the locked limits, less those that signoff/pending lists as absent
-SIGNOFF_CELLS := $(shell $(PYTHON) -c "import re, tomllib; \
+# Cells of a library build and of the steps that read one; make check passes the typical sample
+CELLS ?= cells.txt
+LIB_DIR ?= build/lib
+REPORT_DIR ?= build/report
+# the typical sample that CI builds and signoff judges, from the locked limits, less the present rows of signoff/pending
+TYPICAL := build/typical_cells.txt
+TYPICAL_CELLS := $(shell $(PYTHON) -c "import re, tomllib; \
     absent = re.findall(r'^utsens:liberty:(\S+)/tt/present\s', open('signoff/pending').read(), re.M); \
     print(*[cell for cell in tomllib.load(open('signoff/utsens.limits.toml', 'rb'))['library']['cells'] \
             if cell not in absent])")
@@ -24,6 +29,7 @@ CORNER_CELLS := $(shell $(PYTHON) -c "import re, tomllib; \
     absent = re.findall(r'^utsens_corners:liberty:(\S+)/\w+/present\s', open('signoff/pending').read(), re.M); \
     print(*[cell for cell in tomllib.load(open('signoff/utsens_corners.limits.toml', 'rb'))['library']['cells'] \
             if cell not in absent])")
+RELEASE := build/release
 
 empty :=
 space := $(empty) $(empty)
@@ -34,7 +40,7 @@ SHELL := /bin/bash
 
 .PHONY: install lib corner-sample sample update-sample test discover effort check-default rank rank-corners map sdf \
     signoff report pending check bench clean \
-    fault-lib fault-default fault-rank
+    fault-lib fault-default fault-rank typical-cells release
 
 install: $(UTSENS)
 
@@ -47,8 +53,14 @@ $(UTSENS): pyproject.toml
 # One library a corner; each run prints its points, CPU and wall time
 lib: $(UTSENS)
 	for corner in $(CORNERS); do \
-	    $(UTSENS) liberty --cells cells.txt -o build/lib/utsens_$$corner.lib --corner $$corner -j $(JOBS) \
-	        --report build/report/liberty_$$corner.txt --probes build/report/probes_$$corner.csv || exit 1; done
+	    $(UTSENS) liberty --cells $(CELLS) -o $(LIB_DIR)/utsens_$$corner.lib --corner $$corner -j $(JOBS) \
+	        --report $(REPORT_DIR)/liberty_$$corner.txt --probes $(REPORT_DIR)/probes_$$corner.csv || exit 1; done
+
+# The cells file of the typical sample, written on every call so that it follows the lock and signoff/pending
+typical-cells:
+	test -n "$(TYPICAL_CELLS)" || { echo "no cells from signoff/utsens.limits.toml less the present rows of signoff/pending" >&2; exit 1; }
+	mkdir -p build
+	printf '%s\n' $(TYPICAL_CELLS) > $(TYPICAL)
 
 # The locked sample of cells at the fast and slow corners, which CI builds in place of their whole libraries
 corner-sample: $(UTSENS)
@@ -62,18 +74,18 @@ corner-sample: $(UTSENS)
 	        | tee build/report/effort_$$corner.txt; done
 
 # The committed samples liberty/utsens_sample_tt.lib, liberty/utsens_three_state_tt.lib and
-# liberty/utsens_sequential_tt.lib are copies of these files (make update-sample). After make lib every
-# point comes from the cache.
+# liberty/utsens_latch_tt.lib are copies of these files (make update-sample). After the typical library
+# every point comes from the cache. Each holds cells of the typical sample only, so that CI builds no other.
 sample: $(UTSENS)
 	$(UTSENS) liberty --cells liberty/sample_cells.txt -o $(SAMPLE) --corner $(CORNER) -j $(JOBS) \
 	    --report build/report/sample_$(CORNER).txt --probes build/report/sample_probes_$(CORNER).csv
 	$(UTSENS) liberty --cells liberty/three_state_cells.txt -o $(THREE_STATE_SAMPLE) --corner $(CORNER) -j $(JOBS) \
 	    --report build/report/three_state_$(CORNER).txt --probes build/report/three_state_probes_$(CORNER).csv
-	$(UTSENS) liberty --cells liberty/sequential_cells.txt -o $(SEQUENTIAL_SAMPLE) --corner $(CORNER) -j $(JOBS) \
-	    --report build/report/sequential_$(CORNER).txt --probes build/report/sequential_probes_$(CORNER).csv
+	$(UTSENS) liberty --cells liberty/latch_cells.txt -o $(LATCH_SAMPLE) --corner $(CORNER) -j $(JOBS) \
+	    --report build/report/latch_$(CORNER).txt --probes build/report/latch_probes_$(CORNER).csv
 
 update-sample: sample
-	cp $(SAMPLE) $(THREE_STATE_SAMPLE) $(SEQUENTIAL_SAMPLE) liberty/
+	cp $(SAMPLE) $(THREE_STATE_SAMPLE) $(LATCH_SAMPLE) liberty/
 
 # CHECKS
 # One pytest worker a core, a whole file to a worker; tests/conftest.py adds the pairs of files
@@ -81,32 +93,31 @@ update-sample: sample
 test: $(UTSENS)
 	$(VENV)/bin/pytest -q -n $(JOBS) --dist loadfile
 
-discover: $(UTSENS)
-	test -n "$(SIGNOFF_CELLS)" || { echo "no cells from signoff/utsens.limits.toml less the present rows of signoff/pending" >&2; exit 1; }
+discover: $(UTSENS) typical-cells
 	mkdir -p build
-	for cell in $(SIGNOFF_CELLS); do $(UTSENS) discover $$cell --netlist $(CDL) > build/discover_$$cell.txt \
+	for cell in $(TYPICAL_CELLS); do $(UTSENS) discover $$cell --netlist $(CDL) > build/discover_$$cell.txt \
 	    || { cat build/discover_$$cell.txt; exit 1; }; tail -n 1 build/discover_$$cell.txt; done
 
 # The held-out fanouts of every written pin, then each cell's fit beside the lecture's figures;
-# after make lib every chain comes from the cache
+# after the library every chain comes from the cache
 effort: $(UTSENS)
 	mkdir -p build/report
 	$(UTSENS) check-effort $(LIB) --corner $(CORNER) -j $(JOBS) | tee build/report/effort_$(CORNER).txt
-	grep -v '^\s*\(#\|$$\)' cells.txt | while read -r cell; do \
+	grep -v '^\s*\(#\|$$\)' $(CELLS) | while read -r cell; do \
 	    $(UTSENS) effort $$cell --corner $(CORNER) -j $(JOBS) || exit 1; done | tee build/report/effort_cells_$(CORNER).txt
 
 check-default: $(UTSENS)
 	for corner in $(CORNER) $(SAMPLE_CORNERS); do $(UTSENS) check-default build/lib/utsens_$$corner.lib || exit 1; done
 
-# The sweep's points are the reference points of make lib, so after it they come from the cache.
+# The sweep's points are the reference points of the library, so after it they come from the cache.
 rank: $(UTSENS)
-	$(UTSENS) rank --cells cells.txt --exhaustive --corner $(CORNER) -j $(JOBS) \
+	$(UTSENS) rank --cells $(CELLS) --exhaustive --corner $(CORNER) -j $(JOBS) \
 	    --report build/report/rank_$(CORNER).md | tee build/report/rank_$(CORNER).txt
 
 # The slowest and fastest vector of every arc at each corner's reference point, held to the sweep
 rank-corners: $(UTSENS)
-	$(UTSENS) rank --cells cells.txt --exhaustive --corners $(subst $(space),$(comma),$(strip $(CORNERS))) -j $(JOBS) \
-	    --report build/report/rank_corners.md | tee build/report/rank_corners.txt
+	$(UTSENS) rank --cells $(CELLS) --exhaustive --corners $(subst $(space),$(comma),$(strip $(CORNERS))) -j $(JOBS) \
+	    --report $(REPORT_DIR)/rank_corners.md | tee $(REPORT_DIR)/rank_corners.txt
 
 # synth/map.ys reads build/lib/utsens_tt.lib, the typical corner
 map:
@@ -132,27 +143,53 @@ report: $(UTSENS)
 pending: $(UTSENS)
 	$(UTSENS) pending signoff/pending
 
-check: test
+# Each step prints its wall time, so a CI log gives the run budget of doc/method.md
+STEP = @start=$$(date +%s); $(MAKE) --no-print-directory $(2); echo "step $(1): $$(( $$(date +%s) - start )) s"
+
+check: $(UTSENS)
 	mkdir -p build
-	$(MAKE) discover
-	$(MAKE) lib CORNERS=$(CORNER)
-	$(MAKE) corner-sample
-	$(MAKE) effort
-	$(MAKE) sample
-	$(MAKE) check-default
-	$(MAKE) fault-lib
-	$(MAKE) rank
-	$(MAKE) rank-corners
-	$(MAKE) map
-	$(MAKE) sdf
-	$(MAKE) signoff
-	$(MAKE) report
-	$(MAKE) pending
+	$(call STEP,test,test)
+	$(call STEP,discover,discover)
+	$(call STEP,lib,typical-cells lib CORNERS=$(CORNER) CELLS=$(TYPICAL))
+	$(call STEP,corner-sample,corner-sample)
+	$(call STEP,effort,effort CELLS=$(TYPICAL))
+	$(call STEP,sample,sample)
+	$(call STEP,check-default,check-default)
+	$(call STEP,fault-lib,fault-lib)
+	$(call STEP,rank,rank CELLS=$(TYPICAL))
+	$(call STEP,rank-corners,rank-corners CELLS=$(TYPICAL))
+	$(call STEP,map,map)
+	$(call STEP,sdf,sdf)
+	$(call STEP,signoff,signoff)
+	$(call STEP,report,report)
+	$(call STEP,pending,pending)
+
+# RELEASE
+# Every cell of cells.txt at every corner on every core, each library's own checks, the picks at every
+# corner, and signoff's release bars on the three libraries; doc/release.md is written whatever the verdict,
+# and the job fails unless signoff passes. Not in CI.
+release: $(UTSENS)
+	mkdir -p $(RELEASE)/report
+	$(MAKE) --no-print-directory lib CELLS=cells.txt LIB_DIR=$(RELEASE)/lib REPORT_DIR=$(RELEASE)/report
+	for corner in $(CORNERS); do \
+	    $(UTSENS) check-effort $(RELEASE)/lib/utsens_$$corner.lib --corner $$corner -j $(JOBS) \
+	        | tee $(RELEASE)/report/effort_$$corner.txt; \
+	    $(UTSENS) check-default $(RELEASE)/lib/utsens_$$corner.lib || exit 1; done
+	$(MAKE) --no-print-directory rank-corners CELLS=cells.txt REPORT_DIR=$(RELEASE)/report
+	$(UTSENS) liberty --cells liberty/flipflop_cells.txt -o $(RELEASE)/lib/utsens_flipflop_tt.lib --corner tt \
+	    -j $(JOBS) --report $(RELEASE)/report/flipflop_tt.txt --probes $(RELEASE)/report/flipflop_probes_tt.csv
+	status=0; signoff run signoff/utsens_release.toml --release | tee $(RELEASE)/signoff.txt || status=$$?; \
+	    $(UTSENS) release-report --signoff build/signoff/utsens_release --reports $(RELEASE)/report \
+	        --corners $(subst $(space),$(comma),$(strip $(CORNERS))) -o doc/release.md; \
+	    exit $$status
 
 # FAULTS
 # The [[fault]] entries of signoff/utsens.toml run these in signoff's copies of the project. The clean
 # copy runs only the command, so make check writes the unpatched library first, from the cache. The
 # copy's own sources go first on the path, because the venv's editable install names the original folder.
+# The patched build reads the copy's build/cache on purpose: a result is keyed by its deck's content, and
+# the patch changes a pick, not a deck, so only the points that the patched picks move to are simulated.
+# Any change to a deck or its models changes the key, so the cache can never give a patched flow a stale run.
 FAULT_UTSENS := PYTHONPATH=src $(VENV)/bin/python -m utsens.cli
 FAULT_LIB := build/fault/utsens_first_vector_$(CORNER).lib
 

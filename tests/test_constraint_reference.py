@@ -6,7 +6,7 @@ import pytest
 from constraint_reference import SimulationError, long_offset, setup_deck, setup_trials, trial_of
 from utsens.liberty import reader
 
-LIBRARY = Path(__file__).parents[1] / "liberty" / "utsens_sequential_tt.lib"
+LIBRARY = Path(__file__).parents[1] / "liberty" / "utsens_flipflop_tt.lib"
 CELL = "sg13g2_dfrbp_1"
 EDGES = ("rise", "fall")
 OTHER = {"rise": "fall", "fall": "rise"}

@@ -1,5 +1,5 @@
-/* Do not edit, rerun the command that wrote this file: utsens liberty --cells liberty/sequential_cells.txt -o build/lib/utsens_sequential_tt.lib --corner tt */
-library (utsens_sequential_tt) {
+/* Do not edit, rerun the command that wrote this file: utsens liberty --cells liberty/flipflop_cells.txt -o build/release/lib/utsens_flipflop_tt.lib --corner tt */
+library (utsens_flipflop_tt) {
   define (utsens_logical_effort, pin, float);
   define (utsens_parasitic_delay, pin, float);
   define (utsens_tau_ps, library, float);
@@ -751,328 +751,6 @@ library (utsens_sequential_tt) {
             "0.0255896, 0.0308706, 0.0414642, 0.0627206, 0.109041, 0.168363, 0.26937, 0.441297, 0.728911, 1.20846", \
             "0.0270075, 0.0321498, 0.0425537, 0.0634843, 0.109431, 0.168522, 0.269375, 0.441222, 0.728839, 1.20841", \
             "0.0294011, 0.0345413, 0.0445012, 0.0647834, 0.11009, 0.168824, 0.269517, 0.441266, 0.728784, 1.20831" \
-          );
-        }
-      }
-    }
-  }
-  cell (sg13g2_dlhq_1) {
-    area : 30.8448;
-    pin (D) {
-      direction : input;
-      capacitance : 0.00279858;
-      rise_capacitance : 0.00279855;
-      fall_capacitance : 0.00279862;
-      timing () {
-        related_pin : "GATE";
-        timing_type : setup_falling;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( \
-            "0.0975, 0.107813, 0.175625, 0.308437", \
-            "0.21375, 0.197813, 0.229375, 0.299688", \
-            "0.295, 0.264063, 0.278125, 0.315938", \
-            "0.38375, 0.342813, 0.344375, 0.367188" \
-          );
-        }
-        fall_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( \
-            "0.0452344, -0.0691406, -0.136016, -0.199141", \
-            "0.153984, 0.0330469, -0.0388281, -0.111328", \
-            "0.221484, 0.0936719, 0.0175781, -0.0592969", \
-            "0.283984, 0.151172, 0.0707031, -0.0105469" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "GATE";
-        timing_type : hold_falling;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( \
-            "-0.091875, -0.0642188, -0.048125, -0.0284375", \
-            "-0.208125, -0.175469, -0.160625, -0.142188", \
-            "-0.289375, -0.249219, -0.234375, -0.217188", \
-            "-0.378125, -0.330469, -0.313125, -0.295938" \
-          );
-        }
-        fall_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( \
-            "-0.0377344, 0.0761719, 0.147578, 0.221484", \
-            "-0.148359, -0.0285156, 0.0447656, 0.121172", \
-            "-0.215234, -0.0891406, -0.013125, 0.0657812", \
-            "-0.279609, -0.147266, -0.066875, 0.014375" \
-          );
-        }
-      }
-    }
-    pin (GATE) {
-      clock : true;
-      direction : input;
-      capacitance : 0.00322437;
-      rise_capacitance : 0.0032243;
-      fall_capacitance : 0.00322445;
-      timing () {
-        related_pin : "GATE";
-        timing_type : min_pulse_width;
-        rise_constraint (width_template_4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( \
-            "0.0726562, 0.526406, 1.19516, 2.30891" \
-          );
-        }
-      }
-    }
-    latch (IQ, IQN) {
-      enable : "GATE";
-      data_in : "D";
-    }
-    pin (Q) {
-      direction : output;
-      function : "IQ";
-      max_capacitance : 0.3;
-      timing () {
-        related_pin : "D";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.166443, 0.170908, 0.179405, 0.196352, 0.232147, 0.275351, 0.346513, 0.465485, 0.663649, 0.993998", \
-            "0.197815, 0.202276, 0.210778, 0.227709, 0.263526, 0.306737, 0.37792, 0.496943, 0.695237, 1.02577", \
-            "0.220299, 0.224765, 0.233264, 0.250214, 0.286012, 0.329223, 0.400406, 0.519427, 0.717723, 1.04823", \
-            "0.252821, 0.257291, 0.265788, 0.282738, 0.318535, 0.361747, 0.432931, 0.551951, 0.750233, 1.0807", \
-            "0.298627, 0.303102, 0.311602, 0.328547, 0.364337, 0.407553, 0.47874, 0.597758, 0.796046, 1.12651", \
-            "0.362653, 0.367137, 0.375645, 0.392593, 0.428381, 0.471599, 0.542789, 0.661817, 0.860102, 1.19059", \
-            "0.451438, 0.456037, 0.46457, 0.481503, 0.517277, 0.56049, 0.63169, 0.750746, 0.949053, 1.27955" \
-          );
-        }
-        rise_transition (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0163172, 0.0203476, 0.0296991, 0.0517009, 0.102, 0.164137, 0.267135, 0.439709, 0.727426, 1.20698", \
-            "0.0163217, 0.020351, 0.0297009, 0.0517022, 0.102002, 0.164138, 0.267138, 0.439736, 0.727424, 1.20696", \
-            "0.0163293, 0.0203555, 0.0297058, 0.0517031, 0.102003, 0.16414, 0.267137, 0.439736, 0.727451, 1.20701", \
-            "0.016353, 0.020376, 0.0297201, 0.0517095, 0.102007, 0.164143, 0.267136, 0.439736, 0.727454, 1.20699", \
-            "0.0164046, 0.0204231, 0.0297552, 0.0517235, 0.102003, 0.164145, 0.267145, 0.439731, 0.727463, 1.207", \
-            "0.0167583, 0.0206033, 0.0299052, 0.0518063, 0.102042, 0.164151, 0.267158, 0.439731, 0.727415, 1.20701", \
-            "0.0178907, 0.0213717, 0.0304182, 0.0519448, 0.102151, 0.164178, 0.267187, 0.439762, 0.727428, 1.20695" \
-          );
-        }
-        cell_fall (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.145734, 0.149961, 0.157727, 0.172221, 0.201189, 0.235669, 0.292357, 0.387084, 0.544849, 0.807735", \
-            "0.176566, 0.180792, 0.188561, 0.20305, 0.232024, 0.266511, 0.323215, 0.417989, 0.575865, 0.838992", \
-            "0.198466, 0.202694, 0.210462, 0.224947, 0.253922, 0.288409, 0.345114, 0.439884, 0.597747, 0.860821", \
-            "0.228784, 0.233014, 0.240783, 0.255272, 0.284249, 0.318739, 0.375446, 0.470219, 0.628088, 0.891194", \
-            "0.269228, 0.273462, 0.281236, 0.29573, 0.324713, 0.359207, 0.415919, 0.510695, 0.668562, 0.931663", \
-            "0.321132, 0.325379, 0.33317, 0.347684, 0.376683, 0.411182, 0.467904, 0.562683, 0.720558, 0.983652", \
-            "0.384042, 0.388381, 0.396189, 0.410761, 0.439782, 0.474301, 0.531025, 0.625829, 0.783706, 1.04681" \
-          );
-        }
-        fall_transition (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0145179, 0.0178495, 0.0250556, 0.0411465, 0.0778066, 0.123612, 0.199976, 0.328134, 0.541791, 0.897929", \
-            "0.0145236, 0.0178572, 0.0250565, 0.0411487, 0.0778086, 0.123615, 0.199978, 0.328139, 0.541817, 0.897949", \
-            "0.0145357, 0.0178649, 0.02507, 0.0411527, 0.0778117, 0.123617, 0.199976, 0.328141, 0.541817, 0.89798", \
-            "0.0145716, 0.0178936, 0.0250947, 0.0411711, 0.0778188, 0.123618, 0.199977, 0.32814, 0.541828, 0.897978", \
-            "0.0146703, 0.0179798, 0.0251576, 0.0411941, 0.0778317, 0.123631, 0.199989, 0.328146, 0.541825, 0.897984", \
-            "0.0148886, 0.018234, 0.0253618, 0.0412973, 0.0778621, 0.123644, 0.200002, 0.328131, 0.541744, 0.897986", \
-            "0.0158501, 0.0191629, 0.0258929, 0.0417367, 0.0780689, 0.123749, 0.200033, 0.32817, 0.541707, 0.897844" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "D";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        when : "GATE";
-        sdf_cond : "GATE == 1'b1";
-        cell_rise (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.166443, 0.170908, 0.179405, 0.196352, 0.232147, 0.275351, 0.346513, 0.465485, 0.663649, 0.993998", \
-            "0.197815, 0.202276, 0.210778, 0.227709, 0.263526, 0.306737, 0.37792, 0.496943, 0.695237, 1.02577", \
-            "0.220299, 0.224765, 0.233264, 0.250214, 0.286012, 0.329223, 0.400406, 0.519427, 0.717723, 1.04823", \
-            "0.252821, 0.257291, 0.265788, 0.282738, 0.318535, 0.361747, 0.432931, 0.551951, 0.750233, 1.0807", \
-            "0.298627, 0.303102, 0.311602, 0.328547, 0.364337, 0.407553, 0.47874, 0.597758, 0.796046, 1.12651", \
-            "0.362653, 0.367137, 0.375645, 0.392593, 0.428381, 0.471599, 0.542789, 0.661817, 0.860102, 1.19059", \
-            "0.451438, 0.456037, 0.46457, 0.481503, 0.517277, 0.56049, 0.63169, 0.750746, 0.949053, 1.27955" \
-          );
-        }
-        rise_transition (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0163172, 0.0203476, 0.0296991, 0.0517009, 0.102, 0.164137, 0.267135, 0.439709, 0.727426, 1.20698", \
-            "0.0163217, 0.020351, 0.0297009, 0.0517022, 0.102002, 0.164138, 0.267138, 0.439736, 0.727424, 1.20696", \
-            "0.0163293, 0.0203555, 0.0297058, 0.0517031, 0.102003, 0.16414, 0.267137, 0.439736, 0.727451, 1.20701", \
-            "0.016353, 0.020376, 0.0297201, 0.0517095, 0.102007, 0.164143, 0.267136, 0.439736, 0.727454, 1.20699", \
-            "0.0164046, 0.0204231, 0.0297552, 0.0517235, 0.102003, 0.164145, 0.267145, 0.439731, 0.727463, 1.207", \
-            "0.0167583, 0.0206033, 0.0299052, 0.0518063, 0.102042, 0.164151, 0.267158, 0.439731, 0.727415, 1.20701", \
-            "0.0178907, 0.0213717, 0.0304182, 0.0519448, 0.102151, 0.164178, 0.267187, 0.439762, 0.727428, 1.20695" \
-          );
-        }
-        cell_fall (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.145734, 0.149961, 0.157727, 0.172221, 0.201189, 0.235669, 0.292357, 0.387084, 0.544849, 0.807735", \
-            "0.176566, 0.180792, 0.188561, 0.20305, 0.232024, 0.266511, 0.323215, 0.417989, 0.575865, 0.838992", \
-            "0.198466, 0.202694, 0.210462, 0.224947, 0.253922, 0.288409, 0.345114, 0.439884, 0.597747, 0.860821", \
-            "0.228784, 0.233014, 0.240783, 0.255272, 0.284249, 0.318739, 0.375446, 0.470219, 0.628088, 0.891194", \
-            "0.269228, 0.273462, 0.281236, 0.29573, 0.324713, 0.359207, 0.415919, 0.510695, 0.668562, 0.931663", \
-            "0.321132, 0.325379, 0.33317, 0.347684, 0.376683, 0.411182, 0.467904, 0.562683, 0.720558, 0.983652", \
-            "0.384042, 0.388381, 0.396189, 0.410761, 0.439782, 0.474301, 0.531025, 0.625829, 0.783706, 1.04681" \
-          );
-        }
-        fall_transition (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0145179, 0.0178495, 0.0250556, 0.0411465, 0.0778066, 0.123612, 0.199976, 0.328134, 0.541791, 0.897929", \
-            "0.0145236, 0.0178572, 0.0250565, 0.0411487, 0.0778086, 0.123615, 0.199978, 0.328139, 0.541817, 0.897949", \
-            "0.0145357, 0.0178649, 0.02507, 0.0411527, 0.0778117, 0.123617, 0.199976, 0.328141, 0.541817, 0.89798", \
-            "0.0145716, 0.0178936, 0.0250947, 0.0411711, 0.0778188, 0.123618, 0.199977, 0.32814, 0.541828, 0.897978", \
-            "0.0146703, 0.0179798, 0.0251576, 0.0411941, 0.0778317, 0.123631, 0.199989, 0.328146, 0.541825, 0.897984", \
-            "0.0148886, 0.018234, 0.0253618, 0.0412973, 0.0778621, 0.123644, 0.200002, 0.328131, 0.541744, 0.897986", \
-            "0.0158501, 0.0191629, 0.0258929, 0.0417367, 0.0780689, 0.123749, 0.200033, 0.32817, 0.541707, 0.897844" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "GATE";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_rise (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.141216, 0.145805, 0.154438, 0.17144, 0.207243, 0.250443, 0.321598, 0.440552, 0.638696, 0.968875", \
-            "0.172135, 0.176724, 0.185358, 0.202361, 0.238166, 0.281373, 0.352545, 0.471552, 0.669812, 1.00027", \
-            "0.195293, 0.199885, 0.20852, 0.225519, 0.261325, 0.304534, 0.375709, 0.494717, 0.692979, 1.0234", \
-            "0.229429, 0.234024, 0.242661, 0.259658, 0.295457, 0.338669, 0.409849, 0.528862, 0.727135, 1.05758", \
-            "0.277257, 0.281868, 0.290512, 0.307499, 0.343293, 0.386512, 0.457705, 0.576726, 0.775001, 1.10543", \
-            "0.339627, 0.344298, 0.352991, 0.369974, 0.405753, 0.448986, 0.520194, 0.639233, 0.837512, 1.16791", \
-            "0.414153, 0.418954, 0.427855, 0.444871, 0.480623, 0.523833, 0.595067, 0.714122, 0.912398, 1.24278" \
-          );
-        }
-        rise_transition (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0166324, 0.0207143, 0.0300015, 0.0518174, 0.102013, 0.164138, 0.267135, 0.439719, 0.727432, 1.20697", \
-            "0.016641, 0.0207219, 0.0300073, 0.0518212, 0.102015, 0.164139, 0.267137, 0.439736, 0.727419, 1.20696", \
-            "0.0166608, 0.020737, 0.0300205, 0.051825, 0.102014, 0.164138, 0.267139, 0.439735, 0.727452, 1.20696", \
-            "0.0167302, 0.0207856, 0.0300537, 0.0518415, 0.10202, 0.164143, 0.267141, 0.439736, 0.727461, 1.20696", \
-            "0.0169328, 0.0209445, 0.0301596, 0.0518876, 0.102041, 0.164154, 0.267144, 0.439741, 0.727464, 1.20695", \
-            "0.0175522, 0.0215482, 0.0305673, 0.0520735, 0.10209, 0.164172, 0.267165, 0.439755, 0.727474, 1.20696", \
-            "0.019463, 0.0230347, 0.0315206, 0.0526179, 0.102302, 0.164282, 0.267197, 0.439786, 0.727469, 1.20697" \
-          );
-        }
-        cell_fall (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.147659, 0.152089, 0.160022, 0.174584, 0.203569, 0.238048, 0.294736, 0.389468, 0.547239, 0.810167", \
-            "0.179932, 0.184363, 0.192298, 0.20686, 0.235848, 0.270336, 0.327045, 0.42183, 0.579729, 0.842903", \
-            "0.203075, 0.207505, 0.215443, 0.230009, 0.258996, 0.293483, 0.35019, 0.444971, 0.602865, 0.866019", \
-            "0.236026, 0.240456, 0.248391, 0.262953, 0.291942, 0.326427, 0.383132, 0.477908, 0.635794, 0.898947", \
-            "0.27952, 0.283949, 0.291884, 0.306445, 0.335436, 0.369922, 0.426626, 0.521401, 0.679272, 0.942392", \
-            "0.332867, 0.337298, 0.345242, 0.359806, 0.388793, 0.423279, 0.479981, 0.57476, 0.732628, 0.99573", \
-            "0.393757, 0.398137, 0.40614, 0.420684, 0.449653, 0.484141, 0.540855, 0.635636, 0.793505, 1.05661" \
-          );
-        }
-        fall_transition (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0151481, 0.0184906, 0.0255323, 0.0413595, 0.0778636, 0.123629, 0.199977, 0.328125, 0.541789, 0.897935", \
-            "0.0151556, 0.0184999, 0.0255373, 0.0413608, 0.0778645, 0.123627, 0.199977, 0.32814, 0.541811, 0.897923", \
-            "0.0151598, 0.0185033, 0.0255396, 0.0413631, 0.0778661, 0.123631, 0.199978, 0.328139, 0.541823, 0.897947", \
-            "0.0151733, 0.0185099, 0.025544, 0.0413638, 0.0778674, 0.123633, 0.199982, 0.328135, 0.541829, 0.897993", \
-            "0.0152012, 0.0185256, 0.0255521, 0.0413761, 0.0778691, 0.123636, 0.19998, 0.328148, 0.541832, 0.898001", \
-            "0.0153626, 0.0186398, 0.0256465, 0.0414568, 0.0778786, 0.123662, 0.200005, 0.328148, 0.541842, 0.898", \
-            "0.0159786, 0.0189144, 0.0260905, 0.0415232, 0.0779133, 0.123726, 0.200041, 0.32817, 0.541837, 0.897939" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "GATE";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        when : "!D";
-        sdf_cond : "D == 1'b0";
-        cell_fall (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.147659, 0.152089, 0.160022, 0.174584, 0.203569, 0.238048, 0.294736, 0.389468, 0.547239, 0.810167", \
-            "0.179932, 0.184363, 0.192298, 0.20686, 0.235848, 0.270336, 0.327045, 0.42183, 0.579729, 0.842903", \
-            "0.203075, 0.207505, 0.215443, 0.230009, 0.258996, 0.293483, 0.35019, 0.444971, 0.602865, 0.866019", \
-            "0.236026, 0.240456, 0.248391, 0.262953, 0.291942, 0.326427, 0.383132, 0.477908, 0.635794, 0.898947", \
-            "0.27952, 0.283949, 0.291884, 0.306445, 0.335436, 0.369922, 0.426626, 0.521401, 0.679272, 0.942392", \
-            "0.332867, 0.337298, 0.345242, 0.359806, 0.388793, 0.423279, 0.479981, 0.57476, 0.732628, 0.99573", \
-            "0.393757, 0.398137, 0.40614, 0.420684, 0.449653, 0.484141, 0.540855, 0.635636, 0.793505, 1.05661" \
-          );
-        }
-        fall_transition (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0151481, 0.0184906, 0.0255323, 0.0413595, 0.0778636, 0.123629, 0.199977, 0.328125, 0.541789, 0.897935", \
-            "0.0151556, 0.0184999, 0.0255373, 0.0413608, 0.0778645, 0.123627, 0.199977, 0.32814, 0.541811, 0.897923", \
-            "0.0151598, 0.0185033, 0.0255396, 0.0413631, 0.0778661, 0.123631, 0.199978, 0.328139, 0.541823, 0.897947", \
-            "0.0151733, 0.0185099, 0.025544, 0.0413638, 0.0778674, 0.123633, 0.199982, 0.328135, 0.541829, 0.897993", \
-            "0.0152012, 0.0185256, 0.0255521, 0.0413761, 0.0778691, 0.123636, 0.19998, 0.328148, 0.541832, 0.898001", \
-            "0.0153626, 0.0186398, 0.0256465, 0.0414568, 0.0778786, 0.123662, 0.200005, 0.328148, 0.541842, 0.898", \
-            "0.0159786, 0.0189144, 0.0260905, 0.0415232, 0.0779133, 0.123726, 0.200041, 0.32817, 0.541837, 0.897939" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "GATE";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        when : "D";
-        sdf_cond : "D == 1'b1";
-        cell_rise (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.141216, 0.145805, 0.154438, 0.17144, 0.207243, 0.250443, 0.321598, 0.440552, 0.638696, 0.968875", \
-            "0.172135, 0.176724, 0.185358, 0.202361, 0.238166, 0.281373, 0.352545, 0.471552, 0.669812, 1.00027", \
-            "0.195293, 0.199885, 0.20852, 0.225519, 0.261325, 0.304534, 0.375709, 0.494717, 0.692979, 1.0234", \
-            "0.229429, 0.234024, 0.242661, 0.259658, 0.295457, 0.338669, 0.409849, 0.528862, 0.727135, 1.05758", \
-            "0.277257, 0.281868, 0.290512, 0.307499, 0.343293, 0.386512, 0.457705, 0.576726, 0.775001, 1.10543", \
-            "0.339627, 0.344298, 0.352991, 0.369974, 0.405753, 0.448986, 0.520194, 0.639233, 0.837512, 1.16791", \
-            "0.414153, 0.418954, 0.427855, 0.444871, 0.480623, 0.523833, 0.595067, 0.714122, 0.912398, 1.24278" \
-          );
-        }
-        rise_transition (delay_template_7x10) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0021994, 0.00483735, 0.0106393, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( \
-            "0.0166324, 0.0207143, 0.0300015, 0.0518174, 0.102013, 0.164138, 0.267135, 0.439719, 0.727432, 1.20697", \
-            "0.016641, 0.0207219, 0.0300073, 0.0518212, 0.102015, 0.164139, 0.267137, 0.439736, 0.727419, 1.20696", \
-            "0.0166608, 0.020737, 0.0300205, 0.051825, 0.102014, 0.164138, 0.267139, 0.439735, 0.727452, 1.20696", \
-            "0.0167302, 0.0207856, 0.0300537, 0.0518415, 0.10202, 0.164143, 0.267141, 0.439736, 0.727461, 1.20696", \
-            "0.0169328, 0.0209445, 0.0301596, 0.0518876, 0.102041, 0.164154, 0.267144, 0.439741, 0.727464, 1.20695", \
-            "0.0175522, 0.0215482, 0.0305673, 0.0520735, 0.10209, 0.164172, 0.267165, 0.439755, 0.727474, 1.20696", \
-            "0.019463, 0.0230347, 0.0315206, 0.0526179, 0.102302, 0.164282, 0.267197, 0.439786, 0.727469, 1.20697" \
           );
         }
       }

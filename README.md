@@ -9,13 +9,15 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 | command | what it does |
 |---|---|
 | `make lib` | characterises the thirteen cells of `cells.txt` (the nine combinational cells, the three-state `sg13g2_ebufn_2` and `sg13g2_einvn_2`, and the sequential `sg13g2_dfrbp_1` and `sg13g2_dlhq_1`) at every corner of `CORNERS` (default `tt ff ss`) and writes `build/lib/utsens_CORNER.lib`, printing the points, CPU and wall time of each corner |
-| `make check` | the test command: pytest on `JOBS` processes (`make test`), `utsens discover` on the cells of `cells.txt`, `make lib` at the typical corner, the locked sample of cells at the fast and slow corners (`make corner-sample`), the effort check and each cell's fit (`make effort`), the three sample libraries, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep at the typical corner (`make rank`) and at every corner (`make rank-corners`), the Yosys mapping, the SPEF and SDF read back in OpenSTA (`make sdf`), `signoff run` on `signoff/utsens.toml` and `signoff/utsens_corners.toml`, the error reports and the pending list |
+| `make check` | the test command: pytest on `JOBS` processes (`make test`), then, on the typical sample of the locked `signoff/utsens.limits.toml` (eleven cells, all but `sg13g2_mux2_1` and `sg13g2_dfrbp_1`), `utsens discover`, the typical library `build/lib/utsens_tt.lib`, the locked sample of cells at the fast and slow corners (`make corner-sample`), the effort check and each cell's fit (`make effort`), the three committed samples, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep at the typical corner (`make rank`) and at every corner (`make rank-corners`), the Yosys mapping, the SPEF and SDF read back in OpenSTA (`make sdf`), `signoff run` on `signoff/utsens.toml` and `signoff/utsens_corners.toml`, the error reports and the pending list, with each step's wall time |
+
+`make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It runs `make lib` on every cell of `cells.txt` at every corner of `CORNERS` into `build/release/lib/`, `utsens check-effort` and `utsens check-default` on each library, `utsens rank --corners` on every cell and the committed flip-flop sample, then `signoff run signoff/utsens_release.toml --release`. It writes `doc/release.md` whatever the verdict, and fails unless signoff passes.
 
 `JOBS=N` sets the number of ngspice workers and of pytest processes (default: every core). `.ci/run` installs what it uses and runs `make check` with an empty HOME.
 
 `make test` runs `.venv/bin/pytest -q -n $JOBS --dist loadfile`. pytest-xdist sends each test file whole to one process, so a module's fixtures run once, and `tests/conftest.py` keeps `tests/test_sequential_reference.py` with `tests/test_sequential.py` and `tests/test_three_state_reference.py` with `tests/test_three_state.py`, because each pair asks for the same second simulations and keeps them for the session. No test writes into the work tree, and each works in temporary folders of its own. A plain `.venv/bin/pytest` runs the same tests in one process.
 
-`liberty/utsens_sample_tt.lib` is a committed sample of three cells (`sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1`), `liberty/utsens_three_state_tt.lib` one of the two three-state cells, whose written disable tables `tests/test_three_state.py` reads, and `liberty/utsens_sequential_tt.lib` one of the two sequential cells, whose written setup tables `tests/test_constraint_reference.py` reads. Each is written by `utsens liberty`, as its first line says. `make sample` writes all three again into `build/lib/` from the cache of `make lib`, signoff's `rebuilt` items compare them, and `make update-sample` copies new ones in.
+`liberty/utsens_sample_tt.lib` is a committed sample of three cells (`sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1`), `liberty/utsens_three_state_tt.lib` one of the two three-state cells, whose written disable tables `tests/test_three_state.py` reads, `liberty/utsens_latch_tt.lib` one of `sg13g2_dlhq_1`, and `liberty/utsens_flipflop_tt.lib` one of `sg13g2_dfrbp_1`, whose written setup tables `tests/test_constraint_reference.py` reads. Each is written by `utsens liberty`, as its first line says. `make sample` writes the first three again into `build/lib/` from the cache of the typical library and signoff's `rebuilt` items of `signoff/utsens.toml` compare them in CI. The flip-flop is outside CI's sample, so `make release` writes its sample into `build/release/lib/` and the `rebuilt` item of `signoff/utsens_release.toml` compares it. `make update-sample` copies the first three in.
 
 `make bench` runs the flow of commit a502f42 and the current flow side by side on the first three cells, each from an empty cache, and writes `build/bench/budget.md` with the runs, CPU time and ratios per cell, every point whose delay or slew moved by more than 0.2 ps, and the cost of 40 decks in the worker pool against batch ngspice. `make bench JOBS=8` at 756110d took 8 minutes on this 8-core machine. The bench is not part of CI.
 
@@ -47,6 +49,7 @@ utsens replay HASH              # a cached deck rerun in batch ngspice
 utsens check-default build/lib/utsens_tt.lib
 utsens check-sdf build/lib/utsens_tt.lib build/synth/adder_mux.v
 utsens report                   # build/report/errors_tt.md and its histograms, after signoff run
+utsens release-report           # doc/release.md, written by make release after signoff's release run
 utsens pending signoff/pending
 ```
 
@@ -65,7 +68,7 @@ The package `src/utsens/` holds one subpackage for each step of the method. Each
 | `rank/` | `elmore.py`, `calibrate.py`, `confirm.py`, `report.py`, `cells.py` | Elmore estimate, its technology numbers, the ngspice confirmation and sweep, the rank report, the `rank` command |
 | `spice/` | `ngspice.py`, `pool.py`, `cache.py`, `measure.py` | libngspice binding, worker pool, deck-hash cache, measure parsing |
 | `liberty/` | `reader.py`, `header.py`, `writer.py`, `check.py` | Liberty reading, the header and table names, writing, the default-arc check and the written effort attributes |
-| `reports/` | `errors.py`, `error_report.py`, `provenance.py`, `pending.py` | error per arc class, the `report` command, the commit a report names, the pending list |
+| `reports/` | `errors.py`, `error_report.py`, `release.py`, `provenance.py`, `pending.py` | error per arc class, the `report` command, the `release-report` command, the commit a report names, the pending list |
 | `paths/` | `verilog.py`, `vectors.py`, `wires.py`, `sta.py`, `annotation.py` | the mapped netlist, its vectors, the wire model and SPEF, OpenSTA runs and their reports, the `check-sdf` command |
 
 The deck templates stay in `src/utsens/decks/`. The lecture's tables of g and p are package data, `src/utsens/characterize/lecture_effort.tsv`, and the same text is the test fixture `tests/fixtures/lecture_effort.tsv`. `tests/fixtures/lecture_tables.py` writes both from the lecture text outside the repository, CI does not run that command, and a test requires the two files to be equal byte for byte. `liberty/` imports nothing from the rest of the package, so a header error is a `LibertyError` that `kit.py` reports as a `KitError`. `tests/test_layout.py` holds these rules.
