@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, row C5 from the review of pin capacitance, taken up with the three-state cells, rows Z1 and Z2 from building those cells, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, and row D1 from the review of CI's fixed sample and the release job. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, row C5 from the review of pin capacitance, taken up with the three-state cells, rows Z1 and Z2 from building those cells, row Z3 from the first release job, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, and row D1 from the review of CI's fixed sample and the release job. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +312,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - Fixed. The disable group carries transition tables of zeros, because a disabled output gives its fanout no edge (``doc/method.md``, Three-state cells), and signoff's liberty check reads the library with no warning.
      - signoff ``liberty`` in ``make check``
+   * - Z3
+     - Found by the first ``make release``, the first build of ``sg13g2_einvn_2`` at ss: the fall delay of its ``three_state_disable`` arc misses bilinear interpolation by -3.21 ps (-5.7%, 1.14 of the bound) at 67.2 ps and 8.41 fF, and ten rounds of refinement, which took the fall grid to 16 slews by 2 loads, did not bring it within the bound.
+     - medium
+     - None yet. The arc is left out of the ss library and stands in ``signoff/pending`` as ``release2:liberty_arc:sg13g2_einvn_2/ss/TE_B-Z/three_state_disable`` with that error. Why the disable delay at small slews needs more than ten rounds at ss, and only on this cell, has not been studied.
+     - ``make release`` (the run report ``build/release/report/liberty_ss.txt`` and ``doc/release.md``)
+   * - D1
+     - From the review of CI's fixed sample: the plan dropped ``sg13g2_mux2_1`` and ``sg13g2_einvn_2`` from CI, but ``make sample`` still built ``sg13g2_einvn_2`` for the three-state sample and ``make effort`` and ``make rank`` read ``cells.txt``, while the timed-path gate and the extracted sample add 500 to 700 s, so CI came to 61 to 63 minutes on two cores. The corner sample was given two different lists.
+     - high
+     - Fixed. The typical sample is the locked ``signoff/utsens.limits.toml``, eleven cells without ``sg13g2_mux2_1`` and ``sg13g2_dfrbp_1``, the two whose cost is largest outside the method's central cases. ``make check`` writes it to ``build/typical_cells.txt`` and every step reads it: ``discover``, the library, ``make effort``, ``make rank`` and ``make rank-corners``. The committed samples that CI rebuilds hold sample cells only. The latch has a sample of its own, and the flip-flop's sample is rebuilt by ``make release``. The corner sample keeps its one locked list. ``make check`` prints each step's wall time.
+     - the step times of ``.ci/run`` alone on two pinned cores in ``doc/method.md`` (Run budget); ``make release`` and ``doc/release.md`` for the cells left out of CI

@@ -60,7 +60,7 @@ A vector goes to ngspice when its estimate lies within 15% of the extreme, and a
 
 The cell's contamination delay follows the lecture's definition, the fastest output change for any input pattern. From the before state of each vector and edge, every other input that alone completes the edge switches with the arc's input, as long as the final state still gives the edge. On `sg13g2_xnor2_1` switching A and B together leaves Y where it was, so that cell has no such case. The fastest of these runs and of the arc's own vectors is printed as the cell's contamination delay. On `sg13g2_nand4_1` B to Y rising it is 134.74 ps with all four inputs falling together, against 272.65 ps for B alone, and the separately written batch deck `tests/cases/nand4_together.sp` gives 134.74 ps.
 
-`make rank` runs the exhaustive sweep, every vector of every combinational arc and edge of the cells of `cells.txt` at the reference point (the sequential cells are left out), and fails when a confirmed pick is not the sweep's extreme. A pick agrees when its ngspice delay equals the extreme, so an exact tie counts as the same extreme. The sweep's extremes are found by code of its own, apart from the picker module that it checks. It writes `build/report/rank_tt.md`, which also lists the vector pairs that the estimate orders against ngspice and the arcs whose spread between vectors is within 5% or 2 ps.
+`make rank` runs the exhaustive sweep, every vector of every combinational arc and edge of the cells it is given (CI's typical sample in `make check`, every cell of `cells.txt` in `make release`) at the reference point (the sequential cells are left out), and fails when a confirmed pick is not the sweep's extreme. A pick agrees when its ngspice delay equals the extreme, so an exact tie counts as the same extreme. The sweep's extremes are found by code of its own, apart from the picker module that it checks. It writes `build/report/rank_tt.md`, which also lists the vector pairs that the estimate orders against ngspice and the arcs whose spread between vectors is within 5% or 2 ps.
 
 In the work tree at cc9973a every pick of the 46 arcs and edges agreed with the sweep. Rank ran 89 of the 92 vectors and edges, and 54 simultaneous cases besides. In the switching mode the estimate ordered 5 pairs against ngspice and gave 14 pairs the same value where ngspice differed, on 8 of the 46 arcs and edges. The lecture's mode gave 8 and 29 pairs on 15, so `rank` uses the switching mode unless `--mode lecture` is given.
 
@@ -109,6 +109,29 @@ A separately written batch deck, `tests/cases/ring_inv_1.sp`, checks tau and p a
 
 ## Run budget
 
+CI characterises a fixed sample of cells, and the whole library at every corner is the release job (see Release). The typical sample is the locked `signoff/utsens.limits.toml`, eleven of the thirteen cells, without `sg13g2_mux2_1` and `sg13g2_dfrbp_1`. `make check` writes it to `build/typical_cells.txt`, and discover, the library, `make effort`, `make rank` and `make rank-corners` read that file, so no step of CI builds a cell outside the sample (design review row D1). The committed samples that CI rebuilds hold sample cells only.
+
+`make check` prints the wall time of each of its steps. The figures below are from `.ci/run` on a clean clone at 4c91882 with an empty HOME, `env -i` with the system's PATH (Python 3.13.5) and `JOBS=2`, pinned to two cores (`taskset -c 0,1`) with nothing else running on the machine. It ended with rc 0 in 1,704 s (28 min 24 s), against the aim of 45 minutes that leaves 15 for the timed paths and the extracted sample, and the specification's 60.
+
+| step | wall | what ran |
+|---|---|---|
+| `make install` and the tool checks | 22 s | the venv and its packages from PyPI (the total less the steps below) |
+| `make test` | 164 s | 1,127 passed and 3 expected failures on two pytest-xdist processes |
+| `make discover` | 8 s | the eleven cells on the kit CDL |
+| typical library | 761 s | 11,507 points, all simulated, 1,417 s of CPU, 613 of the points the latch's constraint runs |
+| `make corner-sample` | 467 s | ff 3,367 points in 395 s of CPU and 216 s of wall time, ss 3,054 points in 446 s and 246 s, with the effort check at each |
+| `make effort` | 11 s | the held-out fanouts and each cell's fit, from the cache |
+| `make sample` | 10 s | the three committed samples, from the cache |
+| `make check-default` | 1 s | tt, ff and ss |
+| `make fault-lib` | 7 s | the unpatched library of `sg13g2_a221oi_1`, from the cache |
+| `make rank` | 11 s | the exhaustive sweep at tt, from the cache |
+| `make rank-corners` | 46 s | the picks and sweeps at ff and ss with their calibrations |
+| `make map` and `make sdf` | 5 s | |
+| `make signoff` | 169 s | both configurations, of which 135 s for the two `faults` items |
+| `make report` and `make pending` | 22 s | |
+
+Each copy that signoff makes for a fault holds `build/cache`, and the patched build reads it, as the Makefile states: a result is keyed by its deck's content, and the patch changes a pick, not a deck. In that run the patched library of `sg13g2_a221oi_1` took 4,086 points, of which 640 were simulated (the refinement runs and chains of the vectors that the patched pick moves to), in 69 s of wall time, and each round of copies took about 20 s. The 331 s of the `faults` item in the runs at 4191f38 that the repair started from were not spent on an empty cache: signoff copies every file of a project under 3 GB, as its copies of this run show, and the fault build at 4191f38 was the same. That run shared the machine with a second `.ci/run`, which also slowed the library (4,050 s of CPU for the thirteen cells, where the eleven took 1,417 s here and the thirteen 3,334 s on six workers at 4c91882), so the figures of the two runs are not a measure of the sample's saving alone. No further lever was needed, and the first window of the sequential delay runs was left as it is.
+
 `make bench` (`bench/budget.py`) runs the flow of a502f42, checked out beside the work tree with `git worktree`, and the current flow on each of the three cells in turn, every run with an empty cache. The figures below are from `make bench JOBS=8` at 756110d on this machine (8 cores, ngspice-45). A run is a point simulated in ngspice, and CPU is the user and system time of the `utsens liberty` command with its workers.
 
 | cell | arc-vector edges | runs a502f42 | runs now | CPU a502f42 (s) | CPU now (s) | CPU per arc-vector edge now (s) | CPU ratio |
@@ -155,7 +178,7 @@ A corner is a row of the corner table in `kit.py`: its models section, supply, t
 | ff | `mos_ff` | 1.32 | -40 | `sg13g2_stdcell_fast_1p32V_m40C` |
 | ss | `mos_ss` | 1.08 | 125 | `sg13g2_stdcell_slow_1p08V_125C` |
 
-Every step takes the corner, and each corner refines its own index from its own kit tables. The deck hash holds the models section, supply and temperature, so corners never share a run. The architecture's second lever of the run budget, starting ff and ss from the typical library's refined index and only probing it, was built and measured on the branch `start-from` (8216b48 to b4eff64) and is not merged, because it saves nothing: refinement from the kit's grid spends no run that a started corner does not also spend, since a probe that misses becomes a grid point and a probe that passes must be run either way, while a started corner keeps every point that tt needed. On the four sample cells, two workers pinned to two cores and an empty cache, the started ff library took 2,857 points against 2,733 from the kit (CPU 540 s against 517 s) and the started ss library 2,663 against 2,461 (623 s against 614 s), with signoff passing all four libraries. `make lib` writes `build/lib/utsens_CORNER.lib` for every corner of `CORNERS`. CI builds the whole typical library and, at ff and ss, the locked sample of `signoff/utsens_corners.limits.toml` less the cells not built yet (today `sg13g2_inv_1`, `sg13g2_nand4_1` and `sg13g2_ebufn_2`), and signs it off with `signoff/utsens_corners.toml`. A library does not depend on the worker count: the sample at ff and ss came out byte-identical on 8 and on 2 workers, apart from the command on its first line, and `tests/test_corners.py` builds `sg13g2_inv_1` at ss on one and on three workers.
+Every step takes the corner, and each corner refines its own index from its own kit tables. The deck hash holds the models section, supply and temperature, so corners never share a run. The architecture's second lever of the run budget, starting ff and ss from the typical library's refined index and only probing it, was built and measured on the branch `start-from` (8216b48 to b4eff64) and is not merged, because it saves nothing: refinement from the kit's grid spends no run that a started corner does not also spend, since a probe that misses becomes a grid point and a probe that passes must be run either way, while a started corner keeps every point that tt needed. On the four sample cells, two workers pinned to two cores and an empty cache, the started ff library took 2,857 points against 2,733 from the kit (CPU 540 s against 517 s) and the started ss library 2,663 against 2,461 (623 s against 614 s), with signoff passing all four libraries. `make lib` writes `build/lib/utsens_CORNER.lib` for every corner of `CORNERS`. CI builds the typical sample of `signoff/utsens.limits.toml` at tt and, at ff and ss, the locked sample of `signoff/utsens_corners.limits.toml` (`sg13g2_inv_1`, `sg13g2_nand4_1`, `sg13g2_ebufn_2` and `sg13g2_dlhq_1`), and signs the latter off with `signoff/utsens_corners.toml`. `make release` builds every cell at every corner (see Release). A library does not depend on the worker count: the sample at ff and ss came out byte-identical on 8 and on 2 workers, apart from the command on its first line, and `tests/test_corners.py` builds `sg13g2_inv_1` at ss on one and on three workers.
 
 | corner | cells | points | 8 workers, CPU and wall | 2 workers, CPU and wall | kit median | worst item between points |
 |---|---|---|---|---|---|---|
@@ -174,7 +197,7 @@ The four cells that the architecture's estimates once priced are now built, and 
 
 The three-state figures are from a run made while a 4-worker `make check` shared the machine, and the sequential ones from a run alone. A sequential run costs about 0.6 s of CPU, three to four times a combinational one, and the constraints (`release2:constraints`) are still to come. At ff and ss the corner sample's two new cells cost, in `.ci/run` at 70ebe41 and in `make corner-sample JOBS=2` after 37a2c28, about 180 s of CPU a corner for `sg13g2_ebufn_2` and about 200 s a corner for `sg13g2_dlhq_1`. The whole `.ci/run` on two workers with all thirteen cells is given under Results.
 
-`make lib` at 9b472bc (8 workers, the cache of the sample) wrote the whole library at every corner and kept every arc: ff took 10,459 points, of which 8,865 were simulated, in 1,508 s of CPU and 242 s of wall time, and ss 9,830 points, 8,391 simulated, in 2,009 s and 319 s. A configuration of the nine cells at ff and ss, written for this run in the work tree and not committed, passed signoff's `liberty`, `logic`, `reference` and `arcs` checks on both libraries (1,118 of 1,118 arcs items, kit medians 3.47% at ff and 2.75% at ss). No committed configuration signs off the whole library at the three corners yet (`release2:release_config`).
+`make lib` at 9b472bc (8 workers, the cache of the sample) wrote the whole library at every corner and kept every arc: ff took 10,459 points, of which 8,865 were simulated, in 1,508 s of CPU and 242 s of wall time, and ss 9,830 points, 8,391 simulated, in 2,009 s and 319 s. A configuration of the nine cells at ff and ss, written for this run in the work tree and not committed, passed signoff's `liberty`, `logic`, `reference` and `arcs` checks on both libraries (1,118 of 1,118 arcs items, kit medians 3.47% at ff and 2.75% at ss). `signoff/utsens_release.toml` now signs off the whole library at the three corners through `make release`.
 
 `utsens rank --corners tt,ff,ss --cells cells.txt --exhaustive` holds the picks to the sweep at every corner and marks the arcs whose slowest or fastest vector moves. In `.ci/run` at a8cf64b every pick agreed with the sweep, and two of the 46 arc edges moved, both on `sg13g2_xnor2_1` with the output falling, where the two vectors lie within 1.5 to 8% of each other:
 
@@ -306,6 +329,12 @@ The specification's last accuracy gate, each whole timed path within 10% of a di
 | cell inputs that case analysis holds disabled with `set_disable_timing` | 3 | +12.1%, `sel` rising to `y[4]`; +10.7%, `b[2]` rising to `y[2]` |
 
 The median error of the last run was +1.56% without wires and +0.96% with them. The three misses come from two behaviours of OpenSTA, rows T1 and T2 of `doc/design_review.rst`, and not from the tables: the `sg13g2_o21ai_1` arc that OpenSTA takes on the worst path gives 60.9 ps in the library and in a single-cell ngspice run at the same point. 512 path runs of `adder_mux` (about 270 devices, 1,000 time steps) took 2,736 s of CPU on 8 workers, 5.3 s a run, so the comparison needs its own budget in CI.
+
+## Release
+
+`make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It builds every cell of `cells.txt` at every corner of `CORNERS` on every core into `build/release/lib/`, runs `utsens check-effort` and `utsens check-default` on each library and `utsens rank --corners` on every cell, and rebuilds the committed flip-flop sample, which CI leaves out. Then `signoff run signoff/utsens_release.toml --release` judges the three libraries against the locked limits, which name every cell at tt, ff and ss. `utsens release-report` writes `doc/release.md` from the three run reports and signoff's report whatever the verdict, and the job fails unless signoff passes. An arc that a library leaves out because its tables miss the bound stands in `signoff/pending` as `release2:liberty_arc:CELL/CORNER/ARC/TIMING_TYPE` with its measured error, and `doc/release.md` lists it among the misses.
+
+The first build of the whole library at the three corners for the release job (`make lib` with the release job's folders at 4c91882, 6 workers pinned to six cores, empty cache) took 14,988 points, 3,334 s of CPU and 741 s of wall time at tt, 15,301 points (14,118 simulated) in 2,591 s and 569 s at ff, and 14,447 points (11,393 simulated) in 2,394 s and 526 s at ss. The points taken from the cache at ff and ss are the corner sample's, which a `make check` in the same work tree was building on two other cores at the same time. Every arc was kept but the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3).
 
 ## Results
 
