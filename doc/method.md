@@ -334,13 +334,23 @@ The median error of the last run was +1.56% without wires and +0.96% with them. 
 
 `make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It builds every cell of `cells.txt` at every corner of `CORNERS` on every core into `build/release/lib/`, runs `utsens check-effort` and `utsens check-default` on each library and `utsens rank --corners` on every cell, and rebuilds the committed flip-flop sample, which CI leaves out. Then `signoff run signoff/utsens_release.toml --release` judges the three libraries against the locked limits, which name every cell at tt, ff and ss. `utsens release-report` writes `doc/release.md` from the three run reports and signoff's report whatever the verdict, and the job fails unless signoff passes. An arc that a library leaves out because its tables miss the bound stands in `signoff/pending` as `release2:liberty_arc:CELL/CORNER/ARC/TIMING_TYPE` with its measured error, and `doc/release.md` lists it among the misses.
 
-The first build of the whole library at the three corners for the release job (`make lib` with the release job's folders at 4c91882, 6 workers pinned to six cores, empty cache) took 14,988 points, 3,334 s of CPU and 741 s of wall time at tt, 15,301 points (14,118 simulated) in 2,591 s and 569 s at ff, and 14,447 points (11,393 simulated) in 2,394 s and 526 s at ss. The points taken from the cache at ff and ss are the corner sample's, which a `make check` in the same work tree was building on two other cores at the same time. Every arc was kept but the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3).
+`make release` at d3044d0, on all 8 cores from an empty cache, took 29 min 29 s and ended with `SIGNOFF PASS`. signoff passed its lock, `rebuilt` (the flip-flop's sample), `liberty` (129 of 129 items), `logic` (42 of 42), `reference` (3 of 3) and `arcs` (2,202 of 2,202) on the three libraries. Every arc was kept but the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3), and every pick agreed with the sweep at every corner.
+
+| corner | points | CPU | wall | kit median |
+|---|---|---|---|---|
+| tt | 14,988 | 3,125 s | 568 s | 3.03% |
+| ff | 15,301 | 2,885 s | 535 s | 3.37% |
+| ss | 14,447 | 3,233 s | 576 s | 2.70% |
+
+`doc/release.md` gives the worst item of each corner and of each cell from the same run.
 
 ## Results
 
-The latest figures are from `.ci/run` on two clean clones at 236ac8b with `JOBS=2`, Python 3.13.5 and 3.11.7, run side by side on this 8-core machine, each pinned to two cores of its own (`taskset`). Both ended with rc 0, in 3,569 s (59 min 29 s) and 3,550 s (59 min 10 s), against the specification's 60 minutes, so the margin is under a minute with a second run beside each; no run alone was made at this commit. In the Python 3.13.5 run pytest took 223 s for 1,094 tests, the library of the thirteen cells 14,988 points, 3,963 s of CPU and 2,148 s of wall time (1,577 of the points constraint runs), the fast and slow sample 313 s and 351 s (634 and 593 of their points the latch's constraint runs), and signoff's fault items 177 s. signoff passed both configurations (`SIGNOFF PASS`, with the lock compared), with 734 of 734 arcs items at tt, 14 of them constraints, and 284 of 284 at ff and ss, 10 of them the latch's constraints.
+The latest CI figures are from `.ci/run` on a clean clone at 4c91882 with `JOBS=2`, Python 3.13.5, alone on two pinned cores, which ended with rc 0 in 28 min 24 s (step times under Run budget). signoff passed both configurations (`SIGNOFF PASS`, with the lock compared): at tt 575 of 575 arcs items over the eleven cells of the typical sample, with a kit median of 3.44% (its constraints 4.13% from the kit's, for comparison only), and at ff and ss 284 of 284, with kit medians of 3.42% and 2.70%. The worst delay or slew item between points at tt was 0.61 of the bound (`sg13g2_nor2_1` B to Y rising slew under `!A`, -9.85 ps), and on a grid point 0.44 (`sg13g2_ebufn_2` TE_B to Z enable, falling delay, +2.06 ps). The mapping of `tests/cases/adder_mux.v` gave the same 32 cells as below. The whole library at the three corners is signed off by `make release` (see Release), with kit medians of 3.03% at tt, 3.37% at ff and 2.70% at ss.
 
-The same pair of runs earlier on the same day at e841f81, with the reset between points and a fault build that took one worker, took 4,233 s to its failure in `make report` (which read signoff's constraint items as unknown), with 2,538 s for the library at tt. The run at 9ca9623 without constraints, alone on the machine, took 54 min 5 s. The worst delay and slew items below are from that run; the later runs wrote the same delay tables (the committed samples rebuilt byte for byte).
+Before the sample, the thirteen cells ran in CI. `.ci/run` on two clean clones at 236ac8b, side by side and each pinned to two cores, ended with rc 0 in 3,569 s and 3,550 s, and the same pair at 4191f38 in 3,880 s and 3,888 s. In the Python 3.13.5 run at 236ac8b pytest took 223 s for 1,094 tests, the library of the thirteen cells 14,988 points, 3,963 s of CPU and 2,148 s of wall time (1,577 of the points constraint runs), the fast and slow sample 313 s and 351 s, and signoff's fault items 177 s. signoff passed both configurations, with 734 of 734 arcs items at tt, 14 of them constraints, and 284 of 284 at ff and ss.
+
+The same pair of runs earlier on the same day at e841f81, with the reset between points and a fault build that took one worker, took 4,233 s to its failure in `make report` (which read signoff's constraint items as unknown), with 2,538 s for the library at tt. The run at 9ca9623 without constraints, alone on the machine, took 54 min 5 s. The worst delay and slew items of the thirteen cells below are from that run; the later runs wrote the same delay tables (the committed samples rebuilt byte for byte).
 
 | figure | value |
 |---|---|
