@@ -315,7 +315,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - Z3
      - Found by the first ``make release``, the first build of ``sg13g2_einvn_2`` at ss: the fall delay of its ``three_state_disable`` arc misses bilinear interpolation by -3.21 ps (-5.7%, 1.14 of the bound) at 67.2 ps and 8.41 fF, and ten rounds of refinement, which took the fall grid to 16 slews by 2 loads, did not bring it within the bound.
      - medium
-     - None yet. The arc is left out of the ss library and stands in ``signoff/pending`` as ``release2:liberty_arc:sg13g2_einvn_2/ss/TE_B-Z/three_state_disable`` with that error. Why the disable delay at small slews needs more than ten rounds at ss, and only on this cell, has not been studied.
+     - None yet. The cause was read off the cached runs and two batch reruns: along the slew axis at 8.41 fF the delay rises smoothly to 56.11 ps for an input ramp ending at 121.996 ps and drops to 49.81 ps for one ending at 122.250 ps. Rerun with every crossing measured, the first deck's held-output current crosses its 10% share at 115.94 ps and again at 122.108 and 122.112 ps, a wiggle just after the ramp ends, and ``cross=LAST`` takes the last. The second crosses once. So the measured disable delay jumps wherever such a wiggle touches the share, and no grid interpolates a jump. A crossing that ignores the wiggle changes the disable decks of both three-state cells at every corner and is left to a change of its own. The arc is left out of the ss library and stands in ``signoff/pending`` as ``release2:liberty_arc:sg13g2_einvn_2/ss/TE_B-Z/three_state_disable`` with its error.
      - ``make release`` (the run report ``build/release/report/liberty_ss.txt`` and ``doc/release.md``)
    * - D1
      - From the review of CI's fixed sample: the plan dropped ``sg13g2_mux2_1`` and ``sg13g2_einvn_2`` from CI, but ``make sample`` still built ``sg13g2_einvn_2`` for the three-state sample and ``make effort`` and ``make rank`` read ``cells.txt``, while the timed-path gate and the extracted sample add 500 to 700 s, so CI came to 61 to 63 minutes on two cores. The corner sample was given two different lists.
