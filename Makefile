@@ -167,7 +167,7 @@ check: $(UTSENS)
 # RELEASE
 # Every cell of cells.txt at every corner on every core, each library's own checks, the picks at every
 # corner, and signoff's release bars on the three libraries; doc/release.md is written whatever the verdict,
-# and the job fails unless signoff passes. Not in CI.
+# and the job exits with signoff's status. Not in CI.
 release: $(UTSENS)
 	mkdir -p $(RELEASE)/report
 	$(MAKE) --no-print-directory lib CELLS=cells.txt LIB_DIR=$(RELEASE)/lib REPORT_DIR=$(RELEASE)/report

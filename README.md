@@ -11,7 +11,7 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 | `make lib` | characterises the thirteen cells of `cells.txt` (the nine combinational cells, the three-state `sg13g2_ebufn_2` and `sg13g2_einvn_2`, and the sequential `sg13g2_dfrbp_1` and `sg13g2_dlhq_1`) at every corner of `CORNERS` (default `tt ff ss`) and writes `build/lib/utsens_CORNER.lib`, printing the points, CPU and wall time of each corner |
 | `make check` | the test command: pytest on `JOBS` processes (`make test`), then, on the typical sample of the locked `signoff/utsens.limits.toml` (eleven cells, all but `sg13g2_mux2_1` and `sg13g2_dfrbp_1`), `utsens discover`, the typical library `build/lib/utsens_tt.lib`, the locked sample of cells at the fast and slow corners (`make corner-sample`), the effort check and each cell's fit (`make effort`), the three committed samples, the default-arc check, the library of the `first_vector` fault, the exhaustive rank sweep at the typical corner (`make rank`) and at every corner (`make rank-corners`), the Yosys mapping, the SPEF and SDF read back in OpenSTA (`make sdf`), `signoff run` on `signoff/utsens.toml` and `signoff/utsens_corners.toml`, the error reports and the pending list, with each step's wall time |
 
-`make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It runs `make lib` on every cell of `cells.txt` at every corner of `CORNERS` into `build/release/lib/`, `utsens check-effort` and `utsens check-default` on each library, `utsens rank --corners` on every cell and the committed flip-flop sample, then `signoff run signoff/utsens_release.toml --release`. It writes `doc/release.md` whatever the verdict, and fails unless signoff passes.
+`make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It runs `make lib` on every cell of `cells.txt` at every corner of `CORNERS` into `build/release/lib/`, `utsens check-effort` and `utsens check-default` on each library, `utsens rank --corners` on every cell and the committed flip-flop sample, then `signoff run signoff/utsens_release.toml --release`. It writes `doc/release.md` whatever the verdict and exits with signoff's status, so `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it.
 
 `JOBS=N` sets the number of ngspice workers and of pytest processes (default: every core). `.ci/run` installs what it uses and runs `make check` with an empty HOME.
 

@@ -332,7 +332,7 @@ The median error of the last run was +1.56% without wires and +0.96% with them. 
 
 ## Release
 
-`make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It builds every cell of `cells.txt` at every corner of `CORNERS` on every core into `build/release/lib/`, runs `utsens check-effort` and `utsens check-default` on each library and `utsens rank --corners` on every cell, and rebuilds the committed flip-flop sample, which CI leaves out. Then `signoff run signoff/utsens_release.toml --release` judges the three libraries against the locked limits, which name every cell at tt, ff and ss. `utsens release-report` writes `doc/release.md` from the three run reports and signoff's report whatever the verdict, and the job fails unless signoff passes. An arc that a library leaves out because its tables miss the bound stands in `signoff/pending` as `release2:liberty_arc:CELL/CORNER/ARC/TIMING_TYPE` with its measured error, and `doc/release.md` lists it among the misses.
+`make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It builds every cell of `cells.txt` at every corner of `CORNERS` on every core into `build/release/lib/`, runs `utsens check-effort` and `utsens check-default` on each library and `utsens rank --corners` on every cell, and rebuilds the committed flip-flop sample, which CI leaves out. Then `signoff run signoff/utsens_release.toml --release` judges the three libraries against the locked limits, which name every cell at tt, ff and ss. `utsens release-report` writes `doc/release.md` from the three run reports and signoff's report whatever the verdict, and the job exits with signoff's status, so `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. An arc that a library leaves out because its tables miss the bound stands in `signoff/pending` as `release2:liberty_arc:CELL/CORNER/ARC/TIMING_TYPE` with its measured error, and `doc/release.md` lists it among the misses.
 
 `make release` at d3044d0, on all 8 cores from an empty cache, took 29 min 29 s and ended with `SIGNOFF PASS`. signoff passed its lock, `rebuilt` (the flip-flop's sample), `liberty` (129 of 129 items), `logic` (42 of 42), `reference` (3 of 3) and `arcs` (2,202 of 2,202) on the three libraries. Every arc was kept but the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3), and every pick agreed with the sweep at every corner.
 
