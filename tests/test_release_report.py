@@ -144,6 +144,7 @@ def test_a_liberty_report_without_its_lines_fails(tmp_path, change, says):
     ({"figures": {**MEDIANS, "kit_median_error_ff_plain_pct": None}}, "no figure kit_median_error_ff_plain_pct"),
     ({"verdict": "SIGNOFF MAYBE utsens_release"}, "verdict 'SIGNOFF MAYBE utsens_release' is none of signoff's"),
     ({"items": ITEMS[:2]}, "holds no delay or slew item at ff"),
+    ({"items": ITEMS[:3]}, "holds no item between points at ff"),
 ])
 def test_a_missing_median_a_strange_verdict_or_an_empty_corner_fails(tmp_path, capsys, inputs, says):
     argv = release_inputs(tmp_path, **inputs)
@@ -182,4 +183,4 @@ def test_an_unknown_corner_is_refused_with_the_corner_table(capsys):
         cli.build_parser().parse_args(["release-report", "--corners", "tt,zz"])
     assert stop.value.code == 2
     printed = capsys.readouterr().err
-    assert "'zz' not in the corner table (choose from ff, ss, tt)" in printed and printed.count("\n") == 1
+    assert "'zz' not in the corner table (tt, ff, ss)" in printed and printed.count("\n") == 1

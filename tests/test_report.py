@@ -267,12 +267,15 @@ def signoff_folder(tmp_path):
     return folder
 
 
+def report_argv(folder, output, *options):
+    return ["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"), *options,
+            "-o", str(output)]
+
+
 def test_the_command_writes_tables_and_pictures(tmp_path, capsys):
     folder = signoff_folder(tmp_path)
     output = tmp_path / "report"
-    status = cli.main(["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
-                       "-o", str(output)])
-    assert status == 0, capsys.readouterr().err
+    assert cli.main(report_argv(folder, output)) == 0, capsys.readouterr().err
     text = (output / "errors_tt.md").read_text()
     assert "| one stage, negative_unate, rise delay | 1 | 10.00% | +10.00% (sg13g2_inv_1 A-Y cell_rise" in text
     assert "| two stages, positive_unate, fall slew | 1 | 5.00% | -5.00%" in text
@@ -440,15 +443,11 @@ def test_the_report_of_one_corner_leaves_out_the_items_of_another(tmp_path, caps
     items.append({"name": "sg13g2_dlhq_1/ss/setup/GATE-D/rise", "status": "pass", "text": "works"})
     (folder / "report.json").write_text(json.dumps(report))
     output = tmp_path / "report"
-    status = cli.main(["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
-                       "-o", str(output)])
-    assert status == 0, capsys.readouterr().err
+    assert cli.main(report_argv(folder, output)) == 0, capsys.readouterr().err
     text = (output / "errors_tt.md").read_text()
     assert "(2 items, on the grid and between points)" in text
     assert "4.00 of the bound" not in text
 
     shutil.copy(CASES / "reference_two_classes.csv", folder / "models" / "reference.ff.csv")
-    status = cli.main(["report", "--signoff", str(folder), "--probes", str(CASES / "probes_two_classes.csv"),
-                       "--corner", "ff", "-o", str(output)])
-    assert status == 2
+    assert cli.main(report_argv(folder, output, "--corner", "ff")) == 2
     assert "no delay or slew item at ff" in capsys.readouterr().err

@@ -255,17 +255,12 @@ def _effort_options(command):
 
 
 def _corner_list(text):
-    from .kit import CORNERS
+    from .kit import corner_list
 
-    names = [name.strip() for name in text.split(",")]
-    unknown = [name for name in names if name not in CORNERS]
-    if unknown:
-        raise argparse.ArgumentTypeError(f"{', '.join(map(repr, unknown))} not in the corner table "
-                                         f"(choose from {', '.join(sorted(CORNERS))})")
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise argparse.ArgumentTypeError(f"{', '.join(repeated)} named more than once")
-    return names
+    try:
+        return corner_list(text)
+    except UsageError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def _corner(command):

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import UtsensError
+from .errors import UsageError, UtsensError
 from .liberty import reader
 from .liberty.header import (CONSTRAINED_VARIABLE, CONSTRAINT_TYPES, LOAD_VARIABLE, RELATED_VARIABLE,
                              SEQUENTIAL_TYPES, SLEW_VARIABLE, STORAGE_KEYS, TABLE_NAMES, THREE_STATE_TYPES, Header,
@@ -33,6 +33,19 @@ CORNERS = {
     "ff": Corner("ff", "mos_ff", 1.32, -40.0, "sg13g2_stdcell_fast_1p32V_m40C"),
     "ss": Corner("ss", "mos_ss", 1.08, 125.0, "sg13g2_stdcell_slow_1p08V_125C"),
 }
+
+
+def corner_list(text):
+    """The corners of a --corners option, each from the corner table and named once."""
+    names = [name.strip() for name in text.split(",")]
+    unknown = [name for name in names if name not in CORNERS]
+    if unknown:
+        raise UsageError(f"--corners: {', '.join(map(repr, unknown))} not in the corner table "
+                         f"({', '.join(CORNERS)})")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise UsageError(f"--corners names {', '.join(repeated)} more than once")
+    return names
 
 
 # KIT FILES

@@ -101,14 +101,7 @@ def rank_cells(cells, wanted, corner_name, jobs, cache, run_dir, mode, exhaustiv
 
 def corner_names(text):
     """The corners of --corners: two or more from the corner table, each named once."""
-    names = [name.strip() for name in text.split(",")]
-    unknown = [name for name in names if name not in kit.CORNERS]
-    if unknown:
-        raise UsageError(f"--corners: {', '.join(map(repr, unknown))} not in the corner table "
-                         f"({', '.join(kit.CORNERS)})")
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise UsageError(f"--corners names {', '.join(repeated)} more than once")
+    names = kit.corner_list(text)
     if len(names) < 2:
         raise UsageError("--corners takes two corners or more; give --corner for one")
     return names

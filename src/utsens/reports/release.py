@@ -123,8 +123,9 @@ def write_release_report(signoff, reports, corners, pending, output, command):
     for corner in corners:
         run = runs[corner]
         far = worst([point for point in at_corner[corner] if point.between], lambda point: point.share(bound))
-        worst_cells = "none | | " if far is None else \
-            f"{far.share(bound):.2f} of the bound | {far.error:+.2f} ps | `{_cell(far.name)}`"
+        if far is None:
+            raise ReportError(f"{report}: the arcs check holds no item between points at {corner}")
+        worst_cells = f"{far.share(bound):.2f} of the bound | {far.error:+.2f} ps | `{_cell(far.name)}`"
         lines.append(f"| {corner} | {run['models']} of {run['cells']} | {run['points']} | {run['simulated']} | "
                      f"{run['cpu']} s | {run['wall']} s | {run['workers']} | {medians[corner]:.2f}% | "
                      f"{worst_cells} |")
