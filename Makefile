@@ -39,6 +39,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 .PHONY: install lib corner-sample sample update-sample test discover effort check-default rank rank-corners map sdf \
+    check-paths paths \
     signoff report pending check bench clean \
     fault-lib fault-default fault-rank typical-cells release
 
@@ -131,6 +132,21 @@ sdf: $(UTSENS)
 	mkdir -p build/report
 	$(UTSENS) check-sdf $(LIB) build/synth/adder_mux.v --folder build/sta | tee build/report/sdf_$(CORNER).txt
 
+# OpenSTA's arrival of each vector path of the mapped design against ngspice on its transistors, without
+# and with the SPEF, by class: CI's draw of one vector for every input and edge (seed 1) and the two
+# named cases of design review row T2
+PATH_CASES := tests/cases/paths_adder_mux.toml
+check-paths: $(UTSENS)
+	mkdir -p build/report
+	$(UTSENS) check-paths $(LIB) build/synth/adder_mux.v --cases $(PATH_CASES) --folder build/paths -j $(JOBS) \
+	    --report build/report/paths.md | tee build/report/paths_$(CORNER).txt
+
+# The 256-vector draw and the named cases, outside CI; its figures stand in doc/method.md
+paths: $(UTSENS)
+	mkdir -p build/report
+	$(UTSENS) check-paths $(LIB) build/synth/adder_mux.v --vectors 256 --cases $(PATH_CASES) --folder build/paths_256 \
+	    -j $(JOBS) --report build/report/paths_256.md | tee build/report/paths_256_$(CORNER).txt
+
 signoff:
 	signoff run signoff/utsens.toml
 	signoff run signoff/utsens_corners.toml
@@ -160,6 +176,7 @@ check: $(UTSENS)
 	$(call STEP,rank-corners,rank-corners CELLS=$(TYPICAL))
 	$(call STEP,map,map)
 	$(call STEP,sdf,sdf)
+	$(call STEP,check-paths,check-paths)
 	$(call STEP,signoff,signoff)
 	$(call STEP,report,report)
 	$(call STEP,pending,pending)

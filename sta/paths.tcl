@@ -8,21 +8,33 @@ if {[info exists spef]} {
 if {[info exists sdf]} {
   read_sdf $sdf
 }
+source [file join [file dirname [info script]] vector_arcs.tcl]
 
 puts "utsens units"
 report_units
 
 # VECTORS
+# Each stage takes the when arc of its side inputs' values. With vector_arcs 1 (check-paths) no held
+# or false arc merges its slew into an output either (utsens_vector_arcs). check-sdf leaves it 0,
+# because the SDF is written with every arc's slew merged and must read back to the same delays.
 set sta_cond_default_arcs_enabled 0
 foreach vector $vectors {
-  lassign $vector id input edge sides outputs
+  lassign $vector id input edge sides outputs values held
   foreach {port value} $sides {
     set_case_analysis $value [get_ports $port]
   }
-  foreach output $outputs {
+  set undos {}
+  if {$vector_arcs} {
+    set undos [utsens_vector_arcs $values $held]
+  }
+  foreach pair $outputs {
+    lassign $pair output output_edge
     puts "utsens path $id $output"
-    report_checks -${edge}_from [get_ports $input] -to [get_ports $output] -path_delay max \
+    report_checks -${edge}_from [get_ports $input] -${output_edge}_to [get_ports $output] -path_delay max \
       -unconstrained -fields {input_pin slew cap} -digits 6
+  }
+  foreach undo $undos {
+    eval $undo
   }
   foreach {port value} $sides {
     unset_case_analysis [get_ports $port]

@@ -62,7 +62,7 @@ def renamed(group, name, function, sense=None):
 def library(with_nor=True, with_xnor=True):
     assert SAMPLE.is_file(), f"{SAMPLE} is not committed yet"
     head, groups, tail = split_library(SAMPLE.read_text())
-    assert set(groups) == {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xnor2_1"}, sorted(groups)
+    assert set(groups) == {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1"}, sorted(groups)
 
     # ABC stops on a library without a buffer, and the sample holds neither a buffer nor a NOR, so both are
     # made from sample cells of the same shape. Their borrowed tables only steer ABC's choice of cells and
@@ -70,7 +70,7 @@ def library(with_nor=True, with_xnor=True):
     cells = [groups["sg13g2_inv_1"], groups["sg13g2_nand2_1"],
              renamed(groups["sg13g2_inv_1"], "sg13g2_buf_1", "A", "positive_unate")]
     if with_nor:
-        cells.append(renamed(groups["sg13g2_nand2_1"], "sg13g2_nor2_1", "!(A|B)"))
+        cells += [renamed(groups["sg13g2_nand2_1"], "sg13g2_nor2_1", "!(A|B)"), groups["sg13g2_o21ai_1"]]
     if with_xnor:
         cells.append(groups["sg13g2_xnor2_1"])
     return head + "\n".join(cells) + tail
@@ -119,7 +119,8 @@ def test_full_library_maps_to_every_class(tmp_path):
 
     netlist = (folder / NETLIST).read_text()
     used = set(re.findall(r"^\s*(\w+) \S+ \(", netlist, re.M))
-    assert used <= {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xnor2_1"}, used
+    assert used <= {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_o21ai_1",
+                    "sg13g2_xnor2_1"}, used
     assert {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xnor2_1"} <= used, used
     assert (folder / STAT).is_file()
     stat = (folder / STAT).read_text()

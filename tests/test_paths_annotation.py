@@ -113,7 +113,7 @@ def test_a_path_found_in_neither_run_passes():
 
 # PATHS THAT THE LOGIC TOGGLES
 
-VECTOR = ("0", "a[0]", "rise", {"a[1]": 1}, ["y", "z"])
+VECTOR = ("0", "a[0]", "rise", {"a[1]": 1}, [("y", "fall"), ("z", "rise")], {}, [])
 
 
 def test_every_toggling_output_with_a_path_passes():

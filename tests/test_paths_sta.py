@@ -17,9 +17,14 @@ SDC = ROOT / "sta" / "paths.sdc"
 DRIVER = ROOT / "sta" / "paths.tcl"
 PICOSECOND = 1e-12
 
+# (id, input, edge, side values, outputs with their edges, instance pins after the edge, held pins),
+# worked out from the chain's netlist: n1 falls, and n2 follows it when c is 1 and inverts it when c is 0
+HELD = ["first/B", "second/B", "fourth/B"]
 VECTORS = (
-    ("inverting", "a[0]", "rise", {"a[1]": 1, "c": 0, "d": 1}, ["y", "z"]),
-    ("following", "a[0]", "rise", {"a[1]": 1, "c": 1, "d": 1}, ["y"]),
+    ("inverting", "a[0]", "rise", {"a[1]": 1, "c": 0, "d": 1}, [("y", "fall"), ("z", "rise")],
+     {"first/A": 1, "first/B": 1, "second/A": 0, "second/B": 0, "third/A": 1, "fourth/A": 0, "fourth/B": 1}, HELD),
+    ("following", "a[0]", "rise", {"a[1]": 1, "c": 1, "d": 1}, [("y", "rise")],
+     {"first/A": 1, "first/B": 1, "second/A": 0, "second/B": 1, "third/A": 0, "fourth/A": 0, "fourth/B": 1}, HELD),
 )
 # cell stages of each vector to y: instance, cell, related pin, when, output edge
 ARCS = {
@@ -79,19 +84,23 @@ def test_the_job_quotes_bus_ports_and_names_absolute_paths(tmp_path):
     text = sta.job(SAMPLE, CHAIN, "paths_chain", SDC, VECTORS[:1], driver=DRIVER, write_sdf_to=folder / "chain.sdf")
     assert f"set liberty {SAMPLE.resolve()}\n" in text
     assert f"set write_sdf_to {{{(folder / 'chain.sdf').resolve()}}}\n" in text
-    assert "  {inverting {a[0]} rise {{a[1]} 1 c 0 d 1} {y z}}\n" in text
+    assert ("  {inverting {a[0]} rise {{a[1]} 1 c 0 d 1} {{y fall} {z rise}} {first/A 1 first/B 1 second/A 0 "
+            "second/B 0 third/A 1 fourth/A 0 fourth/B 1} {first/B second/B fourth/B}}\n") in text
     assert "set spef" not in text and "set sdf " not in text
     assert text.endswith(f"source {(ROOT / 'sta' / 'paths.tcl').resolve()}\n")
 
 
 @pytest.mark.parametrize("vector, message", [
-    (("one two", "c", "rise", {}, ["y"]), "not one word"),
-    (("v", "c", "up", {}, ["y"]), "neither rise nor fall"),
-    (("v", "c", "rise", {"d": 2}, ["y"]), "0 or 1"),
-    (("v", "c", "rise", {"c": 1}, ["y"]), "also held"),
-    (("v", "c", "rise", {}, []), "no outputs"),
-    (("v", "c", "rise", {"a b": 1}, ["y"]), "not a port name"),
-    (("v", "c{", "rise", {}, ["y"]), "one Tcl word"),
+    (("one two", "c", "rise", {}, [("y", "rise")], {}, []), "not one word"),
+    (("v", "c", "up", {}, [("y", "rise")], {}, []), "neither rise nor fall"),
+    (("v", "c", "rise", {"d": 2}, [("y", "rise")], {}, []), "0 or 1"),
+    (("v", "c", "rise", {"c": 1}, [("y", "rise")], {}, []), "also held"),
+    (("v", "c", "rise", {}, [], {}, []), "no outputs"),
+    (("v", "c", "rise", {"a b": 1}, [("y", "rise")], {}, []), "not a port name"),
+    (("v", "c", "rise", {}, [("y", "up")], {}, []), "output y edge"),
+    (("v", "c", "rise", {}, [("y", "rise")], {"first/A": 2}, []), "pin values must be 0 or 1"),
+    (("v", "c", "rise", {}, [("y", "rise")], {}, ["first/A"]), "held pin first/A has no value"),
+    (("v", "c{", "rise", {}, [("y", "rise")], {}, []), "one Tcl word"),
 ])
 def test_a_bad_vector_is_refused(vector, message):
     assert message in failure(sta.job, SAMPLE, CHAIN, "paths_chain", SDC, [vector], driver=DRIVER)
@@ -215,7 +224,9 @@ def test_a_repeated_marker_fails():
 # SDF CONDITIONS
 
 def test_the_sample_library_conditions():
-    assert sta.library_conditions(SAMPLE.read_text()) == {"A == 1'b0", "A == 1'b1", "B == 1'b0", "B == 1'b1"}
+    assert sta.library_conditions(SAMPLE.read_text()) == {
+        "A == 1'b0", "A == 1'b1", "B == 1'b0", "B == 1'b1", "A1 == 1'b0 && A2 == 1'b1", "A1 == 1'b1 && A2 == 1'b0",
+        "A1 == 1'b1 && A2 == 1'b1", "A1 == 1'b0 && B1 == 1'b1", "A2 == 1'b0 && B1 == 1'b1"}
 
 
 def test_conditions_compare_without_blanks():
@@ -282,14 +293,15 @@ def test_sta_takes_the_when_arcs_and_reads_its_sdf_back(tmp_path):
     assert reports[("default", "a[0]", "y")].arrival - reports[("path", "inverting", "y")].arrival > PICOSECOND
 
     sdf = written.read_text()
-    assert sta.sdf_conditions(sdf) == sta.library_conditions(SAMPLE.read_text())
+    # the chain's cells, which leave out the sample's sg13g2_o21ai_1
+    assert sta.sdf_conditions(sdf) == {"A == 1'b0", "A == 1'b1", "B == 1'b0", "B == 1'b1"}
     assert sta.check_sdf_conditions(sdf, SAMPLE.read_text()) == []
 
     marked = tmp_path / "chain_condelse.sdf"
     marked.write_text(sta.condelse_defaults(sdf))
     again = sta.parse_reports(sta.run_sta(sta.job(SAMPLE, CHAIN, "paths_chain", SDC, VECTORS, driver=DRIVER, sdf=marked),
                                           tmp_path / "again", 60))
-    for identifier, _, _, _, outputs in VECTORS:
-        for output in outputs:
+    for identifier, _, _, _, outputs, _, _ in VECTORS:
+        for output, _ in outputs:
             key = ("path", identifier, output)
             assert again[key].arrival == pytest.approx(reports[key].arrival, abs=PICOSECOND)

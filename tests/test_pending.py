@@ -18,7 +18,8 @@ def test_project_and_present_rows_pass(tmp_path):
 
 @pytest.mark.parametrize("key", ["utsens:arcs", "utsens:arcs:sg13g2_inv_1/tt", "utsens:reference", "*:reference:tt",
                                  "release1:rank_exhaustive", "release1:effort_heldout",
-                                 "release1:effort_heldout:sg13g2_mux2_1/S"])
+                                 "release1:effort_heldout:sg13g2_mux2_1/S", "release1:paths",
+                                 "release1:paths:adder_mux/M"])
 def test_accuracy_rows_are_found(tmp_path, key):
     path = write(tmp_path, f"{key}  missed by 6%\n")
     assert len(accuracy_rows(path)) == 1

@@ -37,7 +37,7 @@ def release_inputs(folder, items=ITEMS, verdict="PASS", figures=MEDIANS, checks=
     for corner in ("tt", "ff"):
         (folder / "report" / f"liberty_{corner}.txt").write_text(
             LIBERTY_RUN.format(corner=corner) + "".join(f"miss: {line}\n" for line in misses))
-    (folder / "pending").write_text("# test rows\nrelease1:paths  the timed-path comparison is not built yet\n")
+    (folder / "pending").write_text("# test rows\nrelease2:extracted  the comparison against extracted netlists is not built yet\n")
     return ["release-report", "--signoff", str(folder / "signoff"), "--reports", str(folder / "report"),
             "--corners", "tt,ff", "--pending", str(folder / "pending"), "-o", str(folder / "release.md")]
 

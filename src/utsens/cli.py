@@ -37,6 +37,9 @@ def input_files(args):
         return [(args.lecture, "lecture table")] if args.lecture else []
     if args.command == "check-effort":
         return [(args.library, "Liberty file"), (args.pending, "pending list")]
+    if args.command == "check-paths":
+        return [(args.library, "Liberty file"), (args.netlist, "mapped netlist"), (args.sdc, "SDC file"),
+                (args.tcl, "OpenSTA script"), *([(args.cases, "cases file")] if args.cases else [])]
     if args.command == "check-sdf":
         return [(args.library, "Liberty file"), (args.netlist, "mapped netlist"), (args.sdc, "SDC file"),
                 (args.tcl, "OpenSTA script")]
@@ -158,6 +161,23 @@ def check_sdf(args):
     for problem in run.problems:
         print(f"sdf: {problem}")
     print(f"{args.netlist}: SPEF and SDF read back, {len(run.problems)} problems")
+    return 1 if run.problems else 0
+
+
+def check_paths(args):
+    from .kit import CORNERS
+    from .paths.timed import check_paths as check, write_report
+    from .reports.provenance import commit
+
+    if args.report and unwritable(args.report):
+        raise UsageError(unwritable(args.report))
+    run = check(args.library, args.netlist, args.sdc, args.tcl, args.folder, CORNERS[args.corner], args.jobs,
+                args.vectors, args.seed, args.cases, show=print)
+    for problem in run.problems:
+        print(f"paths: {problem}")
+    if args.report:
+        print(f"written: {write_report(run, args.report, command_line(args), commit())}")
+    print(f"{args.netlist}: {len(run.results)} paths timed, {len(run.problems)} problems")
     return 1 if run.problems else 0
 
 
@@ -365,6 +385,27 @@ def build_parser():
     command.add_argument("--seed", type=int, default=SEED, metavar="N",
                          help=f"seed of the sample (default: {SEED})")
     command.set_defaults(handler=check_sdf)
+
+    command = commands.add_parser("check-paths", help="hold OpenSTA's arrival of each vector path of a mapped "
+                                                      "design to ngspice on its transistors, by class")
+    command.add_argument("library", help="Liberty file that the design is mapped onto")
+    command.add_argument("netlist", help="the mapped design as Yosys writes it (write_verilog -noattr)")
+    command.add_argument("--sdc", default="sta/paths.sdc", metavar="FILE",
+                         help="input transition and output load (default: sta/paths.sdc)")
+    command.add_argument("--tcl", default="sta/paths.tcl", metavar="FILE",
+                         help="OpenSTA script that times the vectors (default: sta/paths.tcl)")
+    command.add_argument("--folder", default="build/paths", metavar="DIR",
+                         help="folder for the SPEF, the flattened netlists and the runs (default: build/paths)")
+    command.add_argument("--vectors", type=lambda text: _count(text, "vectors"), default=None, metavar="N",
+                         help="vectors of the seeded draw (default: one for every input and edge)")
+    command.add_argument("--seed", type=int, default=SEED, metavar="N",
+                         help=f"seed of the draw (default: {SEED})")
+    command.add_argument("--cases", metavar="FILE", help="named vectors to time beside the draw (TOML)")
+    command.add_argument("--report", metavar="FILE", help="write the classes, worst paths and run here (Markdown)")
+    _corner(command)
+    command.add_argument("-j", "--jobs", type=_workers, default=os.cpu_count() or 1, metavar="N",
+                         help="ngspice workers, one thread a run (default: every core)")
+    command.set_defaults(handler=check_paths)
 
     command = commands.add_parser("report", help="error per arc class from signoff's report and the probes")
     command.add_argument("--signoff", default="build/signoff/utsens", metavar="DIR",

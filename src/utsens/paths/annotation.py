@@ -6,7 +6,7 @@ from ..discovery import logic, netlist
 from ..files import unwritable
 from . import sta
 from .design import PathError
-from .vectors import sample, toggling
+from .vectors import sample, schedule, sta_vector, toggling
 from .verilog import read_mapped
 from .wires import pin_directions, wires, write_spef
 
@@ -42,8 +42,8 @@ def check_annotation(liberty, verilog, sdc, tcl, folder, count=SAMPLE, seed=SEED
     slew, load = sta.sdc_values(sdc)
     every = toggling(design, logics)
     chosen = sample(every, count, seed)
-    vectors = [(str(index), vector.input, vector.edge, dict(vector.side), [output for output, _ in vector.outputs])
-               for index, vector in enumerate(chosen)]
+    order = schedule(design, logics)
+    vectors = [sta_vector(index, vector, design, logics, order) for index, vector in enumerate(chosen)]
 
     folder.mkdir(parents=True, exist_ok=True)
     star = wires(design, pin_directions(subckts))
@@ -83,8 +83,8 @@ def check_annotation(liberty, verilog, sdc, tcl, folder, count=SAMPLE, seed=SEED
 def untimed(reports, vectors, wiring):
     """Each toggling output of a vector that OpenSTA left without a path or without a report."""
     problems = []
-    for identifier, toggled, edge, sides, outputs in vectors:
-        for output in outputs:
+    for identifier, toggled, edge, sides, outputs, _, _ in vectors:
+        for output, _ in outputs:
             key = ("path", identifier, output)
             if key not in reports:
                 problems.append(f"{wiring}: OpenSTA printed no report for {toggled} {edge} to {output} "

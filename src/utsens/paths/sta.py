@@ -119,30 +119,44 @@ def _port(text: str) -> str:
 
 
 def _vector(vector) -> str:
-    identifier, toggled, edge, sides, outputs = vector
+    identifier, toggled, edge, sides, outputs, values, held = vector
     if not re.fullmatch(r"[\w.:+-]+", str(identifier)):
-        raise PathError(f"vector id {identifier!r} is not one word")
+        raise PathError(f"vector {identifier!r} is not one word")
     if edge not in ("rise", "fall"):
         raise PathError(f"vector {identifier}: edge {edge!r} is neither rise nor fall")
     if toggled in sides:
         raise PathError(f"vector {identifier}: the toggling input {toggled} is also held")
     if any(value not in (0, 1) or isinstance(value, float) for value in sides.values()):
         raise PathError(f"vector {identifier}: side values must be 0 or 1: {sides}")
+    if any(value not in (0, 1) or isinstance(value, float) for value in values.values()):
+        raise PathError(f"vector {identifier}: pin values must be 0 or 1")
     if not outputs:
         raise PathError(f"vector {identifier}: no outputs")
-    held = " ".join(f"{_port(port)} {int(value)}" for port, value in sides.items())
-    ends = " ".join(_port(output) for output in outputs)
-    return f"{identifier} {_port(toggled)} {edge} {{{held}}} {{{ends}}}"
+    for output, output_edge in outputs:
+        if output_edge not in ("rise", "fall"):
+            raise PathError(f"vector {identifier}: output {output} edge {output_edge!r} is neither rise nor fall")
+    held_pins = [pin for pin in held if pin not in values]
+    if held_pins:
+        raise PathError(f"vector {identifier}: held pin {held_pins[0]} has no value")
+    sided = " ".join(f"{_port(port)} {int(value)}" for port, value in sides.items())
+    ends = " ".join(f"{{{_port(output)} {output_edge}}}" for output, output_edge in outputs)
+    pins = " ".join(f"{_port(pin)} {int(value)}" for pin, value in values.items())
+    constant = " ".join(_port(pin) for pin in held)
+    return f"{identifier} {_port(toggled)} {edge} {{{sided}}} {{{ends}}} {{{pins}}} {{{constant}}}"
 
 
-def job(liberty, verilog, top: str, sdc, vectors, *, driver, spef=None, sdf=None, write_sdf_to=None) -> str:
+def job(liberty, verilog, top: str, sdc, vectors, *, driver, spef=None, sdf=None, write_sdf_to=None,
+        vector_arcs=False) -> str:
     """The job that paths.tcl runs: its variables, then source of the driver. Each vector is
-    (id, input, edge, {side port: 0 or 1}, [outputs])."""
+    (id, input, edge, {side port: 0 or 1}, [(output, its edge)], {instance pin: value after the
+    edge}, [instance pins that the vector holds constant]), as vectors.sta_vector gives it. With
+    vector_arcs the driver disables, for each vector, the arcs that it does not time."""
     files = {"liberty": liberty, "verilog": verilog, "sdc": sdc, "spef": spef, "sdf": sdf,
              "write_sdf_to": write_sdf_to}
     lines = [f"set {name} {tcl_word(str(Path(path).resolve()))}" for name, path in files.items()
              if path is not None]
     lines.append(f"set top {_port(top)}")
+    lines.append(f"set vector_arcs {int(bool(vector_arcs))}")
     lines.append("set vectors {")
     lines += [f"  {{{_vector(vector)}}}" for vector in vectors]
     lines.append("}")

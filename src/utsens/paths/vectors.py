@@ -164,6 +164,34 @@ def toggling(design, logics) -> list:
     return vectors
 
 
+# OPENSTA
+
+def sta_vector(identifier, vector, design, logics, order=None) -> tuple:
+    """The vector as sta.job takes it: with every instance input pin's value after the edge and
+    the pins whose value the edge leaves unchanged, which paths.tcl disables arcs from."""
+    before, after = nets_of(design, logics, vector, order)
+    pins, held = {}, []
+    for instance in design.instances:
+        inputs = logics[instance.cell].inputs
+        for pin, net in instance.pins:
+            if pin in inputs:
+                name = f"{instance.name}/{pin}"
+                pins[name] = after[net]
+                if before[net] == after[net]:
+                    held.append(name)
+    return (str(identifier), vector.input, vector.edge, dict(vector.side), list(vector.outputs), pins, held)
+
+
+def nets_of(design, logics, vector, order=None) -> tuple[dict, dict]:
+    """Every net's value before and after the vector's edge."""
+    order = order if order is not None else schedule(design, logics)
+    values = dict(vector.side)
+    values[vector.input] = 0 if vector.edge == "rise" else 1
+    before = run(order, values)
+    values[vector.input] = 1 - values[vector.input]
+    return before, run(order, values)
+
+
 # SAMPLING
 
 def sample(vectors, count, seed) -> list:

@@ -3,9 +3,10 @@ from pathlib import Path
 
 from ..errors import UtsensError
 
-# signoff's accuracy checks for kind models, our own exhaustive rank sweep and the held-out
-# fanouts of the effort fit; a missed delay, slew, median, pick or fanout never waits here
-ACCURACY_CHECKS = ("arcs", "reference", "rank_exhaustive", "effort_heldout")
+# signoff's accuracy checks for kind models, our own exhaustive rank sweep, the held-out fanouts
+# of the effort fit and the timed paths; a missed delay, slew, median, pick, fanout or path never
+# waits here
+ACCURACY_CHECKS = ("arcs", "reference", "rank_exhaustive", "effort_heldout", "paths")
 ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
 
 
