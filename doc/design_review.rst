@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, row C5 from the review of pin capacitance, taken up with the three-state cells, rows Z1 and Z2 from building those cells, row Z3 from the first release job, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, and row D1 from the review of CI's fixed sample and the release job. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows T5 and T6 from building that comparison, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, row C5 from the review of pin capacitance, taken up with the three-state cells, rows Z1 and Z2 from building those cells, row Z3 from the first release job, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, row D1 from the review of CI's fixed sample and the release job, and rows D2 to D5 from the review of the timed-path gate's plan in the same round. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -235,13 +235,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T1
      - Timed paths of ``adder_mux`` in OpenSTA 3.1.0 against ngspice, 128 vectors: 9 of 382 paths over 10%. OpenSTA merges into a cell output's slew the arcs from inputs that case analysis holds constant. ``_56_`` (``sg13g2_o21ai_1``, ``sel`` on B1, ``a[3]`` and ``b[3]`` held) took 80.6 ps from its held A1 arc, where its B1 arc gives 43.9 ps and ngspice 44.6 ps, and ``sel`` falling to ``y[4]`` came out 10.5% slow.
      - high
-     - Tried in the work tree, not in the product: each cell input whose simulated value is constant is disabled with ``set_disable_timing`` while its vector is timed. The same path was then 4.0% slow, and 3 of 382 paths stayed over 10% (row T2). The later OpenSTA fix named in the architecture (no slew merge for constant disabled arcs) is not in this machine's OpenSTA or OpenROAD 26Q2.
-     - ``release1:paths`` in ``signoff/pending``; the trial in ``doc/method.md`` (Timed paths)
+     - Fixed. For each vector ``utsens_vector_arcs`` (``sta/vector_arcs.tcl``, called by ``sta/paths.tcl``) disables on every instance the arcs from each pin that the vector holds constant, and every edge whose ``when`` is false (row T2). Pin-level ``set_disable_timing`` alone, tried at 35204bf, left the false-``when`` edges of the switching pin merged. The later OpenSTA change that stops the merge is not in this machine's OpenSTA.
+     - ``tests/test_vector_arcs.py`` (every arc from a held pin tripled in a library copy leaves the slew unchanged with the proc); ``make check-paths`` in ``make check``; ``make paths`` at fb4bf17, no path over its class bound (``doc/method.md``, Timed paths)
    * - T2
      - After row T1, 3 of 382 paths stay over 10%. ``sel`` rising to ``y[4]`` (+12.1%): ``_58_`` (``sg13g2_o21ai_1``) has its A2 switching with the path through ``_56_``, so OpenSTA takes the ``A1&!A2`` arc (60.9 ps, as a single-cell ngspice run gives) while the transistors still see A2 falling (53.2 ps in the path run). ``b[2]`` rising to ``y[2]`` (+10.7%, +10.1% with wires): the rising slew of ``_34_`` (``sg13g2_xnor2_1``) is merged with the arc of B falling under ``!A`` (111.0 ps) where B rising under ``A`` gives 53.4 ps and ngspice 50.7 ps, and the next stage comes out 20% slow.
      - high
-     - None in the product. Both are graph-based STA pessimism, and no SDC statement removed them (``set_case_analysis rising`` on the input left the slew at 111.0 ps). Meeting the gate needs a decision that is not a developer's: the specification's wider bound for a class with a measured reason, or a timer that recomputes slews along the path. The comparison stays out of the product until then.
-     - ``release1:paths`` in ``signoff/pending``; the trial in ``doc/method.md`` (Timed paths)
+     - Fixed in two parts. The slew merge: the proc also disables every timing edge whose ``when``, as OpenSTA prints it in the edge's name (``!A1*A2``), is false under the values after the edge, with ``sta_cond_default_arcs_enabled`` at 0, and stops on a condition it cannot evaluate. On CI's mapping the named case ``xnor2_b_a_held`` (``b[2]`` rising to ``y[2]``) is +0.74% with the proc and would be +10.7% without it (222.7 ps against 201.2 ps). Simultaneous switching: paths are classed from the ngspice run alone, class M when a side input moves by more than 10% of the supply inside its stage's window, and class M takes the specification's wider class bound of 20% with this row's measured reason; ``o21ai_a2_switching`` (``sel`` rising to ``y[4]``) is class M at +12.09%, its ``_58_`` 51.55 ps in the path run against 60.93 ps in OpenSTA.
+     - ``tests/test_vector_arcs.py`` (the ``!A`` and ``A1&A2`` tables tripled, an XOR condition and a missing or garbled value stop it); ``tests/test_paths_classes.py``; the two named cases of ``tests/cases/paths_adder_mux.toml`` in CI's list, whose class and error ``make check-paths`` prints
    * - T3
      - OpenSTA 3.1.0 writes each default arc as a plain ``IOPATH`` after its ``COND`` twins and reads a plain ``IOPATH`` back onto every arc of the pin pair. Read back as written, the SDF moved vector paths of ``adder_mux`` by up to 48 ps.
      - high
@@ -250,8 +250,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T4
      - A path run of ``adder_mux`` (about 270 devices, 1,000 steps) costs about 5.3 s of CPU, so 256 vectors with and without wires (512 runs) would add about 24 minutes to CI on two cores.
      - medium
-     - None yet, because the comparison is not in the product. A smaller sample, or a step count chosen for the 10% bound of a whole path, is to be measured with it.
-     - the trial in ``doc/method.md`` (Timed paths)
+     - Fixed. CI times its own draw of one vector for every input and edge (20, seed 1) and the two named cases, 44 runs, and ``make paths`` the 256-vector draw outside CI. The step count was measured: at 500 steps every delay of CI's list lies within 0.064 ps of the run at 2,000 steps, at 56% of the CPU of 1,000 steps. Each run is one batch ngspice on one thread.
+     - the step-count measurement and the CPU of the path step in ``doc/method.md`` (Timed paths, Results)
+   * - T5
+     - With ``utsens_vector_arcs`` in ``sta/paths.tcl``, the SDF read-back of ``check-sdf`` moved a vector path of ``tests/cases/paths_sta_chain.v`` by 2.15 ps: the SDF holds one delay an arc, written with every arc's slew merged, while the vector's own run no longer merges them.
+     - medium
+     - Fixed. ``check-sdf`` runs the driver with ``vector_arcs`` 0, so the read-back compares like with like, and ``check-paths`` with 1.
+     - ``tests/test_paths_annotation.py`` (the sample chain reads its SDF back within 1 ps); ``make sdf`` in ``make check``
+   * - T6
+     - Found while building the gate: where both inputs of a stage switch to their controlling value (``tests/cases/paths_reconvergent.v``, ``s`` rising into both A2 and B1 of an ``sg13g2_o21ai_1``), every ``when`` arc into its output is false under the values after the edge, the proc disables them all, and OpenSTA finds no path, which fails the check.
+     - low
+     - None. A listed miss. None of the 10,078 vectors of ``adder_mux`` on CI's mapping has such a stage: OpenSTA with the proc timed every toggling output of every one. A rule for such a stage (the values before the edge for a side input that switches, say) is a change of the architecture's rule, not made here.
+     - ``tests/test_paths_timed.py`` (the strict expected failure on the reconvergent design, and a passing test of its other paths)
    * - N1
      - ``sg13g2_ebufn_2`` disable at 18.6 ps slew: the held-output delay is 39.2 ps (0 to Z) and 25.5 ps (1 to Z). With a 10 kOhm pull and 1 fF, Z moves 12 mV at 26.3 ps and 5.6 ps, so a check of "no earlier than the delay" fails correct tables and at 600 fF passes the swapped pair.
      - high
@@ -322,3 +332,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - Fixed. The typical sample is the locked ``signoff/utsens.limits.toml``, eleven cells without ``sg13g2_mux2_1`` and ``sg13g2_dfrbp_1``, the two whose cost is largest outside the method's central cases. ``make check`` writes it to ``build/typical_cells.txt`` and every step reads it: ``discover``, the library, ``make effort``, ``make rank`` and ``make rank-corners``. The committed samples that CI rebuilds hold sample cells only. The latch has a sample of its own, and the flip-flop's sample is rebuilt by ``make release``. The corner sample keeps its one locked list. ``make check`` prints each step's wall time.
      - the step times of ``.ci/run`` alone on two pinned cores in ``doc/method.md`` (Run budget); ``make release`` and ``doc/release.md`` for the cells left out of CI
+   * - D2
+     - From the review of the path gate's plan: CI's list "the first vectors of the stratified sample" holds only ``a[3]`` (13 rising, 13 falling) and two ``a[2]``, because the sample keeps the port order, so neither T2 case is in it and a class may have no path.
+     - high
+     - Fixed. CI takes its own seeded draw of one vector for every input and edge and the two named vectors of ``tests/cases/paths_adder_mux.toml``, and a class with no path fails the check.
+     - ``make check-paths`` in ``make check``, with both classes present (``doc/method.md``, Results); ``tests/test_paths_timed.py`` (a class with no path fails, and the chain, which has no class-M path, fails)
+   * - D3
+     - Class M judged over the whole path puts a path whose side input settles one stage early (a shorter branch of the same input) under the 20% bound, though its stage switches with steady inputs, and that side input's false ``when`` edge is never disabled.
+     - medium
+     - Fixed. Each stage has its own window, from its on-path input leaving 10% of the swing to its output's 50% crossing, and only a side input that moves by more than 10% of the supply inside its own stage's window makes the path M. The proc evaluates each ``when`` under the values after the edge.
+     - ``tests/test_paths_classes.py`` (a side input moving 0.099 and 0.101 of the supply inside the window, and a whole swing that ends 0.5 ps before it)
+   * - D4
+     - OpenSTA prints a ``when`` in the edge's name with its own printer (``!A1*A2`` for ``!A1&A2``), and the committed sample's conditions were all single literals, so a proc that mishandled longer conditions would pass its only test.
+     - medium
+     - Fixed. ``sg13g2_o21ai_1`` joins the committed sample (``liberty/sample_cells.txt``); the proc's second test holds A1 at 1 and A2 at 0 with the ``A1&A2`` B1 to Y ``rise_transition`` tripled; the proc stops on a condition it cannot evaluate.
+     - ``tests/test_vector_arcs.py``
+   * - D5
+     - ``utsens pending`` failed a row of the accuracy checks ``arcs``, ``reference``, ``rank_exhaustive`` and ``effort_heldout`` only, so a timed-path row could come back and pass.
+     - low
+     - Fixed. ``paths`` joins the accuracy checks in the commit that deletes ``release1:paths`` from ``signoff/pending``.
+     - ``tests/test_pending.py`` (a ``paths`` row fails)

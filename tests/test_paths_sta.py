@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from liberty_tables import interpolate
 from utsens.liberty import reader
 from utsens.paths import sta
 from utsens.paths.design import PathError
@@ -253,23 +254,10 @@ def test_condelse_marks_only_plain_iopaths_with_cond_twins():
 
 def lookup(library, cell: str, related: str, when: str | None, edge: str, slew: float, load: float) -> float:
     """The arc's cell_rise or cell_fall at slew (ns) and load (pF), bilinear between grid points."""
-    templates = reader.templates_of(library)
     group = next(group for group in library.children("cell") if group.name == cell)
     timing = next(timing for pin in group.children("pin") for timing in pin.children("timing")
                   if timing.attributes["related_pin"] == related and timing.attributes.get("when") == when)
-    table = timing.children(f"cell_{edge}")[0]
-    slews, loads = reader.table_indices(table, templates)
-    values = reader.table_values(table)
-
-    def bracket(axis, value):
-        index = max(1, min(len(axis) - 1, sum(point <= value for point in axis)))
-        return index - 1, (value - axis[index - 1]) / (axis[index] - axis[index - 1])
-
-    row, across = bracket(slews, slew)
-    column, down = bracket(loads, load)
-    low = values[row][column] + (values[row][column + 1] - values[row][column]) * down
-    high = values[row + 1][column] + (values[row + 1][column + 1] - values[row + 1][column]) * down
-    return low + (high - low) * across
+    return interpolate(library, timing.children(f"cell_{edge}")[0], slew, load)
 
 
 def test_sta_takes_the_when_arcs_and_reads_its_sdf_back(tmp_path):

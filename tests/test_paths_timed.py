@@ -81,6 +81,24 @@ def test_the_report_ranks_by_share_of_the_class_bound():
     assert timed.ranked([second, first]) == [second, first]
 
 
+def test_the_report_gives_each_class_its_count_median_and_worst_and_the_named_cases():
+    from utsens.paths.classes import StageRun
+    stage = StageRun("u1", "sg13g2_inv_1", "A", "Y", "rise", "fall", 1e-11, 6e-11, 4e-11, ())
+    path = PathRun("y", "fall", 100e-12, (stage,), "S")
+    results = [timed.PathResult(f"d{index}", name, VECTOR, "y", "fall", "no wires", kind, 100e-12 * (1 + error),
+                                100e-12, path)
+               for index, (name, kind, error) in enumerate([("", "S", 0.02), ("", "S", -0.04), ("", "S", 0.01),
+                                                           ("t2", "M", 0.12)])]
+    text = timed.report_text(timed.PathsRun(results, [], ["a line"], None), "utsens check-paths x", "abc")
+    assert "| S | no wires | 3 | +1.00% | -4.00% | 10% |" in text
+    assert "| M | no wires | 1 | +12.00% | +12.00% | 20% |" in text
+    assert "| S | wires | 0 | | | 10% |" in text
+    assert "| t2 | a rise to y fall | no wires | M | 112.00 ps | 100.00 ps | +12.00% |" in text
+    # 12% is 0.6 of the class-M bound and ranks above 4%, 0.4 of the class-S bound
+    assert text.index("error +12.00%") < text.index("error -4.00%") < text.index("error +2.00%")
+    assert "`utsens check-paths x` at commit abc" in text and text.endswith("None.\n")
+
+
 # COMPARING THE TWO RUNS
 
 class Flat:
@@ -346,3 +364,53 @@ def test_reconvergent_inputs_give_class_m_and_the_lone_inverter_class_s(tmp_path
 def test_a_stage_whose_two_inputs_both_fall_to_a_controlling_value_is_timed(tmp_path):
     run = check(tmp_path, RECONVERGENT)
     assert run.problems == []
+
+
+# A RUN THAT CANNOT BE READ
+
+RAW_HEAD = ("Title: * path\nDate: today\nPlotname: Transient Analysis\nFlags: {flags}\nNo. Variables: 2\n"
+            "No. Points: {points}\nVariables:\n\t0\ttime\ttime\n\t1\tv(n_y)\tvoltage\nBinary:\n")
+
+
+def raw(tmp_path, flags="real", points=2, values=(0.0, 0.0, 1e-9, 1.2)):
+    import struct
+    path = tmp_path / "path.raw"
+    path.write_bytes(RAW_HEAD.format(flags=flags, points=points).encode() + struct.pack(f"<{len(values)}d", *values))
+    return path
+
+
+def test_a_raw_file_reads_as_its_points_by_variables(tmp_path):
+    from utsens.paths.simulate import read_raw
+    names, data = read_raw(raw(tmp_path))
+    assert names == ["time", "v(n_y)"] and data.tolist() == [[0.0, 0.0], [1e-9, 1.2]]
+
+
+@pytest.mark.parametrize("options, says", [({"flags": "complex"}, "only real data"),
+                                           ({"points": 3}, "not 2 by 3 doubles"),
+                                           ({"values": (0.0, 0.0, 1e-9)}, "not 2 by 2 doubles")])
+def test_a_garbled_raw_file_fails(tmp_path, options, says):
+    from utsens.paths.simulate import read_raw
+    with pytest.raises(PathError, match=re.escape(says)):
+        read_raw(raw(tmp_path, **options))
+
+
+def test_a_raw_file_that_stops_early_fails(tmp_path):
+    from utsens.paths.simulate import waves_of
+    with pytest.raises(PathError, match="does not rise to the stop time"):
+        waves_of(raw(tmp_path), "", 2e-9)
+
+
+def test_a_missing_ngspice_fails(tmp_path, monkeypatch, subckts):
+    import utsens.paths.simulate as simulate_module
+    monkeypatch.setattr(simulate_module.shutil, "which", lambda name: None)
+    design = read_mapped(CHAIN)
+    flat = flatten(design, subckts, tmp_path / "flat.sp")
+    header = read_header(reader.parse(SAMPLE.read_text()))
+    stimulus = Stimulus("v", "a[0]", "rise", (("a[1]", 1), ("c", 0), ("d", 1)), (("y", "fall"),))
+    with pytest.raises(PathError, match="ngspice is not on PATH"):
+        simulate([flat], [stimulus], CORNER, header, 100e-12, 5e-15, tmp_path / "run", 1, pdk_root())
+
+
+def test_a_library_of_another_supply_than_the_corner_fails():
+    with pytest.raises(PathError, match="is not the supply 1.08 V of corner ss"):
+        timed.library_header(SAMPLE, kit.CORNERS["ss"])

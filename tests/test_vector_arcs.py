@@ -5,6 +5,7 @@ from typing import NamedTuple
 
 import pytest
 
+from liberty_tables import interpolate
 from utsens.liberty import reader
 
 ROOT = Path(__file__).parent.parent
@@ -55,21 +56,6 @@ def tripled(text: str, cell_name: str, chosen) -> str:
         rows = ", ".join('"' + ", ".join(repr(3 * value) for value in row) + '"' for row in reader.table_values(table))
         text = f"{text[:start]}values ({rows});{text[end:]}"
     return text
-
-
-def interpolate(library, table, slew: float, load: float) -> float:
-    slews, loads = reader.table_indices(table, reader.templates_of(library))
-    values = reader.table_values(table)
-
-    def bracket(axis, value):
-        index = max(1, min(len(axis) - 1, sum(point <= value for point in axis)))
-        return index - 1, (value - axis[index - 1]) / (axis[index] - axis[index - 1])
-
-    row, across = bracket(slews, slew)
-    column, down = bracket(loads, load)
-    low = values[row][column] + (values[row][column + 1] - values[row][column]) * down
-    high = values[row + 1][column] + (values[row + 1][column + 1] - values[row + 1][column]) * down
-    return low + (high - low) * across
 
 
 # OPENSTA

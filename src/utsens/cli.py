@@ -302,6 +302,16 @@ def _run_options(command, corner=None):
                          help="one run folder a worker under DIR (default: build/run)")
 
 
+def _design_options(command):
+    """The mapped design and its OpenSTA inputs, which check-sdf and check-paths share."""
+    command.add_argument("library", help="Liberty file that the design is mapped onto")
+    command.add_argument("netlist", help="the mapped design as Yosys writes it (write_verilog -noattr)")
+    command.add_argument("--sdc", default="sta/paths.sdc", metavar="FILE",
+                         help="input transition and output load (default: sta/paths.sdc)")
+    command.add_argument("--tcl", default="sta/paths.tcl", metavar="FILE",
+                         help="OpenSTA script that times the vectors (default: sta/paths.tcl)")
+
+
 def build_parser():
     from .characterize.effort import HELD_OUT
     from .kit import CORNERS
@@ -372,12 +382,7 @@ def build_parser():
 
     command = commands.add_parser("check-sdf", help="write SPEF and SDF of a mapped design and hold what "
                                                     "OpenSTA reads back to them")
-    command.add_argument("library", help="Liberty file that the design is mapped onto")
-    command.add_argument("netlist", help="the mapped design as Yosys writes it (write_verilog -noattr)")
-    command.add_argument("--sdc", default="sta/paths.sdc", metavar="FILE",
-                         help="input transition and output load (default: sta/paths.sdc)")
-    command.add_argument("--tcl", default="sta/paths.tcl", metavar="FILE",
-                         help="OpenSTA script that times the vectors (default: sta/paths.tcl)")
+    _design_options(command)
     command.add_argument("--folder", default="build/sta", metavar="DIR",
                          help="folder for the SPEF, the SDF and the OpenSTA runs (default: build/sta)")
     command.add_argument("--sample", type=lambda text: _count(text, "vectors"), default=SAMPLE, metavar="N",
@@ -388,12 +393,7 @@ def build_parser():
 
     command = commands.add_parser("check-paths", help="hold OpenSTA's arrival of each vector path of a mapped "
                                                       "design to ngspice on its transistors, by class")
-    command.add_argument("library", help="Liberty file that the design is mapped onto")
-    command.add_argument("netlist", help="the mapped design as Yosys writes it (write_verilog -noattr)")
-    command.add_argument("--sdc", default="sta/paths.sdc", metavar="FILE",
-                         help="input transition and output load (default: sta/paths.sdc)")
-    command.add_argument("--tcl", default="sta/paths.tcl", metavar="FILE",
-                         help="OpenSTA script that times the vectors (default: sta/paths.tcl)")
+    _design_options(command)
     command.add_argument("--folder", default="build/paths", metavar="DIR",
                          help="folder for the SPEF, the flattened netlists and the runs (default: build/paths)")
     command.add_argument("--vectors", type=lambda text: _count(text, "vectors"), default=None, metavar="N",

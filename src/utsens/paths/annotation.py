@@ -23,6 +23,18 @@ class AnnotationRun:
     lines: list
 
 
+def read_design(verilog):
+    """The mapped design, the kit's subcircuits and the logic of each cell the design uses, which
+    must all be in the kit's SPICE netlist."""
+    subckts = netlist.parse(kit.spice_netlist())
+    design = read_mapped(verilog)
+    cells = sorted({instance.cell for instance in design.instances})
+    absent = [cell for cell in cells if cell not in subckts]
+    if absent:
+        raise PathError(f"{verilog}: {', '.join(absent)} not in the kit SPICE netlist")
+    return design, subckts, {cell: logic.analyse(subckts[cell]) for cell in cells}
+
+
 def check_annotation(liberty, verilog, sdc, tcl, folder, count=SAMPLE, seed=SEED, show=print):
     """Write the SPEF of the mapped design and, without and with it, the SDF that OpenSTA writes
     from the library. A fresh OpenSTA reads each back, and every vector path of a fixed sample
@@ -32,13 +44,7 @@ def check_annotation(liberty, verilog, sdc, tcl, folder, count=SAMPLE, seed=SEED
     place = unwritable(folder / "paths.spef")
     if place:
         raise PathError(place)
-    subckts = netlist.parse(kit.spice_netlist())
-    design = read_mapped(verilog)
-    cells = sorted({instance.cell for instance in design.instances})
-    absent = [cell for cell in cells if cell not in subckts]
-    if absent:
-        raise PathError(f"{verilog}: {', '.join(absent)} not in the kit SPICE netlist")
-    logics = {cell: logic.analyse(subckts[cell]) for cell in cells}
+    design, subckts, logics = read_design(verilog)
     slew, load = sta.sdc_values(sdc)
     every = toggling(design, logics)
     chosen = sample(every, count, seed)

@@ -3,19 +3,17 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
 from ..characterize.runs import pdk_root
-from ..discovery import logic, netlist
 from ..files import unwritable
 from ..liberty import reader
 from ..liberty.header import read_header
 from . import sta
+from .annotation import read_design
 from .classes import CLASSES, walk
 from .design import PathError
 from .flatten import flatten
 from .simulate import Stimulus, simulate
 from .vectors import Vector, evaluate, nets_of, sample, schedule, sta_vector, toggling
-from .verilog import read_mapped
 from .wires import pin_directions, wires, write_spef
 
 BOUNDS = {"S": 0.10, "M": 0.20}   # the specification's 10% over a whole path, and its wider class
@@ -124,13 +122,7 @@ def check_paths(liberty, verilog, sdc, tcl, folder, corner, jobs, count=None, se
     place = unwritable(folder / "paths.spef")
     if place:
         raise PathError(place)
-    subckts = netlist.parse(kit.spice_netlist())
-    design = read_mapped(verilog)
-    cells = sorted({instance.cell for instance in design.instances})
-    absent = [cell for cell in cells if cell not in subckts]
-    if absent:
-        raise PathError(f"{verilog}: {', '.join(absent)} not in the kit SPICE netlist")
-    logics = {cell: logic.analyse(subckts[cell]) for cell in cells}
+    design, subckts, logics = read_design(verilog)
     header = library_header(liberty, corner)
     slew, load = sta.sdc_values(sdc)
     order = schedule(design, logics)
@@ -333,6 +325,16 @@ def report_text(run, command, commit) -> str:
         if result.timed is not None:
             lines += ["", "OpenSTA: " + ", ".join(f"{stage.pin} {stage.edge} {stage.delay * 1e12:.2f} ps"
                                                   for stage in result.timed.stages if stage.delay)]
+        lines.append("")
+    named = [result for result in results if result.name]
+    if named:
+        lines += ["## Named cases", "", "| case | path | wiring | class | OpenSTA | ngspice | error |",
+                  "|---|---|---|---|---|---|---|"]
+        for result in named:
+            figures = (f"{result.sta * 1e12:.2f} ps | {result.spice * 1e12:.2f} ps | {result.error:+.2%}"
+                       if result.error is not None else "| | no error, a run or report is missing")
+            lines.append(f"| {result.name} | {result.vector.input} {result.vector.edge} to {result.output} "
+                         f"{result.output_edge} | {result.wiring} | {result.kind} | {figures} |")
         lines.append("")
     missed = run.problems
     lines += ["## Problems", ""] + ([f"- {problem}" for problem in missed] or ["None."])

@@ -314,21 +314,42 @@ The report names the command, the commit, the kit's Liberty revision, the ngspic
 
 `utsens check-sdf LIB NETLIST` (`paths/annotation.py`, `make sdf`) writes the parasitics of the mapped design as SPEF and has OpenSTA write SDF from the written library. The wire model is a star: 200 ohms from the driver to each load pin and 1 fF at each load pin (`paths/wires.py`). A fresh OpenSTA reads each SDF back. Every OpenSTA run fails on any warning or error, so each file is read with none.
 
-The paths that the SDF must keep are vectors of the mapped design. A vector is one primary input rising or falling with every other input held, and it counts when at least one output toggles (`paths/vectors.py`, from the cells' logic derived from the kit netlist). `tests/cases/adder_mux.v` has 10 inputs and 10,078 such vectors, so a fixed sample of 256 with seed 1 is timed, with the same share for every input and edge. `sta/paths.tcl` holds the side inputs with `set_case_analysis` and `sta_cond_default_arcs_enabled` at 0, so each stage takes the `when` arc of its side inputs, and reports the longest path from the input's edge to each toggling output. The input transition (100 ps) and the output load (5 fF) are in `sta/paths.sdc`. Each vector path must keep its delay within 1 ps when the SDF is read back, without and with the SPEF, and every `COND` of the SDF must be an `sdf_cond` of the library.
+The paths that the SDF must keep are vectors of the mapped design. A vector is one primary input rising or falling with every other input held, and it counts when at least one output toggles (`paths/vectors.py`, from the cells' logic derived from the kit netlist). `tests/cases/adder_mux.v` has 10 inputs and 10,078 such vectors, so a fixed sample of 256 with seed 1 is timed, with the same share for every input and edge. `sta/paths.tcl` holds the side inputs with `set_case_analysis` and `sta_cond_default_arcs_enabled` at 0, so each stage takes the `when` arc of its side inputs, and reports the path from the input's edge to each toggling output's edge. The input transition (100 ps) and the output load (5 fF) are in `sta/paths.sdc`. Each vector path must keep its delay within 1 ps when the SDF is read back, without and with the SPEF, and every `COND` of the SDF must be an `sdf_cond` of the library.
 
 OpenSTA 3.1.0 writes each default arc as a plain `IOPATH` after its `COND` twins, and reads a plain `IOPATH` back onto every arc of the pin pair, the `when` arcs too. Read back as written, the vector paths of `adder_mux` moved by up to 48 ps (the carry path to `y[2]` from 381.3 to 429.1 ps, in a run of `sta/paths.tcl` with 300 random vectors on the library of the clean clone at b99446f). The check therefore writes those default entries as `CONDELSE` before it reads the file back, and then no vector path moved by more than 0.050 ps without wires and 0.480 ps with them (`make sdf` in `.ci/run` on a clean clone at 578a041). The longest default-arc paths still move by up to 12.8 ps, because OpenSTA writes no edge into an `IOPATH` of a non-unate arc. That figure is reported and has no bound.
 
 ## Timed paths
 
-The specification's last accuracy gate, each whole timed path within 10% of a direct transistor-level run, is not in the product. It was built and run in the work tree at 35204bf (uncommitted code). The design that `synth/map.ys` maps was flattened to the kit's subcircuits, and the sampled vectors ran through the worker pool, with and without the wire model of the SPEF as the same resistors and capacitors. The table below gives what that comparison found, in order of the fixes tried. Every path was pessimistic in OpenSTA where it missed.
+`utsens check-paths LIB NETLIST` (`paths/timed.py`, `make check-paths` in `make check`, `make paths` outside CI) holds OpenSTA's arrival at each toggling output of a vector to a direct ngspice run of the same vector on the mapped design's transistors: the specification's 10% over a whole timed path. A path is one input edge under one vector of the other inputs, to one output that toggles.
 
-| run (128 vectors, 382 paths, unless named) | over 10% | worst |
-|---|---|---|
-| 256 vectors, 768 paths, the held inputs as in `sta/paths.sdc` | 17 | +14.7%, `sel` rising to `y[4]` |
-| held inputs with no transition | 9 | +12.1% |
-| cell inputs that case analysis holds disabled with `set_disable_timing` | 3 | +12.1%, `sel` rising to `y[4]`; +10.7%, `b[2]` rising to `y[2]` |
+- **OpenSTA.** `sta/paths.tcl` holds the side inputs with `set_case_analysis`, sets `sta_cond_default_arcs_enabled` to 0 and, for each vector, calls `utsens_vector_arcs` (`sta/vector_arcs.tcl`). The proc disables, on every instance, the arcs from each pin that the vector holds constant and every timing edge whose `when`, as OpenSTA prints it in the edge's name (`!A1*A2` for Liberty's `!A1&A2`), is false under the values the cell's inputs hold after the edge, and stops on a condition it cannot evaluate. OpenSTA 3.1.0 otherwise merges the slews of those arcs into the output (design review rows T1 and T2). The path is reported from the input's edge to the output's edge.
+- **ngspice.** The design is flattened to the kit's subcircuits (`paths/flatten.py`), each instance connected by port name, once without wires and once with the SPEF that `paths/wires.py` writes (200 ohms from the driver to each load pin and 1 fF at each load pin), read back into the deck as the same resistors and capacitors. One batch ngspice run a vector and wiring (`src/utsens/decks/path.sp`, one thread, one run folder a worker) drives the held inputs at their rails and the switching one with the ramp of the SDC's 100 ps between the library's slew thresholds (20% and 80%), loads each output with the SDC's 5 fF, and saves every net and pin node. The run stops 1 ns after the ramp with a maximum step of the stop time over 500. A toggled output that has not settled within 10% of its new rail doubles the window, twice at most, and then fails the path. The delay is the input's last 50% crossing to the output's last 50% crossing in its edge.
+- **Class.** The path is walked back from the output in the ngspice waves: at each stage the on-path input is the input whose net toggles and crosses 50% last, and every other input is a side input. A path is class M when a side input of some stage moves by more than 10% of the supply inside that stage's window, from its on-path input leaving 10% of the swing to its output's 50% crossing, and class S otherwise (`paths/classes.py`). The class is decided from the ngspice run alone, before the comparison.
+- **Bounds.** Class S is held to the specification's 10% and class M to its wider class bound, 20%, for the measured reason of design review row T2: no NLDM arc models two switching inputs, and on the class-M case below the stage `_58_` (`sg13g2_o21ai_1`, A2 falling inside the window of B1 rising) takes 51.55 ps in the path run against 60.93 ps in OpenSTA's `A1&!A2` arc, and the trial's single-cell ngspice run of that arc at the same point gave 60.9 ps. The command exits 1 when a path misses its class bound, when a class has no path, when OpenSTA gives a toggling output no report or no path, or when an output never settles, and stops with exit 2 on a failed run or a file that does not parse. The error is OpenSTA's arrival less ngspice's delay, over ngspice's delay.
 
-The median error of the last run was +1.56% without wires and +0.96% with them. The three misses come from two behaviours of OpenSTA, rows T1 and T2 of `doc/design_review.rst`, and not from the tables: the `sg13g2_o21ai_1` arc that OpenSTA takes on the worst path gives 60.9 ps in the library and in a single-cell ngspice run at the same point. 512 path runs of `adder_mux` (about 270 devices, 1,000 time steps) took 2,736 s of CPU on 8 workers, 5.3 s a run, so the comparison needs its own budget in CI.
+The list is fixed. CI times a draw with seed 1 of one vector for every input and edge of the design (20 of the 10,078 vectors of `tests/cases/adder_mux.v`), and the two named vectors of `tests/cases/paths_adder_mux.toml`, which give the two cases of design review row T2 on the mapping of CI's library, found by timing all 10,078 vectors in OpenSTA with and without the proc and the 256-vector draw in ngspice:
+
+- `xnor2_b_a_held`: `b[2]` rising with `a[2]` at 1, `sel` at 1 and every other input at 0, through `_34_` (`sg13g2_xnor2_1`) B with A held to `y[2]`, the trial's `b[2]` rising to `y[2]`. Without the proc OpenSTA times it at 222.7 ps, with it 202.7 ps, against 201.2 ps in ngspice, so the slew merge alone would put it 10.7% slow.
+- `o21ai_a2_switching`: `sel` rising with `a[3]`, `a[1]`, `b[1]` and `c_in` at 1, through `_31_`, `_57_` and `_58_` (`sg13g2_o21ai_1`) B1 to `y[4]`, the trial's `sel` rising to `y[4]`, class M.
+
+`make paths` at fb4bf17 (the 256-vector draw and the two cases, 516 runs, 1,118 s of CPU and 188 s of wall time on 6 workers) found no problem:
+
+| class | wiring | paths | median | worst |
+|---|---|---|---|---|
+| S | no wires | 381 | +0.62% | +6.50% (`b[0]` rising to `y[3]`) |
+| S | wires | 381 | +0.13% | +4.58% (the same path) |
+| M | no wires | 8 | +10.62% | +12.09% (`sel` rising to `y[4]`) |
+| M | wires | 8 | +8.63% | +9.81% (the same path) |
+
+CI's list gives its own figures in `build/report/paths.md`; those of the run that measured the budget are under Results.
+
+The step count was chosen by measurement (design review row T4): CI's list of 44 runs at 250, 500, 1,000 and 2,000 steps gave path delays within 0.200, 0.064, 0.039 and 0 ps of those at 2,000 steps, and took 83, 116, 208 and 352 s of CPU on four workers, two runs at a time on the eight cores. 500 steps hold every path to a thousandth of a percent of the 10% bound. A second simulation, written apart in `tests/test_paths_timed.py` as a batch deck with its own sources, load and `.meas` that includes the flattened netlist the product wrote, gives the delay of one path of `tests/cases/paths_sta_chain.v` within 1%, and the other input edge misses it.
+
+`check-sdf` runs the same driver without the proc, because the SDF holds one delay an arc, written with every arc's slew merged: with the proc, a vector path of `tests/cases/paths_sta_chain.v` moved by 2.15 ps when the SDF was read back.
+
+A found weakness stays a listed miss: where both inputs of a stage switch to their controlling value (`tests/cases/paths_reconvergent.v`, `s` rising into both A2 and B1 of an `sg13g2_o21ai_1`), every `when` arc into its output is false under the values after the edge, the proc disables them all, and OpenSTA finds no path. None of the 10,078 vectors of `adder_mux` on CI's mapping has such a stage: OpenSTA with the proc timed every toggling output of every one.
+
+Before the gate, the comparison was tried in the work tree at 35204bf (rows T1 and T2): with the held inputs only in case analysis, 17 of 768 paths of the 256-vector draw missed 10%, and with the held pins disabled 3 of 382 of a 128-vector draw, the worst `sel` rising to `y[4]` (+12.1%, now class M) and `b[2]` rising to `y[2]` (+10.7%, now +0.74% with the proc).
 
 ## Release
 
