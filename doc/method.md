@@ -111,24 +111,25 @@ A separately written batch deck, `tests/cases/ring_inv_1.sp`, checks tau and p a
 
 CI characterises a fixed sample of cells, and the whole library at every corner is the release job (see Release). The typical sample is the locked `signoff/utsens.limits.toml`, eleven of the thirteen cells, without `sg13g2_mux2_1` and `sg13g2_dfrbp_1`. `make check` writes it to `build/typical_cells.txt`, and discover, the library, `make effort`, `make rank` and `make rank-corners` read that file, so no step of CI builds a cell outside the sample (design review row D1). The committed samples that CI rebuilds hold sample cells only.
 
-`make check` prints the wall time of each of its steps. The figures below are from `.ci/run` on a clean clone at 4c91882 with an empty HOME, `env -i` with the system's PATH (Python 3.13.5) and `JOBS=2`, pinned to two cores (`taskset -c 0,1`) with nothing else running on the machine. It ended with rc 0 in 1,704 s (28 min 24 s), against the aim of 45 minutes that leaves 15 for the timed paths and the extracted sample, and the specification's 60.
+`make check` prints the wall time of each of its steps. The figures below are from `.ci/run` on a clean clone at fb4bf17, which added the timed-path gate, with an empty HOME, `env -i` with the system's PATH (Python 3.13.5) and `JOBS=2`, pinned to two cores (`taskset -c 0,1`). The other six cores ran `make paths` during its first five minutes and then a second clean clone under Python 3.11.7 on two cores. It ended with rc 0 in 1,650 s (27 min 30 s), within the specification's 60 minutes. The run before the gate, at 4c91882 alone on the machine, took 1,704 s.
 
 | step | wall | what ran |
 |---|---|---|
-| `make install` and the tool checks | 22 s | the venv and its packages from PyPI (the total less the steps below) |
-| `make test` | 164 s | 1,127 passed and 3 expected failures on two pytest-xdist processes |
-| `make discover` | 8 s | the eleven cells on the kit CDL |
-| typical library | 761 s | 11,507 points, all simulated, 1,417 s of CPU, 613 of the points the latch's constraint runs |
-| `make corner-sample` | 467 s | ff 3,367 points in 395 s of CPU and 216 s of wall time, ss 3,054 points in 446 s and 246 s, with the effort check at each |
-| `make effort` | 11 s | the held-out fanouts and each cell's fit, from the cache |
+| `make install` and the tool checks | 19 s | the venv and its packages from PyPI (the total less the steps below) |
+| `make test` | 150 s | 1,227 passed and 4 expected failures on two pytest-xdist processes |
+| `make discover` | 7 s | the eleven cells on the kit CDL |
+| typical library | 695 s | 11,507 points, all simulated, 1,271 s of CPU |
+| `make corner-sample` | 451 s | ff 3,367 points in 393 s of CPU and 221 s of wall time, ss 3,054 points in 408 s and 226 s, with the effort check at each |
+| `make effort` | 9 s | the held-out fanouts and each cell's fit, from the cache |
 | `make sample` | 10 s | the three committed samples, from the cache |
 | `make check-default` | 1 s | tt, ff and ss |
 | `make fault-lib` | 7 s | the unpatched library of `sg13g2_a221oi_1`, from the cache |
 | `make rank` | 11 s | the exhaustive sweep at tt, from the cache |
-| `make rank-corners` | 46 s | the picks and sweeps at ff and ss with their calibrations |
+| `make rank-corners` | 43 s | the picks and sweeps at ff and ss with their calibrations |
 | `make map` and `make sdf` | 5 s | |
-| `make signoff` | 169 s | both configurations, of which 135 s for the two `faults` items |
-| `make report` and `make pending` | 22 s | |
+| `make check-paths` | 62 s | 22 vectors, 66 paths, 44 batch ngspice runs in 119 s of CPU on two workers |
+| `make signoff` | 155 s | both configurations, with the two `faults` items |
+| `make report` and `make pending` | 25 s | |
 
 Each copy that signoff makes for a fault holds `build/cache`, and the patched build reads it, as the Makefile states: a result is keyed by its deck's content, and the patch changes a pick, not a deck. In that run the patched library of `sg13g2_a221oi_1` took 4,086 points, of which 640 were simulated (the refinement runs and chains of the vectors that the patched pick moves to), in 69 s of wall time, and each round of copies took about 20 s. The 331 s of the `faults` item in the runs at 4191f38 that the repair started from were not spent on an empty cache: signoff copies every file of a project under 3 GB, as its copies of this run show, and the fault build at 4191f38 was the same. That run shared the machine with a second `.ci/run`, which also slowed the library (4,050 s of CPU for the thirteen cells, where the eleven took 1,417 s here and the thirteen 3,334 s on six workers at 4c91882), so the figures of the two runs are not a measure of the sample's saving alone. No further lever was needed, and the first window of the sequential delay runs was left as it is.
 
@@ -367,7 +368,18 @@ Before the gate, the comparison was tried in the work tree at 35204bf (rows T1 a
 
 ## Results
 
-The latest CI figures are from `.ci/run` on a clean clone at 4c91882 with `JOBS=2`, Python 3.13.5, alone on two pinned cores, which ended with rc 0 in 28 min 24 s (step times under Run budget). signoff passed both configurations (`SIGNOFF PASS`, with the lock compared): at tt 575 of 575 arcs items over the eleven cells of the typical sample, with a kit median of 3.44% (its constraints 4.13% from the kit's, for comparison only), and at ff and ss 284 of 284, with kit medians of 3.42% and 2.70%. The worst delay or slew item between points at tt was 0.61 of the bound (`sg13g2_nor2_1` B to Y rising slew under `!A`, -9.85 ps), and on a grid point 0.44 (`sg13g2_ebufn_2` TE_B to Z enable, falling delay, +2.06 ps). The mapping of `tests/cases/adder_mux.v` gave the same 32 cells as below. The whole library at the three corners is signed off by `make release` (see Release), with kit medians of 3.03% at tt, 3.37% at ff and 2.70% at ss.
+The latest CI figures are from `.ci/run` on a clean clone at fb4bf17 with `JOBS=2`, Python 3.13.5, pinned to two cores, which ended with rc 0 in 27 min 30 s (step times under Run budget). signoff passed both configurations (`SIGNOFF PASS`, with the lock compared): 575 of 575 arcs items at tt over the eleven cells of the typical sample and 284 of 284 at ff and ss, with kit medians of 3.44%, 3.42% and 2.70%, as at 4c91882. In the run at 4c91882 the worst delay or slew item between points at tt was 0.61 of the bound (`sg13g2_nor2_1` B to Y rising slew under `!A`, -9.85 ps), and on a grid point 0.44 (`sg13g2_ebufn_2` TE_B to Z enable, falling delay, +2.06 ps). The mapping of `tests/cases/adder_mux.v` gave the same 32 cells as below. The whole library at the three corners is signed off by `make release` (see Release), with kit medians of 3.03% at tt, 3.37% at ff and 2.70% at ss.
+
+The timed paths of CI's list in that run (`build/report/paths.md`), none over its class bound:
+
+| class | wiring | paths | median | worst |
+|---|---|---|---|---|
+| S | no wires | 31 | +0.38% | +6.34% (`a[0]` rising to `y[3]`) |
+| S | wires | 31 | +0.06% | +4.52% (the same path) |
+| M | no wires | 2 | +7.88% | +12.09% (`o21ai_a2_switching`, `sel` rising to `y[4]`) |
+| M | wires | 2 | +6.21% | +9.81% (the same path) |
+
+The named case `xnor2_b_a_held` came out at +0.74% without wires and +0.10% with them on `y[2]`, class S.
 
 Before the sample, the thirteen cells ran in CI. `.ci/run` on two clean clones at 236ac8b, side by side and each pinned to two cores, ended with rc 0 in 3,569 s and 3,550 s, and the same pair at 4191f38 in 3,880 s and 3,888 s. In the Python 3.13.5 run at 236ac8b pytest took 223 s for 1,094 tests, the library of the thirteen cells 14,988 points, 3,963 s of CPU and 2,148 s of wall time (1,577 of the points constraint runs), the fast and slow sample 313 s and 351 s, and signoff's fault items 177 s. signoff passed both configurations, with 734 of 734 arcs items at tt, 14 of them constraints, and 284 of 284 at ff and ss.
 
