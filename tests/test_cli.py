@@ -42,7 +42,7 @@ def test_check_default_fails_on_a_library_without_cells(capsys):
 
 
 # CHECKS BEFORE THE FIRST RUN
-def liberty_without_runs(monkeypatch, tmp_path, cells, output):
+def liberty_without_runs(monkeypatch, tmp_path, cells, output, *options):
     import utsens.characterize.library
 
     def never(*args, **kwargs):
@@ -53,7 +53,29 @@ def liberty_without_runs(monkeypatch, tmp_path, cells, output):
     listing.write_text("\n".join(cells) + "\n")
     return cli.main(["liberty", "--cells", str(listing), "-o", str(tmp_path / output), "-j", "1",
                      "--run-dir", str(tmp_path / "run"), "--cache", str(tmp_path / "cache"),
-                     "--report", str(tmp_path / "report.txt")])
+                     "--report", str(tmp_path / "report.txt"), *options])
+
+
+def test_a_cell_missing_from_the_extracted_folder_stops_the_command_before_any_run(monkeypatch, tmp_path, capsys):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    (folder / "sg13g2_inv_1.spice").write_text(
+        (Path(__file__).parent / "cases" / "extracted_nand2.spice").read_text().replace("sg13g2_nand2_1", "other"))
+    status = liberty_without_runs(monkeypatch, tmp_path, ["sg13g2_inv_1"], "utsens_tt_extracted.lib",
+                                  "--extracted", str(folder))
+    assert status == 2
+    # the effort reference, sg13g2_inv_1 too, must come from the same folder
+    assert capsys.readouterr().err == (f"utsens: nothing was simulated, because:\n  sg13g2_inv_1 is not in the "
+                                       f"extracted netlists of {folder}\n  the effort reference sg13g2_inv_1 is not in "
+                                       f"the extracted netlists of {folder} and the kit Liberty\n")
+
+
+def test_a_start_library_without_the_cell_stops_the_command_before_any_run(monkeypatch, tmp_path, capsys):
+    start = Path(__file__).parents[1] / "liberty" / "utsens_latch_tt.lib"
+    status = liberty_without_runs(monkeypatch, tmp_path, ["sg13g2_inv_1"], "utsens_tt.lib", "--start-from", str(start))
+    assert status == 2
+    assert capsys.readouterr().err == (f"utsens: nothing was simulated, because sg13g2_inv_1 is not in the library to "
+                                       f"start from, {start}\n")
 
 
 def test_a_missing_second_cell_stops_the_command_before_any_run(monkeypatch, tmp_path, capsys):
@@ -129,7 +151,7 @@ import utsens.characterize.library as library
 from utsens import cli
 
 
-def build(*args, show):
+def build(*args, show, **options):
     show("first cell done")
     sys.stdin.readline()
     show("summary")

@@ -296,3 +296,15 @@ def test_inverter_estimate_against_hand_calculation(tmp_path):
         assert estimate_rise == pytest.approx(rise, rel=0.01)
     # a swapped edge would miss by the ratio of the two resistances, far more than 1%
     assert rise / fall > 1.2
+
+
+def test_each_extracted_capacitor_loads_both_of_its_nodes_whole():
+    plain = node_capacitances(cell("elmore_nand2"), UNITS, {})
+    subckt = read_cell(CASES / "elmore_nand2_extracted.sp", "elmore_nand2_extracted")
+    found = node_capacitances(subckt, UNITS, {})
+    # 3 fF to VSS on Y only, 2 fF on both A and x1, and the 0 between B and Y adds nothing
+    assert found["Y"] == pytest.approx(plain["Y"] + 3 * C)
+    assert found["A"] == pytest.approx(plain["A"] + 2 * C)
+    assert found["x1"] == pytest.approx(plain["x1"] + 2 * C)
+    assert found["B"] == pytest.approx(plain["B"])
+    assert "VSS" not in found

@@ -164,3 +164,43 @@ def test_pininfo_input_declared_output():
 
 def test_pininfo_output_declared_input():
     assert "pininfo_output.cdl:1: port Y is I in PININFO but the devices make it O" in failure("pininfo_output.cdl")
+
+
+# EXTRACTED NETLISTS
+
+def test_capacitors_are_read_with_their_value_as_written_and_zero_kept():
+    subckt = read_cell(CASES / "elmore_nand2_extracted.sp", "elmore_nand2_extracted")
+    assert [(c.name, c.first, c.second, c.written) for c in subckt.capacitors] == [
+        ("C0", "VSS", "Y", "3f"), ("C1", "A", "x1", "2f"), ("C2", "B", "Y", "0")]
+    assert [c.farads for c in subckt.capacitors] == [pytest.approx(3e-15), pytest.approx(2e-15), 0.0]
+    # the ports come in Magic's order, and the inputs follow them until the kit's order is applied
+    assert subckt.inputs == ["B", "A"] and subckt.outputs == ["Y"]
+
+
+@pytest.mark.parametrize("name, says", [("netlist_capacitor_one_node.sp", ":5: capacitor C0 needs two nodes"),
+                                        ("netlist_unknown_model.sp", ":3: XN0 uses unknown model nokit_nmos")])
+def test_a_capacitor_with_one_node_or_an_unknown_model_fails_with_its_line(name, says):
+    assert says in failure(name)
+
+
+def test_the_deck_text_is_the_graph_with_each_value_as_written(kit_spice):
+    from utsens.discovery.netlist import subckt_text
+    subckt = kit_spice["sg13g2_nand2_1"]
+    text = subckt_text(subckt)
+    kept = [line for line in subckt.text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    assert text.splitlines()[:-1] == kept[:-1]
+    assert text.splitlines()[-1] == ".ends sg13g2_nand2_1"
+
+
+def test_the_deck_text_holds_every_capacitor_of_the_graph():
+    from utsens.discovery.netlist import subckt_text
+    text = subckt_text(read_cell(CASES / "elmore_nand2_extracted.sp", "elmore_nand2_extracted"))
+    assert text.splitlines()[-4:-1] == ["C0 VSS Y 3f", "C1 A x1 2f", "C2 B Y 0"]
+
+
+def test_pins_take_the_kit_order_and_other_pins_fail():
+    from utsens.discovery.netlist import in_pin_order
+    subckt = read_cell(CASES / "elmore_nand2_extracted.sp", "elmore_nand2_extracted")
+    assert in_pin_order(subckt, ("A", "B"), ("Y",)).inputs == ["A", "B"]
+    with pytest.raises(NetlistError, match="the kit Liberty A, C and Y"):
+        in_pin_order(subckt, ("A", "C"), ("Y",))

@@ -16,13 +16,23 @@ def input_files(args):
     """(path, what) of each input file the command reads, checked before any run."""
     if args.command == "discover":
         return [(args.netlist, "netlist")]
-    if args.command in ("liberty", "rank"):
+    if args.command == "liberty":
+        return [(args.cells, "cells file"), *([(args.start_from, "library to start from")] if args.start_from else [])]
+    if args.command == "rank":
         return [(args.cells, "cells file")] if args.cells else []
     if args.command == "report":
+        from .reports.extracted import plain_library
+
         signoff = Path(args.signoff)
-        return [(signoff / "report.json", "signoff report"),
-                (signoff / "models" / f"reference.{args.corner}.csv", "signoff reference table"),
-                (args.probes, "probes file")]
+        found = [(signoff / "report.json", "signoff report"),
+                 (signoff / "models" / f"reference.{args.corner}.csv", "signoff reference table"),
+                 (args.probes, "probes file")]
+        if args.extracted_lib:
+            found += [(plain_library(args.plain_lib, args.corner), "plain library"),
+                      (args.extracted_lib, "extracted library"),
+                      (Path(args.extracted_signoff) / "models" / f"reference.{args.corner}.csv",
+                       "extracted signoff reference table")]
+        return found
     if args.command == "release-report":
         return [(Path(args.signoff) / "report.json", "signoff report"),
                 *[(Path(args.reports) / f"liberty_{corner}.txt", "liberty report") for corner in args.corners],
@@ -37,6 +47,8 @@ def input_files(args):
         return [(args.lecture, "lecture table")] if args.lecture else []
     if args.command == "check-effort":
         return [(args.library, "Liberty file"), (args.pending, "pending list")]
+    if args.command == "extract":
+        return [(args.cells, "cells file")] if args.cells else []
     if args.command == "check-paths":
         return [(args.library, "Liberty file"), (args.netlist, "mapped netlist"), (args.sdc, "SDC file"),
                 (args.tcl, "OpenSTA script"), *([(args.cases, "cases file")] if args.cases else [])]
@@ -91,7 +103,8 @@ def liberty(args):
     from .characterize.library import build_library
 
     build_library(read_cells(args.cells), args.corner, args.output, args.report, args.probes, *runs(args),
-                  args.ref, args.fanout, args.held_out, generator(args.argv), show=print)
+                  args.ref, args.fanout, args.held_out, generator(args.argv), show=print, extracted=args.extracted,
+                  start_from=args.start_from)
     return 0
 
 
@@ -164,6 +177,18 @@ def check_sdf(args):
     return 1 if run.problems else 0
 
 
+def extract(args):
+    from .discovery.extracted import extract as extract_cells
+    from .kit import kit_root
+
+    if bool(args.cell) == bool(args.cells):
+        raise UsageError("give cells or --cells, not both or neither")
+    cells = read_cells(args.cells) if args.cells else args.cell
+    for path in extract_cells(cells, args.folder, kit_root().parent):
+        print(f"written: {path}")
+    return 0
+
+
 def check_paths(args):
     from .kit import CORNERS
     from .paths.timed import check_paths as check, write_report
@@ -183,8 +208,15 @@ def check_paths(args):
 
 def report(args):
     from .reports.error_report import write_error_report
+    from .reports.extracted import plain_library, write_extracted_report
 
+    if args.plain_lib and not args.extracted_lib:
+        raise UsageError("--plain-lib goes with --extracted-lib")
     written = write_error_report(args.signoff, args.probes, args.corner, args.output, command_line(args))
+    if args.extracted_lib:
+        written += (write_extracted_report(plain_library(args.plain_lib, args.corner), args.extracted_lib,
+                                           args.signoff, args.extracted_signoff, args.corner, args.output,
+                                           command_line(args)),)
     print(f"written: {', '.join(map(str, written))}")
     return 0
 
@@ -340,6 +372,12 @@ def build_parser():
     command.add_argument("--probes", default="build/report/probes.csv", metavar="FILE",
                          help="worst refinement probe of each arc, edge and table, CSV "
                               "(default: build/report/probes.csv)")
+    command.add_argument("--extracted", metavar="DIR",
+                         help="read each cell from DIR/CELL.spice, a netlist extracted from layout, instead of the "
+                              "kit's SPICE netlist")
+    command.add_argument("--start-from", metavar="LIB",
+                         help="start each arc from this library's index for it and only probe it, instead of "
+                              "refining from the kit's index")
     _effort_options(command)
     command.set_defaults(handler=liberty)
 
@@ -391,6 +429,14 @@ def build_parser():
                          help=f"seed of the sample (default: {SEED})")
     command.set_defaults(handler=check_sdf)
 
+    command = commands.add_parser("extract", help="extract cells from the kit's layout with Magic into canonical "
+                                                  "SPICE netlists")
+    command.add_argument("cell", nargs="*", help="cell names; or give --cells")
+    command.add_argument("--cells", metavar="FILE", help="cells file, one cell name a line, # starts a comment")
+    command.add_argument("--folder", default="build/extracted", metavar="DIR",
+                         help="folder for CELL.spice and Magic's own files (default: build/extracted)")
+    command.set_defaults(handler=extract)
+
     command = commands.add_parser("check-paths", help="hold OpenSTA's arrival of each vector path of a mapped "
                                                       "design to ngspice on its transistors, by class")
     _design_options(command)
@@ -413,6 +459,15 @@ def build_parser():
                               "(default: build/signoff/utsens)")
     command.add_argument("--probes", default="build/report/probes_tt.csv", metavar="FILE",
                          help="probes file written by utsens liberty (default: build/report/probes_tt.csv)")
+    command.add_argument("--extracted-lib", metavar="LIB",
+                         help="library from netlists extracted from layout; when given, extracted_CORNER.md "
+                              "compares it with the plain library (default: none)")
+    command.add_argument("--plain-lib", metavar="LIB",
+                         help="library from the kit's netlists, for --extracted-lib "
+                              "(default: build/lib/utsens_CORNER.lib)")
+    command.add_argument("--extracted-signoff", default="build/signoff/utsens_extracted", metavar="DIR",
+                         help="signoff's output folder of the extracted library, with models/ "
+                              "(default: build/signoff/utsens_extracted)")
     _corner(command)
     command.add_argument("-o", "--output", default="build/report", metavar="DIR",
                          help="folder for the Markdown report and its histograms (default: build/report)")

@@ -58,6 +58,28 @@ def starting_grids(arc, kit_cell):
     return grids
 
 
+def started_grids(arc, start_cell, kit_cell, log=print):
+    """Each edge's slews and loads from the library to start from, which the refinement then
+    probes; an arc that library left out starts from the kit's, and says so."""
+    found = [item for item in start_cell.arcs if (item.related_pin, item.output, item.timing_type)
+             == (arc.input, arc.output, arc.timing_type)]
+    if not found:
+        log(f"note: {kit_cell.name} {arc.input}->{arc.output} {arc.timing_type} is not in the library to "
+            f"start from, so it starts from the kit's index")
+        return starting_grids(arc, kit_cell)
+    grids = {}
+    for item in found:
+        for edge, grid in item.grids.items():
+            if grids.setdefault(edge, grid) != grid:
+                raise CharacterizationError(f"{kit_cell.name} {arc.input}->{arc.output} {arc.timing_type}: the "
+                                            f"library to start from gives its {edge} tables two indices")
+    missing = [edge for edge in EDGES if edge not in grids]
+    if missing:
+        raise CharacterizationError(f"{kit_cell.name} {arc.input}->{arc.output} {arc.timing_type}: the library "
+                                    f"to start from has no {' or '.join(missing)} tables")
+    return grids
+
+
 def characterize_arc(pool, measurer, arc, grids, bound, log=print):
     tables = arc_tables(arc)
     states = {edge: edge_vectors(arc, edge) for edge in EDGES}
@@ -135,11 +157,15 @@ class CellResult:
     constraints: list = field(default_factory=list)   # a ConstraintResult a table
 
 
-def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound, area, log=print):
+def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound, area, log=print,
+                      start_cell=None):
     circuit = render_circuit(cell, subckt, corner)
     measurer = Measurer(cell, header, corner, circuit, subckt)
-    results = [characterize_arc(pool, measurer, arc, starting_grids(arc, kit_cell), bound, log)
-               for arc in (*logic.arcs, *logic.state_arcs, *logic.sequential_arcs)]
+    results = []
+    for arc in (*logic.arcs, *logic.state_arcs, *logic.sequential_arcs):
+        grids = (starting_grids(arc, kit_cell) if start_cell is None
+                 else started_grids(arc, start_cell, kit_cell, log))
+        results.append(characterize_arc(pool, measurer, arc, grids, bound, log))
     misses = [f"{cell} {r.miss}" for r in results if r.miss]
 
     # pin capacitance at the slowest vector of each pin's first arc, at the reference point of

@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 from importlib import resources
 from string import Template
 
+from ..discovery import netlist
 from ..errors import UtsensError
 from ..spice.measure import RunError
 from ..spice.pool import Job
@@ -144,7 +145,7 @@ def render_chain(subckt, corner, chain):
                   _instance("xsibling_load", subckt, chain, "s", "sibling_far", h * (h - 1))]
     return Template(resources.files("utsens.decks").joinpath("effort_chain.sp").read_text()).substitute(
         cell=subckt.name, pin=chain.pin, fanout=f"{h:g}", corner=corner.name, section=corner.models_section,
-        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.text.strip(),
+        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=netlist.subckt_text(subckt),
         driver=" ".join(_instance("xdriver", subckt, chain, "in", "a").split()[1:-1]),
         dut=" ".join(_instance("xdut", subckt, chain, "a", "y").split()[1:-1]),
         loads="\n".join(loads),

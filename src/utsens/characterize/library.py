@@ -26,6 +26,7 @@ class Prepared:
     logic: object
     kit_cell: object
     area: float | None = None
+    start_cell: object = None   # the cell in the library to start from, whose indices it probes
 
 
 @dataclass
@@ -39,10 +40,10 @@ class LibraryRun:
 
 # CHECKS BEFORE THE FIRST RUN
 
-def reference_entry(name, subckts, library):
+def reference_entry(name, subckts, library, source="the kit SPICE netlist"):
     """The effort reference, or the problem with it as text."""
     if name not in subckts or name not in library.cell_names:
-        return f"the effort reference {name} is not in the kit SPICE netlist and Liberty"
+        return f"the effort reference {name} is not in {source} and the kit Liberty"
     try:
         derived = logic.analyse(subckts[name])
         kit_cell = library.cell(name)
@@ -54,38 +55,67 @@ def reference_entry(name, subckts, library):
     return Prepared(name, subckts[name], derived, kit_cell)
 
 
-def prepare(cells, corner, output, written=(), reference=None):
-    """Everything that can fail before the first run: each cell is in the kit's netlist,
-    Liberty and LEF, its logic derives, the effort reference is an inverter, and the library
-    has a plain name and a place that can be written. Every problem is named at once."""
+def netlists(cells, extracted):
+    """Each cell's subcircuit: from the kit's SPICE netlist, or with extracted from the file
+    CELL.spice in that folder. A cell missing from them is left out of the mapping."""
+    if extracted is None:
+        return netlist.parse(kit.spice_netlist()), "the kit SPICE netlist"
+    found = {}
+    for cell in cells:
+        path = Path(extracted) / f"{cell}.spice"
+        if path.is_file():
+            subckts = netlist.parse(path)
+            if cell in subckts:
+                found[cell] = subckts[cell]
+    return found, f"the extracted netlists of {extracted}"
+
+
+def prepare(cells, corner, output, written=(), reference=None, extracted=None, start_from=None):
+    """Everything that can fail before the first run: each cell is in the kit's netlist (or the
+    extracted folder), Liberty and LEF, its logic derives, its pins are the kit Liberty's, the
+    effort reference is an inverter, the library to start from reads, and the library has a
+    plain name and a place that can be written. Every problem is named at once."""
     problems = [place for place in map(unwritable, (output, *written)) if place]
     if not plain_name(output.stem):
         problems.append(f"library name {output.stem!r}, taken from {output}, is not a plain name "
                         f"(a letter or _, then letters, digits and _)")
     library = kit.KitLibrary.read(kit.liberty_path(corner))
-    subckts = netlist.parse(kit.spice_netlist())
+    wanted = list(cells) + ([reference] if reference is not None else [])
+    subckts, source = netlists(wanted, extracted)
+    started = None
+    if start_from is not None:
+        try:
+            started = kit.KitLibrary.read(Path(start_from))
+        except kit.KitError as error:
+            problems.append(f"the library to start from: {error}")
     prepared = []
     for cell in cells:
-        absent = [where for where, names in (("the kit SPICE netlist", subckts),
-                                             ("the kit Liberty", library.cell_names))
+        absent = [where for where, names in ((source, subckts), ("the kit Liberty", library.cell_names))
                   if cell not in names]
         if absent:
             problems.append(f"{cell} is not in {' or '.join(absent)}")
             continue
         try:
-            derived = logic.analyse(subckts[cell])
             kit_cell = library.cell(cell)
+            subckt = netlist.in_pin_order(subckts[cell], kit_cell.inputs, kit_cell.outputs)
+            derived = logic.analyse(subckt)
             for output_pin in derived.outputs:
                 for edge in ("rise", "fall"):
                     kit_cell.indices(output_pin, edge)
             area = kit.lef_area(cell)
-        except (kit.KitError, logic.LogicError) as error:
+        except (kit.KitError, logic.LogicError, netlist.NetlistError) as error:
             problems.append(f"{cell}: {error}")
             continue
-        prepared.append(Prepared(cell, subckts[cell], derived, kit_cell, area))
+        start_cell = None
+        if started is not None:
+            if cell in started.cell_names:
+                start_cell = started.cell(cell)
+            else:
+                problems.append(f"{cell} is not in the library to start from, {start_from}")
+        prepared.append(Prepared(cell, subckt, derived, kit_cell, area, start_cell))
     found = None
     if reference is not None:
-        found = reference_entry(reference, subckts, library)
+        found = reference_entry(reference, subckts, library, source)
         if isinstance(found, str):
             problems.append(found)
     if len(problems) == 1:
@@ -98,13 +128,16 @@ def prepare(cells, corner, output, written=(), reference=None):
 # LIBRARY BUILD
 
 def build_library(cells, corner_name, output, report, probes, jobs, cache, run_dir, reference, fanouts,
-                  held_out, command, show=print):
+                  held_out, command, show=print, extracted=None, start_from=None):
     """Characterise the cells at the corner and write the library, its probes and its run summary.
-    show takes each line as it is known: a cell's lines as the cell finishes, then the summary."""
+    show takes each line as it is known: a cell's lines as the cell finishes, then the summary.
+    With extracted each cell is read from that folder's CELL.spice, and with start_from each arc
+    starts from that library's index for it instead of the kit's."""
     check_fanouts(fanouts, held_out)
     corner = kit.CORNERS[corner_name]
     output, report, probes = Path(output), Path(report), Path(probes)
-    library, prepared, reference = prepare(cells, corner, output, (report, probes), reference)
+    library, prepared, reference = prepare(cells, corner, output, (report, probes), reference, extracted,
+                                           start_from)
     bound = ARC_BOUND
     started = time.monotonic()
 
@@ -112,7 +145,7 @@ def build_library(cells, corner_name, output, report, probes, jobs, cache, run_d
         models, misses, runs, phases, probe_lines, measurers = [], [], 0, {}, [], {}
         for entry in prepared:
             result = characterize_cell(pool, entry.cell, entry.subckt, entry.logic, entry.kit_cell,
-                                       library.header, corner, bound, entry.area, show)
+                                       library.header, corner, bound, entry.area, show, entry.start_cell)
             runs += result.runs
             for phase, count in result.phases.items():
                 phases[phase] = phases.get(phase, 0) + count

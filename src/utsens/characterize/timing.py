@@ -3,6 +3,7 @@ from dataclasses import dataclass, replace
 from importlib import resources
 from string import Template
 
+from ..discovery import netlist
 from ..errors import UtsensError
 from ..liberty.header import SEQUENTIAL_TYPES
 from ..spice.measure import RunError
@@ -39,7 +40,7 @@ def render_circuit(cell, subckt, corner):
     loads = "\n".join(f"c_{pin.lower()} {pin} 0 1f" for pin in subckt.outputs)
     return _template("arc.sp").substitute(
         cell=cell, corner=corner.name, section=corner.models_section,
-        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.text.strip(),
+        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=netlist.subckt_text(subckt),
         sources=sources, ports=" ".join(subckt.ports), loads=loads)
 
 

@@ -7,7 +7,7 @@ from ..kit import KitLibrary, liberty_path
 from ..liberty.header import STORAGE_KEYS
 from . import storage
 from .arcs import DISABLE, ENABLE, FLOATING, NEGATIVE, NON_UNATE, POSITIVE, SENSES, Arc, arc_sense, state_vector
-from .netlist import read_cell
+from .netlist import in_pin_order, read_cell
 from .sop import minimal_sop
 from .switch import SwitchError, evaluate
 
@@ -463,9 +463,10 @@ def format_discover(logic, kit_whens=None):
 
 def discover(cell, netlist_path, corner):
     """The discover command's lines, and whether the derived cell differs from the kit Liberty."""
-    derived = analyse(read_cell(netlist_path, cell))
     library = KitLibrary.read(liberty_path(corner))
     kit_cell = library.cell(cell)
+    # the kit Liberty's pin order, whatever order the netlist's ports come in
+    derived = analyse(in_pin_order(read_cell(netlist_path, cell), kit_cell.inputs, kit_cell.outputs))
     mismatches = diff_against_kit(derived, kit_cell.functions, kit_cell.default_arcs(), kit_cell.three_state,
                                   kit_cell.state_arcs()) + storage_messages(derived, kit_cell)
     lines = [format_discover(derived, kit_cell.whens()), *[f"mismatch: {line}" for line in mismatches],

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..errors import UtsensError
@@ -66,6 +66,7 @@ class Device:
     ps: float | None
     path: str
     line: int
+    parameters: tuple = ()   # (key, value as written), in the order written, for the deck's line
 
 
 @dataclass(frozen=True)
@@ -74,6 +75,20 @@ class Diode:
     anode: str
     cathode: str
     model: str
+    path: str
+    line: int
+    parameters: tuple = ()
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """A capacitor between two nets, as Magic writes them into an extracted netlist. A value
+    of 0 is kept, as written."""
+    name: str
+    first: str
+    second: str
+    farads: float
+    written: str            # the value as written
     path: str
     line: int
 
@@ -90,6 +105,7 @@ class Subckt:
     inputs: list[str]
     outputs: list[str]
     diodes: list[Diode] = field(default_factory=list)
+    capacitors: list[Capacitor] = field(default_factory=list)
 
 
 def value(token, path, line):
@@ -131,7 +147,9 @@ def logical_lines(path, text):
 
 # DEVICE LINES
 
-def split_fields(path, line, tokens):
+def split_fields(path, line, tokens, written=None):
+    """The nodes and the parameters of a device line; written, when given, takes each parameter's
+    text as written, in order."""
     nodes = []
     parameters = {}
     for token in tokens:
@@ -143,6 +161,8 @@ def split_fields(path, line, tokens):
             if key in parameters:
                 raise NetlistError(path, line, f"parameter {key} given twice")
             parameters[key] = value(text, path, line)
+            if written is not None:
+                written.append((key, text))
         elif parameters:
             raise NetlistError(path, line, f"node or model {token!r} after the parameters")
         else:
@@ -158,7 +178,7 @@ def known_parameters(path, line, name, parameters, allowed):
             raise NetlistError(path, line, f"{name} has unknown parameter {key}")
 
 
-def mos(path, line, name, nodes, parameters):
+def mos(path, line, name, nodes, parameters, written=()):
     model = nodes[-1]
     terminals = nodes[:-1]
     if len(terminals) != 4:
@@ -197,34 +217,55 @@ def mos(path, line, name, nodes, parameters):
         ps=parameters.get("ps"),
         path=str(path),
         line=line,
+        parameters=tuple(written),
     )
 
 
-def diode(path, line, name, nodes, parameters):
+def diode(path, line, name, nodes, parameters, written=()):
     model = nodes[-1]
     terminals = nodes[:-1]
     if len(terminals) != 2:
         raise NetlistError(path, line, f"{name} has {len(terminals)} terminals, a diode needs two")
     known_parameters(path, line, name, parameters, DIODE_PARAMETERS)
-    return Diode(name=name, anode=terminals[0], cathode=terminals[1], model=model, path=str(path), line=line)
+    return Diode(name=name, anode=terminals[0], cathode=terminals[1], model=model, path=str(path), line=line,
+                 parameters=tuple(written))
+
+
+def capacitor(path, line, name, fields):
+    """A capacitor line: its name, two nodes and a value, nothing else."""
+    if len(fields) != 3 or any("=" in field_ for field_ in fields):
+        raise NetlistError(path, line, f"capacitor {name} needs two nodes and a value, not {' '.join(fields)!r}")
+    first, second, written = fields
+    for node in (first, second):
+        if not NAME.fullmatch(node):
+            raise NetlistError(path, line, f"malformed name {node!r}")
+    if first == second:
+        raise NetlistError(path, line, f"capacitor {name} has both ends on {first}")
+    farads = value(written, path, line)
+    if farads < 0:
+        raise NetlistError(path, line, f"capacitor {name} has a negative value {written}")
+    return Capacitor(name, first, second, farads, written, str(path), line)
 
 
 def element(path, line, text):
     tokens = text.split()
     name = tokens[0]
     kind = name[0].upper()
-    if kind not in "MXD":
+    if kind not in "MXDC":
         raise NetlistError(path, line, f"unsupported element {name}")
+    if kind == "C":
+        return capacitor(path, line, name, tokens[1:])
 
-    nodes, parameters = split_fields(path, line, tokens[1:])
+    written = []
+    nodes, parameters = split_fields(path, line, tokens[1:], written)
     if len(nodes) < 2:
         raise NetlistError(path, line, f"{name} is missing its nodes or model")
 
     model = nodes[-1].lower()
     if kind in "MX" and model in MOS_MODELS:
-        return mos(path, line, name, nodes, parameters)
+        return mos(path, line, name, nodes, parameters, written)
     if kind in "DX" and model in DIODE_MODELS:
-        return diode(path, line, name, nodes, parameters)
+        return diode(path, line, name, nodes, parameters, written)
     raise NetlistError(path, line, f"{name} uses unknown model {nodes[-1]}")
 
 
@@ -311,7 +352,7 @@ def parse(path):
                 raise NetlistError(path, line, f"{name} lists a port twice")
             if name in cells:
                 raise NetlistError(path, line, f"{name} is defined twice (first at line {cells[name].line})")
-            block = {"name": name, "ports": ports, "line": line, "devices": [], "diodes": [],
+            block = {"name": name, "ports": ports, "line": line, "devices": [], "diodes": [], "capacitors": [],
                      "pininfo": None, "text": list(physical), "names": set()}
 
         elif head == ".ends":
@@ -346,6 +387,8 @@ def parse(path):
             block["names"].add(item.name)
             if isinstance(item, Device):
                 block["devices"].append(item)
+            elif isinstance(item, Capacitor):
+                block["capacitors"].append(item)
             else:
                 block["diodes"].append(item)
 
@@ -383,7 +426,37 @@ def finish(path, block):
         inputs=inputs,
         outputs=outputs,
         diodes=block["diodes"],
+        capacitors=block["capacitors"],
     )
+
+
+# DECK TEXT
+
+def subckt_text(subckt) -> str:
+    """The subcircuit as the graph holds it, devices, diodes and capacitors, for a deck. Each
+    parameter keeps its text as written, so ngspice reads the value the netlist gives."""
+    lines = [f".subckt {subckt.name} {' '.join(subckt.ports)}"]
+    for device in subckt.devices:
+        parameters = " ".join(f"{key}={text}" for key, text in device.parameters)
+        lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+                     f"{parameters}".rstrip())
+    for item in subckt.diodes:
+        parameters = " ".join(f"{key}={text}" for key, text in item.parameters)
+        lines.append(f"{item.name} {item.anode} {item.cathode} {item.model} {parameters}".rstrip())
+    for item in subckt.capacitors:
+        lines.append(f"{item.name} {item.first} {item.second} {item.written}")
+    lines.append(f".ends {subckt.name}")
+    return "\n".join(lines)
+
+
+def in_pin_order(subckt, inputs, outputs):
+    """The subcircuit with its inputs and outputs in the given order, the kit Liberty's, which
+    must hold the same pins as the netlist derives."""
+    if sorted(inputs) != sorted(subckt.inputs) or sorted(outputs) != sorted(subckt.outputs):
+        raise NetlistError(subckt.path, subckt.line, f"{subckt.name} has inputs {', '.join(subckt.inputs)} and "
+                                                     f"outputs {', '.join(subckt.outputs)}, the kit Liberty "
+                                                     f"{', '.join(inputs)} and {', '.join(outputs)}")
+    return replace(subckt, inputs=list(inputs), outputs=list(outputs))
 
 
 def read_cell(path, cell):

@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..discovery import netlist
 from ..files import unwritable
 from .design import SUPPLY_PINS, PathError
 from .wires import resolve
@@ -171,7 +172,7 @@ def flatten(design, subckts, path, spef=None) -> Flat:
              f"{'wires from ' + str(spef) if spef is not None else 'no wires'}",
              "* written by utsens check-paths; nets are n_NAME and pins of a wire p_INSTANCE_PIN, lowercased"]
     for cell in cells:
-        lines += ["", subckts[cell].text.strip()]
+        lines += ["", netlist.subckt_text(subckts[cell])]
     lines.append("")
     for instance in design.instances:
         connected = dict(instance.pins)

@@ -46,6 +46,11 @@ def node_capacitances(subckt, calibration: Calibration, loads):
         for net, farads in parts:
             if net not in SUPPLIES:
                 capacitance[net] = capacitance.get(net, 0.0) + farads
+    # An extracted capacitor loads each of its nodes whole, as if grounded
+    for item in subckt.capacitors:
+        for net in (item.first, item.second):
+            if net not in SUPPLIES:
+                capacitance[net] = capacitance.get(net, 0.0) + item.farads
 
     for net, farads in loads.items():
         if net not in capacitance:

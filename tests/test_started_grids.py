@@ -1,0 +1,60 @@
+from types import SimpleNamespace
+
+import pytest
+
+from utsens.characterize.cells import started_grids
+from utsens.characterize.timing import CharacterizationError
+from utsens.kit import KitArc
+
+NS, FF = 1e-9, 1e-15
+KIT_GRID = ((0.01 * NS, 0.1 * NS, 1.0 * NS), (1 * FF, 10 * FF, 100 * FF))
+STARTED = ((0.01 * NS, 0.05 * NS, 0.1 * NS, 1.0 * NS), (1 * FF, 4 * FF, 10 * FF, 100 * FF))
+
+
+class KitCell:
+    """The kit cell's part that the starting grids read: its name and one grid an output."""
+    name = "sg13g2_nand2_1"
+
+    def indices(self, output, edge):
+        return KIT_GRID
+
+
+def arc(pin="A", timing_type="combinational"):
+    return SimpleNamespace(input=pin, output="Y", timing_type=timing_type)
+
+
+def start_cell(*arcs):
+    return SimpleNamespace(arcs=arcs)
+
+
+def kit_arc(pin, when, grids, timing_type="combinational"):
+    return KitArc(pin, "Y", "negative_unate", when, grids, {}, timing_type)
+
+
+def test_an_arc_starts_from_the_index_of_the_library_it_starts_from():
+    cell = start_cell(kit_arc("A", None, {"rise": STARTED, "fall": KIT_GRID}),
+                      kit_arc("A", "B", {"rise": STARTED, "fall": KIT_GRID}),
+                      kit_arc("B", None, {"rise": KIT_GRID, "fall": KIT_GRID}))
+    assert started_grids(arc("A"), cell, KitCell()) == {"rise": STARTED, "fall": KIT_GRID}
+
+
+def test_an_arc_the_library_left_out_starts_from_the_kit_and_says_so():
+    said = []
+    grids = started_grids(arc("B"), start_cell(kit_arc("A", None, {"rise": STARTED, "fall": STARTED})), KitCell(),
+                          said.append)
+    assert grids["rise"][0] == KIT_GRID[0] and len(grids["rise"][1]) > len(KIT_GRID[1])
+    assert said == ["note: sg13g2_nand2_1 B->Y combinational is not in the library to start from, so it starts "
+                    "from the kit's index"]
+
+
+@pytest.mark.parametrize("order", [(STARTED, KIT_GRID), (KIT_GRID, STARTED)])
+def test_two_indices_for_one_edge_of_an_arc_fail(order):
+    cell = start_cell(kit_arc("A", None, {"rise": order[0], "fall": KIT_GRID}),
+                      kit_arc("A", "B", {"rise": order[1], "fall": KIT_GRID}))
+    with pytest.raises(CharacterizationError, match="two indices"):
+        started_grids(arc("A"), cell, KitCell())
+
+
+def test_an_arc_without_one_edge_fails():
+    with pytest.raises(CharacterizationError, match="no fall tables"):
+        started_grids(arc("A"), start_cell(kit_arc("A", None, {"rise": STARTED})), KitCell())
