@@ -30,6 +30,15 @@ CORNER_CELLS := $(shell $(PYTHON) -c "import re, tomllib; \
     print(*[cell for cell in tomllib.load(open('signoff/utsens_corners.limits.toml', 'rb'))['library']['cells'] \
             if cell not in absent])")
 RELEASE := build/release
+# The extracted sample, from its locked limits, less a present row of signoff/pending
+EXTRACTED_CELLS := $(shell $(PYTHON) -c "import re, tomllib; \
+    absent = re.findall(r'^utsens_extracted:liberty:(\S+)/tt/present\s', open('signoff/pending').read(), re.M); \
+    print(*[cell for cell in tomllib.load(open('signoff/utsens_extracted.limits.toml', 'rb'))['library']['cells'] \
+            if cell not in absent])")
+EXTRACTED_SAMPLE := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
+EXTRACTED_LIB := build/lib/utsens_tt_extracted.lib
+GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+MAGIC_FILES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/*.tech)
 
 empty :=
 space := $(empty) $(empty)
@@ -39,7 +48,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 .PHONY: install lib corner-sample sample update-sample test discover effort check-default rank rank-corners map sdf \
-    check-paths paths \
+    check-paths paths extracted-sample check-extracted extracted fault-extracted fault-extracted-check \
     signoff report pending check bench clean \
     fault-lib fault-default fault-rank typical-cells release
 
@@ -147,12 +156,42 @@ paths: $(UTSENS)
 	$(UTSENS) check-paths $(LIB) build/synth/adder_mux.v --vectors 256 --cases $(PATH_CASES) --folder build/paths_256 \
 	    -j $(JOBS) --report build/report/paths_256.md | tee build/report/paths_256_$(CORNER).txt
 
+# EXTRACTED NETLISTS
+# One Magic run extracts every cell of the sample; the netlists follow the layout, Magic's files and the script
+$(EXTRACTED_SAMPLE) &: $(GDS) $(MAGIC_FILES) extract/cells.tcl | $(UTSENS)
+	$(UTSENS) extract $(EXTRACTED_CELLS) --folder build/extracted
+
+# The extracted sample at tt, each arc starting from the plain library's index
+extracted-sample: $(UTSENS) $(EXTRACTED_SAMPLE)
+	mkdir -p build/report
+	printf '%s\n' $(EXTRACTED_CELLS) > build/extracted_cells.txt
+	$(UTSENS) liberty --cells build/extracted_cells.txt --extracted build/extracted --start-from $(LIB) \
+	    -o $(EXTRACTED_LIB) --corner tt -j $(JOBS) --report build/report/liberty_tt_extracted.txt \
+	    --probes build/report/probes_tt_extracted.csv
+
+# discover on Magic's netlists, the shift of one table entry against a second deck, and the pin capacitance
+check-extracted: $(UTSENS)
+	$(UTSENS) check-extracted $(LIB) $(EXTRACTED_LIB) --extracted build/extracted --folder build/extracted_check \
+	    | tee build/report/check_extracted_tt.txt
+
+# Every cell of cells.txt extracted and characterised at every corner of CORNERS, each corner starting
+# from its plain library (make lib). A release job, not in CI.
+extracted: $(UTSENS)
+	$(UTSENS) extract --cells $(CELLS) --folder build/extracted
+	for corner in $(CORNERS); do \
+	    $(UTSENS) liberty --cells $(CELLS) --extracted build/extracted --start-from $(LIB_DIR)/utsens_$$corner.lib \
+	        -o $(LIB_DIR)/utsens_$${corner}_extracted.lib --corner $$corner -j $(JOBS) \
+	        --report $(REPORT_DIR)/liberty_$${corner}_extracted.txt \
+	        --probes $(REPORT_DIR)/probes_$${corner}_extracted.csv || exit 1; done
+
 signoff:
 	signoff run signoff/utsens.toml
 	signoff run signoff/utsens_corners.toml
+	signoff run signoff/utsens_extracted.toml
 
 report: $(UTSENS)
-	$(UTSENS) report --signoff build/signoff/utsens --probes $(PROBES) --corner $(CORNER) -o build/report
+	$(UTSENS) report --signoff build/signoff/utsens --probes $(PROBES) --corner $(CORNER) -o build/report \
+	    --extracted-lib $(EXTRACTED_LIB)
 	for corner in $(SAMPLE_CORNERS); do $(UTSENS) report --signoff build/signoff/utsens_corners \
 	    --probes build/report/probes_$$corner.csv --corner $$corner -o build/report || exit 1; done
 
@@ -177,6 +216,9 @@ check: $(UTSENS)
 	$(call STEP,map,map)
 	$(call STEP,sdf,sdf)
 	$(call STEP,check-paths,check-paths)
+	$(call STEP,extracted-sample,extracted-sample)
+	$(call STEP,check-extracted,check-extracted)
+	$(call STEP,fault-extracted,fault-extracted)
 	$(call STEP,signoff,signoff)
 	$(call STEP,report,report)
 	$(call STEP,pending,pending)
@@ -219,6 +261,20 @@ fault-default:
 
 fault-rank:
 	$(FAULT_UTSENS) rank sg13g2_a221oi_1 --arc C1:Y --exhaustive --corner $(CORNER) -j $(JOBS)
+
+# The extracted_no_capacitors entry of signoff/utsens_extracted.toml: sg13g2_nand4_1 alone on Magic's netlist.
+# make check writes it unpatched from the cache; the patched copy simulates it without Magic's capacitors.
+FAULT_EXTRACTED := build/fault/utsens_tt_extracted_nand4.lib
+fault-extracted:
+	mkdir -p build/fault
+	printf 'sg13g2_nand4_1\n' > build/fault/extracted_cells.txt
+	$(FAULT_UTSENS) liberty --cells build/fault/extracted_cells.txt --extracted build/extracted --start-from $(LIB) \
+	    -o $(FAULT_EXTRACTED) --corner tt -j $(JOBS) --report build/fault/liberty_tt_extracted.txt \
+	    --probes build/fault/probes_tt_extracted.csv
+
+fault-extracted-check:
+	$(FAULT_UTSENS) check-extracted $(LIB) $(FAULT_EXTRACTED) --extracted build/extracted --only shift \
+	    --folder build/fault/extracted_check
 
 # BENCH
 bench: $(UTSENS)

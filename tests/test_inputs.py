@@ -74,7 +74,7 @@ def test_every_option_of_every_command_has_help_with_its_default():
     parser = cli.build_parser()
     commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
     assert set(commands.choices) == {"discover", "liberty", "effort", "check-effort", "rank", "report", "replay",
-                                     "check-default", "pending", "check-sdf", "check-paths", "extract",
+                                     "check-default", "pending", "check-sdf", "check-paths", "extract", "check-extracted",
                                      "release-report"}
     assert options_without_help(parser) == []
 
@@ -134,6 +134,11 @@ def command_with(root, role, path):
                  "sdf script": ROOT / "sta" / "paths.tcl", role: path}
         return ["check-sdf", str(files["sdf Liberty file"]), str(files["sdf netlist"]),
                 "--sdc", str(files["sdf SDC file"]), "--tcl", str(files["sdf script"]), "--folder", str(root / "out")]
+    if role in ("extracted plain library", "extracted library"):
+        files = {"extracted plain library": ROOT / "liberty" / "utsens_sample_tt.lib",
+                 "extracted library": ROOT / "liberty" / "utsens_sample_tt.lib", role: path}
+        return ["check-extracted", str(files["extracted plain library"]), str(files["extracted library"]),
+                "--folder", str(root / "out")]
     if role.startswith("paths "):
         files = {"paths Liberty file": ROOT / "liberty" / "utsens_sample_tt.lib",
                  "paths netlist": CASES / "paths_sta_chain.v", "paths SDC file": ROOT / "sta" / "paths.sdc",
@@ -152,7 +157,8 @@ ROLES = {"netlist": "netlist", "liberty cells": "cells file", "rank cells": "cel
          "effort Liberty file": "Liberty file", "effort pending list": "pending list",
          "sdf Liberty file": "Liberty file", "sdf netlist": "mapped netlist", "sdf SDC file": "SDC file",
          "sdf script": "OpenSTA script", "paths Liberty file": "Liberty file", "paths netlist": "mapped netlist",
-         "paths SDC file": "SDC file", "paths script": "OpenSTA script", "paths cases file": "cases file"}
+         "paths SDC file": "SDC file", "paths script": "OpenSTA script", "paths cases file": "cases file",
+         "extracted plain library": "plain library", "extracted library": "extracted library"}
 KINDS = {"missing": "no such {what}", "empty": "the {what} is empty", "blank": "the {what} is empty",
          "folder": "the {what} is not a file", "not text": "the {what} is not UTF-8 text (byte 1)"}
 

@@ -47,6 +47,8 @@ def input_files(args):
         return [(args.lecture, "lecture table")] if args.lecture else []
     if args.command == "check-effort":
         return [(args.library, "Liberty file"), (args.pending, "pending list")]
+    if args.command == "check-extracted":
+        return [(args.plain, "plain library"), (args.library, "extracted library")]
     if args.command == "extract":
         return [(args.cells, "cells file")] if args.cells else []
     if args.command == "check-paths":
@@ -187,6 +189,37 @@ def extract(args):
     for path in extract_cells(cells, args.folder, kit_root().parent):
         print(f"written: {path}")
     return 0
+
+
+EXTRACTED_CHECKS = ("discover", "shift", "capacitance")
+
+
+def check_extracted(args):
+    from .characterize.extracted_checks import capacitance_check, discover_problems, shift_check
+    from .kit import CORNERS, spice_netlist
+
+    corner = CORNERS[args.corner]
+    checks = args.only or EXTRACTED_CHECKS
+    problems = []
+    if "discover" in checks:
+        cells = read_cells(args.cells) if args.cells else sorted(_library_cells(args.library))
+        found = discover_problems(cells, args.extracted, spice_netlist(), corner)
+        print(f"discover: {len(cells)} cells on Magic's netlists against the kit's, {len(found)} differences")
+        problems += found
+    if "shift" in checks:
+        problems += shift_check(args.plain, args.library, args.extracted, spice_netlist(), corner, args.folder)[1]
+    if "capacitance" in checks:
+        problems += capacitance_check(args.plain, args.library, args.extracted)[1]
+    for problem in problems:
+        print(problem)
+    print(f"{args.library}: {', '.join(checks)} checked against {args.plain}, {len(problems)} problems")
+    return 1 if problems else 0
+
+
+def _library_cells(path):
+    from .liberty import reader
+
+    return {group.name for group in reader.read(Path(path)).children("cell")}
 
 
 def check_paths(args):
@@ -428,6 +461,22 @@ def build_parser():
     command.add_argument("--seed", type=int, default=SEED, metavar="N",
                          help=f"seed of the sample (default: {SEED})")
     command.set_defaults(handler=check_sdf)
+
+    command = commands.add_parser("check-extracted", help="hold an extracted library to Magic's netlists and to "
+                                                          "the plain library: discover, one table shift, pin "
+                                                          "capacitance")
+    command.add_argument("plain", help="library written from the kit's netlists")
+    command.add_argument("library", help="library written from the extracted netlists (utsens liberty --extracted)")
+    command.add_argument("--extracted", default="build/extracted", metavar="DIR",
+                         help="folder of the extracted netlists CELL.spice (default: build/extracted)")
+    command.add_argument("--cells", metavar="FILE",
+                         help="cells whose logic discover compares (default: the cells of the extracted library)")
+    command.add_argument("--only", nargs="+", choices=EXTRACTED_CHECKS, metavar="CHECK",
+                         help=f"run only these of {', '.join(EXTRACTED_CHECKS)} (default: all)")
+    command.add_argument("--folder", default="build/extracted_check", metavar="DIR",
+                         help="run folder of the second deck (default: build/extracted_check)")
+    _corner(command)
+    command.set_defaults(handler=check_extracted)
 
     command = commands.add_parser("extract", help="extract cells from the kit's layout with Magic into canonical "
                                                   "SPICE netlists")

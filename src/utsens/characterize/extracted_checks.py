@@ -96,7 +96,7 @@ def mapping_differences(cell, magic, kit_side) -> list[str]:
         ours, theirs = magic.get(key), kit_side.get(key)
         if ours != theirs:
             lines.append(f"{cell}: {key_label(key)}: Magic's netlist gives {shown(key, ours)}, "
-                         f"the kit's netlist {shown(key, theirs)}")
+                         f"the kit's netlist gives {shown(key, theirs)}")
     return lines
 
 
@@ -126,7 +126,7 @@ def discover_problems(cells, extracted_dir, kit_netlist, corner) -> list[str]:
         try:
             derived = logic.analyse(ordered)
         except (logic.LogicError, SwitchError) as error:
-            problems.append(f"{cell}: logic: Magic's netlist derives none ({error})")
+            problems.append(f"{cell}: logic: none derives from Magic's netlist ({error})")
             continue
         problems += mapping_differences(cell, logic_mapping(derived), logic_mapping(reference))
     return problems
@@ -367,6 +367,9 @@ def capacitance_check(plain_lib, extracted_lib, extracted_dir, show=print):
     a problem for each growth that misses the sum by over CAPACITANCE_SHARE of it."""
     path = Path(extracted_dir) / f"{CAPACITANCE_CELL}.spice"
     expected = capacitor_sum(netlist.read_cell(path, CAPACITANCE_CELL).capacitors, CAPACITANCE_PIN)
+    # A netlist read without its capacitors would agree with a library that lacks them too
+    if not expected > 0:
+        raise ExtractedCheckError(f"{path}: no capacitor on net {CAPACITANCE_PIN} of {CAPACITANCE_CELL}")
     plain = pin_capacitances(plain_lib, CAPACITANCE_CELL, CAPACITANCE_PIN)
     extracted = pin_capacitances(extracted_lib, CAPACITANCE_CELL, CAPACITANCE_PIN)
     lines = [f"capacitor sum: {expected * 1e15:.4f} fF on {CAPACITANCE_CELL} net {CAPACITANCE_PIN} in {path}, "
@@ -377,9 +380,10 @@ def capacitance_check(plain_lib, extracted_lib, extracted_dir, show=print):
         lines.append(f"{name}: {plain[name] * 1e15:.4f} fF plain, {extracted[name] * 1e15:.4f} fF extracted, "
                      f"{difference * 1e15:+.4f} fF")
         if not capacitance_agrees(difference, expected):
-            problems.append(f"capacitance check: {CAPACITANCE_CELL} {CAPACITANCE_PIN} {name} grows "
-                            f"{difference * 1e15:.4f} fF from the plain library to the extracted one, and Magic's "
-                            f"capacitors sum to {expected * 1e15:.4f} fF, over {CAPACITANCE_SHARE:.0%} apart")
+            problems.append(f"capacitance check: {CAPACITANCE_CELL} {CAPACITANCE_PIN} {name} moves "
+                            f"{difference * 1e15:+.4f} fF from the plain library to the extracted one, and Magic's "
+                            f"capacitors on {CAPACITANCE_PIN} sum to {expected * 1e15:.4f} fF, more than "
+                            f"{CAPACITANCE_SHARE:.0%} of it apart")
     for line in lines:
         show(line)
     return lines, problems

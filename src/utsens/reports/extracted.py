@@ -260,9 +260,9 @@ def write_extracted_report(plain_lib, extracted_lib, plain_signoff, extracted_si
         "",
         "## Against the kit's tables",
         "",
-        "The error of an entry is |own - kit| / |kit| over signoff's reference table of each library, whose "
-        "entries are our tables interpolated at the kit's grid points. Both medians are taken on the cells of "
-        "the extracted library only, so they cover the same cells.",
+        "The error of an entry is |own - kit| / |kit| over signoff's reference table of each library, "
+        "models/reference.CORNER.csv, one entry for each point of our default-arc tables with the kit's value "
+        "there. Both medians are taken on the cells of the extracted library only, so they cover the same cells.",
         "",
         "| library | reference table | entries | median abs. error |",
         "|---|---|---|---|",

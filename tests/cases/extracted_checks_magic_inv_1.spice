@@ -1,0 +1,11 @@
+* sg13g2_inv_1 as Magic extracts it from the kit layout (ext2spice lvs, cthresh 0), in canonical form
+.subckt sg13g2_inv_1 Y A VSS VDD
+X0 Y A VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u
+C0 A VDD 0.11028f
+C1 A VSS 0.17806f
+C2 A Y 0.07236f
+C3 VDD VSS 0.13996f
+C4 VDD Y 0.17546f
+C5 VSS Y 0.21734f
+.ends
