@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows T5 and T6 from building that comparison, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, row C5 from the review of pin capacitance, taken up with the three-state cells, rows Z1 and Z2 from building those cells, row Z3 from the first release job, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, row D1 from the review of CI's fixed sample and the release job, and rows D2 to D5 from the review of the timed-path gate's plan in the same round. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows T5 and T6 from building that comparison, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, row C5 from the review of pin capacitance, taken up with the three-state cells, rows Z1 and Z2 from building those cells, row Z3 from the first release job, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, row D1 from the review of CI's fixed sample and the release job, rows D2 to D5 from the review of the timed-path gate's plan in the same round, and rows X1 to X5 from the review of the extracted-netlist plan, which ran Magic and batch ngspice on the kit's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -332,6 +332,31 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - Fixed. The typical sample is the locked ``signoff/utsens.limits.toml``, eleven cells without ``sg13g2_mux2_1`` and ``sg13g2_dfrbp_1``, the two whose cost is largest outside the method's central cases. ``make check`` writes it to ``build/typical_cells.txt`` and every step reads it: ``discover``, the library, ``make effort``, ``make rank`` and ``make rank-corners``. The committed samples that CI rebuilds hold sample cells only. The latch has a sample of its own, and the flip-flop's sample is rebuilt by ``make release``. The corner sample keeps its one locked list. ``make check`` prints each step's wall time.
      - the step times of ``.ci/run`` alone on two pinned cores in ``doc/method.md`` (Run budget); ``make release`` and ``doc/release.md`` for the cells left out of CI
+   * - X1
+     - From the review of the extracted-netlist plan: the fault ``extracted_no_capacitors.patch`` drops ``C`` elements from the netlist graph, but each deck copied the subcircuit's text from the file, so the patched flow still simulated all 35 capacitors of ``sg13g2_nand4_1`` and the shift check passed it. Magic's netlist without its capacitors is 2.1% faster than the kit's on A to Y fall.
+     - high
+     - Fixed. Every deck writes its subcircuit from the netlist graph (``netlist.subckt_text``), and the shift check's second deck is a separate batch deck that includes the extracted file from disk. With the patch the libraries shift -1.81% against the second deck's +2.30%.
+     - signoff's ``faults`` item of ``signoff/utsens_extracted.toml``; ``tests/test_extracted_checks.py``; ``tests/test_netlist.py`` (the deck text holds every capacitor of the graph)
+   * - X2
+     - The extracted library was left out of the CI budget. All nine cells at tt cost about 1,680 s of CPU, 15 minutes on two cores.
+     - high
+     - Fixed. CI builds the locked sample (``sg13g2_inv_1``, ``sg13g2_nand4_1``, ``sg13g2_o21ai_1`` at tt), each arc starting from the plain library's index, and the fault's build remakes one cell. The whole extracted library is the release job ``make extracted``.
+     - the cost of the sample and of ``.ci/run`` in ``doc/method.md`` (Extracted netlists, Run budget)
+   * - X3
+     - Magic's port order (``VDD Y B C VSS A D`` on ``sg13g2_nand4_1``) changes vector and ``when`` order, and pairing tables by position compares different side states.
+     - medium
+     - Fixed. Pins follow the kit Liberty's pin order whichever netlist is read (``netlist.in_pin_order``), and the report pairs tables by cell, pins, timing type, ``when`` and table, and entries by their index values.
+     - ``tests/test_extracted_checks.py`` (discover on both netlists as mappings); ``tests/test_extracted_report.py`` (``when`` groups in swapped order pair with their own); ``tests/test_netlist.py``
+   * - X4
+     - Magic writes the same capacitors in another order and with swapped nodes on each run, so the deck hash of every extracted deck would change on every build and the cache never hit.
+     - medium
+     - Fixed. The netlist is rewritten in a canonical form (node pairs sorted, lines sorted, renumbered, zeros kept), and the extraction is a file target on the GDS, Magic's technology files and the script. Ten raw runs gave 3, 6 and 8 different files of the three sample cells.
+     - ``tests/test_extracted.py`` (two extractions give identical files; a shuffled and swapped copy gives the same canonical text)
+   * - X5
+     - The plan counted 28 capacitors on ``sg13g2_nand4_1``; Magic writes 35, four of value 0.
+     - low
+     - Corrected.
+     - ``tests/test_extracted.py`` (8 devices and 35 capacitors, four of them 0)
    * - D2
      - From the review of the path gate's plan: CI's list "the first vectors of the stratified sample" holds only ``a[3]`` (13 rising, 13 falling) and two ``a[2]``, because the sample keeps the port order, so neither T2 case is in it and a class may have no path.
      - high

@@ -352,6 +352,34 @@ A found weakness stays a listed miss: where both inputs of a stage switch to the
 
 Before the gate, the comparison was tried in the work tree at 35204bf (rows T1 and T2): with the held inputs only in case analysis, 17 of 768 paths of the 256-vector draw missed 10%, and with the held pins disabled 3 of 382 of a 128-vector draw, the worst `sel` rising to `y[4]` (+12.1%, now class M) and `b[2]` rising to `y[2]` (+10.7%, now +0.74% with the proc).
 
+## Extracted netlists
+
+The specification's next release compares the library with one characterised on netlists re-extracted from the kit's layout, held to the extracted bound, a kit median of at most 10%.
+
+- **Extraction.** `utsens extract` (`discovery/extracted.py`) runs Magic once in batch mode under the kit's `ihp-sg13g2.magicrc` with `extract/cells.tcl`, which reads `sg13g2_stdcell.gds` once and, for each cell, runs `extract all`, `ext2spice lvs`, `ext2spice cthresh 0` and writes its netlist. Magic writes the same capacitors in another order and with swapped nodes from one run to the next (in ten runs, 3 different files of `sg13g2_inv_1`, 6 of `sg13g2_nand4_1` and 8 of `sg13g2_o21ai_1`), so each netlist is rewritten in a canonical form: the devices as Magic wrote them, then every capacitor with its node pair sorted, the lines sorted and renumbered, zero values kept. `build/extracted/CELL.spice` is a make target on the GDS, Magic's technology files and the script, and two extractions give byte-identical files (`tests/test_extracted.py`). The sample's netlists hold 2, 8 and 6 devices and 6, 35 and 24 capacitors (0.89, 2.41 and 2.14 fF in all; four of the 35 on `sg13g2_nand4_1` are 0).
+- **Reading them.** The netlist graph reads `C` elements and Magic's net names (`a_350_122#`). Every deck writes its subcircuit from the graph, devices, diodes and capacitors, each parameter as written, instead of copying the file's text (design review row X1), and connects the cell by port name. The Elmore engine adds each capacitor to both of its nodes. Pins, side inputs, vectors and `when` strings take the kit Liberty's pin order whichever netlist is read (row X3). The nine-cell library at tt, built from an empty cache with the decks written from the graph, came out byte for byte as the one of fb4bf17 below its first line, which names the output path.
+- **The library.** `utsens liberty --extracted DIR --start-from LIB` characterises each cell on `DIR/CELL.spice` and starts each arc from the index that `LIB`, the plain library of the same corner, has for it; the refinement then probes every interval of that index and splits only where a probe misses. An arc the plain library left out starts from the kit's index and is named. Without `--start-from` it refines from the kit's index as the plain flow does. `make check` builds the locked sample (`sg13g2_inv_1`, `sg13g2_nand4_1`, `sg13g2_o21ai_1`) at tt into `build/lib/utsens_tt_extracted.lib` and runs `signoff run signoff/utsens_extracted.toml`, which sets `extracted = "build/extracted/{cell}.spice"` so that signoff simulates the very files characterised. `make extracted` extracts and characterises `cells.txt` at every corner of `CORNERS`, a release job.
+- **Our checks** (`utsens check-extracted`, `characterize/extracted_checks.py`, `make check-extracted` in `make check`):
+  - discover on Magic's netlist equals discover on the kit's for every cell of the sample, compared as mappings (functions, three-state conditions, arcs with their senses and their sets of side vectors, storage);
+  - the shift of one entry, `sg13g2_nand4_1` A to Y `cell_fall` at the plain grid point nearest 100 ps and 20 fF, from the plain library to the extracted one, equals the shift between two runs of a second deck, a batch deck of its own that includes Magic's file and the kit's netlist from disk, within 0.5 percentage points;
+  - the extracted less the plain rise and fall capacitance of `sg13g2_inv_1` A equals the sum of Magic's capacitors on net A, the one to Y counted twice because Y swings the other way, within 25% of that sum.
+- **The fault.** `extracted_no_capacitors` (`tests/faults/extracted_no_capacitors.patch`) makes the netlist graph drop every `C` element. Its build remakes only `sg13g2_nand4_1`, and the shift check must fail on it.
+- **The comparison.** `utsens report --extracted-lib` writes `build/report/extracted_CORNER.md`: per arc class, the median and the largest shift of the extracted tables from the plain ones, pairing tables by cell, pins, timing type, `when` and table, and entries by the index values both hold, and the median error of each library against the kit's tables over the same cells.
+
+Run in the work tree at 3e2ad9d and 7431e50 (the extracted sample on two workers from an empty cache, its checks, and `signoff run signoff/utsens_extracted.toml`):
+
+| figure | value |
+|---|---|
+| the extracted sample at tt | 2,669 points, 227 s of CPU, 126 s of wall time on two workers |
+| signoff on `signoff/utsens_extracted.toml` | `SIGNOFF PASS`: lock, liberty 13 of 13, logic 3 of 3, arcs 144 of 144, reference, faults 1 of 1 |
+| kit median over the three cells | plain 3.50%, extracted 3.99% (the bound 10%) |
+| shift check at 96.6 ps and 23.4 fF | libraries 261.764 and 267.797 ps, +2.30%; second deck 261.760 and 267.791 ps, +2.30%; 0.00 points apart |
+| the same with the fault's patch | libraries -1.81% against the second deck's +2.30%, 4.12 points apart: the check fails, as it must |
+| capacitance check, `sg13g2_inv_1` A | +0.4331 fF rise and fall against Magic's 0.4331 fF on A |
+| the fault's patched build of `sg13g2_nand4_1` | 1,191 points, 134 s of CPU, 74 s of wall time on two workers |
+
+Per arc class in `build/report/extracted_tt.md` of that run, the median shift of the extracted tables from the plain ones lies between +0.21% (4-stack fall delay) and +1.10% (inverter rise delay), and the largest shifts, +7% to +15%, stand at the index's corners (the smallest load, or the largest or smallest slew). The tau of the effort fit rose from 13.6 ps on the kit's `sg13g2_inv_1` to 15.3 ps on Magic's.
+
 ## Release
 
 `make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It builds every cell of `cells.txt` at every corner of `CORNERS` on every core into `build/release/lib/`, runs `utsens check-effort` and `utsens check-default` on each library and `utsens rank --corners` on every cell, and rebuilds the committed flip-flop sample, which CI leaves out. Then `signoff run signoff/utsens_release.toml --release` judges the three libraries against the locked limits, which name every cell at tt, ff and ss. `utsens release-report` writes `doc/release.md` from the three run reports and signoff's report whatever the verdict, and the job exits with signoff's status, so `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. An arc that a library leaves out because its tables miss the bound stands in `signoff/pending` as `release2:liberty_arc:CELL/CORNER/ARC/TIMING_TYPE` with its measured error, and `doc/release.md` lists it among the misses.
