@@ -384,13 +384,15 @@ Per arc class in `build/report/extracted_tt.md` of that run, the median shift of
 
 `make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It builds every cell of `cells.txt` at every corner of `CORNERS` on every core into `build/release/lib/`, runs `utsens check-effort` and `utsens check-default` on each library and `utsens rank --corners` on every cell, and rebuilds the committed flip-flop sample, which CI leaves out. Then `signoff run signoff/utsens_release.toml --release` judges the three libraries against the locked limits, which name every cell at tt, ff and ss. `utsens release-report` writes `doc/release.md` from the three run reports and signoff's report whatever the verdict, and the job exits with signoff's status, so `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. An arc that a library leaves out because its tables miss the bound stands in `signoff/pending` as `release2:liberty_arc:CELL/CORNER/ARC/TIMING_TYPE` with its measured error, and `doc/release.md` lists it among the misses.
 
-`make release` at d3044d0, on all 8 cores from an empty cache, took 29 min 29 s and ended with `SIGNOFF PASS`. signoff passed its lock, `rebuilt` (the flip-flop's sample), `liberty` (129 of 129 items), `logic` (42 of 42), `reference` (3 of 3) and `arcs` (2,202 of 2,202) on the three libraries. Every arc was kept but the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3), and every pick agreed with the sweep at every corner.
+`make release` was last run at 3e2ad9d, which writes every deck's subcircuit from the netlist graph, on six cores (the other two ran the extracted sample and its signoff) with every deck new to the cache. It took 35 min and ended with `SIGNOFF PASS`, and `doc/release.md` was written when it ended, at 976c314, whose later commits changed no deck, measure, search or writer. The three libraries took the same points as at d3044d0, had the same kit medians and the same worst items, and the only arc left out is again the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3, -3.21 ps).
 
 | corner | points | CPU | wall | kit median |
 |---|---|---|---|---|
-| tt | 14,988 | 3,125 s | 568 s | 3.03% |
-| ff | 15,301 | 2,885 s | 535 s | 3.37% |
-| ss | 14,447 | 3,233 s | 576 s | 2.70% |
+| tt | 14,988 | 2,992 s | 678 s | 3.03% |
+| ff | 15,301 | 2,782 s | 640 s | 3.37% |
+| ss | 14,447 | 2,925 s | 659 s | 2.70% |
+
+The run before, at d3044d0 on all 8 cores from an empty cache, took 29 min 29 s with the same verdict and figures.
 
 `doc/release.md` gives the worst item of each corner and of each cell from the same run.
 
