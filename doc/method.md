@@ -111,25 +111,27 @@ A separately written batch deck, `tests/cases/ring_inv_1.sp`, checks tau and p a
 
 CI characterises a fixed sample of cells, and the whole library at every corner is the release job (see Release). The typical sample is the locked `signoff/utsens.limits.toml`, eleven of the thirteen cells, without `sg13g2_mux2_1` and `sg13g2_dfrbp_1`. `make check` writes it to `build/typical_cells.txt`, and discover, the library, `make effort`, `make rank` and `make rank-corners` read that file, so no step of CI builds a cell outside the sample (design review row D1). The committed samples that CI rebuilds hold sample cells only.
 
-`make check` prints the wall time of each of its steps. The figures below are from `.ci/run` on a clean clone at fb4bf17, which added the timed-path gate, with an empty HOME, `env -i` with the system's PATH (Python 3.13.5) and `JOBS=2`, pinned to two cores (`taskset -c 0,1`). The other six cores ran `make paths` during its first five minutes and then a second clean clone under Python 3.11.7 on two cores. It ended with rc 0 in 1,650 s (27 min 30 s), within the specification's 60 minutes. The run before the gate, at 4c91882 alone on the machine, took 1,704 s.
+`make check` prints the wall time of each of its steps. The figures below are from `.ci/run` on a clean clone at 7431e50, which added the extracted sample, with an empty HOME, `env -i` with the system's PATH (Python 3.13.5) and `JOBS=2`, pinned to two cores (`taskset -c 4,5`) while the other six ran `make release` and then `make extracted`. It ended with rc 0 in 1,782 s (29 min 42 s), within the specification's 60 minutes. The run at fb4bf17 with the path gate and without the extracted sample took 1,650 s, and the one at 4c91882 before both, alone on the machine, 1,704 s.
 
 | step | wall | what ran |
 |---|---|---|
-| `make install` and the tool checks | 19 s | the venv and its packages from PyPI (the total less the steps below) |
-| `make test` | 150 s | 1,227 passed and 4 expected failures on two pytest-xdist processes |
+| `make install` and the tool checks | 18 s | the venv and its packages from PyPI (the total less the steps below) |
+| `make test` | 162 s | 1,321 passed and 4 expected failures on two pytest-xdist processes |
 | `make discover` | 7 s | the eleven cells on the kit CDL |
-| typical library | 695 s | 11,507 points, all simulated, 1,271 s of CPU |
-| `make corner-sample` | 451 s | ff 3,367 points in 393 s of CPU and 221 s of wall time, ss 3,054 points in 408 s and 226 s, with the effort check at each |
-| `make effort` | 9 s | the held-out fanouts and each cell's fit, from the cache |
+| typical library | 613 s | 11,507 points, all simulated, 1,125 s of CPU |
+| `make corner-sample` | 438 s | ff 3,367 points in 391 s of CPU and 220 s of wall time, ss 3,054 points in 379 s and 214 s, with the effort check at each |
+| `make effort` | 10 s | the held-out fanouts and each cell's fit, from the cache |
 | `make sample` | 10 s | the three committed samples, from the cache |
 | `make check-default` | 1 s | tt, ff and ss |
-| `make fault-lib` | 7 s | the unpatched library of `sg13g2_a221oi_1`, from the cache |
-| `make rank` | 11 s | the exhaustive sweep at tt, from the cache |
-| `make rank-corners` | 43 s | the picks and sweeps at ff and ss with their calibrations |
+| `make fault-lib` | 6 s | the unpatched library of `sg13g2_a221oi_1`, from the cache |
+| `make rank` | 9 s | the exhaustive sweep at tt, from the cache |
+| `make rank-corners` | 44 s | the picks and sweeps at ff and ss with their calibrations |
 | `make map` and `make sdf` | 5 s | |
-| `make check-paths` | 62 s | 22 vectors, 66 paths, 44 batch ngspice runs in 119 s of CPU on two workers |
-| `make signoff` | 155 s | both configurations, with the two `faults` items |
-| `make report` and `make pending` | 25 s | |
+| `make check-paths` | 57 s | 22 vectors, 66 paths, 44 batch ngspice runs in 109 s of CPU on two workers |
+| `make extracted-sample` | 126 s | Magic on the three cells, then 2,669 points, all simulated, in 230 s of CPU |
+| `make check-extracted` and `make fault-extracted` | 6 s | discover, the shift check's two batch runs, the capacitance check; the fault's unpatched library from the cache |
+| `make signoff` | 247 s | the three configurations, with the `faults` items: 107 s for the two of `signoff/utsens.toml`, 101 s for `extracted_no_capacitors` |
+| `make report` and `make pending` | 23 s | |
 
 Each copy that signoff makes for a fault holds `build/cache`, and the patched build reads it, as the Makefile states: a result is keyed by its deck's content, and the patch changes a pick, not a deck. In that run the patched library of `sg13g2_a221oi_1` took 4,086 points, of which 640 were simulated (the refinement runs and chains of the vectors that the patched pick moves to), in 69 s of wall time, and each round of copies took about 20 s. The 331 s of the `faults` item in the runs at 4191f38 that the repair started from were not spent on an empty cache: signoff copies every file of a project under 3 GB, as its copies of this run show, and the fault build at 4191f38 was the same. That run shared the machine with a second `.ci/run`, which also slowed the library (4,050 s of CPU for the thirteen cells, where the eleven took 1,417 s here and the thirteen 3,334 s on six workers at 4c91882), so the figures of the two runs are not a measure of the sample's saving alone. No further lever was needed, and the first window of the sequential delay runs was left as it is.
 
@@ -379,6 +381,8 @@ Run in the work tree at 3e2ad9d and 7431e50 (the extracted sample on two workers
 | the fault's patched build of `sg13g2_nand4_1` | 1,191 points, 134 s of CPU, 74 s of wall time on two workers |
 
 Per arc class in `build/report/extracted_tt.md` of that run, the median shift of the extracted tables from the plain ones lies between +0.21% (4-stack fall delay) and +1.10% (inverter rise delay), and the largest shifts, +7% to +15%, stand at the index's corners (the smallest load, or the largest or smallest slew). The tau of the effort fit rose from 13.6 ps on the kit's `sg13g2_inv_1` to 15.3 ps on Magic's.
+
+`make extracted CELLS=` the nine combinational cells `CORNERS=tt` on six cores at 92543ff, starting from the release's plain library of 3e2ad9d, took 226 s: 10,342 points, 7,673 of them simulated (the sample's three cells came from the cache), 1,039 s of CPU and 223 s of wall time, every cell and arc kept. Starting from the plain index saved no points: the plain nine took 10,226. signoff's `reference` item alone, run on a configuration of those nine cells written for this measurement and not kept, gave a kit median of 4.58% on the extracted library (the plain release library 3.10% over the same cells; the bound 10%). `build/report/extracted_tt.md` of that run gives median shifts from the plain tables of +0.2% to +1.1% for the inverter, the two- and four-high stacks and the negative-unate `when` arcs of `sg13g2_xnor2_1` (its non-unate default arcs +0.5% to +4.4%), +2.7% to +4.0% for `sg13g2_a221oi_1`'s three-high stacks, +2.7% to +9.5% for `sg13g2_buf_8`, and +3.7% to +16.7% for `sg13g2_mux2_1`, whose delays shift most (+16.7% median on its `A0&!A1` select arc); the largest shifts, up to +53%, stand at the smallest load.
 
 ## Release
 
