@@ -48,7 +48,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 .PHONY: install lib corner-sample sample update-sample test discover effort check-default rank rank-corners map sdf \
-    check-paths paths extracted-sample check-extracted extracted fault-extracted fault-extracted-check \
+    check-paths paths capacitance-study extracted-sample check-extracted extracted fault-extracted fault-extracted-check \
     signoff report pending check bench clean \
     fault-lib fault-default fault-rank typical-cells release
 
@@ -155,6 +155,13 @@ paths: $(UTSENS)
 	mkdir -p build/report
 	$(UTSENS) check-paths $(LIB) build/synth/adder_mux.v --vectors 256 --cases $(PATH_CASES) --folder build/paths_256 \
 	    -j $(JOBS) --report build/report/paths_256.md | tee build/report/paths_256_$(CORNER).txt
+
+# The pin capacitance study: both definitions on every pin of the nine cells and on the timed paths of the
+# mapped design and the case design, and doc/capacitance_study.md. Outside CI.
+capacitance-study: $(UTSENS)
+	grep -v '^\s*\(#\|$$\)' cells.txt | head -n 9 > build/study_cells.txt
+	$(UTSENS) capacitance-study $(LIB) build/synth/adder_mux.v --cases $(PATH_CASES) --design tests/cases/paths_pin_loads.v \
+	    --cells build/study_cells.txt -j $(JOBS) -o doc/capacitance_study.md
 
 # EXTRACTED NETLISTS
 # One Magic run extracts every cell of the sample; the netlists follow the layout, Magic's files and the script

@@ -9,6 +9,9 @@ if {[info exists sdf]} {
   read_sdf $sdf
 }
 source [file join [file dirname [info script]] vector_arcs.tcl]
+if {![info exists path_delay]} {
+  set path_delay max
+}
 
 puts "utsens units"
 report_units
@@ -30,7 +33,7 @@ foreach vector $vectors {
   foreach pair $outputs {
     lassign $pair output output_edge
     puts "utsens path $id $output"
-    report_checks -${edge}_from [get_ports $input] -${output_edge}_to [get_ports $output] -path_delay max \
+    report_checks -${edge}_from [get_ports $input] -${output_edge}_to [get_ports $output] -path_delay $path_delay \
       -unconstrained -fields {input_pin slew cap} -digits 6
   }
   foreach undo $undos {
@@ -46,7 +49,7 @@ set sta_cond_default_arcs_enabled 1
 foreach input [all_inputs] {
   foreach output [all_outputs] {
     puts "utsens default [get_full_name $input] [get_full_name $output]"
-    report_checks -from $input -to $output -path_delay max \
+    report_checks -from $input -to $output -path_delay $path_delay \
       -unconstrained -fields {input_pin slew cap} -digits 6
   }
 }

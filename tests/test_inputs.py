@@ -75,6 +75,7 @@ def test_every_option_of_every_command_has_help_with_its_default():
     commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
     assert set(commands.choices) == {"discover", "liberty", "effort", "check-effort", "rank", "report", "replay",
                                      "check-default", "pending", "check-sdf", "check-paths", "extract", "check-extracted",
+                                     "capacitance-study",
                                      "release-report"}
     assert options_without_help(parser) == []
 

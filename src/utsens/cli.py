@@ -47,6 +47,10 @@ def input_files(args):
         return [(args.lecture, "lecture table")] if args.lecture else []
     if args.command == "check-effort":
         return [(args.library, "Liberty file"), (args.pending, "pending list")]
+    if args.command == "capacitance-study":
+        return [(args.library, "Liberty file"), (args.netlist, "mapped netlist"), (args.sdc, "SDC file"),
+                (args.tcl, "OpenSTA script"), (args.cells, "cells file"), *((path, "case design") for path in args.design),
+                *([(args.cases, "cases file")] if args.cases else [])]
     if args.command == "check-extracted":
         return [(args.plain, "plain library"), (args.library, "extracted library")]
     if args.command == "extract":
@@ -191,6 +195,17 @@ def extract(args):
     return 0
 
 
+def capacitance_study(args):
+    from .reports.capacitance_study import run_study
+
+    designs = [(args.netlist, args.vectors, args.cases)] + [(path, STUDY_ALL, None) for path in args.design]
+    written, chosen = run_study(args.library, read_cells(args.cells), designs, args.sdc, args.tcl, args.folder,
+                                args.output, args.corner, *runs(args), command_line(args), show=print)
+    print(f"written: {written}; the study chooses the charge to the {chosen}")
+    return 0
+
+
+STUDY_ALL = 100000      # vectors of a case design: all of them
 EXTRACTED_CHECKS = ("discover", "shift", "capacitance")
 
 
@@ -461,6 +476,23 @@ def build_parser():
     command.add_argument("--seed", type=int, default=SEED, metavar="N",
                          help=f"seed of the sample (default: {SEED})")
     command.set_defaults(handler=check_sdf)
+
+    command = commands.add_parser("capacitance-study", help="both definitions of pin capacitance on every pin and "
+                                                            "on the timed paths, and the one they choose")
+    _design_options(command)
+    command.add_argument("--cells", default="cells.txt", metavar="FILE",
+                         help="cells whose input pins are studied (default: cells.txt)")
+    command.add_argument("--design", action="append", default=[], metavar="NETLIST",
+                         help="a case design timed on all its vectors too; may be given again (default: none)")
+    command.add_argument("--vectors", type=lambda text: _count(text, "vectors"), default=256, metavar="N",
+                         help="vectors of the seeded draw of NETLIST (default: 256)")
+    command.add_argument("--cases", metavar="FILE", help="named vectors of NETLIST (TOML)")
+    command.add_argument("--folder", default="build/study", metavar="DIR",
+                         help="folder for the libraries and runs of the study (default: build/study)")
+    command.add_argument("-o", "--output", default="doc/capacitance_study.md", metavar="FILE",
+                         help="the study's report (default: doc/capacitance_study.md)")
+    _run_options(command)
+    command.set_defaults(handler=capacitance_study)
 
     command = commands.add_parser("check-extracted", help="hold an extracted library to Magic's netlists and to "
                                                           "the plain library: discover, one table shift, pin "

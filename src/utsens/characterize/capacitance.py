@@ -18,10 +18,19 @@ def pin_capacitances(pool, measurer, arcs_by_pin, slews, loads):
             for key, stimulus in stimuli.items()}
 
 
-def capacitance(charge, stimulus, vdd, key):
+def capacitance(charge, stimulus, vdd, key, swing=1.0):
+    """Charge over swing: the whole swing for the charge to the end of the run, and swing the
+    share of the supply that the pin has moved when the charge stops, its delay threshold."""
     # The source current is negative while it charges the pin, so a rising edge draws negative charge
     sign = -1 if stimulus.input_edge == "rise" else 1
-    value = sign * charge / vdd
+    value = sign * charge / (vdd * swing)
     if not value > 0:
         raise RunError(f"charge {charge:g} C has the wrong sign for a {stimulus.input_edge} edge", key)
     return value
+
+
+def threshold_capacitance(values, stimulus, measurer, key):
+    """The charge the pin draws until it crosses its delay threshold, over the threshold voltage."""
+    header = measurer.header
+    share = (header.input_threshold_rise if stimulus.input_edge == "rise" else header.input_threshold_fall) / 100
+    return capacitance(values["charge_threshold"], stimulus, measurer.corner.vdd, key, share)

@@ -74,9 +74,9 @@ def prepare(cells, corner, output, written=(), reference=None, extracted=None, s
     """Everything that can fail before the first run: each cell is in the kit's netlist (or the
     extracted folder), Liberty and LEF, its logic derives, its pins are the kit Liberty's, the
     effort reference is an inverter, the library to start from reads, and the library has a
-    plain name and a place that can be written. Every problem is named at once."""
-    problems = [place for place in map(unwritable, (output, *written)) if place]
-    if not plain_name(output.stem):
+    plain name and a place that can be written (when output is given). Every problem is named at once."""
+    problems = [place for place in map(unwritable, (*([output] if output is not None else []), *written)) if place]
+    if output is not None and not plain_name(output.stem):
         problems.append(f"library name {output.stem!r}, taken from {output}, is not a plain name "
                         f"(a letter or _, then letters, digits and _)")
     library = kit.KitLibrary.read(kit.liberty_path(corner))

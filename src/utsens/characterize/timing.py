@@ -274,8 +274,12 @@ class Measurer:
                 commands.append(f"meas tran start find v({out}) at={RAMP_START:.6g}")
                 measures.append("start")
         if charge:
+            # to the end of the run, and until the pin crosses its delay threshold, the ramp's
+            # in_pct share along it, for the two definitions of its capacitance
             commands.append(f"meas tran charge integ i(v_{pin}) from={RAMP_START:.6g} to={stop:.6g}")
-            measures.append("charge")
+            commands.append(f"meas tran charge_threshold integ i(v_{pin}) from={RAMP_START:.6g} "
+                            f"to={RAMP_START + ramp * in_pct / 100:.6g}")
+            measures += ["charge", "charge_threshold"]
         return Job(self.circuit_of(stimulus), tuple(commands), tuple(measures))
 
 

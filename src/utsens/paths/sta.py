@@ -31,7 +31,7 @@ HEAD = (
     ("Startpoint", re.compile(r"Startpoint: (\S+) \(.+\)")),
     ("Endpoint", re.compile(r"Endpoint: (\S+) \(.+\)")),
     ("Path Group", re.compile(r"Path Group: \S+")),
-    ("Path Type", re.compile(r"Path Type: max")),
+    ("Path Type", None),            # Path Type: max, or min when the reports are of a min analysis
     ("blank line", re.compile(r"")),
     ("column header", re.compile(r"\s+Cap\s+Slew\s+Delay\s+Time\s+Description")),
     ("rule", re.compile(r"-+")),
@@ -146,17 +146,21 @@ def _vector(vector) -> str:
 
 
 def job(liberty, verilog, top: str, sdc, vectors, *, driver, spef=None, sdf=None, write_sdf_to=None,
-        vector_arcs=False) -> str:
+        vector_arcs=False, path_delay="max") -> str:
     """The job that paths.tcl runs: its variables, then source of the driver. Each vector is
     (id, input, edge, {side port: 0 or 1}, [(output, its edge)], {instance pin: value after the
     edge}, [instance pins that the vector holds constant]), as vectors.sta_vector gives it. With
-    vector_arcs the driver disables, for each vector, the arcs that it does not time."""
+    vector_arcs the driver disables, for each vector, the arcs that it does not time; path_delay
+    is max or min, the analysis that reports each vector's path."""
     files = {"liberty": liberty, "verilog": verilog, "sdc": sdc, "spef": spef, "sdf": sdf,
              "write_sdf_to": write_sdf_to}
     lines = [f"set {name} {tcl_word(str(Path(path).resolve()))}" for name, path in files.items()
              if path is not None]
     lines.append(f"set top {_port(top)}")
     lines.append(f"set vector_arcs {int(bool(vector_arcs))}")
+    if path_delay not in ("max", "min"):
+        raise PathError(f"path delay {path_delay!r} is neither max nor min")
+    lines.append(f"set path_delay {path_delay}")
     lines.append("set vectors {")
     lines += [f"  {{{_vector(vector)}}}" for vector in vectors]
     lines.append("}")
@@ -275,7 +279,7 @@ def _row(number: int, line: str, columns: dict, text_start: int) -> tuple[dict, 
     return fields, EDGES.get(mark), line[text_start:]
 
 
-def _path(body: list) -> tuple[TimedPath, list]:
+def _path(body: list, path_delay: str = "max") -> tuple[TimedPath, list]:
     """The report at the head of body, and the lines after it."""
     position = 0
 
@@ -290,7 +294,7 @@ def _path(body: list) -> tuple[TimedPath, list]:
         position += 1
         return match
 
-    head = [take(what, pattern) for what, pattern in HEAD]
+    head = [take(what, pattern or re.compile(f"Path Type: {path_delay}")) for what, pattern in HEAD]
     startpoint, endpoint = head[0][1], head[1][1]
     header = body[position - 2][1]
     columns = {match[0]: match.end() for match in re.finditer(r"\S+", header) if match[0] != "Description"}
@@ -349,7 +353,7 @@ def _path(body: list) -> tuple[TimedPath, list]:
     return TimedPath(startpoint, endpoint, arrival * NANOSECOND, tuple(stages)), body[position:]
 
 
-def parse_reports(lines: list[str]) -> dict:
+def parse_reports(lines: list[str], path_delay: str = "max") -> dict:
     """Each report of the driver's output by ("path", id, output) or ("default", input, output).
     A marker whose report says No paths found. gives None."""
     reports = {}
@@ -372,7 +376,7 @@ def parse_reports(lines: list[str]) -> dict:
             reports[key] = None
             rest = body[1:]
         else:
-            reports[key], rest = _path(body)
+            reports[key], rest = _path(body, path_delay)
         for line_number, line in rest:
             if line.startswith("Startpoint:"):
                 raise _error(line_number, "report without a marker", line)

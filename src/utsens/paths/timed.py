@@ -113,12 +113,24 @@ def read_cases(path, design, logics) -> list:
 
 # THE CHECK
 
-def check_paths(liberty, verilog, sdc, tcl, folder, corner, jobs, count=None, seed=SEED, cases=None, show=print):
-    """Time each vector of a fixed list in OpenSTA, without and with the SPEF, and in ngspice on
-    the design flattened to the kit's subcircuits with the SPEF's R and C. The list is a seeded
-    draw of count vectors, by default one for every input and edge, and the vectors of the cases
-    file. Returns every path's result and the bounds missed."""
-    liberty, verilog, sdc, tcl, folder = map(Path, (liberty, verilog, sdc, tcl, folder))
+@dataclass
+class PathSetup:
+    """A design with its fixed list of vectors, its SPEF and its two flattened netlists."""
+    design: object
+    logics: dict
+    listed: list            # (id, case name or "", Vector)
+    sta_vectors: list
+    flats: list
+    spef: Path
+    header: object
+    slew: float
+    load: float
+    lines: list
+
+
+def setup_paths(liberty, verilog, sdc, folder, corner, count=None, seed=SEED, cases=None):
+    """Everything the OpenSTA and ngspice runs of a design need, before any run."""
+    liberty, verilog, sdc, folder = map(Path, (liberty, verilog, sdc, folder))
     place = unwritable(folder / "paths.spef")
     if place:
         raise PathError(place)
@@ -142,25 +154,42 @@ def check_paths(liberty, verilog, sdc, tcl, folder, corner, jobs, count=None, se
     lines = [f"vectors: {len(drawn)} of {len(every)} drawn with seed {seed}, one or more for each of the {groups} "
              f"inputs and edges, and {len(named)} named in {cases}",
              f"input transition {slew * 1e12:g} ps and output load {load * 1e15:g} fF from {sdc}, corner {corner.name}"]
-    for line in lines:
-        show(line)
-
-    # OpenSTA
     sta_vectors = [sta_vector(identifier, vector, design, logics, order) for identifier, _, vector in listed]
+    return PathSetup(design, logics, listed, sta_vectors, flats, spef, header, slew, load, lines)
+
+
+def simulate_paths(setup, corner, folder, jobs):
+    """Every listed vector in ngspice, without and with wires."""
+    stimuli = [Stimulus(identifier, vector.input, vector.edge, vector.side, vector.outputs)
+               for identifier, _, vector in setup.listed]
+    return simulate(setup.flats, stimuli, corner, setup.header, setup.slew, setup.load, Path(folder) / "run", jobs,
+                    pdk_root(), design_name=setup.design.name)
+
+
+def time_paths(setup, liberty, verilog, sdc, tcl, folder, path_delay="max"):
+    """OpenSTA's reports of every listed vector, without and with the SPEF, by wiring."""
     reports = {}
     for wiring in WIRINGS:
         stem = wiring.replace(" ", "_")
-        job = sta.job(liberty, verilog, design.name, sdc, sta_vectors, driver=tcl,
-                      spef=spef if wiring == "wires" else None, vector_arcs=True)
-        reports[wiring] = sta.parse_reports(sta.run_sta(job, folder / f"sta_{stem}", STA_TIMEOUT))
+        job = sta.job(liberty, verilog, setup.design.name, sdc, setup.sta_vectors, driver=tcl,
+                      spef=setup.spef if wiring == "wires" else None, vector_arcs=True, path_delay=path_delay)
+        reports[wiring] = sta.parse_reports(sta.run_sta(job, Path(folder) / f"sta_{stem}", STA_TIMEOUT), path_delay)
+    return reports
 
-    # ngspice
-    stimuli = [Stimulus(identifier, vector.input, vector.edge, vector.side, vector.outputs)
-               for identifier, _, vector in listed]
-    waves, cost = simulate(flats, stimuli, corner, header, slew, load, folder / "run", jobs, pdk_root(),
-                           design_name=design.name)
 
-    results, problems = compare(listed, flats, reports, waves, design, logics, corner.vdd)
+def check_paths(liberty, verilog, sdc, tcl, folder, corner, jobs, count=None, seed=SEED, cases=None, show=print):
+    """Time each vector of a fixed list in OpenSTA, without and with the SPEF, and in ngspice on
+    the design flattened to the kit's subcircuits with the SPEF's R and C. The list is a seeded
+    draw of count vectors, by default one for every input and edge, and the vectors of the cases
+    file. Returns every path's result and the bounds missed."""
+    setup = setup_paths(liberty, verilog, sdc, folder, corner, count, seed, cases)
+    lines = list(setup.lines)
+    for line in lines:
+        show(line)
+    reports = time_paths(setup, liberty, verilog, sdc, tcl, folder)
+    waves, cost = simulate_paths(setup, corner, folder, jobs)
+
+    results, problems = compare(setup.listed, setup.flats, reports, waves, setup.design, setup.logics, corner.vdd)
     problems += bound_problems(results)
     problems += class_problems(results)
     summary = summarise(results)
