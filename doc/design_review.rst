@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows T5 and T6 from building that comparison, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, row C5 from the review of pin capacitance, taken up with the three-state cells, rows Z1 and Z2 from building those cells, row Z3 from the first release job, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, row D1 from the review of CI's fixed sample and the release job, rows D2 to D5 from the review of the timed-path gate's plan in the same round, and rows X1 to X5 from the review of the extracted-netlist plan, which ran Magic and batch ngspice on the kit's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows T5 and T6 from building that comparison, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, rows C1 to C4 from the review of pin capacitance, taken up with the study of its two definitions, row C5 from the same review, taken up with the three-state cells, rows Z1 and Z2 from building those cells, row Z3 from the first release job, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, row D1 from the review of CI's fixed sample and the release job, rows D2 to D5 from the review of the timed-path gate's plan in the same round, and rows X1 to X5 from the review of the extracted-netlist plan, which ran Magic and batch ngspice on the kit's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +287,26 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Fixed. The second measurement is a constant current of 10 uA charging or discharging Z rail to rail, and each edge is written as the largest over the states of A (row C5). The product measures 4.46 and 5.72 fF rising and 4.86 and 5.22 fF falling on ``sg13g2_ebufn_2``.
      - ``tests/test_three_state.py``: each edge against the constant current, and the figure taken with the driver on, which differs by more than 10%
+   * - C1
+     - From the pin-capacitance review: with ``rise_capacitance_range`` written, OpenSTA 3.1.0 times a max path with the range's greatest value and a min path with its least, so the figure the study chooses would never be used.
+     - high
+     - No range is written. The study times the paths with ranges over its vectors and slews as a measurement: with the charge to the threshold the min paths' worst class-S path goes to -11.38%, past its bound.
+     - ``doc/capacitance_study.md`` (make capacitance-study at bbda3a9), max and min with and without ranges; ``tests/test_capacitance_study.py`` (OpenSTA reads a copy with ranges)
+   * - C2
+     - The delay-matched capacitor equals the charge to the pin's threshold within 1.2% on every pin tried, at about 20 times the cost, and no mapped design so far loaded ``sg13g2_xnor2_1`` or ``sg13g2_buf_8``, where the definitions differ most.
+     - high
+     - The delay-matched run is not a candidate. A case design, ``tests/cases/paths_pin_loads.v``, loads ``xnor2_1`` and ``buf_8`` inputs, and worst errors within the paths' resolution tie and keep today's definition. The charge to the threshold is held to a separately written batch deck on each edge of ``sg13g2_inv_1`` A. The one-pin delay-matched check stands only with the threshold definition, which was not chosen.
+     - the study's path runs; ``tests/test_capacitance_study.py`` (the second deck within 1% on each edge, the edges more than 2% apart)
+   * - C3
+     - The charge during the input ramp moves by a third with the receiving cell's load; on ``xnor2_1`` B falling the definitions' order is reversed; Magic's capacitors change the charge to the threshold by 16 to 20% less than their sum.
+     - medium
+     - The ramp candidate is dropped. The study measured the reversal (``xnor2_1`` B falling, threshold over end up to 1.16). The extracted check keeps the charge to the end of the run, which is also what is written.
+     - ``doc/capacitance_study.md`` (each pin); ``characterize/extracted_checks.py`` (the capacitance check)
+   * - C4
+     - Whether the charge to the threshold lies within signoff's factor of 1.35 turns on 1 to 2%, and a one-pin check at ``inv_1`` A cannot catch a swapped edge.
+     - medium
+     - Not needed: the study kept the charge to the end (worst path 0.66 of its class bound against 0.90), so nothing is declared in ``[models] differs`` and signoff's own comparison holds the written figure. The band check and the delay-matched check at ``xnor2_1`` B were to stand in only for the threshold definition and are not built.
+     - ``doc/capacitance_study.md`` (the choice)
    * - C5
      - From the pin-capacitance review: a single largest Z figure checked within 10% passes a swapped edge (rise and fall 9.6% apart at the largest state), a charging current tests only the rise, the charge grows 5% with the run's length, and at 100 uA a correct figure reads 10.5% low.
      - medium

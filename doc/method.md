@@ -31,7 +31,16 @@ The table indices (`characterize/refinement.py`) start from the cell's own kit i
 
 Every sensitising vector then runs on the final grid and gets its own `when` arc with a matching `sdf_cond`. The default arc takes, separately for each of its four tables, the slowest vector at each point. `utsens check-default` holds every default table of the written library to that rule, because signoff only holds a default arc with `when` twins between its fastest and slowest states.
 
-Pin capacitance (`characterize/capacitance.py`) is the charge drawn from the input's source over its edge, to the end of the run, divided by the supply, at the middle slew and load with the side inputs at the pin's slowest vector. A separate AC deck at the two DC states of the edge, with the output held, gives the input and coupling capacitances. Their sum predicts the charge over swing, because the output swings the other way and its coupling sees twice the supply. On `sg13g2_nand4_1` B the charge gives 3.658 fF and the AC prediction 3.751 fF. The plain small-signal input capacitance alone (2.62 fF) is 40% below the charge, so the test that compares those two is kept as a listed miss (`xfail`).
+Pin capacitance (`characterize/capacitance.py`) is the charge drawn from the input's source over its edge, to the end of the run, divided by the supply, at the middle slew and load with the side inputs at the pin's slowest vector. The same run also measures a second definition, the charge the pin draws until it crosses its delay threshold divided by the threshold voltage (half the supply); the study below compared the two on the timed paths, and the library writes the first. A separate AC deck at the two DC states of the edge, with the output held, gives the input and coupling capacitances. Their sum predicts the charge over swing, because the output swings the other way and its coupling sees twice the supply. On `sg13g2_nand4_1` B the charge gives 3.658 fF and the AC prediction 3.751 fF. The plain small-signal input capacitance alone (2.62 fF) is 40% below the charge, so the test that compares those two is kept as a listed miss (`xfail`).
+
+## Pin capacitance study
+
+`utsens capacitance-study` (`make capacitance-study`, outside CI, `reports/capacitance_study.py`) took both definitions for every input pin and edge of the nine combinational cells, at the slowest and fastest side vector of the pin's first arc and at the smallest, middle and largest slew of the kit's index (250 runs), and timed the paths of `build/synth/adder_mux.v` (the 256-vector draw and the two named cases) and of the case design `tests/cases/paths_pin_loads.v`, whose nets load `sg13g2_xnor2_1` and `sg13g2_buf_8` inputs (all 20 of its vectors), on one set of ngspice runs, with a copy of the typical library written with each definition, with and without `rise_capacitance_range` and `fall_capacitance_range` over the vectors and slews studied, max and min. Its report, `doc/capacitance_study.md`, was written by that command at bbda3a9.
+
+- **Per pin.** The charge to the threshold is 0.64 to 0.96 of the charge to the end on every pin but one, and its spread over vectors and slews is larger (on `sg13g2_inv_1` A rising, 2.742 to 2.880 fF against 3.748 to 3.749 fF). On `sg13g2_xnor2_1` B falling it reaches 1.16 of it, the pin that draws charge and returns part of it later.
+- **On the paths** (437 paths in each wiring): with the charge to the end, medians +0.76% without and +0.25% with wires, the worst class-S path +6.64% and the worst class-M path +12.09% (0.66 and 0.60 of their bounds); with the charge to the threshold, medians -2.88% and -3.03%, the worst class-S path -9.03% and class-M path +5.34% (0.90 and 0.27). The smaller pin figure moves the median path from about +0.8% slow in OpenSTA to about 3% fast, and brings the worst class-S path within 1 point of its 10% bound.
+- **The choice.** The path gate judges a path against its class bound, so the study takes each definition's worst path as a share of that bound: 0.66 for the charge to the end, 0.90 for the charge to the threshold, further apart than the paths' resolution (0.03 points, the largest change of a path's error between CI's list at 500 and 2,000 steps). The charge to the end stays written, and no `[models] differs` is declared. Taken as a plain percentage over both classes, the worst errors would be 12.09% and 9.03%, and that reading would have chosen the charge to the threshold through a class-M path whose error comes from its switching side input, not from a pin's capacitance.
+- **Ranges**, as a measurement: OpenSTA 3.1.0 times the max paths with each range's greatest value and the min paths with its least. With the charge to the end they move the worst max path by 0.04 points and the min medians to -0.14% and -0.47%; with the charge to the threshold, the min paths' worst class-S path goes to -11.38%, past its bound. None is written.
 
 ## Rank
 
