@@ -405,7 +405,7 @@ Per arc class in `build/report/extracted_tt.md` of that run, the median shift of
 | ff | 15,301 | 2,782 s | 640 s | 3.37% |
 | ss | 14,447 | 2,925 s | 659 s | 2.70% |
 
-The run before, at d3044d0 on all 8 cores from an empty cache, took 29 min 29 s with the same verdict and figures.
+The run before, at d3044d0 on all 8 cores from an empty cache, took 29 min 29 s with the same verdict and figures. After the capacitance runs gained their second measure, `make release` ran again at af7e37b from that cache: 116 of the 44,736 points were simulated (the charge decks the cache did not hold yet), it took 138 s, and it gave the same verdict, kit medians and worst items; `doc/release.md` is from that run, so its CPU and wall figures are those of a warm cache.
 
 `doc/release.md` gives the worst item of each corner and of each cell from the same run.
 

@@ -4,7 +4,7 @@ Written by `make release` with `utsens release-report --signoff build/signoff/ut
 
 | run | |
 |---|---|
-| commit | 976c3144fab4e4bfd3af6716a0f6e9d0067c1534 with no uncommitted changes |
+| commit | af7e37bfabb4668ef5955e2498ed81756efa11b2 with no uncommitted changes |
 | signoff | version 1.6c |
 | verdict | `SIGNOFF PASS` |
 
@@ -14,9 +14,9 @@ We build the library of each corner with `utsens liberty` and judge them togethe
 
 | corner | cells written | points | simulated | CPU | wall | workers | kit median | worst between points | error | item |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13 of 13 | 14988 | 14988 | 2992 s | 678 s | 6 | 3.03% | 0.63 of the bound | +11.56 ps | `sg13g2_dfrbp_1/tt/delay/RESET_B-Q@!CLK&D/fall/between` |
-| ff | 13 of 13 | 15301 | 15301 | 2782 s | 640 s | 6 | 3.37% | 0.62 of the bound | -3.87 ps | `sg13g2_nand2_1/ff/delay/A-Y@B/rise/between` |
-| ss | 13 of 13 | 14447 | 14447 | 2925 s | 659 s | 6 | 2.70% | 0.58 of the bound | +15.67 ps | `sg13g2_dfrbp_1/ss/delay/RESET_B-Q@!CLK&!D/fall/between` |
+| tt | 13 of 13 | 14988 | 8 | 23 s | 20 s | 6 | 3.03% | 0.63 of the bound | +11.56 ps | `sg13g2_dfrbp_1/tt/delay/RESET_B-Q@!CLK&D/fall/between` |
+| ff | 13 of 13 | 15301 | 54 | 39 s | 27 s | 6 | 3.37% | 0.62 of the bound | -3.87 ps | `sg13g2_nand2_1/ff/delay/A-Y@B/rise/between` |
+| ss | 13 of 13 | 14447 | 54 | 37 s | 24 s | 6 | 2.70% | 0.58 of the bound | +15.67 ps | `sg13g2_dfrbp_1/ss/delay/RESET_B-Q@!CLK&!D/fall/between` |
 
 ## Worst item of each cell
 
