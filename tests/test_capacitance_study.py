@@ -175,3 +175,11 @@ def test_the_charge_to_the_threshold_matches_a_second_deck_on_each_edge(tmp_path
     assert fall == pytest.approx(own_fall, rel=0.01)
     # the two edges differ by more than the agreement, so a swapped edge fails
     assert abs(own_rise - own_fall) > 0.02 * own_rise
+
+
+def test_the_report_names_a_studied_cell_the_library_leaves_out():
+    entries = [("design", result(0.05, "S", wiring)) for wiring in ("no wires", "wires")]
+    found = {(definition, path_delay): entries for definition in ("end", "threshold") for path_delay in ("max",)}
+    points = [point(), point(edge="fall")]
+    text, _ = study.study_report(points, 2, found, [], "utsens capacitance-study x", "x.lib", ["sg13g2_mux2_1"])
+    assert "sg13g2_mux2_1 of the cells studied is not in `x.lib`, so its pins stand in the table" in text

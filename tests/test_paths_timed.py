@@ -227,6 +227,8 @@ def test_the_spef_reads_back_as_its_resistors_and_capacitors(tmp_path, subckts):
     (lambda text: text.replace("*RES\n1 a[0] first:A 200", "*RES\n1 a[0] first:A 0"), "not positive"),
     (lambda text: text.replace("*CONN\n*P a[0] I", "*CONN\n*X a[0] I"), "not a *P or *I"),
     (lambda text: text.split("*D_NET")[0], "no *D_NET"),
+    (lambda text: text.replace("*DIVIDER /", "*DIVIDER /\ngarbage here"), "not a header line, a port or a *D_NET"),
+    (lambda text: text.replace("*PORTS\n", "*PORTS\na[0] X\n"), "not a header line, a port or a *D_NET"),
 ])
 def test_a_garbled_spef_fails_with_its_line(tmp_path, subckts, change, says):
     _, spef = chain_spef(tmp_path, subckts)

@@ -10,6 +10,9 @@ from .wires import resolve
 NODE_CHARACTERS = re.compile(r"[^a-z0-9_]")
 SPEF_NUMBER = re.compile(r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SPEF_UNITS = {"*C_UNIT": ("1", "FF"), "*R_UNIT": ("1", "OHM")}
+# the header lines that utsens writes before the nets, each read as a keyword and its value
+SPEF_HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER",
+               "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*L_UNIT")
 FEMTOFARAD = 1e-15
 
 
@@ -88,6 +91,16 @@ def read_spef(path) -> list:
                 if len(units) < len(SPEF_UNITS):
                     fail(number, "*D_NET before *C_UNIT and *R_UNIT")
                 net, section, nets = fields[1], None, nets + 1
+            elif fields[0] == "*PORTS":
+                if len(fields) != 1:
+                    fail(number, "*PORTS with more than its name")
+                section = "*PORTS"
+            elif fields[0] in SPEF_HEADER and len(fields) >= 2 and section is None:
+                pass
+            elif section == "*PORTS" and len(fields) == 2 and fields[1] in ("I", "O", "B"):
+                pass
+            else:
+                fail(number, "not a header line, a port or a *D_NET")
             continue
         if fields[0] in ("*CONN", "*CAP", "*RES"):
             if len(fields) != 1:

@@ -154,13 +154,17 @@ def choice(results):
 
 # REPORT
 
-def study_report(points, runs, results, costs, command, library):
+def study_report(points, runs, results, costs, command, library, absent=()):
     spreads = pin_spreads(points)
     chosen, shares, tie = choice(results)
     lines = ["# Pin capacitance study", "",
              f"Written by `{command}` at commit {commit()}, from `{library}`. Both definitions come from the same "
              "capacitance run of each pin and edge:", ""]
     lines += [f"- **{name}**: {text}." for name, text in DEFINITION_TEXT.items()]
+    if absent:
+        lines += ["", f"{', '.join(absent)} of the cells studied {'is' if len(absent) == 1 else 'are'} not in "
+                      f"`{library}`, so {'its' if len(absent) == 1 else 'their'} pins stand in the table of each pin "
+                      "below and on no timed path."]
     lines += ["", "## Timed paths", "",
               "Each path's error is OpenSTA's arrival less ngspice's delay over ngspice's delay, on the same ngspice "
               "runs for every library. `+range` adds `rise_capacitance_range` and `fall_capacitance_range` over the "
@@ -219,7 +223,9 @@ def run_study(liberty, cells, designs, sdc, tcl, folder, output, corner_name, jo
     show(f"pins: {len(points)} points in {runs} runs")
     variants = write_variants(liberty, points, Path(folder) / "lib")
     results, costs = study_paths(variants, designs, sdc, tcl, folder, corner, jobs, show)
-    text, chosen = study_report(points, runs, results, costs, command, liberty)
+    written = Path(liberty).read_text()
+    absent = sorted({point.cell for point in points if f"  cell ({point.cell}) {{" not in written})
+    text, chosen = study_report(points, runs, results, costs, command, liberty, absent)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
     return output, chosen

@@ -35,7 +35,7 @@ Pin capacitance (`characterize/capacitance.py`) is the charge drawn from the inp
 
 ## Pin capacitance study
 
-`utsens capacitance-study` (`make capacitance-study`, outside CI, `reports/capacitance_study.py`) took both definitions for every input pin and edge of the nine combinational cells, at the slowest and fastest side vector of the pin's first arc and at the smallest, middle and largest slew of the kit's index (250 runs), and timed the paths of `build/synth/adder_mux.v` (the 256-vector draw and the two named cases) and of the case design `tests/cases/paths_pin_loads.v`, whose nets load `sg13g2_xnor2_1` and `sg13g2_buf_8` inputs (all 20 of its vectors), on one set of ngspice runs, with a copy of the typical library written with each definition, with and without `rise_capacitance_range` and `fall_capacitance_range` over the vectors and slews studied, max and min. Its report, `doc/capacitance_study.md`, was written by that command at bbda3a9.
+`utsens capacitance-study` (`make capacitance-study`, outside CI, `reports/capacitance_study.py`) took both definitions for every input pin and edge of the nine combinational cells, at the slowest and fastest side vector of the pin's first arc and at the smallest, middle and largest slew of the kit's index (250 runs), and timed the paths of `build/synth/adder_mux.v` (the 256-vector draw and the two named cases) and of the case design `tests/cases/paths_pin_loads.v`, whose nets load `sg13g2_xnor2_1` and `sg13g2_buf_8` inputs (all 20 of its vectors), on one set of ngspice runs, with a copy of the typical library written with each definition, with and without `rise_capacitance_range` and `fall_capacitance_range` over the vectors and slews studied, max and min. Its report, `doc/capacitance_study.md`, was written by that command at bbda3a9. `sg13g2_mux2_1` is not in the typical library, so its pins stand in the per-pin table and on no timed path; the report names such a cell from the commit after af7e37b on, and the committed report, written before it, does not.
 
 - **Per pin.** The charge to the threshold is 0.64 to 0.96 of the charge to the end on every pin but one, and its spread over vectors and slews is larger (on `sg13g2_inv_1` A rising, 2.742 to 2.880 fF against 3.748 to 3.749 fF). On `sg13g2_xnor2_1` B falling it reaches 1.16 of it, the pin that draws charge and returns part of it later.
 - **On the paths** (437 paths in each wiring): with the charge to the end, medians +0.76% without and +0.25% with wires, the worst class-S path +6.64% and the worst class-M path +12.09% (0.66 and 0.60 of their bounds); with the charge to the threshold, medians -2.88% and -3.03%, the worst class-S path -9.03% and class-M path +5.34% (0.90 and 0.27). The smaller pin figure moves the median path from about +0.8% slow in OpenSTA to about 3% fast, and brings the worst class-S path within 1 point of its 10% bound.
