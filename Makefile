@@ -49,7 +49,7 @@ SHELL := /bin/bash
 
 .PHONY: install lib corner-sample sample update-sample test discover effort check-default rank rank-corners map sdf \
     check-paths paths capacitance-study extracted-sample check-extracted extracted fault-extracted fault-extracted-check \
-    signoff report pending check bench clean \
+    check-constraints signoff report pending check bench clean \
     fault-lib fault-default fault-rank typical-cells release
 
 install: $(UTSENS)
@@ -156,6 +156,18 @@ paths: $(UTSENS)
 	$(UTSENS) check-paths $(LIB) build/synth/adder_mux.v --vectors 256 --cases $(PATH_CASES) --folder build/paths_256 \
 	    -j $(JOBS) --report build/report/paths_256.md | tee build/report/paths_256_$(CORNER).txt
 
+# The written constraint and pulse-width tables against the constraint search run directly: the middle of
+# every grid cell, every state a pulse width protects at each grid point, and the named points. make check
+# runs it on the typical library and the corner sample, whose only sequential cell is the latch.
+CONSTRAINT_CASES := tests/cases/constraint_points.toml
+CONSTRAINT_CORNERS ?= $(CORNER) $(SAMPLE_CORNERS)
+check-constraints: $(UTSENS)
+	mkdir -p $(REPORT_DIR)
+	for corner in $(CONSTRAINT_CORNERS); do \
+	    $(UTSENS) check-constraints $(LIB_DIR)/utsens_$$corner.lib --corner $$corner --cases $(CONSTRAINT_CASES) \
+	        -j $(JOBS) --report $(REPORT_DIR)/constraints_$$corner.md | tee $(REPORT_DIR)/constraints_$$corner.txt \
+	        || exit 1; done
+
 # The pin capacitance study: both definitions on every pin of the nine cells and on the timed paths of the
 # mapped design and the case design, and doc/capacitance_study.md. Outside CI.
 capacitance-study: $(UTSENS)
@@ -217,6 +229,7 @@ check: $(UTSENS)
 	$(call STEP,effort,effort CELLS=$(TYPICAL))
 	$(call STEP,sample,sample)
 	$(call STEP,check-default,check-default)
+	$(call STEP,check-constraints,check-constraints)
 	$(call STEP,fault-lib,fault-lib)
 	$(call STEP,rank,rank CELLS=$(TYPICAL))
 	$(call STEP,rank-corners,rank-corners CELLS=$(TYPICAL))
@@ -241,6 +254,8 @@ release: $(UTSENS)
 	    $(UTSENS) check-effort $(RELEASE)/lib/utsens_$$corner.lib --corner $$corner -j $(JOBS) \
 	        | tee $(RELEASE)/report/effort_$$corner.txt; \
 	    $(UTSENS) check-default $(RELEASE)/lib/utsens_$$corner.lib || exit 1; done
+	$(MAKE) --no-print-directory check-constraints CONSTRAINT_CORNERS="$(CORNERS)" LIB_DIR=$(RELEASE)/lib \
+	    REPORT_DIR=$(RELEASE)/report
 	$(MAKE) --no-print-directory rank-corners CELLS=cells.txt REPORT_DIR=$(RELEASE)/report
 	$(UTSENS) liberty --cells liberty/flipflop_cells.txt -o $(RELEASE)/lib/utsens_flipflop_tt.lib --corner tt \
 	    -j $(JOBS) --report $(RELEASE)/report/flipflop_tt.txt --probes $(RELEASE)/report/flipflop_probes_tt.csv

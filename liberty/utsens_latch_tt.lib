@@ -29,15 +29,33 @@ library (utsens_latch_tt) {
   }
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   utsens_tau_ps : 13.6011;
-  lu_table_template (constraint_template_4x4) {
+  lu_table_template (constraint_template_6x7) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
   }
-  lu_table_template (width_template_4) {
+  lu_table_template (constraint_template_11x14) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+    index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+  }
+  lu_table_template (constraint_template_8x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+    index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (constraint_template_12x12) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+    index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+  }
+  lu_table_template (width_template_8) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
   }
   lu_table_template (delay_template_7x10) {
     variable_1 : input_net_transition;
@@ -55,48 +73,69 @@ library (utsens_latch_tt) {
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (constraint_template_6x7) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0975, 0.107813, 0.175625, 0.308437", \
-            "0.21375, 0.197813, 0.229375, 0.299688", \
-            "0.295, 0.264063, 0.278125, 0.315938", \
-            "0.38375, 0.342813, 0.344375, 0.367188" \
+            "0.0975, 0.0852147, 0.0839961, 0.08992, 0.10875, 0.17375, 0.28875", \
+            "0.142837, 0.13093, 0.127496, 0.131582, 0.143639, 0.194121, 0.284712", \
+            "0.171757, 0.159991, 0.156123, 0.156826, 0.166484, 0.20803, 0.284909", \
+            "0.21375, 0.201143, 0.19562, 0.193045, 0.19875, 0.23, 0.2925", \
+            "0.295, 0.280804, 0.272114, 0.266341, 0.265, 0.28125, 0.31875", \
+            "0.38375, 0.368963, 0.357937, 0.349238, 0.34125, 0.3425, 0.365" \
           );
         }
-        fall_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        fall_constraint (constraint_template_11x14) {
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.0452344, -0.0691406, -0.136016, -0.199141", \
-            "0.153984, 0.0330469, -0.0388281, -0.111328", \
-            "0.221484, 0.0936719, 0.0175781, -0.0592969", \
-            "0.283984, 0.151172, 0.0707031, -0.0105469" \
+            "0.0452344, 0.0206875, -0.000609375, -0.0171562, -0.0307031, -0.0520527, -0.0691406, -0.0901006, -0.107582, -0.122799, -0.136016, -0.156176, -0.173586, -0.202891", \
+            "0.0701455, 0.0454804, 0.0239404, 0.00746287, -0.00595217, -0.0274443, -0.0445498, -0.065688, -0.0833859, -0.0985016, -0.11211, -0.132264, -0.150248, -0.180919", \
+            "0.0893137, 0.0645305, 0.0429973, 0.0263391, 0.0126809, -0.00907884, -0.0262019, -0.0476728, -0.0654111, -0.0812553, -0.0952555, -0.115403, -0.133961, -0.164198", \
+            "0.116616, 0.0914218, 0.0694777, 0.0526327, 0.0387877, 0.0167429, -0.0010404, -0.0226939, -0.0409633, -0.0566455, -0.070897, -0.0921921, -0.110737, -0.142346", \
+            "0.136973, 0.111462, 0.0892009, 0.0724286, 0.0586562, 0.0357449, 0.0178009, -0.00434162, -0.02285, -0.03877, -0.0531899, -0.0746772, -0.0934144, -0.125789", \
+            "0.153984, 0.128165, 0.105596, 0.0883068, 0.074018, 0.0514016, 0.0330469, 0.0106029, -0.00808194, -0.02433, -0.0388281, -0.0605075, -0.0794369, -0.112578", \
+            "0.174774, 0.148483, 0.125441, 0.107984, 0.0935275, 0.0705028, 0.0522572, 0.0291658, 0.010101, -0.00648857, -0.0213281, -0.0430389, -0.0624997, -0.0958982", \
+            "0.192814, 0.166202, 0.142841, 0.125064, 0.110287, 0.086854, 0.0676827, 0.0445412, 0.0252839, 0.0084779, -0.00657812, -0.0285703, -0.0483125, -0.0819684", \
+            "0.220234, 0.19341, 0.169835, 0.151845, 0.136855, 0.113133, 0.0936719, 0.0697077, 0.0501277, 0.0327748, 0.0174219, -0.00525, -0.0251719, -0.0597656", \
+            "0.258423, 0.228903, 0.204933, 0.186428, 0.170923, 0.145687, 0.126177, 0.101462, 0.081131, 0.0634351, 0.0477391, 0.0242137, 0.00368836, -0.0316172", \
+            "0.283984, 0.256058, 0.231381, 0.212366, 0.196351, 0.171631, 0.151172, 0.125782, 0.104776, 0.0866613, 0.0705469, 0.0466994, 0.0257891, -0.0104687" \
           );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (constraint_template_8x7) {
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.091875, -0.0642188, -0.048125, -0.0284375", \
-            "-0.208125, -0.175469, -0.160625, -0.142188", \
-            "-0.289375, -0.249219, -0.234375, -0.217188", \
-            "-0.378125, -0.330469, -0.313125, -0.295938" \
+            "-0.091875, -0.0788766, -0.075038, -0.0711214, -0.0646875, -0.048125, -0.0282813", \
+            "-0.117655, -0.104905, -0.100772, -0.0964086, -0.0898428, -0.0738185, -0.0537605", \
+            "-0.137833, -0.124287, -0.1199, -0.116093, -0.109395, -0.0934684, -0.0736461", \
+            "-0.166463, -0.153737, -0.14864, -0.143737, -0.136776, -0.122195, -0.102291", \
+            "-0.208125, -0.194534, -0.188168, -0.183023, -0.175937, -0.160625, -0.142031", \
+            "-0.253567, -0.238389, -0.23237, -0.224094, -0.21763, -0.202317, -0.184361", \
+            "-0.289375, -0.275097, -0.267241, -0.258027, -0.249688, -0.234375, -0.215781", \
+            "-0.378125, -0.361174, -0.353383, -0.341561, -0.330938, -0.313125, -0.294531" \
           );
         }
-        fall_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        fall_constraint (constraint_template_12x12) {
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0377344, 0.0761719, 0.147578, 0.221484", \
-            "-0.148359, -0.0285156, 0.0447656, 0.121172", \
-            "-0.215234, -0.0891406, -0.013125, 0.0657812", \
-            "-0.279609, -0.147266, -0.066875, 0.014375" \
+            "-0.0377344, -0.0134961, 0.00749219, 0.0238555, 0.0372187, 0.0587695, 0.0761719, 0.11665, 0.147578, 0.169992, 0.189781, 0.223984", \
+            "-0.0631962, -0.0388314, -0.0177167, -0.00157068, 0.0117628, 0.0334806, 0.0510434, 0.0916839, 0.122792, 0.144184, 0.165034, 0.199056", \
+            "-0.0827793, -0.058288, -0.0370468, -0.0206181, -0.00718941, 0.0145704, 0.0323067, 0.0728573, 0.104145, 0.125965, 0.146426, 0.180267", \
+            "-0.110635, -0.0853012, -0.0640747, -0.0473666, -0.0336584, -0.0116897, 0.00613062, 0.0469966, 0.0786433, 0.10063, 0.121003, 0.155039", \
+            "-0.131381, -0.105954, -0.0837766, -0.0670707, -0.0533648, -0.0308572, -0.012998, 0.0285179, 0.059899, 0.0820181, 0.102336, 0.136612", \
+            "-0.148359, -0.12259, -0.100071, -0.0831874, -0.069304, -0.0465075, -0.0283594, 0.0133064, 0.0449219, 0.0674922, 0.0874375, 0.121953", \
+            "-0.169027, -0.142437, -0.120528, -0.10322, -0.0889109, -0.0660292, -0.0475459, -0.00533956, 0.02675, 0.0491875, 0.0691525, 0.104176", \
+            "-0.186695, -0.160211, -0.136977, -0.119748, -0.105518, -0.0818894, -0.0632325, -0.0207355, 0.0115781, 0.0343828, 0.0545625, 0.0893998", \
+            "-0.213984, -0.187665, -0.164595, -0.146841, -0.132087, -0.108461, -0.0889844, -0.0456574, -0.0128906, 0.0101484, 0.0305625, 0.0660156", \
+            "-0.233804, -0.206746, -0.182939, -0.165028, -0.150118, -0.12618, -0.106391, -0.0626349, -0.0292031, -0.00605078, 0.0146016, 0.0502744", \
+            "-0.249297, -0.222665, -0.199282, -0.181216, -0.166149, -0.141899, -0.121797, -0.0769893, -0.0435156, -0.019875, 0.000890625, 0.0370469", \
+            "-0.277109, -0.249776, -0.225692, -0.207054, -0.191416, -0.167188, -0.147109, -0.10101, -0.0666406, -0.0427419, -0.0215313, 0.0150781" \
           );
         }
       }
@@ -110,10 +149,10 @@ library (utsens_latch_tt) {
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
-        rise_constraint (width_template_4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (width_template_8) {
+          index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0726562, 0.526406, 1.19516, 2.30891" \
+            "0.0726562, 0.0843529, 0.107778, 0.16685, 0.292043, 0.526406, 1.19516, 2.26891" \
           );
         }
       }

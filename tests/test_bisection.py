@@ -9,9 +9,9 @@ from utsens.characterize.constraints import RUN_LIMIT, PointSearch, SearchError,
 PS = 1e-12
 
 
-def search(center, half, works):
+def search(center, half, works, inside=False):
     """Runs the bisection against works(offset) and returns (value, runs, offsets tried in order)."""
-    steps = bisect(center, half)
+    steps = bisect(center, half, inside=inside)
     tried = []
     asked = next(steps)
     while True:
@@ -46,6 +46,16 @@ def test_an_answer_below_the_first_bracket_doubles_it_downwards():
     assert tried[:3] == pytest.approx([80 * PS, 120 * PS, 0.0], abs=1e-18)
     assert min(tried) < -169 * PS
     assert -169 * PS <= value <= -169 * PS + resolution(value)
+
+
+def test_a_probe_asked_only_whether_it_lies_inside_stops_after_the_bracket():
+    value, runs, tried = search(100 * PS, 2.5 * PS, threshold(101 * PS), inside=True)
+    assert (value, runs) == (None, 2) and tried == pytest.approx([97.5 * PS, 102.5 * PS])
+
+    # just outside either end, it is searched to the resolution as any point
+    for value in (102.6 * PS, 97.4 * PS):
+        found, runs, tried = search(100 * PS, 2.5 * PS, threshold(value), inside=True)
+        assert value <= found <= value + resolution(found) and runs > 2
 
 
 def test_a_point_that_cannot_be_bracketed_in_the_run_limit_fails():

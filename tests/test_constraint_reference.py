@@ -13,9 +13,11 @@ OTHER = {"rise": "fall", "fall": "rise"}
 TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
 SHIFT = 10e-12
 
-# At index_1[1], index_2[1] the written rise and fall values lie 18 ps apart, too close for
-# the swapped edge to show, so the point takes the next CLK slew, where they differ by 52 ps.
-POINT = (1, 2)
+# Points of D and CLK slews: on the kit's grid, where the written rise and fall values lie 52 ps
+# apart (at a CLK slew of 516 ps they lie only 18 ps apart, too close for a swapped edge to show),
+# and at the middle of a grid cell, where the table is read by bilinear interpolation.
+POINTS = {"grid": (516e-12, 1263e-12), "between": (267.5e-12, 1885e-12)}
+NEAR = 0.5e-12    # a named slew this near an index value is that value
 
 
 # WRITTEN SETUP TABLES
@@ -50,13 +52,28 @@ def setup_tables(path: Path) -> dict[str, tuple[tuple[float, ...], tuple[float, 
     return tables
 
 
-@pytest.fixture(scope="module")
-def point():
+def written_at(table, d_slew, clk_slew):
+    """The table read as a timing tool reads it: bilinear between the grid points around the slews,
+    each named slew taken as the index value it lies within NEAR of."""
+    d_slews, clk_slews, values = table
+
+    def interval(axis, value):
+        value = next((point for point in axis if abs(point - value) <= NEAR), value)
+        if not axis[0] <= value <= axis[-1]:
+            raise LookupError(f"{value * 1e12:.4g} ps lies outside the index")
+        k = min(max(i for i in range(len(axis)) if axis[i] <= value), len(axis) - 2)
+        return k, (value - axis[k]) / (axis[k + 1] - axis[k])
+
+    (i, u), (j, v) = interval(d_slews, d_slew), interval(clk_slews, clk_slew)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+@pytest.fixture(scope="module", params=sorted(POINTS))
+def point(request):
     tables = setup_tables(LIBRARY)
-    i, j = POINT
-    d_slews, clk_slews, _ = tables["rise"]
-    assert tables["fall"][:2] == (d_slews, clk_slews)
-    return d_slews[i], clk_slews[j], {edge: tables[edge][2][i][j] for edge in EDGES}
+    d_slew, clk_slew = POINTS[request.param]
+    return d_slew, clk_slew, {edge: written_at(tables[edge], d_slew, clk_slew) for edge in EDGES}
 
 
 # TRIALS
@@ -124,6 +141,17 @@ SYNTHETIC = """library (synthetic) {
   }
 }
 """
+
+
+def test_a_table_is_read_between_grid_points_as_a_timing_tool_reads_it():
+    # corners that all differ, read off the grid in both axes and in the last interval of each
+    table = ((10e-12, 20e-12, 40e-12), (100e-12, 200e-12, 400e-12),
+             ((1.0, 2.0, 4.0), (3.0, 5.0, 8.0), (7.0, 11.0, 16.0)))
+    assert written_at(table, 30e-12, 300e-12) == pytest.approx(0.25 * (5.0 + 8.0 + 11.0 + 16.0))
+    assert written_at(table, 15e-12, 150e-12) == pytest.approx(0.25 * (1.0 + 2.0 + 3.0 + 5.0))
+    assert written_at(table, 20.3e-12, 200e-12) == pytest.approx(5.0)
+    with pytest.raises(LookupError, match="outside the index"):
+        written_at(table, 50e-12, 200e-12)
 
 
 def test_the_synthetic_tables_read_in_seconds(tmp_path):

@@ -75,7 +75,7 @@ def test_every_option_of_every_command_has_help_with_its_default():
     commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
     assert set(commands.choices) == {"discover", "liberty", "effort", "check-effort", "rank", "report", "replay",
                                      "check-default", "pending", "check-sdf", "check-paths", "extract", "check-extracted",
-                                     "capacitance-study",
+                                     "capacitance-study", "check-constraints",
                                      "release-report"}
     assert options_without_help(parser) == []
 
@@ -148,6 +148,11 @@ def command_with(root, role, path):
         return ["check-paths", str(files["paths Liberty file"]), str(files["paths netlist"]),
                 "--sdc", str(files["paths SDC file"]), "--tcl", str(files["paths script"]),
                 "--cases", str(files["paths cases file"]), "--folder", str(root / "out"), "-j", "1"]
+    if role.startswith("constraints "):
+        files = {"constraints Liberty file": ROOT / "liberty" / "utsens_latch_tt.lib",
+                 "constraints cases file": CASES / "constraint_points.toml", role: path}
+        return ["check-constraints", str(files["constraints Liberty file"]), "--corner", "tt",
+                "--cases", str(files["constraints cases file"]), *run]
     raise AssertionError(role)
 
 
@@ -159,7 +164,8 @@ ROLES = {"netlist": "netlist", "liberty cells": "cells file", "rank cells": "cel
          "sdf Liberty file": "Liberty file", "sdf netlist": "mapped netlist", "sdf SDC file": "SDC file",
          "sdf script": "OpenSTA script", "paths Liberty file": "Liberty file", "paths netlist": "mapped netlist",
          "paths SDC file": "SDC file", "paths script": "OpenSTA script", "paths cases file": "cases file",
-         "extracted plain library": "plain library", "extracted library": "extracted library"}
+         "extracted plain library": "plain library", "extracted library": "extracted library",
+         "constraints Liberty file": "Liberty file", "constraints cases file": "cases file"}
 KINDS = {"missing": "no such {what}", "empty": "the {what} is empty", "blank": "the {what} is empty",
          "folder": "the {what} is not a file", "not text": "the {what} is not UTF-8 text (byte 1)"}
 

@@ -1,8 +1,10 @@
 import json
+import re
 
 import pytest
 
 from utsens import cli
+from utsens.characterize.constraint_checks import MISS, NOT_RUN, PASS, Row, row_line, summary
 from utsens.reports.errors import ReportError
 from utsens.reports.release import write_release_report
 
@@ -13,6 +15,26 @@ points by step: tables 100, effort 20
 effort: tau 5.1 ps from sg13g2_inv_1, g and p on 3 of 3 input pins
 """
 MEDIANS = {"kit_median_error_tt_plain_pct": 7.5, "kit_median_error_ff_plain_pct": 8.25}
+
+# where summary() names the worst row, as the section quotes it
+HOLD_AT = "between sg13g2_dlhq_1 hold_falling D on GATE fall_constraint at (796.4, 703 ps)"
+PULSE_AT = "state sg13g2_dlhq_1 min_pulse_width GATE on GATE rise_constraint at (95.45 ps)"
+PULSE_MISS = Row("state", "sg13g2_dlhq_1", "min_pulse_width GATE on GATE rise_constraint", (95.45e-12, 95.45e-12),
+                 180e-12, 190e-12, MISS, 10 / 9.5, state=1, level=0, pulse=True)     # 10 ps short, bound 9.5 ps
+
+
+def constraint_run(corner, share, misses=0):
+    """What utsens check-constraints prints on the corner's release library, as tee keeps it: a
+    passing row at the share given, misses failing pulse-width rows and a named point not run."""
+    hold = Row("between", "sg13g2_dlhq_1", "hold_falling D on GATE fall_constraint", (796.4e-12, 703e-12),
+               -20.1e-12, -21.6e-12, PASS, share)
+    named = Row("named", "sg13g2_dfrbp_1", "setup_rising D on CLK rise_constraint", (267.5e-12, 1885e-12), None, None,
+                NOT_RUN, name="dfrbp_setup_rise_between", note=f"corner tt, and the library is checked at {corner}")
+    rows = [hold, *[PULSE_MISS] * misses, named]
+    return "\n".join([f"sg13g2_dlhq_1: 2 tables, {1 + misses} rows, 40 runs",
+                      "runs: 30 simulated in ngspice, 10 taken from the cache", *map(row_line, rows),
+                      f"written: build/release/report/constraints_{corner}.md",
+                      f"build/release/lib/utsens_{corner}.lib: {summary(rows)}"]) + "\n"
 
 
 def item(name, table, ngspice):
@@ -27,8 +49,9 @@ ITEMS = [item("sg13g2_inv_1/tt/delay/A-Y/rise/between", 102.0, [100.0, 100.0]), 
          {"name": "sg13g2_inv_1/tt/capacitance/A", "status": "pass", "text": "capacitance"}]
 
 
-def release_inputs(folder, items=ITEMS, verdict="PASS", figures=MEDIANS, checks=None, misses=()):
+def release_inputs(folder, items=ITEMS, verdict="PASS", figures=MEDIANS, checks=None, misses=(), constraints=None):
     """The command line of the release report on a signoff folder, run reports and pending list in folder."""
+    constraints = constraints or {"tt": constraint_run("tt", 0.75), "ff": constraint_run("ff", 0.40)}
     (folder / "signoff").mkdir(parents=True)
     (folder / "report").mkdir()
     report = {"version": "1.6c", "name": "utsens_release", "verdict": verdict, "figures": figures,
@@ -37,6 +60,7 @@ def release_inputs(folder, items=ITEMS, verdict="PASS", figures=MEDIANS, checks=
     for corner in ("tt", "ff"):
         (folder / "report" / f"liberty_{corner}.txt").write_text(
             LIBERTY_RUN.format(corner=corner) + "".join(f"miss: {line}\n" for line in misses))
+        (folder / "report" / f"constraints_{corner}.txt").write_text(constraints[corner])
     (folder / "pending").write_text("# test rows\nrelease2:extracted  the comparison against extracted netlists is not built yet\n")
     return ["release-report", "--signoff", str(folder / "signoff"), "--reports", str(folder / "report"),
             "--corners", "tt,ff", "--pending", str(folder / "pending"), "-o", str(folder / "release.md")]
@@ -106,6 +130,31 @@ def test_a_passed_release_has_no_misses_and_no_open_items(tmp_path, capsys):
     assert lines[items + 2].startswith("none, because the verdict is `SIGNOFF PASS`")
 
 
+def constraint_section(lines):
+    start = lines.index("## Constraints between grid points")
+    assert lines[start - 1] == "" and lines.index("## Worst item of each cell") < start < lines.index("## Misses")
+    return lines[start:lines.index("## Misses")]
+
+
+@pytest.mark.parametrize("tt, ff", [(0.75, 0.40), (0.40, 0.75)])
+def test_the_constraint_section_gives_each_corner_s_summary(tmp_path, capsys, tt, ff):
+    inputs = {"tt": constraint_run("tt", tt), "ff": constraint_run("ff", ff)}
+    section = constraint_section(written(tmp_path, release_inputs(tmp_path, constraints=inputs), capsys))
+    assert "`tests/cases/constraint_points.toml`, within 5% or 2 ps." in section[2]
+    assert row(section, "| tt |") == f"| tt | 2 | 1 | 0 | 1 | {tt:.2f} | `{HOLD_AT}` |"
+    assert row(section, "| ff |") == f"| ff | 2 | 1 | 0 | 1 | {ff:.2f} | `{HOLD_AT}` |"
+    assert section[-2:] == ["No row misses the bound at any corner.", ""]
+
+
+def test_every_miss_row_is_quoted_with_its_corner(tmp_path, capsys):
+    inputs = {"tt": constraint_run("tt", 0.75), "ff": constraint_run("ff", 0.40, misses=2)}
+    section = constraint_section(written(tmp_path, release_inputs(tmp_path, constraints=inputs), capsys))
+    assert row(section, "| tt |") == f"| tt | 2 | 1 | 0 | 1 | 0.75 | `{HOLD_AT}` |"
+    assert row(section, "| ff |") == f"| ff | 4 | 1 | 2 | 1 | 1.05 | `{PULSE_AT}` |"
+    assert [line for line in section if line.startswith("- ")] == [f"- ff: `{row_line(PULSE_MISS)}`"] * 2
+    assert "No row misses the bound at any corner." not in section
+
+
 # FAILURES
 
 def test_a_missing_or_garbled_signoff_report_fails(tmp_path):
@@ -139,6 +188,52 @@ def test_a_liberty_report_without_its_lines_fails(tmp_path, change, says):
                              tmp_path / "release.md", "utsens release-report")
 
 
+def rewrite(folder, corner, old, new):
+    path = folder / "report" / f"constraints_{corner}.txt"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda folder: (folder / "report" / "constraints_ff.txt").unlink(),
+     "constraints_ff.txt: no such constraints report"),
+    (lambda folder: rewrite(folder, "tt", "0 miss", "no miss"),
+     "constraints_tt.txt: the summary line does not parse as utsens check-constraints prints it"),
+    (lambda folder: rewrite(folder, "tt", "1 not run; bound", "1 not run, bound"),
+     "constraints_tt.txt: the summary line does not parse"),
+    (lambda folder: (folder / "report" / "constraints_ff.txt").write_text(
+        "".join(constraint_run("ff", 0.40).splitlines(keepends=True)[:-1])),
+     "constraints_ff.txt: 0 summary lines, expected one"),
+    (lambda folder: (folder / "report" / "constraints_tt.txt").write_text(constraint_run("tt", 0.75) * 2),
+     "constraints_tt.txt: 2 summary lines, expected one"),
+    (lambda folder: rewrite(folder, "tt", "2 rows: 1 pass", "3 rows: 1 pass"),
+     "constraints_tt.txt: the summary's pass, miss and not run add up to 2, not its 3 rows"),
+    (lambda folder: rewrite(folder, "tt", "bound 5% or 2 ps", "bound 10% or 2 ps"),
+     "constraints_tt.txt: the rows are held to 10% or 2 ps, not the release's 5% or 2 ps"),
+])
+def test_a_constraints_report_without_one_good_summary_fails(tmp_path, change, says):
+    release_inputs(tmp_path)
+    change(tmp_path)
+    with pytest.raises(ReportError, match=re.escape(says)):
+        write_release_report(tmp_path / "signoff", tmp_path / "report", ["tt", "ff"], tmp_path / "pending",
+                             tmp_path / "release.md", "utsens release-report")
+    assert not (tmp_path / "release.md").exists()
+
+
+@pytest.mark.parametrize("counted, printed", [(2, 1), (1, 2), (1, 0)])
+def test_a_miss_count_that_differs_from_the_miss_lines_fails(tmp_path, capsys, counted, printed):
+    text = constraint_run("ff", 0.40, misses=printed)
+    text = text.replace(f"1 pass, {printed} miss, 1 not run", f"1 pass, {counted} miss, 1 not run")
+    text = text.replace(f": {printed + 2} rows:", f": {counted + 2} rows:")
+    argv = release_inputs(tmp_path, constraints={"tt": constraint_run("tt", 0.75), "ff": text})
+    assert cli.main(argv) == 2
+    err = capsys.readouterr().err
+    assert err == f"utsens: {tmp_path / 'report' / 'constraints_ff.txt'}: the summary gives {counted} miss " \
+                  f"against {printed} MISS lines\n"
+    assert not (tmp_path / "release.md").exists()
+
+
 @pytest.mark.parametrize("inputs, says", [
     ({"figures": {"kit_median_error_tt_plain_pct": 7.5}}, "no figure kit_median_error_ff_plain_pct"),
     ({"figures": {**MEDIANS, "kit_median_error_ff_plain_pct": None}}, "no figure kit_median_error_ff_plain_pct"),
@@ -162,6 +257,7 @@ def test_the_verdict_line_as_signoff_prints_it_is_read(tmp_path, capsys):
 # COMMAND LINE
 
 @pytest.mark.parametrize("name, what", [("report/liberty_ff.txt", "liberty report"),
+                                        ("report/constraints_tt.txt", "constraints report"),
                                         ("signoff/report.json", "signoff report"), ("pending", "pending list")])
 @pytest.mark.parametrize("kind, says", [("missing", "no such {what}"), ("empty", "the {what} is empty"),
                                         ("not text", "the {what} is not UTF-8 text (byte 1)")])

@@ -137,6 +137,29 @@ def test_a_pulse_that_leaves_the_output_where_it_was_is_no_table(cells):
     assert storage._case(flop, found, {}, "CLK", "CLK", "min_pulse_width", "rise", pulse, {"CLK": 0}, ()) is None
 
 
+def test_a_pulse_width_protects_both_stored_values_and_a_setup_one_state(cells):
+    flop = cells["sg13g2_dfrbp_1"]
+    found = storage.derive(flop)
+    cases = {(case.timing_type, case.pin, case.edge): case for case in storage.constraint_cases(flop, found)}
+
+    # the clock's low pulse stores the data, which may be either value
+    low = cases[("min_pulse_width", "CLK", "fall")]
+    states = storage.protected_states(flop, found, low)
+    assert states[0] == low and low.level == 1
+    assert {state.level for state in states} == {0, 1}
+    assert {dict(state.inputs)["D"] for state in states} == {0, 1}
+    assert len(set(states)) == len(states)
+    assert all(len(state.state) == len(found.loop_nodes) and state.timed is not None for state in states)
+
+    # the reset's low pulse clears whatever the clock and data hold
+    reset = storage.protected_states(flop, found, cases[("min_pulse_width", "RESET_B", "fall")])
+    assert {state.level for state in reset} == {0}
+    assert {(dict(state.inputs)["CLK"], dict(state.inputs)["D"]) for state in reset} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+
+    setup = cases[("setup_rising", "D", "rise")]
+    assert storage.protected_states(flop, found, setup) == (setup,)
+
+
 def test_a_cell_with_no_loop_stores_nothing(cells):
     with pytest.raises(StorageError, match="sg13g2_inv_1 has no loop"):
         storage.derive(cells["sg13g2_inv_1"])

@@ -36,6 +36,7 @@ def input_files(args):
     if args.command == "release-report":
         return [(Path(args.signoff) / "report.json", "signoff report"),
                 *[(Path(args.reports) / f"liberty_{corner}.txt", "liberty report") for corner in args.corners],
+                *[(Path(args.reports) / f"constraints_{corner}.txt", "constraints report") for corner in args.corners],
                 (args.pending, "pending list")]
     if args.command == "replay":
         return [(Path(args.cache) / f"{args.key}.sp", "cached deck")]
@@ -61,6 +62,8 @@ def input_files(args):
     if args.command == "check-sdf":
         return [(args.library, "Liberty file"), (args.netlist, "mapped netlist"), (args.sdc, "SDC file"),
                 (args.tcl, "OpenSTA script")]
+    if args.command == "check-constraints":
+        return [(args.library, "Liberty file"), (args.cases, "cases file")]
     raise UsageError(f"no input files are listed for the command {args.command!r}")
 
 
@@ -254,6 +257,22 @@ def check_paths(args):
     return 1 if run.problems else 0
 
 
+def check_constraints(args):
+    from .characterize.constraint_checks import MISS, check_library, row_line, summary, write_report
+    from .reports.provenance import commit
+
+    if args.report and unwritable(args.report):
+        raise UsageError(unwritable(args.report))
+    revision = commit() if args.report else None
+    rows = check_library(args.library, args.corner, args.cases, *runs(args), show=print)
+    for row in rows:
+        print(row_line(row))
+    if args.report:
+        print(f"written: {write_report(rows, args.report, args.library, args.corner, command_line(args), revision)}")
+    print(f"{args.library}: {summary(rows)}")
+    return 1 if any(row.verdict == MISS for row in rows) else 0
+
+
 def report(args):
     from .reports.error_report import write_error_report
     from .reports.extracted import plain_library, write_extracted_report
@@ -372,6 +391,10 @@ def _corner(command):
 
 def _run_options(command, corner=None):
     _corner(corner or command)
+    _worker_options(command)
+
+
+def _worker_options(command):
     command.add_argument("-j", "--jobs", type=_workers, default=os.cpu_count() or 1, metavar="N",
                          help="ngspice workers, one thread a run (default: every core)")
     command.add_argument("--cache", default="build/cache", metavar="DIR",
@@ -534,6 +557,18 @@ def build_parser():
                          help="ngspice workers, one thread a run (default: every core)")
     command.set_defaults(handler=check_paths)
 
+    command = commands.add_parser("check-constraints", help="hold a library's constraint and pulse-width tables "
+                                                            "to the constraint search run directly")
+    command.add_argument("library", help="Liberty file written by utsens liberty")
+    command.add_argument("--corner", choices=sorted(CORNERS), required=True,
+                         help="the corner the library was written at, from the kit's corner table")
+    command.add_argument("--cases", default="tests/cases/constraint_points.toml", metavar="FILE",
+                         help="named points to check beside the grid (TOML) "
+                              "(default: tests/cases/constraint_points.toml)")
+    command.add_argument("--report", metavar="FILE", help="write the rows and the run here (Markdown)")
+    _worker_options(command)
+    command.set_defaults(handler=check_constraints)
+
     command = commands.add_parser("report", help="error per arc class from signoff's report and the probes")
     command.add_argument("--signoff", default="build/signoff/utsens", metavar="DIR",
                          help="signoff's output folder with report.json and models/ "
@@ -559,8 +594,8 @@ def build_parser():
     command.add_argument("--signoff", default="build/signoff/utsens_release", metavar="DIR",
                          help="signoff's output folder with report.json (default: build/signoff/utsens_release)")
     command.add_argument("--reports", default="build/release/report", metavar="DIR",
-                         help="folder of the run reports liberty_CORNER.txt of utsens liberty "
-                              "(default: build/release/report)")
+                         help="folder of the run reports liberty_CORNER.txt of utsens liberty and "
+                              "constraints_CORNER.txt of utsens check-constraints (default: build/release/report)")
     command.add_argument("--corners", type=_corner_list, default="tt,ff,ss", metavar="C,C,...",
                          help=f"corners of the release, each from the kit's corner table "
                               f"({', '.join(sorted(CORNERS))}) (default: tt,ff,ss)")

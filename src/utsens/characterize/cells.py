@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 
+from ..discovery import storage
 from ..liberty.header import THREE_STATE_TYPES
 from ..liberty.writer import CellModel, ConstraintGroup, ConstraintTable, InputPin, OutputPin, Table, TimingGroup
 from . import pick
@@ -184,7 +185,8 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
         capacitances.update(state_input_capacitances(pool, measurer, state_pins, results, kit_slews, kit_loads))
     outputs_off = {output: output_capacitances(pool, measurer, logic, output, kit_slews)
                    for output in logic.three_state}
-    constraints = characterize_constraints(pool, measurer, logic.constraint_cases, kit_cell, kit_loads[0])
+    constraints = characterize_constraints(pool, measurer, logic.constraint_cases, kit_cell, kit_loads[0],
+                                           protected=lambda case: storage.protected_states(subckt, logic.storage, case))
     misses += [f"{cell} {result.miss}, so {result.case.timing_type} of {result.case.pin} is left out"
                for result in constraints if result.miss]
 

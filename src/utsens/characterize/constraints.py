@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 from ..spice.measure import RunError
 from ..spice.pool import Job
+from .refinement import ARC_BOUND, Bound, bilinear, excess, refine_steps
 from .timing import RAMP_START, CharacterizationError, with_lines
 
 PUSHOUT = 0.1             # a stored edge may come this share later than at a long offset
@@ -11,9 +12,10 @@ RESOLUTION = 0.01         # of the value's magnitude
 RESOLUTION_FLOOR = 0.1e-12
 HALF_NEAR = 5e-12         # half bracket round a value extrapolated from neighbours
 HALF_WIDE = 30e-12        # round one neighbour's value, or round zero with none
+HALF_FLOOR = 1e-12        # least half bracket round an interpolated value
 SETTLE = 1e-9             # window after the related edge's ramp
 SHORT = 0.3               # the offset short of the value where the cell must be disturbed, as a share of it
-STEPS = 300               # maximum step is the run time over this
+MAX_STEP = 4e-12          # seconds, the transient's maximum step
 
 
 class SearchError(CharacterizationError):
@@ -26,16 +28,26 @@ def resolution(value):
     return max(RESOLUTION * abs(value), RESOLUTION_FLOOR)
 
 
-def bisect(center, half, limit=RUN_LIMIT):
+def interpolated_half(value):
+    """Half bracket round a value read between searched points, which lies within half the
+    bound of the search wherever the table holds: two resolutions, and no less than HALF_FLOOR."""
+    return max(2 * resolution(value), HALF_FLOOR)
+
+
+def bisect(center, half, limit=RUN_LIMIT, inside=False):
     """The least offset at which the cell works, to the resolution, as a generator: it yields
     the offsets to run next and takes back whether the cell worked at each. Both ends run
     first, and the bracket doubles away from the end that answered the same until the two
-    ends differ. Returns the working end and the runs taken."""
+    ends differ. Returns the working end and the runs taken. With inside, a value that lies
+    inside the first bracket returns None after its two runs, since the caller only asks
+    whether it lies there."""
     if not half > 0:
         raise SearchError(f"a bracket needs a positive half width, not {half!r}")
     low, high = center - half, center + half
     low_works, high_works = yield (low, high)
     runs = 2
+    if inside and high_works and not low_works:
+        return None, runs
     width = high - low
     while low_works == high_works:
         if runs >= limit:
@@ -73,9 +85,9 @@ def bisect(center, half, limit=RUN_LIMIT):
 class PointSearch:
     """One point's bisection, driven from outside so that many points share each batch."""
 
-    def __init__(self, center, half):
+    def __init__(self, center, half, inside=False):
         self.center, self.half = center, half
-        self._steps = bisect(center, half)
+        self._steps = bisect(center, half, inside=inside)
         self.asked = next(self._steps)
         self.value = None
         self.runs = 0
@@ -203,7 +215,7 @@ def constraint_job(measurer, case, slews, offset, load):
             raise CharacterizationError(f"{measurer.cell}: input {pin} has no level in the {case.timing_type} case")
         commands.append(f"alter @v_{pin.lower()}[pwl] = [ {waveform(levels[pin], ramps.get(pin, []), vdd)} ]")
     # ngspice finds no value at the stop time itself, so the run goes two steps past the window
-    step = line.end / STEPS
+    step = MAX_STEP
     commands.append(f"tran {step:.6g} {line.end + 2 * step:.6g} 0 {step:.6g}")
 
     out = case.output.lower()
@@ -274,26 +286,53 @@ def judge(measurer, case, outcome, reference=None):
 
 @dataclass
 class ConstraintResult:
-    case: object
+    case: object                                  # the first state, whose events name the table
     constrained: tuple[float, ...]
     related: tuple[float, ...]                    # empty for a pulse width
-    values: dict = field(default_factory=dict)    # (i, j) -> seconds
-    runs: dict = field(default_factory=dict)      # (i, j) -> runs of its search
-    errors: dict = field(default_factory=dict)    # (i, j) -> why its search failed
-    references: dict = field(default_factory=dict)   # slew -> delay at a long offset
-    short: dict = field(default_factory=dict)     # (i, j) -> (offset, Step) at signoff's short offset
+    cases: tuple = ()                             # every state the table protects, the case alone by default
+    values: dict = field(default_factory=dict)    # (constrained, related) slews of a grid point -> seconds
+    runs: dict = field(default_factory=dict)      # slews -> runs of its searches
+    errors: dict = field(default_factory=dict)    # slews -> why a search failed
+    references: dict = field(default_factory=dict)   # (state, slews) -> delay at a long offset
+    short: dict = field(default_factory=dict)     # slews -> (offset, Step) at signoff's short offset
+    searched: dict = field(default_factory=dict)  # (state, slews) -> seconds, at grid points and probes
+    widest: dict = field(default_factory=dict)    # slews -> the state whose value is written there
+    probe_error: dict = field(default_factory=dict)   # worst probe's slews -> (interpolated less searched, searched)
+    inside: set = field(default_factory=set)      # (state, slews) of probes found within half the bound
+    rounds: int = 0
+    probes: int = 0
+    bound: Bound = ARC_BOUND
+
+    def __post_init__(self):
+        if not self.cases:
+            self.cases = (self.case,)
+
+    @property
+    def first(self):
+        return self.slews(0, 0)
 
     @property
     def miss(self):
-        if not self.errors:
+        name = (f"{self.case.timing_type} {self.case.edge}_constraint of {self.case.pin} on {self.case.related}")
+        if self.errors:
+            slews, error = sorted(self.errors.items())[0]
+            return (f"{name} at {slews[0] * 1e9:.4g} ns and {slews[1] * 1e9:.4g} ns: {error} "
+                    f"(first of {len(self.errors)} points)")
+        outside = [(slews, found) for slews, found in self.probe_error.items() if not self.bound.allows(*found)]
+        if not outside:
             return None
-        (i, j), error = sorted(self.errors.items())[0]
-        return (f"{self.case.timing_type} {self.case.edge}_constraint of {self.case.pin} on {self.case.related} "
-                f"at {self.slews(i, j)[0] * 1e9:.4g} ns and {self.slews(i, j)[1] * 1e9:.4g} ns: {error} "
-                f"(first of {len(self.errors)} points)")
+        slews, (error, searched) = max(outside, key=lambda item: excess(*item[1], self.bound))
+        return (f"{name}: interpolation misses the search by {error * 1e12:+.2f} ps "
+                f"({100 * error / searched:+.1f}% of {searched * 1e12:.4g} ps, "
+                f"{excess(error, searched, self.bound):.2f} of the bound) at {slews[0] * 1e9:.4g} ns"
+                + ("" if not self.related else f" and {slews[1] * 1e9:.4g} ns")
+                + f" after {self.rounds} rounds (grid {self.grid_text()}), worst of {len(outside)} probes")
+
+    def grid_text(self):
+        return f"{len(self.constrained)}" + (f"x{len(self.related)}" if self.related else "")
 
     def points(self):
-        return [(i, j) for i in range(len(self.constrained)) for j in range(max(1, len(self.related)))]
+        return [self.slews(i, j) for i in range(len(self.constrained)) for j in range(max(1, len(self.related)))]
 
     def slews(self, i, j):
         """(constrained, related) slews of a point; a pulse's related slew is its own."""
@@ -309,48 +348,100 @@ class ConstraintResult:
         return [point for point, (_, step) in sorted(self.short.items())
                 if not step.works and step.delay is not None]
 
+    def table_of(self, state):
+        """The state's searched values on the grid, as table gives the written ones."""
+        return [[self.searched[(state, self.slews(i, j))] for j in range(max(1, len(self.related)))]
+                for i in range(len(self.constrained))]
+
     def table(self):
         """values[constrained][related], one column for a pulse width."""
-        return [[self.values[(i, j)] for j in range(max(1, len(self.related)))] for i in range(len(self.constrained))]
+        return [[self.values[self.slews(i, j)] for j in range(max(1, len(self.related)))]
+                for i in range(len(self.constrained))]
+
+    def interpolate(self, state, slews, constrained=None, related=None):
+        """The state's searched values read between the grid points of the given axes (the
+        table's own by default), bilinear, or linear along a pulse width's one index."""
+        constrained = self.constrained if constrained is None else constrained
+        related = self.related if related is None else related
+        return read_table(constrained, related,
+                          [[self.searched[(state, (c, r if related else c))] for r in related or (None,)]
+                           for c in constrained], *slews)
+
+
+def read_table(constrained, related, values, constrained_slew, related_slew):
+    """A written constraint table read at a point: bilinear on two indices, linear on one."""
+    if related:
+        return bilinear(constrained, related, values, constrained_slew, related_slew)
+    return bilinear(constrained, (0.0, 1.0), [[row[0], row[0]] for row in values], constrained_slew, 0.0)
 
 
 def short_offset(value):
     return value - SHORT * abs(value)
 
 
-def reference_slews(result, i, j):
-    """The slews of the long-offset run that point (i, j) is held to: the timed event's own slew
-    at its point, the other at its index's first, since a long offset keeps it out of the way."""
-    case = result.case
-    constrained, related = result.slews(i, j)
+def reference_slews(case, slews, first):
+    """The slews of the long-offset run that a point is held to: the timed event's own slew at
+    the point, the other at its index's first (first), since a long offset keeps it out of the way."""
+    constrained, related = slews
     if case.pin == case.related:
         return constrained, constrained
     timed_pin = case.events[case.timed][0]
     if timed_pin == case.pin:
-        return constrained, result.slews(0, 0)[1]
-    return result.slews(0, 0)[0], related
+        return constrained, first[1]
+    return first[0], related
 
 
-def characterize_constraints(pool, measurer, cases, kit_cell, load, neighbours=True, phase="constraints"):
-    """Every table of every case. As many tables run side by side as the pool has workers, so
-    that each worker mostly keeps one case's circuit loaded, and within a table every point
-    whose neighbours are known shares the batch."""
-    results = []
-    for case in cases:
-        grids = kit_cell.constraint(*case.key).grids
-        if case.edge not in grids:
-            raise CharacterizationError(f"{measurer.cell}: the kit has no {case.edge}_constraint table of "
-                                        f"{case.timing_type} of {case.pin} on {case.related}")
-        results.append(ConstraintResult(case, *grids[case.edge]))
+def search_steps(measurer, cases, asks, references, first):
+    """Bisections side by side as a generator: each ask is (state, slews, centre, half) or
+    (state, slews, centre, half, inside), where state indexes cases (see bisect for inside).
+    It yields the (case, slews, offset) runs it needs next and takes back
+    their outcomes, and returns each ask's finished PointSearch by (state, slews). The output's
+    delay at a long offset, which a stored edge may exceed by PUSHOUT, runs first for every
+    state and reference slews that references (keyed (state, slews)) does not hold yet."""
+    wanted = []
+    for state, slews, *_ in asks:
+        case = cases[state]
+        if case.timed is not None:
+            key = (state, reference_slews(case, slews, first))
+            if key not in references and key not in wanted:
+                wanted.append(key)
+    if wanted:
+        runs = [(cases[state], slews, long_offset(measurer, cases[state], slews)) for state, slews in wanted]
+        outcomes = yield runs
+        for (state, slews), (case, _, offset), outcome in zip(wanted, runs, outcomes):
+            step = judge(measurer, case, outcome)
+            if not step.works or step.delay is None:
+                raise RunError(f"{measurer.cell} {case.timing_type} {case.edge}_constraint of {case.pin}: the "
+                               f"output ends at {step.final:.3g} V after an offset of {offset * 1e12:.4g} ps, "
+                               "so even a long offset does not store", outcome.key)
+            references[(state, slews)] = step.delay
 
-    waiting = list(results)
-    active = []     # [result, its steps, the runs it asks for]
-    while waiting or active:
-        while waiting and len(active) < pool.workers:
-            result = waiting.pop(0)
-            steps = table_steps(measurer, result, neighbours)
-            active.append([result, steps, next(steps)])
-        wanted = [(entry[0].case, slews, offset) for entry in active for slews, offset in entry[2]]
+    searches = {(state, slews): PointSearch(*bracket) for state, slews, *bracket in asks}
+    while True:
+        active = [(key, search) for key, search in searches.items() if not search.done]
+        if not active:
+            return searches
+        outcomes = iter((yield [(cases[state], slews, offset)
+                                for (state, slews), search in active for offset in search.asked]))
+        for (state, slews), search in active:
+            case = cases[state]
+            reference = (None if case.timed is None
+                         else references[(state, reference_slews(case, slews, first))])
+            search.answer([judge(measurer, case, next(outcomes), reference).works for _ in search.asked])
+
+
+def drive(pool, measurer, generators, load, phase):
+    """Runs generators of (case, slews, offset) batches side by side, one pool batch a step,
+    and returns what each returned."""
+    returned = [None] * len(generators)
+    active = []
+    for k, steps in enumerate(generators):
+        try:
+            active.append([k, steps, next(steps)])
+        except StopIteration as finished:
+            returned[k] = finished.value
+    while active:
+        wanted = [run for entry in active for run in entry[2]]
         outcomes = iter(pool.run([constraint_job(measurer, case, slews, offset, load)
                                   for case, slews, offset in wanted]))
         measurer.runs += len(wanted)
@@ -359,63 +450,180 @@ def characterize_constraints(pool, measurer, cases, kit_cell, load, neighbours=T
             answers = [next(outcomes) for _ in entry[2]]
             try:
                 entry[2] = entry[1].send(answers)
-            except StopIteration:
+            except StopIteration as finished:
+                returned[entry[0]] = finished.value
                 active.remove(entry)
+    return returned
+
+
+def characterize_constraints(pool, measurer, cases, kit_cell, load, neighbours=True, phase="constraints",
+                             protected=None, bound=ARC_BOUND):
+    """Every table of every case, each searched over every state that protected(case) gives
+    (the case alone by default) and refined where interpolation misses. As many tables run side
+    by side as the pool has workers, so that each worker mostly keeps one case's circuit loaded,
+    and within a table every point whose neighbours are known shares the batch."""
+    results = []
+    for case in cases:
+        grids = kit_cell.constraint(*case.key).grids
+        if case.edge not in grids:
+            raise CharacterizationError(f"{measurer.cell}: the kit has no {case.edge}_constraint table of "
+                                        f"{case.timing_type} of {case.pin} on {case.related}")
+        states = (case,) if protected is None else tuple(protected(case))
+        results.append(ConstraintResult(case, *grids[case.edge], cases=states, bound=bound))
+
+    waiting = list(results)
+    while waiting:
+        batch, waiting = waiting[:pool.workers], waiting[pool.workers:]
+        drive(pool, measurer, [table_steps(measurer, result, neighbours) for result in batch], load, phase)
     return results
 
 
 def table_steps(measurer, result, neighbours=True):
-    """One table's runs as a generator: it yields the (slews, offset) of the runs it needs next
+    """One table's runs as a generator: it yields the (case, slews, offset) runs it needs next
     and takes back their outcomes, filling result as it goes."""
-    case = result.case
+    states = range(len(result.cases))
+    grid = {result.slews(i, j): (i, j) for i in range(len(result.constrained))
+            for j in range(max(1, len(result.related)))}
 
-    def reference(point):
-        return None if case.timed is None else result.references[reference_slews(result, *point)]
-
-    # the output's delay at a long offset, which a stored edge may exceed by PUSHOUT
-    if case.timed is not None:
-        wanted = list(dict.fromkeys(reference_slews(result, *point) for point in result.points()))
-        offsets = [(slews, long_offset(measurer, case, slews)) for slews in wanted]
-        outcomes = yield offsets
-        for (slews, offset), outcome in zip(offsets, outcomes):
-            step = judge(measurer, case, outcome)
-            if not step.works or step.delay is None:
-                raise RunError(f"{measurer.cell} {case.timing_type} {case.edge}_constraint of {case.pin}: the "
-                               f"output ends at {step.final:.3g} V after an offset of {offset * 1e12:.4g} ps, "
-                               "so even a long offset does not store", outcome.key)
-            result.references[slews] = step.delay
-
-    # bisection of every point once the points it starts from are known
-    searches = {}
+    # the kit's grid, each point bracketed from the points before it
+    failed = {}
     while True:
-        for point in result.points():
-            if point in searches:
-                continue
-            before = needs(*point, neighbours)
-            if not all(known in result.values or known in result.errors for known in before):
-                continue
-            if any(known in result.errors for known in before):
-                result.errors[point] = "a point it starts from failed"
-                searches[point] = None
-                continue
-            searches[point] = PointSearch(*start_of(result.values, *point, neighbours=neighbours))
-        active = [(point, search) for point, search in searches.items() if search is not None and not search.done]
-        if not active:
+        asks = []
+        for state in states:
+            known = {grid[slews]: value for (k, slews), value in result.searched.items() if k == state}
+            for slews, point in grid.items():
+                if (state, slews) in result.searched or (state, slews) in failed:
+                    continue
+                before = needs(*point, neighbours)
+                if not all(other in known or (state, result.slews(*other)) in failed for other in before):
+                    continue
+                if any((state, result.slews(*other)) in failed for other in before):
+                    failed[(state, slews)] = "a point it starts from failed"
+                    continue
+                asks.append((state, slews, *start_of(known, *point, neighbours=neighbours)))
+        if not asks:
             break
-        outcomes = iter((yield [(result.slews(*point), offset) for point, search in active for offset in search.asked]))
-        for point, search in active:
-            search.answer([judge(measurer, case, next(outcomes), reference(point)).works for _ in search.asked])
-            if search.done:
-                result.runs[point] = search.runs
-                if search.error is None:
-                    result.values[point] = search.value
-                else:
-                    result.errors[point] = search.error
+        searches = yield from search_steps(measurer, result.cases, asks, result.references, result.first)
+        _take(result, searches, failed)
+    _settle(result, failed)
+
+    # probes between the grid points, split where interpolation misses half the bound
+    if not result.errors:
+        yield from _refine(measurer, result, failed)
 
     # one cached run a point at signoff's short offset, where the cell must be disturbed
-    points = [point for point in result.points() if point in result.values]
+    points = [slews for slews in result.points() if slews in result.values]
     if points:
-        wanted = [(result.slews(*point), short_offset(result.values[point])) for point in points]
+        wanted = [(result.cases[result.widest[slews]], slews, short_offset(result.values[slews])) for slews in points]
         outcomes = yield wanted
-        for point, (_, offset), outcome in zip(points, wanted, outcomes):
-            result.short[point] = (offset, judge(measurer, case, outcome, reference(point)))
+        for slews, (case, _, offset), outcome in zip(points, wanted, outcomes):
+            state = result.widest[slews]
+            reference = None if case.timed is None else result.references[
+                (state, reference_slews(case, slews, result.first))]
+            result.short[slews] = (offset, judge(measurer, case, outcome, reference))
+
+
+def _take(result, searches, failed):
+    for (state, slews), search in searches.items():
+        result.runs[slews] = result.runs.get(slews, 0) + search.runs
+        if search.error is not None:
+            failed[(state, slews)] = search.error
+        elif search.value is None:
+            result.inside.add((state, slews))
+        else:
+            result.searched[(state, slews)] = search.value
+
+
+def _settle(result, failed):
+    """Each grid point's value, the widest over its states, or the first state's failure."""
+    for slews in result.points():
+        errors = [failed[(state, slews)] for state in range(len(result.cases)) if (state, slews) in failed]
+        if errors:
+            result.errors[slews] = errors[0]
+            continue
+        found = [(result.searched[(state, slews)], state) for state in range(len(result.cases))]
+        value, state = max(found, key=lambda item: (item[0], -item[1]))
+        result.values[slews], result.widest[slews] = value, state
+
+
+PULSE_AXIS = (0.0, 1.0)     # a pulse width's second index for refine_steps, on which it is flat
+
+
+def _refine(measurer, result, failed):
+    """The grid refined as the delay tables are (refinement.refine_steps), on the widest value
+    over the states at each point: probes along the table edges and middle lines split their
+    interval where bilinear interpolation misses half the bound, until an axis holds
+    MAX_AXIS_POINTS. A pulse width is refined along its one index.
+
+    A probe of a table with one state first runs the two ends of half the bound round the
+    interpolated value, and is searched on only when the value lies outside, where its interval
+    is split and the probe becomes a grid point. A new grid point is bracketed round the old
+    grid's interpolation, corrected by the nearest point searched on its new line."""
+    pulse = not result.related
+    states = range(len(result.cases))
+    half = result.bound.half()
+    steps = refine_steps(result.constrained, PULSE_AXIS if pulse else result.related, ("value",), result.bound)
+    request = next(steps)
+    while True:
+        points, role = request
+        wanted = {point: (point[0], point[0]) if pulse else point for point in points}
+        asks = []
+        for slews in dict.fromkeys(wanted.values()):
+            for state in states:
+                if (state, slews) in result.searched or (state, slews) in failed:
+                    continue
+                centre = result.interpolate(state, slews)
+                if role == "grid":
+                    centre += _correction(result, state, slews)
+                    asks.append((state, slews, centre, interpolated_half(centre)))
+                elif len(result.cases) == 1:
+                    width = max(half.percent / 100 * abs(centre) / (1 + half.percent / 100), half.seconds)
+                    asks.append((state, slews, centre, width, True))
+                else:
+                    asks.append((state, slews, centre, interpolated_half(centre)))
+        if role == "grid":
+            result.constrained = tuple(sorted({point[0] for point in points}))
+            result.related = () if pulse else tuple(sorted({point[1] for point in points}))
+        searches = yield from search_steps(measurer, result.cases, asks, result.references, result.first)
+        _take(result, searches, failed)
+        measured = {}
+        for point, slews in wanted.items():
+            errors = [failed[(state, slews)] for state in states if (state, slews) in failed]
+            if errors:
+                where = "a grid point" if role == "grid" else "a probe between grid points"
+                result.errors[slews] = f"{where}: {errors[0]}"
+                return
+            if (0, slews) in result.inside:
+                # within half the bound: read as no error, so that it splits nothing
+                value = read_table(result.constrained, result.related, result.table_of(0), *slews)
+            else:
+                value = max(result.searched[(state, slews)] for state in states)
+            measured[point] = {"value": value}
+        try:
+            request = steps.send(measured)
+        except StopIteration as finished:
+            refined = finished.value
+            break
+
+    result.rounds, result.probes = refined.rounds, refined.probes
+    error, searched, constrained, related = refined.probe_error["value"]
+    slews = (constrained, constrained if pulse else related)
+    result.probe_error = {} if (0, slews) in result.inside else {slews: (error, searched)}
+    result.values.clear()
+    result.widest.clear()
+    _settle(result, failed)
+
+
+def _correction(result, state, slews):
+    """How far the searches on a new grid line lie from the old grid's interpolation, at the
+    searched point of that line nearest to slews, for each new coordinate of slews."""
+    correction = 0.0
+    for axis, grid in ((0, result.constrained), (1, result.related)):
+        if not grid or slews[axis] in grid:
+            continue
+        line = [point for (k, point) in result.searched if k == state and point[axis] == slews[axis]
+                and point != slews]
+        if line:
+            nearest = min(line, key=lambda point: abs(point[1 - axis] - slews[1 - axis]))
+            correction += result.searched[(state, nearest)] - result.interpolate(state, nearest)
+    return correction

@@ -205,10 +205,17 @@ def cell_lines(result, bound):
         case = table.case
         values = list(table.values.values())
         span = f"{min(values) * 1e12:.4g} to {max(values) * 1e12:.4g} ps" if values else "no value"
-        calm = [f"{point} {table.values[point] * 1e12:.4g} ps" for point in table.calm()]
-        late = [f"{point} {table.values[point] * 1e12:.4g} ps" for point in table.late()]
+        calm = [f"{_point(point)} {table.values[point] * 1e12:.4g} ps" for point in table.calm()]
+        late = [f"{_point(point)} {table.values[point] * 1e12:.4g} ps" for point in table.late()]
+        worst = max((excess(*found, table.bound) for found in table.probe_error.values()), default=None)
+        probes = ("no probe" if not table.probes else "every probe within half the bound" if worst is None
+                  else f"worst probe {worst:.2f} of the bound")
+        states = "" if len(table.cases) == 1 else (
+            f", widest of {len(table.cases)} states (state {', '.join(str(k) for k in sorted(set(table.widest.values())))} "
+            "written)")
         lines.append(f"{result.cell} {case.pin} {case.timing_type} {case.edge}_constraint on {case.related}: "
-                     f"{len(table.values)} of {len(table.points())} points, {span}, "
+                     f"{len(table.values)} of {len(table.points())} points, grid {table.grid_text()} after "
+                     f"{table.rounds} rounds and {table.probes} probes, {probes}{states}, {span}, "
                      f"{sum(table.runs.values())} runs, {'MISS' if table.miss else 'kept'}; not disturbed 30% "
                      f"short: {', '.join(calm) or 'none'}; stored there but over 10% late: {', '.join(late) or 'none'}")
     for output, off in result.outputs_off.items():
@@ -217,6 +224,10 @@ def cell_lines(result, bound):
             lines.append(f"{result.cell} {output} {edge}_capacitance with the driver off at {levels}: "
                          f"{value * 1e15:.4f} fF")
     return lines
+
+
+def _point(slews):
+    return "(" + ", ".join(f"{slew * 1e12:.4g}" for slew in dict.fromkeys(slews)) + " ps)"
 
 
 def effort_attributes(pool, prepared, reference, models, measurers, header, corner, fanouts, held_out, bound):

@@ -107,11 +107,22 @@ class Refinement:
 
 def refine(measure, slews, loads, keys, bound):
     """Settles the index of one arc. measure(points, role) returns, for each
-    (slew, load), a value for each key, and role is "grid" or "probe". The first
-    round probes the middle of every interval along the table edges and middle
-    lines, and later rounds probe only the halves of the intervals just split. A
-    probe further than half the bound from bilinear interpolation splits its
-    interval at the probe, until an axis holds 16 points."""
+    (slew, load), a value for each key, and role is "grid" or "probe"."""
+    steps = refine_steps(slews, loads, keys, bound)
+    request = next(steps)
+    while True:
+        try:
+            request = steps.send(measure(*request))
+        except StopIteration as finished:
+            return finished.value
+
+
+def refine_steps(slews, loads, keys, bound):
+    """refine as a generator: it yields (points, role) and takes back what measure would
+    return. The first round probes the middle of every interval along the table edges and
+    middle lines, and later rounds probe only the halves of the intervals just split. A
+    probe further than half the bound from bilinear interpolation splits its interval at
+    the probe, until an axis holds 16 points."""
     slews, loads = list(slews), list(loads)
     slew_lines, load_lines = lines(slews), lines(loads)
     result = Refinement(tuple(slews), tuple(loads))
@@ -121,9 +132,9 @@ def refine(measure, slews, loads, keys, bound):
         result.rounds += 1
 
         # grid first, so that each probe has measured neighbours to size its window
-        grid = measure([(s, l) for s in slews for l in loads], "grid")
+        grid = yield [(s, l) for s in slews for l in loads], "grid"
         probes = probes_of(slew_lines, load_lines, new_slew, new_load)
-        measured = measure([(p.slew, p.load) for p in probes], "probe")
+        measured = yield [(p.slew, p.load) for p in probes], "probe"
         result.probes += len(probes)
         tables = {key: [[grid[(s, l)][key] for l in loads] for s in slews] for key in keys}
         for probe in probes:

@@ -397,13 +397,11 @@ def _outputs_after(subckt, levels, vector, events, output):
     return found
 
 
-def _case(subckt, storage, states, pin, related, timing_type, edge, events, start, swapped):
-    """The first state, in the order reached, from which the events give the output a known
-    end that the constraint protects: swapping the two events (or leaving out a pulse) ends
-    elsewhere. A state whose loop nodes are all known and that gives an edge comes first. With
-    no such state a pulse width is None, and any other table is a StorageError."""
+def _qualifying(subckt, storage, states, pin, related, timing_type, edge, events, start, swapped):
+    """Each state, in the order reached, from which the events give the output a known end that
+    the constraint protects (swapping the two events, or leaving out a pulse, ends elsewhere),
+    as (rank, case). A state whose loop nodes are all known and that gives an edge ranks first."""
     output = next(name for name, function in storage.functions.items() if function == "IQ")
-    best = None
     for state, levels in states.items():
         vector = state.inputs()
         if any(vector[name] != level for name, level in start.items()):
@@ -423,15 +421,49 @@ def _case(subckt, storage, states, pin, related, timing_type, edge, events, star
             timed = None
         nodes = ic_state(storage, levels)
         rank = (len(nodes) == len(storage.loop_nodes), timed is not None)
+        yield rank, ConstraintCase(pin, related, timing_type, edge, state.vector, nodes, tuple(events),
+                                   output, path[-1], timed)
+
+
+def _case(subckt, storage, states, pin, related, timing_type, edge, events, start, swapped):
+    """The first qualifying state of the best rank. With none a pulse width is None, and any
+    other table is a StorageError."""
+    best = None
+    for rank, case in _qualifying(subckt, storage, states, pin, related, timing_type, edge, events, start, swapped):
         if best is None or rank > best[0]:
-            best = (rank, ConstraintCase(pin, related, timing_type, edge, state.vector, nodes, tuple(events),
-                                         output, path[-1], timed))
+            best = (rank, case)
     if best is not None:
         return best[1]
     if timing_type == "min_pulse_width":
         return None
     raise StorageError(f"{subckt.name}: no reachable state qualifies for the {timing_type} {edge}_constraint "
                        f"of {pin} on {related}")
+
+
+def _quiet(storage, *free):
+    return {name: 1 - active for name, (active, _) in storage.async_pins.items() if name not in free}
+
+
+def pulse_start(storage, pin, level):
+    """The inputs a pulse of pin to level starts from: no other asynchronous input acting."""
+    return dict(_quiet(storage, pin), **{pin: 1 - level})
+
+
+def protected_states(subckt, storage, case):
+    """Every state whose value the case's table must protect, the case's own first. A pulse may
+    store or force either value, so its width protects every qualifying state of the case's rank;
+    a setup, hold, recovery or removal table protects the one state its events name."""
+    if case.timing_type != "min_pulse_width":
+        return (case,)
+    level = 1 if case.edge == "rise" else 0
+    found = [case]
+    rank = (len(case.state) == len(storage.loop_nodes), case.timed is not None)
+    for other_rank, other in _qualifying(subckt, storage, reachable(subckt), case.pin, case.related,
+                                         case.timing_type, case.edge, case.events,
+                                         pulse_start(storage, case.pin, level), ()):
+        if other_rank == rank and other not in found:
+            found.append(other)
+    return tuple(found)
 
 
 def constraint_cases(subckt, storage):
@@ -446,7 +478,7 @@ def constraint_cases(subckt, storage):
     data = [pin for pin in subckt.inputs if pin != clock and pin not in storage.async_pins]
 
     def quiet(*free):
-        return {name: 1 - active for name, (active, _) in storage.async_pins.items() if name not in free}
+        return _quiet(storage, *free)
 
     cases = []
     for pin in data:
@@ -469,7 +501,7 @@ def constraint_cases(subckt, storage):
     for pin in (clock, *storage.async_pins):
         for level in KNOWN:
             # A pulse that leaves the output where it was is no constraint: the pulse has no effect
-            start = dict(quiet(pin), **{pin: 1 - level})
+            start = pulse_start(storage, pin, level)
             cases.append(_case(subckt, storage, states, pin, pin, "min_pulse_width", EDGE_NAMES[level],
                                ((pin, level), (pin, 1 - level)), start, ()))
     return tuple(case for case in cases if case is not None)

@@ -14,6 +14,10 @@ WRITTEN = re.compile(r"^written: (?P<library>.+) \((?P<models>\d+) of (?P<cells>
 POINTS = re.compile(r"^points: (?P<points>\d+), of which (?P<simulated>\d+) simulated in ngspice "
                     r"and (?P<cached>\d+) taken from the cache$")
 WALL = re.compile(r"^wall (?P<wall>\d+) s, CPU (?P<cpu>\d+) s, (?P<workers>\d+) workers$")
+SUMMARY = re.compile(r"^(?P<library>.+): (?P<rows>\d+) rows: (?P<passed>\d+) pass, (?P<missed>\d+) miss, "
+                     r"(?P<skipped>\d+) not run; bound (?P<bound>\S+% or \S+ ps)"
+                     r"(?:; worst (?P<share>\d+\.\d+) of the bound \((?P<where>.+)\))?$")
+ROW_VERDICTS = ("PASS ", "MISS ", "NOT RUN ")
 
 
 # READERS
@@ -32,6 +36,38 @@ def _liberty_run(path):
                               "as utsens liberty writes it")
         found.update(matches[0].groupdict())
     found["misses"] = [line.removeprefix("miss: ") for line in lines if line.startswith("miss: ")]
+    return found
+
+
+def _constraint_run(path, bound):
+    """The summary line of utsens check-constraints and its MISS rows as printed. Any line with
+    " rows: " that is no row counts as a summary, so a garbled summary fails to parse and is not
+    passed over."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such constraints report")
+    lines = path.read_text().splitlines()
+    summaries = [line for line in lines if " rows: " in line and not line.startswith(ROW_VERDICTS)]
+    if len(summaries) != 1:
+        raise ReportError(f"{path}: {len(summaries)} summary lines, expected one "
+                          "as utsens check-constraints prints it")
+    match = SUMMARY.match(summaries[0])
+    if not match:
+        raise ReportError(f"{path}: the summary line does not parse as utsens check-constraints "
+                          f"prints it: {summaries[0]!r}")
+    found = match.groupdict()
+    counts = [int(found[key]) for key in ("passed", "missed", "skipped")]
+    if sum(counts) != int(found["rows"]):
+        raise ReportError(f"{path}: the summary's pass, miss and not run add up to {sum(counts)}, "
+                          f"not its {found['rows']} rows")
+    held = f"{bound.percent:g}% or {bound.seconds * 1e12:g} ps"
+    if found["bound"] != held:
+        raise ReportError(f"{path}: the rows are held to {found['bound']}, not the release's {held}")
+
+    found["misses"] = [line for line in lines if line.startswith("MISS ")]
+    if len(found["misses"]) != int(found["missed"]):
+        raise ReportError(f"{path}: the summary gives {found['missed']} miss against "
+                          f"{len(found['misses'])} MISS lines")
     return found
 
 
@@ -74,7 +110,8 @@ def _cell(text):
 
 def write_release_report(signoff, reports, corners, pending, output, command):
     """The release notes of the libraries of every corner: the runs of utsens liberty, signoff's
-    verdict and the worst item against ngspice of each corner and each cell. The result is the file written."""
+    verdict, the worst item against ngspice of each corner and each cell, and the rows of utsens
+    check-constraints. The result is the file written."""
     output = Path(output)
     place = unwritable(output)
     if place:
@@ -85,6 +122,7 @@ def write_release_report(signoff, reports, corners, pending, output, command):
     verdict, figures, version, points = read_signoff(report)
     word = _verdict(report, verdict)
     runs = {corner: _liberty_run(Path(reports) / f"liberty_{corner}.txt") for corner in corners}
+    checks = {corner: _constraint_run(Path(reports) / f"constraints_{corner}.txt", bound) for corner in corners}
     medians = {}
     for corner in corners:
         median = figures.get(f"kit_median_error_{corner}_plain_pct")
@@ -142,6 +180,25 @@ def write_release_report(signoff, reports, corners, pending, output, command):
     for cell, ours in cells.items():
         far = worst(ours, lambda point: point.share(bound))
         lines.append(f"| {cell} | {far.share(bound):.2f} | {far.error:+.2f} ps | {far.corner} | `{_cell(far.name)}` |")
+
+    # CONSTRAINTS
+    lines += ["", "## Constraints between grid points", "",
+              "Each corner's rows are those of `utsens check-constraints`, which holds the written constraint and "
+              "pulse-width tables to the constraint search run directly at the middle of every grid cell, on "
+              "every state a pulse width protects at each grid point and at the named points of "
+              f"`tests/cases/constraint_points.toml`, within {bound.percent:g}% or {bound.seconds * 1e12:g} ps.",
+              "", "| corner | rows | pass | miss | not run | worst share of the bound | where |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        check = checks[corner]
+        far = f"{check['share']} | `{_cell(check['where'])}`" if check["share"] else "none | no row ran"
+        lines.append(f"| {corner} | {check['rows']} | {check['passed']} | {check['missed']} | {check['skipped']} | "
+                     f"{far} |")
+    missed = [f"- {corner}: `{line}`" for corner in corners for line in checks[corner]["misses"]]
+    if missed:
+        lines += ["", "The rows that miss the bound, as printed:", "", *missed]
+    else:
+        lines += ["", "No row misses the bound at any corner."]
 
     # MISSES
     lines += ["", "## Misses", "",

@@ -278,9 +278,9 @@ Each constraint table is one case that `discover` finds by walking the cell at s
 | `removal_rising` | storing edge, reset released | stays at the reset rail | none |
 | `min_pulse_width` | the pin to a level and back | takes the value the pulse stores or forces | the edge that changes the output |
 
-A state qualifies when the two events in the stated order end on a known output and in the other order (or without the pulse) end elsewhere, so the case protects something. A state with every loop node known, and with an output edge, is preferred. A setup, hold, recovery or removal table for which no state qualifies stops `discover` with the table named, while a pulse that leaves the output where it was is no constraint and is left out. The walk gives exactly the kit's tables: both edges of `D` for setup and hold, the release edge of `RESET_B` for recovery and removal, both pulse levels of the flip-flop's `CLK`, the low pulse of `RESET_B`, and the high pulse of the latch's `GATE`. `discover` compares the edges with the kit's `rise_constraint` and `fall_constraint` tables.
+A state qualifies when the two events in the stated order end on a known output and in the other order (or without the pulse) end elsewhere, so the case protects something. A state with every loop node known, and with an output edge, is preferred. A setup, hold, recovery or removal table for which no state qualifies stops `discover` with the table named, while a pulse that leaves the output where it was is no constraint and is left out. A setup, hold, recovery or removal table protects the one state its events name. A pulse may store or force either value, so its width protects every qualifying state of the preferred rank (`storage.protected_states`), each is searched at every point, and the widest is written: four states for the flip-flop's `CLK` low pulse (two store a 1 and two a 0), two for its high pulse, seven for the `RESET_B` low pulse and two for the latch's `GATE` high pulse. The walk gives exactly the kit's tables: both edges of `D` for setup and hold, the release edge of `RESET_B` for recovery and removal, both pulse levels of the flip-flop's `CLK`, the low pulse of `RESET_B`, and the high pulse of the latch's `GATE`. `discover` compares the edges with the kit's `rise_constraint` and `fall_constraint` tables.
 
-A step runs the case at one offset. The deck sets the state with `.ic` on the loop nodes, as the delay decks do, ramps each event at its slew (a pulse's two ramps are added, so a pulse shorter than its ramps never reaches the other rail), and reads the output with `find v(Q) at=` the end of a fixed window: the related edge's crossing, its ramp and 1 ns. The maximum step is a three-hundredth of the run. The cell works at the step when
+A step runs the case at one offset. The deck sets the state with `.ic` on the loop nodes, as the delay decks do, ramps each event at its slew (a pulse's two ramps are added, so a pulse shorter than its ramps never reaches the other rail), and reads the output with `find v(Q) at=` the end of a fixed window: the related edge's crossing, its ramp and 1 ns. The maximum step is 4 ps. With a step of a three-hundredth of the run, 20 ps in the longest windows, the search moved by up to 15 ps between neighbouring slews where the latch closes on a slow `GATE` ramp, while 4 ps and 1 ps give the same values there within the search's resolution. The cell works at the step when
 
 - the output is within 10% of the supply from the rail it must end at, and, where the output has an edge, the edge's delay from the timed input's threshold to the output's is at most 10% over its delay at a long offset (the two events a ramp and the window apart);
 - or, where the output has no edge, it stays within 10% of its rail from the start to the end of the window.
@@ -289,7 +289,11 @@ A step that did not store is an answer, not a failure: its delay measure never c
 
 Each point is a bisection on the offset (`constraints.bisect`). Both ends of the bracket run first. While they give the same answer, the bracket doubles away from the end that works, or towards later offsets from the end that fails, and a point that is not bracketed within 16 runs fails. The working end is then halved towards the failing one until the bracket is within 1% of the working end's magnitude, and no less than 0.1 ps, and the working end is written. A point takes at most 16 runs in all, and a cell that works at the earlier end and fails at the later one fails the point. The bracket is centred on the neighbouring points: along each index one step on from the two points before it, and inside the grid on the plane through the three neighbours before it, with a half width of 5 ps, and round a single neighbour or, at the first point, round zero with 30 ps. Neighbouring kit values differ by 120 to 160 ps along the constrained slew, which no fixed narrow bracket covers (design review row N3), while the extrapolated centre mostly lands within a few picoseconds. The half widths were chosen by replaying the bisection on the values of a first run (`sg13g2_dfrbp_1` and `sg13g2_dlhq_1` at tt, and `sg13g2_dlhq_1` at ff and ss, with 20 and 60 ps): the replay needs 824 search runs for the flip-flop with 5 and 30 ps against 902 with 20 and 60 ps, and the latch about 8% fewer at each corner.
 
-Every point then gets one more cached run at signoff's short offset, the value less 30% of its magnitude, where the cell must be disturbed, and the run report lists each point that is not. It also lists each point where the short run still stores the value and is disturbed only by the pushout, since a criterion that asks for the value alone would call those undisturbed (design review row N4). At a42c4df no point of either cell was undisturbed at tt, ff or ss. At tt, 22 points were stored but late there: 12 of the flip-flop's 32 hold points (most of them negative holds at the smaller slews), 3 of its setup points and 1 of its recovery points, all near zero, and 6 of the latch's setup points, 5 of them on its rising setup at the larger `GATE` slews, where it writes 308 ps against the kit's 138 ps at the largest. signoff's own decks, read for the first cell, place that run on the less safe side of the value whatever its sign, as we do, and at slews of 1,263 ps they placed it further short than 30% (105.3 ps short of a 145.1 ps setup). A group any of whose points fails is left out of the library and printed as a miss with its measured case. The tables are written on the kit's constraint grids, `constrained_pin_transition` by `related_pin_transition`, and a pulse width over the pin's own slews only.
+Every point then gets one more cached run at signoff's short offset, the value less 30% of its magnitude, where the cell must be disturbed, and the run report lists each point that is not. It also lists each point where the short run still stores the value and is disturbed only by the pushout, since a criterion that asks for the value alone would call those undisturbed (design review row N4). At a42c4df no point of either cell was undisturbed at tt, ff or ss. At tt, 22 points were stored but late there: 12 of the flip-flop's 32 hold points (most of them negative holds at the smaller slews), 3 of its setup points and 1 of its recovery points, all near zero, and 6 of the latch's setup points, 5 of them on its rising setup at the larger `GATE` slews, where it writes 308 ps against the kit's 138 ps at the largest. signoff's own decks, read for the first cell, place that run on the less safe side of the value whatever its sign, as we do, and at slews of 1,263 ps they placed it further short than 30% (105.3 ps short of a 145.1 ps setup). A group any of whose points fails is left out of the library and printed as a miss with its measured case.
+
+Each table starts from the kit's constraint grid, `constrained_pin_transition` by `related_pin_transition` (a pulse width over the pin's own slews only), and is then refined as the delay tables are (see Tables), on the widest value over its states. Probes lie at the middle of every interval along the table's edges and its middle lines, and where bilinear interpolation misses a probe by more than half the bound (2.5% or 1 ps), the interval is split at the probe, until an axis holds 16 points. The kit's points stay. A probe of a table with one state first runs the two ends of half the bound round the interpolated value and is searched on only when the value lies outside, where the probe then becomes a grid point. A new grid point is bracketed round the old grid's interpolation, corrected by the searched point nearest to it on its new line, with a half width of two resolutions and at least 1 ps. A table whose final probe misses the full bound is left out with its group and printed with its error, as a delay arc is.
+
+`utsens check-constraints` holds a written library to the constraint search run directly, where no refinement probe lies: at the middle of every grid cell of every table (of every interval of a pulse width), on the widest of its states, within 5% or 2 ps either way, and on every state that a pulse width protects at each grid point, where the written width may be wider but not short by more than the bound. Each bracket is centred on the written value. It also runs the named points of `tests/cases/constraint_points.toml`, which stay whatever the grid. `make check` runs it on the typical library and the corner sample, whose only sequential cell is the latch, at tt, ff and ss, and `make release` on every library.
 
 The criterion is the architecture's, and it was held against signoff before the grids were filled. The first full run of both cells at tt, with brackets of 20 and 60 ps and otherwise the measures of a42c4df, was written to a library outside the repository and passed `signoff run --only arcs` on a configuration of that library: all 14 constraint items, each working at the written value and disturbed short of it, and 123 of 123 items in all. No point of either cell was left undisturbed at 30% short. At a42c4df itself, `make signoff` in the work tree passed both configurations (`SIGNOFF PASS`), with the 14 constraint items at tt and the 5 of `sg13g2_dlhq_1` at each of ff and ss. The second simulation, `tests/constraint_reference.py` with its batch deck `tests/cases/sequential/setup.sp`, clocks the old value into `sg13g2_dfrbp_1` after a reset instead of setting it with `.ic`, and reads the written setup of the committed sample at a `D` slew of 516 ps and a `CLK` slew of 1,263 ps:
 
@@ -395,7 +399,7 @@ Per arc class in `build/report/extracted_tt.md` of that run, the median shift of
 
 ## Release
 
-`make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It builds every cell of `cells.txt` at every corner of `CORNERS` on every core into `build/release/lib/`, runs `utsens check-effort` and `utsens check-default` on each library and `utsens rank --corners` on every cell, and rebuilds the committed flip-flop sample, which CI leaves out. Then `signoff run signoff/utsens_release.toml --release` judges the three libraries against the locked limits, which name every cell at tt, ff and ss. `utsens release-report` writes `doc/release.md` from the three run reports and signoff's report whatever the verdict, and the job exits with signoff's status, so `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. An arc that a library leaves out because its tables miss the bound stands in `signoff/pending` as `release2:liberty_arc:CELL/CORNER/ARC/TIMING_TYPE` with its measured error, and `doc/release.md` lists it among the misses.
+`make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It builds every cell of `cells.txt` at every corner of `CORNERS` on every core into `build/release/lib/`, runs `utsens check-effort`, `utsens check-default` and `utsens check-constraints` on each library and `utsens rank --corners` on every cell, and rebuilds the committed flip-flop sample, which CI leaves out. Then `signoff run signoff/utsens_release.toml --release` judges the three libraries against the locked limits, which name every cell at tt, ff and ss. `utsens release-report` writes `doc/release.md` from the run reports of `utsens liberty` and `utsens check-constraints` at each corner and signoff's report whatever the verdict, and the job exits with signoff's status, so `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. An arc that a library leaves out because its tables miss the bound stands in `signoff/pending` as `release2:liberty_arc:CELL/CORNER/ARC/TIMING_TYPE` with its measured error, and `doc/release.md` lists it among the misses.
 
 `make release` was last run at 3e2ad9d, which writes every deck's subcircuit from the netlist graph, on six cores (the other two ran the extracted sample and its signoff) with every deck new to the cache. It took 35 min and ended with `SIGNOFF PASS`, and `doc/release.md` was written when it ended, at 976c314, whose later commits changed no deck, measure, search or writer. The three libraries took the same points as at d3044d0, had the same kit medians and the same worst items, and the only arc left out is again the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3, -3.21 ps).
 
@@ -407,7 +411,7 @@ Per arc class in `build/report/extracted_tt.md` of that run, the median shift of
 
 The run before, at d3044d0 on all 8 cores from an empty cache, took 29 min 29 s with the same verdict and figures. After the capacitance runs gained their second measure, `make release` ran again at af7e37b from that cache: 116 of the 44,736 points were simulated (the charge decks the cache did not hold yet), it took 138 s, and it gave the same verdict, kit medians and worst items; `doc/release.md` is from that run, so its CPU and wall figures are those of a warm cache.
 
-`doc/release.md` gives the worst item of each corner and of each cell from the same run.
+`doc/release.md` gives the worst item of each corner and of each cell from the same run. Its constraint section takes each corner's rows, misses and worst share of the bound from the summary line of `utsens check-constraints`, and quotes every row that misses. The report is not written when a corner's file is missing, its summary line is absent, repeated or garbled, or its miss count differs from its MISS rows.
 
 ## Results
 
