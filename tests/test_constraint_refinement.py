@@ -71,8 +71,9 @@ def kinked(constrained, related):
 def test_a_plane_needs_no_point_between_the_kit_points():
     result = table(plane)
     assert (result.constrained, result.related) == (KIT_SLEWS, KIT_SLEWS)
-    # the middle of every interval along the edges and the middle lines, 3 lines of 3 on each axis
-    assert result.rounds == 1 and result.probes == 18 and result.miss is None
+    # the middle of every interval along the edges and the middle lines, 3 lines of 3 on each axis,
+    # then the middle of each of the 9 grid cells
+    assert result.rounds == 2 and result.probes == 18 + 9 and result.miss is None
 
 
 def test_a_bend_splits_the_first_interval_until_interpolation_holds_half_the_bound():
@@ -106,13 +107,14 @@ def test_a_table_that_no_grid_can_read_is_a_miss_with_its_error():
     assert "of the bound" in result.miss
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: probes lie on the table edges and middle lines only, as "
-                   "for the delay tables, so a rise inside one grid cell is found by utsens check-constraints, "
-                   "not by the refinement")
-def test_a_rise_inside_one_grid_cell_is_refined():
+def test_a_rise_inside_one_grid_cell_is_refined_from_its_middle():
+    # no probe on the edges or middle lines sees it, so only the middle of its grid cell splits it
     result = table(bump)
-    written = read_table(result.constrained, result.related, result.table(), 267.5 * PS, 1885 * PS)
-    assert ARC_BOUND.allows(written - bump(267.5 * PS, 1885 * PS), bump(267.5 * PS, 1885 * PS))
+    assert len(result.constrained) > 4 and len(result.related) > 4
+    assert result.miss is None
+    for constrained, related in ((267.5 * PS, 1885 * PS), (200 * PS, 1700 * PS), (350 * PS, 2100 * PS)):
+        written = read_table(result.constrained, result.related, result.table(), constrained, related)
+        assert ARC_BOUND.allows(written - bump(constrained, related), bump(constrained, related))
 
 
 def test_a_pulse_width_is_refined_on_its_one_index():

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ..spice.measure import RunError
 from ..spice.pool import Job
-from .refinement import ARC_BOUND, Bound, bilinear, excess, refine_steps
+from .refinement import ARC_BOUND, MAX_AXIS_POINTS, Bound, bilinear, excess, midpoint, refine_steps
 from .timing import RAMP_START, CharacterizationError, with_lines
 
 PUSHOUT = 0.1             # a stored edge may come this share later than at a long offset
@@ -612,6 +612,94 @@ def _refine(measurer, result, failed):
     result.values.clear()
     result.widest.clear()
     _settle(result, failed)
+    if not pulse:
+        yield from _centres(measurer, result, failed)
+
+
+def _cells(result):
+    """The grid's cells, each as its constrained and related intervals."""
+    return [((result.constrained[i], result.constrained[i + 1]), (result.related[j], result.related[j + 1]))
+            for i in range(len(result.constrained) - 1) for j in range(len(result.related) - 1)]
+
+
+def _centres(measurer, result, failed):
+    """The middle of every grid cell, where reading between points is furthest from the lines
+    that the probes lie on and where the errors along both axes add up. A middle further than
+    half the bound from bilinear interpolation splits both its intervals there, until an axis
+    holds MAX_AXIS_POINTS, and the new cells are checked in turn. A middle that still misses the
+    full bound leaves the table out."""
+    half = result.bound.half()
+    states = range(len(result.cases))
+    held = set()
+    while True:
+        result.rounds += 1
+        cells = [cell for cell in _cells(result) if cell not in held]
+        result.probes += len(cells)
+        asks = []
+        for cell in cells:
+            slews = (midpoint(*cell[0]), midpoint(*cell[1]))
+            for state in states:
+                if (state, slews) in result.searched or (state, slews) in failed:
+                    continue
+                centre = result.interpolate(state, slews)
+                if len(result.cases) == 1:
+                    width = max(half.percent / 100 * abs(centre) / (1 + half.percent / 100), half.seconds)
+                    asks.append((state, slews, centre, width, True))
+                else:
+                    asks.append((state, slews, centre, interpolated_half(centre)))
+        searches = yield from search_steps(measurer, result.cases, asks, result.references, result.first)
+        _take(result, searches, failed)
+
+        missing = []
+        for cell in cells:
+            slews = (midpoint(*cell[0]), midpoint(*cell[1]))
+            errors = [failed[(state, slews)] for state in states if (state, slews) in failed]
+            if errors:
+                result.errors[slews] = f"the middle of a grid cell: {errors[0]}"
+                return
+            if (0, slews) in result.inside:
+                held.add(cell)
+                continue
+            searched = max(result.searched[(state, slews)] for state in states)
+            error = read_table(result.constrained, result.related, result.table(), *slews) - searched
+            if half.allows(error, searched):
+                held.add(cell)
+            else:
+                missing.append((cell, slews, (error, searched)))
+        if not missing:
+            return
+
+        split_constrained = sorted({cell[0] for cell, _, _ in missing})
+        split_related = sorted({cell[1] for cell, _, _ in missing})
+        split_constrained = split_constrained[:max(0, MAX_AXIS_POINTS - len(result.constrained))]
+        split_related = split_related[:max(0, MAX_AXIS_POINTS - len(result.related))]
+        if not split_constrained and not split_related:
+            worst = max(missing, key=lambda item: excess(*item[2], result.bound))
+            if not result.probe_error or excess(*worst[2], result.bound) > excess(
+                    *next(iter(result.probe_error.values())), result.bound):
+                result.probe_error = {worst[1]: worst[2]}
+            return
+
+        # the new grid points, bracketed round the old grid's interpolation
+        constrained = sorted({*result.constrained, *(midpoint(*interval) for interval in split_constrained)})
+        related = sorted({*result.related, *(midpoint(*interval) for interval in split_related)})
+        points = [(c, r) for c in constrained for r in related]
+        asks = []
+        for slews in points:
+            for state in states:
+                if (state, slews) in result.searched or (state, slews) in failed:
+                    continue
+                centre = result.interpolate(state, slews) + _correction(result, state, slews)
+                asks.append((state, slews, centre, interpolated_half(centre)))
+        result.constrained, result.related = tuple(constrained), tuple(related)
+        searches = yield from search_steps(measurer, result.cases, asks, result.references, result.first)
+        _take(result, searches, failed)
+        result.values.clear()
+        result.widest.clear()
+        _settle(result, failed)
+        if result.errors:
+            return
+        held = {cell for cell in held if cell[0] not in split_constrained and cell[1] not in split_related}
 
 
 def _correction(result, state, slews):
