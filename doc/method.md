@@ -280,7 +280,7 @@ Each constraint table is one case that `discover` finds by walking the cell at s
 
 A state qualifies when the two events in the stated order end on a known output and in the other order (or without the pulse) end elsewhere, so the case protects something. A state with every loop node known, and with an output edge, is preferred. A setup, hold, recovery or removal table for which no state qualifies stops `discover` with the table named, while a pulse that leaves the output where it was is no constraint and is left out. A setup, hold, recovery or removal table protects the one state its events name. A pulse may store or force either value, so its width protects every qualifying state of the preferred rank (`storage.protected_states`), each is searched at every point, and the widest is written: four states for the flip-flop's `CLK` low pulse (two store a 1 and two a 0), two for its high pulse, seven for the `RESET_B` low pulse and two for the latch's `GATE` high pulse. The walk gives exactly the kit's tables: both edges of `D` for setup and hold, the release edge of `RESET_B` for recovery and removal, both pulse levels of the flip-flop's `CLK`, the low pulse of `RESET_B`, and the high pulse of the latch's `GATE`. `discover` compares the edges with the kit's `rise_constraint` and `fall_constraint` tables.
 
-A step runs the case at one offset. The deck sets the state with `.ic` on the loop nodes, as the delay decks do, ramps each event at its slew (a pulse's two ramps are added, so a pulse shorter than its ramps never reaches the other rail), and reads the output with `find v(Q) at=` the end of a fixed window: the related edge's crossing, its ramp and 1 ns. The maximum step is 4 ps. With a step of a three-hundredth of the run, 20 ps in the longest windows, the search moved by up to 15 ps between neighbouring slews where the latch closes on a slow `GATE` ramp, while 4 ps and 1 ps give the same values there within the search's resolution. The cell works at the step when
+A step runs the case at one offset. The deck sets the state with `.ic` on the loop nodes, as the delay decks do, ramps each event at its slew (a pulse's two ramps are added, so a pulse shorter than its ramps never reaches the other rail), loads the output that the case reads with the smallest load of the kit's index (1 fF) and any other output with 1 fF, and reads the output with `find v(Q) at=` the end of a fixed window: the related edge's crossing, its ramp and 1 ns. The maximum step is 4 ps. With a step of a three-hundredth of the run, 20 ps in the longest windows, the search moved by up to 15 ps between neighbouring slews where the latch closes on a slow `GATE` ramp, while 4 ps and 1 ps give the same values there within the search's resolution. The cell works at the step when
 
 - the output is within 10% of the supply from the rail it must end at, and, where the output has an edge, the edge's delay from the timed input's threshold to the output's is at most 10% over its delay at a long offset (the two events a ramp and the window apart);
 - or, where the output has no edge, it stays within 10% of its rail from the start to the end of the window.
