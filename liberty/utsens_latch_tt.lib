@@ -47,11 +47,11 @@ library (utsens_latch_tt) {
     index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
     index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
   }
-  lu_table_template (constraint_template_12x12) {
+  lu_table_template (constraint_template_16x13) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
-    index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+    index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.60969, 0.70302, 0.79635, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+    index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
   }
   lu_table_template (width_template_8) {
     variable_1 : constrained_pin_transition;
@@ -120,22 +120,26 @@ library (utsens_latch_tt) {
             "-0.378125, -0.361174, -0.353383, -0.341561, -0.330938, -0.313125, -0.294531" \
           );
         }
-        fall_constraint (constraint_template_12x12) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+        fall_constraint (constraint_template_16x13) {
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.60969, 0.70302, 0.79635, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0377344, -0.0134961, 0.00749219, 0.0238555, 0.0372187, 0.0587695, 0.0761719, 0.11665, 0.147578, 0.169992, 0.189781, 0.223984", \
-            "-0.0631962, -0.0388314, -0.0177167, -0.00157068, 0.0117628, 0.0334806, 0.0510434, 0.0916839, 0.122792, 0.144184, 0.165034, 0.199056", \
-            "-0.0827793, -0.058288, -0.0370468, -0.0206181, -0.00718941, 0.0145704, 0.0323067, 0.0728573, 0.104145, 0.125965, 0.146426, 0.180267", \
-            "-0.110635, -0.0853012, -0.0640747, -0.0473666, -0.0336584, -0.0116897, 0.00613062, 0.0469966, 0.0786433, 0.10063, 0.121003, 0.155039", \
-            "-0.131381, -0.105954, -0.0837766, -0.0670707, -0.0533648, -0.0308572, -0.012998, 0.0285179, 0.059899, 0.0820181, 0.102336, 0.136612", \
-            "-0.148359, -0.12259, -0.100071, -0.0831874, -0.069304, -0.0465075, -0.0283594, 0.0133064, 0.0449219, 0.0674922, 0.0874375, 0.121953", \
-            "-0.169027, -0.142437, -0.120528, -0.10322, -0.0889109, -0.0660292, -0.0475459, -0.00533956, 0.02675, 0.0491875, 0.0691525, 0.104176", \
-            "-0.186695, -0.160211, -0.136977, -0.119748, -0.105518, -0.0818894, -0.0632325, -0.0207355, 0.0115781, 0.0343828, 0.0545625, 0.0893998", \
-            "-0.213984, -0.187665, -0.164595, -0.146841, -0.132087, -0.108461, -0.0889844, -0.0456574, -0.0128906, 0.0101484, 0.0305625, 0.0660156", \
-            "-0.233804, -0.206746, -0.182939, -0.165028, -0.150118, -0.12618, -0.106391, -0.0626349, -0.0292031, -0.00605078, 0.0146016, 0.0502744", \
-            "-0.249297, -0.222665, -0.199282, -0.181216, -0.166149, -0.141899, -0.121797, -0.0769893, -0.0435156, -0.019875, 0.000890625, 0.0370469", \
-            "-0.277109, -0.249776, -0.225692, -0.207054, -0.191416, -0.167188, -0.147109, -0.10101, -0.0666406, -0.0427419, -0.0215313, 0.0150781" \
+            "-0.0377344, -0.0134961, 0.00749219, 0.0238555, 0.0372187, 0.0587695, 0.0761719, 0.0985114, 0.11665, 0.147578, 0.169992, 0.189781, 0.223984", \
+            "-0.0631962, -0.0388314, -0.0177167, -0.00157068, 0.0117628, 0.0334806, 0.0510434, 0.0732136, 0.0916839, 0.122792, 0.144184, 0.165034, 0.199056", \
+            "-0.0827793, -0.058288, -0.0370468, -0.0206181, -0.00718941, 0.0145704, 0.0323067, 0.054244, 0.0728573, 0.104145, 0.125965, 0.146426, 0.180267", \
+            "-0.110635, -0.0853012, -0.0640747, -0.0473666, -0.0336584, -0.0116897, 0.00613062, 0.0284386, 0.0469966, 0.0786433, 0.10063, 0.121003, 0.155039", \
+            "-0.121082, -0.0963925, -0.0742567, -0.0577765, -0.0441366, -0.0218984, -0.00399619, 0.0182868, 0.0371322, 0.0686362, 0.0906, 0.110539, 0.144747", \
+            "-0.131381, -0.105954, -0.0837766, -0.0670707, -0.0533648, -0.0308572, -0.012998, 0.00938494, 0.0285179, 0.059899, 0.0820181, 0.102336, 0.136612", \
+            "-0.139943, -0.114089, -0.0924235, -0.0752929, -0.0612223, -0.0391198, -0.0209912, 0.00142923, 0.0204746, 0.0521112, 0.0745463, 0.0942755, 0.128636", \
+            "-0.148359, -0.12259, -0.100071, -0.0831874, -0.069304, -0.0465075, -0.0283594, -0.00583899, 0.0133064, 0.0449219, 0.0674922, 0.0874375, 0.121953", \
+            "-0.159018, -0.132576, -0.11014, -0.0937926, -0.0794146, -0.0566689, -0.0384527, -0.0157346, 0.00342092, 0.0353359, 0.0578021, 0.0779541, 0.1126", \
+            "-0.169027, -0.142437, -0.120528, -0.10322, -0.0889109, -0.0660292, -0.0475459, -0.0245677, -0.00533956, 0.02675, 0.0491875, 0.0691525, 0.104176", \
+            "-0.178125, -0.151323, -0.128525, -0.111083, -0.0976286, -0.0739085, -0.0555059, -0.0327134, -0.0134125, 0.0189141, 0.0415352, 0.0614568, 0.0963223", \
+            "-0.186695, -0.160211, -0.136977, -0.119748, -0.105518, -0.0818894, -0.0632325, -0.040234, -0.0207355, 0.0115781, 0.0343828, 0.0545625, 0.0893998", \
+            "-0.213984, -0.187665, -0.164595, -0.146841, -0.132087, -0.108461, -0.0889844, -0.0654918, -0.0456574, -0.0128906, 0.0101484, 0.0305625, 0.0660156", \
+            "-0.233804, -0.206746, -0.182939, -0.165028, -0.150118, -0.12618, -0.106391, -0.0825977, -0.0626349, -0.0292031, -0.00605078, 0.0146016, 0.0502744", \
+            "-0.249297, -0.222665, -0.199282, -0.181216, -0.166149, -0.141899, -0.121797, -0.0974036, -0.0769893, -0.0435156, -0.019875, 0.000890625, 0.0370469", \
+            "-0.277109, -0.249776, -0.225692, -0.207054, -0.191416, -0.167188, -0.147109, -0.121947, -0.10101, -0.0666406, -0.0427419, -0.0215313, 0.0150781" \
           );
         }
       }

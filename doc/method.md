@@ -291,9 +291,9 @@ Each point is a bisection on the offset (`constraints.bisect`). Both ends of the
 
 Every point then gets one more cached run at signoff's short offset, the value less 30% of its magnitude, where the cell must be disturbed, and the run report lists each point that is not. It also lists each point where the short run still stores the value and is disturbed only by the pushout, since a criterion that asks for the value alone would call those undisturbed (design review row N4). At a42c4df no point of either cell was undisturbed at tt, ff or ss. At tt, 22 points were stored but late there: 12 of the flip-flop's 32 hold points (most of them negative holds at the smaller slews), 3 of its setup points and 1 of its recovery points, all near zero, and 6 of the latch's setup points, 5 of them on its rising setup at the larger `GATE` slews, where it writes 308 ps against the kit's 138 ps at the largest. signoff's own decks, read for the first cell, place that run on the less safe side of the value whatever its sign, as we do, and at slews of 1,263 ps they placed it further short than 30% (105.3 ps short of a 145.1 ps setup). A group any of whose points fails is left out of the library and printed as a miss with its measured case.
 
-Each table starts from the kit's constraint grid, `constrained_pin_transition` by `related_pin_transition` (a pulse width over the pin's own slews only), and is then refined as the delay tables are (see Tables), on the widest value over its states. Probes lie at the middle of every interval along the table's edges and its middle lines, and where bilinear interpolation misses a probe by more than half the bound (2.5% or 1 ps), the interval is split at the probe, until an axis holds 16 points. The kit's points stay. A probe of a table with one state first runs the two ends of half the bound round the interpolated value and is searched on only when the value lies outside, where the probe then becomes a grid point. A new grid point is bracketed round the old grid's interpolation, corrected by the searched point nearest to it on its new line, with a half width of two resolutions and at least 1 ps. A table whose final probe misses the full bound is left out with its group and printed with its error, as a delay arc is.
+Each table starts from the kit's constraint grid, `constrained_pin_transition` by `related_pin_transition` (a pulse width over the pin's own slews only), and is then refined as the delay tables are (see Tables), on the widest value over its states. Probes lie at the middle of every interval along the table's edges and its middle lines, and where bilinear interpolation misses a probe by more than half the bound (2.5% or 1 ps), the interval is split at the probe, until an axis holds 16 points. The kit's points stay. A probe of a table with one state first runs the two ends of half the bound round the interpolated value and is searched on only when the value lies outside, where the probe then becomes a grid point. A new grid point is bracketed round the old grid's interpolation, corrected by the searched point nearest to it on its new line, with a half width of two resolutions and at least 1 ps. The middle of every grid cell is then checked the same way, because there the errors along both axes add up and no line probe lies: where it misses half the bound, both of the cell's intervals are split there and the new cells are checked in turn. A table whose final probe misses the full bound is left out with its group and printed with its error, as a delay arc is.
 
-`utsens check-constraints` holds a written library to the constraint search run directly, where no refinement probe lies: at the middle of every grid cell of every table (of every interval of a pulse width), on the widest of its states, within 5% or 2 ps either way, and on every state that a pulse width protects at each grid point, where the written width may be wider but not short by more than the bound. Each bracket is centred on the written value. It also runs the named points of `tests/cases/constraint_points.toml`, which stay whatever the grid. `make check` runs it on the typical library and the corner sample, whose only sequential cell is the latch, at tt, ff and ss, and `make release` on every library.
+`utsens check-constraints` holds a written library to the constraint search run directly, with its own runs and brackets: at the middle of every grid cell of every table (of every interval of a pulse width), on the widest of its states, within 5% or 2 ps either way, and on every state that a pulse width protects at each grid point, where the written width may be wider but not short by more than the bound. Each bracket is centred on the written value. It also runs the named points of `tests/cases/constraint_points.toml`, which stay whatever the grid. `make check` runs it on the typical library and the corner sample, whose only sequential cell is the latch, at tt, ff and ss, and `make release` on every library.
 
 The criterion is the architecture's, and it was held against signoff before the grids were filled. The first full run of both cells at tt, with brackets of 20 and 60 ps and otherwise the measures of a42c4df, was written to a library outside the repository and passed `signoff run --only arcs` on a configuration of that library: all 14 constraint items, each working at the written value and disturbed short of it, and 123 of 123 items in all. No point of either cell was left undisturbed at 30% short. At a42c4df itself, `make signoff` in the work tree passed both configurations (`SIGNOFF PASS`), with the 14 constraint items at tt and the 5 of `sg13g2_dlhq_1` at each of ff and ss. The second simulation, `tests/constraint_reference.py` with its batch deck `tests/cases/sequential/setup.sp`, clocks the old value into `sg13g2_dfrbp_1` after a reset instead of setting it with `.ic`, and reads the written setup of the committed sample at a `D` slew of 516 ps and a `CLK` slew of 1,263 ps:
 
