@@ -49,7 +49,7 @@ SHELL := /bin/bash
 
 .PHONY: install lib corner-sample sample update-sample test discover effort check-default rank rank-corners map sdf \
     check-paths paths capacitance-study extracted-sample check-extracted extracted fault-extracted fault-extracted-check \
-    check-constraints signoff report pending check bench clean \
+    check-constraints check-three-state signoff report pending check bench clean \
     fault-lib fault-default fault-rank typical-cells release
 
 install: $(UTSENS)
@@ -150,6 +150,22 @@ check-paths: $(UTSENS)
 	$(UTSENS) check-paths $(LIB) build/synth/adder_mux.v --cases $(PATH_CASES) --folder build/paths -j $(JOBS) \
 	    --report build/report/paths.md | tee build/report/paths_$(CORNER).txt
 
+# The A to Z paths of the three-state cells against ngspice, each cell alone into 2 fF (three_state_load) and
+# a path of real cells through both into 50 fF with a 600 ps ramp (three_state_path), with TE_B held low.
+# Neither design has a reconvergent path, so class S is the only class that must hold one. Every design and
+# corner runs before the status is returned.
+THREE_STATE_DESIGNS := load path
+THREE_STATE_CORNERS ?= $(CORNER)
+THREE_STATE_DIR ?= build/three_state
+check-three-state: $(UTSENS)
+	mkdir -p $(REPORT_DIR)
+	status=0; for corner in $(THREE_STATE_CORNERS); do for design in $(THREE_STATE_DESIGNS); do \
+	    $(UTSENS) check-paths $(LIB_DIR)/utsens_$$corner.lib tests/cases/three_state_$$design.v \
+	        --sdc tests/cases/three_state_$$design.sdc --cases tests/cases/paths_three_state_$$design.toml \
+	        --classes S --corner $$corner --folder $(THREE_STATE_DIR)/$${design}_$$corner -j $(JOBS) \
+	        --report $(REPORT_DIR)/three_state_$${design}_$$corner.md \
+	        | tee $(REPORT_DIR)/three_state_$${design}_$$corner.txt || status=1; done; done; exit $$status
+
 # The 256-vector draw and the named cases, outside CI; its figures stand in doc/method.md
 paths: $(UTSENS)
 	mkdir -p build/report
@@ -236,6 +252,7 @@ check: $(UTSENS)
 	$(call STEP,map,map)
 	$(call STEP,sdf,sdf)
 	$(call STEP,check-paths,check-paths)
+	$(call STEP,check-three-state,check-three-state)
 	$(call STEP,extracted-sample,extracted-sample)
 	$(call STEP,check-extracted,check-extracted)
 	$(call STEP,fault-extracted,fault-extracted)
@@ -256,6 +273,8 @@ release: $(UTSENS)
 	    $(UTSENS) check-default $(RELEASE)/lib/utsens_$$corner.lib || exit 1; done
 	$(MAKE) --no-print-directory check-constraints CONSTRAINT_CORNERS="$(CORNERS)" LIB_DIR=$(RELEASE)/lib \
 	    REPORT_DIR=$(RELEASE)/report
+	$(MAKE) --no-print-directory check-three-state THREE_STATE_CORNERS="$(CORNERS)" LIB_DIR=$(RELEASE)/lib \
+	    REPORT_DIR=$(RELEASE)/report THREE_STATE_DIR=$(RELEASE)/three_state
 	$(MAKE) --no-print-directory rank-corners CELLS=cells.txt REPORT_DIR=$(RELEASE)/report
 	$(UTSENS) liberty --cells liberty/flipflop_cells.txt -o $(RELEASE)/lib/utsens_flipflop_tt.lib --corner tt \
 	    -j $(JOBS) --report $(RELEASE)/report/flipflop_tt.txt --probes $(RELEASE)/report/flipflop_probes_tt.csv

@@ -248,7 +248,7 @@ def check_paths(args):
     if args.report and unwritable(args.report):
         raise UsageError(unwritable(args.report))
     run = check(args.library, args.netlist, args.sdc, args.tcl, args.folder, CORNERS[args.corner], args.jobs,
-                args.vectors, args.seed, args.cases, show=print)
+                args.vectors, args.seed, args.cases, show=print, classes=args.classes)
     for problem in run.problems:
         print(f"paths: {problem}")
     if args.report:
@@ -349,6 +349,16 @@ def _count(text, what):
 
 def _workers(text):
     return _count(text, "workers")
+
+
+def _path_classes(text):
+    from .paths.design import PathError
+    from .paths.timed import class_list
+
+    try:
+        return class_list(text)
+    except PathError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def _fanouts(text):
@@ -551,6 +561,8 @@ def build_parser():
     command.add_argument("--seed", type=int, default=SEED, metavar="N",
                          help=f"seed of the draw (default: {SEED})")
     command.add_argument("--cases", metavar="FILE", help="named vectors to time beside the draw (TOML)")
+    command.add_argument("--classes", type=_path_classes, default=("S", "M"), metavar="LIST",
+                         help="path classes that must each hold a path, S and M comma-separated (default: S,M)")
     command.add_argument("--report", metavar="FILE", help="write the classes, worst paths and run here (Markdown)")
     _corner(command)
     command.add_argument("-j", "--jobs", type=_workers, default=os.cpu_count() or 1, metavar="N",

@@ -13,7 +13,7 @@ from .classes import CLASSES, walk
 from .design import PathError
 from .flatten import flatten
 from .simulate import Stimulus, simulate
-from .vectors import Vector, evaluate, nets_of, sample, schedule, sta_vector, toggling
+from .vectors import Vector, evaluate, nets_of, sample, schedule, sta_vector, toggling, undriven
 from .wires import pin_directions, wires, write_spef
 
 BOUNDS = {"S": 0.10, "M": 0.20}   # the specification's 10% over a whole path, and its wider class
@@ -102,6 +102,10 @@ def read_cases(path, design, logics) -> list:
         before = evaluate(design, logics, values)
         values[toggled] = 1 - values[toggled]
         after = evaluate(design, logics, values)
+        floating = sorted(set(undriven(before)) | set(undriven(after)))
+        if floating:
+            raise PathError(f"{where} ({name}): {', '.join(floating)} float or are unknown around {toggled} {edge} "
+                            f"under {held}, and only driven paths are timed")
         outputs = tuple((output, "rise" if after[output] else "fall") for output in design.outputs
                         if before[output] != after[output])
         if not outputs:
@@ -177,13 +181,16 @@ def time_paths(setup, liberty, verilog, sdc, tcl, folder, path_delay="max"):
     return reports
 
 
-def check_paths(liberty, verilog, sdc, tcl, folder, corner, jobs, count=None, seed=SEED, cases=None, show=print):
+def check_paths(liberty, verilog, sdc, tcl, folder, corner, jobs, count=None, seed=SEED, cases=None, show=print,
+                classes=CLASSES):
     """Time each vector of a fixed list in OpenSTA, without and with the SPEF, and in ngspice on
     the design flattened to the kit's subcircuits with the SPEF's R and C. The list is a seeded
     draw of count vectors, by default one for every input and edge, and the vectors of the cases
-    file. Returns every path's result and the bounds missed."""
+    file; it must hold a path of each of classes. Returns every path's result and the bounds missed."""
+    classes = class_list(",".join(classes))
     setup = setup_paths(liberty, verilog, sdc, folder, corner, count, seed, cases)
     lines = list(setup.lines)
+    lines.append(f"classes that must each hold a path: {', '.join(classes)}")
     for line in lines:
         show(line)
     reports = time_paths(setup, liberty, verilog, sdc, tcl, folder)
@@ -191,7 +198,7 @@ def check_paths(liberty, verilog, sdc, tcl, folder, corner, jobs, count=None, se
 
     results, problems = compare(setup.listed, setup.flats, reports, waves, setup.design, setup.logics, corner.vdd)
     problems += bound_problems(results)
-    problems += class_problems(results)
+    problems += class_problems(results, classes)
     summary = summarise(results)
     lines += summary
     lines.append(f"ngspice: {cost.runs} runs, {cost.cpu:.0f} s CPU, {cost.wall:.0f} s wall on {jobs} workers")
@@ -277,9 +284,21 @@ def bound_problems(results):
     return problems
 
 
-def class_problems(results):
-    """A class with no path in the list fails: the list is known to hold both."""
-    return [f"class {kind} has no path among the {len(results)} timed" for kind in CLASSES
+def class_list(text) -> tuple:
+    """The classes named in a comma-separated list, each once, in the order of CLASSES."""
+    names = [name.strip() for name in str(text).split(",")]
+    unknown = [name for name in names if name not in CLASSES]
+    if unknown:
+        raise PathError(f"class {unknown[0]!r} is none of {', '.join(CLASSES)}")
+    if len(set(names)) != len(names):
+        raise PathError(f"classes {text!r} name one class twice")
+    return tuple(kind for kind in CLASSES if kind in names)
+
+
+def class_problems(results, classes=CLASSES):
+    """Each of classes with no path in the list fails. The mapped design's list is known to hold
+    both; a design without reconvergent paths can hold class S only."""
+    return [f"class {kind} has no path among the {len(results)} timed" for kind in classes
             if not any(result.kind == kind for result in results)]
 
 

@@ -6,6 +6,7 @@ from .design import SUPPLY_PINS, PathError
 
 EDGES = ("rise", "fall")
 FOLLOW = {(0,): 0, (1,): 1}
+UNKNOWN = "X"             # the output of a cell that reads a floating or unknown net
 
 
 @dataclass(frozen=True)
@@ -108,12 +109,20 @@ def loop(steps, drivers, waiting):
 
 
 def run(order, values):
+    """Every net's value: 0 or 1, Z where a three-state output floats, and X past a cell that
+    reads a Z or an X."""
     nets = dict(values)
     for step in order:
         key = tuple(nets[net] for net in step.reads)
+        known = all(value in (0, 1) for value in key)
         for net, table in step.writes:
-            nets[net] = table[key]
+            nets[net] = table[key] if known else UNKNOWN
     return nets
+
+
+def undriven(nets) -> list:
+    """The nets that are neither 0 nor 1."""
+    return sorted(net for net, value in nets.items() if value not in (0, 1))
 
 
 # EVALUATION
@@ -133,18 +142,19 @@ def evaluate(design, logics, values) -> dict:
 
 
 def toggling(design, logics) -> list:
-    """Every input edge and side assignment that toggles at least one output. The first
-    input in port order is the most significant bit of the side count."""
+    """Every input edge and side assignment that toggles at least one output and leaves every
+    net driven on both sides of the edge. The first input in port order is the most significant
+    bit of the side count."""
     order = schedule(design, logics)
     inputs = design.inputs
     width = len(inputs)
 
-    # outputs of every full assignment
+    # outputs of every full assignment, None where a net floats or is unknown
     levels = []
     for code in range(1 << width):
         values = {net: (code >> (width - 1 - position)) & 1 for position, net in enumerate(inputs)}
         nets = run(order, values)
-        levels.append(tuple(nets[net] for net in design.outputs))
+        levels.append(None if undriven(nets) else tuple(nets[net] for net in design.outputs))
 
     vectors = []
     for position, net in enumerate(inputs):
@@ -154,6 +164,8 @@ def toggling(design, logics) -> list:
             for side in range(1 << (width - 1)):
                 low = ((side >> shift) << (shift + 1)) | (side & ((1 << shift) - 1))
                 before, after = levels[low], levels[low | (1 << shift)]
+                if before is None or after is None:
+                    continue
                 if edge == "fall":
                     before, after = after, before
                 changed = tuple((output, "rise" if new else "fall")
