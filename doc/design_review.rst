@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows T5 and T6 from building that comparison, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, rows C1 to C4 from the review of pin capacitance, taken up with the study of its two definitions, row C5 from the same review, taken up with the three-state cells, rows Z1 and Z2 from building those cells, row Z3 from the first release job, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, row Q5 from a bench of the constraint tables between grid points, row D1 from the review of CI's fixed sample and the release job, rows D2 to D5 from the review of the timed-path gate's plan in the same round, and rows X1 to X5 from the review of the extracted-netlist plan, which ran Magic and batch ngspice on the kit's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows T5 and T6 from building that comparison, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, rows C1 to C4 from the review of pin capacitance, taken up with the study of its two definitions, row C5 from the same review, taken up with the three-state cells, rows Z1 and Z2 from building those cells, row Z3 from the first release job, row Z4 from a bench of the three-state cells in OpenSTA, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, row Q5 from a bench of the constraint tables between grid points, row D1 from the review of CI's fixed sample and the release job, rows D2 to D5 from the review of the timed-path gate's plan in the same round, and rows X1 to X5 from the review of the extracted-netlist plan, which ran Magic and batch ngspice on the kit's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -352,6 +352,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - None yet. The cause was read off the cached runs and two batch reruns: along the slew axis at 8.41 fF the delay rises smoothly to 56.11 ps for an input ramp ending at 121.996 ps and drops to 49.81 ps for one ending at 122.250 ps. Rerun with every crossing measured, the first deck's held-output current crosses its 10% share at 115.94 ps and again at 122.108 and 122.112 ps, a wiggle just after the ramp ends, and ``cross=LAST`` takes the last. The second crosses once. So the measured disable delay jumps wherever such a wiggle touches the share, and no grid interpolates a jump. A crossing that ignores the wiggle changes the disable decks of both three-state cells at every corner and is left to a change of its own. The arc is left out of the ss library and stands in ``signoff/pending`` as ``release2:liberty_arc:sg13g2_einvn_2/ss/TE_B-Z/three_state_disable`` with its error.
      - ``make release`` (the run report ``build/release/report/liberty_ss.txt`` and ``doc/release.md``)
+   * - Z4
+     - A to Z and enable runs took each index value as Z's external load; OpenSTA adds Z's capacitance again, timing 2 fF loads up to 55% slow.
+     - high
+     - Runs take the index less Z's written capacitance.
+     - ``make check-three-state``, ``tests/test_three_state.py``
    * - D1
      - From the review of CI's fixed sample: the plan dropped ``sg13g2_mux2_1`` and ``sg13g2_einvn_2`` from CI, but ``make sample`` still built ``sg13g2_einvn_2`` for the three-state sample and ``make effort`` and ``make rank`` read ``cells.txt``, while the timed-path gate and the extracted sample add 500 to 700 s, so CI came to 61 to 63 minutes on two cores. The corner sample was given two different lists.
      - high

@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from utsens.characterize.cells import started_grids
+from utsens.characterize.cells import below_own, started_grids
 from utsens.characterize.timing import CharacterizationError
 from utsens.kit import KitArc
 
@@ -58,3 +58,29 @@ def test_two_indices_for_one_edge_of_an_arc_fail(order):
 def test_an_arc_without_one_edge_fails():
     with pytest.raises(CharacterizationError, match="no fall tables"):
         started_grids(arc("A"), start_cell(kit_arc("A", None, {"rise": STARTED})), KitCell())
+
+
+# LOADS BELOW A THREE-STATE OUTPUT'S OWN CAPACITANCE
+
+OWN = {("Y", "rise"): 5.7 * FF, ("Y", "fall"): 5.2 * FF}
+BELOW_GRID = ((0.01 * NS,), (5.5 * FF, 8.4 * FF, 100 * FF))
+
+
+@pytest.mark.parametrize("timing_type", ["combinational", "three_state_enable"])
+def test_a_driven_arc_names_each_load_below_the_own_capacitance_of_its_edge(timing_type):
+    grids = {"rise": BELOW_GRID, "fall": BELOW_GRID}
+    lines = below_own(arc(timing_type=timing_type), grids, OWN)
+    assert len(lines) == 1 and " rise: 5.5 fF " in lines[0] and "5.7 fF" in lines[0]
+
+
+def test_the_own_capacitances_swapped_name_the_other_edge():
+    grids = {"rise": BELOW_GRID, "fall": BELOW_GRID}
+    swapped = {("Y", "rise"): 5.2 * FF, ("Y", "fall"): 5.7 * FF}
+    lines = below_own(arc(), grids, swapped)
+    assert len(lines) == 1 and " fall: 5.5 fF " in lines[0]
+
+
+def test_a_disable_or_an_output_with_no_own_capacitance_names_nothing():
+    grids = {"rise": BELOW_GRID, "fall": BELOW_GRID}
+    assert below_own(arc(timing_type="three_state_disable"), grids, OWN) == []
+    assert below_own(arc(), grids, {}) == []

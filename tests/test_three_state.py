@@ -12,8 +12,9 @@ import three_state_reference as reference
 from utsens import kit
 from utsens.characterize.three_state import OffCapacitance, driven_circuit, floating_states, largest, \
     off_job, off_value, output_capacitances
-from utsens.characterize.timing import DISABLE, RAMP_START, Measurer, Stimulus, render_circuit, run_stimuli
+from utsens.characterize.timing import DISABLE, ENABLE, RAMP_START, Measurer, Stimulus, render_circuit, run_stimuli
 from utsens.discovery import logic, netlist
+from utsens.liberty import reader
 from utsens.spice.measure import RunError
 from utsens.spice.pool import Pool
 
@@ -320,3 +321,165 @@ def test_the_written_disable_slews_are_zero_and_flat_in_load(written, cell):
         assert len(group.grids[edge][1]) == 2
         for row in group.tables[table]:
             assert within(row[1], row[0], 5, 2e-12)
+
+
+# THE DRIVEN TABLES OF THE SAMPLE AGAINST THE SECOND SIMULATION
+# A timing tool adds Z's written capacitance of an edge to the net it drives, so the sample's load
+# index value L of that edge's tables is run with max(L - C_Z, 0) on Z.
+
+DRIVEN_STEP = 0.1e-12
+DRIVEN_SETTLE = 2e-9      # after the end of the input ramp
+SETTLED_SHARE = 0.1       # Z ends within this share of the supply from its far rail
+TABLE_OF = {"rise": "cell_rise", "fall": "cell_fall"}
+OTHER_EDGE = {"rise": "fall", "fall": "rise"}
+FIRST, MIDDLE = "first", "middle"
+
+
+@pytest.fixture(scope="module")
+def sample():
+    library = kit.KitLibrary.read(SAMPLE)
+    header = library.header
+    fields = reference.corner_fields("tt")
+    assert float(header.attributes["nom_voltage"]) == fields["vdd"]
+    assert float(header.attributes["nom_temperature"]) == fields["temperature"]
+
+    own = {}
+    for group in reader.read(SAMPLE).children("cell"):
+        if group.name in CELLS:
+            (pin,) = [pin for pin in group.children("pin") if pin.name == "Z"]
+            own[group.name] = {edge: reader.number(pin.attributes[f"{edge}_capacitance"], pin, f"{edge}_capacitance")
+                               * header.capacitance_unit for edge in ("rise", "fall")}
+    assert set(own) == set(CELLS)
+    return SimpleNamespace(header=header, cells={cell: library.cell(cell) for cell in CELLS}, own=own)
+
+
+def ramp_of(header, slew, edge):
+    """The full rail-to-rail time of a linear ramp whose time between the slew thresholds is the
+    table's slew scaled by slew_derate_from_library."""
+    if edge == "rise":
+        share = (header.slew_upper_rise - header.slew_lower_rise) / 100
+    else:
+        share = (header.slew_upper_fall - header.slew_lower_fall) / 100
+    return slew * header.slew_derate / share
+
+
+def driven_delay(header, cell, deck, pin, pin_edge, edge, slew, load):
+    """Delay of one run of a_to_z.sp (pin A) or enable.sp (pin TE_B) from the pin's input
+    threshold to Z's output threshold, with load farads on Z."""
+    fields = reference.corner_fields("tt")
+    vdd = fields["vdd"]
+    ramp = ramp_of(header, slew, pin_edge)
+    stop = reference.HOLD + ramp + DRIVEN_SETTLE
+    input_share = header.input_threshold_rise if pin_edge == "rise" else header.input_threshold_fall
+    output_share = header.output_threshold_rise if edge == "rise" else header.output_threshold_fall
+    a_rises_z = reference.DRIVES_LOW[cell] == 0
+    if pin == "A":
+        start, end = (0, vdd) if pin_edge == "rise" else (vdd, 0)
+        levels = {"a_start": start, "a_end": end}
+    else:
+        # A holds the level that drives Z to the end of its edge, and Z starts at the other rail
+        levels = {"a_level": vdd if a_rises_z == (edge == "rise") else 0, "start": 0 if edge == "rise" else vdd}
+    text = reference.render(deck, cell=cell, edge=edge, load=f"{load:.6e}", input_edge=pin_edge,
+                            hold=f"{reference.HOLD:.6e}", edge_end=f"{reference.HOLD + ramp:.6e}",
+                            input_threshold=vdd * input_share / 100, output_threshold=vdd * output_share / 100,
+                            step=f"{DRIVEN_STEP:.6e}", stop=f"{stop:.6e}", **levels, **fields)
+    values = reference.run(text, ["cell_delay", "settled"])
+    far = vdd if edge == "rise" else 0
+    if abs(values["settled"] - far) > SETTLED_SHARE * vdd:
+        raise reference.SimulationError(f"{cell} Z ends at {values['settled']:.3f} V, not near {far} V")
+    return values["cell_delay"]
+
+
+def a_edge(cell, edge):
+    return edge if reference.DRIVES_LOW[cell] == 0 else OTHER_EDGE[edge]
+
+
+def driven_groups(kit_cell, related_pin, timing_type):
+    groups = [arc for arc in kit_cell.arcs if arc.related_pin == related_pin and arc.timing_type == timing_type]
+    assert groups, f"{kit_cell.name}: no {timing_type} group from {related_pin}"
+    return groups
+
+
+@pytest.fixture(scope="module")
+def driven(sample):
+    """Each point of the A to Z tables: Z's edge, the position on the load index, the written
+    delay of every A to Z group and the deck's delay with the index value less C_Z and with the
+    index value itself."""
+    found = {}
+    for cell in CELLS:
+        for group in driven_groups(sample.cells[cell], "A", "combinational"):
+            for edge in ("rise", "fall"):
+                slews, loads = group.grids[edge]
+                for position, column in ((FIRST, 0), (MIDDLE, len(loads) // 2)):
+                    written = group.tables[TABLE_OF[edge]][0][column]
+                    point = found.setdefault((cell, edge, position), {"written": []})
+                    point["written"].append(written)
+                    point.setdefault("grid", (slews[0], loads[column]))
+                    assert point["grid"] == (slews[0], loads[column]), (cell, group.when, edge)
+    for (cell, edge, position), point in found.items():
+        slew, index = point["grid"]
+        net = max(index - sample.own[cell][edge], 0.0)
+        point["net"] = driven_delay(sample.header, cell, "a_to_z.sp", "A", a_edge(cell, edge), edge, slew, net)
+        point["index"] = driven_delay(sample.header, cell, "a_to_z.sp", "A", a_edge(cell, edge), edge, slew, index)
+    return found
+
+
+def figures(point):
+    return (f"written {[round(value * 1e12, 2) for value in point['written']]} ps, deck at index - C_Z "
+            f"{point['net'] * 1e12:.2f} ps, deck at index {point['index'] * 1e12:.2f} ps")
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("position", [FIRST, MIDDLE])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_the_written_a_to_z_agrees_with_the_deck_at_the_index_less_z_capacitance(driven, cell, edge, position):
+    point = driven[(cell, edge, position)]
+    for written in point["written"]:
+        assert within(written, point["net"], 5, 2e-12), figures(point)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("cell", CELLS)
+def test_the_deck_at_the_index_value_itself_misses_the_first_entry(driven, cell):
+    # What signoff's arcs item runs; it counts Z's capacitance twice
+    missed = [edge for edge in ("rise", "fall")
+              if not any(within(written, driven[(cell, edge, FIRST)]["index"], 5, 2e-12)
+                         for written in driven[(cell, edge, FIRST)]["written"])]
+    assert missed, [figures(driven[(cell, edge, FIRST)]) for edge in ("rise", "fall")]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("position", [FIRST, MIDDLE])
+@pytest.mark.parametrize("cell", CELLS)
+def test_the_a_to_z_edges_swapped_fail_that_comparison(driven, cell, position):
+    for edge in ("rise", "fall"):
+        swapped = driven[(cell, OTHER_EDGE[edge], position)]["written"]
+        deck = driven[(cell, edge, position)]["net"]
+        assert not any(within(written, deck, 5, 2e-12) for written in swapped), (edge, swapped, deck)
+
+
+@pytest.fixture(scope="module")
+def enabled(sample):
+    """The first point of each edge of the enable table: written, the deck with Z starting at
+    the other rail and the index value less C_Z, and the deck with the index value itself."""
+    found = {}
+    for cell in CELLS:
+        (group,) = driven_groups(sample.cells[cell], "TE_B", ENABLE)
+        for edge in ("rise", "fall"):
+            slews, loads = group.grids[edge]
+            net = max(loads[0] - sample.own[cell][edge], 0.0)
+            found[(cell, edge)] = {
+                "written": [group.tables[TABLE_OF[edge]][0][0]],
+                "net": driven_delay(sample.header, cell, "enable.sp", "TE_B", "fall", edge, slews[0], net),
+                "index": driven_delay(sample.header, cell, "enable.sp", "TE_B", "fall", edge, slews[0], loads[0])}
+    return found
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_the_written_enable_agrees_with_the_deck_at_the_index_less_z_capacitance(enabled, cell, edge):
+    point = enabled[(cell, edge)]
+    (written,) = point["written"]
+    assert within(written, point["net"], 5, 2e-12), figures(point)

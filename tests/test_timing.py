@@ -174,3 +174,51 @@ def test_a_measured_point_becomes_a_hint_for_the_next():
     nearer = CrossingPool(needed=RAMP_START + 200e-12)
     run_stimuli(nearer, m, [stimulus(60e-12, 10e-15)])
     assert nearer.stops == pytest.approx([RAMP_START + 1.3 * (300 / 950) * 650e-12])
+
+
+# THREE-STATE LOADS
+
+def three_state_measurer():
+    found = Measurer("fake_cell", HEADER, CORNER, "* fake\n.end\n", SimpleNamespace(inputs=["A", "TE_B"], outputs=["Z"]))
+    found.own = {("Z", "rise"): 5.7e-15, ("Z", "fall"): 5.2e-15}
+    return found
+
+
+def z_stimulus(edge, load, mode=""):
+    return Stimulus("A", "fall" if edge == "rise" else "rise", (("TE_B", 0),), "Z", edge, 50e-12, load, mode=mode)
+
+
+def load_line(measurer, stimulus):
+    job = measurer.job(stimulus, 1e-9, 1e-9)
+    lines = [command for command in job.commands if command.startswith(f"alter c_{stimulus.output.lower()} ")]
+    assert len(lines) == 1
+    return float(lines[0].split("=")[1])
+
+
+@pytest.mark.parametrize("mode", ["", "three_state_enable"])
+def test_a_driven_three_state_run_takes_the_index_less_the_own_capacitance_of_its_edge(mode):
+    found = three_state_measurer()
+    assert load_line(found, z_stimulus("rise", 10e-15, mode)) == pytest.approx(4.3e-15)
+    assert load_line(found, z_stimulus("fall", 10e-15, mode)) == pytest.approx(4.8e-15)
+
+
+def test_the_own_capacitances_swapped_give_other_loads():
+    found = three_state_measurer()
+    found.own = {("Z", "rise"): 5.2e-15, ("Z", "fall"): 5.7e-15}
+    assert load_line(found, z_stimulus("rise", 10e-15)) == pytest.approx(4.8e-15)
+    assert load_line(found, z_stimulus("fall", 10e-15)) == pytest.approx(4.3e-15)
+
+
+def test_an_index_value_just_below_the_own_capacitance_takes_no_external_load():
+    found = three_state_measurer()
+    assert load_line(found, z_stimulus("rise", 5.69e-15)) == 0.0
+    assert load_line(found, z_stimulus("rise", 5.71e-15)) == pytest.approx(0.01e-15)
+
+
+def test_a_disable_keeps_the_index_value_as_its_load():
+    found = three_state_measurer()
+    assert load_line(found, z_stimulus("rise", 10e-15, "three_state_disable")) == pytest.approx(10e-15)
+
+
+def test_an_output_with_no_own_capacitance_takes_the_index_value():
+    assert load_line(measurer(), stimulus(60e-12, 10e-15)) == pytest.approx(10e-15)

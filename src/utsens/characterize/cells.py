@@ -9,7 +9,7 @@ from .constraints import characterize_constraints
 from .refinement import excess, initial_loads, out_of_bound, refine
 from .three_state import output_capacitances, state_input_capacitances
 from .sequential import sequential_capacitances, storage_model
-from .timing import DISABLE, EDGES, SEQUENTIAL, TABLES, CharacterizationError, Measurer, arc_stimulus, \
+from .timing import DISABLE, EDGES, ENABLE, SEQUENTIAL, TABLES, CharacterizationError, Measurer, arc_stimulus, \
     reference_point, render_circuit, run_stimuli
 
 
@@ -79,6 +79,24 @@ def started_grids(arc, start_cell, kit_cell, log=print):
         raise CharacterizationError(f"{kit_cell.name} {arc.input}->{arc.output} {arc.timing_type}: the library "
                                     f"to start from has no {' or '.join(missing)} tables")
     return grids
+
+
+def below_own(arc, grids, own):
+    """A line for each edge of a driven three-state arc whose load index starts below the
+    output's own capacitance of that edge, where the run takes no external load."""
+    if arc.timing_type not in ("combinational", ENABLE):
+        return []
+    lines = []
+    for edge, (_, loads) in grids.items():
+        capacitance = own.get((arc.output, edge))
+        below = [load for load in loads if capacitance is not None and load < capacitance]
+        if below:
+            kind = "" if arc.timing_type == "combinational" else f"{arc.timing_type} "
+            lines.append(f"{arc.input}->{arc.output} {kind}{edge}: "
+                         f"{', '.join(f'{load * 1e15:.4g}' for load in below)} fF of the load index lie "
+                         f"below {arc.output}'s own {edge} capacitance of {capacitance * 1e15:.4g} fF, so those "
+                         "runs take no external load")
+    return lines
 
 
 def characterize_arc(pool, measurer, arc, grids, bound, log=print):
@@ -162,10 +180,18 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
                       start_cell=None):
     circuit = render_circuit(cell, subckt, corner)
     measurer = Measurer(cell, header, corner, circuit, subckt)
+    kit_slews, kit_loads = kit_cell.indices(logic.outputs[0], "rise")
+    # A three-state output's capacitance with the driver off comes first: its driven runs take
+    # each load index value less that capacitance (Measurer.external_load)
+    outputs_off = {output: output_capacitances(pool, measurer, logic, output, kit_slews)
+                   for output in logic.three_state}
+    measurer.own = {(output, edge): getattr(off, edge) for output, off in outputs_off.items() for edge in EDGES}
     results = []
     for arc in (*logic.arcs, *logic.state_arcs, *logic.sequential_arcs):
         grids = (starting_grids(arc, kit_cell) if start_cell is None
                  else started_grids(arc, start_cell, kit_cell, log))
+        for line in below_own(arc, grids, measurer.own):
+            log(f"note: {cell} {line}")
         results.append(characterize_arc(pool, measurer, arc, grids, bound, log))
     misses = [f"{cell} {r.miss}" for r in results if r.miss]
 
@@ -176,15 +202,12 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
         if result.arc.input not in arcs_by_pin and result.arc.timing_type == "combinational":
             worst = result.slowest["rise"]
             arcs_by_pin[result.arc.input] = (result.arc, result.arc.vectors[worst])
-    kit_slews, kit_loads = kit_cell.indices(logic.outputs[0], "rise")
     if logic.storage is not None:
         capacitances = sequential_capacitances(pool, measurer, subckt, logic, kit_slews, kit_loads)
     else:
         capacitances = pin_capacitances(pool, measurer, arcs_by_pin, kit_slews, kit_loads)
         state_pins = [pin for pin in logic.inputs if pin not in arcs_by_pin]
         capacitances.update(state_input_capacitances(pool, measurer, state_pins, results, kit_slews, kit_loads))
-    outputs_off = {output: output_capacitances(pool, measurer, logic, output, kit_slews)
-                   for output in logic.three_state}
     constraints = characterize_constraints(pool, measurer, logic.constraint_cases, kit_cell, kit_loads[0],
                                            protected=lambda case: storage.protected_states(subckt, logic.storage, case))
     misses += [f"{cell} {result.miss}, so {result.case.timing_type} of {result.case.pin} is left out"

@@ -140,6 +140,9 @@ class Measurer:
         self.runs = 0
         self.phases = {}
         self.steps = STEPS
+        # (output, edge) -> farads: a three-state output's own written capacitance, which a timing
+        # tool adds to the net it drives, so that the load index counts it (see external_load)
+        self.own = {}
 
     def circuit_of(self, stimulus):
         """The cell's circuit, with an enabled output's start at the other rail set at the DC
@@ -227,6 +230,16 @@ class Measurer:
                          f"{RAMP_START + span:.6g} {end:g} ]")
         return lines
 
+    def external_load(self, stimulus):
+        """The capacitor on the output of a run. A load index value is the output's whole net
+        capacitance, and a timing tool adds the capacitance written on a three-state output to the
+        net it drives, as the kit's index does, so a driven run of such an output takes the index
+        value less that capacitance of its edge, and none where the value is below it. A disable
+        holds its output with a source, so its load is the index value."""
+        if stimulus.mode not in ("", ENABLE):
+            return stimulus.load
+        return max(stimulus.load - self.own.get((stimulus.output, stimulus.output_edge), 0.0), 0.0)
+
     def job(self, stimulus, span, step_span, charge=False):
         """One run that stops span after the ramp starts. Its maximum step is
         step_span over the step count, so a shorter span keeps the step."""
@@ -235,7 +248,7 @@ class Measurer:
         ramp = self.ramp(stimulus.slew, stimulus.input_edge)
         stop = RAMP_START + span
         step = (RAMP_START + step_span) / self.steps
-        commands = [f"alter c_{output.lower()} = {stimulus.load:.6g}" for output in self.outputs
+        commands = [f"alter c_{output.lower()} = {self.external_load(stimulus):.6g}" for output in self.outputs
                     if output == stimulus.output]
         commands += [f"alter c_{output.lower()} = 1e-15" for output in self.outputs
                      if output != stimulus.output]
