@@ -353,9 +353,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - None yet. The cause was read off the cached runs and two batch reruns: along the slew axis at 8.41 fF the delay rises smoothly to 56.11 ps for an input ramp ending at 121.996 ps and drops to 49.81 ps for one ending at 122.250 ps. Rerun with every crossing measured, the first deck's held-output current crosses its 10% share at 115.94 ps and again at 122.108 and 122.112 ps, a wiggle just after the ramp ends, and ``cross=LAST`` takes the last. The second crosses once. So the measured disable delay jumps wherever such a wiggle touches the share, and no grid interpolates a jump. A crossing that ignores the wiggle changes the disable decks of both three-state cells at every corner and is left to a change of its own. The arc is left out of the ss library and stands in ``signoff/pending`` as ``release2:liberty_arc:sg13g2_einvn_2/ss/TE_B-Z/three_state_disable`` with its error.
      - ``make release`` (the run report ``build/release/report/liberty_ss.txt`` and ``doc/release.md``)
    * - Z4
-     - A to Z and enable runs took each index value as Z's external load; OpenSTA adds Z's capacitance again, timing 2 fF loads up to 55% slow.
+     - A to Z and enable runs took each index value as Z's external load; OpenSTA adds Z's capacitance again, timing 2 fF loads up to 48% slow at tt.
      - high
-     - Runs take the index less Z's written capacitance.
+     - Runs take the index less Z's written capacitance, with it as a grid point.
      - ``make check-three-state``, ``tests/test_three_state.py``
    * - D1
      - From the review of CI's fixed sample: the plan dropped ``sg13g2_mux2_1`` and ``sg13g2_einvn_2`` from CI, but ``make sample`` still built ``sg13g2_einvn_2`` for the three-state sample and ``make effort`` and ``make rank`` read ``cells.txt``, while the timed-path gate and the extracted sample add 500 to 700 s, so CI came to 61 to 63 minutes on two cores. The corner sample was given two different lists.

@@ -250,19 +250,31 @@ def test_the_half_bound_splits_just_past_it_and_not_just_short_of_it():
     assert middle in over.loads and over.rounds == 2
 
 
-def test_the_last_free_point_of_an_axis_goes_to_the_lowest_interval_that_misses():
-    loads = tuple(1e-15 * 1.4 ** k for k in range(MAX_AXIS_POINTS - 1))
-    low, high = (loads[1] + loads[2]) / 2, (loads[9] + loads[10]) / 2
+LAST_FREE = tuple(1e-15 * 1.4 ** k for k in range(MAX_AXIS_POINTS - 1))
+LOW_MIDDLE = (LAST_FREE[1] + LAST_FREE[2]) / 2
+HIGH_MIDDLE = (LAST_FREE[9] + LAST_FREE[10]) / 2
 
-    def two_bumps(s, l):
-        return 20e-12 + (3e-12 if l in (low, high) else 0.0)
 
-    for order in ((low, high), (high, low)):
-        result = refine(Recorder(two_bumps), SLEWS, loads, ["delay"], BOUND)
-        assert len(result.loads) == MAX_AXIS_POINTS
-        assert low in result.loads and high not in result.loads
-        error, reference, _, load = result.probe_error["delay"]
-        assert load == high and not BOUND.allows(error, reference)
+def two_bumps(low_size, high_size):
+    def shape(s, l):
+        return 20e-12 + {LOW_MIDDLE: low_size, HIGH_MIDDLE: high_size}.get(l, 0.0)
+    return shape
+
+
+@pytest.mark.parametrize("low_size,high_size,taken,left", [(3e-12, 5e-12, HIGH_MIDDLE, LOW_MIDDLE),
+                                                           (5e-12, 3e-12, LOW_MIDDLE, HIGH_MIDDLE)])
+def test_the_last_free_point_of_an_axis_goes_to_the_interval_that_misses_by_the_most(low_size, high_size, taken,
+                                                                                      left):
+    result = refine(Recorder(two_bumps(low_size, high_size)), SLEWS, LAST_FREE, ["delay"], BOUND)
+    assert len(result.loads) == MAX_AXIS_POINTS
+    assert taken in result.loads and left not in result.loads
+    error, reference, _, load = result.probe_error["delay"]
+    assert load == left and not BOUND.allows(error, reference)
+
+
+def test_equal_misses_give_the_last_free_point_to_the_lower_interval():
+    result = refine(Recorder(two_bumps(3e-12, 3e-12)), SLEWS, LAST_FREE, ["delay"], BOUND)
+    assert LOW_MIDDLE in result.loads and HIGH_MIDDLE not in result.loads
 
 
 def test_a_probe_kept_from_the_first_round_still_counts_at_the_end():

@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from utsens.characterize.cells import below_own, started_grids
+from utsens.characterize.cells import below_own, started_grids, with_own_loads
 from utsens.characterize.timing import CharacterizationError
 from utsens.kit import KitArc
 
@@ -84,3 +84,24 @@ def test_a_disable_or_an_output_with_no_own_capacitance_names_nothing():
     grids = {"rise": BELOW_GRID, "fall": BELOW_GRID}
     assert below_own(arc(timing_type="three_state_disable"), grids, OWN) == []
     assert below_own(arc(), grids, {}) == []
+
+
+def test_a_driven_arc_gains_the_own_capacitance_of_each_edge_as_a_load_point():
+    grids = {"rise": BELOW_GRID, "fall": BELOW_GRID}
+    found = with_own_loads(arc(timing_type="three_state_enable"), grids, OWN)
+    assert found["rise"] == (BELOW_GRID[0], (5.5 * FF, 5.7 * FF, 8.4 * FF, 100 * FF))
+    assert found["fall"] == grids["fall"]   # 5.2 fF lies below the first load
+
+
+def test_the_own_capacitances_swapped_add_the_point_to_the_other_edge():
+    grids = {"rise": BELOW_GRID, "fall": BELOW_GRID}
+    swapped = {("Y", "rise"): 5.2 * FF, ("Y", "fall"): 5.7 * FF}
+    found = with_own_loads(arc(), grids, swapped)
+    assert found["rise"] == grids["rise"] and 5.7 * FF in found["fall"][1]
+
+
+def test_a_disable_a_point_already_there_or_no_own_capacitance_adds_no_load():
+    grids = {"rise": BELOW_GRID, "fall": BELOW_GRID}
+    assert with_own_loads(arc(timing_type="three_state_disable"), grids, OWN) == grids
+    assert with_own_loads(arc(), grids, {("Y", "rise"): 8.4 * FF}) == grids
+    assert with_own_loads(arc(), grids, {}) == grids

@@ -99,6 +99,21 @@ def below_own(arc, grids, own):
     return lines
 
 
+def with_own_loads(arc, grids, own):
+    """Each edge's grid of a driven three-state arc with the output's own capacitance of that
+    edge added to its loads where it lies inside them: below it the runs take no external load,
+    so the table bends there, and a grid point there keeps the bend off every interval."""
+    if arc.timing_type not in ("combinational", ENABLE):
+        return grids
+    found = {}
+    for edge, (slews, loads) in grids.items():
+        capacitance = own.get((arc.output, edge))
+        if capacitance is not None and loads[0] < capacitance < loads[-1] and capacitance not in loads:
+            loads = tuple(sorted((*loads, capacitance)))
+        found[edge] = (slews, loads)
+    return found
+
+
 def characterize_arc(pool, measurer, arc, grids, bound, log=print):
     tables = arc_tables(arc)
     states = {edge: edge_vectors(arc, edge) for edge in EDGES}
@@ -192,6 +207,7 @@ def characterize_cell(pool, cell, subckt, logic, kit_cell, header, corner, bound
                  else started_grids(arc, start_cell, kit_cell, log))
         for line in below_own(arc, grids, measurer.own):
             log(f"note: {cell} {line}")
+        grids = with_own_loads(arc, grids, measurer.own)
         results.append(characterize_arc(pool, measurer, arc, grids, bound, log))
     misses = [f"{cell} {r.miss}" for r in results if r.miss]
 

@@ -122,7 +122,7 @@ def refine_steps(slews, loads, keys, bound):
     return. The first round probes the middle of every interval along the table edges and
     middle lines, and later rounds probe only the halves of the intervals just split. A
     probe further than half the bound from bilinear interpolation splits its interval at
-    the probe, until an axis holds 16 points."""
+    the probe, until an axis holds 16 points, those that miss by the most first."""
     slews, loads = list(slews), list(loads)
     slew_lines, load_lines = lines(slews), lines(loads)
     result = Refinement(tuple(slews), tuple(loads))
@@ -148,10 +148,8 @@ def refine_steps(slews, loads, keys, bound):
         # split where a probe misses half the bound
         missing = [p for p, errors in current.items()
                    if not all(bound.half().allows(*errors[key]) for key in keys)]
-        split_slew = sorted({(p.low, p.high) for p in missing if p.axis == "slew"})
-        split_load = sorted({(p.low, p.high) for p in missing if p.axis == "load"})
-        split_slew = split_slew[:max(0, MAX_AXIS_POINTS - len(slews))]
-        split_load = split_load[:max(0, MAX_AXIS_POINTS - len(loads))]
+        split_slew = worst_first(missing, current, "slew", MAX_AXIS_POINTS - len(slews), keys, bound)
+        split_load = worst_first(missing, current, "load", MAX_AXIS_POINTS - len(loads), keys, bound)
         if not split_slew and not split_load:
             break
         slews, new_slew = split(slews, split_slew)
@@ -166,6 +164,18 @@ def refine_steps(slews, loads, keys, bound):
             if worst is None or excess(error, simulated, bound) > excess(*worst[:2], bound):
                 result.probe_error[key] = (error, simulated, probe.slew, probe.load)
     return result
+
+
+def worst_first(missing, current, axis, room, keys, bound):
+    """The intervals of the axis to split, in axis order: every one whose probe missed, or where
+    the axis has room for fewer, those that missed by the most."""
+    worst = {}
+    for probe in missing:
+        if probe.axis == axis:
+            found = max(excess(*current[probe][key], bound) for key in keys)
+            worst[(probe.low, probe.high)] = max(found, worst.get((probe.low, probe.high), found))
+    chosen = sorted(worst, key=lambda interval: (-worst[interval], interval))[:max(0, room)]
+    return sorted(chosen)
 
 
 def out_of_bound(result, bound):

@@ -26,7 +26,7 @@ The table indices (`characterize/refinement.py`) start from the cell's own kit i
 - The grid of a round runs before its probes, so every probe has measured neighbours to size its window.
 - Where bilinear interpolation misses a probe by more than half the specification's bound for unseen points (2.5% or 1 ps), the interval is split at the probe. The probe's runs are then points of the grid and are not run again.
 - Later rounds probe only the two halves of each interval just split. An interval that was not split keeps its probe, because interpolation along a grid line depends only on the two points that bound it.
-- Refinement stops when every probe is within half the bound, or when no interval that still misses can be split because its axis holds 16 points. The limit applies to each axis on its own, and the lowest intervals are split first.
+- Refinement stops when every probe is within half the bound, or when no interval that still misses can be split because its axis holds 16 points. The limit applies to each axis on its own, and where an axis has room for fewer points than it has intervals that miss, those that miss by the most (as a share of the bound) are split first, the lower on a tie. The middles of a constraint table's grid cells (see Constraints) are still split from the lowest.
 - An arc with a final probe outside the full bound (5% or 2 ps) is left out of the library and printed with its error. A cell is left out only when every arc is.
 
 Every sensitising vector then runs on the final grid and gets its own `when` arc with a matching `sdf_cond`. The default arc takes, separately for each of its four tables, the slowest vector at each point. `utsens check-default` holds every default table of the written library to that rule, because signoff only holds a default arc with `when` twins between its fastest and slowest states.
@@ -224,9 +224,9 @@ The three-state figures are from a run made while a 4-worker `make check` shared
 
 `sg13g2_ebufn_2` and `sg13g2_einvn_2` drive `Z` from `A` while `TE_B` is low and leave it floating while `TE_B` is high. The switch-level evaluator returns Z for an output that conducts to neither rail. `discover` takes an output's `function` from its driven states, with the floating states free to take either value, and its `three_state` from the states in which it floats. An output may float only where the condition that floats it depends on inputs other than those that decide its driven value; any other floating state is a broken cell, and the command stops as it did before three-state outputs (`tests/cases/float_cell.sp`). Both conditions and the enable and disable arcs are compared with the kit. The kit writes `sg13g2_einvn_2`'s arcs as `three_state_enable_rise` and `three_state_disable_rise` with rise tables only, and the kit reader takes those as the enable and disable arcs.
 
-The kit indexes each edge of these cells on its own loads, so the kit reader keeps a grid for each edge, and an arc whose edges start from different kit grids refines each edge on its own. Each index value is the external load plus `Z`'s own capacitance of that edge, because a timing tool adds the capacitance written on `Z` to the net that `Z` drives: OpenSTA 3.1.0 reports the net capacitance of `Z` as its load plus the written `rise_capacitance` for a rising `Z` or `fall_capacitance` for a falling one. So `Z`'s capacitance with the driver off is measured first, and each A to Z and enable run puts on `Z` the index value less that capacitance of the table's edge (`Measurer.external_load`). Where an index value lies below it, as the first rise entry of both cells does at tt (5.50 and 5.56 fF against 5.72 fF), the run takes no external load, so the written value there is that of a net 0.16 to 0.22 fF heavier than its index, and the run report names each such value. A disable run holds `Z` with a source, so its load is the index value itself.
+The kit indexes each edge of these cells on its own loads, so the kit reader keeps a grid for each edge, and an arc whose edges start from different kit grids refines each edge on its own. Each index value is the external load plus `Z`'s own capacitance of that edge, because a timing tool adds the capacitance written on `Z` to the net that `Z` drives: OpenSTA 3.1.0 reports the net capacitance of `Z` as its load plus the written `rise_capacitance` for a rising `Z` or `fall_capacitance` for a falling one. So `Z`'s capacitance with the driver off is measured first, and each A to Z and enable run puts on `Z` the index value less that capacitance of the table's edge (`Measurer.external_load`). Where an index value lies below it, as the first rise entry of both cells does at tt (5.50 and 5.56 fF against 5.72 fF) and at ss (4.87 and 4.92 fF against 5.67 fF), the run takes no external load, so the written value there is that of a net heavier than its index, and the run report names each such value. A timing tool never reads the table below `Z`'s capacitance, since the net always holds it, but the table bends there, so that capacitance is added to the edge's load index as a grid point and the bend falls on it. A disable run holds `Z` with a source, so its load is the index value itself.
 
-`make check-three-state` holds the A to Z tables to ngspice through OpenSTA, with `check-paths` on two designs with `TE_B` held low: each cell alone, driving a port with 2 fF after a 50 ps input transition (`tests/cases/three_state_load.v`), and a path of real cells, `sg13g2_inv_1` into `sg13g2_einvn_2` `A`, then `sg13g2_ebufn_2` `A`, `sg13g2_xnor2_1` `B` and `sg13g2_nand2_1` `A`, with two and three `sg13g2_inv_1` fanouts on the two `Z` nets and 50 fF on every port after a 600 ps transition (`tests/cases/three_state_path.v`). Neither design has a reconvergent path, so only class S must hold one (`--classes S`). `make check` runs it at tt and `make release` at every corner. On the typical library built at the commit that added it, the single cells are within -2.34% to +1.56% and the path within +4.58% to +6.53% (median +4.96% without wires and +5.20% with them); on the typical library of `make release` at 63e613f, which took each index value as the external load, the single cells were 17.0% to 47.6% slow and 37 of the 54 path rows missed 10%, at up to +15.5%. signoff's `arcs` items load `Z` with the index value itself, so on these tables they run a net heavier by `Z`'s capacitance: 33 of its 52 items on the two cells fail at tt, each with the table faster than its run, and they stand in `signoff/pending` under a row whose reason starts with 'tool:'. `tests/test_three_state.py` stands in for them with a separately written deck (`tests/cases/three_state/a_to_z.sp` and `enable.sp`) at the index less `Z`'s capacitance, at the first slew and the first and middle load of each edge of the A to Z tables and the first point of each enable table of the committed sample, within 5% or 2 ps; the same deck at the index value itself misses the first load of each cell.
+`make check-three-state` holds the A to Z tables to ngspice through OpenSTA, with `check-paths` on two designs with `TE_B` held low: each cell alone, driving a port with 2 fF after a 50 ps input transition (`tests/cases/three_state_load.v`), and a path of real cells, `sg13g2_inv_1` into `sg13g2_einvn_2` `A`, then `sg13g2_ebufn_2` `A`, `sg13g2_xnor2_1` `B` and `sg13g2_nand2_1` `A`, with two and three `sg13g2_inv_1` fanouts on the two `Z` nets and 50 fF on every port after a 600 ps transition (`tests/cases/three_state_path.v`). Neither design has a reconvergent path, so only class S must hold one (`--classes S`). `make check` runs it at tt and `make release` at every corner. On the typical library built at the commit that added it, the single cells are within -1.10% to +1.56% and the path within +4.58% to +6.53% (median +4.96% without wires and +5.20% with them); on the typical library of `make release` at 63e613f, which took each index value as the external load, the single cells were 17.0% to 47.6% slow and 37 of the 54 path rows missed 10%, at up to +15.5%. signoff's `arcs` items load `Z` with the index value itself, so on these tables they run a net heavier by `Z`'s capacitance: 27 of its 52 items on the two cells fail at tt on the typical library built at the commit that last changed this paragraph, each with the table faster than its run, and they stand in `signoff/pending` under a row whose reason starts with 'tool:'. `tests/test_three_state.py` stands in for them with a separately written deck (`tests/cases/three_state/a_to_z.sp` and `enable.sp`) at the index less `Z`'s capacitance, at the first slew and the first and middle load of each edge of the A to Z tables and the first point of each enable table of the committed sample, within 5% or 2 ps; the same deck at the index value itself misses the first load of each cell.
 
 | arc | timing_type | sense | measured as |
 |---|---|---|---|
