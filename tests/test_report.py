@@ -216,6 +216,27 @@ def test_an_item_of_another_shape_fails(tmp_path):
         read_signoff(path)
 
 
+def one_item(tmp_path, name):
+    path = tmp_path / "report.json"
+    item = {"name": name, "table_ps": 10, "ngspice_ps": [12]}
+    path.write_text(json.dumps({"verdict": "x", "figures": {}, "checks": {"arcs": {"items": [item]}}}))
+    return path
+
+
+@pytest.mark.parametrize("suffix", ["bend1", "bend12"])
+def test_an_item_at_a_sharp_bend_is_read_as_a_grid_point(tmp_path, suffix):
+    _, _, _, (point,) = read_signoff(one_item(tmp_path, f"sg13g2_ebufn_2/ss/slew/A-Z/rise/{suffix}"))
+    assert (point.cell, point.arc, point.edge, point.quantity, point.between) == \
+        ("sg13g2_ebufn_2", "A-Z", "rise", "slew", False)
+    assert point.error == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("suffix", ["bend", "bend0", "bendx", "bend1/between", "Bend1"])
+def test_a_garbled_bend_item_fails(tmp_path, suffix):
+    with pytest.raises(ReportError, match="is not CELL/CORNER"):
+        read_signoff(one_item(tmp_path, f"sg13g2_ebufn_2/ss/slew/A-Z/rise/{suffix}"))
+
+
 # PROBES
 
 def test_probe_rows_give_the_share_of_the_bound_of_each_worst_probe(subckts):

@@ -2,6 +2,7 @@ import csv
 import json
 import math
 import statistics
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,6 +20,7 @@ TIMING_TYPES = ("combinational", *THREE_STATE_TYPES, *SEQUENTIAL_TYPES)
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 # signoff's arcs items of constraints: CELL/CORNER/KIND/RELATED-PIN/EDGE
 CONSTRAINT_ITEMS = ("setup", "hold", "recovery", "removal", "pulse")
+BEND = re.compile(r"bend[1-9][0-9]*")             # signoff's item at a sharp bend of a table
 # signoff names a three-state arc by the sense of its group: TE_B-Z~neg is the enable of an active-low pin
 SIGNOFF_SENSES = {"neg": "negative_unate", "pos": "positive_unate"}
 
@@ -252,11 +254,12 @@ def read_signoff(path):
             continue
         if _constraint_item(path, name, item) is not None:
             continue
+        # between grid points, or at a sharp bend of the table, which lies on a grid point
         between = parts[-1] == "between"
-        if between:
+        if between or BEND.fullmatch(parts[-1]):
             parts = parts[:-1]
         if len(parts) != 5 or parts[2] not in ("delay", "slew") or parts[4] not in ("rise", "fall"):
-            raise ReportError(f"{path}: arcs item {name!r} is not CELL/CORNER/delay|slew/ARC/EDGE[/between]")
+            raise ReportError(f"{path}: arcs item {name!r} is not CELL/CORNER/delay|slew/ARC/EDGE[/between|/bendN]")
         try:
             table = float(item["table_ps"])
             simulated = [float(value) for value in item["ngspice_ps"]]
