@@ -280,3 +280,43 @@ def test_an_unknown_corner_is_refused_with_the_corner_table(capsys):
     assert stop.value.code == 2
     printed = capsys.readouterr().err
     assert "'zz' not in the corner table (tt, ff, ss)" in printed and printed.count("\n") == 1
+
+
+# ITEMS UNDER PENDING ROWS
+
+TOOL = "tool: signoff loads Z with the index value itself"
+
+
+def pending_item(name, table, ngspice):
+    found = item(name, table, ngspice)
+    found.update(status="fail", text="the table gives less", pending=TOOL)
+    return found
+
+
+STANDING = [pending_item("sg13g2_einvn_2/tt/delay/A-Z/rise/between", 60.0, [100.0]),   # 40 ps over 5 ps: 8.00
+            pending_item("sg13g2_einvn_2/ff/slew/A-Z/fall", 90.0, [100.0])]             # 10 ps over 5 ps: 2.00
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_items_under_a_pending_row_stand_apart_from_the_worst(tmp_path, capsys, order):
+    items = (ITEMS + STANDING)[::order]
+    lines = written(tmp_path, release_inputs(tmp_path, items, verdict="FAIL"), capsys)
+    assert row(lines, "| tt |").endswith("| 0.80 of the bound | +4.00 ps | `sg13g2_nand2_1/tt/slew/A-Y/fall/between` |")
+    assert row(lines, "| sg13g2_einvn_2 |") == "| sg13g2_einvn_2 | every item stands under a pending row | | | |"
+    assert row(lines, f"| {TOOL} |") == \
+        f"| {TOOL} | 2 | 8.00 | -40.00 ps | `sg13g2_einvn_2/tt/delay/A-Z/rise/between` |"
+    open_items = lines[lines.index("## Open items") + 2]
+    assert open_items.startswith("A release run fails on any open item, and each of the 2 items that failed (arcs 2)")
+
+
+def test_a_failed_item_under_no_row_leaves_the_verdict_unexplained(tmp_path, capsys):
+    failed = item("sg13g2_inv_1/tt/delay/A-Y/fall", 50.0, [60.0])
+    failed["status"] = "fail"
+    lines = written(tmp_path, release_inputs(tmp_path, ITEMS + STANDING + [failed], verdict="FAIL"), capsys)
+    assert lines[lines.index("## Open items") + 2].startswith("none, because the verdict is `SIGNOFF FAIL`")
+    assert lines[lines.index("## Items under pending rows") + 2] != "none"
+
+
+def test_a_release_with_no_item_under_a_row_says_none(tmp_path, capsys):
+    lines = written(tmp_path, release_inputs(tmp_path), capsys)
+    assert lines[lines.index("## Items under pending rows") + 2] == "none"

@@ -92,6 +92,7 @@ class SimPoint:
     low: float          # ngspice ps, slowest and fastest side state allowed
     high: float
     corner: str = ""
+    pending: str = ""   # the reason of the pending row that signoff let the item stand open under
 
     @property
     def name(self):
@@ -270,7 +271,7 @@ def read_signoff(path):
             raise ReportError(f"{path}: arcs item {name!r} has figures {item['table_ps']!r}, "
                               f"{item['ngspice_ps']!r}")
         points.append(SimPoint(parts[0], parts[3], parts[4], parts[2], between, table,
-                               min(simulated), max(simulated), parts[1]))
+                               min(simulated), max(simulated), parts[1], str(item.get("pending") or "")))
     if not points:
         raise ReportError(f"{path}: the arcs check holds no delay or slew item")
     return verdict, figures, report.get("version"), points

@@ -89,7 +89,8 @@ def _failing_items(path):
         items = result.get("items", []) if isinstance(result, dict) else []
         for item in items:
             if isinstance(item, dict) and item.get("status") != "pass":
-                failing.append((check, str(item.get("name", "")), str(item.get("status")), str(item.get("text", ""))))
+                failing.append((check, str(item.get("name", "")), str(item.get("status")), str(item.get("text", "")),
+                                str(item.get("pending") or "")))
     return str(report.get("name", "")), failing
 
 
@@ -129,10 +130,13 @@ def write_release_report(signoff, reports, corners, pending, output, command):
         if not isinstance(median, (int, float)) or isinstance(median, bool):
             raise ReportError(f"{report}: no figure kit_median_error_{corner}_plain_pct")
         medians[corner] = median
-    at_corner = {corner: [point for point in points if point.corner == corner] for corner in corners}
-    for corner, ours in at_corner.items():
+    every_point = {corner: [point for point in points if point.corner == corner] for corner in corners}
+    for corner, ours in every_point.items():
         if not ours:
             raise ReportError(f"{report}: the arcs check holds no delay or slew item at {corner}")
+    # an item that signoff let stand open under a pending row is shown apart, under its row
+    at_corner = {corner: [point for point in ours if not point.pending] for corner, ours in every_point.items()}
+    standing = [point for corner in corners for point in every_point[corner] if point.pending]
     revision = commit()
 
     # CORNERS
@@ -150,7 +154,8 @@ def write_release_report(signoff, reports, corners, pending, output, command):
         f"We build the library of each corner with `utsens liberty` and judge them together with signoff's "
         f"release bars. A share of 1.00 is the bound against ngspice, {bound.percent:g}% or "
         f"{bound.seconds * 1e12:g} ps, whichever is larger. An error is our table less the nearer end of "
-        "ngspice's range of side states, in ps.",
+        "ngspice's range of side states, in ps. The worst items leave out those that signoff let stand open "
+        "under a row of the pending list; they are given under Items under pending rows.",
         "",
         "## Corners",
         "",
@@ -175,11 +180,32 @@ def write_release_report(signoff, reports, corners, pending, output, command):
               "| cell | share of the bound | error | corner | item |", "|---|---|---|---|---|"]
     cells = {}
     for corner in corners:
-        for point in at_corner[corner]:
-            cells.setdefault(point.cell, []).append(point)
+        for point in every_point[corner]:
+            cells.setdefault(point.cell, [])
+            if not point.pending:
+                cells[point.cell].append(point)
     for cell, ours in cells.items():
         far = worst(ours, lambda point: point.share(bound))
+        if far is None:
+            lines.append(f"| {cell} | every item stands under a pending row | | | |")
+            continue
         lines.append(f"| {cell} | {far.share(bound):.2f} | {far.error:+.2f} ps | {far.corner} | `{_cell(far.name)}` |")
+
+    # ITEMS UNDER PENDING ROWS
+    lines += ["", "## Items under pending rows", ""]
+    if standing:
+        lines += ["Each row's reason as signoff gives it, the delay and slew items it holds open and the worst of "
+                  "them against signoff's own runs.", "",
+                  "| reason | items | worst share of the bound | error | item |", "|---|---|---|---|---|"]
+        reasons = {}
+        for point in standing:
+            reasons.setdefault(point.pending, []).append(point)
+        for reason, ours in reasons.items():
+            far = worst(ours, lambda point: point.share(bound))
+            lines.append(f"| {_cell(reason)} | {len(ours)} | {far.share(bound):.2f} | {far.error:+.2f} ps | "
+                         f"`{_cell(far.name)}` |")
+    else:
+        lines.append("none")
 
     # CONSTRAINTS
     lines += ["", "## Constraints between grid points", "",
@@ -209,15 +235,23 @@ def write_release_report(signoff, reports, corners, pending, output, command):
 
     # OPEN ITEMS
     lines += ["", "## Open items", ""]
-    if word == "OPEN":
-        name, failing = _failing_items(report)
+    name, failing = _failing_items(report)
+    if word == "OPEN" or (word == "FAIL" and failing and all(reason for *_, reason in failing)):
         own = _own_rows(read_rows(pending), name)
-        lines += [f"signoff allowed each item below to stand open under a row of `{pending}`.", ""]
-        if failing:
-            lines += ["| check | item | status | text |", "|---|---|---|---|"]
-            lines += [f"| {check} | `{_cell(item)}` | {status} | {_cell(text)} |" for check, item, status, text in failing]
+        if word == "FAIL":
+            counts = {}
+            for check, *_ in failing:
+                counts[check] = counts.get(check, 0) + 1
+            lines.append(f"A release run fails on any open item, and each of the {len(failing)} items that failed "
+                         f"({', '.join(f'{check} {count}' for check, count in counts.items())}) stands under a row "
+                         f"of `{pending}`; {report} lists them.")
+        elif failing:
+            lines += [f"signoff allowed each item below to stand open under a row of `{pending}`.", "",
+                      "| check | item | status | text |", "|---|---|---|---|"]
+            lines += [f"| {check} | `{_cell(item)}` | {status} | {_cell(text)} |"
+                      for check, item, status, text, _ in failing]
         else:
-            lines.append("none")
+            lines += [f"signoff allowed each item below to stand open under a row of `{pending}`.", "", "none"]
         lines += ["", f"The rows of `{pending}` keyed by {name}:", ""]
         lines += [f"- `{key}` {_cell(reason)}" for key, reason in own] or ["none"]
     else:
