@@ -120,27 +120,29 @@ A separately written batch deck, `tests/cases/ring_inv_1.sp`, checks tau and p a
 
 CI characterises a fixed sample of cells, and the whole library at every corner is the release job (see Release). The typical sample is the locked `signoff/utsens.limits.toml`, eleven of the thirteen cells, without `sg13g2_mux2_1` and `sg13g2_dfrbp_1`. `make check` writes it to `build/typical_cells.txt`, and discover, the library, `make effort`, `make rank` and `make rank-corners` read that file, so no step of CI builds a cell outside the sample (design review row D1). The committed samples that CI rebuilds hold sample cells only.
 
-`make check` prints the wall time of each of its steps. The figures below are from `.ci/run` on a clean clone at 7431e50, which added the extracted sample, with an empty HOME, `env -i` with the system's PATH (Python 3.13.5) and `JOBS=2`, pinned to two cores (`taskset -c 4,5`) while the other six ran `make release` and then `make extracted`. It ended with rc 0 in 1,782 s (29 min 42 s), within the specification's 60 minutes. The run at fb4bf17 with the path gate and without the extracted sample took 1,650 s, and the one at 4c91882 before both, alone on the machine, 1,704 s.
+`make check` prints the wall time of each of its steps. The figures below are from `.ci/run` on a clean clone at 55bfa27, which refines the constraint tables and times the three-state cells at the index less `Z`'s capacitance, with an empty HOME, `env -i` with the system's PATH (Python 3.13.5) and `JOBS=2`, pinned to two cores (`taskset -c 6,7`) while `make release` ran from its cache on the other six for its first seven minutes. It ended with rc 0 in 3,154 s (52 min 34 s), within the specification's 60 minutes. At 63e613f, before the three-state change, it took 3,508 s while `make release` kept the other six cores busy throughout. Before the constraint tables were refined, at 7431e50, it took 1,782 s: the refinement and the constraint bench more than doubled the cost of the latch, which is most of the difference.
 
 | step | wall | what ran |
 |---|---|---|
-| `make install` and the tool checks | 18 s | the venv and its packages from PyPI (the total less the steps below) |
-| `make test` | 162 s | 1,321 passed and 4 expected failures on two pytest-xdist processes |
-| `make discover` | 7 s | the eleven cells on the kit CDL |
-| typical library | 613 s | 11,507 points, all simulated, 1,125 s of CPU |
-| `make corner-sample` | 438 s | ff 3,367 points in 391 s of CPU and 220 s of wall time, ss 3,054 points in 379 s and 214 s, with the effort check at each |
-| `make effort` | 10 s | the held-out fanouts and each cell's fit, from the cache |
-| `make sample` | 10 s | the three committed samples, from the cache |
+| `make install` and the tool checks | 14 s | the venv and its packages from PyPI (the total less the steps below) |
+| `make test` | 141 s | 1,490 passed and 4 expected failures on two pytest-xdist processes |
+| `make discover` | 5 s | the eleven cells on the kit CDL |
+| typical library | 892 s | 15,966 points, all but one simulated, 1,635 s of CPU |
+| `make corner-sample` | 1,150 s | ff 6,577 points in 775 s of CPU and 435 s of wall time, ss 8,511 points in 1,299 s and 712 s, with the effort check at each |
+| `make effort` | 7 s | the held-out fanouts and each cell's fit, from the cache |
+| `make sample` | 11 s | the three committed samples, from the cache |
 | `make check-default` | 1 s | tt, ff and ss |
-| `make fault-lib` | 6 s | the unpatched library of `sg13g2_a221oi_1`, from the cache |
-| `make rank` | 9 s | the exhaustive sweep at tt, from the cache |
-| `make rank-corners` | 44 s | the picks and sweeps at ff and ss with their calibrations |
-| `make map` and `make sdf` | 5 s | |
-| `make check-paths` | 57 s | 22 vectors, 66 paths, 44 batch ngspice runs in 109 s of CPU on two workers |
-| `make extracted-sample` | 126 s | Magic on the three cells, then 2,669 points, all simulated, in 230 s of CPU |
-| `make check-extracted` and `make fault-extracted` | 6 s | discover, the shift check's two batch runs, the capacitance check; the fault's unpatched library from the cache |
-| `make signoff` | 247 s | the three configurations, with the `faults` items: 107 s for the two of `signoff/utsens.toml`, 101 s for `extracted_no_capacitors` |
-| `make report` and `make pending` | 23 s | |
+| `make check-constraints` | 497 s | the latch's tables at tt, ff and ss (415, 309 and 513 rows, none missing the bound) |
+| `make fault-lib` | 4 s | the unpatched library of `sg13g2_a221oi_1`, from the cache |
+| `make rank` | 6 s | the exhaustive sweep at tt, from the cache |
+| `make rank-corners` | 23 s | the picks and sweeps at ff and ss with their calibrations |
+| `make map` and `make sdf` | 4 s | |
+| `make check-paths` | 33 s | 22 vectors, 66 paths, 44 batch ngspice runs in 63 s of CPU on two workers |
+| `make check-three-state` | 5 s | the two three-state designs, 32 batch ngspice runs |
+| `make extracted-sample` | 82 s | Magic on the three cells, then 2,669 points, all simulated, in 154 s of CPU |
+| `make check-extracted` and `make fault-extracted` | 4 s | discover, the shift check's two batch runs, the capacitance check; the fault's unpatched library from the cache |
+| `make signoff` | 247 s | the three configurations, with the `faults` items: 136 s for the two of `signoff/utsens.toml`, 85 s for `extracted_no_capacitors` |
+| `make report` and `make pending` | 28 s | |
 
 Each copy that signoff makes for a fault holds `build/cache`, and the patched build reads it, as the Makefile states: a result is keyed by its deck's content, and the patch changes a pick, not a deck. In that run the patched library of `sg13g2_a221oi_1` took 4,086 points, of which 640 were simulated (the refinement runs and chains of the vectors that the patched pick moves to), in 69 s of wall time, and each round of copies took about 20 s. The 331 s of the `faults` item in the runs at 4191f38 that the repair started from were not spent on an empty cache: signoff copies every file of a project under 3 GB, as its copies of this run show, and the fault build at 4191f38 was the same. That run shared the machine with a second `.ci/run`, which also slowed the library (4,050 s of CPU for the thirteen cells, where the eleven took 1,417 s here and the thirteen 3,334 s on six workers at 4c91882), so the figures of the two runs are not a measure of the sample's saving alone. No further lever was needed, and the first window of the sequential delay runs was left as it is.
 
@@ -403,21 +405,21 @@ Per arc class in `build/report/extracted_tt.md` of that run, the median shift of
 
 `make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It builds every cell of `cells.txt` at every corner of `CORNERS` on every core into `build/release/lib/`, runs `utsens check-effort`, `utsens check-default` and `utsens check-constraints` on each library and `utsens rank --corners` on every cell, and rebuilds the committed flip-flop sample, which CI leaves out. Then `signoff run signoff/utsens_release.toml --release` judges the three libraries against the locked limits, which name every cell at tt, ff and ss. `utsens release-report` writes `doc/release.md` from the run reports of `utsens liberty` and `utsens check-constraints` at each corner and signoff's report whatever the verdict, and the job exits with signoff's status, so `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. An arc that a library leaves out because its tables miss the bound stands in `signoff/pending` as `release2:liberty_arc:CELL/CORNER/ARC/TIMING_TYPE` with its measured error, and `doc/release.md` lists it among the misses.
 
-`make release` was last run at 3e2ad9d, which writes every deck's subcircuit from the netlist graph, on six cores (the other two ran the extracted sample and its signoff) with every deck new to the cache. It took 35 min and ended with `SIGNOFF PASS`, and `doc/release.md` was written when it ended, at 976c314, whose later commits changed no deck, measure, search or writer. The three libraries took the same points as at d3044d0, had the same kit medians and the same worst items, and the only arc left out is again the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3, -3.21 ps).
+`make release` was last run at 55bfa27, which times the three-state cells' driven tables at the index less `Z`'s capacitance (design review row Z4), on six cores with two running `.ci/run`, from a cache that held every point: earlier runs of this session had simulated them, the first of which, at 63e613f with the refined constraint tables, built the tt library from an empty cache in 2,643 s of wall time on five workers (26,504 points, 26,472 simulated, 10,525 s of CPU, of which 13,093 points were constraint runs). signoff's verdict is `SIGNOFF FAIL`: a release run fails on any open item, and the 105 items that failed are the three-state cells' A to Z and enable items, which load `Z` with the index value itself and stand under the 'tool:' row `utsens_release:arcs:sg13g2_e*`. Every other item passed, the constraint rows of `utsens check-constraints` held at every corner (worst 0.50, 0.51 and 0.63 of the bound at tt, ff and ss), `make check-three-state` held at every corner, and the only arc left out is again the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3, -3.21 ps).
 
-| corner | points | CPU | wall | kit median |
-|---|---|---|---|---|
-| tt | 14,988 | 2,992 s | 678 s | 3.03% |
-| ff | 15,301 | 2,782 s | 640 s | 3.37% |
-| ss | 14,447 | 2,925 s | 659 s | 2.70% |
+| corner | points | kit median |
+|---|---|---|
+| tt | 26,712 | 3.08% |
+| ff | 25,032 | 3.33% |
+| ss | 26,479 | 2.80% |
 
-The run before, at d3044d0 on all 8 cores from an empty cache, took 29 min 29 s with the same verdict and figures. After the capacitance runs gained their second measure, `make release` ran again at af7e37b from that cache: 116 of the 44,736 points were simulated (the charge decks the cache did not hold yet), it took 138 s, and it gave the same verdict, kit medians and worst items; `doc/release.md` is from that run, so its CPU and wall figures are those of a warm cache.
+The run before the constraint tables were refined, at 3e2ad9d on six cores from an empty cache, took 35 min with 14,988, 15,301 and 14,447 points and ended with `SIGNOFF PASS`.
 
-`doc/release.md` gives the worst item of each corner and of each cell from the same run. Its constraint section takes each corner's rows, misses and worst share of the bound from the summary line of `utsens check-constraints`, and quotes every row that misses. The report is not written when a corner's file is missing, its summary line is absent, repeated or garbled, or its miss count differs from its MISS rows.
+`doc/release.md` gives the worst item of each corner and of each cell from the same run, leaving out the items that signoff lets stand open under a pending row, which it gives under each row with their count and worst. Its constraint section takes each corner's rows, misses and worst share of the bound from the summary line of `utsens check-constraints`, and quotes every row that misses. The report is not written when a corner's file is missing, its summary line is absent, repeated or garbled, or its miss count differs from its MISS rows.
 
 ## Results
 
-The latest CI figures are from `.ci/run` on a clean clone at fb4bf17 with `JOBS=2`, Python 3.13.5, pinned to two cores, which ended with rc 0 in 27 min 30 s (step times under Run budget). signoff passed both configurations (`SIGNOFF PASS`, with the lock compared): 575 of 575 arcs items at tt over the eleven cells of the typical sample and 284 of 284 at ff and ss, with kit medians of 3.44%, 3.42% and 2.70%, as at 4c91882. In the run at 4c91882 the worst delay or slew item between points at tt was 0.61 of the bound (`sg13g2_nor2_1` B to Y rising slew under `!A`, -9.85 ps), and on a grid point 0.44 (`sg13g2_ebufn_2` TE_B to Z enable, falling delay, +2.06 ps). The mapping of `tests/cases/adder_mux.v` gave the same 32 cells as below. The whole library at the three corners is signed off by `make release` (see Release), with kit medians of 3.03% at tt, 3.37% at ff and 2.70% at ss.
+The latest CI figures are from `.ci/run` on a clean clone at 55bfa27 with `JOBS=2`, Python 3.13.5, pinned to two cores, which ended with rc 0 in 52 min 34 s (step times under Run budget). signoff passed the extracted configuration (`SIGNOFF PASS`) and left the typical and corner configurations `SIGNOFF OPEN`: every item that failed is an A to Z or enable item of the three-state cells under a 'tool:' row (27 of 575 arcs items at tt, 37 of 296 at ff and ss; see Three-state cells), and every other item passed, with kit medians of 3.49% at tt, 3.18% at ff and 2.91% at ss. The whole library at the three corners is judged by `make release` (see Release).
 
 The timed paths of CI's list in that run (`build/report/paths.md`), none over its class bound:
 
