@@ -228,7 +228,7 @@ The three-state figures are from a run made while a 4-worker `make check` shared
 
 The kit indexes each edge of these cells on its own loads, so the kit reader keeps a grid for each edge, and an arc whose edges start from different kit grids refines each edge on its own. Each index value is the external load plus `Z`'s own capacitance of that edge, because a timing tool adds the capacitance written on `Z` to the net that `Z` drives: OpenSTA 3.1.0 reports the net capacitance of `Z` as its load plus the written `rise_capacitance` for a rising `Z` or `fall_capacitance` for a falling one. So `Z`'s capacitance with the driver off is measured first, and each A to Z and enable run puts on `Z` the index value less that capacitance of the table's edge (`Measurer.external_load`). Where an index value lies below it, as the first rise entry of both cells does at tt (5.50 and 5.56 fF against 5.72 fF) and at ss (4.87 and 4.92 fF against 5.67 fF), the run takes no external load, so the written value there is that of a net heavier than its index, and the run report names each such value. A timing tool never reads the table below `Z`'s capacitance, since the net always holds it, but the table bends there, so that capacitance is added to the edge's load index as a grid point and the bend falls on it. A disable run holds `Z` with a source, so its load is the index value itself.
 
-`make check-three-state` holds the A to Z tables to ngspice through OpenSTA, with `check-paths` on two designs with `TE_B` held low: each cell alone, driving a port with 2 fF after a 50 ps input transition (`tests/cases/three_state_load.v`), and a path of real cells, `sg13g2_inv_1` into `sg13g2_einvn_2` `A`, then `sg13g2_ebufn_2` `A`, `sg13g2_xnor2_1` `B` and `sg13g2_nand2_1` `A`, with two and three `sg13g2_inv_1` fanouts on the two `Z` nets and 50 fF on every port after a 600 ps transition (`tests/cases/three_state_path.v`). Neither design has a reconvergent path, so only class S must hold one (`--classes S`). `make check` runs it at tt and `make release` at every corner. On the typical library built at the commit that added it, the single cells are within -1.10% to +1.56% and the path within +4.58% to +6.53% (median +4.96% without wires and +5.20% with them); on the typical library of `make release` at 63e613f, which took each index value as the external load, the single cells were 17.0% to 47.6% slow and 37 of the 54 path rows missed 10%, at up to +15.5%. signoff's `arcs` items load `Z` with the index value itself, so on these tables they run a net heavier by `Z`'s capacitance: 27 of its 52 items on the two cells fail at tt on the typical library built at the commit that last changed this paragraph, each with the table faster than its run, and they stand in `signoff/pending` under a row whose reason starts with 'tool:'. `tests/test_three_state.py` stands in for them with a separately written deck (`tests/cases/three_state/a_to_z.sp` and `enable.sp`) at the index less `Z`'s capacitance, at the first slew and the first and middle load of each edge of the A to Z tables and the first point of each enable table of the committed sample, within 5% or 2 ps; the same deck at the index value itself misses the first load of each cell.
+`make check-three-state` holds the A to Z tables to ngspice through OpenSTA, with `check-paths` on two designs with `TE_B` held low: each cell alone, driving a port with 2 fF after a 50 ps input transition (`tests/cases/three_state_load.v`), and a path of real cells, `sg13g2_inv_1` into `sg13g2_einvn_2` `A`, then `sg13g2_ebufn_2` `A`, `sg13g2_xnor2_1` `B` and `sg13g2_nand2_1` `A`, with two and three `sg13g2_inv_1` fanouts on the two `Z` nets and 50 fF on every port after a 600 ps transition (`tests/cases/three_state_path.v`). Neither design has a reconvergent path, so only class S must hold one (`--classes S`). `make check` runs it at tt and `make release` at every corner. In `.ci/run` at 55bfa27, on CI's typical library, the single cells are within -1.10% to +1.56% and the path within +4.58% to +6.53% (median +4.96% without wires and +5.20% with them); on the typical library of `make release` at 63e613f, which took each index value as the external load, the single cells were 17.0% to 47.6% slow and 37 of the 54 path rows missed 10%, at up to +15.5%. signoff's `arcs` items load `Z` with the index value itself, so on these tables they run a net heavier by `Z`'s capacitance: 27 of its 52 items on the two cells fail at tt in the same run, each with the table faster than its run, and they stand in `signoff/pending` under a row whose reason starts with 'tool:'. `tests/test_three_state.py` stands in for them with a separately written deck (`tests/cases/three_state/a_to_z.sp` and `enable.sp`) at the index less `Z`'s capacitance, at the first slew and the first and middle load of each edge of the A to Z tables and the first point of each enable table of the committed sample, within 5% or 2 ps; the same deck at the index value itself misses the first load of each cell.
 
 | arc | timing_type | sense | measured as |
 |---|---|---|---|
@@ -405,7 +405,7 @@ Per arc class in `build/report/extracted_tt.md` of that run, the median shift of
 
 `make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It builds every cell of `cells.txt` at every corner of `CORNERS` on every core into `build/release/lib/`, runs `utsens check-effort`, `utsens check-default` and `utsens check-constraints` on each library and `utsens rank --corners` on every cell, and rebuilds the committed flip-flop sample, which CI leaves out. Then `signoff run signoff/utsens_release.toml --release` judges the three libraries against the locked limits, which name every cell at tt, ff and ss. `utsens release-report` writes `doc/release.md` from the run reports of `utsens liberty` and `utsens check-constraints` at each corner and signoff's report whatever the verdict, and the job exits with signoff's status, so `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. An arc that a library leaves out because its tables miss the bound stands in `signoff/pending` as `release2:liberty_arc:CELL/CORNER/ARC/TIMING_TYPE` with its measured error, and `doc/release.md` lists it among the misses.
 
-`make release` was last run at 55bfa27, which times the three-state cells' driven tables at the index less `Z`'s capacitance (design review row Z4), on six cores with two running `.ci/run`, from a cache that held every point: earlier runs of this session had simulated them, the first of which, at 63e613f with the refined constraint tables, built the tt library from an empty cache in 2,643 s of wall time on five workers (26,504 points, 26,472 simulated, 10,525 s of CPU, of which 13,093 points were constraint runs). signoff's verdict is `SIGNOFF FAIL`: a release run fails on any open item, and the 105 items that failed are the three-state cells' A to Z and enable items, which load `Z` with the index value itself and stand under the 'tool:' row `utsens_release:arcs:sg13g2_e*`. Every other item passed, the constraint rows of `utsens check-constraints` held at every corner (worst 0.50, 0.51 and 0.63 of the bound at tt, ff and ss), `make check-three-state` held at every corner, and the only arc left out is again the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3, -3.21 ps).
+`make release` was last run at 55bfa27, which times the three-state cells' driven tables at the index less `Z`'s capacitance (design review row Z4), on six cores with two running `.ci/run`, from a cache that held every point from the runs at 63e613f to e446d0f, the first of which, at 63e613f with the refined constraint tables, built the tt library from an empty cache in 2,643 s of wall time on five workers (26,504 points, 26,472 simulated, 10,525 s of CPU, of which 13,093 points were constraint runs). signoff's verdict is `SIGNOFF FAIL`: a release run fails on any open item, and the 105 items that failed are the three-state cells' A to Z and enable items, which load `Z` with the index value itself and stand under the 'tool:' row `utsens_release:arcs:sg13g2_e*`. Every other item passed, the constraint rows of `utsens check-constraints` held at every corner (worst 0.50, 0.51 and 0.63 of the bound at tt, ff and ss), `make check-three-state` held at every corner, and the only arc left out is again the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3, -3.21 ps).
 
 | corner | points | kit median |
 |---|---|---|
