@@ -1,0 +1,169 @@
+# Points of the written setup and hold tables that tests/test_constraint_walks.py holds to direct runs,
+# each run bringing the cell into the case's state through its inputs (the walk, each vector held
+# 0.5 ns) with no node set at the DC point. follows names the event whose edge the output follows,
+# empty where the output must stay at its rail.
+
+[[point]]
+name = "dlhq_ss_hold_fall_far"
+cell = "sg13g2_dlhq_1"
+corner = "ss"
+timing_type = "hold_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 2351.8
+related_ps = 2196.3
+walk = ["D=0 GATE=1", "D=1 GATE=1"]
+events = ["GATE=0", "D=0"]
+output = "Q"
+before = 1
+after = 1
+follows = ""
+why = "The table's far corner. At 908043f, which set the loop nodes to the walk's rails with .ic, the written hold was -35.37 ps and this bench gave -16.81 ps (9.28 bounds early)."
+
+[[point]]
+name = "dlhq_ss_setup_fall_far"
+cell = "sg13g2_dlhq_1"
+corner = "ss"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 2196.3
+related_ps = 2351.8
+walk = ["D=0 GATE=1", "D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "The table's far corner. At 908043f the written setup was 21.31 ps and this bench gave 5.00 ps (8.16 bounds late)."
+
+[[point]]
+name = "dlhq_ss_hold_rise"
+cell = "sg13g2_dlhq_1"
+corner = "ss"
+timing_type = "hold_falling"
+pin = "D"
+related = "GATE"
+edge = "rise"
+constrained_ps = 80.8
+related_ps = 1885.2
+walk = ["D=1 GATE=1", "D=0 GATE=1"]
+events = ["GATE=0", "D=1"]
+output = "Q"
+before = 0
+after = 0
+follows = ""
+why = "Between grid points at the largest GATE slew. At 908043f the written hold was -95.16 ps and this bench gave -71.30 ps (6.69 bounds early)."
+
+[[point]]
+name = "dlhq_tt_hold_rise"
+cell = "sg13g2_dlhq_1"
+corner = "tt"
+timing_type = "hold_falling"
+pin = "D"
+related = "GATE"
+edge = "rise"
+constrained_ps = 49.7
+related_ps = 1885.2
+walk = ["D=1 GATE=1", "D=0 GATE=1"]
+events = ["GATE=0", "D=1"]
+output = "Q"
+before = 0
+after = 0
+follows = ""
+why = "At 908043f the committed sample wrote -50.99 ps and this bench gave -34.80 ps (8.10 bounds early)."
+
+[[point]]
+name = "dlhq_ff_hold_rise"
+cell = "sg13g2_dlhq_1"
+corner = "ff"
+timing_type = "hold_falling"
+pin = "D"
+related = "GATE"
+edge = "rise"
+constrained_ps = 34.15
+related_ps = 1885.2
+walk = ["D=1 GATE=1", "D=0 GATE=1"]
+events = ["GATE=0", "D=1"]
+output = "Q"
+before = 0
+after = 0
+follows = ""
+why = "At 908043f the constraint search at this point gave -28.16 ps and this bench -18.09 ps (5.0 bounds early); that library was not written at ff."
+
+[[point]]
+name = "dfrbp_ss_hold_rise_between"
+cell = "sg13g2_dfrbp_1"
+corner = "ss"
+timing_type = "hold_rising"
+pin = "D"
+related = "CLK"
+edge = "rise"
+constrained_ps = 267.5
+related_ps = 1885
+walk = ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=1 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=1",
+        "CLK=0 D=0 RESET_B=1"]
+events = ["CLK=1", "D=1"]
+output = "Q"
+before = 1
+after = 0
+follows = "CLK"
+why = "The middle of a kit grid cell. At 908043f the written hold was -41.80 ps and this bench gave -36.02 ps (2.89 bounds early)."
+
+[[point]]
+name = "dfrbp_ss_hold_rise_first"
+cell = "sg13g2_dfrbp_1"
+corner = "ss"
+timing_type = "hold_rising"
+pin = "D"
+related = "CLK"
+edge = "rise"
+constrained_ps = 18.6
+related_ps = 18.6
+walk = ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=1 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=1",
+        "CLK=0 D=0 RESET_B=1"]
+events = ["CLK=1", "D=1"]
+output = "Q"
+before = 1
+after = 0
+follows = "CLK"
+why = "The first grid point. At 908043f the written hold was -70.31 ps and this bench gave -63.47 ps (2.15 bounds early)."
+
+[[point]]
+name = "dfrbp_tt_hold_rise_first"
+cell = "sg13g2_dfrbp_1"
+corner = "tt"
+timing_type = "hold_rising"
+pin = "D"
+related = "CLK"
+edge = "rise"
+constrained_ps = 18.6
+related_ps = 18.6
+walk = ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=1 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=1",
+        "CLK=0 D=0 RESET_B=1"]
+events = ["CLK=1", "D=1"]
+output = "Q"
+before = 1
+after = 0
+follows = "CLK"
+why = "The first grid point. At 908043f the committed sample wrote -45.23 ps and this bench gave -42.16 ps (1.46 bounds early)."
+
+[[point]]
+name = "dlhq_tt_hold_rise_still"
+cell = "sg13g2_dlhq_1"
+corner = "tt"
+timing_type = "hold_falling"
+pin = "D"
+related = "GATE"
+edge = "rise"
+constrained_ps = 49.7
+related_ps = 1885.2
+walk = ["D=0 GATE=1"]
+events = ["GATE=0", "D=1"]
+output = "Q"
+before = 0
+after = 0
+follows = ""
+why = "D unchanged since the DC point, where the latch reaches the state only long after its inputs stop. At 908043f the committed sample wrote -50.99 ps and this bench gave -43.34 ps (3.53 bounds early)."
