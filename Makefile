@@ -276,8 +276,10 @@ release: $(UTSENS)
 	$(MAKE) --no-print-directory check-three-state THREE_STATE_CORNERS="$(CORNERS)" LIB_DIR=$(RELEASE)/lib \
 	    REPORT_DIR=$(RELEASE)/report THREE_STATE_DIR=$(RELEASE)/three_state
 	$(MAKE) --no-print-directory rank-corners CELLS=cells.txt REPORT_DIR=$(RELEASE)/report
-	$(UTSENS) liberty --cells liberty/flipflop_cells.txt -o $(RELEASE)/lib/utsens_flipflop_tt.lib --corner tt \
-	    -j $(JOBS) --report $(RELEASE)/report/flipflop_tt.txt --probes $(RELEASE)/report/flipflop_probes_tt.csv
+	for corner in $(CORNERS); do for sample in flipflop latch; do \
+	    $(UTSENS) liberty --cells liberty/$${sample}_cells.txt -o $(RELEASE)/lib/utsens_$${sample}_$$corner.lib \
+	        --corner $$corner -j $(JOBS) --report $(RELEASE)/report/$${sample}_$$corner.txt \
+	        --probes $(RELEASE)/report/$${sample}_probes_$$corner.csv || exit 1; done; done
 	status=0; signoff run signoff/utsens_release.toml --release | tee $(RELEASE)/signoff.txt || status=$$?; \
 	    $(UTSENS) release-report --signoff build/signoff/utsens_release --reports $(RELEASE)/report \
 	        --corners $(subst $(space),$(comma),$(strip $(CORNERS))) -o doc/release.md; \

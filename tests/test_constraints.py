@@ -178,15 +178,17 @@ def test_a_step_that_does_not_store_is_cached_and_read_back_as_one(cells, tmp_pa
     measurer, cases, _ = cells["sg13g2_dlhq_1"]
     case = cases[("setup_falling", "D", "rise")]
     # D rises a nanosecond after GATE has closed, so Q keeps its 0
-    job = constraint_job(measurer, case, (18.6 * PS, 18.6 * PS), -1e-9, 1e-15)
     results = store.Cache(tmp_path / "cache", kit.spiceinit(), str(PDK_ROOT), kit.KIT, store.batch_version())
     answers = []
     for _ in range(2):
         with Pool(1, tmp_path / "run", results, PDK_ROOT) as pool:
+            measurer.starts.clear()
+            constraints.run_histories(pool, measurer, [case], 1e-15)
+            job = constraint_job(measurer, case, (18.6 * PS, 18.6 * PS), -1e-9, 1e-15)
             (found,) = pool.run([job])
             answers.append((pool.simulated, pool.cached, judge(measurer, case, found, 200 * PS)))
     (simulated, cached, step), (again_simulated, again_cached, again) = answers
-    assert (simulated, cached, again_simulated, again_cached) == (1, 0, 0, 1)
+    assert (simulated, cached, again_simulated, again_cached) == (2, 0, 0, 2)
     assert not step.works and step == again and abs(step.final) < 0.1
 
 
@@ -199,3 +201,99 @@ def test_the_short_offset_report_tells_calm_from_late_points(cells):
     assert result.calm() == [(0, 0)] and result.late() == [(1, 0)]
     result.short = {(1, 0): (140 * PS, Step(False, None, 0.0)), (0, 0): (70 * PS, Step(False, None, 0.0))}
     assert result.calm() == [] and result.late() == []
+
+
+# HISTORIES
+def vectors(case):
+    return [" ".join(f"{pin}={level}" for pin, level in vector) for vector in case.history]
+
+
+def test_a_history_ends_with_the_constrained_pin_moving_into_the_state(cells):
+    _, cases, _ = cells["sg13g2_dlhq_1"]
+    assert vectors(cases[("hold_falling", "D", "rise")]) == ["D=1 GATE=1", "D=0 GATE=1"]
+    assert vectors(cases[("hold_falling", "D", "fall")]) == ["D=0 GATE=1", "D=1 GATE=1"]
+    _, cases, _ = cells["sg13g2_dfrbp_1"]
+    # cleared, a 1 clocked in, then D falls to the 0 that the clock edge stores over it
+    assert vectors(cases[("hold_rising", "D", "rise")]) == [
+        "CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=1 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=1",
+        "CLK=0 D=0 RESET_B=1"]
+    assert vectors(cases[("recovery_rising", "RESET_B", "rise")])[-2:] == ["CLK=0 D=1 RESET_B=1",
+                                                                            "CLK=0 D=1 RESET_B=0"]
+
+
+def test_a_state_that_no_change_of_its_pin_enters_takes_the_walks_own_path(cells):
+    # CLK rising into CLK=1 would store the 1 on D, so the low pulse starts from the walk's path
+    _, cases, _ = cells["sg13g2_dfrbp_1"]
+    case = cases[("min_pulse_width", "CLK", "fall")]
+    assert vectors(case) == ["CLK=0 D=1 RESET_B=0", "CLK=1 D=1 RESET_B=0", "CLK=1 D=1 RESET_B=1"]
+    for before, after in zip(case.history, case.history[1:]):
+        assert sum(a != b for a, b in zip(before, after)) == 1
+    assert case.history[-1] == case.inputs
+
+
+def test_the_history_deck_holds_each_vector_and_reads_every_node(cells):
+    measurer, cases, _ = cells["sg13g2_dlhq_1"]
+    job = constraints.history_job(measurer, cases[("hold_falling", "D", "rise")], 1e-15)
+    assert ".ic" not in job.circuit
+    assert "alter @v_d[pwl] = [ 0 1.2 5e-10 1.2 5.1e-10 0 ]" in job.commands
+    assert "alter @v_gate[pwl] = [ 0 1.2 ]" in job.commands
+    assert "meas tran node_0 find v(q) at=1e-09" in job.commands
+    assert len(job.measures) == len(measurer.nodes) and "net4" in measurer.nodes and "D" not in measurer.nodes
+    assert measurer.node_name("net4") == "xdut.net4"
+
+
+def outcome_of(measurer, volts):
+    return Outcome("k", {f"node_{k}": volts.get(node, 0.0) for k, node in enumerate(measurer.nodes)}, None)
+
+
+def test_a_history_that_leaves_a_loop_node_on_the_other_side_is_refused(cells):
+    measurer, cases, _ = cells["sg13g2_dlhq_1"]
+    case = cases[("hold_falling", "D", "rise")]
+    levels = {node: 1.2 * level for node, level in case.state}
+    start = constraints.history_start(measurer, case, outcome_of(measurer, levels))
+    assert dict(start)["net4"] == 0.0 and len(start) == len(measurer.nodes)
+    # a node at 0.59 V lies below half of 1.2 V, a node at 0.61 V above it
+    node, level = next((node, level) for node, level in case.state if level == 1)
+    constraints.history_start(measurer, case, outcome_of(measurer, {**levels, node: 0.61}))
+    with pytest.raises(RunError, match=f"after its history {node} is 0.59 V"):
+        constraints.history_start(measurer, case, outcome_of(measurer, {**levels, node: 0.59}))
+    node = next(node for node, level in case.state if level == 0)
+    with pytest.raises(RunError, match=f"after its history {node} is 0.61 V"):
+        constraints.history_start(measurer, case, outcome_of(measurer, {**levels, node: 0.61}))
+
+
+def test_a_failed_or_short_history_run_is_refused(cells):
+    measurer, cases, _ = cells["sg13g2_dlhq_1"]
+    case = cases[("hold_falling", "D", "rise")]
+    with pytest.raises(RunError, match="the history run failed"):
+        constraints.history_start(measurer, case, Outcome("k", None, "no convergence"))
+    values = outcome_of(measurer, {}).values
+    values.pop("node_1")
+    with pytest.raises(RunError, match="node voltages for"):
+        constraints.history_start(measurer, case, Outcome("k", values, None))
+
+
+def test_a_run_before_its_history_is_refused(cells):
+    measurer, cases, _ = cells["sg13g2_dlhq_1"]
+    measurer.starts.clear()
+    with pytest.raises(constraints.CharacterizationError, match="has not run its history"):
+        constraint_job(measurer, cases[("hold_falling", "D", "rise")], (18.6 * PS, 18.6 * PS), 0.0, 1e-15)
+
+
+def test_a_run_starts_from_the_voltages_at_the_end_of_its_history(cells):
+    measurer, cases, _ = cells["sg13g2_dlhq_1"]
+    case = cases[("hold_falling", "D", "rise")]
+    measurer.starts[(case, 1e-15)] = tuple((node, 0.25 * k) for k, node in enumerate(measurer.nodes))
+    job = constraint_job(measurer, case, (18.6 * PS, 18.6 * PS), 0.0, 1e-15)
+    ic = next(line for line in job.circuit.splitlines() if line.startswith(".ic"))
+    assert ic.split()[1:3] == ["v(q)=0", f"v({measurer.node_name(measurer.nodes[1])})=0.25"]
+    assert len(ic.split()) == 1 + len(measurer.nodes)
+
+
+def test_a_case_without_a_history_into_its_inputs_is_refused(cells):
+    from dataclasses import replace
+    measurer, cases, _ = cells["sg13g2_dlhq_1"]
+    case = cases[("hold_falling", "D", "rise")]
+    for history in ((), case.history[:-1]):
+        with pytest.raises(constraints.CharacterizationError, match="no history that ends on its inputs"):
+            constraints.history_job(measurer, replace(case, history=history), 1e-15)

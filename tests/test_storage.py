@@ -120,8 +120,9 @@ def test_a_table_with_no_qualifying_state_fails(cells, monkeypatch, left_out, ta
     # the walk is left without the states that every such table of the flip-flop starts from
     flop = cells["sg13g2_dfrbp_1"]
     found = storage.derive(flop)
-    states = {state: levels for state, levels in storage.reachable(flop).items() if not left_out(state.inputs())}
-    monkeypatch.setattr(storage, "reachable", lambda subckt: states)
+    states, paths = storage.walk(flop)
+    states = {state: levels for state, levels in states.items() if not left_out(state.inputs())}
+    monkeypatch.setattr(storage, "walk", lambda subckt: (states, paths))
     with pytest.raises(StorageError, match=f"sg13g2_dfrbp_1: no reachable state qualifies for the {table}"):
         storage.constraint_cases(flop, found)
 
@@ -134,7 +135,7 @@ def test_a_pulse_that_leaves_the_output_where_it_was_is_no_table(cells):
     assert widths == {("CLK", "fall"), ("CLK", "rise"), ("RESET_B", "fall")}
     # with no state at all, a pulse width is dropped where a setup fails
     pulse = (("CLK", 1), ("CLK", 0))
-    assert storage._case(flop, found, {}, "CLK", "CLK", "min_pulse_width", "rise", pulse, {"CLK": 0}, ()) is None
+    assert storage._case(flop, found, ({}, {}), "CLK", "CLK", "min_pulse_width", "rise", pulse, {"CLK": 0}, ()) is None
 
 
 def test_a_pulse_width_protects_both_stored_values_and_a_setup_one_state(cells):

@@ -16,6 +16,8 @@ HALF_FLOOR = 1e-12        # least half bracket round an interpolated value
 SETTLE = 1e-9             # window after the related edge's ramp
 SHORT = 0.3               # the offset short of the value where the cell must be disturbed, as a share of it
 MAX_STEP = 4e-12          # seconds, the transient's maximum step
+HISTORY_HOLD = 0.5e-9     # each vector of a case's history holds this long
+HISTORY_RAMP = 10e-12     # every edge of a history
 
 
 class SearchError(CharacterizationError):
@@ -201,15 +203,70 @@ def waveform(level, ramps, vdd):
     return " ".join(points)
 
 
+def output_loads(measurer, case, load):
+    return [f"alter c_{output.lower()} = {load if output == case.output else 1e-15:.6g}"
+            for output in measurer.outputs]
+
+
+def history_job(measurer, case, load):
+    """The case's history from the DC point of its first vector, with no node set: each vector
+    holds HISTORY_HOLD, and every node of the cell is read one hold after the last change."""
+    if not case.history or case.history[-1] != case.inputs:
+        raise CharacterizationError(f"{measurer.cell}: the {case.timing_type} case of {case.pin} has no history "
+                                    "that ends on its inputs")
+    vdd = measurer.corner.vdd
+    commands = output_loads(measurer, case, load)
+    for pin in measurer.inputs:
+        levels = [dict(vector)[pin] for vector in case.history]
+        points = [(0.0, levels[0])]
+        for k in range(1, len(levels)):
+            if levels[k] != levels[k - 1]:
+                points += [(k * HISTORY_HOLD, levels[k - 1]), (k * HISTORY_HOLD + HISTORY_RAMP, levels[k])]
+        commands.append(f"alter @v_{pin.lower()}[pwl] = [ "
+                        + " ".join(f"{time:.6g} {vdd * level:g}" for time, level in points) + " ]")
+    end = len(case.history) * HISTORY_HOLD
+    commands.append(f"tran {MAX_STEP:.6g} {end + 2 * MAX_STEP:.6g} 0 {MAX_STEP:.6g}")
+    measures = []
+    for k, node in enumerate(measurer.nodes):
+        commands.append(f"meas tran node_{k} find v({measurer.node_name(node)}) at={end:.6g}")
+        measures.append(f"node_{k}")
+    return Job(measurer.circuit, tuple(commands), tuple(measures))
+
+
+def history_start(measurer, case, outcome):
+    """Every node's voltage at the end of the case's history, which each run of the case sets at
+    its DC point, once each loop node that the walk knows lies on its level's side of half the supply."""
+    if outcome.values is None:
+        raise RunError(f"{measurer.cell} {case.timing_type} of {case.pin}: the history run failed: {outcome.error}",
+                       outcome.key)
+    vdd = measurer.corner.vdd
+    names = [f"node_{k}" for k in range(len(measurer.nodes))]
+    if set(outcome.values) != set(names):
+        raise RunError(f"{measurer.cell} {case.timing_type} of {case.pin}: the history run gave "
+                       f"{len(outcome.values)} node voltages for {len(names)} nodes", outcome.key)
+    volts = {node: outcome.values[name] for node, name in zip(measurer.nodes, names)}
+    for node, level in case.state:
+        if node not in volts or (volts[node] > vdd / 2) != (level == 1):
+            found = "not read" if node not in volts else f"{volts[node]:.3g} V"
+            raise RunError(f"{measurer.cell} {case.timing_type} of {case.pin}: after its history {node} is {found}, "
+                           f"not on the side of {level} by the walk", outcome.key)
+    return tuple(volts.items())
+
+
 def constraint_job(measurer, case, slews, offset, load):
+    """One run of the case's events at offset, from the node voltages at the end of its history
+    (measurer.starts, which drive fills), so that the cell starts as it stands in use."""
+    start = measurer.starts.get((case, load))
+    if start is None:
+        raise CharacterizationError(f"{measurer.cell}: the {case.timing_type} case of {case.pin} has not run its "
+                                    "history")
     vdd = measurer.corner.vdd
     line = timeline(measurer, case, slews, offset)
     ramps = {}
     for k, (pin, level) in enumerate(case.events):
         ramps.setdefault(pin, []).append((line.starts[k], line.ramps[k], level))
     levels = dict(case.inputs)
-    commands = [f"alter c_{output.lower()} = {load if output == case.output else 1e-15:.6g}"
-                for output in measurer.outputs]
+    commands = output_loads(measurer, case, load)
     for pin in measurer.inputs:
         if pin not in levels:
             raise CharacterizationError(f"{measurer.cell}: input {pin} has no level in the {case.timing_type} case")
@@ -236,7 +293,7 @@ def constraint_job(measurer, case, slews, offset, load):
         commands.append(f"meas tran delay trig v({pin.lower()}) val={crossing} "
                         f"targ v({out}) val={vdd * out_threshold / 100:.6g} {out_edge}=LAST")
         measures += ["edge", "delay"]
-    nodes = " ".join(f"v(xdut.{node})={vdd * level:g}" for node, level in case.state)
+    nodes = " ".join(f"v({measurer.node_name(node)})={volts:.6g}" for node, volts in start)
     return Job(with_lines(measurer.circuit, [f".ic {nodes}"]), tuple(commands), tuple(measures))
 
 
@@ -430,6 +487,18 @@ def search_steps(measurer, cases, asks, references, first):
             search.answer([judge(measurer, case, next(outcomes), reference).works for _ in search.asked])
 
 
+def run_histories(pool, measurer, cases, load):
+    """The history of each case that measurer.starts does not hold yet, in one pool batch."""
+    missing = [case for case in dict.fromkeys(cases) if (case, load) not in measurer.starts]
+    if not missing:
+        return
+    outcomes = pool.run([history_job(measurer, case, load) for case in missing])
+    measurer.runs += len(missing)
+    measurer.phases["histories"] = measurer.phases.get("histories", 0) + len(missing)
+    for case, outcome in zip(missing, outcomes):
+        measurer.starts[(case, load)] = history_start(measurer, case, outcome)
+
+
 def drive(pool, measurer, generators, load, phase):
     """Runs generators of (case, slews, offset) batches side by side, one pool batch a step,
     and returns what each returned."""
@@ -442,6 +511,7 @@ def drive(pool, measurer, generators, load, phase):
             returned[k] = finished.value
     while active:
         wanted = [run for entry in active for run in entry[2]]
+        run_histories(pool, measurer, [case for case, _, _ in wanted], load)
         outcomes = iter(pool.run([constraint_job(measurer, case, slews, offset, load)
                                   for case, slews, offset in wanted]))
         measurer.runs += len(wanted)

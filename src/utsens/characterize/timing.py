@@ -143,6 +143,20 @@ class Measurer:
         # (output, edge) -> farads: a three-state output's own written capacitance, which a timing
         # tool adds to the net it drives, so that the load index counts it (see external_load)
         self.own = {}
+        self.subckt = subckt
+        self.starts = {}         # (constraint case, load) -> every node's voltage at the end of its history
+
+    @property
+    def nodes(self):
+        """Every node of the cell but its inputs and supplies, the ports first, which a constraint
+        run sets at its DC point."""
+        ports = set(self.subckt.ports)
+        return tuple(sorted(set(netlist.nets(self.subckt)) - set(self.subckt.inputs) - {*netlist.SUPPLIES, "0"},
+                            key=lambda node: (node not in ports, node)))
+
+    def node_name(self, node):
+        """ngspice's name of a node of the cell: a port is the deck's net of the same name."""
+        return node.lower() if node in self.subckt.ports else f"xdut.{node}"
 
     def circuit_of(self, stimulus):
         """The cell's circuit, with an enabled output's start at the other rail set at the DC

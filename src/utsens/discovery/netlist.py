@@ -432,6 +432,14 @@ def finish(path, block):
 
 # DECK TEXT
 
+def nets(subckt) -> list[str]:
+    """Every net that a device, diode or capacitor of the subcircuit touches, in the order first met."""
+    found = [node for device in subckt.devices for node in (device.drain, device.gate, device.source, device.bulk)]
+    found += [node for item in subckt.diodes for node in (item.anode, item.cathode)]
+    found += [node for item in subckt.capacitors for node in (item.first, item.second)]
+    return list(dict.fromkeys(found))
+
+
 def subckt_text(subckt) -> str:
     """The subcircuit as the graph holds it, devices, diodes and capacitors, for a deck. Each
     parameter keeps its text as written, so ngspice reads the value the netlist gives."""

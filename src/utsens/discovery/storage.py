@@ -81,15 +81,16 @@ def known(subckt, levels):
     return all(levels[node] in KNOWN for node in subckt.outputs)
 
 
-def reachable(subckt):
+def walk(subckt):
     """Every settled state with known outputs, reached from a vector that sets the outputs from
-    an unknown start and then changing one input at a time. A change that leaves an output
-    unknown (a loop node never set, as at power-up) leads to no state."""
+    an unknown start and then changing one input at a time, each with the vectors that reach it
+    first. A change that leaves an output unknown (a loop node never set, as at power-up) leads
+    to no state."""
     nodes = loop_nodes(subckt)
     if not nodes:
         raise StorageError(f"{subckt.name} has no loop, so it stores nothing")
     inputs = list(subckt.inputs)
-    seen = {}
+    seen, paths = {}, {}
     queue = []
     for row in itertools.product(KNOWN, repeat=len(inputs)):
         vector = dict(zip(inputs, row))
@@ -98,6 +99,7 @@ def reachable(subckt):
             state = State(tuple(vector.items()), internal(subckt, levels))
             if state not in seen:
                 seen[state] = levels
+                paths[state] = (state.vector,)
                 queue.append(state)
     if not queue:
         raise StorageError(f"{subckt.name}: no input vector sets its outputs from an unknown start")
@@ -113,8 +115,28 @@ def reachable(subckt):
                 if len(seen) >= STATE_LIMIT:
                     raise StorageError(f"{subckt.name} reaches more than {STATE_LIMIT} states")
                 seen[after] = levels
+                paths[after] = paths[state] + (after.vector,)
                 queue.append(after)
-    return seen
+    return seen, paths
+
+
+def reachable(subckt):
+    """Every settled state that walk reaches, with its node levels."""
+    return walk(subckt)[0]
+
+
+def history(subckt, states, paths, state, pin):
+    """The input vectors that bring the cell into state through its inputs: the path to the first
+    state reached from which a change of pin alone gives state, then that change, so that pin
+    last moved one vector before the state; or the walk's own path where no change of pin gives it."""
+    vector = state.inputs()
+    for before, levels in states.items():
+        if dict(before.vector, **{pin: vector[pin]}) != vector or before.inputs()[pin] == vector[pin]:
+            continue
+        after = step(subckt, levels, vector)
+        if known(subckt, after) and State(state.vector, internal(subckt, after)) == state:
+            return paths[before] + (state.vector,)
+    return paths[state]
 
 
 def describe(vector):
@@ -382,6 +404,7 @@ class ConstraintCase:
     output: str
     level: int
     timed: int | None
+    history: tuple = ()                         # input vectors into the state, ending with inputs
 
     @property
     def key(self):
@@ -397,11 +420,12 @@ def _outputs_after(subckt, levels, vector, events, output):
     return found
 
 
-def _qualifying(subckt, storage, states, pin, related, timing_type, edge, events, start, swapped):
+def _qualifying(subckt, storage, walked, pin, related, timing_type, edge, events, start, swapped):
     """Each state, in the order reached, from which the events give the output a known end that
     the constraint protects (swapping the two events, or leaving out a pulse, ends elsewhere),
     as (rank, case). A state whose loop nodes are all known and that gives an edge ranks first."""
     output = next(name for name, function in storage.functions.items() if function == "IQ")
+    states, paths = walked
     for state, levels in states.items():
         vector = state.inputs()
         if any(vector[name] != level for name, level in start.items()):
@@ -422,14 +446,14 @@ def _qualifying(subckt, storage, states, pin, related, timing_type, edge, events
         nodes = ic_state(storage, levels)
         rank = (len(nodes) == len(storage.loop_nodes), timed is not None)
         yield rank, ConstraintCase(pin, related, timing_type, edge, state.vector, nodes, tuple(events),
-                                   output, path[-1], timed)
+                                   output, path[-1], timed, history(subckt, states, paths, state, pin))
 
 
-def _case(subckt, storage, states, pin, related, timing_type, edge, events, start, swapped):
+def _case(subckt, storage, walked, pin, related, timing_type, edge, events, start, swapped):
     """The first qualifying state of the best rank. With none a pulse width is None, and any
     other table is a StorageError."""
     best = None
-    for rank, case in _qualifying(subckt, storage, states, pin, related, timing_type, edge, events, start, swapped):
+    for rank, case in _qualifying(subckt, storage, walked, pin, related, timing_type, edge, events, start, swapped):
         if best is None or rank > best[0]:
             best = (rank, case)
     if best is not None:
@@ -458,7 +482,7 @@ def protected_states(subckt, storage, case):
     level = 1 if case.edge == "rise" else 0
     found = [case]
     rank = (len(case.state) == len(storage.loop_nodes), case.timed is not None)
-    for other_rank, other in _qualifying(subckt, storage, reachable(subckt), case.pin, case.related,
+    for other_rank, other in _qualifying(subckt, storage, walk(subckt), case.pin, case.related,
                                          case.timing_type, case.edge, case.events,
                                          pulse_start(storage, case.pin, level), ()):
         if other_rank == rank and other not in found:
@@ -471,7 +495,7 @@ def constraint_cases(subckt, storage):
     setup and hold of each data input and recovery and removal of each asynchronous input on
     the edge that stores (an ff's clock edge, a latch's closing edge), and the pulse widths of
     the clock and of each asynchronous input, each at the levels whose pulse changes the output."""
-    states = reachable(subckt)
+    walked = walk(subckt)
     clock = storage.clock_pin
     stores = storage.clock_level if storage.kind == "ff" else 1 - storage.clock_level
     word = "rising" if stores == 1 else "falling"
@@ -486,22 +510,22 @@ def constraint_cases(subckt, storage):
             edge = EDGE_NAMES[level]
             start = dict(quiet(), **{pin: 1 - level, clock: 1 - stores})
             before, after = (pin, level), (clock, stores)
-            cases.append(_case(subckt, storage, states, pin, clock, f"setup_{word}", edge,
+            cases.append(_case(subckt, storage, walked, pin, clock, f"setup_{word}", edge,
                                (before, after), start, (after, before)))
-            cases.append(_case(subckt, storage, states, pin, clock, f"hold_{word}", edge,
+            cases.append(_case(subckt, storage, walked, pin, clock, f"hold_{word}", edge,
                                (after, before), start, (before, after)))
     for pin, (active, _) in storage.async_pins.items():
         edge = EDGE_NAMES[1 - active]
         start = dict(quiet(pin), **{pin: active, clock: 1 - stores})
         release, store = (pin, 1 - active), (clock, stores)
-        cases.append(_case(subckt, storage, states, pin, clock, f"recovery_{word}", edge,
+        cases.append(_case(subckt, storage, walked, pin, clock, f"recovery_{word}", edge,
                            (release, store), start, (store, release)))
-        cases.append(_case(subckt, storage, states, pin, clock, f"removal_{word}", edge,
+        cases.append(_case(subckt, storage, walked, pin, clock, f"removal_{word}", edge,
                            (store, release), start, (release, store)))
     for pin in (clock, *storage.async_pins):
         for level in KNOWN:
             # A pulse that leaves the output where it was is no constraint: the pulse has no effect
             start = pulse_start(storage, pin, level)
-            cases.append(_case(subckt, storage, states, pin, pin, "min_pulse_width", EDGE_NAMES[level],
+            cases.append(_case(subckt, storage, walked, pin, pin, "min_pulse_width", EDGE_NAMES[level],
                                ((pin, level), (pin, 1 - level)), start, ()))
     return tuple(case for case in cases if case is not None)

@@ -17,7 +17,7 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 
 `make test` runs `.venv/bin/pytest -q -n $JOBS --dist loadfile`. pytest-xdist sends each test file whole to one process, so a module's fixtures run once, and `tests/conftest.py` keeps `tests/test_sequential_reference.py` with `tests/test_sequential.py` and `tests/test_three_state_reference.py` with `tests/test_three_state.py`, because each pair asks for the same second simulations and keeps them for the session. No test writes into the work tree, and each works in temporary folders of its own. A plain `.venv/bin/pytest` runs the same tests in one process.
 
-`liberty/utsens_sample_tt.lib` is a committed sample of four cells (`sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1`, `sg13g2_o21ai_1`), `liberty/utsens_three_state_tt.lib` one of the two three-state cells, whose written disable, A to Z and enable tables `tests/test_three_state.py` reads, `liberty/utsens_latch_tt.lib` one of `sg13g2_dlhq_1`, and `liberty/utsens_flipflop_tt.lib` one of `sg13g2_dfrbp_1`, whose written setup tables `tests/test_constraint_reference.py` reads. Each is written by `utsens liberty`, as its first line says. `make sample` writes the first three again into `build/lib/` from the cache of the typical library and signoff's `rebuilt` items of `signoff/utsens.toml` compare them in CI. The flip-flop is outside CI's sample, so `make release` writes its sample into `build/release/lib/` and the `rebuilt` item of `signoff/utsens_release.toml` compares it. `make update-sample` copies the first three in.
+`liberty/utsens_sample_tt.lib` is a committed sample of four cells (`sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1`, `sg13g2_o21ai_1`), `liberty/utsens_three_state_tt.lib` one of the two three-state cells, whose written disable, A to Z and enable tables `tests/test_three_state.py` reads, `liberty/utsens_latch_tt.lib` one of `sg13g2_dlhq_1`, `liberty/utsens_flipflop_tt.lib` one of `sg13g2_dfrbp_1`, whose written setup tables `tests/test_constraint_reference.py` reads, and `liberty/utsens_flipflop_ff.lib`, `_ss.lib` and `liberty/utsens_latch_ff.lib`, `_ss.lib` the same cells at the fast and slow corners. Each is written by `utsens liberty`, as its first line says. `make sample` writes the first three again into `build/lib/` from the cache of the typical library and signoff's `rebuilt` items of `signoff/utsens.toml` compare them in CI. The flip-flop is outside CI's sample, so `make release` writes its samples, and the latch's at ff and ss, into `build/release/lib/`, and the `rebuilt` items of `signoff/utsens_release.toml` compare them. `make update-sample` copies the first three in. `tests/test_constraint_walks.py` holds the setup and hold tables of the flip-flop and latch samples at the points of `tests/cases/constraint_walks.toml` to direct runs that bring the cell into its state through its inputs.
 
 `make bench` runs the flow of commit a502f42 and the current flow side by side on the first three cells, each from an empty cache, and writes `build/bench/budget.md` with the runs, CPU time and ratios per cell, every point whose delay or slew moved by more than 0.2 ps, and the cost of 40 decks in the worker pool against batch ngspice. `make bench JOBS=8` at 756110d took 8 minutes on this 8-core machine. The bench is not part of CI.
 
