@@ -338,7 +338,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Refined like delay tables; pulse widths widest over protected states.
      - ``utsens check-constraints``
    * - Q6
-     - Constraint searches started from ``.ic`` rails that the latch never holds and stack levels the flip-flop reaches long after use: holds up to 4.3 bounds optimistic against direct runs.
+     - Constraint searches started from ``.ic`` rails that the latch never holds and stack levels the flip-flop reaches long after use: holds up to 9.3 bounds early and setups 8.2 late against direct runs.
      - high
      - Each case starts from its history's end voltages.
      - ``tests/test_constraint_walks.py``

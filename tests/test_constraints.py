@@ -246,20 +246,28 @@ def outcome_of(measurer, volts):
     return Outcome("k", {f"node_{k}": volts.get(node, 0.0) for k, node in enumerate(measurer.nodes)}, None)
 
 
-def test_a_history_that_leaves_a_loop_node_on_the_other_side_is_refused(cells):
-    measurer, cases, _ = cells["sg13g2_dlhq_1"]
-    case = cases[("hold_falling", "D", "rise")]
-    levels = {node: 1.2 * level for node, level in case.state}
+def test_a_history_that_leaves_an_output_off_its_level_is_refused(cells):
+    measurer, cases, _ = cells["sg13g2_dfrbp_1"]
+    case = cases[("hold_rising", "D", "rise")]
+    assert case.outputs == (("Q", 1), ("Q_N", 0))
+    # a loop node between two off devices may float anywhere; the outputs must be at their rails
+    levels = {"Q": 1.2, "Q_N": 0.0, "net7": 0.6}
     start = constraints.history_start(measurer, case, outcome_of(measurer, levels))
-    assert dict(start)["net4"] == 0.0 and len(start) == len(measurer.nodes)
-    # a node at 0.59 V lies below half of 1.2 V, a node at 0.61 V above it
-    node, level = next((node, level) for node, level in case.state if level == 1)
-    constraints.history_start(measurer, case, outcome_of(measurer, {**levels, node: 0.61}))
-    with pytest.raises(RunError, match=f"after its history {node} is 0.59 V"):
-        constraints.history_start(measurer, case, outcome_of(measurer, {**levels, node: 0.59}))
-    node = next(node for node, level in case.state if level == 0)
-    with pytest.raises(RunError, match=f"after its history {node} is 0.61 V"):
-        constraints.history_start(measurer, case, outcome_of(measurer, {**levels, node: 0.61}))
+    assert dict(start)["net7"] == 0.6 and len(start) == len(measurer.nodes)
+    # 10% of 1.2 V is 0.12 V, from either rail
+    constraints.history_start(measurer, case, outcome_of(measurer, {**levels, "Q": 1.081, "Q_N": 0.119}))
+    with pytest.raises(RunError, match="after its history Q is 1.08 V, not within 10% of the supply from 1.2 V"):
+        constraints.history_start(measurer, case, outcome_of(measurer, {**levels, "Q": 1.079}))
+    with pytest.raises(RunError, match="after its history Q_N is 0.121 V, not within 10% of the supply from 0 V"):
+        constraints.history_start(measurer, case, outcome_of(measurer, {**levels, "Q_N": 0.121}))
+
+
+def test_a_case_without_output_levels_is_refused(cells):
+    from dataclasses import replace
+    measurer, cases, _ = cells["sg13g2_dfrbp_1"]
+    case = replace(cases[("hold_rising", "D", "rise")], outputs=())
+    with pytest.raises(constraints.CharacterizationError, match="gives no output levels"):
+        constraints.history_start(measurer, case, outcome_of(measurer, {}))
 
 
 def test_a_failed_or_short_history_run_is_refused(cells):

@@ -235,7 +235,9 @@ def history_job(measurer, case, load):
 
 def history_start(measurer, case, outcome):
     """Every node's voltage at the end of the case's history, which each run of the case sets at
-    its DC point, once each loop node that the walk knows lies on its level's side of half the supply."""
+    its DC point, once every output lies within RAIL_SHARE of the supply from its level in the
+    state. A loop node is not held to the walk's level, since a node between two off devices keeps
+    whatever charge it had, which the switch level cannot know."""
     if outcome.values is None:
         raise RunError(f"{measurer.cell} {case.timing_type} of {case.pin}: the history run failed: {outcome.error}",
                        outcome.key)
@@ -245,11 +247,13 @@ def history_start(measurer, case, outcome):
         raise RunError(f"{measurer.cell} {case.timing_type} of {case.pin}: the history run gave "
                        f"{len(outcome.values)} node voltages for {len(names)} nodes", outcome.key)
     volts = {node: outcome.values[name] for node, name in zip(measurer.nodes, names)}
-    for node, level in case.state:
-        if node not in volts or (volts[node] > vdd / 2) != (level == 1):
-            found = "not read" if node not in volts else f"{volts[node]:.3g} V"
-            raise RunError(f"{measurer.cell} {case.timing_type} of {case.pin}: after its history {node} is {found}, "
-                           f"not on the side of {level} by the walk", outcome.key)
+    if not case.outputs:
+        raise CharacterizationError(f"{measurer.cell}: the {case.timing_type} case of {case.pin} gives no output levels")
+    for output, level in case.outputs:
+        if output not in volts or abs(volts[output] - vdd * level) > RAIL_SHARE * vdd:
+            found = "not read" if output not in volts else f"{volts[output]:.3g} V"
+            raise RunError(f"{measurer.cell} {case.timing_type} of {case.pin}: after its history {output} is {found}, "
+                           f"not within {RAIL_SHARE:.0%} of the supply from {vdd * level:g} V", outcome.key)
     return tuple(volts.items())
 
 

@@ -405,6 +405,7 @@ class ConstraintCase:
     level: int
     timed: int | None
     history: tuple = ()                         # input vectors into the state, ending with inputs
+    outputs: tuple[tuple[str, int], ...] = ()   # every output's level in the state
 
     @property
     def key(self):
@@ -446,7 +447,8 @@ def _qualifying(subckt, storage, walked, pin, related, timing_type, edge, events
         nodes = ic_state(storage, levels)
         rank = (len(nodes) == len(storage.loop_nodes), timed is not None)
         yield rank, ConstraintCase(pin, related, timing_type, edge, state.vector, nodes, tuple(events),
-                                   output, path[-1], timed, history(subckt, states, paths, state, pin))
+                                   output, path[-1], timed, history(subckt, states, paths, state, pin),
+                                   tuple((name, levels[name]) for name in subckt.outputs))
 
 
 def _case(subckt, storage, walked, pin, related, timing_type, edge, events, start, swapped):

@@ -284,7 +284,7 @@ Each constraint table is one case that `discover` finds by walking the cell at s
 
 A state qualifies when the two events in the stated order end on a known output and in the other order (or without the pulse) end elsewhere, so the case protects something. A state with every loop node known, and with an output edge, is preferred. A setup, hold, recovery or removal table for which no state qualifies stops `discover` with the table named, while a pulse that leaves the output where it was is no constraint and is left out. A setup, hold, recovery or removal table protects the one state its events name. A pulse may store or force either value, so its width protects every qualifying state of the preferred rank (`storage.protected_states`), each is searched at every point, and the widest is written: four states for the flip-flop's `CLK` low pulse (two store a 1 and two a 0), two for its high pulse, seven for the `RESET_B` low pulse and two for the latch's `GATE` high pulse. The walk gives exactly the kit's tables: both edges of `D` for setup and hold, the release edge of `RESET_B` for recovery and removal, both pulse levels of the flip-flop's `CLK`, the low pulse of `RESET_B`, and the high pulse of the latch's `GATE`. `discover` compares the edges with the kit's `rise_constraint` and `fall_constraint` tables.
 
-Each case starts from the state as the cell holds it in use, reached through its inputs. The case carries a history (`storage.history`): the walk's path to the first state from which a change of the constrained pin alone gives the case's state, then that change, so that the pin moves to its level one vector before the events, as data does in use. Where no change of the pin gives the state, the history is the walk's own path (the flip-flop's `CLK` low pulse, whose state `CLK` rising would change by storing). The latch's hold of `D` rising starts from `D=1 GATE=1` and `D=0 GATE=1`, and the flip-flop's from a clear, a 1 clocked in and `D` falling. One run a case and corner (`constraints.history_job`) starts at the DC point of the first vector with no node set, holds each vector 0.5 ns with 10 ps edges, and reads every node of the cell 0.5 ns after the last change. A loop node on the other side of half the supply from the walk's level fails the build. Every step of the case then sets all the nodes to those voltages with `.ic`, so the run continues from the state that the history left, and the events start 10 ps later.
+Each case starts from the state as the cell holds it in use, reached through its inputs. The case carries a history (`storage.history`): the walk's path to the first state from which a change of the constrained pin alone gives the case's state, then that change, so that the pin moves to its level one vector before the events, as data does in use. Where no change of the pin gives the state, the history is the walk's own path (the flip-flop's `CLK` low pulse, whose state `CLK` rising would change by storing). The latch's hold of `D` rising starts from `D=1 GATE=1` and `D=0 GATE=1`, and the flip-flop's from a clear, a 1 clocked in and `D` falling. One run a case and corner (`constraints.history_job`) starts at the DC point of the first vector with no node set, holds each vector 0.5 ns with 10 ps edges, and reads every node of the cell 0.5 ns after the last change. An output more than 10% of the supply from its level in the state fails the build. A loop node is not held to the walk's level, since a node between two devices that are off keeps whatever charge it had. Every step of the case then sets all the nodes to those voltages with `.ic`, so the run continues from the state that the history left, and the events start 10 ps later.
 
 Setting the loop nodes to the walk's rails, as the delay decks do, is not such a state. The latch holds `net4` at 0.21 V at ff where the rail is 0 V, and the flip-flop's stack nodes reach their DC levels only long after its inputs stop, so both wrote holds that a direct run through the inputs disturbs (design review row Q6). The time since the last change of `D` matters beyond a clock period too. For the latch's hold of `D` rising at tt at slews of 49.7 ps and 1,885.2 ps, a direct run gives −34.80, −35.16, −35.63 and −36.53 ps with the last change of `D` 0.5, 1, 2 and 5 ns before the events, and −43.34 ps with `D` unchanged since the DC point (`tests/history_reference.py` at 3525463). The history takes the latest change that the walk allows, which gives the latest hold of these.
 
