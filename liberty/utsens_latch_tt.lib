@@ -29,28 +29,28 @@ library (utsens_latch_tt) {
   }
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   utsens_tau_ps : 13.6011;
-  lu_table_template (constraint_template_6x7) {
+  lu_table_template (constraint_template_7x8) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+    index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
   }
-  lu_table_template (constraint_template_11x14) {
+  lu_table_template (constraint_template_13x16) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-    index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+    index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+    index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.45414, 0.51636, 0.60969, 0.70302, 0.79635, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
   }
-  lu_table_template (constraint_template_8x7) {
+  lu_table_template (constraint_template_8x8) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-    index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 1.8852, 2.5074");
   }
-  lu_table_template (constraint_template_16x13) {
+  lu_table_template (constraint_template_12x13) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.60969, 0.70302, 0.79635, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+    index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
     index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
   }
   lu_table_template (width_template_8) {
@@ -73,73 +73,72 @@ library (utsens_latch_tt) {
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (constraint_template_6x7) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+        rise_constraint (constraint_template_7x8) {
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0975, 0.0852147, 0.0839961, 0.08992, 0.10875, 0.17375, 0.28875", \
-            "0.142837, 0.13093, 0.127496, 0.131582, 0.143639, 0.194121, 0.284712", \
-            "0.171757, 0.159991, 0.156123, 0.156826, 0.166484, 0.20803, 0.284909", \
-            "0.21375, 0.201143, 0.19562, 0.193045, 0.19875, 0.23, 0.2925", \
-            "0.295, 0.280804, 0.272114, 0.266341, 0.265, 0.28125, 0.31875", \
-            "0.38375, 0.368963, 0.357937, 0.349238, 0.34125, 0.3425, 0.365" \
+            "0.09375, 0.0853666, 0.0812515, 0.0793052, 0.0832031, 0.0984375, 0.155625, 0.260313", \
+            "0.119461, 0.11048, 0.106877, 0.103797, 0.107041, 0.11836, 0.16682, 0.257195", \
+            "0.138104, 0.129635, 0.125434, 0.123317, 0.12381, 0.133604, 0.176028, 0.257507", \
+            "0.166583, 0.159369, 0.153268, 0.150504, 0.149787, 0.155596, 0.191444, 0.260287", \
+            "0.208125, 0.198648, 0.193439, 0.189305, 0.185078, 0.187812, 0.21375, 0.268438", \
+            "0.285, 0.276383, 0.272035, 0.264234, 0.256681, 0.254688, 0.263125, 0.297813", \
+            "0.371875, 0.36243, 0.357253, 0.346108, 0.337647, 0.329063, 0.3275, 0.342188" \
           );
         }
-        fall_constraint (constraint_template_11x14) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+        fall_constraint (constraint_template_13x16) {
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.45414, 0.51636, 0.60969, 0.70302, 0.79635, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.0452344, 0.0206875, -0.000609375, -0.0171562, -0.0307031, -0.0520527, -0.0691406, -0.0901006, -0.107582, -0.122799, -0.136016, -0.156176, -0.173586, -0.202891", \
-            "0.0701455, 0.0454804, 0.0239404, 0.00746287, -0.00595217, -0.0274443, -0.0445498, -0.065688, -0.0833859, -0.0985016, -0.11211, -0.132264, -0.150248, -0.180919", \
-            "0.0893137, 0.0645305, 0.0429973, 0.0263391, 0.0126809, -0.00907884, -0.0262019, -0.0476728, -0.0654111, -0.0812553, -0.0952555, -0.115403, -0.133961, -0.164198", \
-            "0.116616, 0.0914218, 0.0694777, 0.0526327, 0.0387877, 0.0167429, -0.0010404, -0.0226939, -0.0409633, -0.0566455, -0.070897, -0.0921921, -0.110737, -0.142346", \
-            "0.136973, 0.111462, 0.0892009, 0.0724286, 0.0586562, 0.0357449, 0.0178009, -0.00434162, -0.02285, -0.03877, -0.0531899, -0.0746772, -0.0934144, -0.125789", \
-            "0.153984, 0.128165, 0.105596, 0.0883068, 0.074018, 0.0514016, 0.0330469, 0.0106029, -0.00808194, -0.02433, -0.0388281, -0.0605075, -0.0794369, -0.112578", \
-            "0.174774, 0.148483, 0.125441, 0.107984, 0.0935275, 0.0705028, 0.0522572, 0.0291658, 0.010101, -0.00648857, -0.0213281, -0.0430389, -0.0624997, -0.0958982", \
-            "0.192814, 0.166202, 0.142841, 0.125064, 0.110287, 0.086854, 0.0676827, 0.0445412, 0.0252839, 0.0084779, -0.00657812, -0.0285703, -0.0483125, -0.0819684", \
-            "0.220234, 0.19341, 0.169835, 0.151845, 0.136855, 0.113133, 0.0936719, 0.0697077, 0.0501277, 0.0327748, 0.0174219, -0.00525, -0.0251719, -0.0597656", \
-            "0.258423, 0.228903, 0.204933, 0.186428, 0.170923, 0.145687, 0.126177, 0.101462, 0.081131, 0.0634351, 0.0477391, 0.0242137, 0.00368836, -0.0316172", \
-            "0.283984, 0.256058, 0.231381, 0.212366, 0.196351, 0.171631, 0.151172, 0.125782, 0.104776, 0.0866613, 0.0705469, 0.0466994, 0.0257891, -0.0104687" \
+            "0.0403125, 0.0160156, -0.00553125, -0.0222031, -0.035625, -0.0571846, -0.065661, -0.0740625, -0.0851626, -0.0952979, -0.104697, -0.11274, -0.142187, -0.161957, -0.178976, -0.209062", \
+            "0.0649996, 0.0404992, 0.0189987, 0.00248255, -0.0110336, -0.0326723, -0.0414775, -0.0497827, -0.0609916, -0.0710226, -0.079835, -0.0882666, -0.117823, -0.138663, -0.15572, -0.186312", \
+            "0.0843652, 0.0596611, 0.037707, 0.0208466, 0.00723626, -0.0144816, -0.0236559, -0.0318301, -0.043203, -0.0534509, -0.0621712, -0.0712034, -0.10087, -0.121399, -0.139875, -0.170972", \
+            "0.0996817, 0.0739121, 0.0518794, 0.035081, 0.0211577, -0.000764275, -0.00999373, -0.0183482, -0.0296549, -0.0399615, -0.0492748, -0.0581585, -0.0880829, -0.108555, -0.127063, -0.158299", \
+            "0.110899, 0.0860381, 0.0639267, 0.0466904, 0.0327041, 0.010578, 0.0012934, -0.00711623, -0.0186067, -0.0289722, -0.0383785, -0.0470349, -0.0769198, -0.0982102, -0.116751, -0.148127", \
+            "0.131596, 0.105066, 0.0834148, 0.0658871, 0.0516419, 0.0290781, 0.0195803, 0.01102, -0.000549705, -0.0110569, -0.020605, -0.0295281, -0.0601318, -0.0811512, -0.100236, -0.132298", \
+            "0.147187, 0.121594, 0.098751, 0.081279, 0.067057, 0.0440782, 0.0346797, 0.0257813, 0.0140073, 0.00335834, -0.0063315, -0.0152713, -0.0460937, -0.0676577, -0.0864717, -0.119219", \
+            "0.166922, 0.140811, 0.118864, 0.100713, 0.0858126, 0.0626236, 0.0530073, 0.0441698, 0.0321169, 0.0211889, 0.0113137, 0.00218862, -0.0290742, -0.0509421, -0.0700601, -0.103326", \
+            "0.185335, 0.15824, 0.133895, 0.116538, 0.102431, 0.0784113, 0.068479, 0.0595584, 0.0471014, 0.0362694, 0.0261465, 0.0167736, -0.0150547, -0.0369766, -0.0566484, -0.090433", \
+            "0.211563, 0.184618, 0.160424, 0.142545, 0.127916, 0.103328, 0.0934442, 0.0839063, 0.0714644, 0.0603124, 0.0499746, 0.0405119, 0.00773438, -0.0148281, -0.0346406, -0.0685156", \
+            "0.230505, 0.203099, 0.178443, 0.160101, 0.14501, 0.120396, 0.110243, 0.100948, 0.0882766, 0.0768333, 0.0663464, 0.0565119, 0.0232656, 0.000181641, -0.0199023, -0.0544152", \
+            "0.247198, 0.217749, 0.19324, 0.174922, 0.159854, 0.135214, 0.124826, 0.11574, 0.101994, 0.0911042, 0.0800066, 0.0702619, 0.0365469, 0.0131914, -0.00741406, -0.0425648", \
+            "0.270938, 0.243823, 0.219459, 0.200428, 0.184647, 0.158881, 0.148333, 0.138281, 0.125274, 0.113706, 0.102597, 0.0929247, 0.0583594, 0.0343984, 0.0134375, -0.0227344" \
           );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (constraint_template_8x7) {
+        rise_constraint (constraint_template_8x8) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.091875, -0.0788766, -0.075038, -0.0711214, -0.0646875, -0.048125, -0.0282813", \
-            "-0.117655, -0.104905, -0.100772, -0.0964086, -0.0898428, -0.0738185, -0.0537605", \
-            "-0.137833, -0.124287, -0.1199, -0.116093, -0.109395, -0.0934684, -0.0736461", \
-            "-0.166463, -0.153737, -0.14864, -0.143737, -0.136776, -0.122195, -0.102291", \
-            "-0.208125, -0.194534, -0.188168, -0.183023, -0.175937, -0.160625, -0.142031", \
-            "-0.253567, -0.238389, -0.23237, -0.224094, -0.21763, -0.202317, -0.184361", \
-            "-0.289375, -0.275097, -0.267241, -0.258027, -0.249688, -0.234375, -0.215781", \
-            "-0.378125, -0.361174, -0.353383, -0.341561, -0.330938, -0.313125, -0.294531" \
+            "-0.0876562, -0.0743407, -0.0696582, -0.0636542, -0.054375, -0.0339062, -0.0214141, -0.0111719", \
+            "-0.113019, -0.100598, -0.0948186, -0.0894981, -0.0805608, -0.0600306, -0.0471215, -0.0366733", \
+            "-0.133, -0.119482, -0.114597, -0.108188, -0.0997694, -0.0792549, -0.0664289, -0.0561746", \
+            "-0.161624, -0.148284, -0.142102, -0.136002, -0.126468, -0.107374, -0.0948821, -0.0842959", \
+            "-0.202031, -0.188288, -0.181304, -0.174393, -0.165, -0.145781, -0.133289, -0.123047", \
+            "-0.246334, -0.230834, -0.223968, -0.215847, -0.205353, -0.186151, -0.174841, -0.164476", \
+            "-0.278906, -0.263735, -0.257197, -0.247481, -0.238125, -0.217656, -0.205789, -0.196172", \
+            "-0.365781, -0.349306, -0.341464, -0.329142, -0.3175, -0.294531, -0.282664, -0.273047" \
           );
         }
-        fall_constraint (constraint_template_16x13) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.60969, 0.70302, 0.79635, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+        fall_constraint (constraint_template_12x13) {
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0377344, -0.0134961, 0.00749219, 0.0238555, 0.0372187, 0.0587695, 0.0761719, 0.0985114, 0.11665, 0.147578, 0.169992, 0.189781, 0.223984", \
-            "-0.0631962, -0.0388314, -0.0177167, -0.00157068, 0.0117628, 0.0334806, 0.0510434, 0.0732136, 0.0916839, 0.122792, 0.144184, 0.165034, 0.199056", \
-            "-0.0827793, -0.058288, -0.0370468, -0.0206181, -0.00718941, 0.0145704, 0.0323067, 0.054244, 0.0728573, 0.104145, 0.125965, 0.146426, 0.180267", \
-            "-0.110635, -0.0853012, -0.0640747, -0.0473666, -0.0336584, -0.0116897, 0.00613062, 0.0284386, 0.0469966, 0.0786433, 0.10063, 0.121003, 0.155039", \
-            "-0.121082, -0.0963925, -0.0742567, -0.0577765, -0.0441366, -0.0218984, -0.00399619, 0.0182868, 0.0371322, 0.0686362, 0.0906, 0.110539, 0.144747", \
-            "-0.131381, -0.105954, -0.0837766, -0.0670707, -0.0533648, -0.0308572, -0.012998, 0.00938494, 0.0285179, 0.059899, 0.0820181, 0.102336, 0.136612", \
-            "-0.139943, -0.114089, -0.0924235, -0.0752929, -0.0612223, -0.0391198, -0.0209912, 0.00142923, 0.0204746, 0.0521112, 0.0745463, 0.0942755, 0.128636", \
-            "-0.148359, -0.12259, -0.100071, -0.0831874, -0.069304, -0.0465075, -0.0283594, -0.00583899, 0.0133064, 0.0449219, 0.0674922, 0.0874375, 0.121953", \
-            "-0.159018, -0.132576, -0.11014, -0.0937926, -0.0794146, -0.0566689, -0.0384527, -0.0157346, 0.00342092, 0.0353359, 0.0578021, 0.0779541, 0.1126", \
-            "-0.169027, -0.142437, -0.120528, -0.10322, -0.0889109, -0.0660292, -0.0475459, -0.0245677, -0.00533956, 0.02675, 0.0491875, 0.0691525, 0.104176", \
-            "-0.178125, -0.151323, -0.128525, -0.111083, -0.0976286, -0.0739085, -0.0555059, -0.0327134, -0.0134125, 0.0189141, 0.0415352, 0.0614568, 0.0963223", \
-            "-0.186695, -0.160211, -0.136977, -0.119748, -0.105518, -0.0818894, -0.0632325, -0.040234, -0.0207355, 0.0115781, 0.0343828, 0.0545625, 0.0893998", \
-            "-0.213984, -0.187665, -0.164595, -0.146841, -0.132087, -0.108461, -0.0889844, -0.0654918, -0.0456574, -0.0128906, 0.0101484, 0.0305625, 0.0660156", \
-            "-0.233804, -0.206746, -0.182939, -0.165028, -0.150118, -0.12618, -0.106391, -0.0825977, -0.0626349, -0.0292031, -0.00605078, 0.0146016, 0.0502744", \
-            "-0.249297, -0.222665, -0.199282, -0.181216, -0.166149, -0.141899, -0.121797, -0.0974036, -0.0769893, -0.0435156, -0.019875, 0.000890625, 0.0370469", \
-            "-0.277109, -0.249776, -0.225692, -0.207054, -0.191416, -0.167188, -0.147109, -0.121947, -0.10101, -0.0666406, -0.0427419, -0.0215313, 0.0150781" \
+            "-0.0332812, -0.00895703, 0.0123672, 0.0288789, 0.0423906, 0.064244, 0.0815625, 0.103564, 0.122042, 0.153906, 0.175112, 0.195328, 0.22875", \
+            "-0.0587691, -0.034005, -0.0128658, 0.00344522, 0.0168813, 0.0386067, 0.056641, 0.0786404, 0.0974575, 0.127912, 0.149557, 0.169332, 0.204998", \
+            "-0.0781423, -0.053171, -0.0317341, -0.0152488, -0.00176341, 0.0200841, 0.0378343, 0.0602046, 0.0789882, 0.109963, 0.132046, 0.15138, 0.185232", \
+            "-0.105263, -0.0797353, -0.058009, -0.0412805, -0.027552, -0.00552287, 0.0123464, 0.0345872, 0.0533045, 0.0849538, 0.107035, 0.126366, 0.160711", \
+            "-0.125274, -0.0994027, -0.0775307, -0.0606299, -0.046729, -0.0242066, -0.0061565, 0.0163395, 0.0351247, 0.0666316, 0.0887896, 0.10928, 0.143182", \
+            "-0.141094, -0.115155, -0.0933728, -0.0762941, -0.0622153, -0.0393871, -0.0210938, 0.00153256, 0.0206355, 0.0525, 0.0747351, 0.0942202, 0.129844", \
+            "-0.161248, -0.134827, -0.11276, -0.0954425, -0.0811247, -0.0580076, -0.0394253, -0.0165785, 0.0026825, 0.0348437, 0.0573949, 0.077196, 0.111685", \
+            "-0.178403, -0.151307, -0.128731, -0.111383, -0.0970341, -0.073628, -0.0547568, -0.0316895, -0.0121455, 0.0201875, 0.0428047, 0.0631719, 0.0976486", \
+            "-0.205156, -0.178469, -0.154781, -0.137081, -0.122381, -0.0986886, -0.0795313, -0.056022, -0.0360361, -0.003125, 0.0198984, 0.0401719, 0.0754687", \
+            "-0.222797, -0.19648, -0.173164, -0.154973, -0.139782, -0.115722, -0.096197, -0.0723744, -0.0523355, -0.0188125, 0.00446289, 0.0249883, 0.060625", \
+            "-0.238188, -0.21138, -0.187573, -0.169753, -0.154933, -0.130505, -0.110613, -0.0864768, -0.0658642, -0.03225, -0.00872266, 0.0120547, 0.0480312", \
+            "-0.264219, -0.237481, -0.213743, -0.195122, -0.179501, -0.15428, -0.133594, -0.109449, -0.0888267, -0.054375, -0.0302813, -0.0091875, 0.0275" \
           );
         }
       }
@@ -156,7 +155,7 @@ library (utsens_latch_tt) {
         rise_constraint (width_template_8) {
           index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0726562, 0.0843529, 0.107778, 0.16685, 0.292043, 0.526406, 1.19516, 2.26891" \
+            "0.0759375, 0.0864313, 0.108942, 0.167509, 0.292214, 0.529687, 1.19844, 2.27219" \
           );
         }
       }

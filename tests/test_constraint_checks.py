@@ -110,7 +110,7 @@ def test_the_written_tables_of_the_latch_sample_are_read_with_their_cases():
     assert labels == [f"{kind} on GATE {edge}_constraint" for kind in ("setup_falling D", "hold_falling D")
                       for edge in ("rise", "fall")] + ["min_pulse_width GATE on GATE rise_constraint"]
     pulse = plan.tables[-1]
-    assert pulse.written(pulse.first) == pytest.approx(72.6562 * PS, abs=1e-3 * PS)
+    assert pulse.written(pulse.first) == pytest.approx(75.9375 * PS, abs=1e-3 * PS)
     assert sorted(case.level for case in pulse.cases) == [0, 1]
     kinds = [check.kind for check in plan.checks]
     cells = sum((len(table.constrained) - 1) * max(1, len(table.related_slews) - 1) for table in plan.tables)

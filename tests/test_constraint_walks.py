@@ -13,8 +13,8 @@ POINTS = ROOT / "tests" / "cases" / "constraint_walks.toml"
 SAMPLES = {"flipflop": "liberty/flipflop_cells.txt", "latch": "liberty/latch_cells.txt"}
 MISSES = {
     "dlhq_tt_hold_rise_still": "listed miss: with D unchanged since the DC point the latch keeps its 0 against D "
-                               "rising 43.34 ps before GATE falls, where the written hold (-34.69 ps) follows a D "
-                               "that fell 0.5 ns before, as the method's history does; 4.3 times the bound",
+                               "rising 43.36 ps before GATE falls, where the written hold (-34.26 ps) follows a D "
+                               "that fell 0.5 ns before, as the method's history does; 4.19 times the bound late",
 }
 
 
