@@ -312,6 +312,22 @@ The criterion is the architecture's, and it was held against signoff before the 
 
 The same deck fails both the sign-swapped values and the other edge's value, since at that point the two edges' setups lie 52 ps apart.
 
+The second simulation of the setup and hold tables at every corner is `tests/history_reference.py` with its batch deck `tests/cases/sequential/walk.sp`. It walks the cell through the input vectors of each point of `tests/cases/constraint_walks.toml`, each held 0.5 ns with 10 ps edges and no node set at the DC point, runs the two events by the criteria above with a 2 ps maximum step, and bisects the offset to 0.1 ps. `tests/test_constraint_walks.py` holds the committed samples to 5% or 2 ps of it, and fails a doubled value and, at three points, the other edge's value. At 908043f, which set the loop nodes to the walk's rails, every point missed. The figures are from the bench run on the libraries of 908043f (the ff point on that commit's search at the point, as that library was not written at ff) and of `make release` at a681586, whose flip-flop and latch tables the committed samples hold.
+
+| point | corner | at 908043f, written and direct | share of the bound | at a681586, written and direct | share of the bound |
+|---|---|---|---|---|---|
+| `sg13g2_dlhq_1` hold fall, 2,351.8 and 2,196.3 ps | ss | -35.37, -16.81 ps | -9.28 | -16.07, -16.82 ps | +0.38 |
+| `sg13g2_dlhq_1` setup fall, 2,196.3 and 2,351.8 ps | ss | 21.31, 5.00 ps | +8.16 | 4.39, 4.95 ps | -0.28 |
+| `sg13g2_dlhq_1` hold rise, 80.8 and 1,885.2 ps | ss | -95.16, -71.30 ps | -6.69 | -70.48, -71.31 ps | +0.23 |
+| `sg13g2_dlhq_1` hold rise, 49.7 and 1,885.2 ps | tt | -50.99, -34.80 ps | -8.10 | -34.26, -34.83 ps | +0.28 |
+| `sg13g2_dlhq_1` hold rise, 34.15 and 1,885.2 ps | ff | -28.16, -18.09 ps | -5.0 | -18.39, -18.11 ps | -0.14 |
+| `sg13g2_dfrbp_1` hold rise, 267.5 and 1,885 ps | ss | -41.80, -36.02 ps | -2.89 | -35.94, -36.03 ps | +0.05 |
+| `sg13g2_dfrbp_1` hold rise, 18.6 and 18.6 ps | ss | -70.31, -63.47 ps | -2.15 | -63.28, -63.43 ps | +0.05 |
+| `sg13g2_dfrbp_1` hold rise, 18.6 and 18.6 ps | tt | -45.23, -42.16 ps | -1.46 | -42.19, -42.09 ps | -0.05 |
+| `sg13g2_dlhq_1` hold rise with `D` unchanged since the DC point | tt | -50.99, -43.34 ps | -3.53 | -34.26, -43.36 ps | +4.19 |
+
+The last point is a listed miss (`release2:latch_hold_history` in `signoff/pending`): the written hold follows the method's history, in which `D` fell 0.5 ns before, and a latch whose `D` stood still since power-up holds 9.09 ps earlier.
+
 | cell, corner | tables | points | runs | CPU | wall |
 |---|---|---|---|---|---|
 | `sg13g2_dfrbp_1`, tt, neighbours' bracket | 9 | 108 | 964 | 543 s | 320 s |
@@ -409,15 +425,15 @@ Per arc class in `build/report/extracted_tt.md` of that run, the median shift of
 
 `make release` is the release job, run outside CI before a release is cut and by every change of the cells, a deck, a measure, a search or the writer. It builds every cell of `cells.txt` at every corner of `CORNERS` on every core into `build/release/lib/`, runs `utsens check-effort`, `utsens check-default` and `utsens check-constraints` on each library and `utsens rank --corners` on every cell, and rebuilds the committed flip-flop sample, which CI leaves out. Then `signoff run signoff/utsens_release.toml --release` judges the three libraries against the locked limits, which name every cell at tt, ff and ss. `utsens release-report` writes `doc/release.md` from the run reports of `utsens liberty` and `utsens check-constraints` at each corner and signoff's report whatever the verdict, and the job exits with signoff's status, so `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. An arc that a library leaves out because its tables miss the bound stands in `signoff/pending` as `release2:liberty_arc:CELL/CORNER/ARC/TIMING_TYPE` with its measured error, and `doc/release.md` lists it among the misses.
 
-`make release` was last run at 55bfa27, which times the three-state cells' driven tables at the index less `Z`'s capacitance (design review row Z4), on six cores with two running `.ci/run`, from a cache that held every point from the runs at 63e613f to e446d0f, the first of which, at 63e613f with the refined constraint tables, built the tt library from an empty cache in 2,643 s of wall time on five workers (26,504 points, 26,472 simulated, 10,525 s of CPU, of which 13,093 points were constraint runs). signoff's verdict is `SIGNOFF FAIL`: a release run fails on any open item, and the 105 items that failed are the three-state cells' A to Z and enable items, which load `Z` with the index value itself and stand under the 'tool:' row `utsens_release:arcs:sg13g2_e*`. Every other item passed, the constraint rows of `utsens check-constraints` held at every corner (worst 0.50, 0.51 and 0.63 of the bound at tt, ff and ss), `make check-three-state` held at every corner, and the only arc left out is again the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3, -3.21 ps).
+`make release` was last run at a681586, which starts every constraint search from the end of its history (design review row Q6), on six cores from a cache that held the combinational and three-state cells at every corner and the latch, all from runs of the same day. It built tt in 1,078 s, ff in 945 s and ss in 930 s of wall time, simulating 7,844, 7,342 and 7,350 of the points, and the whole job took 3,884 s. Its signoff run failed the `rebuilt` items, since the committed flip-flop and latch samples were still those of 908043f. With the job's samples committed (4605f0f) the job ran again from the cache in 189 s on six cores, and `doc/release.md` is from that run. signoff's verdict is `SIGNOFF FAIL`: a release run fails on any open item, and the 105 items that failed are the three-state cells' A to Z and enable items, which load `Z` with the index value itself and stand under the 'tool:' row `utsens_release:arcs:sg13g2_e*` (27 at tt, 19 at ff and 59 at ss). Every other item passed, the 42 constraint items among them. The constraint rows of `utsens check-constraints` held at every corner (worst 0.50, 0.50 and 0.51 of the bound at tt, ff and ss), `make check-three-state` held at every corner, and the only arc left out is again the `three_state_disable` arc of `sg13g2_einvn_2` at ss (design review row Z3, -3.21 ps).
 
 | corner | points | kit median |
 |---|---|---|
-| tt | 26,712 | 3.08% |
-| ff | 25,032 | 3.33% |
-| ss | 26,479 | 2.80% |
+| tt | 26,611 | 3.08% |
+| ff | 25,095 | 3.33% |
+| ss | 26,014 | 2.80% |
 
-The run before the constraint tables were refined, at 3e2ad9d on six cores from an empty cache, took 35 min with 14,988, 15,301 and 14,447 points and ended with `SIGNOFF PASS`.
+The run at 63e613f, with the refined constraint tables, built the tt library from an empty cache in 2,643 s of wall time on five workers (26,504 points, 10,525 s of CPU, of which 13,093 points were constraint runs). The run before the constraint tables were refined, at 3e2ad9d on six cores from an empty cache, took 35 min with 14,988, 15,301 and 14,447 points and ended with `SIGNOFF PASS`.
 
 `doc/release.md` gives the worst item of each corner and of each cell from the same run, leaving out the items that signoff lets stand open under a pending row, which it gives under each row with their count and worst. Its constraint section takes each corner's rows, misses and worst share of the bound from the summary line of `utsens check-constraints`, and quotes every row that misses. The report is not written when a corner's file is missing, its summary line is absent, repeated or garbled, or its miss count differs from its MISS rows.
 

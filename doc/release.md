@@ -4,7 +4,7 @@ Written by `make release` with `utsens release-report --signoff build/signoff/ut
 
 | run | |
 |---|---|
-| commit | 55bfa27511abebc5a4991f9f78139f80ba52a54c with no uncommitted changes |
+| commit | 4605f0fcec224c45ad32f0c1d97307758fd84e74 with no uncommitted changes |
 | signoff | version 1.6c |
 | verdict | `SIGNOFF FAIL` |
 
@@ -14,9 +14,9 @@ We build the library of each corner with `utsens liberty` and judge them togethe
 
 | corner | cells written | points | simulated | CPU | wall | workers | kit median | worst between points | error | item |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13 of 13 | 26712 | 0 | 25 s | 25 s | 6 | 3.08% | 0.71 of the bound | -37.63 ps | `sg13g2_einvn_2/tt/delay/A-Z/fall/between` |
-| ff | 13 of 13 | 25032 | 0 | 23 s | 23 s | 6 | 3.33% | 0.98 of the bound | -10.80 ps | `sg13g2_ebufn_2/ff/slew/TE_B-Z~neg/fall/between` |
-| ss | 13 of 13 | 26479 | 0 | 26 s | 25 s | 6 | 2.80% | 0.98 of the bound | -25.08 ps | `sg13g2_einvn_2/ss/slew/TE_B-Z/fall/between` |
+| tt | 13 of 13 | 26611 | 0 | 29 s | 28 s | 6 | 3.08% | 0.71 of the bound | -37.63 ps | `sg13g2_einvn_2/tt/delay/A-Z/fall/between` |
+| ff | 13 of 13 | 25095 | 0 | 25 s | 24 s | 6 | 3.33% | 0.98 of the bound | -10.80 ps | `sg13g2_ebufn_2/ff/slew/TE_B-Z~neg/fall/between` |
+| ss | 13 of 13 | 26014 | 0 | 27 s | 26 s | 6 | 2.80% | 0.98 of the bound | -25.08 ps | `sg13g2_einvn_2/ss/slew/TE_B-Z/fall/between` |
 
 ## Worst item of each cell
 
@@ -52,9 +52,9 @@ Each corner's rows are those of `utsens check-constraints`, which holds the writ
 
 | corner | rows | pass | miss | not run | worst share of the bound | where |
 |---|---|---|---|---|---|---|
-| tt | 1076 | 1072 | 0 | 4 | 0.50 | `between sg13g2_dlhq_1 setup_falling D on GATE fall_constraint at (205.3, 236.4 ps)` |
-| ff | 904 | 896 | 0 | 8 | 0.51 | `between sg13g2_dfrbp_1 min_pulse_width CLK on CLK fall_constraint at (65.27 ps)` |
-| ss | 1095 | 1087 | 0 | 8 | 0.63 | `between sg13g2_dlhq_1 setup_falling D on GATE fall_constraint at (423, 1076 ps)` |
+| tt | 1062 | 1058 | 0 | 4 | 0.50 | `between sg13g2_dlhq_1 hold_falling D on GATE fall_constraint at (205.3, 236.4 ps)` |
+| ff | 903 | 895 | 0 | 8 | 0.50 | `between sg13g2_dlhq_1 setup_falling D on GATE fall_constraint at (391.9, 236.4 ps)` |
+| ss | 1060 | 1052 | 0 | 8 | 0.51 | `between sg13g2_dfrbp_1 min_pulse_width RESET_B on RESET_B fall_constraint at (267.5 ps)` |
 
 No row misses the bound at any corner.
 
