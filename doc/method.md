@@ -120,28 +120,28 @@ A separately written batch deck, `tests/cases/ring_inv_1.sp`, checks tau and p a
 
 CI characterises a fixed sample of cells, and the whole library at every corner is the release job (see Release). The typical sample is the locked `signoff/utsens.limits.toml`, eleven of the thirteen cells, without `sg13g2_mux2_1` and `sg13g2_dfrbp_1`. `make check` writes it to `build/typical_cells.txt`, and discover, the library, `make effort`, `make rank` and `make rank-corners` read that file, so no step of CI builds a cell outside the sample (design review row D1). The committed samples that CI rebuilds hold sample cells only.
 
-`make check` prints the wall time of each of its steps. The figures below are from `.ci/run` on a clean clone at 55bfa27, which refines the constraint tables and times the three-state cells at the index less `Z`'s capacitance, with an empty HOME, `env -i` with the system's PATH (Python 3.13.5) and `JOBS=2`, pinned to two cores (`taskset -c 6,7`) while `make release` ran from its cache on the other six for its first seven minutes. It ended with rc 0 in 3,154 s (52 min 34 s), within the specification's 60 minutes. At 63e613f, before the three-state change, it took 3,508 s while `make release` kept the other six cores busy throughout. Before the constraint tables were refined, at 7431e50, it took 1,782 s: the refinement and the constraint bench more than doubled the cost of the latch, which is most of the difference.
+`make check` prints the wall time of each of its steps. The figures below are from `.ci/run` on a clean clone at 4605f0f, which starts every constraint search from the end of its history, with an empty HOME, `env -i` with the system's PATH (Python 3.13.5) and `JOBS=2`, pinned to two cores (`taskset -c 6,7`), while `make release` ran from its cache on the other six for its first three minutes and a Python 3.11 `make test` on two of them for another three. It ended with rc 0 in 3,101 s (51 min 41 s), within the specification's 60 minutes. At 55bfa27, before the histories, it took 3,154 s. Before the constraint tables were refined, at 7431e50, it took 1,782 s: the refinement and the constraint bench more than doubled the cost of the latch, which is most of the difference.
 
 | step | wall | what ran |
 |---|---|---|
 | `make install` and the tool checks | 14 s | the venv and its packages from PyPI (the total less the steps below) |
-| `make test` | 141 s | 1,490 passed and 4 expected failures on two pytest-xdist processes |
+| `make test` | 185 s | 1,534 passed and 5 expected failures on two pytest-xdist processes, the walk bench's nine points 38 s of it |
 | `make discover` | 5 s | the eleven cells on the kit CDL |
-| typical library | 892 s | 15,966 points, all but one simulated, 1,635 s of CPU |
-| `make corner-sample` | 1,150 s | ff 6,577 points in 775 s of CPU and 435 s of wall time, ss 8,511 points in 1,299 s and 712 s, with the effort check at each |
-| `make effort` | 7 s | the held-out fanouts and each cell's fit, from the cache |
-| `make sample` | 11 s | the three committed samples, from the cache |
+| typical library | 919 s | 16,218 points, all but two simulated, 1,669 s of CPU |
+| `make corner-sample` | 1,100 s | ff 6,778 points in 838 s of CPU and 476 s of wall time, ss 8,008 points in 1,135 s and 621 s, with the effort check at each |
+| `make effort` | 6 s | the held-out fanouts and each cell's fit, from the cache |
+| `make sample` | 10 s | the three committed samples, from the cache |
 | `make check-default` | 1 s | tt, ff and ss |
-| `make check-constraints` | 497 s | the latch's tables at tt, ff and ss (415, 309 and 513 rows, none missing the bound) |
+| `make check-constraints` | 434 s | the latch's tables at tt, ff and ss (427, 319 and 464 rows, none missing the bound) |
 | `make fault-lib` | 4 s | the unpatched library of `sg13g2_a221oi_1`, from the cache |
-| `make rank` | 6 s | the exhaustive sweep at tt, from the cache |
+| `make rank` | 5 s | the exhaustive sweep at tt, from the cache |
 | `make rank-corners` | 23 s | the picks and sweeps at ff and ss with their calibrations |
-| `make map` and `make sdf` | 4 s | |
+| `make map` and `make sdf` | 3 s | |
 | `make check-paths` | 33 s | 22 vectors, 66 paths, 44 batch ngspice runs in 63 s of CPU on two workers |
-| `make check-three-state` | 5 s | the two three-state designs, 32 batch ngspice runs |
-| `make extracted-sample` | 82 s | Magic on the three cells, then 2,669 points, all simulated, in 154 s of CPU |
+| `make check-three-state` | 6 s | the two three-state designs, 32 batch ngspice runs |
+| `make extracted-sample` | 84 s | Magic on the three cells, then 2,669 points, all simulated, in 157 s of CPU |
 | `make check-extracted` and `make fault-extracted` | 4 s | discover, the shift check's two batch runs, the capacitance check; the fault's unpatched library from the cache |
-| `make signoff` | 247 s | the three configurations, with the `faults` items: 136 s for the two of `signoff/utsens.toml`, 85 s for `extracted_no_capacitors` |
+| `make signoff` | 237 s | the three configurations, with the `faults` items: 123 s for the two of `signoff/utsens.toml`, 88 s for `extracted_no_capacitors` |
 | `make report` and `make pending` | 28 s | |
 
 Each copy that signoff makes for a fault holds `build/cache`, and the patched build reads it, as the Makefile states: a result is keyed by its deck's content, and the patch changes a pick, not a deck. In that run the patched library of `sg13g2_a221oi_1` took 4,086 points, of which 640 were simulated (the refinement runs and chains of the vectors that the patched pick moves to), in 69 s of wall time, and each round of copies took about 20 s. The 331 s of the `faults` item in the runs at 4191f38 that the repair started from were not spent on an empty cache: signoff copies every file of a project under 3 GB, as its copies of this run show, and the fault build at 4191f38 was the same. That run shared the machine with a second `.ci/run`, which also slowed the library (4,050 s of CPU for the thirteen cells, where the eleven took 1,417 s here and the thirteen 3,334 s on six workers at 4c91882), so the figures of the two runs are not a measure of the sample's saving alone. No further lever was needed, and the first window of the sequential delay runs was left as it is.
@@ -439,7 +439,7 @@ The run at 63e613f, with the refined constraint tables, built the tt library fro
 
 ## Results
 
-The latest CI figures are from `.ci/run` on a clean clone at 55bfa27 with `JOBS=2`, Python 3.13.5, pinned to two cores, which ended with rc 0 in 52 min 34 s (step times under Run budget). signoff passed the extracted configuration (`SIGNOFF PASS`) and left the typical and corner configurations `SIGNOFF OPEN`: every item that failed is an A to Z or enable item of the three-state cells under a 'tool:' row (27 of 575 arcs items at tt, 37 of 296 at ff and ss; see Three-state cells), and every other item passed, with kit medians of 3.49% at tt, 3.18% at ff and 2.91% at ss. The whole library at the three corners is judged by `make release` (see Release).
+The latest CI figures are from `.ci/run` on a clean clone at 4605f0f with `JOBS=2`, Python 3.13.5, pinned to two cores, which ended with rc 0 in 51 min 41 s (step times under Run budget). signoff passed the extracted configuration (`SIGNOFF PASS`) and left the typical and corner configurations `SIGNOFF OPEN`: every item that failed is an A to Z or enable item of the three-state cells under a 'tool:' row (27 of 575 arcs items at tt, 37 of 296 at ff and ss; see Three-state cells), every other item passed, the latch's 5 constraint items at tt and 10 at ff and ss among them, and the kit medians are 3.49% at tt, 3.18% at ff and 2.91% at ss. The whole library at the three corners is judged by `make release` (see Release).
 
 The timed paths of CI's list in that run (`build/report/paths.md`), none over its class bound:
 
