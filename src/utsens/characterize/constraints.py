@@ -218,12 +218,9 @@ def history_job(measurer, case, load):
     commands = output_loads(measurer, case, load)
     for pin in measurer.inputs:
         levels = [dict(vector)[pin] for vector in case.history]
-        points = [(0.0, levels[0])]
-        for k in range(1, len(levels)):
-            if levels[k] != levels[k - 1]:
-                points += [(k * HISTORY_HOLD, levels[k - 1]), (k * HISTORY_HOLD + HISTORY_RAMP, levels[k])]
-        commands.append(f"alter @v_{pin.lower()}[pwl] = [ "
-                        + " ".join(f"{time:.6g} {vdd * level:g}" for time, level in points) + " ]")
+        ramps = [(k * HISTORY_HOLD, HISTORY_RAMP, levels[k]) for k in range(1, len(levels))
+                 if levels[k] != levels[k - 1]]
+        commands.append(f"alter @v_{pin.lower()}[pwl] = [ {waveform(levels[0], ramps, vdd)} ]")
     end = len(case.history) * HISTORY_HOLD
     commands.append(f"tran {MAX_STEP:.6g} {end + 2 * MAX_STEP:.6g} 0 {MAX_STEP:.6g}")
     measures = []
