@@ -15,6 +15,9 @@ MISSES = {
     "dlhq_tt_hold_rise_still": "listed miss: with D unchanged since the DC point the latch keeps its 0 against D "
                                "rising 43.36 ps before GATE falls, where the written hold (-34.26 ps) follows a D "
                                "that fell 0.5 ns before, as the method's history does; 4.19 times the bound late",
+    "dlhq_tt_hold_rise_5ns": "listed miss: with D fallen 5 ns before GATE falls the latch keeps its 0 against D "
+                             "rising 36.51 ps before, where the written hold (-34.26 ps) follows a D that fell "
+                             "0.5 ns before; 1.13 times the bound late",
 }
 
 

@@ -167,3 +167,58 @@ before = 0
 after = 0
 follows = ""
 why = "D unchanged since the DC point, where the latch reaches the state only long after its inputs stop. At 908043f the committed sample wrote -50.99 ps and this bench gave -43.34 ps (3.53 bounds early)."
+
+[[point]]
+name = "dlhq_tt_hold_rise_1ns"
+cell = "sg13g2_dlhq_1"
+corner = "tt"
+timing_type = "hold_falling"
+pin = "D"
+related = "GATE"
+edge = "rise"
+constrained_ps = 49.7
+related_ps = 1885.2
+walk = ["D=1 GATE=1", "D=0 GATE=1", "D=0 GATE=1"]
+events = ["GATE=0", "D=1"]
+output = "Q"
+before = 0
+after = 0
+follows = ""
+why = "D fell 1 ns before the events, where the method's history has it fall 0.5 ns before."
+
+[[point]]
+name = "dlhq_tt_hold_rise_2ns"
+cell = "sg13g2_dlhq_1"
+corner = "tt"
+timing_type = "hold_falling"
+pin = "D"
+related = "GATE"
+edge = "rise"
+constrained_ps = 49.7
+related_ps = 1885.2
+walk = ["D=1 GATE=1", "D=0 GATE=1", "D=0 GATE=1", "D=0 GATE=1", "D=0 GATE=1"]
+events = ["GATE=0", "D=1"]
+output = "Q"
+before = 0
+after = 0
+follows = ""
+why = "D fell 2 ns before the events, where the method's history has it fall 0.5 ns before."
+
+[[point]]
+name = "dlhq_tt_hold_rise_5ns"
+cell = "sg13g2_dlhq_1"
+corner = "tt"
+timing_type = "hold_falling"
+pin = "D"
+related = "GATE"
+edge = "rise"
+constrained_ps = 49.7
+related_ps = 1885.2
+walk = ["D=1 GATE=1", "D=0 GATE=1", "D=0 GATE=1", "D=0 GATE=1", "D=0 GATE=1", "D=0 GATE=1", "D=0 GATE=1",
+        "D=0 GATE=1", "D=0 GATE=1", "D=0 GATE=1", "D=0 GATE=1"]
+events = ["GATE=0", "D=1"]
+output = "Q"
+before = 0
+after = 0
+follows = ""
+why = "D fell 5 ns before the events, where the method's history has it fall 0.5 ns before; a listed miss, 1.13 times the bound."

@@ -286,7 +286,7 @@ A state qualifies when the two events in the stated order end on a known output 
 
 Each case starts from the state as the cell holds it in use, reached through its inputs. The case carries a history (`storage.history`): the walk's path to the first state from which a change of the constrained pin alone gives the case's state, then that change, so that the pin moves to its level one vector before the events, as data does in use. Where no change of the pin gives the state, the history is the walk's own path (the flip-flop's `CLK` low pulse, whose state `CLK` rising would change by storing). The latch's hold of `D` rising starts from `D=1 GATE=1` and `D=0 GATE=1`, and the flip-flop's from a clear, a 1 clocked in and `D` falling. One run a case and corner (`constraints.history_job`) starts at the DC point of the first vector with no node set, holds each vector 0.5 ns with 10 ps edges, and reads every node of the cell 0.5 ns after the last change. An output more than 10% of the supply from its level in the state fails the build. A loop node is not held to the walk's level, since a node between two devices that are off keeps whatever charge it had. Every step of the case then sets all the nodes to those voltages with `.ic`, so the run continues from the state that the history left, and the events start 10 ps later.
 
-Setting the loop nodes to the walk's rails, as the delay decks do, is not such a state. The latch holds `net4` at 0.21 V at ff where the rail is 0 V, and the flip-flop's stack nodes reach their DC levels only long after its inputs stop, so both wrote holds that a direct run through the inputs disturbs (design review row Q6). The time since the last change of `D` matters beyond a clock period too. For the latch's hold of `D` rising at tt at slews of 49.7 ps and 1,885.2 ps, a direct run gives −34.80, −35.16, −35.63 and −36.53 ps with the last change of `D` 0.5, 1, 2 and 5 ns before the events, and −43.34 ps with `D` unchanged since the DC point (`tests/history_reference.py` at 3525463). The history takes the latest change that the walk allows, which gives the latest hold of these.
+Setting the loop nodes to the walk's rails, as the delay decks do, is not such a state. At the end of the history of the latch's hold of `D` rising, `net4` stands at 0.44 V at ff, where the rails put it at 0 V, and the flip-flop's `net12` at 0.79 V at tt, where they put it at 1.2 V (the history runs of `make release` at a681586). Both cells wrote holds that a direct run through the inputs disturbs (design review row Q6). The time since the last change of `D` matters beyond a clock period too. For the latch's hold of `D` rising at tt at slews of 49.7 ps and 1,885.2 ps, a direct run gives -34.83, -35.11, -35.67 and -36.51 ps with the last change of `D` 0.5, 1, 2 and 5 ns before the events, and -43.36 ps with `D` unchanged since the DC point (the points of `tests/cases/constraint_walks.toml`, run by the bench of 3525463 on the latch sample committed at 4605f0f). The history takes the latest change that the walk allows, which gives the latest hold of these.
 
 A step runs the case at one offset. The deck sets every node to its voltage at the end of the history, ramps each event at its slew (a pulse's two ramps are added, so a pulse shorter than its ramps never reaches the other rail), loads the output that the case reads with the smallest load of the kit's index (1 fF) and any other output with 1 fF, and reads the output with `find v(Q) at=` the end of a fixed window: the related edge's crossing, its ramp and 1 ns. The maximum step is 4 ps. With a step of a three-hundredth of the run, 20 ps in the longest windows, the search moved by up to 15 ps between neighbouring slews where the latch closes on a slow `GATE` ramp, while 4 ps and 1 ps give the same values there within the search's resolution. The cell works at the step when
 
@@ -326,7 +326,11 @@ The second simulation of the setup and hold tables at every corner is `tests/his
 | `sg13g2_dfrbp_1` hold rise, 18.6 and 18.6 ps | tt | -45.23, -42.16 ps | -1.46 | -42.19, -42.09 ps | -0.05 |
 | `sg13g2_dlhq_1` hold rise with `D` unchanged since the DC point | tt | -50.99, -43.34 ps | -3.53 | -34.26, -43.36 ps | +4.19 |
 
-The last point is a listed miss (`release2:latch_hold_history` in `signoff/pending`): the written hold follows the method's history, in which `D` fell 0.5 ns before, and a latch whose `D` stood still since power-up holds 9.09 ps earlier.
+| `sg13g2_dlhq_1` hold rise with `D` fallen 1 ns before | tt | | | -34.26, -35.11 ps | +0.42 |
+| `sg13g2_dlhq_1` hold rise with `D` fallen 2 ns before | tt | | | -34.26, -35.67 ps | +0.70 |
+| `sg13g2_dlhq_1` hold rise with `D` fallen 5 ns before | tt | | | -34.26, -36.51 ps | +1.13 |
+
+The points with `D` unchanged and fallen 5 ns before are listed misses (`release2:latch_hold_history` in `signoff/pending`): the written hold follows the method's history, in which `D` fell 0.5 ns before, and a latch whose `D` stood still longer holds earlier, 9.09 ps earlier when it never changed. The last three points were added after the fix and were not run at 908043f.
 
 | cell, corner | tables | points | runs | CPU | wall |
 |---|---|---|---|---|---|
