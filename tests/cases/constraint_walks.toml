@@ -222,3 +222,384 @@ before = 0
 after = 0
 follows = ""
 why = "D fell 5 ns before the events, where the method's history has it fall 0.5 ns before; a listed miss, 1.13 times the bound."
+
+[[point]]
+name = "dlhq_ss_setup_fall_far_still"
+cell = "sg13g2_dlhq_1"
+corner = "ss"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 2196.3
+related_ps = 2351.8
+walk = ["D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "D unchanged since the DC point, where the latch is open with GATE high. At 4605f0f the written setup was 4.39 ps and this bench gave 14.42 ps (5.02 bounds early)."
+
+[[point]]
+name = "dlhq_ss_setup_fall_first_still"
+cell = "sg13g2_dlhq_1"
+corner = "ss"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 18.6
+related_ps = 18.6
+walk = ["D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "D unchanged since the DC point, where the latch is open with GATE high. At 4605f0f the written setup was 67.03 ps and this bench gave 74.10 ps (1.91 bounds early)."
+
+[[point]]
+name = "dlhq_ss_setup_fall_first_moved"
+cell = "sg13g2_dlhq_1"
+corner = "ss"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 18.6
+related_ps = 18.6
+walk = ["D=0 GATE=1", "D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "D rose 0.5 ns before the events. At 4605f0f the written setup was 67.03 ps and this bench gave 66.72 ps (0.09 bounds late)."
+
+[[point]]
+name = "dlhq_tt_setup_fall_far_still"
+cell = "sg13g2_dlhq_1"
+corner = "tt"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 2196.3
+related_ps = 2196.3
+walk = ["D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "D unchanged since the DC point, where the latch is open with GATE high. At 4605f0f the written setup was -14.82 ps and this bench gave -8.54 ps (3.14 bounds early)."
+
+[[point]]
+name = "dlhq_tt_setup_fall_far_moved"
+cell = "sg13g2_dlhq_1"
+corner = "tt"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 2196.3
+related_ps = 2196.3
+walk = ["D=0 GATE=1", "D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "D rose 0.5 ns before the events. At 4605f0f the written setup was -14.82 ps and this bench gave -15.10 ps (0.14 bounds late)."
+
+[[point]]
+name = "dlhq_tt_setup_fall_first_still"
+cell = "sg13g2_dlhq_1"
+corner = "tt"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 18.6
+related_ps = 18.6
+walk = ["D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "D unchanged since the DC point, where the latch is open with GATE high. At 4605f0f the written setup was 40.31 ps and this bench gave 44.19 ps (1.75 bounds early)."
+
+[[point]]
+name = "dlhq_tt_setup_fall_first_moved"
+cell = "sg13g2_dlhq_1"
+corner = "tt"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 18.6
+related_ps = 18.6
+walk = ["D=0 GATE=1", "D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "D rose 0.5 ns before the events. At 4605f0f the written setup was 40.31 ps and this bench gave 40.22 ps (0.05 bounds late)."
+
+[[point]]
+name = "dlhq_ff_setup_fall_far_still"
+cell = "sg13g2_dlhq_1"
+corner = "ff"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 2196.3
+related_ps = 2196.3
+walk = ["D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "D unchanged since the DC point, where the latch is open with GATE high. At 4605f0f the written setup was -37.48 ps and this bench gave -34.11 ps (1.69 bounds early)."
+
+[[point]]
+name = "dlhq_ff_setup_fall_far_moved"
+cell = "sg13g2_dlhq_1"
+corner = "ff"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 2196.3
+related_ps = 2196.3
+walk = ["D=0 GATE=1", "D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "D rose 0.5 ns before the events. At 4605f0f the written setup was -37.48 ps and this bench gave -37.76 ps (0.14 bounds late)."
+
+[[point]]
+name = "dlhq_ff_setup_fall_first_still"
+cell = "sg13g2_dlhq_1"
+corner = "ff"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 18.6
+related_ps = 18.6
+walk = ["D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "D unchanged since the DC point, where the latch is open with GATE high. At 4605f0f the written setup was 28.36 ps and this bench gave 30.52 ps (1.08 bounds early)."
+
+[[point]]
+name = "dlhq_ff_setup_fall_first_moved"
+cell = "sg13g2_dlhq_1"
+corner = "ff"
+timing_type = "setup_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+constrained_ps = 18.6
+related_ps = 18.6
+walk = ["D=0 GATE=1", "D=1 GATE=1"]
+events = ["D=0", "GATE=0"]
+output = "Q"
+before = 1
+after = 0
+follows = "D"
+why = "D rose 0.5 ns before the events. At 4605f0f the written setup was 28.36 ps and this bench gave 28.27 ps (0.05 bounds late)."
+
+[[point]]
+name = "dfrbp_ss_recovery_rise_still"
+cell = "sg13g2_dfrbp_1"
+corner = "ss"
+timing_type = "recovery_rising"
+pin = "RESET_B"
+related = "CLK"
+edge = "rise"
+constrained_ps = 80.8
+related_ps = 2196.3
+walk = ["CLK=0 D=1 RESET_B=0"]
+events = ["RESET_B=1", "CLK=1"]
+output = "Q"
+before = 0
+after = 1
+follows = "CLK"
+why = "RESET_B low since the DC point. At 4605f0f the written recovery was 37.06 ps and this bench gave 40.15 ps (1.54 bounds early)."
+
+[[point]]
+name = "dfrbp_ss_recovery_rise_moved"
+cell = "sg13g2_dfrbp_1"
+corner = "ss"
+timing_type = "recovery_rising"
+pin = "RESET_B"
+related = "CLK"
+edge = "rise"
+constrained_ps = 80.8
+related_ps = 2196.3
+walk = ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=0"]
+events = ["RESET_B=1", "CLK=1"]
+output = "Q"
+before = 0
+after = 1
+follows = "CLK"
+why = "RESET_B fell 0.5 ns before the events. At 4605f0f the written recovery was 37.06 ps and this bench gave 37.25 ps (0.09 bounds early)."
+
+[[point]]
+name = "dfrbp_tt_recovery_rise_still"
+cell = "sg13g2_dfrbp_1"
+corner = "tt"
+timing_type = "recovery_rising"
+pin = "RESET_B"
+related = "CLK"
+edge = "rise"
+constrained_ps = 80.8
+related_ps = 2196.3
+walk = ["CLK=0 D=1 RESET_B=0"]
+events = ["RESET_B=1", "CLK=1"]
+output = "Q"
+before = 0
+after = 1
+follows = "CLK"
+why = "RESET_B low since the DC point. At 4605f0f the written recovery was 1.85 ps and this bench gave 4.01 ps (1.08 bounds early)."
+
+[[point]]
+name = "dfrbp_tt_recovery_rise_moved"
+cell = "sg13g2_dfrbp_1"
+corner = "tt"
+timing_type = "recovery_rising"
+pin = "RESET_B"
+related = "CLK"
+edge = "rise"
+constrained_ps = 80.8
+related_ps = 2196.3
+walk = ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=0"]
+events = ["RESET_B=1", "CLK=1"]
+output = "Q"
+before = 0
+after = 1
+follows = "CLK"
+why = "RESET_B fell 0.5 ns before the events. At 4605f0f the written recovery was 1.85 ps and this bench gave 2.13 ps (0.14 bounds early)."
+
+[[point]]
+name = "dfrbp_ff_setup_fall_still"
+cell = "sg13g2_dfrbp_1"
+corner = "ff"
+timing_type = "setup_rising"
+pin = "D"
+related = "CLK"
+edge = "fall"
+constrained_ps = 267.5
+related_ps = 1885
+walk = ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=1 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=1"]
+events = ["D=0", "CLK=1"]
+output = "Q"
+before = 1
+after = 0
+follows = "CLK"
+why = "D unchanged since the clock loaded the 1. At 4605f0f the written setup was -25.24 ps and this bench gave -25.24 ps (within 0.01 of the bound)."
+
+[[point]]
+name = "dfrbp_ff_setup_fall_moved"
+cell = "sg13g2_dfrbp_1"
+corner = "ff"
+timing_type = "setup_rising"
+pin = "D"
+related = "CLK"
+edge = "fall"
+constrained_ps = 267.5
+related_ps = 1885
+walk = ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=1 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=1",
+        "CLK=0 D=0 RESET_B=1", "CLK=0 D=1 RESET_B=1"]
+events = ["D=0", "CLK=1"]
+output = "Q"
+before = 1
+after = 0
+follows = "CLK"
+why = "D fell and rose again 0.5 ns before the events. At 4605f0f the written setup was -25.24 ps and this bench gave -28.24 ps (1.50 bounds late)."
+
+[[point]]
+name = "dfrbp_tt_setup_fall_still"
+cell = "sg13g2_dfrbp_1"
+corner = "tt"
+timing_type = "setup_rising"
+pin = "D"
+related = "CLK"
+edge = "fall"
+constrained_ps = 267.5
+related_ps = 1885
+walk = ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=1 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=1"]
+events = ["D=0", "CLK=1"]
+output = "Q"
+before = 1
+after = 0
+follows = "CLK"
+why = "D unchanged since the clock loaded the 1. At 4605f0f the written setup was -33.78 ps and this bench gave -33.87 ps (0.05 bounds late)."
+
+[[point]]
+name = "dfrbp_tt_setup_fall_moved"
+cell = "sg13g2_dfrbp_1"
+corner = "tt"
+timing_type = "setup_rising"
+pin = "D"
+related = "CLK"
+edge = "fall"
+constrained_ps = 267.5
+related_ps = 1885
+walk = ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=1 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=1",
+        "CLK=0 D=0 RESET_B=1", "CLK=0 D=1 RESET_B=1"]
+events = ["D=0", "CLK=1"]
+output = "Q"
+before = 1
+after = 0
+follows = "CLK"
+why = "D fell and rose again 0.5 ns before the events. At 4605f0f the written setup was -33.78 ps and this bench gave -38.28 ps (2.25 bounds late)."
+
+[[point]]
+name = "dfrbp_ss_setup_fall_still"
+cell = "sg13g2_dfrbp_1"
+corner = "ss"
+timing_type = "setup_rising"
+pin = "D"
+related = "CLK"
+edge = "fall"
+constrained_ps = 267.5
+related_ps = 1885
+walk = ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=1 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=1"]
+events = ["D=0", "CLK=1"]
+output = "Q"
+before = 1
+after = 0
+follows = "CLK"
+why = "D unchanged since the clock loaded the 1. At 4605f0f the written setup was -47.52 ps and this bench gave -47.63 ps (0.05 bounds late)."
+
+[[point]]
+name = "dfrbp_ss_setup_fall_moved"
+cell = "sg13g2_dfrbp_1"
+corner = "ss"
+timing_type = "setup_rising"
+pin = "D"
+related = "CLK"
+edge = "fall"
+constrained_ps = 267.5
+related_ps = 1885
+walk = ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=1 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=1",
+        "CLK=0 D=0 RESET_B=1", "CLK=0 D=1 RESET_B=1"]
+events = ["D=0", "CLK=1"]
+output = "Q"
+before = 1
+after = 0
+follows = "CLK"
+why = "D fell and rose again 0.5 ns before the events. At 4605f0f the written setup was -47.52 ps and this bench gave -54.81 ps (2.66 bounds late)."
