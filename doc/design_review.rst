@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows T5 and T6 from building that comparison, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, rows C1 to C4 from the review of pin capacitance, taken up with the study of its two definitions, row C5 from the same review, taken up with the three-state cells, rows Z1 and Z2 from building those cells, row Z3 from the first release job, row Z4 from a bench of the three-state cells in OpenSTA, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, row Q5 from a bench of the constraint tables between grid points, row Q6 from direct runs that bring the cell into each case's state through its inputs, row D1 from the review of CI's fixed sample and the release job, rows D2 to D5 from the review of the timed-path gate's plan in the same round, and rows X1 to X5 from the review of the extracted-netlist plan, which ran Magic and batch ngspice on the kit's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
+The plan was reviewed before design work by reviewers who had only the specification, the plan, the lecture, signoff's help and the installed kit. A second set of cases, found by reading the plan and the specification without simulation, came later (rows S1 and S2). Rows B1 to B3 come from the review of the run budget after the first three cells, and rows B4 and B5 from a review of the window and probe rules that replaced it, which ran cases on cells beyond the first release. Rows L1 to L4 come from the work on the whole first-release library, its mapping and its error report, rows R1 to R4 from the work on ``rank``, rows P1 to P3 from the regrouping of the package by the method's steps and the lock that added the next release's cells, rows I1 to I4 from the repair of the command line, in which each command was tried with missing, empty and wrong inputs, rows E1 to E4 from the work on ``effort``, rows U1 to U4 from a trial of a clean clone as a new user would run it, with an empty HOME and the machine's own ``python3``, rows T1 to T4 from a trial of the timed-path comparison and the SDF written by OpenSTA, rows T5 and T6 from building that comparison, rows N1 to N5 from the review of the next release's plan, each open until the part it concerns is built, rows C1 to C4 from the review of pin capacitance, taken up with the study of its two definitions, row C5 from the same review, taken up with the three-state cells, rows Z1 and Z2 from building those cells, row Z3 from the first release job, row Z4 from a bench of the three-state cells in OpenSTA, rows Q1 and Q2 from building the sequential cells, rows Q3 and Q4 from the closing note of the constraint search, row Q5 from a bench of the constraint tables between grid points, row Q6 from direct runs that bring the cell into each case's state through its inputs, row Q7 from direct runs with the constrained pin still since the DC point, row D1 from the review of CI's fixed sample and the release job, rows D2 to D5 from the review of the timed-path gate's plan in the same round, and rows X1 to X5 from the review of the extracted-netlist plan, which ran Magic and batch ngspice on the kit's cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +341,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Constraint searches started from ``.ic`` rails that the latch never holds and stack levels the flip-flop reaches long after use: holds up to 9.3 bounds early and setups 8.2 late against direct runs.
      - high
      - Each case starts from its history's end voltages.
+     - ``tests/test_constraint_walks.py``
+   * - Q7
+     - A constraint depends on how long ago its pin moved. Searched with the pin moved one vector before, the latch's setup and the flip-flop's recovery were up to 5.0 bounds optimistic against the pin still since the DC point.
+     - high
+     - Both histories are searched and the later is written.
      - ``tests/test_constraint_walks.py``
    * - Z1
      - Found while building the three-state cells: the disable's window was sized by its load like a combinational run's, so at 0.6 pF its maximum step was 18 ps, and the 1 to Z delay moved by up to 1.6 ps from one load to another at one slew, which the refinement took for a bend in load.

@@ -228,3 +228,58 @@ def test_the_search_at_a_written_grid_point_of_the_latch_pulse_width_finds_its_v
         (row,), runs = checks.search_cell(pool, plan, header, kit.CORNERS["tt"])
     assert row.verdict == checks.PASS and runs <= 17
     assert abs(row.error) <= 0.01 * row.written
+
+
+# HISTORIES
+def fake_drive(surfaces, taken):
+    """drive for a cell that works at an offset at or past its history's surface, with a 100 ps
+    delay there and a 1 ns one short of it, counting each history's runs."""
+    from utsens.spice.pool import Outcome
+
+    def drive(pool, measurer, generators, load, phase):
+        returned = []
+        for steps in generators:
+            try:
+                runs = next(steps)
+                while True:
+                    outcomes = []
+                    for case, slews, offset in runs:
+                        taken[case.history] = taken.get(case.history, 0) + 1
+                        works = offset >= surfaces[case.history](*slews)
+                        rail = 1.2 * case.level
+                        outcomes.append(Outcome("k", {"final": rail, "edge": 0.0,
+                                                      "delay": 100 * PS if works else 1e-9}, None))
+                    runs = steps.send(outcomes)
+            except StopIteration as finished:
+                returned.append(finished.value)
+        return returned
+    return drive
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("past", [0.5, 3.0])
+def test_a_history_table_searches_its_lead_and_runs_the_other_once_past_it(monkeypatch, order, past):
+    plans, _, header = checks.plan_checks(LATCH, "tt", [])
+    (plan,) = plans
+    table = next(table for table in plan.tables if table.timing_type == "setup_falling" and table.edge == "fall")
+    assert table.histories and len(table.cases) == 2
+    points = ((30 * PS, 30 * PS), (100 * PS, 500 * PS), (900 * PS, 1500 * PS))
+    plan.checks = [checks.Check(checks.BETWEEN, table, slews, (0, 1), False) for slews in points]
+
+    # the lead 20 ps later at the first check; past the lead's value by past resolutions at the third
+    later, other = (table.cases[order].history, table.cases[1 - order].history)
+    base = lambda c, r: 40 * PS + 0.01 * c
+    surfaces = {later: base, other: lambda c, r: base(c, r) - 20 * PS if (c, r) == points[0] else
+                base(c, r) + (past * 0.01 * base(c, r) if (c, r) == points[2] else -5 * PS)}
+    taken = {}
+    monkeypatch.setattr(checks, "drive", fake_drive(surfaces, taken))
+    rows, _ = checks.search_cell(None, plan, header, kit.CORNERS["tt"])
+
+    expected = [max(surfaces[later](*slews), surfaces[other](*slews)) for slews in points]
+    if past < 1:
+        expected[2] = surfaces[later](*points[2])
+    for row, value in zip(rows, expected):
+        assert value <= row.searched <= value + 0.01 * value + 1e-15
+    # the other history searches at the first check, runs once at each of the other two, and searches again
+    # at the third only when it lies more than one resolution past the lead there (17 and 24 runs, the lead 38)
+    assert (taken[other] <= taken[later] / 2) is (past < 1)

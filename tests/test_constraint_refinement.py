@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
@@ -148,3 +149,80 @@ def test_read_table_off_the_grid_in_both_axes_and_in_the_last_interval():
     assert read_table(constrained, (), [[1.0], [3.0], [7.0]], 3.0, 0.0) == pytest.approx(5.0)
     with pytest.raises(ValueError):
         read_table(constrained, related, values, 5.0, 12.5)
+
+
+# HISTORIES
+def histories(count=2):
+    """One state reached through count histories, as the walk gives a setup or a hold."""
+    return tuple(replace(held(), history=tuple((("CLK", 0), ("RESET_B", k % 2)) for k in range(step + 1)))
+                 for step in range(count))
+
+
+def counted(result, surfaces):
+    """run, with the runs each history took."""
+    taken = {case: 0 for case in result.cases}
+    outcome = answer(surfaces, list(result.cases))
+
+    def tally(case, slews, offset):
+        taken[case] += 1
+        return outcome(case, slews, offset)
+    measurer = SimpleNamespace(corner=SimpleNamespace(vdd=VDD), cell="cell")
+    steps = table_steps(measurer, result)
+    runs = next(steps)
+    while True:
+        try:
+            runs = steps.send([tally(*run) for run in runs])
+        except StopIteration:
+            return [taken[case] for case in result.cases]
+
+
+def later(surface, shift):
+    return lambda c, r: surface(c, r) + shift
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_later_history_leads_and_the_other_runs_once_a_point(order):
+    cases = histories()
+    surfaces = [plane, later(plane, 20 * PS)] if order == 0 else [later(plane, 20 * PS), plane]
+    result = ConstraintResult(cases[0], KIT_SLEWS, KIT_SLEWS, cases=cases)
+    taken = counted(result, surfaces)
+    lead = 1 - order
+    assert result.histories and result.lead == lead and result.miss is None
+    for (c, r), value in result.values.items():
+        assert plane(c, r) + 20 * PS <= value <= plane(c, r) + 20 * PS + max(0.01 * abs(value), 0.1 * PS) + 1e-15
+    assert set(result.widest.values()) == {lead}
+    # 16 grid points and 9 middles, each once, and a search at the first point
+    assert result.check_points == 25 and result.checked == {order: 25}
+    assert taken[order] <= 25 + 17 and taken[lead] > 3 * taken[order]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_history_later_than_the_lead_somewhere_searches_every_history_everywhere(order):
+    # 5 ps earlier at the first point, so the plane leads, and 25 ps later at the largest related slew
+    cases = histories()
+    rising = lambda c, r: plane(c, r) + 30 * PS * (r / KIT_SLEWS[-1]) - 5 * PS
+    surfaces = [plane, rising] if order == 0 else [rising, plane]
+    result = ConstraintResult(cases[0], KIT_SLEWS, KIT_SLEWS, cases=cases)
+    run(result, surfaces)
+    assert result.lead is None and result.miss is None
+    for (c, r), value in result.values.items():
+        widest = max(plane(c, r), rising(c, r))
+        assert widest <= value <= widest + max(0.01 * abs(value), 0.1 * PS) + 1e-15
+
+
+@pytest.mark.parametrize("shift, leads", [(0.4, True), (1.6, False)])
+def test_a_history_within_one_resolution_past_the_written_value_holds_it(shift, leads):
+    # the first point picks the lead; the other is later than it by a share of one resolution elsewhere
+    cases = histories()
+    step = lambda c, r: plane(c, r) + (0.0 if (c, r) == (KIT_SLEWS[0], KIT_SLEWS[0]) else
+                                        shift * max(0.01 * abs(plane(c, r)), 0.1 * PS))
+    result = ConstraintResult(cases[0], KIT_SLEWS, KIT_SLEWS, cases=cases)
+    run(result, [lambda c, r: plane(c, r) + 1e-15, step])
+    assert (result.lead == 0) is leads
+
+
+def test_a_history_table_whose_first_point_fails_is_a_miss():
+    cases = histories()
+    result = ConstraintResult(cases[0], KIT_SLEWS, KIT_SLEWS, cases=cases)
+    run(result, [plane, lambda c, r: math.inf])
+    assert result.values == {} and result.miss is not None and "no bracket" in result.miss

@@ -87,8 +87,13 @@ def test_a_swapped_edge_or_a_doubled_value_misses(found):
         if name in MISSES:
             continue
         assert not within(2 * written, direct), name
-        other = written_at(sample_of(point.cell, point.corner),
-                           Point(**{**point.__dict__, "edge": "fall" if point.edge == "rise" else "rise"}))
+        flipped = Point(**{**point.__dict__, "edge": "fall" if point.edge == "rise" else "rise"})
+        try:
+            other = written_at(sample_of(point.cell, point.corner), flipped)
+        except LookupError as error:
+            # a recovery table has the release edge alone
+            assert f"0 {flipped.edge}_constraint tables" in str(error)
+            continue
         if abs(other - written) > 2 * bound_of(direct):
             assert not within(other, direct), name
             swapped += 1

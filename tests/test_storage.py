@@ -122,7 +122,7 @@ def test_a_table_with_no_qualifying_state_fails(cells, monkeypatch, left_out, ta
     found = storage.derive(flop)
     states, paths = storage.walk(flop)
     states = {state: levels for state, levels in states.items() if not left_out(state.inputs())}
-    monkeypatch.setattr(storage, "walk", lambda subckt: (states, paths))
+    monkeypatch.setattr(storage, "walk", lambda subckt, held=None: (states, paths))
     with pytest.raises(StorageError, match=f"sg13g2_dfrbp_1: no reachable state qualifies for the {table}"):
         storage.constraint_cases(flop, found)
 
@@ -138,7 +138,7 @@ def test_a_pulse_that_leaves_the_output_where_it_was_is_no_table(cells):
     assert storage._case(flop, found, ({}, {}), "CLK", "CLK", "min_pulse_width", "rise", pulse, {"CLK": 0}, ()) is None
 
 
-def test_a_pulse_width_protects_both_stored_values_and_a_setup_one_state(cells):
+def test_a_pulse_width_protects_both_stored_values_and_a_setup_one_state_through_each_history(cells):
     flop = cells["sg13g2_dfrbp_1"]
     found = storage.derive(flop)
     cases = {(case.timing_type, case.pin, case.edge): case for case in storage.constraint_cases(flop, found)}
@@ -157,8 +157,58 @@ def test_a_pulse_width_protects_both_stored_values_and_a_setup_one_state(cells):
     assert {state.level for state in reset} == {0}
     assert {(dict(state.inputs)["CLK"], dict(state.inputs)["D"]) for state in reset} == {(0, 0), (0, 1), (1, 0), (1, 1)}
 
+    # D rising from 0 to the 1 the clock edge stores: D fallen one vector before, or 0 since the DC point
     setup = cases[("setup_rising", "D", "rise")]
-    assert storage.protected_states(flop, found, setup) == (setup,)
+    moved, still = storage.protected_states(flop, found, setup)
+    assert moved == setup and moved.history == setup.histories[0]
+    assert still.history == setup.histories[1] == (
+        (("CLK", 0), ("D", 0), ("RESET_B", 0)), (("CLK", 0), ("D", 0), ("RESET_B", 1)))
+    assert (still.inputs, still.state, still.events, still.level) == (moved.inputs, moved.state, moved.events, 1)
+
+
+# HISTORIES
+def described(history):
+    return [storage.describe(vector) for vector in history]
+
+
+def test_each_setup_and_hold_has_its_pin_moved_one_vector_before_and_still_since_the_dc_point(cells):
+    latch = cells["sg13g2_dlhq_1"]
+    cases = {(case.timing_type, case.edge): case for case in storage.constraint_cases(latch, storage.derive(latch))}
+    for kind in ("setup_falling", "hold_falling"):
+        assert [described(history) for history in cases[(kind, "fall")].histories] == [
+            ["D=0 GATE=1", "D=1 GATE=1"], ["D=1 GATE=1"]]
+        assert [described(history) for history in cases[(kind, "rise")].histories] == [
+            ["D=1 GATE=1", "D=0 GATE=1"], ["D=0 GATE=1"]]
+    assert len(cases[("min_pulse_width", "rise")].histories) == 1
+
+    flop = cells["sg13g2_dfrbp_1"]
+    cases = {(case.timing_type, case.edge): case for case in storage.constraint_cases(flop, storage.derive(flop))}
+    assert [described(history) for history in cases[("recovery_rising", "rise")].histories] == [
+        ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=0 D=1 RESET_B=0"], ["CLK=0 D=1 RESET_B=0"]]
+    # no change of D alone gives the loaded 1 that D falls from, so only the walk's path stands, D still on it
+    (only,) = cases[("setup_rising", "fall")].histories
+    assert described(only) == ["CLK=0 D=1 RESET_B=0", "CLK=0 D=1 RESET_B=1", "CLK=1 D=1 RESET_B=1",
+                                "CLK=0 D=1 RESET_B=1"]
+
+
+def test_a_held_walk_never_moves_its_pin(cells):
+    flop = cells["sg13g2_dfrbp_1"]
+    states, paths = storage.walk(flop, {"D": 1})
+    assert states and all(dict(vector)["D"] == 1 for path in paths.values() for vector in path)
+    assert len(states) < len(storage.walk(flop)[0])
+
+
+def test_a_floating_node_is_alike_to_either_level_and_a_driven_one_only_to_its_own():
+    vector = (("D", 1), ("GATE", 1))
+    state = storage.State(vector, (("Q", 1), ("net9", 0)))
+    assert storage.alike(storage.State(vector, (("Q", 1), ("net9", "Z"))), state)
+    assert storage.alike(state, storage.State(vector, (("Q", 1), ("net9", "Z"))))
+    assert not storage.alike(storage.State(vector, (("Q", 1), ("net9", 1))), state)
+    assert not storage.alike(storage.State(vector, (("Q", 0), ("net9", 0))), state)
+    assert not storage.alike(storage.State((("D", 0), ("GATE", 1)), state.nodes), state)
+    assert not storage.alike(storage.State(vector, (("Q", 1), ("net8", 0))), state)
+    with pytest.raises(ValueError):
+        storage.alike(storage.State(vector, (("Q", 1),)), state)
 
 
 def test_a_cell_with_no_loop_stores_nothing(cells):

@@ -1,6 +1,6 @@
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import kit
@@ -8,7 +8,7 @@ from ..discovery import logic, netlist, storage
 from ..errors import UtsensError
 from ..files import unwritable
 from ..liberty.header import CONSTRAINT_TYPES
-from .constraints import drive, interpolated_half, read_table, search_steps
+from .constraints import drive, interpolated_half, judged_steps, read_table, resolution, search_steps
 from .refinement import ARC_BOUND, excess, intervals, midpoint
 from .runs import open_pool
 from .timing import Measurer, render_circuit
@@ -56,6 +56,11 @@ class WrittenTable:
     @property
     def pulse(self):
         return not self.related_slews
+
+    @property
+    def histories(self):
+        """Whether the cases are one state reached through several histories."""
+        return not self.pulse and len(self.cases) > 1 and len({replace(case, history=()) for case in self.cases}) == 1
 
     @property
     def first(self):
@@ -311,7 +316,10 @@ def named_check(point, table, where):
     if any(not axis[0] <= slew <= axis[-1] for slew, axis in zip(slews, axes)):
         raise ConstraintCheckError(f"{where}: ({', '.join(f'{slew * 1e12:.4g}' for slew in slews)} ps) lies outside "
                                    f"the index of the written {table.label()} table")
-    if point.stores is None:
+    if point.stores is None or table.histories:
+        if point.stores not in (None, table.cases[0].level):
+            raise ConstraintCheckError(f"{where}: {point.cell} {point.label()} stores {table.cases[0].level}, "
+                                       f"not {point.stores}")
         return Check(NAMED, table, slews, tuple(range(len(table.cases))), False, point.name)
     states = tuple(k for k, case in enumerate(table.cases) if case.level == point.stores)
     if not states:
@@ -394,32 +402,76 @@ def search_cell(pool, plan, header, corner):
     """Every check of one cell, the tables' searches side by side in one pool batch a step, each
     bracket centred on the written value with interpolated_half. A middle of a grid cell is
     neither a grid point nor a probe of the refinement, so those runs are the bench's own.
+
+    A table of one state reached through several histories searches every history at its first
+    check, and the latest leads: the lead is searched at every other check and each other history
+    runs there once, one resolution past the lead's value. A history that does not work there is
+    searched as well, and the row takes the widest of those searched.
     Returns the rows in the order of the checks and the runs taken."""
     measurer = Measurer(plan.cell, header, corner, render_circuit(plan.cell, plan.subckt, corner), plan.subckt)
-    asks = [{} for _ in plan.tables]
+    tables = range(len(plan.tables))
+    wanted = [{} for _ in tables]
     for check in plan.checks:
-        wanted = asks[_index(plan.tables, check.table)]
-        centre = check.table.written(check.slews)
-        for state in check.states:
-            wanted.setdefault((state, check.slews), (state, check.slews, centre, interpolated_half(centre)))
-    searched = [{} for _ in plan.tables]
-    active = [k for k, wanted in enumerate(asks) if wanted]
+        wanted[_index(plan.tables, check.table)].setdefault(check.slews, check.states)
+    firsts = {k: next(iter(wanted[k])) for k in tables if plan.tables[k].histories and wanted[k]}
+
+    # every history at each history table's first check
+    searched = _searches(pool, measurer, plan, {k: [(state, slews) for slews in (firsts[k],)
+                                                    for state in wanted[k][slews]] for k in firsts})
+    leads = {k: max(wanted[k][firsts[k]], key=lambda state: (searched[k][(state, firsts[k])], -state))
+             for k in firsts}
+
+    # the lead of each history table, every state of the others
+    found = _searches(pool, measurer, plan, {
+        k: [(state, slews) for slews, states in wanted[k].items() for state in states
+            if (k not in leads or state == leads[k]) and (state, slews) not in searched[k]] for k in tables})
+    for k in tables:
+        found[k].update(searched[k])
+
+    # each other history one resolution past the lead's value, searched where it does not work there
+    runs = {k: [(state, slews, found[k][(leads[k], slews)] + resolution(found[k][(leads[k], slews)]))
+                for slews, states in wanted[k].items() for state in states
+                if state != leads[k] and (state, slews) not in found[k]] for k in leads}
+    active = [k for k in leads if runs[k]]
+    generators = [judged_steps(measurer, plan.tables[k].cases, runs[k], {}, plan.tables[k].first) for k in active]
+    later = {k: [] for k in tables}
+    for k, works in zip(active, drive(pool, measurer, generators, plan.load, PHASE)):
+        later[k] = [(state, slews) for (state, slews, _), ok in zip(runs[k], works) if not ok]
+    searched_later = _searches(pool, measurer, plan, later, centre=lambda k, slews: found[k][(leads[k], slews)])
+    for k, values in searched_later.items():
+        found[k].update(values)
+
+    rows = []
+    for check in plan.checks:
+        values = found[_index(plan.tables, check.table)]
+        rows += check_rows(check, {state: values[(state, check.slews)] for state in check.states
+                                   if (state, check.slews) in values})
+    return rows, measurer.runs
+
+
+def _searches(pool, measurer, plan, wanted, centre=None):
+    """The searched value of each (state, slews) that wanted gives a table (by index), each bracket
+    centred on the written value, or on centre(table, slews) where it is given, with
+    interpolated_half. Returns {table: {(state, slews): seconds}}, and a failed search raises."""
+    found = {k: {} for k in range(len(plan.tables))}
+    asks = {}
+    for k, points in wanted.items():
+        table = plan.tables[k]
+        for state, slews in points:
+            middle = table.written(slews) if centre is None else centre(k, slews)
+            asks.setdefault(k, {}).setdefault((state, slews), (state, slews, middle, interpolated_half(middle)))
+    active = [k for k in asks if asks[k]]
     generators = [search_steps(measurer, plan.tables[k].cases, list(asks[k].values()), {}, plan.tables[k].first)
                   for k in active]
-    for k, found in zip(active, drive(pool, measurer, generators, plan.load, PHASE)):
+    for k, searches in zip(active, drive(pool, measurer, generators, plan.load, PHASE)):
         table = plan.tables[k]
-        failed = [(key, search.error) for key, search in found.items() if search.error is not None]
+        failed = [(key, search.error) for key, search in searches.items() if search.error is not None]
         if failed:
             (state, slews), error = failed[0]
             raise ConstraintCheckError(f"{table.cell} {table.label()}: the search of state {state} at "
                                        f"{point_text(slews, table.pulse)} failed: {error} (first of {len(failed)})")
-        searched[k] = {key: search.value for key, search in found.items()}
-
-    rows = []
-    for check in plan.checks:
-        found = searched[_index(plan.tables, check.table)]
-        rows += check_rows(check, {state: found[(state, check.slews)] for state in check.states})
-    return rows, measurer.runs
+        found[k] = {key: search.value for key, search in searches.items()}
+    return found
 
 
 def _index(tables, table):

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ..spice.measure import RunError
 from ..spice.pool import Job
@@ -360,10 +360,19 @@ class ConstraintResult:
     rounds: int = 0
     probes: int = 0
     bound: Bound = ARC_BOUND
+    lead: int | None = None                       # the history searched alone, or None over every one
+    checked: dict = field(default_factory=dict)   # other history -> points where it worked past the written value
+    check_points: int = 0                         # points each other history ran at
 
     def __post_init__(self):
         if not self.cases:
             self.cases = (self.case,)
+
+    @property
+    def histories(self):
+        """Whether the cases are one state reached through several histories, where a pulse
+        width's are several states."""
+        return len(self.cases) > 1 and len({replace(case, history=()) for case in self.cases}) == 1
 
     @property
     def first(self):
@@ -449,6 +458,45 @@ def reference_slews(case, slews, first):
     return first[0], related
 
 
+def reference_steps(measurer, cases, points, references, first):
+    """The output's delay at a long offset for each (state, slews) of points whose state is timed,
+    at its reference slews, as a generator of one batch; references (keyed (state, slews)) keeps
+    them, and a key it holds already does not run again."""
+    wanted = []
+    for state, slews in points:
+        case = cases[state]
+        if case.timed is not None:
+            key = (state, reference_slews(case, slews, first))
+            if key not in references and key not in wanted:
+                wanted.append(key)
+    if not wanted:
+        return
+    runs = [(cases[state], slews, long_offset(measurer, cases[state], slews)) for state, slews in wanted]
+    outcomes = yield runs
+    for (state, slews), (case, _, offset), outcome in zip(wanted, runs, outcomes):
+        step = judge(measurer, case, outcome)
+        if not step.works or step.delay is None:
+            raise RunError(f"{measurer.cell} {case.timing_type} {case.edge}_constraint of {case.pin}: the "
+                           f"output ends at {step.final:.3g} V after an offset of {offset * 1e12:.4g} ps, "
+                           "so even a long offset does not store", outcome.key)
+        references[(state, slews)] = step.delay
+
+
+def judged_steps(measurer, cases, runs, references, first):
+    """One run of each (state, slews, offset) of runs as a generator of batches, its reference
+    first where the state is timed; returns whether the cell did what the state asks at each."""
+    yield from reference_steps(measurer, cases, [(state, slews) for state, slews, _ in runs], references, first)
+    if not runs:
+        return []
+    outcomes = yield [(cases[state], slews, offset) for state, slews, offset in runs]
+    works = []
+    for (state, slews, _), outcome in zip(runs, outcomes):
+        case = cases[state]
+        reference = None if case.timed is None else references[(state, reference_slews(case, slews, first))]
+        works.append(judge(measurer, case, outcome, reference).works)
+    return works
+
+
 def search_steps(measurer, cases, asks, references, first):
     """Bisections side by side as a generator: each ask is (state, slews, centre, half) or
     (state, slews, centre, half, inside), where state indexes cases (see bisect for inside).
@@ -456,24 +504,7 @@ def search_steps(measurer, cases, asks, references, first):
     their outcomes, and returns each ask's finished PointSearch by (state, slews). The output's
     delay at a long offset, which a stored edge may exceed by PUSHOUT, runs first for every
     state and reference slews that references (keyed (state, slews)) does not hold yet."""
-    wanted = []
-    for state, slews, *_ in asks:
-        case = cases[state]
-        if case.timed is not None:
-            key = (state, reference_slews(case, slews, first))
-            if key not in references and key not in wanted:
-                wanted.append(key)
-    if wanted:
-        runs = [(cases[state], slews, long_offset(measurer, cases[state], slews)) for state, slews in wanted]
-        outcomes = yield runs
-        for (state, slews), (case, _, offset), outcome in zip(wanted, runs, outcomes):
-            step = judge(measurer, case, outcome)
-            if not step.works or step.delay is None:
-                raise RunError(f"{measurer.cell} {case.timing_type} {case.edge}_constraint of {case.pin}: the "
-                               f"output ends at {step.final:.3g} V after an offset of {offset * 1e12:.4g} ps, "
-                               "so even a long offset does not store", outcome.key)
-            references[(state, slews)] = step.delay
-
+    yield from reference_steps(measurer, cases, [(state, slews) for state, slews, *_ in asks], references, first)
     searches = {(state, slews): PointSearch(*bracket) for state, slews, *bracket in asks}
     while True:
         active = [(key, search) for key, search in searches.items() if not search.done]
@@ -552,6 +583,79 @@ def characterize_constraints(pool, measurer, cases, kit_cell, load, neighbours=T
 def table_steps(measurer, result, neighbours=True):
     """One table's runs as a generator: it yields the (case, slews, offset) runs it needs next
     and takes back their outcomes, filling result as it goes."""
+    if result.histories:
+        yield from _history_steps(measurer, result, neighbours)
+    else:
+        yield from _state_steps(measurer, result, neighbours)
+
+    # one cached run a point at signoff's short offset, where the cell must be disturbed
+    points = [slews for slews in result.points() if slews in result.values]
+    if points:
+        wanted = [(result.cases[result.widest[slews]], slews, short_offset(result.values[slews])) for slews in points]
+        outcomes = yield wanted
+        for slews, (case, _, offset), outcome in zip(points, wanted, outcomes):
+            state = result.widest[slews]
+            reference = None if case.timed is None else result.references[
+                (state, reference_slews(case, slews, result.first))]
+            result.short[slews] = (offset, judge(measurer, case, outcome, reference))
+
+
+def _history_steps(measurer, result, neighbours):
+    """A table of one state reached through several histories. Every history is searched at the
+    first grid point and the latest leads: the table is searched and refined on it alone, and
+    each other history then runs once at every grid point and every middle of a grid cell, one
+    resolution past the written value. Where one does not work there, the table is searched
+    again over every history, as a pulse width is over its states."""
+    histories = range(len(result.cases))
+    first = result.first
+    failed = {}
+    asks = [(state, first, *start_of({}, 0, 0, neighbours=neighbours)) for state in histories]
+    searches = yield from search_steps(measurer, result.cases, asks, result.references, first)
+    _take(result, searches, failed)
+    if failed:
+        result.errors[first] = next(iter(failed.values()))
+        return
+    lead = max(histories, key=lambda state: (result.searched[(state, first)], -state))
+    result.lead = lead
+
+    alone = ConstraintResult(result.cases[lead], result.constrained, result.related, bound=result.bound)
+    alone.searched[(0, first)] = result.searched[(lead, first)]
+    alone.references = {(0, slews): delay for (state, slews), delay in result.references.items() if state == lead}
+    yield from _state_steps(measurer, alone, neighbours)
+
+    # each other history one resolution past the written value
+    held = True
+    if not alone.errors:
+        points = alone.points() + [(midpoint(*cell[0]), midpoint(*cell[1])) for cell in _cells(alone)]
+        written = [read_table(alone.constrained, alone.related, alone.table(), *slews) for slews in points]
+        runs = [(state, slews, value + resolution(value)) for state in histories if state != lead
+                for slews, value in zip(points, written)]
+        works = yield from judged_steps(measurer, result.cases, runs, result.references, first)
+        for (state, slews, _), ok in zip(runs, works):
+            alone.runs[slews] = alone.runs.get(slews, 0) + 1
+            result.checked[state] = result.checked.get(state, 0) + ok
+        result.check_points = len(points)
+        held = all(works)
+
+    for (_, slews), value in alone.searched.items():
+        result.searched[(lead, slews)] = value
+    for slews, runs in alone.runs.items():
+        result.runs[slews] = result.runs.get(slews, 0) + runs
+    result.references.update({(lead, slews): delay for (_, slews), delay in alone.references.items()})
+    if held:
+        for name in ("constrained", "related", "values", "errors", "probe_error", "rounds", "probes"):
+            setattr(result, name, getattr(alone, name))
+        result.widest = {slews: lead for slews in alone.widest}
+        result.inside = {(lead, slews) for _, slews in alone.inside}
+        return
+
+    # another history later somewhere: every history at every point
+    result.lead = None
+    yield from _state_steps(measurer, result, neighbours)
+
+
+def _state_steps(measurer, result, neighbours):
+    """The grid and its refinement of a table searched over every state at every point."""
     states = range(len(result.cases))
     grid = {result.slews(i, j): (i, j) for i in range(len(result.constrained))
             for j in range(max(1, len(result.related)))}
@@ -581,17 +685,6 @@ def table_steps(measurer, result, neighbours=True):
     # probes between the grid points, split where interpolation misses half the bound
     if not result.errors:
         yield from _refine(measurer, result, failed)
-
-    # one cached run a point at signoff's short offset, where the cell must be disturbed
-    points = [slews for slews in result.points() if slews in result.values]
-    if points:
-        wanted = [(result.cases[result.widest[slews]], slews, short_offset(result.values[slews])) for slews in points]
-        outcomes = yield wanted
-        for slews, (case, _, offset), outcome in zip(points, wanted, outcomes):
-            state = result.widest[slews]
-            reference = None if case.timed is None else result.references[
-                (state, reference_slews(case, slews, result.first))]
-            result.short[slews] = (offset, judge(measurer, case, outcome, reference))
 
 
 def _take(result, searches, failed):

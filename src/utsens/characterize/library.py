@@ -210,9 +210,17 @@ def cell_lines(result, bound):
         worst = max((excess(*found, table.bound) for found in table.probe_error.values()), default=None)
         probes = ("no probe" if not table.probes else "every probe within half the bound" if worst is None
                   else f"worst probe {worst:.2f} of the bound")
-        states = "" if len(table.cases) == 1 else (
-            f", widest of {len(table.cases)} states (state {', '.join(str(k) for k in sorted(set(table.widest.values())))} "
-            "written)")
+        written = ", ".join(str(k) for k in sorted(set(table.widest.values())))
+        if len(table.cases) == 1:
+            states = ""
+        elif not table.histories:
+            states = f", widest of {len(table.cases)} states (state {written} written)"
+        elif table.lead is not None:
+            states = (f", history {table.lead} of {len(table.cases)} searched, the others working one resolution "
+                      f"past the written value at {min(table.checked.values(), default=0)} of {table.check_points} "
+                      "grid points and middles")
+        else:
+            states = f", widest of {len(table.cases)} histories (history {written} written)"
         lines.append(f"{result.cell} {case.pin} {case.timing_type} {case.edge}_constraint on {case.related}: "
                      f"{len(table.values)} of {len(table.points())} points, grid {table.grid_text()} after "
                      f"{table.rounds} rounds and {table.probes} probes, {probes}{states}, {span}, "

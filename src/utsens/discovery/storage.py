@@ -12,6 +12,7 @@ from .arcs import FLOATING, Arc, arc_sense, state_vector
 from .sop import minimal_sop
 from .switch import channel_nodes, evaluate, schedule
 
+PULSE = "min_pulse_width"
 STATE_LIMIT = 512      # reachable states before a cell counts as too large to walk
 KNOWN = (0, 1)
 
@@ -81,19 +82,22 @@ def known(subckt, levels):
     return all(levels[node] in KNOWN for node in subckt.outputs)
 
 
-def walk(subckt):
+def walk(subckt, held=None):
     """Every settled state with known outputs, reached from a vector that sets the outputs from
     an unknown start and then changing one input at a time, each with the vectors that reach it
     first. A change that leaves an output unknown (a loop node never set, as at power-up) leads
-    to no state."""
+    to no state. held ({input: level}) keeps those inputs at their levels throughout."""
     nodes = loop_nodes(subckt)
     if not nodes:
         raise StorageError(f"{subckt.name} has no loop, so it stores nothing")
+    held = held or {}
     inputs = list(subckt.inputs)
     seen, paths = {}, {}
     queue = []
     for row in itertools.product(KNOWN, repeat=len(inputs)):
         vector = dict(zip(inputs, row))
+        if any(vector[pin] != level for pin, level in held.items()):
+            continue
         levels = evaluate(subckt, vector)
         if known(subckt, levels):
             state = State(tuple(vector.items()), internal(subckt, levels))
@@ -106,6 +110,8 @@ def walk(subckt):
     while queue:
         state = queue.pop(0)
         for pin in inputs:
+            if pin in held:
+                continue
             vector = dict(state.vector, **{pin: 1 - state.inputs()[pin]})
             levels = evaluate(subckt, vector, seen[state])
             if not known(subckt, levels):
@@ -125,18 +131,48 @@ def reachable(subckt):
     return walk(subckt)[0]
 
 
-def history(subckt, states, paths, state, pin):
-    """The input vectors that bring the cell into state through its inputs: the path to the first
-    state reached from which a change of pin alone gives state, then that change, so that pin
-    last moved one vector before the state; or the walk's own path where no change of pin gives it."""
+def alike(state, other):
+    """Whether two states have the same inputs and the same level on every node that both know.
+    A node left floating in one (never driven since the DC point, say) matches either level."""
+    return state.vector == other.vector and all(
+        name == other_name and (level == other_level or level not in KNOWN or other_level not in KNOWN)
+        for (name, level), (other_name, other_level) in zip(state.nodes, other.nodes, strict=True))
+
+
+def moved_history(subckt, states, paths, state, pin):
+    """The input vectors that bring the cell into state with pin moved one vector before: the path
+    to the first state reached from which a change of pin alone gives state, then that change, or
+    None where no change of pin gives it. A change that gives state itself is taken before one that
+    gives a state alike to it."""
     vector = state.inputs()
+    found = []
     for before, levels in states.items():
         if dict(before.vector, **{pin: vector[pin]}) != vector or before.inputs()[pin] == vector[pin]:
             continue
         after = step(subckt, levels, vector)
-        if known(subckt, after) and State(state.vector, internal(subckt, after)) == state:
-            return paths[before] + (state.vector,)
-    return paths[state]
+        if known(subckt, after):
+            reached = State(state.vector, internal(subckt, after))
+            if reached == state:
+                return paths[before] + (state.vector,)
+            if alike(reached, state):
+                found.append(paths[before] + (state.vector,))
+    return found[0] if found else None
+
+
+def still_history(held, state):
+    """The path of the first state of held (a walk with the pin held at its level in state) alike
+    to state, or None where none is."""
+    held_states, held_paths = held
+    return next((held_paths[other] for other in held_states if alike(other, state)), None)
+
+
+def histories(subckt, states, paths, state, pin, held):
+    """Every history that brings the cell into state through its inputs, each a tuple of input
+    vectors: pin moved one vector before, and pin still since the DC point (from held, the walk
+    with pin held at its level in state). Where neither reaches the state, the walk's own path
+    stands alone."""
+    found = [moved_history(subckt, states, paths, state, pin), still_history(held, state)]
+    return tuple(dict.fromkeys(path for path in found if path is not None)) or (paths[state],)
 
 
 def describe(vector):
@@ -406,6 +442,7 @@ class ConstraintCase:
     timed: int | None
     history: tuple = ()                         # input vectors into the state, ending with inputs
     outputs: tuple[tuple[str, int], ...] = ()   # every output's level in the state
+    histories: tuple = ()                       # every history the table must hold for, history first
 
     @property
     def key(self):
@@ -427,6 +464,7 @@ def _qualifying(subckt, storage, walked, pin, related, timing_type, edge, events
     as (rank, case). A state whose loop nodes are all known and that gives an edge ranks first."""
     output = next(name for name, function in storage.functions.items() if function == "IQ")
     states, paths = walked
+    held = None
     for state, levels in states.items():
         vector = state.inputs()
         if any(vector[name] != level for name, level in start.items()):
@@ -446,9 +484,15 @@ def _qualifying(subckt, storage, walked, pin, related, timing_type, edge, events
             timed = None
         nodes = ic_state(storage, levels)
         rank = (len(nodes) == len(storage.loop_nodes), timed is not None)
+        if timing_type == PULSE:
+            found = (moved_history(subckt, states, paths, state, pin) or paths[state],)
+        else:
+            if held is None:
+                held = walk(subckt, {pin: start[pin]})
+            found = histories(subckt, states, paths, state, pin, held)
         yield rank, ConstraintCase(pin, related, timing_type, edge, state.vector, nodes, tuple(events),
-                                   output, path[-1], timed, history(subckt, states, paths, state, pin),
-                                   tuple((name, levels[name]) for name in subckt.outputs))
+                                   output, path[-1], timed, found[0],
+                                   tuple((name, levels[name]) for name in subckt.outputs), found)
 
 
 def _case(subckt, storage, walked, pin, related, timing_type, edge, events, start, swapped):
@@ -460,7 +504,7 @@ def _case(subckt, storage, walked, pin, related, timing_type, edge, events, star
             best = (rank, case)
     if best is not None:
         return best[1]
-    if timing_type == "min_pulse_width":
+    if timing_type == PULSE:
         return None
     raise StorageError(f"{subckt.name}: no reachable state qualifies for the {timing_type} {edge}_constraint "
                        f"of {pin} on {related}")
@@ -478,9 +522,10 @@ def pulse_start(storage, pin, level):
 def protected_states(subckt, storage, case):
     """Every state whose value the case's table must protect, the case's own first. A pulse may
     store or force either value, so its width protects every qualifying state of the case's rank;
-    a setup, hold, recovery or removal table protects the one state its events name."""
-    if case.timing_type != "min_pulse_width":
-        return (case,)
+    a setup, hold, recovery or removal table protects the one state its events name, reached
+    through each of its histories."""
+    if case.timing_type != PULSE:
+        return tuple(replace(case, history=history) for history in case.histories or (case.history,))
     level = 1 if case.edge == "rise" else 0
     found = [case]
     rank = (len(case.state) == len(storage.loop_nodes), case.timed is not None)
@@ -528,6 +573,6 @@ def constraint_cases(subckt, storage):
         for level in KNOWN:
             # A pulse that leaves the output where it was is no constraint: the pulse has no effect
             start = pulse_start(storage, pin, level)
-            cases.append(_case(subckt, storage, walked, pin, pin, "min_pulse_width", EDGE_NAMES[level],
+            cases.append(_case(subckt, storage, walked, pin, pin, PULSE, EDGE_NAMES[level],
                                ((pin, level), (pin, 1 - level)), start, ()))
     return tuple(case for case in cases if case is not None)
