@@ -191,9 +191,9 @@ def test_the_later_history_leads_and_the_other_runs_once_a_point(order):
     for (c, r), value in result.values.items():
         assert plane(c, r) + 20 * PS <= value <= plane(c, r) + 20 * PS + max(0.01 * abs(value), 0.1 * PS) + 1e-15
     assert set(result.widest.values()) == {lead}
-    # 16 grid points and 9 middles, each once, and a search at the first point
-    assert result.check_points == 25 and result.checked == {order: 25}
-    assert taken[order] <= 25 + 17 and taken[lead] > 3 * taken[order]
+    # a search at the first point and one run at each of the 16 grid points
+    assert result.check_points == 16 and result.checked == {order: 16}
+    assert taken[order] <= 16 + 17 and taken[lead] > 3 * taken[order]
 
 
 @pytest.mark.parametrize("order", [0, 1])

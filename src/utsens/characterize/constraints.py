@@ -603,9 +603,10 @@ def table_steps(measurer, result, neighbours=True):
 def _history_steps(measurer, result, neighbours):
     """A table of one state reached through several histories. Every history is searched at the
     first grid point and the latest leads: the table is searched and refined on it alone, and
-    each other history then runs once at every grid point and every middle of a grid cell, one
-    resolution past the written value. Where one does not work there, the table is searched
-    again over every history, as a pulse width is over its states."""
+    each other history then runs once at every grid point, one resolution past the written value.
+    Where one does not work there, the table is searched again over every history, as a pulse
+    width is over its states. Between the grid points utsens check-constraints holds the table
+    to the widest history."""
     histories = range(len(result.cases))
     first = result.first
     failed = {}
@@ -626,10 +627,9 @@ def _history_steps(measurer, result, neighbours):
     # each other history one resolution past the written value
     held = True
     if not alone.errors:
-        points = alone.points() + [(midpoint(*cell[0]), midpoint(*cell[1])) for cell in _cells(alone)]
-        written = [read_table(alone.constrained, alone.related, alone.table(), *slews) for slews in points]
-        runs = [(state, slews, value + resolution(value)) for state in histories if state != lead
-                for slews, value in zip(points, written)]
+        points = alone.points()
+        runs = [(state, slews, alone.values[slews] + resolution(alone.values[slews]))
+                for state in histories if state != lead for slews in points]
         works = yield from judged_steps(measurer, result.cases, runs, result.references, first)
         for (state, slews, _), ok in zip(runs, works):
             alone.runs[slews] = alone.runs.get(slews, 0) + 1

@@ -218,7 +218,7 @@ def cell_lines(result, bound):
         elif table.lead is not None:
             states = (f", history {table.lead} of {len(table.cases)} searched, the others working one resolution "
                       f"past the written value at {min(table.checked.values(), default=0)} of {table.check_points} "
-                      "grid points and middles")
+                      "grid points")
         else:
             states = f", widest of {len(table.cases)} histories (history {written} written)"
         lines.append(f"{result.cell} {case.pin} {case.timing_type} {case.edge}_constraint on {case.related}: "
