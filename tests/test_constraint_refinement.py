@@ -30,12 +30,16 @@ def answer(surfaces, cases):
     return outcome
 
 
-def run(result, surfaces):
+def run(result, surfaces, taken=None):
+    """result filled by table_steps on the surfaces, counting each case's runs in taken."""
     measurer = SimpleNamespace(corner=SimpleNamespace(vdd=VDD), cell="cell")
     outcome = answer(surfaces, list(result.cases))
+    taken = {} if taken is None else taken
     steps = table_steps(measurer, result)
     runs = next(steps)
     while True:
+        for case, _, _ in runs:
+            taken[case] = taken.get(case, 0) + 1
         try:
             runs = steps.send([outcome(*run) for run in runs])
         except StopIteration:
@@ -160,20 +164,9 @@ def histories(count=2):
 
 def counted(result, surfaces):
     """run, with the runs each history took."""
-    taken = {case: 0 for case in result.cases}
-    outcome = answer(surfaces, list(result.cases))
-
-    def tally(case, slews, offset):
-        taken[case] += 1
-        return outcome(case, slews, offset)
-    measurer = SimpleNamespace(corner=SimpleNamespace(vdd=VDD), cell="cell")
-    steps = table_steps(measurer, result)
-    runs = next(steps)
-    while True:
-        try:
-            runs = steps.send([tally(*run) for run in runs])
-        except StopIteration:
-            return [taken[case] for case in result.cases]
+    taken = {}
+    run(result, surfaces, taken)
+    return [taken.get(case, 0) for case in result.cases]
 
 
 def later(surface, shift):

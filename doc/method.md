@@ -284,9 +284,28 @@ Each constraint table is one case that `discover` finds by walking the cell at s
 
 A state qualifies when the two events in the stated order end on a known output and in the other order (or without the pulse) end elsewhere, so the case protects something. A state with every loop node known, and with an output edge, is preferred. A setup, hold, recovery or removal table for which no state qualifies stops `discover` with the table named, while a pulse that leaves the output where it was is no constraint and is left out. A setup, hold, recovery or removal table protects the one state its events name. A pulse may store or force either value, so its width protects every qualifying state of the preferred rank (`storage.protected_states`), each is searched at every point, and the widest is written: four states for the flip-flop's `CLK` low pulse (two store a 1 and two a 0), two for its high pulse, seven for the `RESET_B` low pulse and two for the latch's `GATE` high pulse. The walk gives exactly the kit's tables: both edges of `D` for setup and hold, the release edge of `RESET_B` for recovery and removal, both pulse levels of the flip-flop's `CLK`, the low pulse of `RESET_B`, and the high pulse of the latch's `GATE`. `discover` compares the edges with the kit's `rise_constraint` and `fall_constraint` tables.
 
-Each case starts from the state as the cell holds it in use, reached through its inputs. The case carries a history (`storage.history`): the walk's path to the first state from which a change of the constrained pin alone gives the case's state, then that change, so that the pin moves to its level one vector before the events, as data does in use. Where no change of the pin gives the state, the history is the walk's own path (the flip-flop's `CLK` low pulse, whose state `CLK` rising would change by storing). The latch's hold of `D` rising starts from `D=1 GATE=1` and `D=0 GATE=1`, and the flip-flop's from a clear, a 1 clocked in and `D` falling. One run a case and corner (`constraints.history_job`) starts at the DC point of the first vector with no node set, holds each vector 0.5 ns with 10 ps edges, and reads every node of the cell 0.5 ns after the last change. An output more than 10% of the supply from its level in the state fails the build. A loop node is not held to the walk's level, since a node between two devices that are off keeps whatever charge it had. Every step of the case then sets all the nodes to those voltages with `.ic`, so the run continues from the state that the history left, and the events start 10 ps later.
+Each case starts from the state as the cell holds it in use, reached through its inputs, as a history: the input vectors that bring the cell there. A constraint depends on how long ago its pin last moved, so each setup, hold, recovery and removal case carries two histories where the walk has them (`storage.histories`):
 
-Setting the loop nodes to the walk's rails, as the delay decks do, is not such a state. At the end of the history of the latch's hold of `D` rising, `net4` stands at 0.44 V at ff, where the rails put it at 0 V, and the flip-flop's `net12` at 0.79 V at tt, where they put it at 1.2 V (the history runs of `make release` at a681586). Both cells wrote holds that a direct run through the inputs disturbs (design review row Q6). The time since the last change of `D` matters beyond a clock period too. For the latch's hold of `D` rising at tt at slews of 49.7 ps and 1,885.2 ps, a direct run gives -34.83, -35.11, -35.67 and -36.51 ps with the last change of `D` 0.5, 1, 2 and 5 ns before the events, and -43.36 ps with `D` unchanged since the DC point (the points of `tests/cases/constraint_walks.toml`, run by the bench of 3525463 on the latch sample committed at 4605f0f). The history takes the latest change that the walk allows, which gives the latest hold of these.
+- the pin moved: the walk's path to the first state from which a change of the constrained pin alone gives the case's state, then that change, so that the pin reaches its level one vector before the events;
+- the pin still: the path of a walk with the pin held at its level from the DC point on, to the first state alike to the case's.
+
+Two states are alike when they have the same inputs and the same level on every node that both know. A node that nothing has driven since the DC point floats at switch level, such as the latch's `net9` with `D=1 GATE=1` at the DC point, and it matches either level. A moved history also takes a state alike to the case's where no change of the pin gives the state itself. Where neither history exists the walk's own path stands alone, and a pulse width keeps one history, the pin moved or else the walk's path (the flip-flop's `CLK` low pulse, whose state `CLK` rising would change by storing).
+
+| cell | table | pin moved | pin still |
+|---|---|---|---|
+| `sg13g2_dlhq_1` | setup and hold of `D` falling | `D=0 GATE=1`, `D=1 GATE=1` | `D=1 GATE=1` |
+| `sg13g2_dlhq_1` | setup and hold of `D` rising | `D=1 GATE=1`, `D=0 GATE=1` | `D=0 GATE=1` |
+| `sg13g2_dfrbp_1` | setup of `D` rising | a clear with `D` high, `D` falling | a clear with `D` low |
+| `sg13g2_dfrbp_1` | hold of `D` falling | a clear with `D` low, `D` rising | a clear with `D` high |
+| `sg13g2_dfrbp_1` | recovery and removal of `RESET_B` | a clear, `RESET_B` released and low again | a clear |
+| `sg13g2_dfrbp_1` | setup of `D` falling | none | a clear, a 1 clocked in |
+| `sg13g2_dfrbp_1` | hold of `D` rising | a clear, a 1 clocked in, `D` falling | none |
+
+One run a history and corner (`constraints.history_job`) starts at the DC point of the first vector with no node set, holds each vector 0.5 ns with 10 ps edges, and reads every node of the cell 0.5 ns after the last change. An output more than 10% of the supply from its level in the state fails the build. A loop node is not held to the walk's level, since a node between two devices that are off keeps whatever charge it had. Every step then sets all the nodes to those voltages with `.ic`, so the run continues from the state that the history left, and the events start 10 ps later.
+
+A table of two histories searches both at its first grid point, and the one with the later value leads. The table is searched and refined on the lead alone, as a table of one state, and the other history then runs once at every grid point, one resolution (1%, and no less than 0.1 ps) past the written value. Where it works at all of them the lead's table is written. Where it does not work at one of them, the table is searched again over both histories at every point, as a pulse width is over its states, and the widest is written. Between the grid points `utsens check-constraints` holds the written table to the wider history at the middle of every grid cell (below). Running the other history at those middles in the build as well took 388 of the latch's 861 extra runs at tt, in a run of the latch alone at e6e4df9 in which every table held on its lead.
+
+Setting the loop nodes to the walk's rails, as the delay decks do, is not a state that the cell holds in use. At the end of the history of the latch's hold of `D` rising, `net4` stands at 0.44 V at ff, where the rails put it at 0 V, and the flip-flop's `net12` at 0.79 V at tt, where they put it at 1.2 V (the history runs of `make release` at a681586). Both cells wrote holds that a direct run through the inputs disturbs (design review row Q6). How long the pin has stood still matters too (row Q7). At tt, at slews of 2,196.3 ps on `D` and `GATE`, the latch's setup of `D` falling is -8.54 ps with `D` high since the DC point and -15.10 ps with `D` risen 0.5 ns before the events. For its hold of `D` rising at slews of 49.7 ps and 1,885.2 ps, a direct run gives -34.83, -35.11, -35.67 and -36.51 ps with the last change of `D` 0.5, 1, 2 and 5 ns before the events, and -43.36 ps with `D` unchanged since the DC point (the walk bench's points, on the latch sample committed at 4605f0f). The written value is the later of the two ends, so a pin that moved at a time in between is covered where the value moves monotonically with that time, as the hold's does here, and such a point lies on the safe side. Where a table has one history only, a pin that moved at another time is not searched.
 
 A step runs the case at one offset. The deck sets every node to its voltage at the end of the history, ramps each event at its slew (a pulse's two ramps are added, so a pulse shorter than its ramps never reaches the other rail), loads the output that the case reads with the smallest load of the kit's index (1 fF) and any other output with 1 fF, and reads the output with `find v(Q) at=` the end of a fixed window: the related edge's crossing, its ramp and 1 ns. The maximum step is 4 ps. With a step of a three-hundredth of the run, 20 ps in the longest windows, the search moved by up to 15 ps between neighbouring slews where the latch closes on a slow `GATE` ramp, while 4 ps and 1 ps give the same values there within the search's resolution. The cell works at the step when
 
@@ -301,7 +320,7 @@ Every point then gets one more cached run at signoff's short offset, the value l
 
 Each table starts from the kit's constraint grid, `constrained_pin_transition` by `related_pin_transition` (a pulse width over the pin's own slews only), and is then refined as the delay tables are (see Tables), on the widest value over its states. Probes lie at the middle of every interval along the table's edges and its middle lines, and where bilinear interpolation misses a probe by more than half the bound (2.5% or 1 ps), the interval is split at the probe, until an axis holds 16 points. The kit's points stay. A probe of a table with one state first runs the two ends of half the bound round the interpolated value and is searched on only when the value lies outside, where the probe then becomes a grid point. A new grid point is bracketed round the old grid's interpolation, corrected by the searched point nearest to it on its new line, with a half width of two resolutions and at least 1 ps. The middle of every grid cell is then checked the same way, because there the errors along both axes add up and no line probe lies: where it misses half the bound, both of the cell's intervals are split there and the new cells are checked in turn. A table whose final probe misses the full bound is left out with its group and printed with its error, as a delay arc is.
 
-`utsens check-constraints` holds a written library to the constraint search run directly, with its own runs and brackets: at the middle of every grid cell of every table (of every interval of a pulse width), on the widest of its states, within 5% or 2 ps either way, and on every state that a pulse width protects at each grid point, where the written width may be wider but not short by more than the bound. Each bracket is centred on the written value. It also runs the named points of `tests/cases/constraint_points.toml`, which stay whatever the grid. `make check` runs it on the typical library and the corner sample, whose only sequential cell is the latch, at tt, ff and ss, and `make release` on every library.
+`utsens check-constraints` holds a written library to the constraint search run directly, with its own runs and brackets: at the middle of every grid cell of every table (of every interval of a pulse width), on the widest of its states, within 5% or 2 ps either way, and on every state that a pulse width protects at each grid point, where the written width may be wider but not short by more than the bound. Each bracket is centred on the written value. A table of two histories searches both at its first point, the later one at every other point, and runs the other there once, one resolution past that value. Where the other does not work there, it is searched too, and the row takes the wider. A history that works one resolution past the lead's value may still lie up to that resolution past it, which the row does not see. It also runs the named points of `tests/cases/constraint_points.toml`, which stay whatever the grid. `make check` runs it on the typical library and the corner sample, whose only sequential cell is the latch, at tt, ff and ss, and `make release` on every library.
 
 The criterion is the architecture's, and it was held against signoff before the grids were filled. The first full run of both cells at tt, with brackets of 20 and 60 ps and otherwise the measures of a42c4df, was written to a library outside the repository and passed `signoff run --only arcs` on a configuration of that library: all 14 constraint items, each working at the written value and disturbed short of it, and 123 of 123 items in all. No point of either cell was left undisturbed at 30% short. At a42c4df itself, `make signoff` in the work tree passed both configurations (`SIGNOFF PASS`), with the 14 constraint items at tt and the 5 of `sg13g2_dlhq_1` at each of ff and ss. The second simulation, `tests/constraint_reference.py` with its batch deck `tests/cases/sequential/setup.sp`, clocks the old value into `sg13g2_dfrbp_1` after a reset instead of setting it with `.ic`, and reads the written setup of the committed sample at a `D` slew of 516 ps and a `CLK` slew of 1,263 ps:
 
