@@ -17,7 +17,7 @@ Both commands need the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspi
 
 `make test` runs `.venv/bin/pytest -q -n $JOBS --dist loadfile`. pytest-xdist sends each test file whole to one process, so a module's fixtures run once, and `tests/conftest.py` keeps `tests/test_sequential_reference.py` with `tests/test_sequential.py` and `tests/test_three_state_reference.py` with `tests/test_three_state.py`, because each pair asks for the same second simulations and keeps them for the session. No test writes into the work tree, and each works in temporary folders of its own. A plain `.venv/bin/pytest` runs the same tests in one process.
 
-`liberty/utsens_sample_tt.lib` is a committed sample of four cells (`sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1`, `sg13g2_o21ai_1`), `liberty/utsens_three_state_tt.lib` one of the two three-state cells, whose written disable, A to Z and enable tables `tests/test_three_state.py` reads, `liberty/utsens_latch_tt.lib` one of `sg13g2_dlhq_1`, `liberty/utsens_flipflop_tt.lib` one of `sg13g2_dfrbp_1`, whose written setup tables `tests/test_constraint_reference.py` reads, and `liberty/utsens_flipflop_ff.lib`, `_ss.lib` and `liberty/utsens_latch_ff.lib`, `_ss.lib` the same cells at the fast and slow corners. Each is written by `utsens liberty`, as its first line says. `make sample` writes the first three again into `build/lib/` from the cache of the typical library and signoff's `rebuilt` items of `signoff/utsens.toml` compare them in CI. The flip-flop is outside CI's sample, so `make release` writes its samples, and the latch's at ff and ss, into `build/release/lib/`, and the `rebuilt` items of `signoff/utsens_release.toml` compare them. `make update-sample` copies the first three in. `tests/test_constraint_walks.py` holds the setup and hold tables of the flip-flop and latch samples at the points of `tests/cases/constraint_walks.toml` to direct runs that bring the cell into its state through its inputs.
+`liberty/utsens_sample_tt.lib` is a committed sample of four cells (`sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1`, `sg13g2_o21ai_1`), `liberty/utsens_three_state_tt.lib` one of the two three-state cells, whose written disable, A to Z and enable tables `tests/test_three_state.py` reads, `liberty/utsens_latch_tt.lib` one of `sg13g2_dlhq_1`, `liberty/utsens_flipflop_tt.lib` one of `sg13g2_dfrbp_1`, whose written setup tables `tests/test_constraint_reference.py` reads, and `liberty/utsens_flipflop_ff.lib`, `_ss.lib` and `liberty/utsens_latch_ff.lib`, `_ss.lib` the same cells at the fast and slow corners. Each is written by `utsens liberty`, as its first line says. `make sample` writes the first three again into `build/lib/` from the cache of the typical library and signoff's `rebuilt` items of `signoff/utsens.toml` compare them in CI. The flip-flop is outside CI's sample, so `make release` writes its samples, and the latch's at ff and ss, into `build/release/lib/`, and the `rebuilt` items of `signoff/utsens_release.toml` compare them. `make update-sample` copies the first three in. `tests/test_constraint_walks.py` holds the setup and hold tables of the flip-flop and latch samples at the points of `tests/cases/constraint_walks.toml` to direct runs that bring the cell into its state through its inputs, with the constrained pin moved before the events or still since the DC point.
 
 `make bench` runs the flow of commit a502f42 and the current flow side by side on the first three cells, each from an empty cache, and writes `build/bench/budget.md` with the runs, CPU time and ratios per cell, every point whose delay or slew moved by more than 0.2 ps, and the cost of 40 decks in the worker pool against batch ngspice. `make bench JOBS=8` at 756110d took 8 minutes on this 8-core machine. The bench is not part of CI.
 
@@ -60,7 +60,7 @@ utsens release-report           # doc/release.md, written by make release after 
 utsens pending signoff/pending
 ```
 
-`python -m utsens` runs the same command line, and `utsens COMMAND --help` gives each option with its default. Every command checks its input files first and refuses one that is missing, not a file, unreadable, not UTF-8 text or empty, with one line that names it and exit 2, before any run. An unknown corner (the choices come from the corner table), a worker count below 1, a cell listed twice and an output that cannot be written are refused the same way. `discover` exits 1 when the derived function, three-state condition, arc set (with the three-state enable and disable arcs) or senses differ from the kit Liberty. An output that floats is a three-state output only where the inputs that float it are not those that decide its driven value; any other floating output stops the command. A cell whose outputs no single vector decides is walked through sequences of vectors, and its storage group (`ff` or `latch`, clock, data, clear and preset), its edge, clear and preset arcs and its constraint arcs, each with the edges of its tables, are compared with the kit too. `rank` orders the side vectors of gates, so it leaves the sequential cells out. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. The sequential cells' setup, hold, recovery, removal and minimum pulse width are each found by bisection on the kit's constraint grid, which is then refined where interpolation misses, as the delay tables are, and a pulse width is the widest over every state it protects. The run report lists every point that is not disturbed 30% short of its value. A constraint group with a point that cannot be found, or whose tables miss the bound between grid points, is left out and printed with its case or error. `liberty` also fits each input pin's logical effort g and parasitic delay p in the lecture's test chain and writes them, with the reference inverter's tau, through `define` as `utsens_logical_effort`, `utsens_parasitic_delay` and `utsens_tau_ps`. A pin whose fit misses a held-out fanout (3, 5 and 7) by more than 5% or 2 ps carries neither and is printed as a miss. `effort` prints that fit for one cell, with the lecture's g and p beside it for comparison only, read from the table installed with the package wherever the command is run (`--lecture FILE` reads another). It exits 1 when a held-out fanout misses. `check-effort` runs the held-out fanouts of every input pin of a written library again and exits 1 when a written g and p miss one, when a pin carries neither without a `release1:liberty_effort:CELL/PIN` row in `signoff/pending`, or when such a row names a pin that carries them. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme. `check-sdf` writes the SPEF of a mapped design and has OpenSTA write its SDF, reads both back in a fresh OpenSTA, and exits 1 when a vector path moves by more than 1 ps or a `COND` is no `sdf_cond` of the library. Any warning of OpenSTA stops it. `check-paths` times a fixed list of vectors of a mapped design, a seeded draw (one vector for every input and edge unless `--vectors` gives more) and the named vectors of `--cases`, in OpenSTA with `sta/paths.tcl` and in batch ngspice on the design flattened to the kit's subcircuits, each without wires and with the SPEF's R and C. It classes each path from its ngspice run (class M when a side input of a stage moves by more than 10% of the supply inside that stage's window, class S otherwise) and exits 1 when a class-S path misses 10%, a class-M path misses 20%, a class of `--classes` (S and M unless it names fewer) has no path, OpenSTA gives a toggling output no report or no path, or an output never settles in ngspice; a run that fails or a file that does not parse stops it with exit 2. `make paths` runs it on the 256-vector draw outside CI. `check-constraints` (`make check-constraints`) runs the constraint search of `liberty` directly, each bracket centred on the written value, at the middle of every grid cell of every written constraint and pulse-width table, on every state that a pulse width protects at each grid point, and at the named points of `tests/cases/constraint_points.toml`. It exits 1 when the written table misses the search by more than 5% or 2 ps there (a pulse width only when it is short of a state's), and a named point of another corner or cell is printed as not run. `extract` runs Magic on the kit's layout and writes each cell's netlist in a canonical form, so two extractions give the same file. `liberty --extracted DIR` reads each cell from `DIR/CELL.spice`, and `--start-from LIB` starts each arc from that library's index and only probes it. `check-extracted` exits 1 when discover on Magic's netlist differs from discover on the kit's, when the shift of one `sg13g2_nand4_1` table entry from the plain library to the extracted one misses a second deck's by more than 0.5 points, or when the growth of `sg13g2_inv_1` A's capacitance misses the sum of Magic's capacitors on A by more than 25%. `make extracted` extracts and characterises `cells.txt` at every corner, a release job. `capacitance-study` (`make capacitance-study`, outside CI) takes both definitions of pin capacitance, the charge to the end of the run and the charge to the pin's delay threshold, on every input pin at two vectors and three slews, times the paths of a mapped design and of case designs with a library of each definition, with and without capacitance ranges, max and min, on one set of ngspice runs, and writes `doc/capacitance_study.md` with the definition it chooses.
+`python -m utsens` runs the same command line, and `utsens COMMAND --help` gives each option with its default. Every command checks its input files first and refuses one that is missing, not a file, unreadable, not UTF-8 text or empty, with one line that names it and exit 2, before any run. An unknown corner (the choices come from the corner table), a worker count below 1, a cell listed twice and an output that cannot be written are refused the same way. `discover` exits 1 when the derived function, three-state condition, arc set (with the three-state enable and disable arcs) or senses differ from the kit Liberty. An output that floats is a three-state output only where the inputs that float it are not those that decide its driven value; any other floating output stops the command. A cell whose outputs no single vector decides is walked through sequences of vectors, and its storage group (`ff` or `latch`, clock, data, clear and preset), its edge, clear and preset arcs and its constraint arcs, each with the edges of its tables, are compared with the kit too. `rank` orders the side vectors of gates, so it leaves the sequential cells out. `liberty` checks every cell of `--cells` in the kit's netlist, Liberty and LEF, and the library name taken from `-o`, before the first run. It exits non-zero when any ngspice run fails. An arc whose tables miss the bound between grid points is left out of the library and printed with its measured error. The sequential cells' setup, hold, recovery, removal and minimum pulse width are each found by bisection on the kit's constraint grid, which is then refined where interpolation misses, as the delay tables are. A setup, hold, recovery or removal is the later over its pin moved one vector before and its pin still since the DC point, and a pulse width is the widest over every state it protects. The run report lists every point that is not disturbed 30% short of its value. A constraint group with a point that cannot be found, or whose tables miss the bound between grid points, is left out and printed with its case or error. `liberty` also fits each input pin's logical effort g and parasitic delay p in the lecture's test chain and writes them, with the reference inverter's tau, through `define` as `utsens_logical_effort`, `utsens_parasitic_delay` and `utsens_tau_ps`. A pin whose fit misses a held-out fanout (3, 5 and 7) by more than 5% or 2 ps carries neither and is printed as a miss. `effort` prints that fit for one cell, with the lecture's g and p beside it for comparison only, read from the table installed with the package wherever the command is run (`--lecture FILE` reads another). It exits 1 when a held-out fanout misses. `check-effort` runs the held-out fanouts of every input pin of a written library again and exits 1 when a written g and p miss one, when a pin carries neither without a `release1:liberty_effort:CELL/PIN` row in `signoff/pending`, or when such a row names a pin that carries them. `rank` prints every vector of the arc with its Elmore estimate and, for the candidates, its ngspice delay at the reference point, then the delay, the arc's contamination delay and the cell's (with simultaneous inputs). With `--exhaustive` it runs every vector too and exits 1 when a confirmed pick is not the sweep's extreme. `check-sdf` writes the SPEF of a mapped design and has OpenSTA write its SDF, reads both back in a fresh OpenSTA, and exits 1 when a vector path moves by more than 1 ps or a `COND` is no `sdf_cond` of the library. Any warning of OpenSTA stops it. `check-paths` times a fixed list of vectors of a mapped design, a seeded draw (one vector for every input and edge unless `--vectors` gives more) and the named vectors of `--cases`, in OpenSTA with `sta/paths.tcl` and in batch ngspice on the design flattened to the kit's subcircuits, each without wires and with the SPEF's R and C. It classes each path from its ngspice run (class M when a side input of a stage moves by more than 10% of the supply inside that stage's window, class S otherwise) and exits 1 when a class-S path misses 10%, a class-M path misses 20%, a class of `--classes` (S and M unless it names fewer) has no path, OpenSTA gives a toggling output no report or no path, or an output never settles in ngspice; a run that fails or a file that does not parse stops it with exit 2. `make paths` runs it on the 256-vector draw outside CI. `check-constraints` (`make check-constraints`) runs the constraint search of `liberty` directly, each bracket centred on the written value, at the middle of every grid cell of every written constraint and pulse-width table, on the wider history of a setup, hold, recovery or removal, on every state that a pulse width protects at each grid point, and at the named points of `tests/cases/constraint_points.toml`. It exits 1 when the written table misses the search by more than 5% or 2 ps there (a pulse width only when it is short of a state's), and a named point of another corner or cell is printed as not run. `extract` runs Magic on the kit's layout and writes each cell's netlist in a canonical form, so two extractions give the same file. `liberty --extracted DIR` reads each cell from `DIR/CELL.spice`, and `--start-from LIB` starts each arc from that library's index and only probes it. `check-extracted` exits 1 when discover on Magic's netlist differs from discover on the kit's, when the shift of one `sg13g2_nand4_1` table entry from the plain library to the extracted one misses a second deck's by more than 0.5 points, or when the growth of `sg13g2_inv_1` A's capacitance misses the sum of Magic's capacitors on A by more than 25%. `make extracted` extracts and characterises `cells.txt` at every corner, a release job. `capacitance-study` (`make capacitance-study`, outside CI) takes both definitions of pin capacitance, the charge to the end of the run and the charge to the pin's delay threshold, on every input pin at two vectors and three slews, times the paths of a mapped design and of case designs with a library of each definition, with and without capacitance ranges, max and min, on one set of ngspice runs, and writes `doc/capacitance_study.md` with the definition it chooses.
 
 Three-state outputs carry `three_state`, their rise and fall capacitance with the driver off, and `three_state_enable` and `three_state_disable` groups; Yosys's mapping leaves those cells out of ABC's library (`synth/map.ys`), and OpenSTA and Yosys read them through signoff. The method and the run budget are in `doc/method.md`, and the design review in `doc/design_review.rst`.
 
