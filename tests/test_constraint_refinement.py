@@ -219,3 +219,15 @@ def test_a_history_table_whose_first_point_fails_is_a_miss():
     result = ConstraintResult(cases[0], KIT_SLEWS, KIT_SLEWS, cases=cases)
     run(result, [plane, lambda c, r: math.inf])
     assert result.values == {} and result.miss is not None and "no bracket" in result.miss
+
+
+def test_a_refined_lead_whose_other_history_is_later_somewhere_is_searched_again_on_the_kit_grid():
+    # the lead's refinement adds points off the kit's grid before the other history misses at a grid point
+    cases = histories()
+    rising = lambda c, r: bent(c, r) + 30 * PS * (r / KIT_SLEWS[-1]) - 5 * PS
+    result = ConstraintResult(cases[0], KIT_SLEWS, KIT_SLEWS, cases=cases)
+    run(result, [bent, rising])
+    assert result.lead is None and result.miss is None and len(result.constrained) > len(KIT_SLEWS)
+    for (c, r), value in result.values.items():
+        widest = max(bent(c, r), rising(c, r))
+        assert widest <= value <= widest + max(0.01 * abs(value), 0.1 * PS) + 1e-15

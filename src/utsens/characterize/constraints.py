@@ -665,7 +665,8 @@ def _state_steps(measurer, result, neighbours):
     while True:
         asks = []
         for state in states:
-            known = {grid[slews]: value for (k, slews), value in result.searched.items() if k == state}
+            known = {grid[slews]: value for (k, slews), value in result.searched.items()
+                     if k == state and slews in grid}
             for slews, point in grid.items():
                 if (state, slews) in result.searched or (state, slews) in failed:
                     continue
