@@ -35,11 +35,11 @@ library (utsens_latch_ff) {
     index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
     index_2 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
   }
-  lu_table_template (constraint_template_10x12) {
+  lu_table_template (constraint_template_10x13) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-    index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+    index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
   }
   lu_table_template (constraint_template_9x8) {
     variable_1 : constrained_pin_transition;
@@ -77,29 +77,29 @@ library (utsens_latch_ff) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0614063, 0.0559089, 0.0546578, 0.0550079, 0.060503, 0.0764062, 0.131406, 0.227656", \
-            "0.0821972, 0.0764201, 0.0748892, 0.0743063, 0.0778199, 0.090107, 0.134331, 0.214901", \
-            "0.0953419, 0.0901778, 0.0874743, 0.0867052, 0.0890626, 0.0989059, 0.13792, 0.210089", \
-            "0.115272, 0.109743, 0.106286, 0.104398, 0.105416, 0.112473, 0.143426, 0.203026", \
-            "0.142969, 0.137514, 0.133583, 0.131296, 0.128918, 0.132969, 0.154219, 0.199219", \
-            "0.198281, 0.192307, 0.186771, 0.18236, 0.177908, 0.175781, 0.183281, 0.209531", \
-            "0.258594, 0.251359, 0.248371, 0.240328, 0.23408, 0.227344, 0.224844, 0.237344" \
+            "0.0628125, 0.0574882, 0.0557795, 0.056767, 0.0629954, 0.0796875, 0.137813, 0.235938", \
+            "0.08355, 0.0779494, 0.0767479, 0.0764465, 0.0805119, 0.0935589, 0.140627, 0.222768", \
+            "0.0974472, 0.0915938, 0.0893562, 0.0892857, 0.0919973, 0.10248, 0.143812, 0.216537", \
+            "0.116753, 0.111178, 0.109218, 0.10754, 0.108472, 0.116283, 0.149622, 0.210755", \
+            "0.145313, 0.139101, 0.136506, 0.133017, 0.132995, 0.137187, 0.160312, 0.207188", \
+            "0.201562, 0.194709, 0.191471, 0.185608, 0.181326, 0.179687, 0.189062, 0.215938", \
+            "0.262812, 0.2556, 0.252002, 0.244222, 0.237843, 0.230937, 0.230312, 0.243438" \
           );
         }
-        fall_constraint (constraint_template_10x12) {
+        fall_constraint (constraint_template_10x13) {
           index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.0283594, 0.00636328, -0.00875781, -0.0198164, -0.028625, -0.0431398, -0.0546094, -0.0693659, -0.0816225, -0.101953, -0.129, -0.150547", \
-            "0.0396376, 0.0175084, 0.00244178, -0.00866393, -0.0176759, -0.0321091, -0.0439503, -0.0585241, -0.071146, -0.0917667, -0.119136, -0.140987", \
-            "0.0484158, 0.0259036, 0.0107664, -0.00038645, -0.00947678, -0.0240785, -0.0357912, -0.0507705, -0.0631695, -0.0840802, -0.111772, -0.133927", \
-            "0.0608562, 0.0380779, 0.0226746, 0.011365, 0.00218047, -0.0126331, -0.0245891, -0.0396727, -0.0522141, -0.0737049, -0.102041, -0.124805", \
-            "0.0778154, 0.0547298, 0.0390693, 0.0274462, 0.0180732, 0.00289825, -0.00935652, -0.0246126, -0.0376187, -0.0592149, -0.0878243, -0.111864", \
-            "0.100547, 0.077116, 0.0605602, 0.0486785, 0.0390469, 0.0232743, 0.0105469, -0.00528782, -0.0186225, -0.0408594, -0.0710312, -0.0957031", \
-            "0.123615, 0.0987515, 0.0820708, 0.0699228, 0.0600248, 0.0433915, 0.0301406, 0.0136934, -0.000253906, -0.0232734, -0.0540703, -0.0794924", \
-            "0.138984, 0.114317, 0.0968391, 0.0843903, 0.0741916, 0.0576468, 0.0439844, 0.0271289, 0.0127734, -0.0109375, -0.0423594, -0.0682812", \
-            "0.157328, 0.132296, 0.115782, 0.102487, 0.0914416, 0.0743499, 0.0601406, 0.0429141, 0.0281875, 0.00373437, -0.0287188, -0.0553211", \
-            "0.171172, 0.146045, 0.128221, 0.114264, 0.103706, 0.0858788, 0.0717969, 0.0540142, 0.0389322, 0.0139062, -0.0193281, -0.0465625" \
+            "0.0307031, 0.00852734, -0.00664844, -0.0178242, -0.02675, -0.0412266, -0.0532031, -0.0676711, -0.0803192, -0.100859, -0.114751, -0.127671, -0.149766", \
+            "0.0419466, 0.0196883, 0.00455496, -0.00667209, -0.0156804, -0.0301736, -0.042073, -0.05698, -0.069407, -0.0900747, -0.104701, -0.117739, -0.139954", \
+            "0.05069, 0.0283492, 0.0130084, 0.00173003, -0.00736079, -0.0221206, -0.0339428, -0.048789, -0.0616925, -0.0826953, -0.0971508, -0.110307, -0.132641", \
+            "0.0632309, 0.040725, 0.0252192, 0.0137133, 0.00445744, -0.0104605, -0.0226285, -0.037781, -0.0504399, -0.0719054, -0.0869247, -0.100318, -0.12386", \
+            "0.0808008, 0.0578398, 0.0418789, 0.030168, 0.020707, 0.00534766, -0.00701172, -0.0225284, -0.0355451, -0.057429, -0.0729993, -0.0864446, -0.110657", \
+            "0.103828, 0.079859, 0.0636926, 0.0517682, 0.0420937, 0.0262266, 0.0133594, -0.0026674, -0.0161942, -0.0386719, -0.0548503, -0.0689037, -0.0938281", \
+            "0.127402, 0.102725, 0.0855058, 0.0733291, 0.0634023, 0.0468716, 0.0334219, 0.0169004, 0.00287891, -0.0205391, -0.0369531, -0.0517422, -0.0771444", \
+            "0.143203, 0.118587, 0.101428, 0.0884384, 0.0785871, 0.0616202, 0.0477344, 0.0308242, 0.0164141, -0.00765625, -0.0245078, -0.0394844, -0.0653125", \
+            "0.163636, 0.138341, 0.120504, 0.10728, 0.0963058, 0.0787183, 0.065003, 0.0471695, 0.0323359, 0.0075625, -0.00978125, -0.025125, -0.0520846", \
+            "0.176328, 0.150865, 0.132945, 0.119687, 0.108679, 0.091041, 0.0764844, 0.0585908, 0.0436269, 0.0182812, 0.000445312, -0.0152656, -0.0428125" \
           );
         }
       }

@@ -35,11 +35,11 @@ library (utsens_latch_ss) {
     index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
     index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
   }
-  lu_table_template (constraint_template_12x14) {
+  lu_table_template (constraint_template_13x16) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
-    index_2 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+    index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+    index_2 ("0.0186, 0.14304, 0.20526, 0.26748, 0.29859, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
   }
   lu_table_template (constraint_template_7x8) {
     variable_1 : constrained_pin_transition;
@@ -77,30 +77,31 @@ library (utsens_latch_ss) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.149062, 0.130767, 0.124133, 0.124196, 0.137812, 0.201563, 0.322813", \
-            "0.201923, 0.183747, 0.177232, 0.175764, 0.184011, 0.23472, 0.33538", \
-            "0.242835, 0.224098, 0.217022, 0.211904, 0.218262, 0.260671, 0.346213", \
-            "0.300937, 0.282169, 0.275061, 0.268732, 0.269688, 0.298438, 0.369688", \
-            "0.415313, 0.398641, 0.385737, 0.375448, 0.369063, 0.380313, 0.424063", \
-            "0.544688, 0.521677, 0.510328, 0.495255, 0.483438, 0.479688, 0.503438" \
+            "0.152812, 0.134634, 0.128461, 0.129975, 0.145313, 0.211563, 0.332813", \
+            "0.20574, 0.187759, 0.181783, 0.18009, 0.192615, 0.245427, 0.346771", \
+            "0.246494, 0.228006, 0.221524, 0.218032, 0.227744, 0.272075, 0.359117", \
+            "0.306562, 0.286955, 0.279352, 0.272475, 0.276563, 0.310313, 0.381563", \
+            "0.422813, 0.406018, 0.39319, 0.383226, 0.377813, 0.394063, 0.437813", \
+            "0.549063, 0.529576, 0.522095, 0.504449, 0.491563, 0.490313, 0.519063" \
           );
         }
-        fall_constraint (constraint_template_12x14) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+        fall_constraint (constraint_template_13x16) {
+          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.20526, 0.26748, 0.29859, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "0.0670313, 0.0155781, -0.00777344, -0.027625, -0.0598149, -0.0857812, -0.117384, -0.143397, -0.166228, -0.186094, -0.21561, -0.240877, -0.263566, -0.281406", \
-            "0.118745, 0.0669009, 0.043604, 0.0238071, -0.0084765, -0.0345366, -0.0664042, -0.0927177, -0.115154, -0.135783, -0.164745, -0.191113, -0.213532, -0.233726", \
-            "0.158103, 0.105869, 0.0821265, 0.0618843, 0.029257, 0.00285309, -0.0293505, -0.0559644, -0.0791632, -0.0993979, -0.129462, -0.155275, -0.178737, -0.199971", \
-            "0.187972, 0.135058, 0.111428, 0.0912984, 0.0580683, 0.0310657, -0.00162665, -0.0284793, -0.0518348, -0.0724973, -0.102303, -0.128887, -0.152652, -0.17419", \
-            "0.213281, 0.159688, 0.135267, 0.114345, 0.0811701, 0.0542187, 0.0211626, -0.00605373, -0.029587, -0.0501563, -0.0807325, -0.107059, -0.131127, -0.152969", \
-            "0.243406, 0.189865, 0.165469, 0.144574, 0.110722, 0.0830938, 0.0497009, 0.0219702, -0.0018563, -0.0228438, -0.0537384, -0.0803831, -0.104502, -0.126394", \
-            "0.269031, 0.215542, 0.191172, 0.170302, 0.135095, 0.107469, 0.0736503, 0.0454941, 0.0212494, -3.125e-05, -0.0309944, -0.0582075, -0.0827887, -0.10432", \
-            "0.291656, 0.237433, 0.211632, 0.191459, 0.15704, 0.128844, 0.0945722, 0.0659628, 0.04139, 0.0197812, -0.0116769, -0.03901, -0.0634403, -0.0856442", \
-            "0.312031, 0.255788, 0.231327, 0.210366, 0.176056, 0.147969, 0.113244, 0.0841816, 0.0592807, 0.0373437, 0.00551562, -0.0220625, -0.0467538, -0.0692188", \
-            "0.340655, 0.28388, 0.259294, 0.238208, 0.203507, 0.17503, 0.140032, 0.110696, 0.0855216, 0.0633113, 0.0306716, 0.00253198, -0.0225045, -0.0451563", \
-            "0.365533, 0.309794, 0.284299, 0.262305, 0.227213, 0.198345, 0.163074, 0.133464, 0.108016, 0.0855326, 0.0525814, 0.0238802, -0.00155978, -0.0245234", \
-            "0.408281, 0.351727, 0.325825, 0.303422, 0.267584, 0.237969, 0.201986, 0.171665, 0.145835, 0.122969, 0.0892349, 0.0599628, 0.0336924, 0.00992187" \
+            "0.0745312, 0.0222969, -0.00132031, -0.0214375, -0.0303017, -0.0386659, -0.0538942, -0.0801562, -0.112041, -0.13859, -0.160728, -0.181094, -0.21057, -0.236046, -0.257539, -0.277031", \
+            "0.125956, 0.0735995, 0.0501715, 0.0302435, 0.0212047, 0.0129158, -0.00241189, -0.0286225, -0.0606131, -0.0871723, -0.109895, -0.129664, -0.159609, -0.185554, -0.208828, -0.228024", \
+            "0.147059, 0.0946425, 0.071059, 0.0509756, 0.04216, 0.0335944, 0.0183459, -0.00815159, -0.0402031, -0.0670587, -0.0901036, -0.110528, -0.140158, -0.166337, -0.189462, -0.209549", \
+            "0.165663, 0.113185, 0.0894466, 0.0692077, 0.0596457, 0.051273, 0.0358537, 0.00919436, -0.023293, -0.0499451, -0.0733123, -0.0932927, -0.123706, -0.15012, -0.173097, -0.194074", \
+            "0.195732, 0.14279, 0.118225, 0.098348, 0.0886644, 0.0800998, 0.0646567, 0.03781, 0.00493661, -0.0222265, -0.0455391, -0.0660897, -0.0965874, -0.123085, -0.146642, -0.168199", \
+            "0.220781, 0.166538, 0.14204, 0.122469, 0.11298, 0.104432, 0.0883959, 0.0614062, 0.0281468, 0.000722561, -0.0229103, -0.0439063, -0.0744879, -0.101069, -0.125207, -0.147344", \
+            "0.251625, 0.19782, 0.17255, 0.152515, 0.143314, 0.134509, 0.118504, 0.0915944, 0.0575443, 0.0293467, 0.00531586, -0.0159531, -0.046914, -0.0738749, -0.0982244, -0.120574", \
+            "0.277969, 0.222646, 0.198603, 0.178061, 0.16851, 0.159864, 0.143667, 0.115469, 0.0814273, 0.0534708, 0.029042, 0.0075, -0.0238402, -0.0511803, -0.0757422, -0.0983041", \
+            "0.30125, 0.246215, 0.220091, 0.199679, 0.189925, 0.181508, 0.165336, 0.137188, 0.102814, 0.0741529, 0.0495146, 0.0278906, -0.00397477, -0.0317152, -0.0561914, -0.0789177", \
+            "0.322031, 0.266164, 0.240731, 0.218798, 0.210974, 0.200651, 0.184505, 0.156406, 0.121701, 0.0930802, 0.0677373, 0.0457813, 0.0137656, -0.01425, -0.0391406, -0.0620312", \
+            "0.351198, 0.295019, 0.269313, 0.249813, 0.23888, 0.230274, 0.212734, 0.184323, 0.149227, 0.119615, 0.0944825, 0.0721359, 0.0397062, 0.0111515, -0.0142368, -0.03725", \
+            "0.376865, 0.320374, 0.294628, 0.272382, 0.264402, 0.253923, 0.237464, 0.20874, 0.172387, 0.143852, 0.117728, 0.0949905, 0.0621467, 0.033303, 0.00741711, -0.0159687", \
+            "0.420781, 0.363647, 0.335892, 0.315013, 0.304611, 0.294769, 0.279487, 0.250156, 0.213219, 0.182367, 0.156131, 0.133281, 0.0991746, 0.0700267, 0.0438392, 0.0198438" \
           );
         }
       }

@@ -29,11 +29,11 @@ library (utsens_latch_tt) {
   }
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   utsens_tau_ps : 13.6011;
-  lu_table_template (constraint_template_7x8) {
+  lu_table_template (constraint_template_6x7) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+    index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
   }
   lu_table_template (constraint_template_13x16) {
     variable_1 : constrained_pin_transition;
@@ -73,36 +73,35 @@ library (utsens_latch_tt) {
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (constraint_template_7x8) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+        rise_constraint (constraint_template_6x7) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.09375, 0.0853666, 0.0812515, 0.0793052, 0.0832031, 0.0984375, 0.155625, 0.260313", \
-            "0.119461, 0.11048, 0.106877, 0.103797, 0.107041, 0.11836, 0.16682, 0.257195", \
-            "0.138104, 0.129635, 0.125434, 0.123317, 0.12381, 0.133604, 0.176028, 0.257507", \
-            "0.166583, 0.159369, 0.153268, 0.150504, 0.149787, 0.155596, 0.191444, 0.260287", \
-            "0.208125, 0.198648, 0.193439, 0.189305, 0.185078, 0.187812, 0.21375, 0.268438", \
-            "0.285, 0.276383, 0.272035, 0.264234, 0.256681, 0.254688, 0.263125, 0.297813", \
-            "0.371875, 0.36243, 0.357253, 0.346108, 0.337647, 0.329063, 0.3275, 0.342188" \
+            "0.0965625, 0.0833875, 0.0822028, 0.0868559, 0.104062, 0.164062, 0.271563", \
+            "0.141242, 0.128598, 0.125398, 0.127924, 0.13974, 0.185488, 0.269804", \
+            "0.169687, 0.157348, 0.153883, 0.154043, 0.162006, 0.200191, 0.271383", \
+            "0.210937, 0.19722, 0.191587, 0.19125, 0.194687, 0.222188, 0.279688", \
+            "0.290313, 0.276728, 0.269653, 0.262477, 0.261563, 0.274063, 0.309063", \
+            "0.377188, 0.362998, 0.353611, 0.343518, 0.335938, 0.335938, 0.355938" \
           );
         }
         fall_constraint (constraint_template_13x16) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.45414, 0.51636, 0.60969, 0.70302, 0.79635, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.0403125, 0.0160156, -0.00553125, -0.0222031, -0.035625, -0.0571846, -0.065661, -0.0740625, -0.0851626, -0.0952979, -0.104697, -0.11274, -0.142187, -0.161957, -0.178976, -0.209062", \
-            "0.0649996, 0.0404992, 0.0189987, 0.00248255, -0.0110336, -0.0326723, -0.0414775, -0.0497827, -0.0609916, -0.0710226, -0.079835, -0.0882666, -0.117823, -0.138663, -0.15572, -0.186312", \
-            "0.0843652, 0.0596611, 0.037707, 0.0208466, 0.00723626, -0.0144816, -0.0236559, -0.0318301, -0.043203, -0.0534509, -0.0621712, -0.0712034, -0.10087, -0.121399, -0.139875, -0.170972", \
-            "0.0996817, 0.0739121, 0.0518794, 0.035081, 0.0211577, -0.000764275, -0.00999373, -0.0183482, -0.0296549, -0.0399615, -0.0492748, -0.0581585, -0.0880829, -0.108555, -0.127063, -0.158299", \
-            "0.110899, 0.0860381, 0.0639267, 0.0466904, 0.0327041, 0.010578, 0.0012934, -0.00711623, -0.0186067, -0.0289722, -0.0383785, -0.0470349, -0.0769198, -0.0982102, -0.116751, -0.148127", \
-            "0.131596, 0.105066, 0.0834148, 0.0658871, 0.0516419, 0.0290781, 0.0195803, 0.01102, -0.000549705, -0.0110569, -0.020605, -0.0295281, -0.0601318, -0.0811512, -0.100236, -0.132298", \
-            "0.147187, 0.121594, 0.098751, 0.081279, 0.067057, 0.0440782, 0.0346797, 0.0257813, 0.0140073, 0.00335834, -0.0063315, -0.0152713, -0.0460937, -0.0676577, -0.0864717, -0.119219", \
-            "0.166922, 0.140811, 0.118864, 0.100713, 0.0858126, 0.0626236, 0.0530073, 0.0441698, 0.0321169, 0.0211889, 0.0113137, 0.00218862, -0.0290742, -0.0509421, -0.0700601, -0.103326", \
-            "0.185335, 0.15824, 0.133895, 0.116538, 0.102431, 0.0784113, 0.068479, 0.0595584, 0.0471014, 0.0362694, 0.0261465, 0.0167736, -0.0150547, -0.0369766, -0.0566484, -0.090433", \
-            "0.211563, 0.184618, 0.160424, 0.142545, 0.127916, 0.103328, 0.0934442, 0.0839063, 0.0714644, 0.0603124, 0.0499746, 0.0405119, 0.00773438, -0.0148281, -0.0346406, -0.0685156", \
-            "0.230505, 0.203099, 0.178443, 0.160101, 0.14501, 0.120396, 0.110243, 0.100948, 0.0882766, 0.0768333, 0.0663464, 0.0565119, 0.0232656, 0.000181641, -0.0199023, -0.0544152", \
-            "0.247198, 0.217749, 0.19324, 0.174922, 0.159854, 0.135214, 0.124826, 0.11574, 0.101994, 0.0911042, 0.0800066, 0.0702619, 0.0365469, 0.0131914, -0.00741406, -0.0425648", \
-            "0.270938, 0.243823, 0.219459, 0.200428, 0.184647, 0.158881, 0.148333, 0.138281, 0.125274, 0.113706, 0.102597, 0.0929247, 0.0583594, 0.0343984, 0.0134375, -0.0227344" \
+            "0.0442969, 0.0197578, -0.00178125, -0.0185703, -0.0321094, -0.0537633, -0.0623623, -0.0710156, -0.0819042, -0.0918308, -0.101225, -0.1094, -0.138828, -0.158839, -0.176099, -0.206641", \
+            "0.0690856, 0.0444177, 0.0227497, 0.00609737, -0.00749248, -0.0289668, -0.0381437, -0.0463206, -0.0573247, -0.0672394, -0.077009, -0.0850426, -0.114638, -0.13563, -0.152522, -0.183477", \
+            "0.0882183, 0.0634214, 0.0416245, 0.0247339, 0.0110933, -0.0108263, -0.019929, -0.0282817, -0.0396949, -0.049858, -0.0592265, -0.0678948, -0.0976587, -0.118281, -0.136154, -0.167524", \
+            "0.103985, 0.0784958, 0.0559331, 0.039171, 0.0254089, 0.00310652, -0.00610946, -0.0145129, -0.0259388, -0.0361772, -0.045601, -0.0542998, -0.0842316, -0.10516, -0.123339, -0.155306", \
+            "0.115568, 0.0898908, 0.0681166, 0.0509831, 0.0370996, 0.0146643, 0.00533508, -0.00311919, -0.0146828, -0.0249963, -0.0344756, -0.0432048, -0.0733046, -0.094539, -0.113023, -0.145589", \
+            "0.13644, 0.110463, 0.087972, 0.0704864, 0.0562832, 0.0335816, 0.0240227, 0.0154638, 0.00372618, -0.00682399, -0.0164148, -0.0254432, -0.0559726, -0.0773859, -0.0965458, -0.129427", \
+            "0.152109, 0.126347, 0.103585, 0.0860938, 0.0718523, 0.0489988, 0.0392728, 0.0305469, 0.0186351, 0.00797336, -0.00185407, -0.0109315, -0.0419531, -0.0637607, -0.0828182, -0.116016", \
+            "0.172754, 0.146563, 0.123373, 0.105632, 0.0911405, 0.0680706, 0.0580524, 0.0491251, 0.0370628, 0.0262506, 0.0162727, 0.00704483, -0.0244922, -0.0465991, -0.065956, -0.0995123", \
+            "0.190399, 0.16305, 0.140339, 0.122259, 0.107429, 0.0841631, 0.0737911, 0.0647032, 0.0526133, 0.0415279, 0.0313995, 0.0220212, -0.0100312, -0.0321875, -0.0520937, -0.086009", \
+            "0.217422, 0.190812, 0.167202, 0.149041, 0.134131, 0.109446, 0.099574, 0.0902344, 0.0777954, 0.0662817, 0.0560318, 0.0464977, 0.0135156, -0.00928125, -0.0293281, -0.0636719", \
+            "0.2362, 0.209103, 0.185006, 0.166695, 0.151634, 0.126768, 0.116547, 0.107375, 0.0944119, 0.0830524, 0.0724917, 0.0628985, 0.0295625, 0.00630469, -0.0140781, -0.0493437", \
+            "0.254851, 0.22474, 0.20217, 0.182778, 0.166637, 0.143006, 0.131754, 0.122016, 0.109132, 0.0973231, 0.0866675, 0.0767993, 0.0431094, 0.0196406, -0.00107812, -0.0365156", \
+            "0.280234, 0.251801, 0.226367, 0.207901, 0.192685, 0.167005, 0.155779, 0.146797, 0.132957, 0.120916, 0.110362, 0.100419, 0.0657031, 0.041487, 0.0204219, -0.0158594" \
           );
         }
       }

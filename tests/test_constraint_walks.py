@@ -18,28 +18,37 @@ MISSES = {
     "dlhq_tt_hold_rise_5ns": "listed miss: with D fallen 5 ns before GATE falls the latch keeps its 0 against D "
                              "rising 36.51 ps before, where the written hold (-34.26 ps) follows a D that fell "
                              "0.5 ns before; 1.13 times the bound late",
-    "dlhq_ss_setup_fall_far_still": "miss: with D unchanged since the DC point a direct run needs 14.42 ps,"
-                                    " 5.02 bounds later than the written 4.39 ps",
-    "dlhq_ss_setup_fall_first_still": "miss: with D unchanged since the DC point a direct run needs 74.10 ps,"
-                                      " 1.91 bounds later than the written 67.03 ps",
-    "dlhq_tt_setup_fall_far_still": "miss: with D unchanged since the DC point a direct run needs -8.54 ps,"
-                                    " 3.14 bounds later than the written -14.82 ps",
-    "dlhq_tt_setup_fall_first_still": "miss: with D unchanged since the DC point a direct run needs 44.19 ps,"
-                                      " 1.75 bounds later than the written 40.31 ps",
-    "dlhq_ff_setup_fall_far_still": "miss: with D unchanged since the DC point a direct run needs -34.11 ps,"
-                                    " 1.69 bounds later than the written -37.48 ps",
-    "dlhq_ff_setup_fall_first_still": "miss: with D unchanged since the DC point a direct run needs 30.52 ps,"
-                                      " 1.08 bounds later than the written 28.36 ps",
-    "dfrbp_ss_recovery_rise_still": "miss: with RESET_B low since the DC point a direct run needs 40.15 ps,"
-                                    " 1.54 bounds later than the written 37.06 ps",
-    "dfrbp_tt_recovery_rise_still": "miss: with RESET_B low since the DC point a direct run needs 4.01 ps,"
-                                    " 1.08 bounds later than the written 1.85 ps",
-    "dfrbp_ff_setup_fall_moved": "miss: with D fallen and risen again 0.5 ns before a direct run needs -28.24 ps,"
-                                 " 1.50 bounds earlier than the written -25.24 ps",
-    "dfrbp_tt_setup_fall_moved": "miss: with D fallen and risen again 0.5 ns before a direct run needs -38.28 ps,"
-                                 " 2.25 bounds earlier than the written -33.78 ps",
-    "dfrbp_ss_setup_fall_moved": "miss: with D fallen and risen again 0.5 ns before a direct run needs -54.81 ps,"
-                                 " 2.66 bounds earlier than the written -47.52 ps",
+    "dlhq_ss_setup_fall_far": (
+        "listed miss on the safe side: with D risen 0.5 ns before a direct run needs 4.97 ps, "
+        "4.41 bounds earlier than the written 13.79 ps, which follows D still since the DC point"),
+    "dlhq_ss_setup_fall_first_moved": (
+        "listed miss on the safe side: with D risen 0.5 ns before a direct run needs 66.76 ps, "
+        "2.33 bounds earlier than the written 74.53 ps, which follows D still since the DC point"),
+    "dlhq_tt_setup_fall_far_moved": (
+        "listed miss on the safe side: with D risen 0.5 ns before a direct run needs -15.10 ps, "
+        "3.42 bounds earlier than the written -8.26 ps, which follows D still since the DC point"),
+    "dlhq_tt_setup_fall_first_moved": (
+        "listed miss on the safe side: with D risen 0.5 ns before a direct run needs 40.20 ps, "
+        "2.04 bounds earlier than the written 44.30 ps, which follows D still since the DC point"),
+    "dlhq_ff_setup_fall_far_moved": (
+        "listed miss on the safe side: with D risen 0.5 ns before a direct run needs -37.76 ps, "
+        "1.97 bounds earlier than the written -33.82 ps, which follows D still since the DC point"),
+    "dlhq_ff_setup_fall_first_moved": (
+        "listed miss on the safe side: with D risen 0.5 ns before a direct run needs 28.27 ps, "
+        "1.22 bounds earlier than the written 30.70 ps, which follows D still since the DC point"),
+    "dfrbp_ff_setup_fall_moved": (
+        "listed miss on the safe side: with D fallen and risen 0.5 ns before a direct run needs -28.24 ps, "
+        "1.50 bounds earlier than the written -25.24 ps, which follows D still, its only history"),
+    "dfrbp_tt_setup_fall_moved": (
+        "listed miss on the safe side: with D fallen and risen 0.5 ns before a direct run needs -38.28 ps, "
+        "2.25 bounds earlier than the written -33.78 ps, which follows D still, its only history"),
+    "dfrbp_ss_setup_fall_moved": (
+        "listed miss on the safe side: with D fallen and risen 0.5 ns before a direct run needs -54.81 ps, "
+        "2.66 bounds earlier than the written -47.52 ps, which follows D still, its only history"),
+    "dfrbp_ss_recovery_rise_still": (
+        "miss: with RESET_B low since the DC point a direct run needs 40.15 ps, 1.54 bounds later than "
+        "the written 37.06 ps of the flip-flop sample at ss, which the search of both histories has not "
+        "rebuilt yet"),
 }
 
 
