@@ -1,6 +1,6 @@
 import math
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
@@ -60,7 +60,7 @@ class WrittenTable:
     @property
     def histories(self):
         """Whether the cases are one state reached through several histories."""
-        return not self.pulse and len(self.cases) > 1 and len({replace(case, history=()) for case in self.cases}) == 1
+        return not self.pulse and storage.through_histories(self.cases)
 
     @property
     def first(self):
@@ -414,15 +414,16 @@ def search_cell(pool, plan, header, corner):
     for check in plan.checks:
         wanted[_index(plan.tables, check.table)].setdefault(check.slews, check.states)
     firsts = {k: next(iter(wanted[k])) for k in tables if plan.tables[k].histories and wanted[k]}
+    references = {k: {} for k in tables}
 
     # every history at each history table's first check
-    searched = _searches(pool, measurer, plan, {k: [(state, slews) for slews in (firsts[k],)
+    searched = _searches(pool, measurer, plan, references, {k: [(state, slews) for slews in (firsts[k],)
                                                     for state in wanted[k][slews]] for k in firsts})
     leads = {k: max(wanted[k][firsts[k]], key=lambda state: (searched[k][(state, firsts[k])], -state))
              for k in firsts}
 
     # the lead of each history table, every state of the others
-    found = _searches(pool, measurer, plan, {
+    found = _searches(pool, measurer, plan, references, {
         k: [(state, slews) for slews, states in wanted[k].items() for state in states
             if (k not in leads or state == leads[k]) and (state, slews) not in searched[k]] for k in tables})
     for k in tables:
@@ -433,11 +434,13 @@ def search_cell(pool, plan, header, corner):
                 for slews, states in wanted[k].items() for state in states
                 if state != leads[k] and (state, slews) not in found[k]] for k in leads}
     active = [k for k in leads if runs[k]]
-    generators = [judged_steps(measurer, plan.tables[k].cases, runs[k], {}, plan.tables[k].first) for k in active]
+    generators = [judged_steps(measurer, plan.tables[k].cases, runs[k], references[k], plan.tables[k].first)
+                  for k in active]
     later = {k: [] for k in tables}
     for k, works in zip(active, drive(pool, measurer, generators, plan.load, PHASE)):
         later[k] = [(state, slews) for (state, slews, _), ok in zip(runs[k], works) if not ok]
-    searched_later = _searches(pool, measurer, plan, later, centre=lambda k, slews: found[k][(leads[k], slews)])
+    searched_later = _searches(pool, measurer, plan, references, later,
+                               centre=lambda k, slews: found[k][(leads[k], slews)])
     for k, values in searched_later.items():
         found[k].update(values)
 
@@ -449,10 +452,11 @@ def search_cell(pool, plan, header, corner):
     return rows, measurer.runs
 
 
-def _searches(pool, measurer, plan, wanted, centre=None):
+def _searches(pool, measurer, plan, references, wanted, centre=None):
     """The searched value of each (state, slews) that wanted gives a table (by index), each bracket
     centred on the written value, or on centre(table, slews) where it is given, with
-    interpolated_half. Returns {table: {(state, slews): seconds}}, and a failed search raises."""
+    interpolated_half. references keeps each table's long-offset delays from pass to pass.
+    Returns {table: {(state, slews): seconds}}, and a failed search raises."""
     found = {k: {} for k in range(len(plan.tables))}
     asks = {}
     for k, points in wanted.items():
@@ -461,7 +465,8 @@ def _searches(pool, measurer, plan, wanted, centre=None):
             middle = table.written(slews) if centre is None else centre(k, slews)
             asks.setdefault(k, {}).setdefault((state, slews), (state, slews, middle, interpolated_half(middle)))
     active = [k for k in asks if asks[k]]
-    generators = [search_steps(measurer, plan.tables[k].cases, list(asks[k].values()), {}, plan.tables[k].first)
+    generators = [search_steps(measurer, plan.tables[k].cases, list(asks[k].values()), references[k],
+                               plan.tables[k].first)
                   for k in active]
     for k, searches in zip(active, drive(pool, measurer, generators, plan.load, PHASE)):
         table = plan.tables[k]

@@ -1,5 +1,6 @@
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
+from ..discovery.storage import through_histories
 from ..spice.measure import RunError
 from ..spice.pool import Job
 from .refinement import ARC_BOUND, MAX_AXIS_POINTS, Bound, bilinear, excess, midpoint, refine_steps
@@ -372,7 +373,7 @@ class ConstraintResult:
     def histories(self):
         """Whether the cases are one state reached through several histories, where a pulse
         width's are several states."""
-        return len(self.cases) > 1 and len({replace(case, history=()) for case in self.cases}) == 1
+        return through_histories(self.cases)
 
     @property
     def first(self):

@@ -519,6 +519,12 @@ def pulse_start(storage, pin, level):
     return dict(_quiet(storage, pin), **{pin: 1 - level})
 
 
+def through_histories(cases):
+    """Whether cases are one state reached through several histories, where a pulse width's are
+    several states."""
+    return len(cases) > 1 and len({replace(case, history=()) for case in cases}) == 1
+
+
 def protected_states(subckt, storage, case):
     """Every state whose value the case's table must protect, the case's own first. A pulse may
     store or force either value, so its width protects every qualifying state of the case's rank;
